@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed by reading and arithmetic before any circuit was drawn,
+and again later by a second reading of the plan and the specification. Each
+finding below has a failing case, a fix and the test or run that covers it.
+Where that test is not built yet, the table says so, and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - serious
+     - A single tuning PMOS carrying the whole ring current sits near
+       threshold at 0.10 to 0.35 V of gate drive, so K_VCO reaches 20 to
+       50 GHz/V and the loop, spur and jitter all fail.
+     - A fixed PMOS source carries 85 to 90% of the ring current. The tuning
+       PMOS carries the rest, which sets K_VCO/f near 0.9 /V.
+     - Ring bench prints ``kvco_per_v`` at vmid. The model rows that use it
+       (phase margin, bandwidth) are not built yet.
+   * - DR-2
+     - serious
+     - With the feed-forward path on, the high-pass branch and R(s) cost about
+       16 degrees at crossover, leaving 51 degrees at the slow corner.
+     - The 3 MHz figure is read as the closed-loop bandwidth, so the crossover
+       is near 1.9 MHz. I_CP = 16 uA tracks 1/R and C1 = 60 pF.
+     - Rows ``phase_margin`` and ``loop_bandwidth`` of the model bench, not
+       built yet.
+   * - DR-3
+     - serious
+     - During band search the pump kept running into the held node, and vmid
+       was a tap of the vl0 string, so vc, vl0 and vl collapsed before the
+       first count.
+     - ``hold`` keeps the PFD in reset. vmid has its own branch and a buffer
+       that sources and sinks 50 uA. The sequencer waits before the first
+       count.
+     - The PFD's hold input and the lpf's buffer and hold gate are built. The
+       hold bench and the logic's cold-start case are not built yet.
+   * - DR-4
+     - serious
+     - R_HF returned to the 55 kOhm vl0 node, so f_HF fell to 2.9 MHz, the
+       notch moved to 45 MHz and R_L0's noise reached vl.
+     - vl0 is bypassed by at least 40 pF, so it is an AC ground for R_HF.
+     - The ff bench prints the measured ``fhf_mhz``. Row ``cancellation``.
+   * - DR-5
+     - serious
+     - The search decided at vmid while the range rows were judged at the
+       window edges, and an 8% band step left vc outside the window.
+     - A 6-bit bank with its largest step at most 4%. The search keeps the
+       nearer of the final code and its neighbour.
+     - Ring bench prints ``max_step_pct`` and the end bands at vmid. Row
+       ``search_margin`` and the logic's end-band cases are not built yet.
+   * - DR-6
+     - serious
+     - R_HF's far end moved between vl0 and ground with ff_en, so toggling the
+       mode while locked stepped ffx by 0.55 V.
+     - R_HF stays on vl0 in both modes. With ff_en low, the regulator's input
+       switches from ffx to vl0.
+     - The ff bench toggles ff_en and prints ``toggle_vc_mv`` and
+       ``toggle_vl_mv``.
+   * - DR-7
+     - serious
+     - A lock detector that compares counts reads a loop that slips a cycle
+       every microsecond as locked.
+     - A running reference-minus-feedback edge difference flags loss of lock.
+     - Logic bench cases with the ring 1% and 3% beyond the pump's reach, not
+       built yet.
+   * - DR-8
+     - serious
+     - Presetting vc from mismatch-free benches left a 1 to 3% frequency error
+       in the loop run, which then took an hour a corner.
+     - The loop bench presets vc and the C1 node from two open-loop runs of
+       the same netlist and seed, then applies a 50 ps phase step.
+     - The loop bench prints ``preset_error_pct`` and ``cpu_s``. Rows
+       ``lock_typical`` and ``lock``.
+   * - DR-9
+     - serious
+     - A cascode pump at 0.665 V and 105 C has about 90 mV per device at the
+       edges of a 0.20 to 0.45 V window, so up and down currents part by more
+       than 5%.
+     - The control window is 0.26 to 0.39 V, and range, overlap and search
+       margin are judged over it.
+     - Row ``cp_window`` of the cp bench, every corner. The ring bench uses the
+       same window edges.
+   * - DR-10
+     - minor
+     - R_HF's noise reaches vl through the regulator with the feed-forward
+       path on, about 1.4 ps.
+     - Budgeted. R_HF against C_HF is traded in the model.
+     - The noise bench, not built yet.
+   * - DR-11
+     - minor
+     - clkout carried every trial frequency of the band search.
+     - obuf has an ``oe`` input and holds its output low until lock.
+     - The loop bench runs with ``oe`` high. The logic's check that ``oe``
+       stays low before lock is not built yet.
+   * - DR-12
+     - serious
+     - With C1 = 100 pF the R1·C1 tail made lock to 5 ps take over 4 us.
+     - C1 = 60 pF, and the divider restarts on a reference edge when hold is
+       released.
+     - Row ``lock_time`` of the model bench, not built yet. The transistor
+       loop's settling is row ``lock_typical``.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, without
+simulation. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SR-1
+     - serious
+     - vl0 settles with a 2.2 us time constant (2.8 us at ss), but the
+       sequencer waits only 3 us, so the first count of the band search runs
+       with vl0 near 0.41 V, a wrong top bit is kept, and the search ends
+       about 10% fast on a code that is not an end code.
+     - The start-up sequencer must wait five vl0 time constants at the slow
+       corner (14 us) before the first count. The hold bench must start with
+       ``en`` low and vl0 at 0 V.
+     - Not built yet: the logic and the hold bench. Listed in the pending
+       list with this rule.
+   * - SR-2
+     - serious
+     - With the ring 1% slow at an end code, every 64-cycle window counts 63
+       or 64, so lock is declared and ``oe`` opens on a clock 1% off.
+     - Lock needs the edge difference constant across all four windows
+       together, and loss of lock soon after the single end-code attempt sets
+       cal_fail.
+     - Not built yet: the logic and its no-band case that misses by 1%.
+   * - SR-3
+     - serious
+     - A single cycle slip leaves the running edge difference at 1, below the
+       threshold of 2, so lock stays asserted after clkout lost 32 cycles.
+     - Sample the Gray count on the reference's falling edge, away from the
+       aligned edges, and flag a change of one.
+     - Not built yet: the logic and its one-slip cases in each direction.
+   * - SR-4
+     - serious
+     - A fixed ring source biased from vl alone drifts with temperature, so a
+       band chosen at -40 C needs vc outside the window at 105 C.
+     - The fixed source takes its current from ibias, which is flat over
+       temperature, through a PMOS diode referred to vl and bypassed to it.
+       This adds ``ibias`` to the vco's ports.
+     - A tt run at -40, 25 and 105 C in one band (see the datasheet). The
+       model's temperature ramp, passing only with vc inside the window, is
+       not built yet.

@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each failure met while the design was built is kept here with its cause and
+its fix.
+
+TSPC prescaler would not simulate
+---------------------------------
+
+The first prescaler was two TSPC divide-by-2 stages. At tt its operating point
+failed, with every node NaN, whenever ck sat at 0 V or mid-rail, and at ff the
+transient diverged to tens of volts. The dynamic nodes are held only by
+leakage, so Newton had nothing to solve for, and the default charge tolerance
+(1e-14 C) is larger than the charge on those nodes. The prescaler was rebuilt
+from two static transmission-gate master-slave toggles, which need no
+simulator options and divide correctly far above the ring's fastest band.
+
+PFD operating point undefined
+-----------------------------
+
+The loop deck's operating point failed with NaN on the PFD's nodes. Each
+flip-flop's set node is dynamic while the flip-flop is armed, so it has no DC
+value. The benches start those nodes precharged with ``.ic``, which is their
+state between edges.
+
+Trap ringing on the reference input
+-----------------------------------
+
+Runs with a 20 ps maximum step stopped with "timestep too small" on the
+reference node, where 100 ohm drives a few femtofarads. ngspice's default
+charge tolerance is larger than the charge on such nodes, so trap's error
+control does not act on them. The benches set ``chgtol=1e-18`` and a maximum
+step of 5 ps.
+
+Pump current low at the slow corner
+-----------------------------------
+
+The first pump biased its P cascode gate from a two-fin diode, which left the
+P mirrors in triode with 56 mV across them. The pump gave 13.9 uA at tt and
+11.2 uA at ss against 16 uA. The diode was cut to one fin, the mirrors run at
+about 1 uA a fin, and the P output has 17 fins.
+
+PFD reset pulse too short, then load dependent
+----------------------------------------------
+
+Without a delay the reset pulse was 38 ps at tt and 28 ps at ff, under the
+40 ps the pump needs to avoid a dead zone. A long-L inverter in the reset path
+brought it to 43 to 77 ps over the corners. That pulse then grew from 77 to
+104 ps at ss when the wire load doubled, so every PFD device was doubled in
+fins, which brings it to 93 ps.
+
+Output duty set by single devices
+---------------------------------
+
+The first output buffer spread its duty cycle over 44.8 to 52.3% across 20
+mismatch seeds at tt, because one device per stage set the switching
+threshold. The restorer and the stages after it are now built from two to
+four parallel devices, as a wide device's fingers would be, so their offsets
+average. It also ran 1.6% low at ss because its output edges were slow, which a
+larger driver with a 1.2:1 ratio fixed.
+
+Regulator drop offsets a behavioural loop
+-----------------------------------------
+
+In the behavioural loop the regulator's 2 mV drop at 2 mA moved the ring by
+0.18%, and the phase step grew to 136 ps before it settled. This is the
+preset error that the transistor loop bench avoids by presetting vc from
+open-loop runs of its own netlist and seed.

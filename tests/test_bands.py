@@ -1,0 +1,141 @@
+# Ring band figure tests
+
+import numpy as np
+import pytest
+
+from model import bands
+
+# Three bands, fast edge above slow edge, band 0 fastest
+FAST = [3.30e9, 3.00e9, 2.70e9]
+SLOW = [2.90e9, 2.65e9, 2.40e9]
+
+
+# Tuning range
+
+def test_tuning_range_takes_each_edge():
+    assert bands.tuning_range(FAST, SLOW) == (2.40e9, 3.30e9)
+
+
+def test_tuning_range_takes_the_extreme_band_not_the_end_band():
+    fast = [3.30e9, 3.35e9, 2.70e9]
+    slow = [2.90e9, 2.30e9, 2.35e9]
+    assert bands.tuning_range(fast, slow) == (2.30e9, 3.35e9)
+
+
+def test_swapped_window_edges_raise():
+    with pytest.raises(ValueError):
+        bands.tuning_range(SLOW, FAST)
+    with pytest.raises(ValueError):
+        bands.overlap_pct(SLOW, FAST)
+
+
+# Overlap
+
+def test_overlap_of_known_bands():
+    expected = 100 * (2.70e9 - 2.65e9) / 2.65e9
+    assert bands.overlap_pct(FAST, SLOW) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("fast, slow, expected", [
+    ([3.3e9, 3.0e9, 2.7e9], [2.9e9, 2.65e9, 2.4e9], (2.7 - 2.65) / 2.65),
+    ([3.3e9, 3.0e9, 2.7e9], [2.95e9, 2.6e9, 2.4e9], (3.0 - 2.95) / 2.95),
+])
+def test_overlap_smallest_in_both_orders(fast, slow, expected):
+    assert bands.overlap_pct(fast, slow) == pytest.approx(100 * expected, rel=1e-9)
+
+
+def test_overlap_gap_is_negative():
+    fast = [3.3e9, 2.8e9]
+    slow = [2.9e9, 2.5e9]
+    assert bands.overlap_pct(fast, slow) == pytest.approx(100 * (2.8 - 2.9) / 2.9, rel=1e-9)
+
+
+def test_reversed_band_order_raises():
+    with pytest.raises(ValueError):
+        bands.overlap_pct(FAST[::-1], SLOW[::-1])
+    with pytest.raises(ValueError):
+        bands.tuning_range(FAST[::-1], SLOW[::-1])
+    with pytest.raises(ValueError):
+        bands.nearest_band(FAST[::-1], 3.2e9)
+
+
+@pytest.mark.parametrize("fast, slow", [
+    ([], []),
+    ([3.3e9], [2.9e9]),
+    (FAST, SLOW[:2]),
+    ([3.3e9, np.nan, 2.7e9], SLOW),
+    (FAST, [2.9e9, 2.65e9, -2.4e9]),
+    ([[3.3e9, 3.0e9]], [[2.9e9, 2.65e9]]),
+])
+def test_overlap_rejects_missing_bands(fast, slow):
+    with pytest.raises(ValueError):
+        bands.overlap_pct(fast, slow)
+
+
+# Band step
+
+@pytest.mark.parametrize("mid, expected", [
+    ([3.1e9, 3.0e9, 2.8e9], 0.2 / 2.8),
+    ([3.1e9, 2.9e9, 2.8e9], 0.2 / 2.9),
+])
+def test_largest_step_in_both_orders(mid, expected):
+    assert bands.max_step_pct(mid) == pytest.approx(100 * expected, rel=1e-9)
+
+
+def test_step_is_over_the_lower_band():
+    assert bands.max_step_pct([3.2e9, 3.0e9]) == pytest.approx(100 * 0.2 / 3.0, rel=1e-12)
+
+
+def test_step_of_a_non_monotonic_bank_counts_the_reversal():
+    assert bands.max_step_pct([3.2e9, 3.0e9, 3.05e9, 2.9e9]) == pytest.approx(100 * 0.2 / 3.0, rel=1e-12)
+    assert bands.max_step_pct([3.2e9, 3.15e9, 3.25e9, 2.9e9]) == pytest.approx(100 * 0.35 / 2.9, rel=1e-12)
+
+
+@pytest.mark.parametrize("mid", [[], [3.0e9], [3.1e9, np.nan, 2.8e9], [3.1e9, 0.0, 2.8e9]])
+def test_step_rejects_missing_bands(mid):
+    with pytest.raises(ValueError):
+        bands.max_step_pct(mid)
+
+
+# Nearest band
+
+@pytest.mark.parametrize("mid, expected", [
+    ([3.5e9, 3.25e9, 3.1e9, 2.9e9], 1),
+    ([3.5e9, 3.3e9, 3.15e9, 2.9e9], 2),
+])
+def test_nearest_band_in_both_orders(mid, expected):
+    assert bands.nearest_band(mid, 3.2e9) == expected
+
+
+def test_nearest_band_tie_takes_lower_code():
+    assert bands.nearest_band([3.5e9, 3.3e9, 3.1e9], 3.2e9) == 1
+
+
+@pytest.mark.parametrize("mid, target", [
+    ([], 3.2e9), ([3.5e9, np.nan, 2.9e9], 3.2e9), ([3.5e9, 2.9e9], np.nan), ([3.5e9, 2.9e9], -3.2e9),
+])
+def test_nearest_band_rejects_bad_input(mid, target):
+    with pytest.raises(ValueError):
+        bands.nearest_band(mid, target)
+
+
+# K_VCO
+
+def test_kvco_of_known_points():
+    gain, relative = bands.kvco(3.21e9, 3.19e9, 0.01)
+    assert gain == pytest.approx(1.0e9, rel=1e-9)
+    assert relative == pytest.approx(1.0 / 3.2, rel=1e-9)
+
+
+def test_kvco_swapped_points_change_sign():
+    gain, relative = bands.kvco(3.19e9, 3.21e9, 0.01)
+    assert gain == pytest.approx(-1.0e9, rel=1e-9)
+    assert relative == pytest.approx(-1.0 / 3.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("below, above, delta", [
+    (np.nan, 3.19e9, 0.01), (3.21e9, 0.0, 0.01), (3.21e9, 3.19e9, 0.0), (3.21e9, 3.19e9, -0.01),
+])
+def test_kvco_rejects_bad_input(below, above, delta):
+    with pytest.raises(ValueError):
+        bands.kvco(below, above, delta)

@@ -1,0 +1,500 @@
+# Waveform measurement tests
+
+import numpy as np
+import pytest
+
+from model import measure
+
+F_REF = 100e6
+F_OUT = 3.2e9
+VDD = 0.7
+
+
+def modulated_clock(beta, f_mod=F_REF, points=50, duration=1e-6):
+    """Sampled clock at F_OUT whose phase carries beta sin(2 pi f_mod t)."""
+    t = np.arange(0.0, duration, 1 / (F_OUT * points)) + 1.7e-12
+    phase = 2 * np.pi * F_OUT * t + beta * np.sin(2 * np.pi * f_mod * t + 0.4)
+    return t, VDD / 2 * (1 + np.tanh(3 * np.sin(phase)))
+
+
+def pulse_train(period, high, edge, cycles, step):
+    """Piecewise-linear clock with edges of exactly known crossing times."""
+    knots, levels = [], []
+    for cycle in range(cycles):
+        start = cycle * period
+        knots += [start, start + edge, start + high, start + high + edge]
+        levels += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, cycles * period, step)
+    return t, np.interp(t, knots, levels)
+
+
+# Spur
+
+@pytest.mark.parametrize("beta", [0.01, 0.001])
+def test_spur_of_known_modulation(beta):
+    t, v = modulated_clock(beta)
+    edges = measure.rising_edges(t, v, VDD / 2)
+    assert measure.spur_dbc(edges, F_REF, F_OUT) == pytest.approx(20 * np.log10(beta / 2), abs=0.3)
+
+
+def test_spur_ignores_other_frequencies():
+    t, v = modulated_clock(0.01, f_mod=2 * F_REF, duration=1.045e-6)
+    edges = measure.rising_edges(t, v, VDD / 2)
+    assert measure.spur_dbc(edges, F_REF, F_OUT) < -120
+
+
+def test_spur_of_clean_clock_is_low():
+    edges = np.arange(3200) / F_OUT + 3e-12
+    assert measure.spur_dbc(edges, F_REF, F_OUT) < -150
+
+
+def test_spur_rejects_short_or_wrong_clock():
+    edges = np.arange(int(3.5 * 32)) / F_OUT
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, F_REF, F_OUT)
+    edges = np.arange(640) / F_OUT
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, F_REF, 1.6e9)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(np.delete(edges, 300), F_REF, F_OUT)
+    edges[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, F_REF, F_OUT)
+
+
+# Frequency
+
+def test_frequency_within_1ppm():
+    f_true = 3.2e9 * (1 + 37e-6)
+    rng = np.random.default_rng(11)
+    edges = 5e-12 + np.arange(3000) / f_true + rng.normal(0, 0.2e-12, 3000)
+    assert measure.frequency(edges) / f_true - 1 == pytest.approx(0, abs=1e-6)
+
+
+def test_frequency_from_sampled_clock():
+    t, v = modulated_clock(0.0)
+    edges = measure.rising_edges(t, v, VDD / 2)
+    assert measure.frequency(edges) / F_OUT - 1 == pytest.approx(0, abs=1e-6)
+
+
+def test_frequency_needs_three_edges():
+    with pytest.raises(ValueError):
+        measure.frequency([0.0, 1e-9])
+    with pytest.raises(ValueError):
+        measure.frequency([0.0, 1e-9, np.nan])
+    with pytest.raises(ValueError):
+        measure.frequency([0.0, 2e-9, 1e-9])
+    with pytest.raises(ValueError):
+        measure.frequency([0.0, 1e-9, 2e-9, 4e-9, 5e-9])
+
+
+# Edges
+
+def test_rising_and_falling_edges_of_30_percent_duty():
+    period, edge = 1 / F_OUT, 20e-12
+    t, v = pulse_train(period, 0.3 * period, edge, cycles=8, step=period / 200)
+    cycles = np.arange(8)
+    rising = measure.rising_edges(t, v, VDD / 2)
+    falling = measure.falling_edges(t, v, VDD / 2)
+    assert rising == pytest.approx(cycles * period + edge / 2, abs=1e-16)
+    assert falling == pytest.approx(cycles * period + 0.3 * period + edge / 2, abs=1e-16)
+
+
+def test_edge_on_a_sample_counts_once():
+    t = np.arange(6.0)
+    v = np.array([0.0, 0.35, 0.7, 0.35, 0.0, 0.0])
+    assert list(measure.rising_edges(t, v, 0.35)) == [1.0]
+    assert list(measure.falling_edges(t, v, 0.35)) == [3.0]
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, np.nan], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([], []),
+    ([0.0], [1.0]),
+    ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [0.0, 1.0]]),
+])
+def test_garbled_waveform_raises(t, v):
+    with pytest.raises(ValueError):
+        measure.rising_edges(t, v, 0.5)
+    with pytest.raises(ValueError):
+        measure.falling_edges(t, v, 0.5)
+
+
+# Phase error
+
+@pytest.mark.parametrize("offset", [50e-12, -30e-12])
+def test_phase_error_sign(offset):
+    ref = 1e-9 + np.arange(40) / F_REF
+    fb = ref + offset
+    times, errors = measure.phase_errors(ref, fb)
+    assert times == pytest.approx(ref, abs=0)
+    assert errors == pytest.approx(np.full(40, offset), abs=1e-16)
+
+
+def test_phase_error_from_waveforms():
+    t = np.arange(0.0, 200e-9, 2e-12)
+    ref = VDD / 2 * (1 + np.tanh(5 * np.sin(2 * np.pi * F_REF * t)))
+    fb = VDD / 2 * (1 + np.tanh(5 * np.sin(2 * np.pi * F_REF * (t - 80e-12))))
+    times, errors = measure.phase_errors(measure.rising_edges(t, ref, VDD / 2),
+                                         measure.rising_edges(t, fb, VDD / 2))
+    assert errors.size >= 19
+    assert errors == pytest.approx(np.full(errors.size, 80e-12), abs=0.1e-12)
+
+
+def test_phase_error_keeps_only_covered_reference_edges():
+    ref = np.arange(30) / F_REF
+    fb = ref[10:25] - 20e-12
+    times, errors = measure.phase_errors(ref, fb)
+    assert times == pytest.approx(ref[10:25], abs=0)
+    assert errors == pytest.approx(np.full(15, -20e-12), abs=1e-16)
+
+
+def test_phase_error_rejects_unpairable_edges():
+    ref = np.arange(30) / F_REF
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, [])
+    with pytest.raises(ValueError):
+        measure.phase_errors([], ref)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, ref + 1e-6)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, np.delete(ref + 10e-12, 12))
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, np.sort(np.append(ref + 10e-12, ref[12] + 4e-9)))
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, np.arange(60) / (2 * F_REF))
+
+
+# Lock error and settling
+
+def test_lock_error_of_known_sequence():
+    errors = np.array([40.0, -35.0, 2.0, -1.5, 3.0, 0.5]) * 1e-12
+    assert measure.lock_error(errors, cycles=4) == pytest.approx(4.5e-12, abs=1e-18)
+    assert measure.lock_error(errors[::-1], cycles=4) == pytest.approx(75e-12, abs=1e-18)
+
+
+def test_lock_error_needs_enough_cycles():
+    with pytest.raises(ValueError):
+        measure.lock_error(np.zeros(19))
+    with pytest.raises(ValueError):
+        measure.lock_error(np.r_[np.zeros(19), np.nan])
+    with pytest.raises(ValueError):
+        measure.lock_error([])
+
+
+def test_settle_time_of_exponential():
+    step, tau = 10e-9, 450e-9
+    times = np.arange(500) * step
+    errors = 3e-12 + 50e-12 * np.exp(-times / tau)
+    expected = tau * np.log(50 / 1.0)
+    settled = measure.settle_time(times, errors, 1e-12)
+    assert expected <= settled < expected + step
+
+
+def test_settle_time_of_settled_and_unsettled_records():
+    times = np.arange(100) * 10e-9
+    assert measure.settle_time(times, np.full(100, 5e-12), 1e-12) == 0.0
+    growing = 1e-12 * np.exp(times / 100e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(times, growing, 1e-12)
+    with pytest.raises(ValueError):
+        measure.settle_time(times[:-1], growing, 1e-12)
+    with pytest.raises(ValueError):
+        measure.settle_time(times, np.r_[growing[:-1], np.nan], 1e-12)
+
+
+# Power
+
+def test_power_of_known_current():
+    t = np.linspace(0.0, 100e-9, 2001)
+    current = -2e-3 * (1 + 0.5 * np.sin(2 * np.pi * F_REF * t))
+    assert measure.power_mw(t, current, 0.7, 20e-9, 80e-9) == pytest.approx(1.4, rel=1e-6)
+
+
+def test_power_window_between_samples():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = -1e-3 * (1 + t / 10e-9)
+    expected = 0.7 * 1e-3 * (1 + (2.5e-9 + 7.25e-9) / 2 / 10e-9) * 1e3
+    assert measure.power_mw(t, current, 0.7, 2.5e-9, 7.25e-9) == pytest.approx(expected, rel=1e-12)
+
+
+def test_power_rejects_bad_input():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = np.full(11, -1e-3)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, -current, 0.7, 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, current, 0.7, -1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, current, 0.7, 1e-9, 11e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, current, 0.7, 9e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, current[:-1], 0.7, 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, np.r_[current[:-1], np.nan], 0.7, 1e-9, 9e-9)
+
+
+# Worst case
+
+@pytest.mark.parametrize("values", [[-48.0, -36.5], [-36.5, -48.0]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values) == -36.5
+    assert measure.worst(values, higher_is_worse=False) == -48.0
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([48.5, 52.0], 52.0), ([52.0, 48.5], 52.0),
+    ([47.0, 51.5], 47.0), ([51.5, 47.0], 47.0),
+])
+def test_worst_deviation_in_both_orders(values, expected):
+    assert measure.worst_deviation(values, 50.0) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [np.nan, 1.0]])
+def test_worst_rejects_missing_values(values):
+    with pytest.raises(ValueError):
+        measure.worst(values)
+    with pytest.raises(ValueError):
+        measure.worst_deviation(values, 50.0)
+
+
+# Ring frequency from a waveform
+
+def test_swing_edges_at_mid_swing_after_start():
+    period, edge = 1 / F_OUT, 20e-12
+    t, v = pulse_train(period, 0.5 * period, edge, cycles=10, step=period / 100)
+    shifted = v + 0.1
+    expected = np.arange(4, 10) * period + edge / 2
+    for wave in (v, shifted):
+        edges = measure.swing_edges(t, wave, 3.6 * period, 0.1)
+        assert edges == pytest.approx(expected, abs=1e-16)
+
+
+def test_swing_edges_refuses_a_dead_ring():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = 0.35 + 0.04 * np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(ValueError):
+        measure.swing_edges(t, v, 1e-9, 0.1)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(ValueError):
+        measure.swing_edges(t, v, 20e-9, 0.1)
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        measure.swing_edges(t, v, 1e-9, 0.1)
+
+
+def test_average_frequency_spans_first_to_last_edge():
+    edges = np.array([0.0, 1.0, 2.1, 3.0]) * 1e-9 + 7e-12
+    assert measure.average_frequency(edges) == pytest.approx(1e9, rel=1e-12)
+    assert measure.frequency(edges) != pytest.approx(1e9, rel=1e-3)
+
+
+def test_average_frequency_rejects_bad_edges():
+    with pytest.raises(ValueError):
+        measure.average_frequency([0.0, 1e-9])
+    with pytest.raises(ValueError):
+        measure.average_frequency([0.0, 1e-9, np.nan])
+    with pytest.raises(ValueError):
+        measure.average_frequency([0.0, 2e-9, 1e-9])
+    with pytest.raises(ValueError):
+        measure.average_frequency([0.0, 1e-9, 2e-9, 4e-9, 5e-9])
+
+
+# Divider counts
+
+def test_divider_counts_of_known_edges():
+    clock = np.arange(40.0)
+    assert measure.divider_counts(clock, [3.0, 7.0, 11.5], start=0.0) == [4, 4]
+    assert measure.divider_counts(clock, [3.0, 7.0, 11.5], start=3.0) == [4]
+    assert measure.divider_counts(clock, [2.5, 18.5, 34.5], start=0.0) == [16, 16]
+    assert measure.divider_counts(clock, [2.5], start=0.0) == []
+
+
+def test_divider_counts_reject_garbled_edges():
+    with pytest.raises(ValueError):
+        measure.divider_counts([], [1.0, 5.0], start=0.0)
+    with pytest.raises(ValueError):
+        measure.divider_counts([0.0, np.nan, 2.0], [1.0, 5.0], start=0.0)
+    with pytest.raises(ValueError):
+        measure.divider_counts(np.arange(10.0), [5.0, 1.0], start=0.0)
+
+
+def test_divider_errors_count_each_bad_ratio_once():
+    counts = [[16, 16], [20, 20, 20], [24, 23], [28], []]
+    assert measure.divider_errors(counts, [16, 20, 24, 28, 32], 2) == 3
+    assert measure.divider_errors(counts[:2], [16, 20], 2) == 0
+    assert measure.divider_errors([[16, 16]], [32], 2) == 1
+    with pytest.raises(ValueError):
+        measure.divider_errors([], [], 2)
+    with pytest.raises(ValueError):
+        measure.divider_errors(counts, [16, 20], 2)
+
+
+# Charge-pump sweeps
+
+def pump_sweep(bad_at_low, bad_at_high):
+    """Sweep over 0.25 to 0.40 V with up 16 uA and two down currents off nominal."""
+    vc = np.round(0.25 + 0.0025 * np.arange(61), 10)
+    i_up = np.full(vc.size, 16e-6)
+    i_dn = np.full(vc.size, 16e-6)
+    i_dn[vc == 0.26] = bad_at_low
+    i_dn[vc == 0.39] = bad_at_high
+
+    # Worse points just outside the window, which must not count
+    i_dn[vc == 0.2575] = 8e-6
+    i_dn[vc == 0.3925] = 8e-6
+    return vc, i_up, i_dn
+
+
+@pytest.mark.parametrize("low, high", [(15.2e-6, 16.4e-6), (16.4e-6, 15.2e-6)])
+def test_mismatch_worst_in_both_orders(low, high):
+    vc, i_up, i_dn = pump_sweep(low, high)
+    expected = 100 * 0.8 / 15.6
+    assert measure.mismatch_pct(vc, i_up, i_dn, (0.26, 0.39)) == pytest.approx(expected, rel=1e-12)
+    assert measure.mismatch_pct(vc, i_dn, i_up, (0.26, 0.39)) == pytest.approx(expected, rel=1e-12)
+
+
+def test_mismatch_of_matched_pump_is_zero():
+    vc, i_up, _ = pump_sweep(16e-6, 16e-6)
+    assert measure.mismatch_pct(vc, i_up, i_up, (0.26, 0.39)) == 0.0
+
+
+def test_mismatch_rejects_bad_sweeps():
+    vc, i_up, i_dn = pump_sweep(15.2e-6, 16e-6)
+    window = (0.26, 0.39)
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc, i_up, i_dn, (0.39, 0.26))
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc, i_up, i_dn, (0.26, 0.45))
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc[5:], i_up[5:], i_dn[5:], window)
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc, i_up, i_dn[:-1], window)
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc[::-1], i_up, i_dn, window)
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc, i_up, -i_dn, window)
+    i_dn[30] = np.nan
+    with pytest.raises(ValueError):
+        measure.mismatch_pct(vc, i_up, i_dn, window)
+    with pytest.raises(ValueError):
+        measure.mismatch_pct([], [], [], window)
+
+
+def test_interpolate_inside_the_sweep_only():
+    x, y = [0.26, 0.32, 0.39], [10.0, 16.0, 30.0]
+    assert measure.interpolate(x, y, 0.325) == pytest.approx(17.0, rel=1e-12)
+    assert measure.interpolate(x, y, 0.26) == 10.0
+    with pytest.raises(ValueError):
+        measure.interpolate(x, y, 0.40)
+    with pytest.raises(ValueError):
+        measure.interpolate(x[::-1], y, 0.325)
+    with pytest.raises(ValueError):
+        measure.interpolate(x, [10.0, np.nan, 30.0], 0.325)
+    with pytest.raises(ValueError):
+        measure.interpolate(x, y[:2], 0.325)
+
+
+# Feed-forward figures
+
+def test_cancel_db_sign_and_size():
+    assert measure.cancel_db(off=1.2e-6, on=0.12e-6) == pytest.approx(20.0, abs=1e-12)
+    assert measure.cancel_db(off=0.12e-6, on=1.2e-6) == pytest.approx(-20.0, abs=1e-12)
+    assert measure.cancel_db(off=2e-6, on=1e-6) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("off, on", [(1e-6, 0.0), (0.0, 1e-6), (1e-6, -1e-7), (np.nan, 1e-7), (1e-6, np.inf)])
+def test_cancel_db_rejects_missing_tones(off, on):
+    with pytest.raises(ValueError):
+        measure.cancel_db(off=off, on=on)
+
+
+def test_cancel_db_takes_named_amplitudes_only():
+    with pytest.raises(TypeError):
+        measure.cancel_db(1e-6, 1e-7)
+
+
+def high_pass(frequency, corner, gain=0.95):
+    ratio = 1j * frequency / corner
+    return gain * ratio / (1 + ratio)
+
+
+@pytest.mark.parametrize("corner", [14.3e6, 7.15e6])
+def test_high_pass_corner_of_first_order_section(corner):
+    frequency = np.logspace(5, 9, 401)
+    result = measure.high_pass_corner(frequency, high_pass(frequency, corner))
+    assert result == pytest.approx(corner, rel=1e-5)
+
+
+def test_high_pass_corner_interpolates_on_log_frequency():
+    response = np.exp(1j * np.radians([60.0, 30.0]))
+    assert measure.high_pass_corner([1e6, 1e8], response) == pytest.approx(1e7, rel=1e-12)
+
+
+def test_high_pass_corner_rejects_other_responses():
+    frequency = np.logspace(5, 9, 401)
+    response = high_pass(frequency, 14.3e6)
+    with pytest.raises(ValueError):
+        measure.high_pass_corner(frequency, 1 / (1 + 1j * frequency / 14.3e6))
+    with pytest.raises(ValueError):
+        measure.high_pass_corner(frequency[::-1], response[::-1])
+    with pytest.raises(ValueError):
+        measure.high_pass_corner([1e6, 1e7, 1e8, 1e9], np.exp(1j * np.radians([80.0, 40.0, 50.0, 30.0])))
+    with pytest.raises(ValueError):
+        measure.high_pass_corner(frequency[:-1], response)
+    with pytest.raises(ValueError):
+        measure.high_pass_corner(frequency, np.r_[response[:-1], np.nan])
+    with pytest.raises(ValueError):
+        measure.high_pass_corner([], [])
+
+
+def toggled(first, second, ripple=5e-3):
+    """Level that moves by first at 40 ns and by second at 80 ns, under a 1 GHz ripple."""
+    t = np.arange(0.0, 121e-9, 0.5e-12)
+    level = 0.3 + first * (t >= 40e-9) + (second - first) * (t >= 80e-9)
+    return t, level + ripple * np.sin(2 * np.pi * 1e9 * t)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, -2e-3), (-2e-3, 1e-3)])
+def test_excursion_largest_move_in_both_orders(first, second):
+    t, v = toggled(first, second)
+    move = measure.excursion(t, v, 10e-9, 40e-9, 120e-9, 1e-9, 2e-12)
+    assert move == pytest.approx(2e-3, abs=1e-8)
+
+
+def test_excursion_is_from_the_mean_level_before_the_event():
+    t, v = toggled(2e-3, 2e-3)
+    v[(t >= 20e-9) & (t < 22e-9)] += 1e-3
+
+    # 1000 glitch points of the 2 ps grid spread over 14501 averages before 40 ns
+    move = measure.excursion(t, v, 10e-9, 40e-9, 120e-9, 1e-9, 2e-12)
+    assert move == pytest.approx(2e-3 - 1e-3 * 1000 / 14501, abs=1e-9)
+
+
+def test_boxcar_removes_a_ripple_of_one_window():
+    t, v = toggled(0.0, 0.0)
+    grid, mean = measure.boxcar(t, v, 10e-9, 30e-9, 1e-9, 2e-12)
+    assert grid[0] == pytest.approx(10e-9 + 499 * 2e-12, abs=1e-18)
+    assert mean == pytest.approx(np.full(mean.size, 0.3), abs=1e-8)
+
+
+def test_excursion_rejects_bad_windows():
+    t, v = toggled(1e-3, 1e-3)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, 39e-9, 40e-9, 120e-9, 1e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, 10e-9, 40e-9, 125e-9, 1e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, -1e-9, 40e-9, 120e-9, 1e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, 10e-9, 121e-9, 120e-9, 1e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, 10e-9, 40e-9, 120e-9, 1e-12, 2e-12)
+    v[1000] = np.nan
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, 10e-9, 40e-9, 120e-9, 1e-9, 2e-12)
