@@ -64,16 +64,14 @@ Vc vc 0 {vmid}
 Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Cload_ring ring 0 2f
 {divider}
-
-* Kick the first stage at t = 0. From its balanced operating point a slow band
-* can take 4 ns to build up at the slow corner.
-.ic v(xvco.s1)=0
-
-* Hint the regulator's input select at its settled state. Without it the divider
-* session's first operating point failed at tt, with gmin and source stepping
-* both stalled at xldo.ffb.
-.nodeset v(xldo.ffb)=0
+{kick}
 """
+
+# Kick the first stage at t = 0, because from its balanced operating point a
+# slow band can take 4 ns to build up at the slow corner. The divider runs are in
+# the fastest band and start on their own; with the prescaler and counter there
+# the kicked operating point fails to converge at tt and ff.
+KICK = ".ic v(xvco.s1)=0"
 
 DIVIDER = """
 * prescaler and counter
@@ -105,7 +103,7 @@ def body(corner, with_divider):
     else:
         divider = PRESCALER_LOAD
     return FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=VMID,
-                          bands=bands, divider=divider)
+                          bands=bands, divider=divider, kick="" if with_divider else KICK)
 
 
 def estimate(code):
@@ -128,14 +126,21 @@ def offsets(corner):
     return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
 
 
-def session(corner, name, body_text, runs, vectors):
-    """One ngspice session over many transients; returns each run's columns."""
+def session(corner, name, body_text, runs, vectors, fresh=False):
+    """One ngspice session over many transients; returns each run's columns.
+
+    With fresh, each run after the first starts from a reset circuit with its
+    offsets applied again, so its operating point does not start from the last
+    run's solution, which failed to converge at ff in the divider runs.
+    """
     present = set(mismatch.device_paths(corner.cells(), body_text))
     pre = ["save " + " ".join(vectors)]
     pre += [line for line in offsets(corner) if line.split("@")[1].split("[")[0] in present]
     runs = [(levels, float(f"{step:.4g}"), float(f"{stop:.4g}")) for levels, step, stop in runs]
     lines = []
     for index, (levels, step, stop) in enumerate(runs):
+        if fresh and index > 0:
+            lines += ["reset"] + pre
         lines += levels
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         if index < len(runs) - 1:
@@ -187,15 +192,16 @@ def sweep(corner):
 
 def divider_and_gain(corner, band, f_band, f_fast):
     """K_VCO around vmid in one band, then every ratio in the fastest band."""
-    step = 1 / (POINTS_PER_CYCLE * STEP_MARGIN * f_band)
+    step = min(1 / (POINTS_PER_CYCLE * STEP_MARGIN * f_band), MAX_STEP)
     runs = [(level_lines(corner, band, vc, 0), step, SETTLE + KVCO_CYCLES / f_band)
             for vc in (VMID - KVCO_DELTA, VMID + KVCO_DELTA)]
-    fast_step = 1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast)
+    fast_step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), MAX_STEP)
     for ratio in RATIO_CODES:
         cycles = 4 * (ratio + 4) * (FB_INTERVALS + 1.5)
         runs.append((level_lines(corner, 0, VC_FAST, ratio), fast_step, RELEASE + cycles / f_fast))
     print(f"K_VCO in band {band}, then {len(RATIO_CODES)} ratios in band 0", file=sys.stderr, flush=True)
-    results = session(corner, "divider", body(corner, True), runs, ["v(ring)", "v(ck)", "v(fb)", "v(vl)"])
+    results = session(corner, "divider", body(corner, True), runs, ["v(ring)", "v(ck)", "v(fb)", "v(vl)"],
+                      fresh=True)
 
     gain_runs = results[:2]
     f_low_vc, f_high_vc = (frequency(columns, SETTLE, step, f"band {band} near vmid")

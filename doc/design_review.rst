@@ -129,13 +129,14 @@ simulation. Each was checked against the design as built.
      - Test or run
    * - SR-1
      - serious
-     - vl0 settles with a 2.2 us time constant (2.8 us at ss), but the
+     - vl0 settled with a 2.2 us time constant (2.8 us at ss), but the
        sequencer waits only 3 us, so the first count of the band search runs
        with vl0 near 0.41 V, a wrong top bit is kept, and the search ends
        about 10% fast on a code that is not an end code.
-     - The start-up sequencer must wait five vl0 time constants at the slow
-       corner (14 us) before the first count. The hold bench must start with
-       ``en`` low and vl0 at 0 V.
+     - vl0 is now a divider of the supply (see the changes below), whose
+       time constant is 0.47 us at tt and 0.60 us at ss. The sequencer must
+       still wait five vl0 time constants at ss (3 us) before the first
+       count, and the hold bench must start with ``en`` low and vl0 at 0 V.
      - Not built yet: the logic and the hold bench. Listed in the pending
        list with this rule.
    * - SR-2
@@ -157,9 +158,35 @@ simulation. Each was checked against the design as built.
      - serious
      - A fixed ring source biased from vl alone drifts with temperature, so a
        band chosen at -40 C needs vc outside the window at 105 C.
-     - The fixed source takes its current from ibias, which is flat over
-       temperature, through a PMOS diode referred to vl and bypassed to it.
-       This adds ``ibias`` to the vco's ports.
-     - A tt run at -40, 25 and 105 C in one band (see the datasheet). The
-       model's temperature ramp, passing only with vc inside the window, is
-       not built yet.
+     - The fixed source now takes its current from ibias through a PMOS diode
+       referred to vl and bypassed to it, which adds ``ibias`` to the vco's
+       ports. This does not fix the case: the current is flat, but the ring's
+       own supply node falls with temperature, so the ring still speeds up.
+     - Still open. A tt run without mismatch in one band gave 3.18 GHz at
+       -40 C, 3.73 GHz at 25 C and 4.63 GHz at 105 C at vmid, 46% over the
+       range, far beyond the control window. The model's temperature ramp is
+       not built yet. Listed in the pending list.
+
+Changes since the plan
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CH-1
+     - serious
+     - vl0 was ibias copied through an NMOS and a PMOS mirror into R_L0. Under
+       20 mV per-device offsets with the loop's seed, vl0 fell to 0.29 V and
+       the ring ran at 0.44 GHz in a middle band. The same scheme gave vmid
+       tens of millivolts of error.
+     - vl0 and vmid are dividers of the supply, exact under mismatch. vl now
+       follows the supply (0.5225 V at ss, 0.5775 V at ff), which the band
+       search and the loop absorb, and the 40 pF bypass keeps vl0 an AC
+       ground above a few hundred kHz.
+     - Ring bench range rows at every corner. Loop bench at tt with the seed.

@@ -66,3 +66,61 @@ In the behavioural loop the regulator's 2 mV drop at 2 mA moved the ring by
 0.18%, and the phase step grew to 136 ps before it settled. This is the
 preset error that the transistor loop bench avoids by presetting vc from
 open-loop runs of its own netlist and seed.
+
+Regulator reference collapsed under mismatch
+--------------------------------------------
+
+With the loop's mismatch seed, vl0 settled at 0.29 V instead of 0.55 V and the
+ring ran at 0.44 GHz in band 32. vl0 was a copy of ibias through an NMOS and a
+PMOS mirror into R_L0, and offsets of 26 and 30 mV on the two copies cut the
+current almost in half. vl0 and vmid are now resistor dividers of the supply,
+which no threshold offset moves.
+
+Pump up and down currents apart under mismatch
+----------------------------------------------
+
+With the cp bench's seed the up and down currents differed by 67 to 100%,
+because each of the four mirror devices that set the ratio moved it by 21 to
+45% on its own. Those four are now six parallel 16-fin instances each, run in
+weak inversion behind 0.12 V of source degeneration, which gives 2.7 to 5.0%
+with the same seed. Weak inversion first left the mirrors in triode, so the
+cascodes' offsets took over, and the cascodes were widened threefold.
+
+K_VCO spread over corners
+-------------------------
+
+A bare tuning PMOS gave K_VCO/f of 0.40 /V at ff and 1.66 /V at ss, because
+vl - vc lies below the pmos_lvt threshold. A 600 ohm source resistor on a wide
+device brings it to 0.82 to 0.92 /V without mismatch.
+
+Weak feed-forward cancellation
+------------------------------
+
+The first ring cancelled only 6.5 dB, because the fixed source's drain
+conductance let vl ripple through to the ring current. The ring was widened to
+run lower, and both current sources got source resistors, which gave 12 to
+13 dB in the oscillator's own test and 12.2 dB in the ff bench at tt.
+
+Bank nodes below ground
+-----------------------
+
+The nodes between the bank capacitors and their off switches floated, swung to
+-0.2 V with the ring, and turned the off switches on, so the frequency drifted.
+Each node now has a pull-up to vdd scaled to its capacitor.
+
+Operating point at ff
+---------------------
+
+At ff and -40 C the operating point of the whole loop, and of the ring bench's
+divider run, failed with NaN on every node. The benches add a 1 Gohm shunt on
+every node (``rshunt``), which draws under a nanoampere and lets source
+stepping converge.
+
+Loop run longer than planned
+----------------------------
+
+The transistor loop runs about 13 ms of CPU a time point on its 300 devices,
+twice the planned figure, and ngspice aborted with a time step too small at
+6.25 and 8 ps maximum steps, so the bench keeps 5 ps. A 1 us run took over an
+hour at tt. The run now stops 500 ns after the phase step, which the
+behavioural loop showed is enough to settle within 5 ps.
