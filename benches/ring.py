@@ -68,10 +68,12 @@ Cload_ring ring 0 2f
 """
 
 # Kick the first stage at t = 0, because from its balanced operating point a
-# slow band can take 4 ns to build up at the slow corner. The divider runs are in
-# the fastest band and start on their own; with the prescaler and counter there
-# the kicked operating point fails to converge at tt and ff.
+# slow band can take 4 ns to build up at the slow corner. The divider runs start
+# with ck held low instead: at the restorer's mid-rail operating point both
+# latches of each prescaler stage conduct, the toggle loop has only a metastable
+# DC solution, and the operating point failed to converge at tt and ff.
 KICK = ".ic v(xvco.s1)=0"
+DIVIDER_START = ".ic v(ck)=0"
 
 DIVIDER = """
 * prescaler and counter
@@ -103,7 +105,7 @@ def body(corner, with_divider):
     else:
         divider = PRESCALER_LOAD
     return FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=VMID,
-                          bands=bands, divider=divider, kick="" if with_divider else KICK)
+                          bands=bands, divider=divider, kick=DIVIDER_START if with_divider else KICK)
 
 
 def estimate(code):
@@ -127,26 +129,30 @@ def offsets(corner):
 
 
 def session(corner, name, body_text, runs, vectors, fresh=False):
-    """One ngspice session over many transients; returns each run's columns.
+    """ngspice over many transients; returns each run's columns.
 
-    With fresh, each run after the first starts from a reset circuit with its
-    offsets applied again, so its operating point does not start from the last
-    run's solution, which failed to converge at ff in the divider runs.
+    Without fresh the runs share one session. With fresh each run has its own
+    ngspice, so its operating point does not start from the last run's
+    solution, which failed to converge at ff in the divider runs.
     """
     present = set(mismatch.device_paths(corner.cells(), body_text))
     pre = ["save " + " ".join(vectors)]
     pre += [line for line in offsets(corner) if line.split("@")[1].split("[")[0] in present]
     runs = [(levels, float(f"{step:.4g}"), float(f"{stop:.4g}")) for levels, step, stop in runs]
+    text = spice.deck(corner, f"Ring bench, {name}", body_text)
+    if fresh:
+        results = [spice.run(text, f"{name}_{index}", corner.workdir, vectors=vectors,
+                             analysis=f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                             tstop=stop, pre=pre + levels)
+                   for index, (levels, step, stop) in enumerate(runs)]
+        return results
     lines = []
     for index, (levels, step, stop) in enumerate(runs):
-        if fresh and index > 0:
-            lines += ["reset"] + pre
         lines += levels
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         if index < len(runs) - 1:
             lines.append(f"wrdata {name}_{index}.dat " + " ".join(vectors))
             lines.append("destroy all")
-    text = spice.deck(corner, f"Ring bench, {name}", body_text)
     last = spice.run(text, name, corner.workdir, vectors=vectors, analysis="\n".join(lines),
                      tstop=runs[-1][2], pre=pre)
     results = []

@@ -32,7 +32,70 @@ little of it. The notch lies at f_R = sqrt(f_HF · f_LDO) = 100 MHz.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the command benches of `signoff run
+signoff/tomrel.toml` on the schematic netlists of `blocks/`, with the fixed
+mismatch seed of each bench (20 mV threshold offset, 1 sigma, on every device),
+in the CI run of commit d7f996e unless a row says otherwise. Corners are tt
+(0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C,
+R -15%, C -10%).
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 0.997 | 0.983 | FF_FMIN | ring |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 3.710 | 3.803 | FF_FMAX | ring |
+| Smallest band overlap | ≥ 5% | 12.1 | 10.1 | FF_OVERLAP | ring |
+| Ratios miscounted in the fastest band | 0 | 0 | 0 | FF_DIVERR | ring |
+| Largest band step at vmid | ≤ 4% (plan) | 3.39 | 3.58 | FF_STEP | ring |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (plan) | 1.18 | 1.04 | FF_KF | ring |
+| Pump up/down mismatch over the window | ≤ 5% | 0.49 | 1.34 | 0.45 | cp |
+| Pump mismatch with the seed (information) | | 2.7 | 5.0 | 3.3 | cp |
+| Cancellation at 100 MHz | ≥ 10 dB tt, ≥ 6 dB | 12.3 | 8.8 | 14.2 | ff |
+| Measured f_HF | 14.3 MHz (plan) | 14.0 | 11.1 | 18.3 | ff |
+LOOP_ROWS
+
+The ring bench's ff column comes from RING_FF_RUN.
+
+The rows of the loop model (phase margin, bandwidth, lock time, search
+margin, agreement), random jitter, duty cycle, the logic and its flow are not
+built yet. They stand in `signoff/pending` with their reasons, so a full run
+ends SIGNOFF OPEN.
+
+
+## Transistor loop bench
+
+The loop bench (`benches/loop.py`) runs the whole IP as transistors at
+N = 32 with ff_en high, hold low and the loop's fixed mismatch seed. It first
+finds the band nearest 3.2 GHz at vmid by a binary search of open-loop runs,
+as the band search logic will. Two short open-loop runs of the same netlist
+and seed, with vc forced to 0.30 and 0.35 V, then give the vc that makes
+3.2 GHz and the time of the divider's first edge. The closed loop starts from
+that vc on the filter, its R1-C1 node preset to the same voltage, and a
+reference whose edges arrive 50 ps behind the feedback edges. The run stops
+50 reference cycles after the step. The bench prints the spread of the phase
+error over the last 20 cycles (`lock_error_ps`), the first reference spur at
+clkout over the same cycles, the supply power of the IP with the clock-tree
+load, the preset's frequency error and the run's CPU seconds.
+
+CPU_TABLE
+
+The transistor loop runs for more than 30 minutes at each corner, so the
+specification's fallback for such corners (a settling run with behavioural
+ring and dividers fitted at that corner, and ten reference cycles on
+transistors) applies. It is not built yet and stands in the pending list.
+The behavioural models of the ring and dividers are in `benches/behavioural/`.
+
+## Development loop
+
+`benches/behavioural/` holds a loop with every block behavioural and
+`swap.py`, which closes it at tt with any of pfd, cp, lpf and ldo on
+transistors. The loop was closed this way with the phase detector, then the
+pump, then the filter on transistors, each settling to under 1 ps of spread
+over the last 20 cycles of a 1.2 us run. With the regulator on transistors
+too, trap integration stopped with a time step too small, and a gear run
+settled only to a 12 ps spread in 1.2 us, because the behavioural ring was
+preset for vl = 0.550 V while that regulator gave 0.547 V, a 0.27% frequency
+error. The transistor loop bench avoids such an error by presetting from its
+own open-loop runs.
 
 ## Commands
 
