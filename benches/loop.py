@@ -216,7 +216,7 @@ def main():
     ref_delay = 0.5 * (r1["ref_delay"] + r2["ref_delay"])
 
     print(f"  closed loop from vc = {vc_preset:.4f} V", file=sys.stderr)
-    columns, tstop = closed_loop(corner, band, vc_preset, first_fb, ref_delay)
+    columns, _ = closed_loop(corner, band, vc_preset, first_fb, ref_delay)
     t = columns["time"]
     half = corner.vdd / 2
     ref = measure.rising_edges(t, columns["v(refclk)"], half)
@@ -225,11 +225,13 @@ def main():
     _, errors = measure.phase_errors(ref, fb)
     lock = measure.lock_error(errors, LOCK_CYCLES)
 
-    t_from = tstop - LOCK_CYCLES / F_REF
+    # ngspice may end a few femtoseconds short of tstop, so the window ends at the last point
+    t_end = t[-1]
+    t_from = t_end - LOCK_CYCLES / F_REF
     out = measure.rising_edges(t, columns["v(clkout)"], half)
     out = out[out > t_from]
     spur = measure.spur_dbc(out, F_REF, F_TARGET)
-    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, tstop)
+    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t_end)
 
     ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
     early = ck[(ck > first_fb - 1 / F_REF) & (ck < first_fb)]

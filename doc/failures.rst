@@ -124,3 +124,26 @@ twice the planned figure, and ngspice aborted with a time step too small at
 6.25 and 8 ps maximum steps, so the bench keeps 5 ps. A 1 us run took over an
 hour at tt. The run now stops 500 ns after the phase step, which the
 behavioural loop showed is enough to settle within 5 ps.
+
+Transistor loop not settled at the end of its run
+-------------------------------------------------
+
+In the first complete loop runs (CI run of commit d7f996e) the phase error
+still spanned 26.8 ps at tt and 22.4 ps at ss over the last 20 cycles, 500 ns
+after the step, against 5 ps. The ring was still drifting when the loop
+started, so the preset was 0.18% off at tt and 0.09% at ss against the 0.03%
+the plan asks, and the error first grew to 60 to 80 ps before the loop pulled
+it in at about 1.3 ps a cycle. An open-loop run drifted 0.4% over its first
+30 ns, most likely as the fixed-source bias, bypassed to vl by 10 pF, settles
+after the start kick. Not fixed yet: the next steps are a faster-settling
+bias node, or a preset taken where the loop starts, and a run long enough for
+the tail.
+
+Loop bench stopped on its own power window
+------------------------------------------
+
+The first complete tt loop run ended with an error in its own measurement,
+because ngspice stopped a few femtoseconds short of the requested stop time
+and the power window ended at the stop time. The window now ends at the last
+time point. The tt figures of that run were computed afterwards from its saved
+waveforms with the corrected code.

@@ -41,19 +41,28 @@ R -15%, C -10%).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 0.997 | 0.983 | FF_FMIN | ring |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 3.710 | 3.803 | FF_FMAX | ring |
-| Smallest band overlap | ≥ 5% | 12.1 | 10.1 | FF_OVERLAP | ring |
-| Ratios miscounted in the fastest band | 0 | 0 | 0 | FF_DIVERR | ring |
-| Largest band step at vmid | ≤ 4% (plan) | 3.39 | 3.58 | FF_STEP | ring |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (plan) | 1.18 | 1.04 | FF_KF | ring |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 0.997 | 0.983 | 1.079 | ring |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 3.710 | 3.803 | 3.767 | ring |
+| Smallest band overlap | ≥ 5% | 12.1 | 10.1 | 13.3 | ring |
+| Ratios miscounted in the fastest band | 0 | 0 | 0 | 0 | ring |
+| Largest band step at vmid | ≤ 4% (plan) | 3.39 | 3.58 | 3.04 | ring |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (plan) | 1.18 | 1.04 | 1.28 | ring |
 | Pump up/down mismatch over the window | ≤ 5% | 0.49 | 1.34 | 0.45 | cp |
 | Pump mismatch with the seed (information) | | 2.7 | 5.0 | 3.3 | cp |
 | Cancellation at 100 MHz | ≥ 10 dB tt, ≥ 6 dB | 12.3 | 8.8 | 14.2 | ff |
 | Measured f_HF | 14.3 MHz (plan) | 14.0 | 11.1 | 18.3 | ff |
-LOOP_ROWS
+| Spur at 3.2 GHz, N = 32 | ≤ -35 dBc at ss | -53.5 | -49.0 | -38.8 | loop |
+| Power, clock-tree load included | ≤ 14 mW at tt | 2.53 | 2.18 | 2.96 | loop |
+| Lock: phase error spread, last 20 cycles | ≤ 5 ps | 26.8 | 22.4 | 139 | loop |
+| Preset frequency error | 0.03% (plan) | -0.18 | -0.09 | -0.33 | loop |
+| Open-loop K_VCO in the loop's band | | 2.55 GHz/V | 2.58 GHz/V | 2.19 GHz/V | loop |
 
-The ring bench's ff column comes from RING_FF_RUN.
+The ring rows come from `signoff sim signoff/tomrel.toml ring` at each corner on
+commit 2b4c4bf, whose divider runs start with ck held low. In the CI run of
+d7f996e the ring bench stopped at ff, where a divider run's operating point did
+not converge. K_VCO/f is above the plan's 0.8 to 1.0 /V at tt and ff because
+the ring seed moves the fixed source's current by about 20% (see the pending
+list).
 
 The rows of the loop model (phase margin, bandwidth, lock time, search
 margin, agreement), random jitter, duty cycle, the logic and its flow are not
@@ -76,7 +85,23 @@ error over the last 20 cycles (`lock_error_ps`), the first reference spur at
 clkout over the same cycles, the supply power of the IP with the clock-tree
 load, the preset's frequency error and the run's CPU seconds.
 
-CPU_TABLE
+The loop figures come from the CI run of commit d7f996e. At tt and ff the
+bench stopped in its own power window after the simulation had ended (see
+`doc/failures.rst`), so their figures were computed from that run's saved
+waveforms with the corrected measurement code. At ff the divider's first edge
+was predicted 0.6 ns off, so that run started with a 622 ps phase error
+instead of 50 ps. The loop does not yet settle
+within 5 ps in the 500 ns after the step, at any corner run so far, and the
+lock rows stand in the pending list with the reason.
+
+| Corner | Whole loop bench, wall time | Closed-loop run | CPU |
+|---|---|---|---|
+| tt | 55 min | 40 min | not printed (the bench stopped before its last line) |
+| ss | 47 min | 34 min | 2764 s |
+| ff | 64 min | 46 min | not printed (as at tt) |
+
+Each time is for one ngspice thread on a machine running the three corners
+and the other benches side by side.
 
 The transistor loop runs for more than 30 minutes at each corner, so the
 specification's fallback for such corners (a settling run with behavioural
