@@ -119,11 +119,16 @@ stepping converge.
 Loop run longer than planned
 ----------------------------
 
-The transistor loop runs about 13 ms of CPU a time point on its 300 devices,
-twice the planned figure, and ngspice aborted with a time step too small at
-6.25 and 8 ps maximum steps, so the bench keeps 5 ps. A 1 us run took over an
-hour at tt. The run now stops 500 ns after the phase step, which the
-behavioural loop showed is enough to settle within 5 ps.
+The closed-loop run of the transistor loop took 34 to 46 minutes of wall time
+for 520 ns, about 104,000 time points at the 5 ps maximum step on 300
+devices, or about 65 us a device and time point with the three corners running
+side by side, against the 25 us planned. In runs without ``chgtol=1e-18``, ngspice
+aborted with a time step too small at 6.25 and 8 ps maximum steps, so the bench
+keeps 5 ps and the tighter tolerance. A 1 us
+run took over 90 minutes at tt and was stopped by the bench's time limit. The
+run now stops 500 ns after the phase step, which the behavioural loop showed is
+enough to settle within 5 ps, and the two-run fallback for slow corners is not
+built yet.
 
 Transistor loop not settled at the end of its run
 -------------------------------------------------
@@ -132,7 +137,7 @@ In the first complete loop runs (CI run of commit d7f996e) the phase error
 still spanned 26.8 ps at tt and 22.4 ps at ss over the last 20 cycles, 500 ns
 after the step, against 5 ps. The ring was still drifting when the loop
 started, so the preset was 0.18% off at tt and 0.09% at ss against the 0.03%
-the plan asks, and the error first grew to 60 to 80 ps before the loop pulled
+that the architecture's loop bench asks, and the error first grew to 60 to 80 ps before the loop pulled
 it in at about 1.3 ps a cycle. An open-loop run drifted 0.4% over its first
 30 ns, most likely as the fixed-source bias, bypassed to vl by 10 pF, settles
 after the start kick. Not fixed yet: the next steps are a faster-settling

@@ -45,22 +45,22 @@ R -15%, C -10%).
 | Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 3.710 | 3.803 | 3.767 | ring |
 | Smallest band overlap | ≥ 5% | 12.1 | 10.1 | 13.3 | ring |
 | Ratios miscounted in the fastest band | 0 | 0 | 0 | 0 | ring |
-| Largest band step at vmid | ≤ 4% (plan) | 3.39 | 3.58 | 3.04 | ring |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (plan) | 1.18 | 1.04 | 1.28 | ring |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.39 | 3.58 | 3.04 | ring |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (architecture) | 1.18 | 1.04 | 1.28 | ring |
 | Pump up/down mismatch over the window | ≤ 5% | 0.49 | 1.34 | 0.45 | cp |
 | Pump mismatch with the seed (information) | | 2.7 | 5.0 | 3.3 | cp |
 | Cancellation at 100 MHz | ≥ 10 dB tt, ≥ 6 dB | 12.3 | 8.8 | 14.2 | ff |
-| Measured f_HF | 14.3 MHz (plan) | 14.0 | 11.1 | 18.3 | ff |
+| Measured f_HF | 14.3 MHz (architecture) | 14.0 | 11.1 | 18.3 | ff |
 | Spur at 3.2 GHz, N = 32 | ≤ -35 dBc at ss | -53.5 | -49.0 | -38.8 | loop |
 | Power, clock-tree load included | ≤ 14 mW at tt | 2.53 | 2.18 | 2.96 | loop |
 | Lock: phase error spread, last 20 cycles | ≤ 5 ps | 26.8 | 22.4 | 139 | loop |
-| Preset frequency error | 0.03% (plan) | -0.18 | -0.09 | -0.33 | loop |
+| Preset frequency error | 0.03% (architecture) | -0.18 | -0.09 | -0.33 | loop |
 | Open-loop K_VCO in the loop's band | | 2.55 GHz/V | 2.58 GHz/V | 2.19 GHz/V | loop |
 
 The ring rows come from `signoff sim signoff/tomrel.toml ring` at each corner on
 commit 2b4c4bf, whose divider runs start with ck held low. In the CI run of
 d7f996e the ring bench stopped at ff, where a divider run's operating point did
-not converge. K_VCO/f is above the plan's 0.8 to 1.0 /V at tt and ff because
+not converge. K_VCO/f is above the architecture's 0.8 to 1.0 /V at tt and ff because
 the ring seed moves the fixed source's current by about 20% (see the pending
 list).
 
