@@ -64,11 +64,13 @@ not converge. K_VCO/f is above the architecture's 0.8 to 1.0 /V at tt and ff bec
 the ring seed moves the fixed source's current by about 20% (see the pending
 list).
 
-The rows of the loop model (phase margin, bandwidth, lock time, search
-margin, agreement), random jitter, duty cycle, the logic and its flow are not
-built yet. They stand in `signoff/pending` with their reasons, so a full run
-ends SIGNOFF OPEN.
-
+The lock rows are measured and not met. The rows of the loop model (phase
+margin, bandwidth, lock time, search margin, agreement), random jitter, duty
+cycle, the logic and its flow are not built yet. All of them stand in
+`signoff/pending` with their reasons, so the design is not signed off, and a
+full run ends SIGNOFF OPEN at best. The prescaler is a static master-slave
+divider rather than the specification's TSPC divider, which is also listed
+there.
 
 ## Transistor loop bench
 
@@ -90,9 +92,9 @@ bench stopped in its own power window after the simulation had ended (see
 `doc/failures.rst`), so their figures were computed from that run's saved
 waveforms with the corrected measurement code. At ff the divider's first edge
 was predicted 0.6 ns off, so that run started with a 622 ps phase error
-instead of 50 ps. The loop does not yet settle
-within 5 ps in the 500 ns after the step, at any corner run so far, and the
-lock rows stand in the pending list with the reason.
+instead of 50 ps. The loop does not yet settle within 5 ps in the 500 ns
+after the step at any corner run so far, and the lock rows stand in the
+pending list with the reason.
 
 | Corner | Whole loop bench, wall time | Closed-loop run | CPU |
 |---|---|---|---|
@@ -108,6 +110,8 @@ specification's fallback for such corners (a settling run with behavioural
 ring and dividers fitted at that corner, and ten reference cycles on
 transistors) applies. It is not built yet and stands in the pending list.
 The behavioural models of the ring and dividers are in `benches/behavioural/`.
+Their parameters are still the architecture's nominal values, not yet fitted
+to the ring bench.
 
 ## Development loop
 
@@ -119,8 +123,9 @@ over the last 20 cycles of a 1.2 us run. With the regulator on transistors
 too, trap integration stopped with a time step too small, and a gear run
 settled only to a 12 ps spread in 1.2 us, because the behavioural ring was
 preset for vl = 0.550 V while that regulator gave 0.547 V, a 0.27% frequency
-error. The transistor loop bench avoids such an error by presetting from its
-own open-loop runs.
+error. The transistor loop bench presets from its own open-loop runs for this
+reason, but the ring's drift after its start still leaves that preset 0.09 to
+0.33% off.
 
 ## Commands
 
