@@ -15,7 +15,9 @@ F_REF = 100e6
 VC_HOLD = 0.325
 INJECT_AMPS = 0.35e-6
 INJECT_OHMS = 1e6
-BAND = (0, 1, 1, 0, 0, 0)
+F_TARGET = 3.2e9
+SEARCH_STOP = 14e-9
+SEARCH_SETTLED = 6e-9
 STEP = 6e-12
 SETTLE = 60e-9
 PERIODS = 20
@@ -49,9 +51,9 @@ def ff_en_levels(corner, mode):
             (TOGGLE_RISE, 0), (TOGGLE_RISE + edge, high)]
 
 
-def body(corner, mode, inject):
+def body(corner, mode, inject, code=0):
     """Regulator, filter and ring with the ring current metered and sensed."""
-    band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * level:.6g}" for bit, level in enumerate(BAND))
+    band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
     amplitude = INJECT_AMPS * INJECT_OHMS if inject else 0.0
 
     return f"""
@@ -103,9 +105,9 @@ def sense_gain():
     return abs(np.linalg.solve(admittance, [1, 0, 0])[2])
 
 
-def transient(corner, mode, inject, stop, alters):
-    text = spice.deck(corner, f"ff bench, ff_en {mode}", body(corner, mode, inject))
-    return spice.run(text, f"ff_{mode}", corner.workdir,
+def transient(corner, mode, inject, stop, alters, code, name=None):
+    text = spice.deck(corner, f"ff bench, ff_en {mode}", body(corner, mode, inject, code))
+    return spice.run(text, name or f"ff_{mode}", corner.workdir,
                      vectors=["v(s3)", "v(vc)", "v(vl)", "v(ring)", "v(ffx)"],
                      analysis=f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                      tstop=stop, pre=alters)
@@ -127,16 +129,35 @@ def main():
     stop = SETTLE + PERIODS / F_REF
     gain = sense_gain()
 
+    # Take the band nearest 3.2 GHz at vmid, by the binary search the logic uses
+    results = {}
+
+    def search_frequency(trial):
+        if trial not in results:
+            columns = transient(corner, "on", False, SEARCH_STOP, alters, trial, f"ff_band_{trial}")
+            results[trial] = ring_frequency(columns, SEARCH_SETTLED)
+            print(f"band {trial}: {results[trial] / 1e9:.4f} GHz", file=sys.stderr, flush=True)
+        return results[trial]
+
+    code = 0
+    for bit in reversed(range(6)):
+        if search_frequency(code | 1 << bit) >= F_TARGET:
+            code |= 1 << bit
+    if code < 63 and abs(search_frequency(code + 1) - F_TARGET) < abs(search_frequency(code) - F_TARGET):
+        code += 1
+
     # Measure the ring current ripple in each mode
     ripple = {}
     for mode in ("on", "off"):
         print(f"ripple run, feed-forward {mode}", file=sys.stderr, flush=True)
-        columns = transient(corner, mode, True, stop, alters)
+        columns = transient(corner, mode, True, stop, alters, code)
         t = columns["time"]
         current = tone.amplitude(t, columns["v(s3)"], F_REF, PERIODS) / gain
         vc = tone.amplitude(t, columns["v(vc)"], F_REF, PERIODS)
         ring = ring_frequency(columns, SETTLE)
         ripple[mode] = current
+        if mode == "on":
+            ripple_ring = ring
         settled = t >= SETTLE
         print(f"  ring {ring / 1e9:.3f} GHz, vl {columns['v(vl)'][settled].mean():.4f} V, "
               f"ring current {columns['v(s3)'][settled].mean():.4f} mA, "
@@ -148,7 +169,7 @@ def main():
     # Find the high-pass corner of C_HF into R_HF and vl0
     print("high-pass run", file=sys.stderr, flush=True)
     text = spice.deck(corner, "ff bench, high-pass path",
-                      body(corner, "on", False).replace(f"dc {VC_HOLD} sin", f"dc {VC_HOLD} ac 1 sin"))
+                      body(corner, "on", False, code).replace(f"dc {VC_HOLD} sin", f"dc {VC_HOLD} ac 1 sin"))
     columns = spice.run(text, "ff_hf", corner.workdir,
                         vectors=["vr(ffx)", "vi(ffx)", "vr(vc)", "vi(vc)"],
                         analysis="ac dec 100 1e5 1e9", pre=alters)
@@ -160,7 +181,7 @@ def main():
 
     # Toggle ff_en with vc floating on the bench source, as in lock
     print("toggle run", file=sys.stderr, flush=True)
-    columns = transient(corner, "toggle", False, TOGGLE_STOP, alters)
+    columns = transient(corner, "toggle", False, TOGGLE_STOP, alters, code)
     t = columns["time"]
 
     # Average over SMOOTH on a quarter-step grid to remove the ring ripple
@@ -169,6 +190,8 @@ def main():
                         for name in ("v(vc)", "v(vl)"))
 
     # Report
+    print(f"band = {code}")
+    print(f"ring_ghz = {ripple_ring / 1e9:.4f}")
     print(f"cancel_db = {measure.cancel_db(off=ripple['off'], on=ripple['on']):.2f}")
     print(f"fhf_mhz = {fhf / 1e6:.3f}")
     print(f"toggle_vc_mv = {vc_move * 1e3:.3f}")

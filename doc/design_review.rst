@@ -162,9 +162,10 @@ simulation. Each was checked against the design as built.
        referred to vl and bypassed to it, which adds ``ibias`` to the vco's
        ports. This does not fix the case: the current is flat, but the ring's
        own supply node falls with temperature, so the ring still speeds up.
-     - Still open. A tt run without mismatch in one band gave 3.18 GHz at
-       -40 C, 3.73 GHz at 25 C and 4.63 GHz at 105 C at vmid, 46% over the
-       range, far beyond the control window. The model's temperature ramp is
+     - Still open. A development deck at tt without mismatch, run outside CI
+       on the ring before its band re-centring, gave 3.18 GHz at -40 C,
+       3.73 GHz at 25 C and 4.63 GHz at 105 C at vmid in one band, 46% over
+       the range, far beyond the control window. The model's temperature ramp is
        not built yet. Listed in the pending list.
 
 Changes since the plan
@@ -182,8 +183,9 @@ Changes since the plan
    * - CH-1
      - serious
      - vl0 was ibias copied through an NMOS and a PMOS mirror into R_L0. Under
-       20 mV per-device offsets with the loop's seed, vl0 fell to 0.29 V and
-       the ring ran at 0.44 GHz in a middle band. The same scheme gave vmid
+       20 mV per-device offsets with the loop's seed, the loop bench's first
+       open-loop run at tt showed vl0 at 0.29 V and the ring at 0.44 GHz in
+       band 32. The same scheme gave vmid
        tens of millivolts of error.
      - vl0 and vmid are dividers of the supply, exact under mismatch. vl now
        follows the supply (0.5225 V at ss, 0.5775 V at ff), which the band

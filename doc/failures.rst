@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the design was built is kept here with its cause and
-its fix.
+its fix. Unless a section names a CI run, its figures come from development
+decks of the block at the corner named, run outside CI on the block as it
+stood before the fix.
 
 TSPC prescaler would not simulate
 ---------------------------------

@@ -49,7 +49,7 @@ R -15%, C -10%).
 | K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (architecture) | 1.18 | 1.04 | 1.28 | ring |
 | Pump up/down mismatch over the window | ≤ 5% | 0.49 | 1.34 | 0.45 | cp |
 | Pump mismatch with the seed (information) | | 2.7 | 5.0 | 3.3 | cp |
-| Cancellation at 100 MHz | ≥ 10 dB tt, ≥ 6 dB | 12.3 | 8.8 | 14.2 | ff |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 12.3 | 8.8 | 14.2 | ff |
 | Measured f_HF | 14.3 MHz (architecture) | 14.0 | 11.1 | 18.3 | ff |
 | Spur at 3.2 GHz, N = 32 | ≤ -35 dBc at ss | -53.5 | -49.0 | -38.8 | loop |
 | Power, clock-tree load included | ≤ 14 mW at tt | 2.53 | 2.18 | 2.96 | loop |
@@ -60,7 +60,11 @@ R -15%, C -10%).
 The ring rows come from `signoff sim signoff/tomrel.toml ring` at each corner on
 commit 2b4c4bf, whose divider runs start with ck held low. In the CI run of
 d7f996e the ring bench stopped at ff, where a divider run's operating point did
-not converge. K_VCO/f is above the architecture's 0.8 to 1.0 /V at tt and ff because
+not converge. The ff rows come from `signoff sim signoff/tomrel.toml ff` at
+each corner on the commit after 1ea46c3, whose bench searches for the band
+nearest 3.2 GHz at vmid (bands 17, 13 and 25, ring at 3.19, 3.23 and
+3.18 GHz); the CI run of d7f996e had measured in a fixed band at 3.9 to
+4.8 GHz and gave the same cancellation within 0.05 dB. K_VCO/f is above the architecture's 0.8 to 1.0 /V at tt and ff because
 the ring seed moves the fixed source's current by about 20% (see the pending
 list).
 
