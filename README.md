@@ -61,7 +61,7 @@ The ring rows come from `signoff sim signoff/tomrel.toml ring` at each corner on
 commit 2b4c4bf, whose divider runs start with ck held low. In the CI run of
 d7f996e the ring bench stopped at ff, where a divider run's operating point did
 not converge. The ff rows come from `signoff sim signoff/tomrel.toml ff` at
-each corner on the commit after 1ea46c3, whose bench searches for the band
+each corner on commit 5864f10, whose bench searches for the band
 nearest 3.2 GHz at vmid (bands 17, 13 and 25, ring at 3.19, 3.23 and
 3.18 GHz); the CI run of d7f996e had measured in a fixed band at 3.9 to
 4.8 GHz and gave the same cancellation within 0.05 dB. K_VCO/f is above the architecture's 0.8 to 1.0 /V at tt and ff because
