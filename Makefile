@@ -3,19 +3,20 @@
 PYTHON ?= python3
 CONFIG := signoff/tomrel.toml
 CORNER ?= tt
+OUT ?= build/bench
 
-.PHONY: all sim test unit signoff bench behavioural clean
+.PHONY: all sim test unit signoff bench behavioural loop-long hold logic clean
 
 all:
-	@echo "Nothing to compile: the blocks are SPICE and the benches Python."
+	@echo "Nothing to compile: the blocks are SPICE, the benches Python, and the logic benches build their own."
 
 # Loop bench at one corner
 sim:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(OUT)/loop_$(CORNER)
 
 # Any bench at one corner, for example make bench BENCH=ring CORNER=ss
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out $(OUT)/$(BENCH)_$(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +25,10 @@ signoff:
 	signoff run $(CONFIG)
 
 test: all unit signoff
+
+# Whole transistor loop from the settled state at tt, a 50 ps step, 1.2 us
+loop-long:
+	signoff sim benches/loop_long.toml long --corner tt -j 1 --out $(OUT)/loop_long
 
 # Development loop with every block behavioural
 behavioural:

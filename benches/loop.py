@@ -1,6 +1,7 @@
 # Transistor loop bench
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -17,26 +18,56 @@ F_REF = 100e6
 F_TARGET = 3.2e9
 RATIO_CODE = 4                    # M = 8, N = 32
 N_DIV = 4 * (RATIO_CODE + 4)
-VMID = 0.325
-VC_PRESET = (0.30, 0.35)          # open-loop points around vmid
-PHASE_STEP = 50e-12
-T_RELEASE = 12e-9                 # divider reset release
-RING_SETTLED = 8e-9               # ring and regulator settled after the kick
-SEARCH_STOP = 16e-9               # band search runs
-CYCLES_AFTER_STEP = 50
+T_REF = 1 / F_REF
+
+# open-loop runs on the regulator, filter and ring
+SEARCH_SETTLE = 8e-9
+SEARCH_STOP = 14e-9
+FIRST_SETTLE = 60e-9              # six bank-node time constants from the operating point
+WARM_SETTLE = 25e-9               # after a step of vc from a settled state
+MEASURE = 15e-9
+VC_STEP = 0.015
+FFX_PERTURB = 0.5e-6              # current into ffx for the ring's gain from vl
+OPEN_STEP = 2e-12
+
+# settling run with the fitted ring
+SETTLE_STEP = 50e-12              # reference behind the feedback edges
+FIRST_FB = 3e-9
+SETTLE_TAUS = 4.0
+SETTLE_MAX_STEP = 100e-12
 LOCK_CYCLES = 20
-MAX_STEP = 5e-12                  # over 60 points a ring cycle
-RING_KICK = "xpll.xvco.s1"        # first stage output, pulled low at the start
-FILTER_C1 = "xpll.xlpf.nc1"       # R1-C1 node of the loop filter
+
+# ten cycles on transistors
+T_RELEASE = 1e-9
+CHECK_CYCLES = 10
+CHECK_STEP = 4e-12                # small enough to stay within 5 ps of settled
+SIGN_DEAD_BAND = 1e-12
+SPREAD_LIMIT = 5e-12
+MAX_STEP = 5e-12
+
+# long transistor settle
+LONG_STEP = 50e-12
+LONG_CYCLES = 120
+
+# filter at nominal spread
+R1 = 7.5e3
+C1 = 60e-12
 
 # The PFD's set nodes are dynamic and have no DC value of their own, so the
 # operating point starts them precharged, as they are between edges.
 PFD_SET = ("xpll.xpfd.xup.set", "xpll.xpfd.xdn.set")
+FILTER_C1 = "xpll.xlpf.nc1"
+RING_KICK = "xpll.xvco.s1"
+SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
 
 # ngspice's default charge tolerance exceeds the charge on the smallest nodes,
 # and trap then rings on the reference input. At ff the operating point only
 # converges with a 1 Gohm shunt on every node, which draws under a nanoampere.
 OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9"
+
+# The settling run steps up to 100 ps between edges, where the default
+# truncation tolerance stalled the step at the reference input.
+SETTLE_OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9 trtol=1"
 
 FIXTURE = """
 * supplies: the IP's own, and the bench's for its drivers
@@ -56,8 +87,75 @@ Rtree clkout tree 25
 Ctree_far tree 0 0.7p
 """
 
+PORTS = ("vdd 0 refclk ibias band0 band1 band2 band3 band4 band5 ratio0 ratio1 ratio2 "
+         "ff_en hold en oe divrstb clkout fbclk")
 
-def levels(band):
+
+class Top:
+    """The top level's header and instance lines, to be rewired for each run."""
+
+    def __init__(self):
+        text = (ROOT / "blocks" / "tomrel_pll.sp").read_text()
+        lines, header, self.instances = [], None, {}
+        for raw in text.splitlines():
+            line = raw.split(" $ ")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.lstrip().startswith("+") and lines:
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line.strip())
+        for line in lines:
+            head = line.split()[0].lower()
+            if head == ".subckt":
+                header = line
+            elif head.startswith("x"):
+                self.instances[head] = line
+        if header is None or not self.instances:
+            raise spice.SimulationError("blocks/tomrel_pll.sp has no subcircuit")
+        self.header = header
+
+    def line(self, name, **rename):
+        words = self.instances[name].split()
+        return " ".join([words[0]] + [rename.get(word, word) for word in words[1:-1]] + [words[-1]])
+
+    def text(self, body_lines):
+        return "\n".join([self.header, *body_lines, ".ends tomrel_pll", ""])
+
+
+def open_top(top, dividers=False, vmid_only=False):
+    """Regulator, filter and ring, with vc forced inside so every net keeps its loop name."""
+    lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xlpf")]
+    if vmid_only:
+        lines = [top.line("xlpf"), "Rvl0_tie vl0 vss 1meg", "Rffx_tie ffx vl0 1meg"]
+        return top.text(lines + ["Rfb_tie fbclk vss 1meg", "Rclk_tie clkout vss 1meg"])
+    lines += [top.line("xvco"), "Vvc_force vc vss {vc_force}", "Iffx_inject vss ffx {ffx_inject}"]
+    if dividers:
+        lines += [top.line("xpre"), top.line("xcnt")]
+    else:
+        lines += ["Cload_ck ck vss 1.5f", "Rfb_tie fbclk vss 1meg"]
+    return top.text(lines + ["Rclk_tie clkout vss 1meg"])
+
+
+def fitted_top(top):
+    """Transistor phase detector, pump, filter and regulator around the fitted ring."""
+    lines = [top.line(name) for name in ("xldo", "xlpf", "xpfd", "xcp")]
+    lines += ["Xvco vl vc fbclk vdd vss ring_divider_fit fnom={fnom} ndiv={ndiv} f0={f0} "
+              "vc0={vc0} vl0={vlnom} kvc={kvc} kvc2={kvc2} kvl={kvl} i0={i0} gvc={gvc} "
+              "gvl={gvl} cgate={cgate}",
+              "Rclk_tie clkout vss 1meg"]
+    return top.text(lines)
+
+
+def transistor_top(top):
+    """The whole loop, with a zero-volt probe on the pump's output current."""
+    lines = []
+    for name, line in top.instances.items():
+        lines.append(top.line(name, vc="vc_pump") if name == "xcp" else line)
+    return top.text(lines + ["Vpump_probe vc_pump vc 0"])
+
+
+def levels(band, hold=False, divrstb_release=None):
     lines = []
     for bit in range(6):
         level = "{vdd}" if band >> bit & 1 else "0"
@@ -67,8 +165,12 @@ def levels(band):
         lines.append(f"Vratio{bit} ratio{bit} 0 {level}")
     for name in ("ff_en", "en", "oe"):
         lines.append(f"V{name} {name} 0 {{vdd}}")
-    lines.append("Vhold hold 0 0")
-    lines.append(f"Vdivrstb divrstb 0 PWL(0 0 {T_RELEASE:.4g} 0 {T_RELEASE + 20e-12:.4g} {{vdd}})")
+    lines.append(f"Vhold hold 0 {'{vdd}' if hold else '0'}")
+    if divrstb_release is None:
+        lines.append("Vdivrstb divrstb 0 0")
+    else:
+        edge = divrstb_release + 20e-12
+        lines.append(f"Vdivrstb divrstb 0 PWL(0 0 {divrstb_release:.4g} 0 {edge:.4g} {{vdd}})")
     return "\n".join(lines)
 
 
@@ -77,180 +179,345 @@ def ref_source(edges, tstop):
     points = [(0.0, 0.0)]
     half = 0.5 / F_REF
     for edge in edges:
-        if edge - 10e-12 <= points[-1][0] or edge + half + 10e-12 > tstop + half:
+        if edge - 10e-12 <= points[-1][0] or edge > tstop:
             continue
         points += [(edge - 10e-12, 0.0), (edge + 10e-12, "vdd"),
                    (edge + half - 10e-12, "vdd"), (edge + half + 10e-12, 0.0)]
     if len(points) == 1:
         points.append((tstop, 0.0))
-    text = " ".join(f"{t:.6e} {{vdd}}" if v == "vdd" else f"{t:.6e} 0" for t, v in points)
+    text = " ".join(f"{t:.9e} {{vdd}}" if v == "vdd" else f"{t:.9e} 0" for t, v in points)
     return f"Vref refsrc 0 PWL({text})"
 
 
-PORTS = ("vdd 0 refclk ibias band0 band1 band2 band3 band4 band5 ratio0 ratio1 ratio2 "
-         "ff_en hold en oe divrstb clkout fbclk")
+def initial(values):
+    """One .ic line from a mapping of net to voltage."""
+    if not values:
+        return ""
+    return ".ic " + " ".join(f"v({net})={value:.9g}" for net, value in values.items())
 
 
-def top_text(open_loop):
-    text = (ROOT / "blocks" / "tomrel_pll.sp").read_text()
-    if open_loop:
-        # Bring vc out as a port so the bench can force it; the instance paths,
-        # and so every device's mismatch, stay those of the closed loop.
-        text = text.replace(".subckt tomrel_pll ", ".subckt tomrel_pll_open vc ", 1)
-        text = text.replace(".ends tomrel_pll", ".ends tomrel_pll_open")
-    return text
+class Loop:
+    def __init__(self, corner):
+        self.corner = corner
+        self.top = Top()
+        self.cells = corner.cells()
+        self.runs = 0
+        self.top_path = corner.workdir / "tomrel_top.sp"
+        self.fit_model = ROOT / "benches" / "behavioural" / "ring_divider_fit.sp"
+
+    def simulate(self, name, top_text, body, analysis, vectors, tstop=None, snapshot=(), params=None,
+                 options=OPTIONS):
+        """One ngspice run of a rewired top; returns its columns and the last value of each snapshot net."""
+        top_path = self.corner.workdir / f"{name}_top.sp"
+        top_path.write_text(top_text)
+        lines = [FIXTURE, spice.ibias_source("ibias", self.corner), body, options]
+        if params:
+            lines.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+        body_text = "\n".join(lines)
+        includes = [top_path, self.fit_model]
+        text = spice.deck(self.corner, name, body_text, extra_includes=includes)
+        paths = mismatch.device_paths(self.cells + self.fit_model.read_text() + top_text, body_text)
+        pre = ["set numdgt=10", "save " + " ".join(list(vectors) + [f"v({net})" for net in snapshot])]
+        pre += mismatch.alter_lines(paths, SEED, self.corner.sigma_vt)
+        post = [f"print v({net})[length(time)-1]" for net in snapshot]
+        columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
+                            analysis=analysis, pre=pre, post=post)
+        self.runs += 1
+        last = {}
+        if snapshot:
+            log = (self.corner.workdir / f"{name}.log").read_text(errors="replace")
+            for net in snapshot:
+                match = re.search(rf"^v\({re.escape(net)}\)\[length\(time\)-1\]\s*=\s*(\S+)", log,
+                                  re.MULTILINE | re.IGNORECASE)
+                if not match:
+                    raise spice.SimulationError(f"{name}: no final value of {net}")
+                last[net] = float(match.group(1))
+        return columns, last
+
+    # Open loop
+
+    def vmid(self):
+        """The filter's own vmid: the buffer output on vc with hold high."""
+        body = "\n".join([levels(0, hold=True), "Vref refsrc 0 0", f"Xpll {PORTS} tomrel_pll"])
+        columns, _ = self.simulate("vmid", open_top(self.top, vmid_only=True), body,
+                                   "tran 1n 20n 0 1n", ["v(xpll.vc)"], tstop=20e-9)
+        return float(columns["v(xpll.vc)"][-1])
+
+    def open_run(self, name, band, vc, stop, settle, start=None, ffx_inject=0.0, dividers=False,
+                 release=None, snapshot=True):
+        """Ring frequency, regulator output and ring current with vc forced."""
+        nets = self.ring_nets() if snapshot else ()
+        ic = dict(start or {})
+        ic.pop("xpll.vc", None)
+        if not start:
+            ic[RING_KICK] = 0.0
+        if dividers:
+            ic.update(self.divider_start())
+        body = "\n".join([levels(band, divrstb_release=release), "Vref refsrc 0 0",
+                          f"Xpll {PORTS} tomrel_pll", initial(ic)])
+        vectors = ["v(xpll.ring)", "v(xpll.vl)", "i(v.xpll.vring_meter)"]
+        if dividers:
+            vectors += ["v(fbclk)", "v(xpll.ck)"]
+        columns, last = self.simulate(
+            name, open_top(self.top, dividers), body,
+            f"tran {OPEN_STEP:.4g} {stop:.6e} 0 {OPEN_STEP:.4g}", vectors, tstop=stop,
+            snapshot=nets, params={"vc_force": vc, "ffx_inject": ffx_inject})
+        t = columns["time"]
+        keep = t >= settle
+        try:
+            edges = measure.swing_edges(t, columns["v(xpll.ring)"], settle, 0.1)
+            freq = measure.frequency(edges)
+        except ValueError as error:
+            raise spice.SimulationError(f"{name}: ring {error}") from None
+        result = {"vc": vc, "freq": freq, "vl": float(np.mean(columns["v(xpll.vl)"][keep])),
+                  "current": float(np.mean(columns["i(v.xpll.vring_meter)"][keep])), "state": last}
+        if dividers:
+            half = self.corner.vdd / 2
+            result["fb"] = measure.rising_edges(t, columns["v(fbclk)"], half)
+        print(f"  {name}: vc {vc:.4f} V, {freq / 1e9:.5f} GHz, vl {result['vl']:.4f} V, "
+              f"ring {result['current'] * 1e3:.3f} mA", file=sys.stderr, flush=True)
+        return result
+
+    def ring_nets(self):
+        nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.ring", "xpll.ck"]
+        for name, cell in (("xldo", "ldo"), ("xlpf", "lpf"), ("xvco", "vco")):
+            nets += mismatch.internal_nodes(self.cells, cell, f"xpll.{name}")
+        return nets
+
+    def divider_start(self):
+        return {}
+
+    def search_band(self, vmid):
+        """Binary search of the bank at vmid, as the logic will, then the nearer neighbour."""
+        results = {}
+
+        def freq(code):
+            if code not in results:
+                run = self.open_run(f"search_{code}", code, vmid, SEARCH_STOP, SEARCH_SETTLE,
+                                    snapshot=False)
+                results[code] = run["freq"]
+            return results[code]
+
+        code = 0
+        for bit in reversed(range(6)):
+            if freq(code | 1 << bit) >= F_TARGET:
+                code |= 1 << bit
+        if code < 63 and abs(freq(code + 1) - F_TARGET) < abs(freq(code) - F_TARGET):
+            code += 1
+        return code, freq(code)
+
+    def fit(self, band, vmid):
+        """Frequency and ring current against vc and vl, anchored where the ring makes 3.2 GHz."""
+        first = self.open_run("fit_a", band, vmid, FIRST_SETTLE + MEASURE, FIRST_SETTLE)
+        warm = first["state"]
+        stop = WARM_SETTLE + MEASURE
+        second = self.open_run("fit_b", band, vmid + VC_STEP, stop, WARM_SETTLE, start=warm)
+        third = self.open_run("fit_c", band, vmid, stop, WARM_SETTLE, start=warm,
+                              ffx_inject=FFX_PERTURB)
+
+        # Solve the linear gains, then step to 3.2 GHz along the A-B line
+        d_vc = np.array([second["vc"] - first["vc"], third["vc"] - first["vc"]])
+        d_vl = np.array([second["vl"] - first["vl"], third["vl"] - first["vl"]])
+        d_f = np.array([second["freq"] - first["freq"], third["freq"] - first["freq"]])
+        kvc, kvl = np.linalg.solve(np.column_stack([d_vc, d_vl]), d_f)
+        slope = d_f[0] / d_vc[0]
+        if slope >= 0 or kvc >= 0:
+            raise spice.SimulationError("ring frequency does not fall as vc rises")
+        vc_lock = first["vc"] + (F_TARGET - first["freq"]) / slope
+        if not 0.15 < vc_lock < 0.5:
+            raise spice.SimulationError(f"3.2 GHz needs vc = {vc_lock:.3f} V in band {band}")
+        anchor = self.open_run("fit_d", band, vc_lock, stop, WARM_SETTLE, start=warm)
+
+        # Refit about the anchor with a square term in vc
+        others = (first, second, third)
+        rows = [[run["vc"] - anchor["vc"], (run["vc"] - anchor["vc"]) ** 2, run["vl"] - anchor["vl"]]
+                for run in others]
+        kvc, kvc2, kvl = np.linalg.solve(np.array(rows), [run["freq"] - anchor["freq"] for run in others])
+        loads = np.array([[run["vc"] - anchor["vc"], run["vl"] - anchor["vl"]] for run in others])
+        gvc, gvl = np.linalg.lstsq(loads, [run["current"] - anchor["current"] for run in others],
+                                   rcond=None)[0]
+        return {"f0": anchor["freq"], "vc0": anchor["vc"], "vlnom": anchor["vl"], "kvc": kvc,
+                "kvc2": kvc2, "kvl": kvl, "i0": anchor["current"], "gvc": gvc, "gvl": gvl,
+                "state": anchor["state"]}
+
+    def gate_capacitance(self, band, vc):
+        """Capacitance of the ring's tuning gate on vc, from an AC run at the operating point."""
+        top_text = open_top(self.top).replace("Vvc_force vc vss {vc_force}",
+                                              "Vvc_force vc vss dc {vc_force} ac 1")
+        top_text = top_text.replace(self.top.line("xlpf"), "Rffx_tie ffx vl0 {13.9k*rspread}")
+        body = "\n".join([levels(band), "Vref refsrc 0 0", f"Xpll {PORTS} tomrel_pll"])
+        columns, _ = self.simulate("gate", top_text, body, f"ac lin 3 {F_REF:.4g} {3 * F_REF:.4g}",
+                                   ["imag(i(v.xpll.vvc_force))"],
+                                   params={"vc_force": vc, "ffx_inject": 0.0})
+        current = columns["imag(i(v.xpll.vvc_force))"]
+        return float(np.mean(np.abs(current) / (2 * np.pi * columns["frequency"])))
+
+    # Settling run
+
+    def settle(self, band, fit, cgate):
+        corner = self.corner
+        tau = R1 * corner.rspread * C1 * corner.cspread
+        cycles = int(np.ceil(SETTLE_TAUS * tau / T_REF))
+        # End half a cycle after the last edges, where the filter is quiet, so
+        # its final state is a fair start for the transistor run
+        tstop = FIRST_FB + (cycles + 0.5) * T_REF
+        # The fitted divider drives fbclk through the same inverter pair as the
+        # reference, so equal source times give equal edges at the detector.
+        fb = FIRST_FB + np.arange(cycles + 1) * T_REF
+        body = "\n".join([levels(band), ref_source(fb + SETTLE_STEP, tstop),
+                          f"Xpll {PORTS} tomrel_pll",
+                          initial({"xpll.vc": fit["vc0"], FILTER_C1: fit["vc0"],
+                                   "xpll.xvco.dev": -F_TARGET / N_DIV * FIRST_FB,
+                                   **{node: corner.vdd for node in PFD_SET}})])
+        params = {key: fit[key] for key in ("f0", "vc0", "vlnom", "kvc", "kvc2", "kvl", "i0", "gvc", "gvl")}
+        params.update({"fnom": F_TARGET, "ndiv": N_DIV, "cgate": cgate})
+        print(f"  settling run, {cycles} reference cycles", file=sys.stderr, flush=True)
+        columns, last = self.simulate(
+            "settle", fitted_top(self.top), body,
+            f"tran 10p {tstop:.6e} 0 {SETTLE_MAX_STEP:.4g}",
+            ["v(refclk)", "v(fbclk)", "v(xpll.vc)", "v(xpll.vl)"], tstop=tstop,
+            snapshot=SETTLED_NETS, params=params, options=SETTLE_OPTIONS)
+        t = columns["time"]
+        half = corner.vdd / 2
+        ref = measure.rising_edges(t, columns["v(refclk)"], half)
+        fb = measure.rising_edges(t, columns["v(fbclk)"], half)
+        _, errors = measure.phase_errors(ref, fb)
+        return errors, last, columns
+
+    def measure_reference_delay(self):
+        """Delay of the bench's reference driver, from a short run of the fixture alone."""
+        body = ref_source([1e-9], 3e-9)
+        text = spice.deck(self.corner, "reference driver", "\n".join([FIXTURE, body, OPTIONS]))
+        text = text.replace(f".include {self.corner.netlist}\n", "")
+        columns = spice.run(text, "reference", self.corner.workdir, tstop=3e-9,
+                            vectors=["v(refsrc)", "v(refclk)"], analysis="tran 1p 3n 0 1p")
+        half = self.corner.vdd / 2
+        src = measure.rising_edges(columns["time"], columns["v(refsrc)"], half)
+        ref = measure.rising_edges(columns["time"], columns["v(refclk)"], half)
+        if len(src) != 1 or len(ref) != 1:
+            raise spice.SimulationError("reference driver gave no single edge")
+        self.reference_delay = float(ref[0] - src[0])
+        return self.reference_delay
+
+    # Transistors
+
+    def predict(self, band, vc, state):
+        """First feedback edges of the transistor divider from the settled ring state."""
+        stop = T_RELEASE + 2.3 * T_REF
+        run = self.open_run("predict", band, vc, stop, 0.5 * T_REF, start=state, dividers=True,
+                            release=T_RELEASE, snapshot=False)
+        fb = run["fb"][run["fb"] > T_RELEASE]
+        if len(fb) < 2:
+            raise spice.SimulationError("divider gave fewer than two feedback edges")
+        return run, fb
+
+    def transistor(self, band, ring_state, settled, first_fb, step, cycles, name="transistor"):
+        """The whole loop on transistors from the settled state, with the reference stepped."""
+        tstop = first_fb + cycles * T_REF + 0.4e-9
+        ic = {net: value for net, value in ring_state.items() if net not in settled}
+        ic.update(settled)
+        ic.update({node: self.corner.vdd for node in PFD_SET})
+        ic.update(self.divider_start())
+        edges = first_fb + np.arange(cycles + 1) * T_REF - self.settled_error - step - self.reference_delay
+        body = "\n".join([levels(band, divrstb_release=T_RELEASE), ref_source(edges, tstop),
+                          f"Xpll {PORTS} tomrel_pll", initial(ic)])
+        vectors = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xpll.ck)", "v(xpll.vc)",
+                   "i(vdd)", "i(v.xpll.vpump_probe)"]
+        print(f"  {name} run, {cycles} reference cycles", file=sys.stderr, flush=True)
+        columns, _ = self.simulate(name, transistor_top(self.top), body,
+                                   f"tran 2p {tstop:.6e} 0 {MAX_STEP:.4g}", vectors, tstop=tstop)
+        return columns
 
 
-def write_top(corner, open_loop):
-    name = "tomrel_pll_open.sp" if open_loop else "tomrel_pll.sp"
-    path = corner.workdir / name
-    path.write_text(top_text(open_loop))
-    return path
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
-def alters(corner, body, top_path):
-    paths = mismatch.device_paths(corner.cells() + top_path.read_text(), body)
-    return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
+def settle_stages(loop):
+    corner = loop.corner
+    print(f"loop bench at {corner.name}: vmid and band search", file=sys.stderr, flush=True)
+    vmid = loop.vmid()
+    print(f"  vmid {vmid:.4f} V", file=sys.stderr, flush=True)
+    band, f_band = loop.search_band(vmid)
 
+    print(f"  ring fit in band {band}", file=sys.stderr, flush=True)
+    fit = loop.fit(band, vmid)
+    cgate = loop.gate_capacitance(band, fit["vc0"])
+    loop.measure_reference_delay()
 
-def open_loop(corner, band, vc, ref_edges, tstop):
-    """Ring frequency, fbclk and reference edges with vc forced."""
-    top = write_top(corner, True)
-    body = "\n".join([
-        FIXTURE, spice.ibias_source("ibias", corner), levels(band),
-        ref_source(ref_edges, tstop),
-        f"Vvc vc 0 {vc}",
-        f"Xpll vc {PORTS} tomrel_pll_open",
-        f".ic v({RING_KICK})=0 " + " ".join(f"v({node})={{vdd}}" for node in PFD_SET),
-        OPTIONS,
-    ])
-    text = spice.deck(corner, f"open loop vc={vc}", body, extra_includes=[top])
-    name = f"open_{band}_{int(round(vc * 1000))}"
-    vectors = ["v(xpll.ck)", "v(fbclk)", "v(refclk)", "v(refsrc)"]
-    columns = spice.run(
-        text, name, corner.workdir, tstop=tstop, vectors=vectors,
-        analysis=f"tran 2p {tstop:.6e} 0 {MAX_STEP:.6e}",
-        pre=["save " + " ".join(vectors)] + alters(corner, body, top))
-    t = columns["time"]
-    half = corner.vdd / 2
-    ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
-    ck = ck[(ck > RING_SETTLED) & (ck < tstop - 0.5e-9)]
-    return {
-        "freq": measure.frequency(ck),
-        "fb": measure.rising_edges(t, columns["v(fbclk)"], half),
-        "ref": measure.rising_edges(t, columns["v(refclk)"], half),
-        "src": measure.rising_edges(t, columns["v(refsrc)"], half),
-    }
-
-
-def preset_run(corner, band, vc):
-    """Open-loop run long enough for the divider's first two edges."""
-    run = open_loop(corner, band, vc, [5e-9], T_RELEASE + 2.4 / F_REF)
-    fb = run["fb"][run["fb"] > T_RELEASE]
-    if len(fb) < 2 or len(run["ref"]) < 1 or len(run["src"]) < 1:
-        raise spice.SimulationError(f"open loop at vc={vc}: no fbclk or reference edge")
-    run["first_fb"] = fb[0]
-    run["ref_delay"] = run["ref"][0] - run["src"][0]
-    return run
-
-
-def search_band(corner):
-    """Binary search of the bank at vmid on the open-loop netlist, as the logic would."""
-    code = 0
-    results = {}
-
-    def freq(trial):
-        if trial not in results:
-            results[trial] = open_loop(corner, trial, VMID, [], SEARCH_STOP)["freq"]
-            print(f"  band {trial}: {results[trial] / 1e9:.4f} GHz at vmid", file=sys.stderr)
-        return results[trial]
-
-    for bit in reversed(range(6)):
-        trial = code | 1 << bit
-        if freq(trial) >= F_TARGET:
-            code = trial
-    if code < 63 and abs(freq(code + 1) - F_TARGET) < abs(freq(code) - F_TARGET):
-        code += 1
-    return code
-
-
-def closed_loop(corner, band, vc_preset, first_fb, ref_delay):
-    tstop = first_fb + CYCLES_AFTER_STEP / F_REF + 0.3e-9
-    targets = first_fb + PHASE_STEP + np.arange(CYCLES_AFTER_STEP + 1) / F_REF
-    top = write_top(corner, False)
-    body = "\n".join([
-        FIXTURE, spice.ibias_source("ibias", corner), levels(band),
-        ref_source(targets - ref_delay, tstop),
-        f"Xpll {PORTS} tomrel_pll",
-        f".ic v(xpll.vc)={vc_preset:.6f} v({FILTER_C1})={vc_preset:.6f} v({RING_KICK})=0 "
-        + " ".join(f"v({node})={{vdd}}" for node in PFD_SET),
-        OPTIONS,
-    ])
-    text = spice.deck(corner, "closed loop", body, extra_includes=[top])
-    vectors = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xpll.ck)", "v(xpll.vc)", "i(vdd)"]
-    columns = spice.run(
-        text, "closed", corner.workdir, tstop=tstop, vectors=vectors,
-        analysis=f"tran 2p {tstop:.6e} 0 {MAX_STEP:.6e}",
-        pre=["save " + " ".join(vectors)] + alters(corner, body, top))
-    return columns, tstop
+    errors, settled, _ = loop.settle(band, fit, cgate)
+    lock = measure.lock_error(errors, LOCK_CYCLES)
+    loop.settled_error = measure.settled_value(errors)
+    return {"vmid": vmid, "band": band, "f_band": f_band, "fit": fit, "cgate": cgate,
+            "errors": errors, "lock": lock, "settled": settled}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["loop"])
-    parser.parse_args()
+    parser.add_argument("mode", choices=["loop", "loop-long"])
+    mode = parser.parse_args().mode
     corner = spice.Corner.from_env()
-
-    print(f"loop bench at {corner.name}: band search", file=sys.stderr)
-    band = search_band(corner)
-
-    print(f"  preset from two open-loop runs in band {band}", file=sys.stderr)
-    runs = [preset_run(corner, band, vc) for vc in VC_PRESET]
-    (v1, v2), (r1, r2) = VC_PRESET, runs
-    slope = (r2["freq"] - r1["freq"]) / (v2 - v1)
-    if slope >= 0:
-        raise spice.SimulationError("ring frequency does not fall as vc rises")
-    vc_preset = v1 + (F_TARGET - r1["freq"]) / slope
-    share = (vc_preset - v1) / (v2 - v1)
-    first_fb = r1["first_fb"] + share * (r2["first_fb"] - r1["first_fb"])
-    ref_delay = 0.5 * (r1["ref_delay"] + r2["ref_delay"])
-
-    print(f"  closed loop from vc = {vc_preset:.4f} V", file=sys.stderr)
-    columns, _ = closed_loop(corner, band, vc_preset, first_fb, ref_delay)
-    t = columns["time"]
+    loop = Loop(corner)
     half = corner.vdd / 2
-    ref = measure.rising_edges(t, columns["v(refclk)"], half)
-    fb = measure.rising_edges(t, columns["v(fbclk)"], half)
-    fb = fb[fb > first_fb - 1e-9]
-    _, errors = measure.phase_errors(ref, fb)
-    lock = measure.lock_error(errors, LOCK_CYCLES)
 
-    # ngspice may end a few femtoseconds short of tstop, so the window ends at the last point
-    t_end = t[-1]
-    t_from = t_end - LOCK_CYCLES / F_REF
-    out = measure.rising_edges(t, columns["v(clkout)"], half)
-    out = out[out > t_from]
-    spur = measure.spur_dbc(out, F_REF, F_TARGET)
-    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t_end)
+    stages = settle_stages(loop)
+    fit, settled = stages["fit"], stages["settled"]
+    print(f"band = {stages['band']}")
+    print(f"vmid_v = {stages['vmid']:.5f}")
+    print(f"kvco_ghz_per_v = {-fit['kvc'] / 1e9:.4f}")
+    print(f"kvl_ghz_per_v = {fit['kvl'] / 1e9:.4f}")
+    print(f"ring_ma = {fit['i0'] * 1e3:.4f}")
+    print(f"tuning_gate_ff = {stages['cgate'] * 1e15:.2f}")
+    print(f"settle_step_ps = {(stages['errors'][0] - loop.settled_error) * 1e12:.2f}")
+    print(f"settled_error_ps = {loop.settled_error * 1e12:.3f}")
+    print(f"lock_error_ps = {stages['lock'] * 1e12:.3f}")
+    print(f"vc_settled_v = {settled['xpll.vc']:.5f}")
+
+    # Predict the transistor divider's edges from the settled state
+    run, fb = loop.predict(stages["band"], settled["xpll.vc"], fit["state"])
+    preset_error = (run["freq"] / F_TARGET - 1) * 100
+    print(f"preset_error_pct = {preset_error:.4f}")
+
+    step, cycles = (CHECK_STEP, CHECK_CYCLES) if mode == "loop" else (LONG_STEP, LONG_CYCLES)
+    columns = loop.transistor(stages["band"], fit["state"], settled, fb[0], step, cycles,
+                              name="transistor" if mode == "loop" else "long")
+    t = columns["time"]
+    ref = measure.rising_edges(t, columns["v(refclk)"], half)
+    fb_run = measure.rising_edges(t, columns["v(fbclk)"], half)
+    fb_run = fb_run[fb_run > T_RELEASE]
+    ref_times, errors = measure.phase_errors(ref, fb_run)
+    offset = errors - loop.settled_error
+    print(f"step_ps = {offset[0] * 1e12:.3f}")
+    print(f"predicted_first_fb_error_ps = {(fb_run[0] - fb[0]) * 1e12:.3f}")
+    print(f"largest_from_settled_ps = {np.max(np.abs(offset)) * 1e12:.3f}")
+
+    if mode == "loop-long":
+        print(f"long_lock_error_ps = {measure.lock_error(errors, LOCK_CYCLES) * 1e12:.3f}")
+        print(f"final_error_ps = {offset[-1] * 1e12:.3f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return
 
     ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
-    early = ck[(ck > first_fb - 1 / F_REF) & (ck < first_fb)]
-    preset_error = (measure.frequency(early) / F_TARGET - 1) * 100
-    final = measure.frequency(out)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"count_errors = {measure.count_errors(ck, fb_run, N_DIV, CHECK_CYCLES)}")
 
-    print(f"band = {band}")
-    print(f"vc_preset_v = {vc_preset:.5f}")
-    print(f"kvco_open_ghz_per_v = {-slope / 1e9:.4f}")
-    print(f"preset_error_pct = {preset_error:.4f}")
-    print(f"step_ps = {errors[0] * 1e12:.2f}")
-    print(f"lock_error_ps = {lock * 1e12:.3f}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.3f}")
-    print(f"fout_ghz = {final / 1e9:.5f}")
-    print(f"vc_final_v = {columns['v(xpll.vc)'][-1]:.5f}")
-    print(f"spur_dbc = {spur:.2f}")
+    charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"], ref_times[:CHECK_CYCLES], T_REF)
+    wrong, judged = measure.sign_errors(errors[:CHECK_CYCLES], loop.settled_error, charges, SIGN_DEAD_BAND)
+    print(f"sign_errors = {wrong}")
+    print(f"sign_cycles_judged = {judged}")
+
+    t_from, t_end = ref_times[0], t[-1]
+    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t_end)
     print(f"power_mw = {power:.3f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    out = measure.rising_edges(t, columns["v(clkout)"], half)
+    out = out[out > t_from]
+    spur = measure.spur_dbc(out, F_REF, F_TARGET, trend=3)
+    if np.max(np.abs(offset)) <= SPREAD_LIMIT:
+        print(f"spur_dbc = {spur:.2f}")
+    else:
+        print(f"spur not given: the run moved {np.max(np.abs(offset)) * 1e12:.2f} ps from settled "
+              f"(spur of the unsettled run {spur:.2f} dBc)", file=sys.stderr)
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -104,17 +104,105 @@ def phase_errors(ref_edges, fb_edges):
     return ref, errors
 
 
-def lock_error(errors, cycles=20):
-    """Peak-to-peak spread of the last cycles phase errors."""
+def _errors(errors, minimum):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < minimum:
+        raise ValueError(f"{errors.size} phase errors, at least {minimum} needed")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors contain NaN or infinity")
+    return errors
+
+
+def settled_value(errors, fit_cycles=None, slowest=4.0):
+    """Settled phase error from a fit of e_inf + a exp(-k / tau) to the tail.
+
+    The fit covers the last fit_cycles errors (by default the last half of the
+    record, past the loop's fast pole, and at least 8), with tau
+    searched on a log grid from one cycle to slowest times the fit's length.
+    A record that has not reached its tail extrapolates to a far value, so the
+    lock figure built on it fails, as it should.
+    """
+    errors = _errors(errors, 8)
+    count = max(8, errors.size // 2) if fit_cycles is None else int(fit_cycles)
+    if count < 8 or count > errors.size:
+        raise ValueError(f"fit over {count} of {errors.size} errors, 8 to all of them allowed")
+    tail = errors[-count:]
+    k = np.arange(count, dtype=float)
+
+    # Fit the constant alone, then each time constant with its own linear solve
+    best_residual = np.sum((tail - tail.mean()) ** 2)
+    best_value = tail.mean()
+    for tau in np.geomspace(1.0, slowest * count, 400):
+        basis = np.column_stack([np.ones(count), np.exp(-k / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, tail, rcond=None)
+        residual = np.sum((basis @ coefficients - tail) ** 2)
+        if residual < best_residual * (1 - 1e-9):
+            best_residual, best_value = residual, coefficients[0]
+    return float(best_value)
+
+
+def lock_error(errors, cycles=20, fit_cycles=None):
+    """Largest distance of the last cycles' phase errors from the settled value."""
     if cycles < 2:
         raise ValueError("lock error needs at least 2 cycles")
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < cycles:
-        raise ValueError(f"{errors.size} phase errors, at least {cycles} needed")
-    tail = errors[-cycles:]
-    if not np.all(np.isfinite(tail)):
-        raise ValueError("phase errors contain NaN or infinity")
-    return float(tail.max() - tail.min())
+    errors = _errors(errors, max(cycles, 8))
+    settled = settled_value(errors, fit_cycles)
+    return float(np.max(np.abs(errors[-cycles:] - settled)))
+
+
+def count_errors(clock_edges, divided_edges, ratio, intervals):
+    """Divided periods, of the first intervals ones, whose clock count is not ratio."""
+    clock = _edges(clock_edges, 1, "clock edges")
+    divided = _edges(divided_edges, intervals + 1, "divided edges")[:intervals + 1]
+    if clock[0] >= divided[0] or clock[-1] < divided[-1]:
+        raise ValueError("clock record does not cover the divided periods")
+    counts = np.diff(np.searchsorted(clock, divided, side="right"))
+    return int(np.count_nonzero(counts != ratio))
+
+
+def charge_per_cycle(t, current, centres, period):
+    """Charge of a current over one period centred on each given time."""
+    t, current = _waveform(t, current)
+    centres = _edges(centres, 1, "cycle centres")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if centres[0] - period / 2 < t[0] or centres[-1] + period / 2 > t[-1]:
+        raise ValueError("a cycle lies outside the record")
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    return np.interp(centres + period / 2, t, cumulative) - np.interp(centres - period / 2, t, cumulative)
+
+
+def sign_errors(errors, settled, charges, dead_band, minimum_judged=3):
+    """Cycles whose pump charge has the wrong sign for their phase error.
+
+    errors are fb minus ref. A feedback edge late against its settled place
+    needs a faster ring, so vc must fall and the charge into vc must be
+    negative. Cycles within dead_band of the settled error are not judged, and
+    fewer than minimum_judged judged cycles fail.
+    """
+    errors = _errors(errors, 1)
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != errors.shape or not np.all(np.isfinite(charges)):
+        raise ValueError(f"{charges.size} charges for {errors.size} phase errors")
+    if not (np.isfinite(settled) and dead_band > 0):
+        raise ValueError("settled error must be finite and the dead band positive")
+    offset = errors - settled
+    judged = np.abs(offset) >= dead_band
+    if np.count_nonzero(judged) < minimum_judged:
+        raise ValueError(f"{np.count_nonzero(judged)} cycles outside the dead band, "
+                         f"at least {minimum_judged} needed")
+    return int(np.count_nonzero(judged & (offset * charges >= 0))), int(np.count_nonzero(judged))
+
+
+def agreement_pct(measured, predicted, step):
+    """Largest gap between two phase-step responses, in percent of the step."""
+    measured = _errors(measured, 2)
+    predicted = _errors(predicted, 2)
+    if measured.size != predicted.size:
+        raise ValueError(f"{measured.size} measured errors against {predicted.size} predicted")
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError("step must be finite and non-zero")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step))
 
 
 def settle_time(times, errors, tolerance, minimum_settled=3):
@@ -131,13 +219,17 @@ def settle_time(times, errors, tolerance, minimum_settled=3):
     return float(times[first])
 
 
-def spur_dbc(edge_times, f_ref, f_out):
+def spur_dbc(edge_times, f_ref, f_out, trend=0):
     """First reference spur in dBc from the rising-edge times of a clock.
 
     The edges are fitted with an ideal clock and a sinusoid at f_ref over a whole
     number of reference periods. The sinusoid's time amplitude, as phase at
     f_out, is the modulation index beta, and the spur is 20 log10(beta / 2).
+    A trend of degree 2 or more adds powers of the edge index to the fit, so a
+    slow phase drift, such as the tail of a step, is not read as a tone.
     """
+    if not (isinstance(trend, int) and 0 <= trend <= 4):
+        raise ValueError("trend must be a polynomial degree from 0 to 4")
     if not (f_ref > 0 and f_out > f_ref):
         raise ValueError("need 0 < f_ref < f_out")
     edges = _edges(edge_times, 2)
@@ -156,10 +248,11 @@ def spur_dbc(edge_times, f_ref, f_out):
 
     # Fit offset, period and the f_ref sinusoid together
     angle = 2 * np.pi * f_ref * (edges - edges[0])
-    basis = np.column_stack([np.ones_like(index), index - index.mean(),
-                             np.cos(angle), np.sin(angle)])
+    centred = (index - index.mean()) / max(index.size - 1, 1)
+    columns = [np.ones_like(index), centred] + [centred ** power for power in range(2, trend + 1)]
+    basis = np.column_stack(columns + [np.cos(angle), np.sin(angle)])
     coefficients, *_ = np.linalg.lstsq(basis, edges - edges.mean(), rcond=None)
-    beta = 2 * np.pi * f_out * np.hypot(coefficients[2], coefficients[3])
+    beta = 2 * np.pi * f_out * np.hypot(coefficients[-2], coefficients[-1])
     if beta == 0:
         return -np.inf
     return float(20 * np.log10(beta / 2))

@@ -95,6 +95,57 @@ def device_paths(text, top_lines=None):
     return paths
 
 
+def _element_nodes(words):
+    """Nets of one element line: FinFETs have four, R and C two, X all but the cell."""
+    head = words[0].lower()
+    if head.startswith("n"):
+        return [word.lower() for word in words[1:5]]
+    if head[0] in "rcl":
+        return [word.lower() for word in words[1:3]]
+    if head.startswith("x"):
+        positional = []
+        for word in words[1:]:
+            if word.lower() == "params:":
+                break
+            if "=" not in word:
+                positional.append(word.lower())
+        return positional[:-1]
+    return []
+
+
+def internal_nodes(text, cell, prefix):
+    """ngspice names of every net inside one instance of cell, ports left out.
+
+    prefix is the instance path, for example xpll.xvco; nets of nested
+    instances are included under their own paths. Ground is left out.
+    """
+    subckts, _ = _subcircuits(text)
+    ports = {}
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word
+                                       and word.lower() != "params:"]
+    names = []
+
+    def walk(name, path, depth):
+        if depth > 20:
+            raise ValueError("subcircuit nesting too deep")
+        if name not in subckts:
+            raise ValueError(f"unknown subcircuit {name}")
+        seen = set(ports[name]) | {"0", "gnd"}
+        for words in subckts[name]:
+            for net in _element_nodes(words):
+                if net not in seen:
+                    seen.add(net)
+                    names.append(f"{path}.{net}")
+            if words[0].lower().startswith("x"):
+                walk(_instance_cell(words), f"{path}.{words[0].lower()}", depth + 1)
+
+    walk(cell.lower(), prefix.lower(), 0)
+    return names
+
+
 def offset(seed, path, sigma):
     """Threshold offset of one device, fixed by the seed and the device's own name.
 

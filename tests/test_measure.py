@@ -43,6 +43,18 @@ def test_spur_ignores_other_frequencies():
     assert measure.spur_dbc(edges, F_REF, F_OUT) < -120
 
 
+def test_spur_with_trend_removed():
+    # Ten reference periods on the tail of a 20 ps step, with a known tone on top
+    beta = 0.006
+    edges = np.arange(321) / F_OUT + 3e-12
+    edges = edges + 20e-12 * np.exp(-edges / 30e-9)
+    edges = edges + beta / (2 * np.pi * F_OUT) * np.sin(2 * np.pi * F_REF * edges + 0.3)
+    assert measure.spur_dbc(edges, F_REF, F_OUT, trend=3) == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+    assert abs(measure.spur_dbc(edges, F_REF, F_OUT) - 20 * np.log10(beta / 2)) > 1
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, F_REF, F_OUT, trend=7)
+
+
 def test_spur_of_clean_clock_is_low():
     edges = np.arange(3200) / F_OUT + 3e-12
     assert measure.spur_dbc(edges, F_REF, F_OUT) < -150
@@ -171,10 +183,36 @@ def test_phase_error_rejects_unpairable_edges():
 
 # Lock error and settling
 
-def test_lock_error_of_known_sequence():
-    errors = np.array([40.0, -35.0, 2.0, -1.5, 3.0, 0.5]) * 1e-12
-    assert measure.lock_error(errors, cycles=4) == pytest.approx(4.5e-12, abs=1e-18)
-    assert measure.lock_error(errors[::-1], cycles=4) == pytest.approx(75e-12, abs=1e-18)
+def two_pole_tail(cycles, settled, slow_left, slow_tau, fast_tau=8.0):
+    """Errors of a loop after a step: two decaying poles around a settled value."""
+    k = np.arange(cycles, dtype=float)
+    slow = slow_left * np.exp((cycles - 1 - k) / slow_tau)
+    fast = -3 * slow_left * np.exp(-k / fast_tau)
+    return settled + slow + fast
+
+
+def test_lock_error_fails_a_tail_still_out():
+    # 6 ps out at the end of a 50-cycle record with a 2 ps spread over the last 20
+    slow_tau = 19 / np.log(8 / 6)
+    errors = two_pole_tail(50, -12e-12, 6e-12, slow_tau, fast_tau=4.0)
+    tail = errors[-20:]
+    assert tail.max() - tail.min() == pytest.approx(2e-12, abs=0.05e-12)
+    assert measure.lock_error(errors, 20) > 5e-12
+    assert measure.lock_error(errors, 20) == pytest.approx(8e-12, abs=1.2e-12)
+
+
+def test_lock_error_passes_a_settled_offset():
+    rng = np.random.default_rng(5)
+    errors = two_pole_tail(200, 23e-12, 6e-12 * np.exp(-150 / 20), 20.0)
+    errors = errors + rng.normal(0, 0.2e-12, errors.size)
+    assert measure.settled_value(errors, 120) == pytest.approx(23e-12, abs=0.3e-12)
+    assert measure.lock_error(errors, 20, 120) < 1e-12
+
+
+def test_lock_error_sign_of_offset_does_not_matter():
+    errors = np.full(60, -37e-12) + np.r_[np.zeros(40), np.linspace(0, 3e-12, 20)]
+    flipped = -errors
+    assert measure.lock_error(errors, 20) == pytest.approx(measure.lock_error(flipped, 20), rel=1e-6)
 
 
 def test_lock_error_needs_enough_cycles():
@@ -184,6 +222,71 @@ def test_lock_error_needs_enough_cycles():
         measure.lock_error(np.r_[np.zeros(19), np.nan])
     with pytest.raises(ValueError):
         measure.lock_error([])
+    with pytest.raises(ValueError):
+        measure.lock_error(np.zeros(40), 20, fit_cycles=50)
+
+
+# Ten cycles on transistors
+
+def test_count_errors_of_known_edges():
+    clock = np.arange(400) / 3.2e9 + 1e-12
+    divided = clock[5::32][:11] + 20e-12
+    assert measure.count_errors(clock, divided, 32, 10) == 0
+    assert measure.count_errors(clock, divided, 16, 10) == 10
+    skipped = np.r_[divided[:4], divided[4] + 1 / 3.2e9, divided[5:]]
+    assert measure.count_errors(clock, skipped, 32, 10) == 2
+
+
+def test_count_errors_rejects_short_records():
+    clock = np.arange(400) / 3.2e9
+    with pytest.raises(ValueError):
+        measure.count_errors(clock, clock[5::32][:5], 32, 10)
+    with pytest.raises(ValueError):
+        measure.count_errors(clock[100:], clock[5::32][:11], 32, 10)
+
+
+def test_charge_per_cycle_of_known_pulses():
+    t = np.linspace(0.0, 100e-9, 100001)
+    current = np.where((t % 10e-9 > 4e-9) & (t % 10e-9 < 4.1e-9), 16e-6, 0.0)
+    centres = 4.05e-9 + np.arange(1, 9) * 10e-9
+    charges = measure.charge_per_cycle(t, current, centres, 10e-9)
+    assert charges == pytest.approx(np.full(8, 16e-6 * 0.1e-9), rel=2e-3)
+    with pytest.raises(ValueError):
+        measure.charge_per_cycle(t, current, [95e-9], 10e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sign_errors_of_right_and_wrong_corrections(sign):
+    settled = 7e-12
+    errors = settled + sign * 4e-12 * np.exp(-np.arange(10) / 8)
+    right = -sign * 64e-18 * np.exp(-np.arange(10) / 8)
+    assert measure.sign_errors(errors, settled, right, 1e-12) == (0, 10)
+    wrong = right.copy()
+    wrong[[2, 6]] *= -1
+    assert measure.sign_errors(errors, settled, wrong, 1e-12) == (2, 10)
+
+
+def test_sign_errors_skip_the_dead_band_and_refuse_too_few():
+    errors = np.array([3e-12, 2e-12, 0.5e-12, -0.2e-12, 1.5e-12])
+    charges = np.array([-1.0, -1.0, 1.0, -1.0, -1.0])
+    assert measure.sign_errors(errors, 0.0, charges, 1e-12) == (0, 3)
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, 0.0, charges, 2.5e-12)
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, 0.0, charges[:4], 1e-12)
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, np.nan, charges, 1e-12)
+
+
+def test_agreement_in_both_orders():
+    measured = np.array([4.0, 3.5, 3.0, 2.4]) * 1e-12
+    predicted = np.array([4.0, 3.3, 2.8, 2.4]) * 1e-12
+    assert measure.agreement_pct(measured, predicted, 4e-12) == pytest.approx(5.0)
+    assert measure.agreement_pct(predicted, measured, -4e-12) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        measure.agreement_pct(measured, predicted[:3], 4e-12)
+    with pytest.raises(ValueError):
+        measure.agreement_pct(measured, predicted, 0.0)
 
 
 def test_settle_time_of_exponential():

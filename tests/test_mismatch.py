@@ -127,3 +127,18 @@ def test_alter_moves_drain_current(tmp_path):
         # A positive delvtrand raises the current of this model
         assert np.sign(change) == np.sign(offset)
         assert abs(change) > 5 * abs(offset)
+
+
+# Internal nets
+
+def test_internal_nodes_of_nested_cells():
+    text = (CASES / "nested_cells.sp").read_text()
+    nodes = mismatch.internal_nodes(text, "buffer_cell", "xtop.x1")
+    assert nodes == ["xtop.x1.mid"]
+    assert mismatch.internal_nodes(text, "inv_cell", "xb2") == []
+
+
+def test_internal_nodes_refuse_an_unknown_cell():
+    text = (CASES / "nested_cells.sp").read_text()
+    with pytest.raises(ValueError):
+        mismatch.internal_nodes(text, "no_such_cell", "x1")
