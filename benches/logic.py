@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+# Logic bench: Verilator and Icarus around the real-number models
+#
+# Prints failures (failed checks in either simulator), cases (cases run in
+# each simulator, the smaller count), reset_unknowns (Icarus reset test) and
+# cpu_s. Exits non-zero when a simulator cannot build or a run crashes.
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+MODELS = RTL / "models"
+TB = ROOT / "tb"
+
+sys.path.insert(0, str(MODELS))
+import write_params  # noqa: E402
+
+MODEL_FILES = [
+    "tomrel_check_pkg.sv",
+    "tomrel_params_pkg.sv",
+    "pfd_model.sv",
+    "cp_model.sv",
+    "lpf_model.sv",
+    "ldo_model.sv",
+    "vco_model.sv",
+    "prescaler_model.sv",
+    "counter_model.sv",
+    "obuf_model.sv",
+    "tomrel_pll_model.sv",
+]
+RTL_FILES = [
+    "tomrel_fbcount.sv",
+    "tomrel_lockdet.sv",
+    "tomrel_seq.sv",
+    "tomrel_regs.sv",
+    "tomrel_logic.sv",
+]
+
+# Case name and its plusargs
+CASES = [
+    ("lock_n16", []),
+    ("lock_n20", []),
+    ("lock_n24", []),
+    ("lock_n28", []),
+    ("lock_n32", []),
+    ("no_band_slow", []),
+    ("no_band_fast", []),
+    ("end_out_1pct", []),
+    ("end_out_3pct", []),
+    ("end_in_3pct", []),
+    ("end_early_lol", []),
+    ("drift_1pct", []),
+    ("drift_3pct", []),
+    ("slip_ahead", []),
+    ("slip_behind", []),
+    ("slip_relock", []),
+    ("ratio_refused", []),
+    ("ff_toggle", []),
+    ("oe_before_lock", []),
+    ("reset_search", []),
+    ("band_override", []),
+    ("cold_start", ["+cold"]),
+    ("cold_start_high", ["+cold", "+vc_start=0.6"]),
+]
+
+CASE_LINE = re.compile(r"^CASE (\S+) checks=(\d+) failures=(\d+)", re.M)
+RESET_LINE = re.compile(r"^reset_unknowns = (\d+)", re.M)
+RUN_LIMIT_S = 300
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(command, cwd, log):
+    """Run one command, keep its output in a log, and return the output."""
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except FileNotFoundError as error:
+        raise BenchError(f"{command[0]} not found: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{command[0]} ran over {RUN_LIMIT_S} s") from error
+    output = result.stdout + result.stderr
+    Path(log).write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command[:3]))} ... exited {result.returncode}, see {log}")
+    return output
+
+
+def prepare(work):
+    """Write the parameter include from the committed corner and check the committed copy."""
+    params = write_params.json.loads((MODELS / "params_tt.json").read_text())
+    write_params.check(params)
+    text = write_params.render(params, "params_tt.json")
+    (work / "tomrel_params.svh").write_text(text)
+    if (MODELS / "tomrel_params.svh").read_text() != text:
+        raise BenchError("rtl/models/tomrel_params.svh is stale: rerun write_params.py params_tt.json")
+
+
+def sources():
+    return [str(MODELS / name) for name in MODEL_FILES] + [str(RTL / name) for name in RTL_FILES] + [
+        str(TB / "tomrel_tb.sv")
+    ]
+
+
+def build_icarus(work):
+    print("building the testbench in Icarus", flush=True)
+    run(["iverilog", "-g2012", f"-I{work}", "-s", "tomrel_tb", "-o", str(work / "tomrel_tb.vvp")] + sources(),
+        work, work / "icarus_build.log")
+    return lambda case, plusargs: ["vvp", "-n", str(work / "tomrel_tb.vvp"), f"+case={case}"] + plusargs
+
+
+def build_verilator(work):
+    print("building the testbench in Verilator", flush=True)
+    objects = work / "verilator"
+    shutil.rmtree(objects, ignore_errors=True)
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--build-jobs", "1", "-CFLAGS", "-O1",
+         "-Mdir", str(objects), f"-I{work}", "--top-module", "tomrel_tb", "-o", "tomrel_tb"] + sources(),
+        work, work / "verilator_build.log")
+    return lambda case, plusargs: [str(objects / "tomrel_tb"), f"+case={case}"] + plusargs
+
+
+def run_cases(name, command, work):
+    """Run every case in one simulator; return failed checks, cases run and misses."""
+    failures, cases, misses = 0, 0, []
+    for case, plusargs in CASES:
+        output = run(command(case, plusargs), work, work / f"{name}_{case}.log")
+        found = [m for m in CASE_LINE.finditer(output) if m.group(1) == case]
+        if len(found) != 1:
+            raise BenchError(f"{name} {case}: no result line, see {work / f'{name}_{case}.log'}")
+        checks, failed = int(found[0].group(2)), int(found[0].group(3))
+        if checks == 0:
+            raise BenchError(f"{name} {case}: ran no check")
+        print(f"{name} {case}: {checks} checks, {failed} failed", flush=True)
+        failures += failed
+        cases += 1
+        if failed:
+            misses.append(case)
+    return failures, cases, misses
+
+
+def reset_test(work):
+    print("running the reset test in Icarus", flush=True)
+    image = work / "tomrel_reset_tb.vvp"
+    run(["iverilog", "-g2012", "-s", "tomrel_reset_tb", "-o", str(image)]
+        + [str(RTL / name) for name in RTL_FILES] + [str(TB / "tomrel_reset_tb.sv")],
+        work, work / "reset_build.log")
+    output = run(["vvp", "-n", str(image)], work, work / "reset_run.log")
+    found = RESET_LINE.findall(output)
+    if len(found) != 1:
+        raise BenchError("reset test printed no reset_unknowns line")
+    return int(found[0])
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        prepare(work)
+        simulators = {"verilator": build_verilator(work), "icarus": build_icarus(work)}
+        failures, counts = 0, []
+        for name, command in simulators.items():
+            failed, cases, misses = run_cases(name, command, work)
+            failures += failed
+            counts.append(cases)
+            for case in misses:
+                print(f"miss: {name} {case}")
+        unknowns = reset_test(work)
+    except BenchError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    print(f"cases = {min(counts)}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+// Regulator and its reference
+`timescale 1ns/1fs
+
+module ldo_model
+  import tomrel_params_pkg::*;
+#(
+  parameter real STEP_NS = 0.5
+) (
+  input  real  ffx,
+  input  logic ff_en,
+  input  logic en,
+  output real  vl0,
+  output real  vl
+);
+
+  real  time_last;
+  real  target_last;
+  logic tick;
+
+  // The reference divider starts discharged after power-up (+cold)
+  initial begin
+    vl0         = $test$plusargs("cold") ? 0.0 : VL_V;
+    vl          = 0.0;
+    time_last   = 0.0;
+    target_last = 0.0;
+    tick        = 1'b0;
+  end
+
+  always #(STEP_NS) tick = ~tick;
+
+  // Settle vl0 on its bypass and vl at the regulator's bandwidth
+  task automatic advance();
+    real h;
+    h = ($realtime - time_last) * 1e-9;
+    if (h > 0.0) begin
+      vl0       = VL_V + (vl0 - VL_V) * $exp(-h / HOLD_TAU_S);
+      vl        = target_last + (vl - target_last) * $exp(-h * 2.0 * 3.14159265358979 * FLDO_HZ);
+      time_last = $realtime;
+    end
+    target_last = !en ? 0.0 : ff_en ? ffx : vl0;
+  endtask
+
+  always @(ffx or ff_en or en or tick) advance();
+
+endmodule

@@ -1,0 +1,30 @@
+// Divide-by-4 prescaler with reset
+`timescale 1ns/1fs
+
+module prescaler_model (
+  input  logic ck,
+  input  logic rstb,
+  output logic q
+);
+
+  logic [1:0] sync;
+  logic [1:0] count;
+
+  // Release the reset on ck, so every stage starts together
+  always @(posedge ck or negedge rstb) begin
+    if (!rstb)
+      sync <= 2'b00;
+    else
+      sync <= {sync[0], 1'b1};
+  end
+
+  always @(posedge ck or negedge rstb) begin
+    if (!rstb)
+      count <= 2'd0;
+    else if (sync[1])
+      count <= count + 2'd1;
+  end
+
+  assign q = count[1];
+
+endmodule
