@@ -154,3 +154,19 @@ because ngspice stopped a few femtoseconds short of the requested stop time
 and the power window ended at the stop time. The window now ends at the last
 time point. The tt figures of that run were computed afterwards from its saved
 waveforms with the corrected code.
+
+Hold glitch reset the phase detector
+------------------------------------
+
+In the first logic bench runs (development runs before commit d382921 was
+finished), the case that switches ff_en back on while locked lost lock in
+Icarus but not in Verilator. hold, en and oe were decoded from the
+sequencer's state, and the change from the feed-forward check state (8) to
+the locked state (7) flips all four state bits. Icarus evaluated the decode
+through an intermediate value, so hold pulsed high for zero time. The
+phase detector model clears both flip-flops on a rising hold, so one
+feedback edge was lost and the loop slipped a cycle, which the loss-of-lock
+detector then flagged. A decode of several flip-flops can glitch in silicon
+in the same way. hold, en and oe are now registered, and divrstb is delayed
+by one cycle with them, so the divider is still released on the same
+reference edge that releases hold.
