@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-# Logic bench: Verilator and Icarus around the real-number models
-#
-# Prints failures (failed checks in either simulator), cases (cases run in
-# each simulator, the smaller count), reset_unknowns (Icarus reset test) and
-# cpu_s. Exits non-zero when a simulator cannot build or a run crashes.
+# Logic bench in Verilator and Icarus
 
 import os
 import re
@@ -159,6 +155,7 @@ def reset_test(work):
 
 
 def main():
+    # A build or a run that fails is never a pass, so it ends the bench with an error
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:

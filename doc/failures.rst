@@ -158,8 +158,8 @@ waveforms with the corrected code.
 Hold glitch reset the phase detector
 ------------------------------------
 
-In the first logic bench runs (development runs before commit d382921 was
-finished), the case that switches ff_en back on while locked lost lock in
+In the first runs of the logic bench (development runs, before commit
+d382921), the case that switches ff_en back on while locked lost lock in
 Icarus but not in Verilator. hold, en and oe were decoded from the
 sequencer's state, and the change from the feed-forward check state (8) to
 the locked state (7) flips all four state bits. Icarus evaluated the decode
