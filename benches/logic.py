@@ -50,6 +50,8 @@ CASES = [
     ("end_out_1pct", []),
     ("end_out_3pct", []),
     ("end_in_3pct", []),
+    ("end_in_slow", []),
+    ("end_out_slow", []),
     ("end_early_lol", []),
     ("drift_1pct", []),
     ("drift_3pct", []),

@@ -170,3 +170,17 @@ detector then flagged. A decode of several flip-flops can glitch in silicon
 in the same way. hold, en and oe are now registered, and divrstb is delayed
 by one cycle with them, so the divider is still released on the same
 reference edge that releases hold.
+
+Feedback counter model rose early after its release
+---------------------------------------------------
+
+A check added to the logic bench, that the first fbclk edge after the divider
+restarts with hold released lands within 2 ns of its reference edge, failed at
+N = 32 (3.5 ns early) while N = 16 to 28 passed (development runs after commit
+f695c24). The counter model is preloaded so that its first terminal count
+falls N ring cycles after the release, but its output was decoded from the
+count alone, and for M of 6 or more the preload lies in the high half of the
+count, so fbclk rose on the first counting edge. The loop still locked,
+because 3.5 ns is inside the half period that the loss-of-lock detector
+allows. The output now stays low until the first terminal count, and every
+ratio starts within 0.4 ns.

@@ -109,10 +109,12 @@ module tomrel_tb;
   real phase_error_ns;
   int  phase_ok_edges;
   int  fb_edges;
+  function automatic real grid_error(input real t);
+    return t - ($floor((t - REF_NS / 2) / REF_NS + 0.5) * REF_NS + REF_NS / 2);
+  endfunction
+
   always @(posedge fbclk) begin
-    real grid;
-    grid           = $floor(($realtime - REF_NS / 2) / REF_NS + 0.5) * REF_NS + REF_NS / 2;
-    phase_error_ns = $realtime - grid;
+    phase_error_ns = grid_error($realtime);
     fb_edges++;
     if (phase_error_ns < 1.0 && phase_error_ns > -1.0)
       phase_ok_edges++;
@@ -163,6 +165,19 @@ module tomrel_tb;
   bit locked_dropped;
   always @(negedge hold) hold_released = 1'b1;
 
+  // Phase of the first feedback edge after the divider restarts with hold released
+  real first_edge_ns;
+  bit  first_edge_pending;
+  bit  first_edge_seen;
+  always @(posedge divrstb) first_edge_pending = 1'b1;
+  always @(posedge fbclk) begin
+    if (first_edge_pending && !hold) begin
+      first_edge_ns   = grid_error($realtime);
+      first_edge_seen = 1'b1;
+    end
+    first_edge_pending = 1'b0;
+  end
+
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
   endfunction
@@ -195,6 +210,7 @@ module tomrel_tb;
     real t_release;
     int  fb_before;
     int  clk_before;
+    int  nearest;
     target_hz = ratio_n(ratio_code) * 1e8;
     t_start   = $realtime;
     start_loop(ratio_code);
@@ -203,13 +219,19 @@ module tomrel_tb;
     if (!locked) return;
     $display("INFO %s lock %0.2f us after start", tag, ($realtime - t_start) / 1000.0);
 
+    // Divider restart: the first edge lands near its reference edge
+    check({tag, " first feedback edge within 2 ns"},
+          first_edge_seen && magnitude(first_edge_ns) < 2.0,
+          $sformatf("%0.3f ns", first_edge_ns));
+
     // Band chosen at vmid
     read_reg(BAND, data);
-    check({tag, " band near the target at vmid"},
-          magnitude(band_mid_hz(data) * (1.0 + trim) / target_hz - 1.0) < 0.025
+    nearest = nearest_band(target_hz / (1.0 + trim));
+    check({tag, " band nearest the target at vmid, reaching it inside the window"},
+          (data - nearest <= 1 && nearest - data <= 1)
           && band_fast_hz(data) * (1.0 + trim) > target_hz && band_slow_hz(data) * (1.0 + trim) < target_hz,
           $sformatf("band %0d (%0.3f GHz at vmid, nearest %0d)", data, band_mid_hz(data) * (1.0 + trim) / 1e9,
-                    nearest_band(target_hz / (1.0 + trim))));
+                    nearest));
     read_reg(STATUS, data);
     check({tag, " no cal_fail or lol"}, (data & (S_CAL_FAIL | S_LOL)) == 0,
           $sformatf("status 0x%02x", 8'(data)));
@@ -305,6 +327,18 @@ module tomrel_tb;
       lock_and_check(4, "end band", locked);
       read_reg(BAND, data);
       check("locked in band 0", data == 0, $sformatf("band %0d", data));
+    end else if (name == "end_in_slow") begin
+      // The same at the slow end, band 63 and N = 16
+      trim = 1.6e9 / (1.03 * band_slow_hz(63)) - 1.0;
+      lock_and_check(0, "slow end band", locked);
+      read_reg(BAND, data);
+      check("locked in band 63", data == 63, $sformatf("band %0d", data));
+
+    end else if (name == "end_out_slow") begin
+      // Slowest band 1% too fast at the window's slow edge
+      trim = 1.6e9 * 1.01 / band_slow_hz(63) - 1.0;
+      expect_cal_fail(0, 63, 1'b1);
+
     end else if (name == "end_early_lol") begin
       // An early loss of lock after the end-code attempt fails calibration
       trim = trim_beyond(0, 3.2e9, -0.03);

@@ -18,6 +18,7 @@ module counter_model (
   logic       skip;
   logic       inserted;
   logic       dropped;
+  logic       wrapped;
 
   assign modulus = 4'd4 + {1'b0, m};
   assign next    = (count == 4'd0) ? modulus - 4'd1 : count - 4'd1;
@@ -43,10 +44,13 @@ module counter_model (
   // Preload so that the first edge comes N ring cycles after the release
   always @(posedge ck4 or negedge rstb) begin
     if (!rstb) begin
-      count <= modulus - 4'd3;
-      fb    <= 1'b0;
+      count   <= modulus - 4'd3;
+      fb      <= 1'b0;
+      wrapped <= 1'b0;
     end else if (sync[1]) begin
       count <= next;
+      if (count == 4'd0)
+        wrapped <= 1'b1;
 
       // A dropped edge keeps fb low for one whole period
       if (count == 4'd0) begin
@@ -65,7 +69,7 @@ module counter_model (
         fb       <= 1'b1;
         inserted = 1'b0;
       end else begin
-        fb <= (next >= modulus - (modulus >> 1));
+        fb <= (wrapped || count == 4'd0) && (next >= modulus - (modulus >> 1));
       end
     end
   end
