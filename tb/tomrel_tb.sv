@@ -207,7 +207,6 @@ module tomrel_tb;
     int  data;
     real target_hz;
     real t_start;
-    real t_release;
     int  fb_before;
     int  clk_before;
     int  nearest;
