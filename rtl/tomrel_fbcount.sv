@@ -38,10 +38,14 @@ module tomrel_fbcount #(
   end
 
   // Convert back to binary
-  always_comb begin
-    fb_count[WIDTH-1] = gray_sync[WIDTH-1];
+  function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] code);
+    logic [WIDTH-1:0] value;
+    value[WIDTH-1] = code[WIDTH-1];
     for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--)
-      fb_count[bit_index] = fb_count[bit_index + 1] ^ gray_sync[bit_index];
-  end
+      value[bit_index] = value[bit_index + 1] ^ code[bit_index];
+    return value;
+  endfunction
+
+  assign fb_count = gray_to_binary(gray_sync);
 
 endmodule
