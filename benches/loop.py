@@ -123,18 +123,27 @@ class Top:
         return "\n".join([self.header, *body_lines, ".ends tomrel_pll", ""])
 
 
-def open_top(top, dividers=False, vmid_only=False):
-    """Regulator, filter and ring, with vc forced inside so every net keeps its loop name."""
-    lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xlpf")]
+def open_top(top, dividers=False, vmid_only=False, gate_only=False):
+    """Regulator, filter, ring and output buffer, with the filter's C1 node forced from outside.
+
+    Forcing C1 rather than vc leaves vc on R1 and C2, so the ring's own ripple
+    on vc is there as in the loop, and every net keeps its loop name.
+    """
     if vmid_only:
         lines = [top.line("xlpf"), "Rvl0_tie vl0 vss 1meg", "Rffx_tie ffx vl0 1meg"]
         return top.text(lines + ["Rfb_tie fbclk vss 1meg", "Rclk_tie clkout vss 1meg"])
-    lines += [top.line("xvco"), "Vvc_force vc vss {vc_force}", "Iffx_inject vss ffx {ffx_inject}"]
+    lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xvco"),
+             "Iffx_inject vss ffx {ffx_inject}"]
+    if gate_only:
+        lines += ["Rffx_tie ffx vl0 {13.9k*rspread}"]
+    else:
+        lines += [top.line("xlpf")]
+    lines += [top.line("xobuf")]
     if dividers:
         lines += [top.line("xpre"), top.line("xcnt")]
     else:
         lines += ["Cload_ck ck vss 1.5f", "Rfb_tie fbclk vss 1meg"]
-    return top.text(lines + ["Rclk_tie clkout vss 1meg"])
+    return top.text(lines)
 
 
 def fitted_top(top):
@@ -248,13 +257,16 @@ class Loop:
         """Ring frequency, regulator output and ring current with vc forced."""
         nets = self.ring_nets() if snapshot else ()
         ic = dict(start or {})
-        ic.pop("xpll.vc", None)
+        ic.pop(FILTER_C1, None)
+        if start:
+            ic["xpll.vc"] = vc
         if not start:
             ic[RING_KICK] = 0.0
         if dividers:
             ic.update(self.divider_start())
         body = "\n".join([levels(band, divrstb_release=release), "Vref refsrc 0 0",
-                          f"Xpll {PORTS} tomrel_pll", initial(ic)])
+                          f"Xpll {PORTS} tomrel_pll", f"Vvc_force {FILTER_C1} 0 {{vc_force}}",
+                          initial(ic)])
         vectors = ["v(xpll.ring)", "v(xpll.vl)", "i(v.xpll.vring_meter)"]
         if dividers:
             vectors += ["v(fbclk)", "v(xpll.ck)"]
@@ -279,8 +291,8 @@ class Loop:
         return result
 
     def ring_nets(self):
-        nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.ring", "xpll.ck"]
-        for name, cell in (("xldo", "ldo"), ("xlpf", "lpf"), ("xvco", "vco")):
+        nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.ring", "xpll.ck", "clkout", "tree"]
+        for name, cell in (("xldo", "ldo"), ("xlpf", "lpf"), ("xvco", "vco"), ("xobuf", "obuf")):
             nets += mismatch.internal_nodes(self.cells, cell, f"xpll.{name}")
         return nets
 
@@ -342,14 +354,12 @@ class Loop:
 
     def gate_capacitance(self, band, vc):
         """Capacitance of the ring's tuning gate on vc, from an AC run at the operating point."""
-        top_text = open_top(self.top).replace("Vvc_force vc vss {vc_force}",
-                                              "Vvc_force vc vss dc {vc_force} ac 1")
-        top_text = top_text.replace(self.top.line("xlpf"), "Rffx_tie ffx vl0 {13.9k*rspread}")
-        body = "\n".join([levels(band), "Vref refsrc 0 0", f"Xpll {PORTS} tomrel_pll"])
-        columns, _ = self.simulate("gate", top_text, body, f"ac lin 3 {F_REF:.4g} {3 * F_REF:.4g}",
-                                   ["imag(i(v.xpll.vvc_force))"],
+        body = "\n".join([levels(band), "Vref refsrc 0 0", f"Xpll {PORTS} tomrel_pll",
+                          "Vvc_force xpll.vc 0 dc {vc_force} ac 1"])
+        columns, _ = self.simulate("gate", open_top(self.top, gate_only=True), body,
+                                   f"ac lin 3 {F_REF:.4g} {3 * F_REF:.4g}", ["imag(i(vvc_force))"],
                                    params={"vc_force": vc, "ffx_inject": 0.0})
-        current = columns["imag(i(v.xpll.vvc_force))"]
+        current = columns["imag(i(vvc_force))"]
         return float(np.mean(np.abs(current) / (2 * np.pi * columns["frequency"])))
 
     # Settling run
