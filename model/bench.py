@@ -1,0 +1,97 @@
+# Loop model bench
+
+import json
+import resource
+import sys
+
+from model import blocks, loop, spice, timedomain
+
+RATIOS = loop.RATIOS
+RAMP_SECONDS = 1e-3
+RAMPS = ((-40.0, 105.0), (105.0, -40.0))
+LOCK_CYCLES = 800
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
+def ratio_figures(params, n):
+    """Every model figure of one ratio."""
+    search = timedomain.band_search(params, n)
+    margin = timedomain.search_margin_pct(params, n, search.code)
+    linear = loop.from_measured(params, n, search.code)
+    figures = loop.figures(linear)
+    try:
+        lock, release = timedomain.lock_time(params, n, search, cycles=LOCK_CYCLES)
+        lock_us = lock * 1e6
+    except ValueError as error:
+        # A loop that does not settle in the run is reported at the run's length
+        print(f"  N = {n}: {error}", file=sys.stderr, flush=True)
+        lock_us, release = LOCK_CYCLES / timedomain.F_REF * 1e6, None
+    ramps = [timedomain.ramp(params, n, start, stop, RAMP_SECONDS) for start, stop in RAMPS]
+    worst_ramp = min(ramps, key=lambda item: item[0])
+    print(f"  N = {n}: band {search.code} (counts {search.counts}), "
+          f"margin {margin:.2f}%, PM {figures['pm_deg']:.1f} deg, "
+          f"bandwidth {figures['bw_mhz']:.3f} MHz, crossover {figures['fc_mhz']:.3f} MHz, "
+          f"K_VCO {linear.kvco_hz_per_v / 1e9:.3f} GHz/V, lock {lock_us:.3f} us "
+          f"(release {release} ring periods), ramp margins "
+          + ", ".join(f"{1e3 * m:.1f} mV (band {code}, worst at {temp:.0f} C)" for m, code, temp in ramps),
+          file=sys.stderr, flush=True)
+    return {"pm_deg": figures["pm_deg"], "bw_mhz": figures["bw_mhz"],
+            "search_margin_pct": margin, "lock_us": lock_us,
+            "ramp_margin_mv": 1e3 * worst_ramp[0], "end_code": search.end_code}
+
+
+def run_model(params):
+    """Worst figure over the ratios and the ratio that set each."""
+    by_ratio = {n: ratio_figures(params, n) for n in RATIOS}
+    rows = {}
+    rows["pm_deg"] = loop.worst({n: f["pm_deg"] for n, f in by_ratio.items()})
+    rows["bw_mhz"] = loop.worst({n: f["bw_mhz"] for n, f in by_ratio.items()}, target=3.0)
+    rows["search_margin_pct"] = loop.worst({n: f["search_margin_pct"] for n, f in by_ratio.items()})
+    rows["lock_us"] = loop.worst({n: f["lock_us"] for n, f in by_ratio.items()}, lower_is_worse=False)
+    rows["ramp_margin_mv"] = loop.worst({n: f["ramp_margin_mv"] for n, f in by_ratio.items()})
+    end_codes = [n for n, f in by_ratio.items() if f["end_code"]]
+    return rows, end_codes
+
+
+def main():
+    try:
+        corner = spice.Corner.from_env()
+        params = blocks.measure_all(corner)
+        blocks.write_params(params, corner.workdir / "model_params.json")
+        print(f"block figures written to {corner.workdir / 'model_params.json'}",
+              file=sys.stderr, flush=True)
+        print(f"model at {corner.name}, die ramps over {RAMP_SECONDS * 1e3:g} ms",
+              file=sys.stderr, flush=True)
+        rows, end_codes = run_model(params)
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    for name, (value, ratio) in rows.items():
+        print(f"{name} = {value:.4f}")
+        print(f"{name.rsplit('_', 1)[0]}_ratio = {ratio}")
+    print(f"end_code_ratios = {len(end_codes)}")
+    print(f"icp_up_ua = {params['icp_up_a'] * 1e6:.4f}")
+    print(f"icp_dn_ua = {params['icp_dn_a'] * 1e6:.4f}")
+    print(f"kvco_ghz_per_v = {params['kvco_hz_per_v'] / 1e9:.4f}")
+    print(f"kvl_ghz_per_v = {params['kvl_hz_per_v'] / 1e9:.4f}")
+    print(f"band_n32 = {params['band_code']}")
+    print(f"vmid_v = {params['vmid_v']:.5f}")
+    print(f"vl_v = {params['vl_v']:.5f}")
+    print(f"fldo_mhz = {params['fldo_hz'] / 1e6:.2f}")
+    print(f"fhf_mhz = {params['fhf_hz'] / 1e6:.3f}")
+    print(f"hold_tau_ns = {params['hold_tau_s'] * 1e9:.1f}")
+    temps = params["ring_temp_hz"]
+    print(f"ring_drift_pct = {100 * (temps['105'] / temps['-40'] - 1):.2f}")
+    for key, value in temps.items():
+        print(f"ring_{key.replace('-', 'm')}c_ghz = {value / 1e9:.4f}")
+    print(f"ramp_ms = {RAMP_SECONDS * 1e3:g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,413 @@
+# Block figures for the loop model
+
+import json
+import re
+import sys
+
+import numpy as np
+
+from model import measure, mismatch, spice
+
+SEED = "loop"
+VC_FAST = 0.26
+VC_SLOW = 0.39
+F_TARGET = 3.2e9
+TEMPERATURES = (-40.0, 25.0, 105.0)
+
+# Ring runs: a kick at the start, a short settle, then whole cycles
+SETTLE = 1e-9
+CYCLES = 3
+GAIN_CYCLES = 12
+POINTS_PER_CYCLE = 50
+MAX_STEP = 4e-12
+F_CODE0_HIGH = 5.0e9
+F_CODE0_LOW = 2.8e9
+BAND_SLOPE = 0.0357
+KVCO_DELTA = 0.01
+FFX_CURRENT = 1e-6
+
+# Filter elements, read from the filter block with their corner spread
+FILTER = {"r1": "R1", "c1": "C1", "c2": "C2", "chf": "Chf", "rhf": "Rhf"}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# Only the blocks under test are instantiated, under the loop's own instance
+# names inside Xpll, so every device draws the loop's own offset.
+WRAPPERS = {
+    "pump": """
+.subckt model_pump vc ffx vl0 up upb dn dnb hold ff_en ibias en vdd vss
+Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
+Xlpf vc ffx vl0 ibias hold ff_en vdd vss lpf
+Xcp up upb dn dnb ibias vc vdd vss cp
+.ends model_pump
+""",
+    "ring": """
+.subckt model_ring vc ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
+Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
+Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+.ends model_ring
+""",
+    "path": """
+.subckt model_path vc ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
+Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
+Xlpf vc ffx vl0 ibias hold ff_en vdd vss lpf
+Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+.ends model_path
+""",
+}
+
+SUPPLIES = """
+Vdd vdd 0 {{vdd}}
+{ibias}
+Ven en 0 {{vdd}}
+Vffe ff_en 0 {{vdd}}
+"""
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 7.5k or 0.4p."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def filter_values(corner):
+    """R1, C1, C2, C_HF and R_HF of the filter block at the corner, in ohms and farads."""
+    text = corner.cells()
+    block = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not block:
+        raise spice.SimulationError("no lpf subcircuit in the netlist")
+    spread = {"rspread": corner.rspread, "cspread": corner.cspread}
+    values = {}
+    for key, name in FILTER.items():
+        line = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([^}}*]+)\*(rspread|cspread)\}}", block.group(1),
+                         re.M | re.I)
+        if not line:
+            raise spice.SimulationError(f"filter element {name} not found or not scaled by a spread")
+        values[key] = spice_number(line.group(1)) * spread[line.group(2).lower()]
+    return values
+
+
+def _body(corner, wrapper, lines):
+    text = SUPPLIES.format(ibias=spice.ibias_source("ibias", corner).rstrip())
+    return WRAPPERS[wrapper] + text + "\n".join(lines) + "\n"
+
+
+def _offsets(corner, body):
+    paths = mismatch.device_paths(corner.cells(), body)
+    if not paths:
+        raise spice.SimulationError("no devices found for the mismatch draw")
+    return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
+
+
+def _band_sources(corner, code=0):
+    return [f"Vband{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6)]
+
+
+def _band_alters(corner, code):
+    return [f"alter Vband{bit} dc={corner.vdd * (code >> bit & 1):.6g}" for bit in range(6)]
+
+
+# Pump and hold reference
+
+def _pump_body(corner, hold, force_vc):
+    lines = ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             f"Vhold hold 0 {corner.vdd if hold else 0}",
+             "Xpll vc ffx vl0 up upb dn dnb hold ff_en ibias en vdd 0 model_pump"]
+    if force_vc:
+        lines.append(f"Vvc vc 0 {force_vc:.6g}")
+    else:
+        lines.append("Itest 0 vc 0")
+    lines.append(".option rshunt=1e9")
+    return _body(corner, "pump", lines)
+
+
+def vmid(corner):
+    """Hold buffer output on vc with hold high, and the buffer's output resistance."""
+    body = _pump_body(corner, True, None)
+    pre = _offsets(corner, body)
+    # Keep each operating point in a shell variable, because every op opens a new plot
+    analysis = "\n".join([
+        "op", "let point = v(vc)", "set vmid0 = \"$&point\"",
+        "alter Itest dc=1e-6", "op", "let point = v(vc)", "set vmid1 = \"$&point\"",
+        "alter Itest dc=-1e-6", "op", "let point = v(vc)", "set vmid2 = \"$&point\"",
+        "let data = vector(3)", "let data[0] = $vmid0", "let data[1] = $vmid1",
+        "let data[2] = $vmid2", "setscale data"])
+    columns = spice.run(spice.deck(corner, "Model bench, hold reference", body),
+                        "model_vmid", corner.workdir, vectors=["data"], analysis=analysis,
+                        pre=pre)
+    values = list(columns.values())[-1]
+    if values.size != 3:
+        raise spice.SimulationError("hold reference run returned no operating points")
+    mid, above, below = (float(value) for value in values)
+    resistance = (above - below) / 2e-6
+    if not (VC_FAST < mid < VC_SLOW) or not resistance > 0:
+        raise spice.SimulationError(f"hold reference {mid:.4f} V, {resistance:.0f} ohm")
+    return mid, resistance
+
+
+def hold_tau(values, resistance):
+    """Slowest time constant of vc toward vmid through the hold gate and R1 into C1."""
+    r1, c1, c2, chf, rhf = (values[key] for key in ("r1", "c1", "c2", "chf", "rhf"))
+    conductance = np.array([[1 / resistance + 1 / r1, -1 / r1, 0],
+                            [-1 / r1, 1 / r1, 0],
+                            [0, 0, 1 / rhf]])
+    capacitance = np.array([[c2 + chf, 0, -chf], [0, c1, 0], [-chf, 0, chf]])
+    rates = np.linalg.eigvals(np.linalg.solve(capacitance, conductance)).real
+    return float(1 / rates.min())
+
+
+def pump_current(corner, at):
+    """Up and down pump currents over the window, and both at the voltage at."""
+    sweeps = {}
+    for direction in ("up", "dn"):
+        body = _pump_body(corner, False, at)
+        if direction == "up":
+            body = body.replace("Vup up 0 0", "Vup up 0 {vdd}").replace("Vupb upb 0 {vdd}", "Vupb upb 0 0")
+        else:
+            body = body.replace("Vdn dn 0 0", "Vdn dn 0 {vdd}").replace("Vdnb dnb 0 {vdd}", "Vdnb dnb 0 0")
+        columns = spice.run(spice.deck(corner, f"Model bench, pump {direction}", body),
+                            f"model_pump_{direction}", corner.workdir, vectors=["i(vvc)"],
+                            analysis=f"dc vvc {VC_FAST} {VC_SLOW + 0.001} 0.005",
+                            pre=_offsets(corner, body))
+        names = list(columns)
+        vc, current = columns[names[0]], columns[names[1]]
+
+        # Vvc takes the up current into its positive terminal
+        sweeps[direction] = (vc, current if direction == "up" else -current)
+    vc, up = sweeps["up"]
+    _, down = sweeps["dn"]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise spice.SimulationError("pump current has the wrong sign in the window")
+    return {"vc": vc, "up": up, "dn": down,
+            "icp_up_a": measure.interpolate(vc, up, at),
+            "icp_dn_a": measure.interpolate(vc, down, at)}
+
+
+# Ring runs
+
+def _ring_body(corner, code, vc):
+    lines = _band_sources(corner, code) + [
+        f"Vvc vc 0 {vc:.6g}",
+        f"Rhf ffx vl0 {filter_values(corner)['rhf']:.6g}",
+        "Iffx 0 ffx 0",
+        "Xpll vc ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring",
+        "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
+        ".ic v(xpll.xvco.s1)=0",
+        ".option method=trap rshunt=1e9"]
+    return _body(corner, "ring", lines)
+
+
+def _estimate(code):
+    scale = 1 + BAND_SLOPE * code
+    return F_CODE0_HIGH / scale, F_CODE0_LOW / scale
+
+
+class RingSession:
+    """Many short ring transients in one ngspice, each with its own settings."""
+
+    def __init__(self, corner, name):
+        self.corner = corner
+        self.name = name
+        self.body = _ring_body(corner, 0, 0.325)
+        self.runs = []
+
+    def add(self, code, vc, *, cycles=CYCLES, ffx_amps=0.0, temp=None, f_guess=None):
+        high, low = _estimate(code)
+        if f_guess:
+            high, low = 1.3 * f_guess, 0.75 * f_guess
+        step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
+        stop = SETTLE + cycles / low
+        lines = _band_alters(self.corner, code) + [f"alter Vvc dc={vc:.6g}",
+                                                   f"alter Iffx dc={ffx_amps:.6g}"]
+        if temp is not None:
+            lines.append(f"option temp={temp:g}")
+        self.runs.append((lines, float(f"{step:.3g}"), float(f"{stop:.4g}")))
+        return len(self.runs) - 1
+
+    def run(self):
+        vectors = ["v(ring)", "v(vl)"]
+        lines = []
+        for index, (levels, step, stop) in enumerate(self.runs):
+            lines += levels
+            lines.append(f"tran {step:.3g} {stop:.4g} 0 {step:.3g}")
+            if index < len(self.runs) - 1:
+                lines.append(f"wrdata {self.name}_{index}.dat " + " ".join(vectors))
+                lines.append("destroy all")
+        pre = ["save " + " ".join(vectors)] + _offsets(self.corner, self.body)
+        text = spice.deck(self.corner, f"Model bench, {self.name}", self.body)
+        print(f"  {len(self.runs)} ring runs in one session", file=sys.stderr, flush=True)
+        last = spice.run(text, self.name, self.corner.workdir, vectors=vectors,
+                         analysis="\n".join(lines), tstop=self.runs[-1][2], pre=pre)
+        results = []
+        for index, (_, step, stop) in enumerate(self.runs):
+            if index < len(self.runs) - 1:
+                columns = spice.read_columns(self.corner.workdir / f"{self.name}_{index}.dat")
+            else:
+                columns = last
+            time = columns["time"]
+            if time[-1] < stop * (1 - 1e-6):
+                raise spice.SimulationError(f"{self.name} run {index} stopped at {time[-1]:.4g} s")
+            try:
+                edges = measure.swing_edges(time, columns["v(ring)"], SETTLE, 0.1)
+                frequency = measure.average_frequency(edges)
+            except ValueError as error:
+                raise spice.SimulationError(f"{self.name} run {index}: ring {error}") from None
+            if frequency * step > 1 / 40:
+                raise spice.SimulationError(f"{self.name} run {index}: too few points a cycle")
+            vl = float(np.mean(columns["v(vl)"][time >= SETTLE]))
+            results.append((frequency, vl))
+        return results
+
+
+def band_table(corner, mid):
+    """Every band at vmid and at both window edges, code 0 first.
+
+    The vmid runs are sized from a rough estimate; the edge runs from the
+    vmid figure of their band, which keeps them short.
+    """
+    session = RingSession(corner, "model_bands_mid")
+    for code in range(64):
+        session.add(code, mid)
+    band_mid = [frequency for frequency, _ in session.run()]
+
+    session = RingSession(corner, "model_bands_edges")
+    for vc in (VC_FAST, VC_SLOW):
+        for code in range(64):
+            session.add(code, vc, f_guess=band_mid[code])
+    edges = [frequency for frequency, _ in session.run()]
+    return band_mid, edges[:64], edges[64:]
+
+
+def nearest_band(frequencies, target=F_TARGET):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("band table is empty or garbled")
+    return int(np.argmin(np.abs(frequencies - target)))
+
+
+def ring_gain(corner, code, mid, f_band):
+    """K_VCO from vc and K_VL from vl in one band, and vl at vmid.
+
+    vl is moved by a bench current into ffx, which the regulator follows.
+    K_VCO is corrected for the small move of vl that the vc steps cause.
+    """
+    session = RingSession(corner, "model_gain")
+    base = session.add(code, mid, cycles=GAIN_CYCLES, f_guess=f_band)
+    below = session.add(code, mid - KVCO_DELTA, cycles=GAIN_CYCLES, f_guess=f_band)
+    above = session.add(code, mid + KVCO_DELTA, cycles=GAIN_CYCLES, f_guess=f_band)
+    lifted = session.add(code, mid, cycles=GAIN_CYCLES, ffx_amps=FFX_CURRENT, f_guess=f_band)
+    results = session.run()
+    (f0, vl0), (f_below, vl_below), (f_above, vl_above), (f_lift, vl_lift) = (
+        results[index] for index in (base, below, above, lifted))
+    if not vl_lift - vl0 > 1e-3:
+        raise spice.SimulationError(f"vl moved {1e3 * (vl_lift - vl0):.3f} mV for the ffx current")
+    kvl = (f_lift - f0) / (vl_lift - vl0)
+    kvco = -((f_above - f_below) - kvl * (vl_above - vl_below)) / (2 * KVCO_DELTA)
+    if not (kvco > 0 and kvl > 0):
+        raise spice.SimulationError(f"ring gains have the wrong sign: K_VCO {kvco:.4g}, K_VL {kvl:.4g}")
+    return {"kvco_hz_per_v": kvco, "kvl_hz_per_v": kvl, "vl_v": vl0, "f_band_hz": f0}
+
+
+def ring_temperature(corner, code, mid, f_band):
+    """The band's frequency at vmid at each temperature, the corner's process and supply."""
+    session = RingSession(corner, "model_temperature")
+    for temp in TEMPERATURES:
+        session.add(code, mid, f_guess=f_band, temp=temp)
+    session.add(code, mid, f_guess=f_band, temp=corner.temp)
+    results = session.run()
+    frequencies = [frequency for frequency, _ in results]
+
+    # The corner's own temperature must give back the band table's figure
+    if abs(frequencies[-1] / f_band - 1) > 0.01:
+        raise spice.SimulationError(f"ring at the corner's temperature {frequencies[-1]:.4g} Hz "
+                                    f"against {f_band:.4g} Hz in the band table")
+    if len({round(f / 1e6) for f in frequencies[:3]}) < 3:
+        raise spice.SimulationError("the temperature setting did not take effect")
+    return {f"{temp:g}": frequency for temp, frequency in zip(TEMPERATURES, frequencies)}
+
+
+# Small-signal paths
+
+def paths(corner, mid, code):
+    """High-pass corner of C_HF into R_HF, and the regulator's response to ffx."""
+    lines = _band_sources(corner, code) + [
+        f"Vvc vc 0 dc {mid:.6g} ac 1",
+        "Vhold hold 0 0",
+        "Xpll vc ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
+        "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
+        ".option rshunt=1e9"]
+    body = _body(corner, "path", lines)
+    columns = spice.run(spice.deck(corner, "Model bench, feed-forward path", body),
+                        "model_paths", corner.workdir,
+                        vectors=["vr(ffx)", "vi(ffx)", "vr(vl)", "vi(vl)"],
+                        analysis="ac dec 50 1e5 1e10", pre=_offsets(corner, body))
+    frequency = columns["frequency"]
+    ffx = columns["vr(ffx)"] + 1j * columns["vi(ffx)"]
+    vl = columns["vr(vl)"] + 1j * columns["vi(vl)"]
+    fhf = measure.high_pass_corner(frequency, ffx)
+    fldo = low_pass_corner(frequency, vl / ffx)
+    return {"fhf_hz": fhf, "fldo_hz": fldo}
+
+
+def low_pass_corner(frequency, response, reference_hz=1e6):
+    """Frequency where a low-pass response falls 3 dB under its value at reference_hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.abs(np.asarray(response, dtype=complex))
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 2:
+        raise ValueError("frequency and response must be equal one-dimensional sweeps")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("response contains NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency is not positive and strictly increasing")
+    if not frequency[0] <= reference_hz <= frequency[-1]:
+        raise ValueError("reference frequency outside the sweep")
+    level = np.interp(np.log10(reference_hz), np.log10(frequency), response) / np.sqrt(2)
+    above = frequency > reference_hz
+    below = np.flatnonzero(above & (response < level))
+    if below.size == 0:
+        raise ValueError("response never falls 3 dB")
+    k = below[0]
+    logf = np.log10(frequency[k - 1:k + 1])
+    return float(10 ** np.interp(level, response[k - 1:k + 1][::-1], logf[::-1]))
+
+
+# All figures of one corner
+
+def measure_all(corner):
+    values = filter_values(corner)
+    print(f"model bench at {corner.name}: hold reference and pump", file=sys.stderr, flush=True)
+    mid, resistance = vmid(corner)
+    pump = pump_current(corner, mid)
+
+    print("band table", file=sys.stderr, flush=True)
+    band_mid, band_fast, band_slow = band_table(corner, mid)
+    code = nearest_band(band_mid)
+
+    print(f"ring gain and temperature in band {code}", file=sys.stderr, flush=True)
+    gain = ring_gain(corner, code, mid, band_mid[code])
+    ring_temp = ring_temperature(corner, code, mid, band_mid[code])
+
+    print("feed-forward path", file=sys.stderr, flush=True)
+    path = paths(corner, mid, code)
+
+    return {
+        "corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
+        "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
+        "kvco_hz_per_v": gain["kvco_hz_per_v"], "kvl_hz_per_v": gain["kvl_hz_per_v"],
+        "vmid_v": mid, "vc_min_v": VC_FAST, "vc_max_v": VC_SLOW,
+        "band_mid_hz": list(band_mid), "band_fast_hz": list(band_fast),
+        "band_slow_hz": list(band_slow),
+        "fldo_hz": path["fldo_hz"], "fhf_hz": path["fhf_hz"],
+        "r1_ohm": values["r1"], "c1_f": values["c1"], "c2_f": values["c2"],
+        "chf_f": values["chf"], "rhf_ohm": values["rhf"],
+        "ring_temp_hz": ring_temp,
+        "hold_tau_s": hold_tau(values, resistance),
+        "vl_v": gain["vl_v"],
+        "band_code": code,
+        "hold_ohm": resistance,
+    }
+
+
+def write_params(params, path):
+    path.write_text(json.dumps(params, indent=1) + "\n")

@@ -1,0 +1,426 @@
+# Cycle-by-cycle loop model
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import loop
+
+F_REF = 100e6
+VC_MIN = 0.26
+VC_MAX = 0.39
+LOCK_TOLERANCE = 5e-12
+WAIT_CYCLES = 8
+COUNT_CYCLES = 128
+RESET_PULSE = 60e-12
+RELEASE_PERIODS = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
+HOLD_WAIT_TAUS = 5
+HOLD_WAIT_MIN = 3e-6
+
+# The pump loses its current within this distance of either rail
+PUMP_HEADROOM = 0.12
+
+
+def _modes(rate, h):
+    """exp(rate h), its integral and its double integral over h."""
+    x = rate * h
+    if abs(x) < 1e-4:
+        return 1 + x + x * x / 2, h * (1 + x / 2 + x * x / 6), h * h * (0.5 + x / 6 + x * x / 24)
+    e = math.exp(x)
+    return e, (e - 1) / rate, (e - 1 - x) / (rate * rate)
+
+
+@dataclass
+class Trace:
+    ref: list = field(default_factory=list)
+    fb: list = field(default_factory=list)
+    vc: list = field(default_factory=list)
+
+
+class Ring:
+    """Band frequency against vc and temperature, from the block figures.
+
+    Inside the window each band is the parabola through its three measured
+    points; outside it continues along the tangent at the nearer edge. The
+    temperature scales every band alike by the measured band's own drift.
+    """
+
+    def __init__(self, params, code, vdd):
+        self.code = code
+        self.vdd = vdd
+        self.curve = [float(c) for c in loop.band_curve(params, code)]
+        self.low, self.high = params["vc_min_v"], params["vc_max_v"]
+        temps = params.get("ring_temp_hz")
+        self.corner_temp = float(params.get("temp_c", 25.0))
+        if temps:
+            points = sorted((float(key), float(value)) for key, value in temps.items())
+            if len(points) < 2 or any(not (math.isfinite(f) and f > 0) for _, f in points):
+                raise ValueError("ring temperature figures are garbled")
+            self.temps = [t for t, _ in points]
+            self.temp_freqs = [f for _, f in points]
+            self.corner_freq = self._interpolate(self.corner_temp)
+        else:
+            self.temps = None
+
+    def _interpolate(self, temp):
+        temps, freqs = self.temps, self.temp_freqs
+        if temp <= temps[0]:
+            return freqs[0]
+        for k in range(1, len(temps)):
+            if temp <= temps[k]:
+                share = (temp - temps[k - 1]) / (temps[k] - temps[k - 1])
+                return freqs[k - 1] + share * (freqs[k] - freqs[k - 1])
+        return freqs[-1]
+
+    def scale(self, temp):
+        """Ring frequency at temp over that at the corner's temperature, the same vc."""
+        if self.temps is None or temp is None or temp == self.corner_temp:
+            return 1.0
+        return self._interpolate(temp) / self.corner_freq
+
+    def frequency(self, vc, temp=None):
+        """Frequency and its slope against vc."""
+        vc = min(max(vc, 0.0), self.vdd)
+        edge = min(max(vc, self.low), self.high)
+        a, b, c = self.curve
+        value = (a * edge + b) * edge + c + (2 * a * edge + b) * (vc - edge)
+        slope = 2 * a * edge + b
+        scale = self.scale(temp)
+        return value * scale, slope * scale
+
+
+class Loop:
+    """The loop's analog state and its event-driven run, one band and ratio at a time.
+
+    The filter, high-pass and regulator are kept in their own modes, so each
+    step between events is exact for a constant pump current.
+    """
+
+    def __init__(self, params, n, code, *, temperature=None, reset_pulse=RESET_PULSE):
+        self.params = params
+        self.n = n
+        self.vdd = float(params.get("vdd_v", 0.7))
+        self.reset_pulse = reset_pulse
+        self.i_up = float(params["icp_up_a"])
+        self.i_dn = float(params["icp_dn_a"])
+        self.temperature = temperature or (lambda t: None)
+        self.set_band(code)
+
+        # Split the linear system into its modes
+        linear = loop.from_measured(params, n, code)
+        a, b, _ = loop.state_space(linear)
+        rates, vectors = np.linalg.eig(a)
+        if np.max(np.abs(rates.imag)) > 1e-6 * np.max(np.abs(rates)):
+            raise ValueError("filter state space has complex rates")
+        vectors = vectors.real
+        self.vectors = vectors
+        self.inverse = np.linalg.inv(vectors)
+        self.rates = [float(rate) for rate in rates.real]
+        self.input = [float(value) for value in self.inverse @ b]
+        self.vc_row = [float(value) for value in vectors[0]]
+        self.vl_row = [float(value) for value in vectors[3]]
+        self.kvl_base = float(params["kvl_hz_per_v"]) / float(params["kvco_hz_per_v"])
+
+        self.time = 0.0
+        self.state = np.array([params["vmid_v"], params["vmid_v"], 0.0, 0.0])
+        self.phase = 0.0
+        self.ref_lead = False
+        self.fb_lead = False
+        self.reset_end = math.inf
+        self.trace = Trace()
+
+    @property
+    def state(self):
+        return self.vectors @ np.array(self.modes)
+
+    @state.setter
+    def state(self, value):
+        self.modes = [float(z) for z in self.inverse @ np.asarray(value, dtype=float)]
+
+    def set_band(self, code):
+        self.code = code
+        self.ring = Ring(self.params, code, self.vdd)
+
+    def _voltages(self, modes):
+        vc = sum(r * z for r, z in zip(self.vc_row, modes))
+        vl = sum(r * z for r, z in zip(self.vl_row, modes))
+        return vc, vl
+
+    def frequency(self, modes, temp):
+        """Ring frequency, and its gains from vc and vl."""
+        vc, vl = self._voltages(modes)
+        value, slope = self.ring.frequency(vc, temp)
+
+        # The ring's vl gain follows its vc gain across bands
+        kvl = -slope * self.kvl_base
+        return value + kvl * vl, slope, kvl, vc, vl
+
+    def pump(self):
+        vc, _ = self._voltages(self.modes)
+        source = self.i_up * min(1.0, max(0.0, (self.vdd - vc) / PUMP_HEADROOM))
+        sink = self.i_dn * min(1.0, max(0.0, vc / PUMP_HEADROOM))
+        return source * self.fb_lead - sink * self.ref_lead
+
+    def _advance(self, h, current, start):
+        """Modes after h, and ring cycles gained over h, from start = frequency(...)."""
+        f0, slope, kvl, vc0, vl0 = start
+        modes, integral = [], []
+        for rate, z, w in zip(self.rates, self.modes, self.input):
+            e, phi1, phi2 = _modes(rate, h)
+            modes.append(e * z + phi1 * w * current)
+            integral.append(phi1 * z + phi2 * w * current)
+        vc_area, vl_area = self._voltages(integral)
+        cycles = f0 * h + slope * (vc_area - vc0 * h) + kvl * (vl_area - vl0 * h)
+        return modes, cycles
+
+    def run(self, until, ref_edges, fb_target, record_vc=False):
+        """Run the closed loop to time until.
+
+        ref_edges yields reference edge times; fb_target is the ring phase, in
+        cycles, of the next divider edge. Returns the next reference edge and
+        the next divider target.
+        """
+        next_ref = next(ref_edges)
+        while self.time < until:
+            temp = self.temperature(self.time)
+            end = min(next_ref, self.reset_end, until)
+            current = self.pump()
+            start = self.frequency(self.modes, temp)
+            h = end - self.time
+            modes, cycles = self._advance(h, current, start)
+            if self.phase + cycles >= fb_target:
+                # Find the divider edge inside the step by Newton's method
+                guess = min(h, max(0.0, (fb_target - self.phase) / start[0]))
+                for _ in range(8):
+                    modes, cycles = self._advance(guess, current, start)
+                    change = (fb_target - self.phase - cycles) / self.frequency(modes, temp)[0]
+                    guess = min(h, max(0.0, guess + change))
+                    if abs(change) < 1e-16:
+                        break
+                modes, cycles = self._advance(guess, current, start)
+                self.time += guess
+                self.modes = modes
+                self.phase = fb_target
+                fb_target += self.n
+                self.trace.fb.append(self.time)
+                self.fb_lead = True
+                if self.ref_lead:
+                    self.reset_end = self.time + self.reset_pulse
+                continue
+            self.time = end
+            self.modes = modes
+            self.phase += cycles
+            if end == self.reset_end:
+                self.ref_lead = self.fb_lead = False
+                self.reset_end = math.inf
+            if end == next_ref:
+                self.trace.ref.append(end)
+                if record_vc:
+                    self.trace.vc.append(self._voltages(self.modes)[0])
+                self.ref_lead = True
+                if self.fb_lead:
+                    self.reset_end = self.time + self.reset_pulse
+                next_ref = next(ref_edges)
+        return next_ref, fb_target
+
+
+def reference(start, step=0.0, step_at=math.inf):
+    """Reference edges every period from start, later by step from step_at on."""
+    k = 0
+    while True:
+        edge = start + k / F_REF
+        yield edge + (step if edge >= step_at else 0.0)
+        k += 1
+
+
+def errors(trace):
+    """Feedback minus reference time of each edge pair, in the order both came."""
+    count = min(len(trace.ref), len(trace.fb))
+    if count == 0:
+        raise ValueError("no edge pairs in the run")
+    ref = np.array(trace.ref[:count])
+    return ref, np.array(trace.fb[:count]) - ref
+
+
+def settle(times, error, tolerance=LOCK_TOLERANCE, tail=20):
+    """Time after which every error stays within tolerance of the settled value."""
+    times = np.asarray(times, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if error.size < 2 * tail or not np.all(np.isfinite(error)):
+        raise ValueError("too few phase errors to judge lock")
+    final = error[-tail:]
+    if final.max() - final.min() > tolerance / 5:
+        raise ValueError(f"phase error still moves {1e12 * (final.max() - final.min()):.2f} ps "
+                         "at the end of the run")
+    outside = np.flatnonzero(np.abs(error - final.mean()) > tolerance)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] >= error.size - tail:
+        raise ValueError("phase error not settled within the run")
+    return float(times[outside[-1] + 1])
+
+
+# Band search with hold asserted
+
+def count_window(frequency, phase, n, cycles):
+    """Divider edges over cycles reference periods at a fixed ring frequency."""
+    end = phase + frequency * cycles / F_REF
+    return int(math.floor(end / n) - math.floor(phase / n)), end
+
+
+@dataclass
+class Search:
+    code: int
+    counts: dict
+    end_code: bool
+    time: float
+    vc: float
+
+
+def band_search(params, n, *, start_vc=None, start_time=0.0, temp=None, phase=0.0):
+    """Six-bit search at the held vc, the slower neighbour, then the end-code flag.
+
+    vc settles toward vmid with the hold time constant from start_vc; the
+    divider runs freely through the whole search.
+    """
+    vmid = params["vmid_v"]
+    tau = params["hold_tau_s"]
+    vc0 = vmid if start_vc is None else start_vc
+    target = COUNT_CYCLES
+    time = start_time
+    vdd = float(params.get("vdd_v", 0.7))
+    counts = {}
+
+    def held(t):
+        return vmid + (vc0 - vmid) * math.exp(-(t - start_time) / tau)
+
+    def measure(code):
+        nonlocal time, phase
+        ring = Ring(params, code, vdd)
+
+        # Step through the wait and count cycles a reference period at a time
+        for _ in range(WAIT_CYCLES):
+            phase += ring.frequency(held(time), temp)[0] / F_REF
+            time += 1 / F_REF
+        start = phase
+        for _ in range(COUNT_CYCLES):
+            phase += ring.frequency(held(time), temp)[0] / F_REF
+            time += 1 / F_REF
+        counts[code] = int(math.floor(phase / n) - math.floor(start / n))
+        return counts[code]
+
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | 1 << bit
+        if measure(trial) >= target:
+            code = trial
+    if code not in counts:
+        measure(code)
+    if code < 63:
+        neighbour = measure(code + 1)
+        if abs(neighbour - target) < abs(counts[code] - target):
+            code += 1
+    end_code = code in (0, 63) and abs(counts[code] - target) > 1
+    return Search(code, counts, end_code, time, held(time))
+
+
+def search_margin_pct(params, n, code):
+    """Tuning left in the band toward the nearer window edge, in percent of the target."""
+    target = n * F_REF
+    fast = params["band_fast_hz"][code]
+    slow = params["band_slow_hz"][code]
+    return 100 * min(fast - target, target - slow) / target
+
+
+# Lock after the search
+
+def acquire(params, n, search, release_periods, *, cycles=800, temperature=None):
+    """Release hold after the search and run the loop; returns the loop and its errors.
+
+    The divider restarts on a reference edge, and the prescaler's release puts
+    its first edge release_periods ring periods late (early when negative).
+    """
+    model = Loop(params, n, search.code, temperature=temperature)
+    model.time = search.time
+    model.state = np.array([search.vc, search.vc, 0.0, 0.0])
+    model.phase = 0.0
+    start = search.time
+    edges = reference(start + 1 / F_REF)
+    model.run(start + cycles / F_REF, edges, n + release_periods * 1.0)
+    times, error = errors(model.trace)
+    return model, times - start, error
+
+
+def lock_time(params, n, search, release_periods=RELEASE_PERIODS, cycles=800):
+    """Worst lock time over the release phases, from the end of the search."""
+    worst = (0.0, None)
+    for periods in release_periods:
+        _, times, error = acquire(params, n, search, periods, cycles=cycles)
+        settled = settle(times, error)
+        if settled > worst[0]:
+            worst = (settled, periods)
+    return worst
+
+
+# Phase step from lock
+
+def phase_step(params, n, code, step_s, cycles, vc=None):
+    """Phase errors at each reference edge after the reference steps step_s later.
+
+    The run without the step is taken off, so the pump's static offset and
+    any drift of the start leave the response alone; the first error is -step_s.
+    """
+    target = n * F_REF
+    vc = loop.lock_point(params, code, target) if vc is None else vc
+    runs = []
+    for step in (step_s, 0.0):
+        model = Loop(params, n, code)
+        model.state = np.array([vc, vc, 0.0, 0.0])
+        edges = reference(1 / F_REF, step, 1.5 / F_REF)
+        model.run((cycles + 1.6) / F_REF, edges, float(n))
+        _, error = errors(model.trace)
+        if error.size < cycles + 1:
+            raise ValueError("run ended before the last cycle")
+        runs.append(error[1:cycles + 1])
+    return runs[0] - runs[1]
+
+
+# Temperature ramps after calibration
+
+def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
+    """Calibrate at temp_from, lock, then ramp the die to temp_to.
+
+    Returns the smallest distance of vc from the nearer window edge (negative
+    outside), the band, and the temperature where vc was nearest an edge.
+    """
+    search = band_search(params, n, temp=temp_from)
+    ramp_start = search.time + settle_cycles / F_REF
+
+    def temperature(t):
+        share = min(max((t - ramp_start) / seconds, 0.0), 1.0)
+        return temp_from + (temp_to - temp_from) * share
+
+    model = Loop(params, n, search.code, temperature=temperature)
+    model.time = search.time
+    model.state = np.array([search.vc, search.vc, 0.0, 0.0])
+    edges = reference(search.time + 1 / F_REF)
+    model.run(ramp_start + seconds, edges, float(n), record_vc=True)
+    times = np.array(model.trace.ref)
+    vc = np.array(model.trace.vc)
+    during = times >= ramp_start
+    distance = np.minimum(vc[during] - VC_MIN, VC_MAX - vc[during])
+    worst = int(np.argmin(distance))
+    return float(distance[worst]), search.code, temperature(times[during][worst])
+
+
+# Cold start
+
+def cold_start(params, n, vc_start=0.0, release_periods=4):
+    """Power-up with vc at vc_start: hold wait, search, lock. Returns the times."""
+    wait = max(HOLD_WAIT_TAUS * params["hold_tau_s"], HOLD_WAIT_MIN)
+    held = params["vmid_v"] + (vc_start - params["vmid_v"]) * math.exp(-wait / params["hold_tau_s"])
+    search = band_search(params, n, start_vc=held, start_time=wait)
+    _, times, error = acquire(params, n, search, release_periods)
+    return {"search_end_us": search.time * 1e6, "code": search.code,
+            "lock_us": (search.time + settle(times, error)) * 1e6}
