@@ -31,17 +31,21 @@ def ratio_figures(params, n):
         print(f"  N = {n}: {error}", file=sys.stderr, flush=True)
         lock_us, release = LOCK_CYCLES / timedomain.F_REF * 1e6, None
     ramps = [timedomain.ramp(params, n, start, stop, RAMP_SECONDS) for start, stop in RAMPS]
-    worst_ramp = min(ramps, key=lambda item: item[0])
+    worst_ramp = min(ramps, key=lambda item: item.margin)
     print(f"  N = {n}: band {search.code} (counts {search.counts}), "
           f"margin {margin:.2f}%, PM {figures['pm_deg']:.1f} deg, "
           f"bandwidth {figures['bw_mhz']:.3f} MHz, crossover {figures['fc_mhz']:.3f} MHz, "
           f"K_VCO {linear.kvco_hz_per_v / 1e9:.3f} GHz/V, lock {lock_us:.3f} us "
           f"(release {release} ring periods), ramp margins "
-          + ", ".join(f"{1e3 * m:.1f} mV (band {code}, worst at {temp:.0f} C)" for m, code, temp in ramps),
+          + ", ".join(f"{1e3 * r.margin:.1f} mV (band {r.code}, worst at {r.worst_temp:.0f} C, "
+                      f"left the window at {r.exit_temp:.0f} C, needs vc = {r.needed_vc:.3f} V "
+                      "at the ramp's end)" for r in ramps),
           file=sys.stderr, flush=True)
     return {"pm_deg": figures["pm_deg"], "bw_mhz": figures["bw_mhz"],
             "search_margin_pct": margin, "lock_us": lock_us,
-            "ramp_margin_mv": 1e3 * worst_ramp[0], "end_code": search.end_code}
+            "ramp_margin_mv": 1e3 * worst_ramp.margin, "end_code": search.end_code,
+            "ramp_need_mv": 1e3 * min(min(r.needed_vc - timedomain.VC_MIN, timedomain.VC_MAX - r.needed_vc)
+                                      for r in ramps)}
 
 
 def run_model(params):
@@ -53,6 +57,7 @@ def run_model(params):
     rows["search_margin_pct"] = loop.worst({n: f["search_margin_pct"] for n, f in by_ratio.items()})
     rows["lock_us"] = loop.worst({n: f["lock_us"] for n, f in by_ratio.items()}, lower_is_worse=False)
     rows["ramp_margin_mv"] = loop.worst({n: f["ramp_margin_mv"] for n, f in by_ratio.items()})
+    rows["ramp_need_mv"] = loop.worst({n: f["ramp_need_mv"] for n, f in by_ratio.items()})
     end_codes = [n for n, f in by_ratio.items() if f["end_code"]]
     return rows, end_codes
 

@@ -388,11 +388,43 @@ def phase_step(params, n, code, step_s, cycles, vc=None):
 
 # Temperature ramps after calibration
 
-def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
-    """Calibrate at temp_from, lock, then ramp the die to temp_to.
+@dataclass
+class Ramp:
+    margin: float
+    code: int
+    worst_temp: float
+    exit_temp: float
+    needed_vc: float
 
-    Returns the smallest distance of vc from the nearer window edge (negative
-    outside), the band, and the temperature where vc was nearest an edge.
+
+def needed_vc(ring, target, temp):
+    """vc at which the band gives target at temp, along the band's tangents outside the window."""
+    low, high = -2.0, 3.0
+    a, b, c = ring.curve
+
+    def frequency(vc):
+        edge = min(max(vc, ring.low), ring.high)
+        return ((a * edge + b) * edge + c + (2 * a * edge + b) * (vc - edge)) * ring.scale(temp)
+
+    if not frequency(low) > target > frequency(high):
+        raise ValueError("no control voltage gives the target")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if frequency(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
+    """Calibrate at temp_from, lock, then ramp the die to temp_to over seconds.
+
+    The margin is the smallest distance of vc from the nearer window edge,
+    negative outside it; vc is taken no further than the rails, where the pump
+    stops, so a loop that lost lock reads at most one window edge's distance
+    to its rail. needed_vc is where the calibrated band would need vc at
+    temp_to, and exit_temp the temperature at which vc first left the window.
     """
     search = band_search(params, n, temp=temp_from)
     ramp_start = search.time + settle_cycles / F_REF
@@ -407,11 +439,14 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
     edges = reference(search.time + 1 / F_REF)
     model.run(ramp_start + seconds, edges, float(n), record_vc=True)
     times = np.array(model.trace.ref)
-    vc = np.array(model.trace.vc)
+    vc = np.clip(np.array(model.trace.vc), 0.0, model.vdd)
     during = times >= ramp_start
     distance = np.minimum(vc[during] - VC_MIN, VC_MAX - vc[during])
     worst = int(np.argmin(distance))
-    return float(distance[worst]), search.code, temperature(times[during][worst])
+    outside = np.flatnonzero(distance < 0)
+    exit_temp = temperature(times[during][outside[0]]) if outside.size else math.nan
+    return Ramp(float(distance[worst]), search.code, temperature(times[during][worst]),
+                exit_temp, needed_vc(model.ring, n * F_REF, temp_to))
 
 
 # Cold start

@@ -1,0 +1,309 @@
+# Linear loop model tests
+
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import blocks, loop
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from model_figures import figures  # noqa: E402
+
+T_REF = 1 / loop.F_REF
+
+# Textbook type-II loop: R1 in series with C1, nothing else
+I_CP, K_VCO, N, R1, C1 = 16e-6, 3e9, 32, 7.5e3, 60e-12
+
+
+def textbook(**changes):
+    values = dict(icp_a=I_CP, kvco_hz_per_v=K_VCO, kvl_hz_per_v=0.0, r1_ohm=R1, c1_f=C1,
+                  c2_f=0.0, chf_f=0.0, rhf_ohm=0.0, fldo_hz=700e6, n=N,
+                  sampling="none", feed_forward=False)
+    values.update(changes)
+    return loop.LoopParams(**values)
+
+
+def textbook_closed_form(icp=I_CP, kvco=K_VCO):
+    """Crossover, phase margin, -3 dB bandwidth and natural frequency in closed form."""
+    a = icp * kvco / (N * C1)
+    rc = R1 * C1
+    wc = math.sqrt((a * a * rc * rc + math.sqrt(a ** 4 * rc ** 4 + 4 * a * a)) / 2)
+    wn = math.sqrt(a)
+    zeta = rc * wn / 2
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    return wc / (2 * math.pi), math.degrees(math.atan(wc * rc)), w3 / (2 * math.pi), wn, zeta
+
+
+# Textbook loop in the frequency domain
+
+def test_textbook_crossover_margin_and_bandwidth():
+    print("textbook type-II loop against its closed form")
+    fc, pm, f3, _, _ = textbook_closed_form()
+    p = textbook()
+    assert loop.crossover(p) == pytest.approx(fc, rel=1e-4)
+    assert loop.phase_margin(p) == pytest.approx(pm, abs=0.01)
+    assert loop.bandwidth(p) == pytest.approx(f3, rel=1e-4)
+
+
+@pytest.mark.parametrize("field", ["icp_a", "kvco_hz_per_v"])
+def test_a_factor_of_two_in_pump_or_ring_moves_the_figures(field):
+    fc, pm, f3, _, _ = textbook_closed_form()
+    doubled = textbook(**{field: 2 * getattr(textbook(), field)})
+    assert abs(loop.crossover(doubled) / fc - 1) > 0.3
+    assert abs(loop.bandwidth(doubled) / f3 - 1) > 0.3
+    assert abs(loop.phase_margin(doubled) - pm) > 1.0
+
+
+def test_sampling_delay_costs_its_phase_at_crossover():
+    fc, pm, _, _, _ = textbook_closed_form()
+    delayed = textbook(sampling="delay")
+    assert loop.crossover(delayed) == pytest.approx(fc, rel=1e-4)
+    assert loop.phase_margin(delayed) == pytest.approx(pm - 180 * fc * T_REF, abs=0.01)
+    assert pm - loop.phase_margin(delayed) > 0.5
+
+
+def test_zero_order_hold_costs_the_same_phase_as_the_delay():
+    delayed = loop.phase_margin(textbook(sampling="delay"))
+    held = loop.phase_margin(textbook(sampling="hold"))
+    assert held == pytest.approx(delayed, abs=0.2)
+
+
+def test_third_order_loop_peaks_its_margin_at_the_designed_crossover():
+    # Crossover at 1/sqrt(tau_z tau_p) gives atan((b - 1) / (2 sqrt(b))), b = 1 + C1/C2
+    c1, c2, wc = 60e-12, 6e-12, 2 * math.pi * 1.9e6
+    b = 1 + c1 / c2
+    r1 = math.sqrt(b) / (wc * c1)
+    gain = N * (c1 + c2) * wc ** 2 / math.sqrt(b)
+    p = textbook(r1_ohm=r1, c1_f=c1, c2_f=c2, icp_a=gain / K_VCO)
+    assert loop.crossover(p) == pytest.approx(wc / (2 * math.pi), rel=1e-4)
+    assert loop.phase_margin(p) == pytest.approx(math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))),
+                                                 abs=0.01)
+
+
+# Feed-forward path
+
+def test_feed_forward_leaves_the_notch_at_the_reference():
+    print("feed-forward notch at sqrt(f_HF f_LDO)")
+    p = textbook(chf_f=0.8e-12, rhf_ohm=13.9e3, kvl_hz_per_v=K_VCO, feed_forward=True)
+    w_hf = 1 / (13.9e3 * 0.8e-12)
+    w_ldo = 2 * math.pi * 700e6
+    s = 2j * math.pi * np.array([1e5, 1.9e6, 14e6, 100e6, 1e9])
+    expected = (s * s + s * w_hf + w_ldo * w_hf) / ((s + w_ldo) * (s + w_hf))
+    assert np.allclose(loop.ring_gain(p, s) / -K_VCO, expected, rtol=1e-9)
+
+    grid = np.linspace(50e6, 200e6, 15001)
+    residual = np.abs(loop.ring_gain(p, 2j * math.pi * grid))
+    notch = grid[np.argmin(residual)]
+    assert notch == pytest.approx(math.sqrt(w_hf * w_ldo) / (2 * math.pi), rel=2e-3)
+    assert notch == pytest.approx(100e6, rel=0.01)
+
+
+def test_feed_forward_costs_phase_and_off_mode_keeps_the_branch():
+    on = textbook(c2_f=0.4e-12, chf_f=0.8e-12, rhf_ohm=13.9e3, kvl_hz_per_v=K_VCO, feed_forward=True)
+    off = loop.with_options(on, feed_forward=False)
+    bare = loop.with_options(off, chf_f=0.0, rhf_ohm=0.0)
+    assert loop.phase_margin(on) < loop.phase_margin(off) - 3
+    assert loop.phase_margin(off) != pytest.approx(loop.phase_margin(bare), abs=0.01)
+
+
+# Phase step
+
+def textbook_steps(cycles, step):
+    """The impulse-sampled textbook loop solved as its own two-state recursion."""
+    f_out = N * loop.F_REF
+    transition = np.array([
+        [1 - K_VCO * I_CP * (R1 + T_REF / C1) / f_out, K_VCO * T_REF / f_out],
+        [-I_CP / C1, 1.0]])
+    state = np.array([-step, 0.0])
+    errors = []
+    for _ in range(cycles):
+        errors.append(state[0])
+        state = transition @ state
+    return np.array(errors)
+
+
+def test_phase_step_follows_the_sampled_recursion():
+    print("phase step of the textbook loop")
+    step = 50e-12
+    errors = loop.phase_step_errors(textbook(), step, 200)
+    assert errors[0] == -step
+    assert np.allclose(errors, textbook_steps(200, step), atol=1e-4 * step)
+
+
+def test_phase_step_is_near_the_continuous_response():
+    step = 50e-12
+    _, _, _, wn, zeta = textbook_closed_form()
+    roots = np.roots([1, 2 * zeta * wn, wn * wn]).astype(complex)
+    t = np.arange(200) * T_REF
+    continuous = -step * ((roots[0] * np.exp(roots[0] * t) - roots[1] * np.exp(roots[1] * t))
+                          / (roots[0] - roots[1])).real
+    errors = loop.phase_step_errors(textbook(), step, 200)
+    assert np.max(np.abs(errors - continuous)) < 0.08 * step
+
+
+@pytest.mark.parametrize("field", ["icp_a", "kvco_hz_per_v"])
+def test_phase_step_catches_a_factor_of_two(field):
+    step = 50e-12
+    doubled = textbook(**{field: 2 * getattr(textbook(), field)})
+    errors = loop.phase_step_errors(doubled, step, 100)
+    assert np.max(np.abs(errors - textbook_steps(100, step))) > 0.05 * step
+
+
+def test_phase_step_refuses_bad_arguments():
+    with pytest.raises(ValueError):
+        loop.phase_step_errors(textbook(), math.nan, 10)
+    with pytest.raises(ValueError):
+        loop.phase_step_errors(textbook(), 50e-12, 0)
+
+
+# Worst over ratios
+
+def test_worst_takes_the_lowest_in_both_orders():
+    assert loop.worst({16: 60.0, 32: 50.0}) == (50.0, 32)
+    assert loop.worst({16: 50.0, 32: 60.0}) == (50.0, 16)
+
+
+def test_worst_takes_the_highest_in_both_orders():
+    assert loop.worst({16: 2.0, 32: 2.5}, lower_is_worse=False) == (2.5, 32)
+    assert loop.worst({16: 2.5, 32: 2.0}, lower_is_worse=False) == (2.5, 16)
+
+
+def test_worst_takes_the_farthest_from_target_in_both_orders():
+    assert loop.worst({16: 2.5, 32: 3.8}, target=3.0) == (3.8, 32)
+    assert loop.worst({16: 3.8, 32: 2.5}, target=3.0) == (3.8, 16)
+    assert loop.worst({16: 1.9, 32: 3.8}, target=3.0) == (1.9, 16)
+
+
+def test_worst_refuses_nothing_or_nan():
+    with pytest.raises(ValueError):
+        loop.worst({})
+    with pytest.raises(ValueError):
+        loop.worst({16: math.nan, 32: 1.0})
+
+
+# Parameters from block figures
+
+def test_measured_gain_is_scaled_to_each_band():
+    values = figures()
+    reference = loop.from_measured(values, 32, code=6)
+    assert reference.kvco_hz_per_v == pytest.approx(values["kvco_hz_per_v"], rel=1e-9)
+    assert reference.icp_a == pytest.approx(16e-6)
+    slower = loop.from_measured(values, 16, code=40)
+    share = values["band_mid_hz"][40] / values["band_mid_hz"][6]
+    assert slower.kvco_hz_per_v == pytest.approx(values["kvco_hz_per_v"] * share, rel=1e-6)
+    assert slower.kvl_hz_per_v == pytest.approx(values["kvl_hz_per_v"] * share, rel=1e-6)
+
+
+def test_measured_high_pass_corner_sets_the_ffx_load():
+    values = figures()
+    values["fhf_hz"] = 10e6
+    p = loop.from_measured(values, 32)
+    assert 1 / (2 * math.pi * p.rhf_ohm * (p.chf_f + p.cphf_f)) == pytest.approx(10e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("key", ["icp_up_a", "kvco_hz_per_v", "fldo_hz", "fhf_hz", "band_mid_hz", "c1_f"])
+def test_a_missing_block_figure_fails(key):
+    values = figures()
+    del values[key]
+    with pytest.raises(ValueError):
+        loop.from_measured(values, 32)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("kvco_hz_per_v", "fast"), ("icp_dn_a", math.nan), ("icp_up_a", -16e-6),
+    ("fldo_hz", 0.0), ("band_fast_hz", [3e9] * 63), ("vmid_v", 0.45)])
+def test_a_garbled_block_figure_fails(key, value):
+    values = figures()
+    values[key] = value
+    with pytest.raises(ValueError):
+        loop.from_measured(values, 32)
+
+
+def test_band_that_does_not_slow_with_vc_fails():
+    values = figures()
+    values["band_fast_hz"], values["band_slow_hz"] = values["band_slow_hz"], values["band_fast_hz"]
+    with pytest.raises(ValueError):
+        loop.from_measured(values, 32)
+
+
+def test_bad_loop_parameters_fail():
+    with pytest.raises(ValueError):
+        textbook(icp_a=0.0)
+    with pytest.raises(ValueError):
+        textbook(n=20.5)
+    with pytest.raises(ValueError):
+        textbook(sampling="sample")
+    with pytest.raises(ValueError):
+        textbook(chf_f=1e-12, rhf_ohm=0.0)
+
+
+# Block figures from simulator results
+
+def test_low_pass_corner_of_a_single_pole():
+    print("regulator corner from a single-pole response")
+    frequency = np.logspace(5, 10, 251)
+    response = 1 / (1 + 1j * frequency / 700e6)
+    assert blocks.low_pass_corner(frequency, response) == pytest.approx(700e6, rel=2e-3)
+    halved = 1 / (1 + 1j * frequency / 350e6)
+    assert blocks.low_pass_corner(frequency, halved) == pytest.approx(350e6, rel=2e-3)
+
+
+def test_low_pass_corner_refuses_flat_or_garbled_responses():
+    frequency = np.logspace(5, 10, 251)
+    with pytest.raises(ValueError):
+        blocks.low_pass_corner(frequency, np.ones(251))
+    with pytest.raises(ValueError):
+        blocks.low_pass_corner(frequency, np.full(251, np.nan))
+    with pytest.raises(ValueError):
+        blocks.low_pass_corner(frequency[::-1], 1 / (1 + 1j * frequency / 700e6))
+
+
+def test_spice_numbers():
+    assert blocks.spice_number("7.5k") == pytest.approx(7.5e3)
+    assert blocks.spice_number("0.4p") == pytest.approx(0.4e-12)
+    assert blocks.spice_number("1.2meg") == pytest.approx(1.2e6)
+    assert blocks.spice_number("60pF") == pytest.approx(60e-12)
+    with pytest.raises(ValueError):
+        blocks.spice_number("k7")
+
+
+LPF = """.subckt lpf vc ffx vl0 ibias hold ff_en vdd vss
+R1 vc nc1 {7.5k*rspread}
+C1 nc1 vss {60p*cspread}
+C2 vc vss {0.4p*cspread}
+Chf vc ffx {0.8p*cspread}
+Rhf ffx vl0 {13.9k*rspread}
+.ends lpf
+"""
+
+
+def fake_corner(text, rspread=1.15, cspread=0.9):
+    return SimpleNamespace(cells=lambda: text, rspread=rspread, cspread=cspread)
+
+
+def test_filter_values_carry_the_spread():
+    values = blocks.filter_values(fake_corner(LPF))
+    assert values["r1"] == pytest.approx(7.5e3 * 1.15)
+    assert values["c1"] == pytest.approx(60e-12 * 0.9)
+    assert values["c2"] == pytest.approx(0.4e-12 * 0.9)
+    assert values["chf"] == pytest.approx(0.8e-12 * 0.9)
+    assert values["rhf"] == pytest.approx(13.9e3 * 1.15)
+
+
+def test_filter_without_an_element_or_its_spread_fails():
+    with pytest.raises(Exception):
+        blocks.filter_values(fake_corner(LPF.replace("Chf vc ffx {0.8p*cspread}\n", "")))
+    with pytest.raises(Exception):
+        blocks.filter_values(fake_corner(LPF.replace("{60p*cspread}", "60p")))
+    with pytest.raises(Exception):
+        blocks.filter_values(fake_corner("* no filter here\n"))
+
+
+def test_hold_time_constant_is_c1_through_r1_and_the_gate():
+    values = {"r1": 7.5e3, "c1": 60e-12, "c2": 0.4e-12, "chf": 0.8e-12, "rhf": 13.9e3}
+    assert blocks.hold_tau(values, 1e3) == pytest.approx(8.5e3 * 60e-12, rel=0.01)
+    assert blocks.hold_tau(values, 2e3) == pytest.approx(9.5e3 * 60e-12, rel=0.01)
