@@ -1,6 +1,6 @@
 # Loop model bench
 
-import json
+import math
 import resource
 import sys
 
@@ -15,6 +15,16 @@ LOCK_CYCLES = 800
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
+def feed_forward_residual_db(params, n=32):
+    """Ring gain from vc at the reference with feed-forward on, against K_VCO alone.
+
+    Negative is cancellation; positive means the path over-cancels.
+    """
+    linear = loop.from_measured(params, n)
+    s = 2j * math.pi * loop.F_REF
+    return float(20 * math.log10(abs(loop.ring_gain(linear, s)) / linear.kvco_hz_per_v))
 
 
 def ratio_figures(params, n):
@@ -95,6 +105,7 @@ def main():
     for key, value in temps.items():
         print(f"ring_{key.replace('-', 'm')}c_ghz = {value / 1e9:.4f}")
     print(f"ramp_ms = {RAMP_SECONDS * 1e3:g}")
+    print(f"ff_residual_db = {feed_forward_residual_db(params):.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
