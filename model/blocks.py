@@ -25,6 +25,11 @@ F_CODE0_LOW = 2.8e9
 BAND_SLOPE = 0.0357
 KVCO_DELTA = 0.01
 FFX_CURRENT = 1e-6
+FFX_STEP = 2e-6
+STEP_CYCLES = 10
+STEP_SETTLE = 1.5e-9
+STEP_SPAN = 40e-9
+STEP_WINDOW = 4e-9
 
 # Filter elements, read from the filter block with their corner spread
 FILTER = {"r1": "R1", "c1": "C1", "c2": "C2", "chf": "Chf", "rhf": "Rhf"}
@@ -186,11 +191,16 @@ def pump_current(corner, at):
 
 # Ring runs
 
-def _ring_body(corner, code, vc):
+def _ring_body(corner, code, vc, ffx_step=None):
+    if ffx_step:
+        amps, at = ffx_step
+        source = f"Iffx 0 ffx pwl(0 0 {at:.4g} 0 {at + 20e-12:.4g} {amps:.4g})"
+    else:
+        source = "Iffx 0 ffx 0"
     lines = _band_sources(corner, code) + [
         f"Vvc vc 0 {vc:.6g}",
         f"Rhf ffx vl0 {filter_values(corner)['rhf']:.6g}",
-        "Iffx 0 ffx 0",
+        source,
         "Xpll vc ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".ic v(xpll.xvco.s1)=0",
@@ -206,11 +216,12 @@ def _estimate(code):
 class RingSession:
     """Many short ring transients in one ngspice, each with its own settings."""
 
-    def __init__(self, corner, name):
+    def __init__(self, corner, name, ffx_step=None):
         self.corner = corner
         self.name = name
-        self.body = _ring_body(corner, 0, 0.325)
+        self.body = _ring_body(corner, 0, 0.325, ffx_step)
         self.runs = []
+        self.columns = []
 
     def add(self, code, vc, *, cycles=CYCLES, ffx_amps=0.0, temp=None, f_guess=None):
         high, low = _estimate(code)
@@ -257,6 +268,7 @@ class RingSession:
                 raise spice.SimulationError(f"{self.name} run {index}: too few points a cycle")
             vl = float(np.mean(columns["v(vl)"][time >= SETTLE]))
             results.append((frequency, vl))
+            self.columns.append(columns)
         return results
 
 
@@ -286,10 +298,26 @@ def nearest_band(frequencies, target=F_TARGET):
     return int(np.argmin(np.abs(frequencies - target)))
 
 
+def window_frequency(columns, start, stop):
+    """Mean ring frequency and vl between two times."""
+    time = columns["time"]
+    keep = (time >= start) & (time <= stop)
+    try:
+        edges = measure.swing_edges(time[keep], columns["v(ring)"][keep], start, 0.1)
+        frequency = measure.average_frequency(edges)
+    except ValueError as error:
+        raise spice.SimulationError(f"ring between {start:.3g} and {stop:.3g} s: {error}") from None
+    return frequency, float(np.mean(columns["v(vl)"][keep]))
+
+
 def ring_gain(corner, code, mid, f_band):
     """K_VCO from vc and K_VL from vl in one band, and vl at vmid.
 
-    vl is moved by a bench current into ffx, which the regulator follows.
+    K_VL is taken from a fast step of bench current into ffx, which the
+    regulator follows within a nanosecond. A slow change of vl also moves the
+    fixed source's gate bias, which its bypass capacitor holds to vl only above
+    about a megahertz; the feed-forward path works above f_HF, so the step's
+    figure is the one the loop sees. The DC figure is returned beside it.
     K_VCO is corrected for the small move of vl that the vc steps cause.
     """
     session = RingSession(corner, "model_gain")
@@ -302,11 +330,51 @@ def ring_gain(corner, code, mid, f_band):
         results[index] for index in (base, below, above, lifted))
     if not vl_lift - vl0 > 1e-3:
         raise spice.SimulationError(f"vl moved {1e3 * (vl_lift - vl0):.3f} mV for the ffx current")
-    kvl = (f_lift - f0) / (vl_lift - vl0)
+    kvl_dc = (f_lift - f0) / (vl_lift - vl0)
+
+    # Step ffx after STEP_CYCLES, then follow the gain as the bias catches up
+    step_at = SETTLE + STEP_CYCLES / f_band
+    session = RingSession(corner, "model_gain_step", ffx_step=(FFX_STEP, step_at))
+    session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band)
+    session.run()
+    columns = session.columns[0]
+    f_before, vl_before = window_frequency(columns, SETTLE, step_at)
+    starts = np.arange(STEP_SETTLE, STEP_SPAN - STEP_WINDOW + 1e-12, STEP_WINDOW)
+    gains = []
+    for start in starts:
+        f_after, vl_after = window_frequency(columns, step_at + start, step_at + start + STEP_WINDOW)
+        if not vl_after - vl_before > 1e-3:
+            raise spice.SimulationError(f"vl moved {1e3 * (vl_after - vl_before):.3f} mV for the ffx step")
+        gains.append((f_after - f_before) / (vl_after - vl_before))
+    kvl, tau = bias_pole(starts + STEP_WINDOW / 2, gains, kvl_dc)
     kvco = -((f_above - f_below) - kvl * (vl_above - vl_below)) / (2 * KVCO_DELTA)
     if not (kvco > 0 and kvl > 0):
         raise spice.SimulationError(f"ring gains have the wrong sign: K_VCO {kvco:.4g}, K_VL {kvl:.4g}")
-    return {"kvco_hz_per_v": kvco, "kvl_hz_per_v": kvl, "vl_v": vl0, "f_band_hz": f0}
+    return {"kvco_hz_per_v": kvco, "kvl_hz_per_v": kvl, "kvl_dc_hz_per_v": kvl_dc,
+            "vl_bias_tau_s": tau, "vl_v": vl0, "f_band_hz": f0}
+
+
+def bias_pole(times, gains, k_dc, flat=0.05):
+    """Gain just after a step and the time constant with which it rises to k_dc.
+
+    The gains are fitted as k_dc - (k_dc - k_fast) exp(-t / tau). Gains all
+    within flat of k_dc mean there is no slow part: k_dc and zero come back.
+    """
+    times = np.asarray(times, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if times.size < 3 or times.shape != gains.shape or not np.all(np.isfinite(gains)):
+        raise ValueError("too few or garbled gains to fit the bias pole")
+    if not (np.isfinite(k_dc) and k_dc > 0):
+        raise ValueError("DC gain must be positive")
+    distance = k_dc - gains
+    if np.all(np.abs(distance) < flat * k_dc):
+        return float(k_dc), 0.0
+    if np.any(distance <= 0.01 * k_dc):
+        raise ValueError("the gain after the step does not stay under its DC value")
+    slope, intercept = np.polyfit(times, np.log(distance), 1)
+    if not slope < 0:
+        raise ValueError("the gain after the step does not approach its DC value")
+    return float(k_dc - np.exp(intercept)), float(-1 / slope)
 
 
 def ring_temperature(corner, code, mid, f_band):
@@ -395,6 +463,7 @@ def measure_all(corner):
         "corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
         "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
         "kvco_hz_per_v": gain["kvco_hz_per_v"], "kvl_hz_per_v": gain["kvl_hz_per_v"],
+        "kvl_dc_hz_per_v": gain["kvl_dc_hz_per_v"], "vl_bias_tau_s": gain["vl_bias_tau_s"],
         "vmid_v": mid, "vc_min_v": VC_FAST, "vc_max_v": VC_SLOW,
         "band_mid_hz": list(band_mid), "band_fast_hz": list(band_fast),
         "band_slow_hz": list(band_slow),
@@ -411,3 +480,24 @@ def measure_all(corner):
 
 def write_params(params, path):
     path.write_text(json.dumps(params, indent=1) + "\n")
+
+
+def loop_params(corner, n, code, vc):
+    """Linear loop parameters for ratio n in one band around vc, from a few short runs.
+
+    This is the cheap path for a bench that only needs the phase-step response.
+    """
+    from model import loop
+
+    values = filter_values(corner)
+    pump = pump_current(corner, vc)
+    gain = ring_gain(corner, code, vc, n * loop.F_REF)
+    path = paths(corner, vc, code)
+    cphf = max(0.0, 1 / (2 * np.pi * values["rhf"] * path["fhf_hz"]) - values["chf"])
+    return loop.LoopParams(
+        icp_a=0.5 * (pump["icp_up_a"] + pump["icp_dn_a"]),
+        kvco_hz_per_v=gain["kvco_hz_per_v"], kvl_hz_per_v=gain["kvl_hz_per_v"],
+        r1_ohm=values["r1"], c1_f=values["c1"], c2_f=values["c2"], chf_f=values["chf"],
+        rhf_ohm=values["rhf"], fldo_hz=path["fldo_hz"], cphf_f=cphf, n=n,
+        kvl_slow_hz_per_v=max(0.0, gain["kvl_dc_hz_per_v"] - gain["kvl_hz_per_v"]),
+        vl_bias_tau_s=gain["vl_bias_tau_s"])

@@ -28,6 +28,8 @@ class LoopParams:
     fldo_hz: float
     n: int
     cphf_f: float = 0.0
+    kvl_slow_hz_per_v: float = 0.0
+    vl_bias_tau_s: float = 0.0
     f_ref: float = F_REF
     sampling: str = "delay"
     feed_forward: bool = True
@@ -37,7 +39,8 @@ class LoopParams:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be finite and positive, got {value!r}")
-        for name in ("kvl_hz_per_v", "c2_f", "chf_f", "rhf_ohm", "cphf_f"):
+        for name in ("kvl_hz_per_v", "c2_f", "chf_f", "rhf_ohm", "cphf_f", "kvl_slow_hz_per_v",
+                     "vl_bias_tau_s"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} must be finite and not negative, got {value!r}")
@@ -45,6 +48,8 @@ class LoopParams:
             raise ValueError("C_HF needs R_HF to its AC ground")
         if int(self.n) != self.n or self.n < 1:
             raise ValueError(f"divider ratio must be a positive integer, got {self.n!r}")
+        if self.kvl_slow_hz_per_v > 0 and self.vl_bias_tau_s <= 0:
+            raise ValueError("a slow vl gain needs its time constant")
         if self.sampling not in SAMPLING:
             raise ValueError(f"sampling must be one of {SAMPLING}, got {self.sampling!r}")
 
@@ -98,7 +103,9 @@ def from_measured(params, n, code=None, **options):
 
     K_VCO and K_VL are measured in the band nearest 3.2 GHz at vmid; in the band
     the ratio uses they are scaled by the band's own slope at its lock point.
-    C_PHF is the ffx load that the measured f_HF implies beside C_HF.
+    C_PHF is the ffx load that the measured f_HF implies beside C_HF. The ring's
+    vl gain rises from kvl_hz_per_v just after a step of vl to kvl_dc_hz_per_v
+    with vl_bias_tau_s when the block figures give them.
     """
     for key in MEASURED:
         _figure(params, key)
@@ -114,13 +121,17 @@ def from_measured(params, n, code=None, **options):
     slope = np.polyval(np.polyder(band_curve(params, code)), vc)
     scale = float(slope / reference_slope)
     cphf = max(0.0, 1 / (2 * math.pi * params["rhf_ohm"] * params["fhf_hz"]) - params["chf_f"])
+    slow, tau = 0.0, 0.0
+    if params.get("vl_bias_tau_s"):
+        tau = float(_figure(params, "vl_bias_tau_s"))
+        slow = max(0.0, float(_figure(params, "kvl_dc_hz_per_v")) - params["kvl_hz_per_v"]) * scale
     return LoopParams(
         icp_a=0.5 * (params["icp_up_a"] + params["icp_dn_a"]),
         kvco_hz_per_v=params["kvco_hz_per_v"] * scale,
         kvl_hz_per_v=params["kvl_hz_per_v"] * scale,
         r1_ohm=params["r1_ohm"], c1_f=params["c1_f"], c2_f=params["c2_f"],
         chf_f=params["chf_f"], rhf_ohm=params["rhf_ohm"], fldo_hz=params["fldo_hz"],
-        cphf_f=cphf, n=n, f_ref=f_ref, **options)
+        cphf_f=cphf, kvl_slow_hz_per_v=slow, vl_bias_tau_s=tau, n=n, f_ref=f_ref, **options)
 
 
 # Blocks in s
@@ -155,7 +166,15 @@ def ring_gain(p, s):
     """
     gain = -p.kvco_hz_per_v * np.ones_like(s)
     if p.feed_forward:
-        gain = gain + p.kvl_hz_per_v * regulator(p, s) * high_pass(p, s)
+        gain = gain + vl_gain(p, s) * regulator(p, s) * high_pass(p, s)
+    return gain
+
+
+def vl_gain(p, s):
+    """Ring frequency per volt of vl: the fast part, and the part behind the bias pole."""
+    gain = p.kvl_hz_per_v * np.ones_like(s)
+    if p.vl_bias_tau_s > 0:
+        gain = gain + p.kvl_slow_hz_per_v / (1 + s * p.vl_bias_tau_s)
     return gain
 
 
@@ -257,10 +276,11 @@ def expm(matrix):
 
 
 def state_space(p, c2_floor=1e-9):
-    """dx/dt = A x + B i for x = (vc, v1, ffx - vl0, vl - its DC), and the ring row.
+    """dx/dt = A x + B i for x = (vc, v1, ffx - vl0, vl, vl behind the bias pole).
 
-    A vc node with no capacitance gets c2_floor times C1, which leaves the
-    response the same to within that fraction.
+    The ring's frequency deviation is the returned row times x. A vc node with
+    no capacitance gets c2_floor times C1, which leaves the response the same
+    to within that fraction.
     """
     c2 = p.c2_f if p.c2_f + p.chf_f > 0 else c2_floor * p.c1_f
     g1 = 1 / p.r1_ohm
@@ -271,14 +291,18 @@ def state_space(p, c2_floor=1e-9):
         [-p.chf_f, 0, p.chf_f + p.cphf_f + (0 if p.chf_f > 0 else 1e-15)]])
     conductance = np.array([[g1, -g1, 0], [-g1, g1, 0], [0, 0, ghf]])
     wl = 2 * math.pi * p.fldo_hz
-    a = np.zeros((4, 4))
+
+    # Without a bias pole the fifth state still runs, at the regulator's rate, unused
+    wb = 1 / p.vl_bias_tau_s if p.vl_bias_tau_s > 0 else wl / 3
+    a = np.zeros((5, 5))
     a[:3, :3] = -np.linalg.solve(capacitance, conductance)
     a[3, 3] = -wl
     if p.feed_forward:
         a[3, 2] = wl
-    b = np.zeros(4)
+    a[4, 3], a[4, 4] = wb, -wb
+    b = np.zeros(5)
     b[:3] = np.linalg.solve(capacitance, [1.0, 0, 0])
-    ring = np.array([-p.kvco_hz_per_v, 0, 0, p.kvl_hz_per_v])
+    ring = np.array([-p.kvco_hz_per_v, 0, 0, p.kvl_hz_per_v, p.kvl_slow_hz_per_v])
     return a, b, ring
 
 
@@ -314,7 +338,7 @@ def phase_step_errors(p, step_s, cycles):
     _, b, _ = state_space(p)
     transition, phase_row = cycle_map(p)
     f_out = p.n * p.f_ref
-    state = np.zeros(4)
+    state = np.zeros(b.size)
     error = -step_s
     errors = []
     for _ in range(int(cycles)):

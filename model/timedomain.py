@@ -22,15 +22,6 @@ HOLD_WAIT_MIN = 3e-6
 PUMP_HEADROOM = 0.12
 
 
-def _modes(rate, h):
-    """exp(rate h), its integral and its double integral over h."""
-    x = rate * h
-    if abs(x) < 1e-4:
-        return 1 + x + x * x / 2, h * (1 + x / 2 + x * x / 6), h * h * (0.5 + x / 6 + x * x / 24)
-    e = math.exp(x)
-    return e, (e - 1) / rate, (e - 1 - x) / (rate * rate)
-
-
 @dataclass
 class Trace:
     ref: list = field(default_factory=list)
@@ -120,10 +111,12 @@ class Loop:
         self.input = [float(value) for value in self.inverse @ b]
         self.vc_row = [float(value) for value in vectors[0]]
         self.vl_row = [float(value) for value in vectors[3]]
-        self.kvl_base = float(params["kvl_hz_per_v"]) / float(params["kvco_hz_per_v"])
+        self.slow_row = [float(value) for value in vectors[4]]
+        self.kvl_base = linear.kvl_hz_per_v / linear.kvco_hz_per_v
+        self.kvl_slow = linear.kvl_slow_hz_per_v / linear.kvco_hz_per_v
 
         self.time = 0.0
-        self.state = np.array([params["vmid_v"], params["vmid_v"], 0.0, 0.0])
+        self.state = [params["vmid_v"], params["vmid_v"], 0.0, 0.0, 0.0]
         self.phase = 0.0
         self.ref_lead = False
         self.fb_lead = False
@@ -143,35 +136,51 @@ class Loop:
         self.ring = Ring(self.params, code, self.vdd)
 
     def _voltages(self, modes):
-        vc = sum(r * z for r, z in zip(self.vc_row, modes))
-        vl = sum(r * z for r, z in zip(self.vl_row, modes))
-        return vc, vl
+        """vc, vl and vl behind the bias pole."""
+        m0, m1, m2, m3, m4 = modes
+        a, b, c = self.vc_row, self.vl_row, self.slow_row
+        return (a[0] * m0 + a[1] * m1 + a[2] * m2 + a[3] * m3 + a[4] * m4,
+                b[0] * m0 + b[1] * m1 + b[2] * m2 + b[3] * m3 + b[4] * m4,
+                c[0] * m0 + c[1] * m1 + c[2] * m2 + c[3] * m3 + c[4] * m4)
 
     def frequency(self, modes, temp):
-        """Ring frequency, and its gains from vc and vl."""
-        vc, vl = self._voltages(modes)
+        """Ring frequency, its gains from the three voltages, and the voltages."""
+        voltages = self._voltages(modes)
+        vc, vl, slow = voltages
         value, slope = self.ring.frequency(vc, temp)
 
-        # The ring's vl gain follows its vc gain across bands
-        kvl = -slope * self.kvl_base
-        return value + kvl * vl, slope, kvl, vc, vl
+        # The ring's vl gains follow its vc gain across bands
+        gains = (slope, -slope * self.kvl_base, -slope * self.kvl_slow)
+        return value + gains[1] * vl + gains[2] * slow, gains, voltages
 
     def pump(self):
-        vc, _ = self._voltages(self.modes)
+        vc = self._voltages(self.modes)[0]
         source = self.i_up * min(1.0, max(0.0, (self.vdd - vc) / PUMP_HEADROOM))
         sink = self.i_dn * min(1.0, max(0.0, vc / PUMP_HEADROOM))
         return source * self.fb_lead - sink * self.ref_lead
 
     def _advance(self, h, current, start):
         """Modes after h, and ring cycles gained over h, from start = frequency(...)."""
-        f0, slope, kvl, vc0, vl0 = start
+        f0, gains, voltages = start
         modes, integral = [], []
+        exp = math.exp
         for rate, z, w in zip(self.rates, self.modes, self.input):
-            e, phi1, phi2 = _modes(rate, h)
-            modes.append(e * z + phi1 * w * current)
-            integral.append(phi1 * z + phi2 * w * current)
-        vc_area, vl_area = self._voltages(integral)
-        cycles = f0 * h + slope * (vc_area - vc0 * h) + kvl * (vl_area - vl0 * h)
+            x = rate * h
+            drive = w * current
+            if abs(x) < 1e-4:
+                e = 1 + x + x * x / 2
+                phi1 = h * (1 + x / 2 + x * x / 6)
+                phi2 = h * h * (0.5 + x / 6 + x * x / 24)
+            else:
+                e = exp(x)
+                phi1 = (e - 1) / rate
+                phi2 = (e - 1 - x) / (rate * rate)
+            modes.append(e * z + phi1 * drive)
+            integral.append(phi1 * z + phi2 * drive)
+        vc_area, vl_area, slow_area = self._voltages(integral)
+        vc, vl, slow = voltages
+        cycles = (f0 * h + gains[0] * (vc_area - vc * h) + gains[1] * (vl_area - vl * h)
+                  + gains[2] * (slow_area - slow * h))
         return modes, cycles
 
     def run(self, until, ref_edges, fb_target, record_vc=False):
@@ -196,7 +205,7 @@ class Loop:
                     modes, cycles = self._advance(guess, current, start)
                     change = (fb_target - self.phase - cycles) / self.frequency(modes, temp)[0]
                     guess = min(h, max(0.0, guess + change))
-                    if abs(change) < 1e-16:
+                    if abs(change) < 1e-14:
                         break
                 modes, cycles = self._advance(guess, current, start)
                 self.time += guess
@@ -343,7 +352,7 @@ def acquire(params, n, search, release_periods, *, cycles=800, temperature=None)
     """
     model = Loop(params, n, search.code, temperature=temperature)
     model.time = search.time
-    model.state = np.array([search.vc, search.vc, 0.0, 0.0])
+    model.state = [search.vc, search.vc, 0.0, 0.0, 0.0]
     model.phase = 0.0
     start = search.time
     edges = reference(start + 1 / F_REF)
@@ -376,7 +385,7 @@ def phase_step(params, n, code, step_s, cycles, vc=None):
     runs = []
     for step in (step_s, 0.0):
         model = Loop(params, n, code)
-        model.state = np.array([vc, vc, 0.0, 0.0])
+        model.state = [vc, vc, 0.0, 0.0, 0.0]
         edges = reference(1 / F_REF, step, 1.5 / F_REF)
         model.run((cycles + 1.6) / F_REF, edges, float(n))
         _, error = errors(model.trace)
@@ -435,7 +444,7 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
 
     model = Loop(params, n, search.code, temperature=temperature)
     model.time = search.time
-    model.state = np.array([search.vc, search.vc, 0.0, 0.0])
+    model.state = [search.vc, search.vc, 0.0, 0.0, 0.0]
     edges = reference(search.time + 1 / F_REF)
     model.run(ramp_start + seconds, edges, float(n), record_vc=True)
     times = np.array(model.trace.ref)

@@ -307,3 +307,65 @@ def test_hold_time_constant_is_c1_through_r1_and_the_gate():
     values = {"r1": 7.5e3, "c1": 60e-12, "c2": 0.4e-12, "chf": 0.8e-12, "rhf": 13.9e3}
     assert blocks.hold_tau(values, 1e3) == pytest.approx(8.5e3 * 60e-12, rel=0.01)
     assert blocks.hold_tau(values, 2e3) == pytest.approx(9.5e3 * 60e-12, rel=0.01)
+
+
+# Ring gain from vl behind the fixed source's bias pole
+
+def test_vl_gain_rises_to_its_dc_value_below_the_bias_pole():
+    p = textbook(chf_f=0.8e-12, rhf_ohm=13.9e3, kvl_hz_per_v=4e9, kvl_slow_hz_per_v=4.6e9,
+                 vl_bias_tau_s=72e-9, feed_forward=True)
+    s = 2j * math.pi * np.array([1e3, 1 / (2 * math.pi * 72e-9), 1e9])
+    gain = loop.vl_gain(p, s)
+    assert gain[0].real == pytest.approx(8.6e9, rel=1e-3)
+    assert gain[1] == pytest.approx(4e9 + 4.6e9 / (1 + 1j), rel=1e-9)
+    assert abs(gain[2]) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_slow_vl_gain_costs_margin_and_reaches_the_step_response():
+    fast = textbook(c2_f=0.4e-12, chf_f=0.8e-12, rhf_ohm=13.9e3, kvl_hz_per_v=4e9, feed_forward=True)
+    slow = loop.with_options(fast, kvl_slow_hz_per_v=4.6e9, vl_bias_tau_s=72e-9)
+    assert loop.phase_margin(slow) < loop.phase_margin(fast) - 3
+    difference = loop.phase_step_errors(slow, 50e-12, 80) - loop.phase_step_errors(fast, 50e-12, 80)
+    assert np.max(np.abs(difference)) > 1e-12
+
+
+def test_measured_bias_pole_reaches_the_loop():
+    values = figures()
+    values.update(kvl_dc_hz_per_v=2 * values["kvl_hz_per_v"], vl_bias_tau_s=70e-9)
+    p = loop.from_measured(values, 32, code=6)
+    assert p.kvl_slow_hz_per_v == pytest.approx(values["kvl_hz_per_v"], rel=1e-6)
+    assert p.vl_bias_tau_s == 70e-9
+    values["kvl_dc_hz_per_v"] = math.nan
+    with pytest.raises(ValueError):
+        loop.from_measured(values, 32, code=6)
+    with pytest.raises(ValueError):
+        textbook(kvl_slow_hz_per_v=1e9)
+
+
+def test_bias_pole_fit_of_an_exponential_rise():
+    print("bias pole from a synthetic step of vl")
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    gains = 8.6e9 - 4.6e9 * np.exp(-times / 72e-9)
+    fast, tau = blocks.bias_pole(times, gains, 8.6e9)
+    assert fast == pytest.approx(4.0e9, rel=1e-6)
+    assert tau == pytest.approx(72e-9, rel=1e-6)
+    fast, tau = blocks.bias_pole(times, 8.6e9 - 2.3e9 * np.exp(-times / 36e-9), 8.6e9)
+    assert fast == pytest.approx(6.3e9, rel=1e-6)
+    assert tau == pytest.approx(36e-9, rel=1e-6)
+
+
+def test_bias_pole_fit_of_a_flat_gain_has_no_pole():
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    assert blocks.bias_pole(times, np.full(times.size, 4.0e9), 4.05e9) == (4.05e9, 0.0)
+
+
+def test_bias_pole_fit_refuses_a_gain_above_dc_or_falling_away():
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times, np.full(times.size, 9e9), 4e9)
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times, 8.6e9 - 4.6e9 * np.exp(times / 72e-9), 8.6e9)
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times[:2], np.array([4e9, 5e9]), 8.6e9)
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times, np.full(times.size, np.nan), 8.6e9)

@@ -110,9 +110,12 @@ def test_settle_refuses_a_tail_still_moving_or_too_short():
 
 # Closed loop
 
-def test_phase_step_agrees_with_the_linear_model():
+@pytest.mark.parametrize("pole", [False, True])
+def test_phase_step_agrees_with_the_linear_model(pole):
     print("time-domain phase step against the linear model")
-    values = figures()
+    values = figures(kvl_share=1.5)
+    if pole:
+        values.update(kvl_dc_hz_per_v=3 * values["kvco_hz_per_v"], vl_bias_tau_s=72e-9)
     step = 50e-12
     errors = timedomain.phase_step(values, 32, 6, step, 60)
     linear = loop.phase_step_errors(loop.from_measured(values, 32, code=6), step, 60)
