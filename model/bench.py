@@ -94,6 +94,8 @@ def main():
     print(f"icp_dn_ua = {params['icp_dn_a'] * 1e6:.4f}")
     print(f"kvco_ghz_per_v = {params['kvco_hz_per_v'] / 1e9:.4f}")
     print(f"kvl_ghz_per_v = {params['kvl_hz_per_v'] / 1e9:.4f}")
+    print(f"kvl_dc_ghz_per_v = {params['kvl_dc_hz_per_v'] / 1e9:.4f}")
+    print(f"vl_bias_tau_ns = {params['vl_bias_tau_s'] * 1e9:.1f}")
     print(f"band_n32 = {params['band_code']}")
     print(f"vmid_v = {params['vmid_v']:.5f}")
     print(f"vl_v = {params['vl_v']:.5f}")
