@@ -69,6 +69,12 @@ def run_model(params):
     rows["ramp_margin_mv"] = loop.worst({n: f["ramp_margin_mv"] for n, f in by_ratio.items()})
     rows["ramp_need_mv"] = loop.worst({n: f["ramp_need_mv"] for n, f in by_ratio.items()})
     end_codes = [n for n, f in by_ratio.items() if f["end_code"]]
+
+    # Power up with vc at ground, the hold wait, search and lock at N = 32
+    start = timedomain.cold_start(params, 32, vc_start=0.0)
+    print(f"  cold start at N = 32: search ends at {start['search_end_us']:.2f} us in band "
+          f"{start['code']}, locked at {start['lock_us']:.2f} us", file=sys.stderr, flush=True)
+    rows["cold_start_us"] = (start["lock_us"], 32)
     return rows, end_codes
 
 
