@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from model import measure, mismatch, spice
+from model import loop, measure, mismatch, spice
 
 SEED = "loop"
 VC_FAST = 0.26
@@ -14,7 +14,9 @@ VC_SLOW = 0.39
 F_TARGET = 3.2e9
 TEMPERATURES = (-40.0, 25.0, 105.0)
 
-# Ring runs: a kick at the start, a short settle, then whole cycles
+# Ring runs: a kick at the start, a short settle, then whole cycles. With the
+# bank nodes still settling, 3 cycles after 1 ns read a band within 0.15% of a
+# 20-cycle run after 3 ns (tt, bands 0, 31 and 63), well inside the search margin.
 SETTLE = 1e-9
 CYCLES = 3
 GAIN_CYCLES = 12
@@ -487,8 +489,6 @@ def loop_params(corner, n, code, vc):
 
     This is the cheap path for a bench that only needs the phase-step response.
     """
-    from model import loop
-
     values = filter_values(corner)
     pump = pump_current(corner, vc)
     gain = ring_gain(corner, code, vc, n * loop.F_REF)

@@ -272,12 +272,6 @@ def settle(times, error, tolerance=LOCK_TOLERANCE, tail=20):
 
 # Band search with hold asserted
 
-def count_window(frequency, phase, n, cycles):
-    """Divider edges over cycles reference periods at a fixed ring frequency."""
-    end = phase + frequency * cycles / F_REF
-    return int(math.floor(end / n) - math.floor(phase / n)), end
-
-
 @dataclass
 class Search:
     code: int
@@ -407,16 +401,21 @@ class Ramp:
 
 
 def needed_vc(ring, target, temp):
-    """vc at which the band gives target at temp, along the band's tangents outside the window."""
-    low, high = -2.0, 3.0
+    """vc at which the band gives target at temp, along the band's tangents outside the window.
+
+    Where no vc between the rails reaches the target, the nearer rail is returned.
+    """
+    low, high = 0.0, ring.vdd
     a, b, c = ring.curve
 
     def frequency(vc):
         edge = min(max(vc, ring.low), ring.high)
         return ((a * edge + b) * edge + c + (2 * a * edge + b) * (vc - edge)) * ring.scale(temp)
 
-    if not frequency(low) > target > frequency(high):
-        raise ValueError("no control voltage gives the target")
+    if frequency(high) >= target:
+        return high
+    if frequency(low) <= target:
+        return low
     for _ in range(80):
         middle = 0.5 * (low + high)
         if frequency(middle) > target:

@@ -42,13 +42,6 @@ def test_search_finds_the_band_nearest_the_target(n):
     assert search.time == pytest.approx(7 * 136 / F_REF)
 
 
-def test_count_of_a_ring_one_part_in_128_fast():
-    count, _ = timedomain.count_window(32 * F_REF * (1 + 1 / 128), 0.0, 32, 128)
-    assert count == 129
-    count, _ = timedomain.count_window(32 * F_REF * (1 - 1 / 128), 0.0, 32, 128)
-    assert count == 127
-
-
 def test_neighbour_compare_keeps_the_nearer_count_in_both_orders():
     values = figures()
     target = 32 * F_REF
