@@ -158,7 +158,7 @@ waveforms with the corrected code.
 Phase margin short with the feed-forward path on
 ------------------------------------------------
 
-The model bench (commit 0adee0c, every ratio) gives a phase margin of 52.1° at
+The model bench (commit cd9afd2, every ratio) gives a phase margin of 52.1° at
 tt, 51.9° at ss and 46.2° at ff against 55°, while the same loops with ff_en
 low have 70° at tt and ss. The ring's frequency follows vl more than vc. Just
 after a fast step of vl its gain is 3.9 GHz/V at tt against 2.67 GHz/V from vc,
@@ -178,7 +178,7 @@ Slow side of the window at ff
 At ff (-40 °C) the band nearest 3.2 GHz runs 7% faster at vc = 0.26 V than at
 vmid (0.336 V) but only 1.6% slower at 0.39 V, because vl − vc leaves the
 tuning device below threshold there. Half a band step does not fit on the
-slow side, so the model bench (commit 0adee0c) gives a search margin of 0.65%
+slow side, so the model bench (commit cd9afd2) gives a search margin of 0.65%
 against 2%, and the loops that lock near the slow edge see K_VCO fall to
 1.2 GHz/V, with a bandwidth of 1.29 MHz and a lock time of 3.38 µs at N = 32.
 Not fixed: vmid, or the tuning device's bias, must centre the ring's range in
@@ -189,7 +189,7 @@ Pump current apart with the loop's seed
 
 With the loop's own mismatch draw (the regulator's master diode included), the
 pump sources 15.1 uA and sinks 17.5 uA at tt, 14.1 and 14.2 uA at ss, and
-14.5 and 22.9 uA at ff, at vmid (model bench, commit 0adee0c). The cp bench's
+14.5 and 22.9 uA at ff, at vmid (model bench, commit cd9afd2). The cp bench's
 seed gives 2.7 to 5.0%. The model uses the mean for the loop gain and each
 current for the static offset. Not fixed.
 
@@ -198,8 +198,12 @@ Lock lost on a temperature ramp
 
 In the band nearest 3.2 GHz the ring speeds up 53% (tt), 56% (ss) and 50% (ff)
 from -40 to 105 °C at vmid, against a control window worth about 12%. In the
-model bench (commit 0adee0c, die ramped over 1 ms) a loop calibrated at
--40 °C leaves the window after 3 to 16 °C of heating, and one calibrated at
-105 °C leaves it after 13 to 26 °C of cooling. vc then runs to a rail, so
-ramp_margin_mv reads -310 mV at tt, -275 mV at ss and -345 mV at ff. Not
-fixed: the ring needs a temperature-compensated fixed current.
+model bench (commit cd9afd2, die ramped over 1 ms) a loop calibrated at
+-40 °C leaves the window after 12 to 16 °C of heating at tt, 16 to 20 °C at ss
+and 2 to 9 °C at ff. One calibrated at 105 °C leaves it after 20 to 24 °C of
+cooling at tt, 13 to 20 °C at ss and 24 to 25 °C at ff. vc then runs to a
+rail, so ramp_margin_mv reads -310 mV at tt, -275 mV at ss and -345 mV at ff.
+At the crossings the band search itself runs out of bank: at ss and -40 °C
+band 0 does not reach 2.8 and 3.2 GHz, and at ff and 105 °C band 63 does not
+come down to 1.6 and 2.0 GHz. Not fixed: the ring needs a
+temperature-compensated fixed current.
