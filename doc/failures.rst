@@ -160,17 +160,17 @@ Phase margin short with the feed-forward path on
 
 The model bench (commit cd9afd2, every ratio) gives a phase margin of 52.1° at
 tt, 51.9° at ss and 46.2° at ff against 55°, while the same loops with ff_en
-low have 70 to 71° at tt and ss and 57 to 66° at ff. The ring's frequency follows vl more than vc. Just
-after a fast step of vl its gain is 3.9 GHz/V at tt against 2.67 GHz/V from vc,
-and it rises to 8.6 GHz/V with a time constant of 72 ns (2.2 MHz, next to the
-1.6 MHz crossover) as the fixed source's gate bias moves against vl. The
-feed-forward path assumes the ring sees vl − vc alone, so near the crossover
-it drives the ring with 1.5 to 3 times the tuning device's share. Not fixed:
-the fixed source's current must stop following vl, both through its own drain
-and through the bias mirror that sets its gate. A first model run moved vl by
-a DC current into ffx and read 8.6 GHz/V as the whole vl gain, which gave
-47.7° at tt; the bench now follows the gain after a fast step and fits the
-bias pole.
+low have 70 to 71° at tt and ss and 57 to 66° at ff. The ring's frequency
+follows vl more than vc. Just after a fast step of vl its gain is 3.9 GHz/V at
+tt against 2.67 GHz/V from vc, and it rises to 8.6 GHz/V with a time constant
+of 72 ns (2.2 MHz, next to the 1.6 MHz crossover) as the fixed source's gate
+bias moves against vl. The feed-forward path assumes the ring sees vl − vc
+alone, so near the crossover it drives the ring with 1.5 to 3 times the tuning
+device's share. Not fixed: the fixed source's current must stop following vl,
+both through its own drain and through the bias mirror that sets its gate. A
+first model run moved vl by a DC current into ffx and read 8.6 GHz/V as the
+whole vl gain, which gave 47.7° at tt; the bench now follows the gain after a
+fast step and fits the bias pole.
 
 Slow side of the window at ff
 -----------------------------
