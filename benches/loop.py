@@ -465,8 +465,12 @@ def settle_stages(loop):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["loop", "loop-long"])
+    parser.add_argument("mode", choices=["model", "loop", "loop-long"])
     mode = parser.parse_args().mode
+    if mode == "model":
+        from model import bench
+        bench.main()
+        return
     corner = spice.Corner.from_env()
     loop = Loop(corner)
     half = corner.vdd / 2
