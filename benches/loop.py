@@ -523,6 +523,15 @@ def main():
     t_from, t_end = ref_times[0], t[-1]
     power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t_end)
     print(f"power_mw = {power:.3f}")
+
+    # Compare the model's response to the same step
+    from model import blocks, loop as loop_model
+    params = blocks.loop_params(corner, N_DIV, stages["band"], settled["xpll.vc"])
+    predicted = loop_model.phase_step_errors(params, -CHECK_STEP, offset.size)
+    print("  cycle  transistor  model (ps from settled)", file=sys.stderr)
+    for index, (measured, modelled) in enumerate(zip(offset, predicted)):
+        print(f"  {index:5d}  {measured * 1e12:10.3f}  {modelled * 1e12:6.3f}", file=sys.stderr)
+    print(f"agree_pct = {measure.agreement_pct(offset, predicted, CHECK_STEP):.2f}")
     out = measure.rising_edges(t, columns["v(clkout)"], half)
     out = out[out > t_from]
     spur = measure.spur_dbc(out, F_REF, F_TARGET, trend=3)
