@@ -39,6 +39,7 @@ LOCK_CYCLES = 20
 
 # ten cycles on transistors
 T_RELEASE = 1e-9
+PREDICT_SETTLE = 2e-9
 CHECK_CYCLES = 10
 CHECK_STEP = 4e-12                # small enough to stay within 5 ps of settled
 SIGN_DEAD_BAND = 1e-12
@@ -411,32 +412,50 @@ class Loop:
 
     # Transistors
 
-    def predict(self, band, vc, state):
-        """First feedback edges of the transistor divider from the settled ring state."""
-        stop = T_RELEASE + 2.3 * T_REF
-        run = self.open_run("predict", band, vc, stop, 0.5 * T_REF, start=state, dividers=True,
-                            release=T_RELEASE, snapshot=False)
-        fb = run["fb"][run["fb"] > T_RELEASE]
-        if len(fb) < 2:
-            raise spice.SimulationError("divider gave fewer than two feedback edges")
-        return run, fb
-
-    def transistor(self, band, ring_state, settled, first_fb, step, cycles, name="transistor"):
-        """The whole loop on transistors from the settled state, with the reference stepped."""
-        tstop = first_fb + cycles * T_REF + 0.4e-9
+    def start_state(self, ring_state, settled):
         ic = {net: value for net, value in ring_state.items() if net not in settled}
         ic.update(settled)
         ic.update({node: self.corner.vdd for node in PFD_SET})
         ic.update(self.divider_start())
-        edges = first_fb + np.arange(cycles + 1) * T_REF - self.settled_error - step - self.reference_delay
-        body = "\n".join([levels(band, divrstb_release=T_RELEASE), ref_source(edges, tstop),
+        return ic
+
+    def closed(self, name, band, ic, ref_edges, tstop):
+        body = "\n".join([levels(band, divrstb_release=T_RELEASE), ref_source(ref_edges, tstop),
                           f"Xpll {PORTS} tomrel_pll", initial(ic)])
         vectors = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xpll.ck)", "v(xpll.vc)",
                    "i(vdd)", "i(v.xpll.vpump_probe)"]
-        print(f"  {name} run, {cycles} reference cycles", file=sys.stderr, flush=True)
         columns, _ = self.simulate(name, transistor_top(self.top), body,
                                    f"tran 2p {tstop:.6e} 0 {MAX_STEP:.4g}", vectors, tstop=tstop)
         return columns
+
+    def predict(self, name, band, ic):
+        """First feedback edge and ring frequency of the whole transistor loop before any reference edge.
+
+        The run starts from exactly the state of the transistor run, so the
+        first feedback edge lands where it will there, and the frequency up
+        to that edge tells how far the settled state is from 3.2 GHz.
+        """
+        tstop = T_RELEASE + 1.3 * T_REF
+        columns = self.closed(name, band, ic, [], tstop)
+        t = columns["time"]
+        half = self.corner.vdd / 2
+        fb = measure.rising_edges(t, columns["v(fbclk)"], half)
+        fb = fb[fb > T_RELEASE]
+        if len(fb) < 1:
+            raise spice.SimulationError(f"{name}: no feedback edge")
+        ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
+        ck = ck[(ck > PREDICT_SETTLE) & (ck <= fb[0])]
+        freq = measure.frequency(ck)
+        print(f"  {name}: first fbclk edge {fb[0] * 1e9:.4f} ns, ring {freq / 1e9:.6f} GHz",
+              file=sys.stderr, flush=True)
+        return fb[0], freq
+
+    def transistor(self, band, ic, first_fb, step, cycles, name="transistor"):
+        """The whole loop on transistors from the settled state, with the reference stepped."""
+        tstop = first_fb + cycles * T_REF + 0.4e-9
+        edges = first_fb + np.arange(cycles + 1) * T_REF - self.settled_error - step - self.reference_delay
+        print(f"  {name} run, {cycles} reference cycles", file=sys.stderr, flush=True)
+        return self.closed(name, band, ic, edges, tstop)
 
 
 def cpu_seconds():
@@ -488,13 +507,18 @@ def main():
     print(f"lock_error_ps = {stages['lock'] * 1e12:.3f}")
     print(f"vc_settled_v = {settled['xpll.vc']:.5f}")
 
-    # Predict the transistor divider's edges from the settled state
-    run, fb = loop.predict(stages["band"], settled["xpll.vc"], fit["state"])
-    preset_error = (run["freq"] / F_TARGET - 1) * 100
-    print(f"preset_error_pct = {preset_error:.4f}")
+    # Predict the first feedback edge, then trim the preset to the transistor ring
+    ic = loop.start_state(fit["state"], settled)
+    _, freq = loop.predict("predict", stages["band"], ic)
+    shift = (freq - F_TARGET) / -fit["kvc"]
+    for net in ("xpll.vc", FILTER_C1):
+        ic[net] += shift
+    first_fb, freq = loop.predict("predict_trimmed", stages["band"], ic)
+    print(f"preset_trim_mv = {shift * 1e3:.4f}")
+    print(f"preset_error_pct = {(freq / F_TARGET - 1) * 100:.4f}")
 
     step, cycles = (CHECK_STEP, CHECK_CYCLES) if mode == "loop" else (LONG_STEP, LONG_CYCLES)
-    columns = loop.transistor(stages["band"], fit["state"], settled, fb[0], step, cycles,
+    columns = loop.transistor(stages["band"], ic, first_fb, step, cycles,
                               name="transistor" if mode == "loop" else "long")
     t = columns["time"]
     ref = measure.rising_edges(t, columns["v(refclk)"], half)
@@ -503,7 +527,7 @@ def main():
     ref_times, errors = measure.phase_errors(ref, fb_run)
     offset = errors - loop.settled_error
     print(f"step_ps = {offset[0] * 1e12:.3f}")
-    print(f"predicted_first_fb_error_ps = {(fb_run[0] - fb[0]) * 1e12:.3f}")
+    print(f"predicted_first_fb_error_ps = {(fb_run[0] - first_fb) * 1e12:.3f}")
     print(f"largest_from_settled_ps = {np.max(np.abs(offset)) * 1e12:.3f}")
 
     if mode == "loop-long":
