@@ -39,9 +39,11 @@ LOCK_CYCLES = 20
 
 # ten cycles on transistors
 T_RELEASE = 1e-9
-PREDICT_SETTLE = 2e-9
+PRESET_SETTLE = 10e-9
+PRESET_STOP = 30e-9
 CHECK_CYCLES = 10
-CHECK_STEP = 4e-12                # small enough to stay within 5 ps of settled
+STEP_CYCLE = 5
+CHECK_STEP = 50e-12
 SIGN_DEAD_BAND = 1e-12
 SPREAD_LIMIT = 5e-12
 MAX_STEP = 5e-12
@@ -429,11 +431,10 @@ class Loop:
         return columns
 
     def predict(self, name, band, ic):
-        """First feedback edge and ring frequency of the whole transistor loop before any reference edge.
+        """First feedback edge of the whole transistor loop, with no reference edge yet.
 
         The run starts from exactly the state of the transistor run, so the
-        first feedback edge lands where it will there, and the frequency up
-        to that edge tells how far the settled state is from 3.2 GHz.
+        first feedback edge lands where it will land there.
         """
         tstop = T_RELEASE + 1.3 * T_REF
         columns = self.closed(name, band, ic, [], tstop)
@@ -443,17 +444,15 @@ class Loop:
         fb = fb[fb > T_RELEASE]
         if len(fb) < 1:
             raise spice.SimulationError(f"{name}: no feedback edge")
-        ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
-        ck = ck[(ck > PREDICT_SETTLE) & (ck <= fb[0])]
-        freq = measure.frequency(ck)
-        print(f"  {name}: first fbclk edge {fb[0] * 1e9:.4f} ns, ring {freq / 1e9:.6f} GHz",
-              file=sys.stderr, flush=True)
-        return fb[0], freq
+        print(f"  {name}: first fbclk edge {fb[0] * 1e9:.4f} ns", file=sys.stderr, flush=True)
+        return fb[0]
 
-    def transistor(self, band, ic, first_fb, step, cycles, name="transistor"):
-        """The whole loop on transistors from the settled state, with the reference stepped."""
+    def transistor(self, band, ic, first_fb, step, cycles, step_cycle, name="transistor"):
+        """The whole loop on transistors from the settled state, the reference stepped early at step_cycle."""
         tstop = first_fb + cycles * T_REF + 0.4e-9
-        edges = first_fb + np.arange(cycles + 1) * T_REF - self.settled_error - step - self.reference_delay
+        index = np.arange(cycles + 1)
+        edges = (first_fb + index * T_REF - self.settled_error - self.reference_delay
+                 - np.where(index >= step_cycle, step, 0.0))
         print(f"  {name} run, {cycles} reference cycles", file=sys.stderr, flush=True)
         return self.closed(name, band, ic, edges, tstop)
 
@@ -507,63 +506,89 @@ def main():
     print(f"lock_error_ps = {stages['lock'] * 1e12:.3f}")
     print(f"vc_settled_v = {settled['xpll.vc']:.5f}")
 
-    # Predict the first feedback edge, then trim the preset to the transistor ring
+    # Trim the settled vc to the transistor ring, then predict the first feedback edge
+    check = loop.open_run("preset", stages["band"], settled["xpll.vc"], PRESET_STOP, PRESET_SETTLE,
+                          start=fit["state"], snapshot=False)
+    shift = (check["freq"] - F_TARGET) / -fit["kvc"]
+    print(f"preset_error_pct = {(check['freq'] / F_TARGET - 1) * 100:.4f}")
+    print(f"preset_trim_mv = {shift * 1e3:.4f}")
     ic = loop.start_state(fit["state"], settled)
-    _, freq = loop.predict("predict", stages["band"], ic)
-    shift = (freq - F_TARGET) / -fit["kvc"]
     for net in ("xpll.vc", FILTER_C1):
         ic[net] += shift
-    first_fb, freq = loop.predict("predict_trimmed", stages["band"], ic)
-    print(f"preset_trim_mv = {shift * 1e3:.4f}")
-    print(f"preset_error_pct = {(freq / F_TARGET - 1) * 100:.4f}")
-
-    step, cycles = (CHECK_STEP, CHECK_CYCLES) if mode == "loop" else (LONG_STEP, LONG_CYCLES)
-    columns = loop.transistor(stages["band"], ic, first_fb, step, cycles,
-                              name="transistor" if mode == "loop" else "long")
-    t = columns["time"]
-    ref = measure.rising_edges(t, columns["v(refclk)"], half)
-    fb_run = measure.rising_edges(t, columns["v(fbclk)"], half)
-    fb_run = fb_run[fb_run > T_RELEASE]
-    ref_times, errors = measure.phase_errors(ref, fb_run)
-    offset = errors - loop.settled_error
-    print(f"step_ps = {offset[0] * 1e12:.3f}")
-    print(f"predicted_first_fb_error_ps = {(fb_run[0] - first_fb) * 1e12:.3f}")
-    print(f"largest_from_settled_ps = {np.max(np.abs(offset)) * 1e12:.3f}")
+    first_fb = loop.predict("predict", stages["band"], ic)
 
     if mode == "loop-long":
-        print(f"long_lock_error_ps = {measure.lock_error(errors, LOCK_CYCLES) * 1e12:.3f}")
-        print(f"final_error_ps = {offset[-1] * 1e12:.3f}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        long_run(loop, stages, ic, first_fb)
         return
 
-    ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
-    print(f"count_errors = {measure.count_errors(ck, fb_run, N_DIV, CHECK_CYCLES)}")
+    # Five cycles in lock, then the reference steps early for five more
+    columns = loop.transistor(stages["band"], ic, first_fb, CHECK_STEP, CHECK_CYCLES, STEP_CYCLE)
+    t = columns["time"]
+    ref = measure.rising_edges(t, columns["v(refclk)"], half)
+    fb = measure.rising_edges(t, columns["v(fbclk)"], half)
+    fb = fb[fb > T_RELEASE]
+    ref_times, errors = measure.phase_errors(ref, fb)
+    if errors.size < CHECK_CYCLES + 1:
+        raise spice.SimulationError(f"{errors.size} phase errors in the transistor run")
+    print("  cycle  phase error (ps)", file=sys.stderr)
+    for index, error in enumerate(errors):
+        print(f"  {index:5d}  {error * 1e12:9.3f}", file=sys.stderr)
+    print(f"predicted_first_fb_error_ps = {(fb[0] - first_fb) * 1e12:.3f}")
 
-    charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"], ref_times[:CHECK_CYCLES], T_REF)
-    wrong, judged = measure.sign_errors(errors[:CHECK_CYCLES], loop.settled_error, charges, SIGN_DEAD_BAND)
+    # Count the ring cycles in every feedback period
+    ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
+    print(f"count_errors = {measure.count_errors(ck, fb, N_DIV, CHECK_CYCLES)}")
+
+    # Judge the cycles in lock against the settled error
+    locked = errors[:STEP_CYCLE] - loop.settled_error
+    print(f"start_from_settled_ps = {locked[0] * 1e12:.3f}")
+    print(f"largest_from_settled_ps = {np.max(np.abs(locked)) * 1e12:.3f}")
+    t_from, t_step = ref_times[0], ref_times[STEP_CYCLE] - 0.5 * T_REF
+    out = measure.rising_edges(t, columns["v(clkout)"], half)
+    spur = measure.spur_dbc(out[(out > t_from) & (out < t_step)], F_REF, F_TARGET, trend=3)
+    if np.max(np.abs(locked)) <= SPREAD_LIMIT:
+        print(f"spur_dbc = {spur:.2f}")
+    else:
+        print(f"spur not given: the run in lock moved {np.max(np.abs(locked)) * 1e12:.2f} ps from "
+              f"settled (its spur would read {spur:.2f} dBc)", file=sys.stderr)
+    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t[-1])
+    print(f"power_mw = {power:.3f}")
+
+    # Judge the correction after the step against the last cycle before it
+    baseline = errors[STEP_CYCLE - 1]
+    response = errors[STEP_CYCLE:] - baseline
+    charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"],
+                                       ref_times[STEP_CYCLE:CHECK_CYCLES], T_REF)
+    wrong, judged = measure.sign_errors(errors[STEP_CYCLE:CHECK_CYCLES], baseline, charges,
+                                        SIGN_DEAD_BAND)
+    print(f"step_ps = {response[0] * 1e12:.3f}")
     print(f"sign_errors = {wrong}")
     print(f"sign_cycles_judged = {judged}")
-
-    t_from, t_end = ref_times[0], t[-1]
-    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t_end)
-    print(f"power_mw = {power:.3f}")
 
     # Compare the model's response to the same step
     from model import blocks, loop as loop_model
     params = blocks.loop_params(corner, N_DIV, stages["band"], settled["xpll.vc"])
-    predicted = loop_model.phase_step_errors(params, -CHECK_STEP, offset.size)
-    print("  cycle  transistor  model (ps from settled)", file=sys.stderr)
-    for index, (measured, modelled) in enumerate(zip(offset, predicted)):
+    predicted = loop_model.phase_step_errors(params, -CHECK_STEP, response.size)
+    print("  cycle  transistor  model (ps after the step)", file=sys.stderr)
+    for index, (measured, modelled) in enumerate(zip(response, predicted)):
         print(f"  {index:5d}  {measured * 1e12:10.3f}  {modelled * 1e12:6.3f}", file=sys.stderr)
-    print(f"agree_pct = {measure.agreement_pct(offset, predicted, CHECK_STEP):.2f}")
-    out = measure.rising_edges(t, columns["v(clkout)"], half)
-    out = out[out > t_from]
-    spur = measure.spur_dbc(out, F_REF, F_TARGET, trend=3)
-    if np.max(np.abs(offset)) <= SPREAD_LIMIT:
-        print(f"spur_dbc = {spur:.2f}")
-    else:
-        print(f"spur not given: the run moved {np.max(np.abs(offset)) * 1e12:.2f} ps from settled "
-              f"(spur of the unsettled run {spur:.2f} dBc)", file=sys.stderr)
+    print(f"agree_pct = {measure.agreement_pct(response, predicted, CHECK_STEP):.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def long_run(loop, stages, ic, first_fb):
+    """The whole transistor loop from the settled state after a 50 ps step, for make loop-long."""
+    columns = loop.transistor(stages["band"], ic, first_fb, LONG_STEP, LONG_CYCLES, 0, name="long")
+    half = loop.corner.vdd / 2
+    t = columns["time"]
+    ref = measure.rising_edges(t, columns["v(refclk)"], half)
+    fb = measure.rising_edges(t, columns["v(fbclk)"], half)
+    _, errors = measure.phase_errors(ref, fb[fb > T_RELEASE])
+    for index, error in enumerate(errors):
+        print(f"  {index:5d}  {error * 1e12:9.3f}", file=sys.stderr)
+    print(f"step_ps = {(errors[0] - loop.settled_error) * 1e12:.3f}")
+    print(f"long_lock_error_ps = {measure.lock_error(errors, LOCK_CYCLES) * 1e12:.3f}")
+    print(f"long_settled_error_ps = {measure.settled_value(errors) * 1e12:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
