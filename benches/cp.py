@@ -1,5 +1,6 @@
 # Charge-pump current bench
 
+import resource
 import sys
 from pathlib import Path
 
@@ -12,83 +13,115 @@ from model import measure, mismatch, spice  # noqa: E402
 SEED = "cp"
 WINDOW = (0.26, 0.39)
 VMID = 0.325
-STEP = 0.0025
+LEVELS = np.round(np.arange(WINDOW[0], WINDOW[1] + 0.005, 0.01), 4)
+EDGE = 20e-12
+PERIOD = 32e-9
+UP_AT = 12e-9
+DN_AT = 26e-9
+PULSE = 1e-9
+SAMPLE = 0.3e-9
+GRID = 1e-12
+STEP = 20e-12
 
+# The sink copies the source while both inputs are low, so each pulse starts from the
+# idle state the loop spends most of its time in, and the current is read at its end.
 FIXTURE = """
 Vdd vdd 0 {{vdd}}
 
 * ibias pin and the regulator's master diode
 {ibias}Nbias ibias ibias 0 0 nmos_lvt l=60n nfin=1
 
-* switch inputs as DC levels
-Vup up 0 {up}
-Vupb upb 0 {upb}
-Vdn dn 0 {dn}
-Vdnb dnb 0 {dnb}
-
-Vvc vc 0 {vmid}
+* switch inputs, 20 ps edges behind 100 ohm
+{drivers}
+Vvc vc 0 pwl({vc})
 Xcp up upb dn dnb ibias vc vdd 0 cp
+* gear, because trap rings in the current of a capacitor on an ideal source
+.option method=gear
 """
 
 
-def body(corner, direction):
-    high, low = "{vdd}", "0"
-    up_on = direction == "up"
-    return FIXTURE.format(
-        ibias=spice.ibias_source("ibias", corner),
-        up=high if up_on else low, upb=low if up_on else high,
-        dn=low if up_on else high, dnb=high if up_on else low,
-        vmid=VMID)
+def pulses(corner, at, invert):
+    """Knots of a pulse of PULSE at offset at in every period, or its complement."""
+    low, high = (corner.vdd, 0.0) if invert else (0.0, corner.vdd)
+    knots = [(0.0, low)]
+    for index in range(len(LEVELS)):
+        start = index * PERIOD + at
+        knots += [(start, low), (start + EDGE, high),
+                  (start + PULSE, high), (start + PULSE + EDGE, low)]
+    return knots
 
 
-def sweep(corner, direction, tag, pre=()):
-    """Current that the pump delivers into vc over the window, positive when it works."""
-    text = spice.deck(corner, f"cp {direction} current", body(corner, direction))
-    columns = spice.run(
-        text, f"cp_{direction}_{tag}", corner.workdir,
-        vectors=["i(vvc)"],
-        analysis=f"dc vvc {WINDOW[0]} {WINDOW[1] + STEP / 2} {STEP}",
-        pre=list(pre))
-    names = list(columns)
-    vc, current = columns[names[0]], columns[names[1]]
-    if vc[0] > WINDOW[0] + 1e-6 or vc[-1] < WINDOW[1] - 1e-6:
-        raise spice.SimulationError(f"sweep {tag} {direction} covered {vc[0]:.4f} to {vc[-1]:.4f} V only")
+def staircase():
+    """vc knots: one level a period, moved in 100 ps at the start of each."""
+    knots = [(0.0, LEVELS[0])]
+    for index, level in enumerate(LEVELS[1:], start=1):
+        start = index * PERIOD
+        knots += [(start, LEVELS[index - 1]), (start + 100e-12, level)]
+    return knots
 
-    # Vvc takes the up current into its positive terminal, so up is positive and down negative.
-    return vc, current if direction == "up" else -current
+
+def pwl(knots):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in knots)
+
+
+def body(corner):
+    inputs = {"up": (UP_AT, False), "upb": (UP_AT, True),
+              "dn": (DN_AT, False), "dnb": (DN_AT, True)}
+    drivers = "".join(f"V{name} {name}_src 0 pwl({pwl(pulses(corner, at, invert))})\n"
+                      f"R{name} {name}_src {name} 100\n"
+                      for name, (at, invert) in inputs.items())
+    return FIXTURE.format(ibias=spice.ibias_source("ibias", corner),
+                          drivers=drivers, vc=pwl(staircase()))
 
 
 def currents(corner, tag, pre=()):
-    vc, i_up = sweep(corner, "up", tag, pre)
-    vc_dn, i_dn = sweep(corner, "dn", tag, pre)
-    if len(vc) != len(vc_dn) or np.max(np.abs(vc - vc_dn)) > 1e-9:
-        raise spice.SimulationError(f"up and down sweeps of {tag} differ in their points")
+    """Up and down currents at the end of each pulse, at every vc level."""
+    stop = len(LEVELS) * PERIOD
+    text = spice.deck(corner, "cp pulse currents", body(corner))
+    columns = spice.run(text, f"cp_{tag}", corner.workdir, vectors=["i(vvc)"],
+                        analysis=f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+                        tstop=stop, pre=list(pre))
+    t, current = columns["time"], columns["i(vvc)"]
+
+    # Vvc takes the up current into its positive terminal
+    i_up, i_dn = [], []
+    for index in range(len(LEVELS)):
+        for at, sign, found in ((UP_AT, 1, i_up), (DN_AT, -1, i_dn)):
+            end = index * PERIOD + at + PULSE
+            _, mean = measure.boxcar(t, current, end - SAMPLE, end, SAMPLE, GRID)
+            found.append(sign * float(mean[-1]))
+    i_up, i_dn = np.array(i_up), np.array(i_dn)
     if np.any(i_up <= 0) or np.any(i_dn <= 0):
         raise spice.SimulationError(f"pump current of {tag} has the wrong sign somewhere in the window")
-    return vc, i_up, i_dn
+    return LEVELS, i_up, i_dn
 
 
 def main():
     corner = spice.Corner.from_env()
 
-    # sweep nominal devices
-    print(f"cp bench at corner {corner.name}: nominal devices", file=sys.stderr)
+    # nominal devices
+    print(f"cp bench at corner {corner.name}: nominal devices", file=sys.stderr, flush=True)
     vc, i_up, i_dn = currents(corner, "nominal")
     nominal = measure.mismatch_pct(vc, i_up, i_dn, WINDOW)
 
-    # sweep the named mismatch seed
-    print(f"cp bench at corner {corner.name}: mismatch seed {SEED}", file=sys.stderr)
-    paths = mismatch.device_paths(corner.cells(), body(corner, "up"))
+    # the bench's own mismatch seed
+    print(f"cp bench at corner {corner.name}: mismatch seed {SEED}", file=sys.stderr, flush=True)
+    paths = mismatch.device_paths(corner.cells(), body(corner))
     if not paths:
         raise spice.SimulationError("no pump devices found for the mismatch seed")
     alters = mismatch.alter_lines(paths, SEED, corner.sigma_vt)
     vc_seed, i_up_seed, i_dn_seed = currents(corner, "seed", alters)
     seeded = measure.mismatch_pct(vc_seed, i_up_seed, i_dn_seed, WINDOW)
+    for level, up, down in zip(vc_seed, i_up_seed, i_dn_seed):
+        print(f"  vc {level:.3f} V: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA",
+              file=sys.stderr)
 
-    print(f"mismatch_pct = {nominal:.3f}")
-    print(f"iup_ua = {1e6 * measure.interpolate(vc, i_up, VMID):.3f}")
-    print(f"idn_ua = {1e6 * measure.interpolate(vc, i_dn, VMID):.3f}")
-    print(f"mismatch_seed_pct = {seeded:.3f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"mismatch_pct = {seeded:.3f}")
+    print(f"mismatch_nominal_pct = {nominal:.3f}")
+    print(f"iup_ua = {1e6 * measure.interpolate(vc_seed, i_up_seed, VMID):.3f}")
+    print(f"idn_ua = {1e6 * measure.interpolate(vc_seed, i_dn_seed, VMID):.3f}")
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 
 
 if __name__ == "__main__":
