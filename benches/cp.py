@@ -20,6 +20,7 @@ UP_AT = 12e-9
 DN_AT = 26e-9
 PULSE = 1e-9
 SAMPLE = 0.3e-9
+SAMPLE_END = 50e-12
 GRID = 1e-12
 STEP = 20e-12
 
@@ -74,25 +75,31 @@ def body(corner):
                           drivers=drivers, vc=pwl(staircase()))
 
 
+def pulse_currents(t, current):
+    """Up and down currents averaged over the end of each pulse, at every vc level.
+
+    current is the bench source's current, which takes the up current into its
+    positive terminal, so both results are positive for a working pump.
+    """
+    i_up, i_dn = [], []
+    for index in range(len(LEVELS)):
+        for at, sign, found in ((UP_AT, 1, i_up), (DN_AT, -1, i_dn)):
+            end = index * PERIOD + at + PULSE - SAMPLE_END
+            _, mean = measure.boxcar(t, current, end - SAMPLE, end, SAMPLE, GRID)
+            found.append(sign * float(mean[-1]))
+    i_up, i_dn = np.array(i_up), np.array(i_dn)
+    if np.any(i_up <= 0) or np.any(i_dn <= 0):
+        raise ValueError("pump current has the wrong sign somewhere in the window")
+    return i_up, i_dn
+
+
 def currents(corner, tag, pre=()):
-    """Up and down currents at the end of each pulse, at every vc level."""
     stop = len(LEVELS) * PERIOD
     text = spice.deck(corner, "cp pulse currents", body(corner))
     columns = spice.run(text, f"cp_{tag}", corner.workdir, vectors=["i(vvc)"],
                         analysis=f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                         tstop=stop, pre=list(pre))
-    t, current = columns["time"], columns["i(vvc)"]
-
-    # Vvc takes the up current into its positive terminal
-    i_up, i_dn = [], []
-    for index in range(len(LEVELS)):
-        for at, sign, found in ((UP_AT, 1, i_up), (DN_AT, -1, i_dn)):
-            end = index * PERIOD + at + PULSE
-            _, mean = measure.boxcar(t, current, end - SAMPLE, end, SAMPLE, GRID)
-            found.append(sign * float(mean[-1]))
-    i_up, i_dn = np.array(i_up), np.array(i_dn)
-    if np.any(i_up <= 0) or np.any(i_dn <= 0):
-        raise spice.SimulationError(f"pump current of {tag} has the wrong sign somewhere in the window")
+    i_up, i_dn = pulse_currents(columns["time"], columns["i(vvc)"])
     return LEVELS, i_up, i_dn
 
 

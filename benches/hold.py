@@ -108,11 +108,24 @@ def run(corner, seed, start, alters):
 
 def settle(t, v, final):
     """Time after hold is asserted from which v stays within TOLERANCE of final."""
-    error = v - final
-    if abs(error[-1]) > TOLERANCE / 2:
-        raise spice.SimulationError(f"run ends {error[-1] * 1e3:.2f} mV from the steady state")
-    keep = t >= T_ASSERT
-    return measure.settle_time(t[keep], error[keep], TOLERANCE) - T_ASSERT
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise ValueError("waveform is empty, uneven or not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    outside = np.flatnonzero(np.abs(v - final) > TOLERANCE)
+
+    # Refuse a run whose last samples are still outside, which has not settled
+    if outside.size and outside[-1] >= t.size - 3:
+        raise spice.SimulationError(f"run ends {(v[-1] - final) * 1e3:.2f} mV from the steady state")
+    if outside.size == 0 or t[outside[-1] + 1] <= T_ASSERT:
+        return 0.0
+
+    # Interpolate the last crossing of the tolerance band
+    last = outside[-1]
+    error = np.abs(v[last:last + 2] - final)
+    fraction = (error[0] - TOLERANCE) / (error[0] - error[1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - T_ASSERT)
 
 
 def main():

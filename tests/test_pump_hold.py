@@ -1,0 +1,98 @@
+# Pump and hold bench measurement tests
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import spice
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+cp = load("cp")
+hold = load("hold")
+
+
+def pump_waveform(up, down, step=5e-12):
+    """Bench current with plateaus of up during each up pulse and -down during each down pulse."""
+    t = np.arange(0.0, len(cp.LEVELS) * cp.PERIOD, step)
+    current = np.zeros_like(t)
+    for index in range(len(cp.LEVELS)):
+        for at, value in ((cp.UP_AT, up[index]), (cp.DN_AT, -down[index])):
+            start = index * cp.PERIOD + at
+            current[(t >= start) & (t < start + cp.PULSE)] = value
+    return t, current
+
+
+def test_pulse_currents_read_each_level():
+    up = 16e-6 + 0.1e-6 * np.arange(len(cp.LEVELS))
+    down = 15e-6 - 0.05e-6 * np.arange(len(cp.LEVELS))
+    i_up, i_dn = cp.pulse_currents(*pump_waveform(up, down))
+    assert i_up == pytest.approx(up, rel=1e-3)
+    assert i_dn == pytest.approx(down, rel=1e-3)
+
+
+def test_pulse_currents_refuse_swapped_pulses():
+    t, current = pump_waveform(np.full(len(cp.LEVELS), 16e-6), np.full(len(cp.LEVELS), 16e-6))
+    with pytest.raises(ValueError):
+        cp.pulse_currents(t, -current)
+
+
+def test_pulse_currents_refuse_a_short_record():
+    t, current = pump_waveform(np.full(len(cp.LEVELS), 16e-6), np.full(len(cp.LEVELS), 16e-6))
+    keep = t < cp.PERIOD * (len(cp.LEVELS) - 1)
+    with pytest.raises(ValueError):
+        cp.pulse_currents(t[keep], current[keep])
+
+
+def test_pump_inputs_pulse_inside_their_level():
+    knots = cp.pulses(type("Corner", (), {"vdd": 0.7})(), cp.UP_AT, False)
+    times, levels = zip(*knots)
+    for index, level in enumerate(cp.LEVELS):
+        middle = index * cp.PERIOD + cp.UP_AT + cp.PULSE / 2
+        assert np.interp(middle, times, levels) == pytest.approx(0.7)
+        stair_times, stair = zip(*cp.staircase())
+        assert np.interp(middle, stair_times, stair) == pytest.approx(level)
+
+
+def exponential(final, start, tau, stop=5e-6, step=1e-9):
+    t = np.arange(0.0, stop, step)
+    v = np.where(t < hold.T_ASSERT, start,
+                 final + (start - final) * np.exp(-(t - hold.T_ASSERT) / tau))
+    return t, v
+
+
+@pytest.mark.parametrize("start", [0.0, 0.6])
+def test_settle_of_an_exponential(start):
+    tau = 0.5e-6
+    t, v = exponential(0.325, start, tau)
+    expected = tau * np.log(abs(start - 0.325) / hold.TOLERANCE)
+    assert hold.settle(t, v, 0.325) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settle_orders_two_time_constants():
+    fast = hold.settle(*exponential(0.55, 0.0, 0.3e-6), 0.55)
+    slow = hold.settle(*exponential(0.55, 0.0, 0.6e-6), 0.55)
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_settle_refuses_a_run_short_of_its_final_value():
+    t, v = exponential(0.325, 0.0, 2e-6)
+    with pytest.raises(spice.SimulationError):
+        hold.settle(t, v, 0.325)
+
+
+def test_settle_refuses_garbled_samples():
+    t, v = exponential(0.325, 0.0, 0.5e-6)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        hold.settle(t, v, 0.325)
