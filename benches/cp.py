@@ -35,7 +35,7 @@ Vdd vdd 0 {{vdd}}
 * switch inputs, 20 ps edges behind 100 ohm
 {drivers}
 Vvc vc 0 pwl({vc})
-Xcp up upb dn dnb ibias vc vdd 0 cp
+{pump}
 * gear, because trap rings in the current of a capacitor on an ideal source
 .option method=gear
 """
@@ -65,14 +65,23 @@ def pwl(knots):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in knots)
 
 
-def body(corner):
+# The loop's instance path, so that a seed draws the loop's own offsets
+NESTED = """
+.subckt cp_in_pll up upb dn dnb ibias vc vdd vss
+Xcp up upb dn dnb ibias vc vdd vss cp
+.ends cp_in_pll
+Xpll up upb dn dnb ibias vc vdd 0 cp_in_pll"""
+
+
+def body(corner, nested=False):
     inputs = {"up": (UP_AT, False), "upb": (UP_AT, True),
               "dn": (DN_AT, False), "dnb": (DN_AT, True)}
     drivers = "".join(f"V{name} {name}_src 0 pwl({pwl(pulses(corner, at, invert))})\n"
                       f"R{name} {name}_src {name} 100\n"
                       for name, (at, invert) in inputs.items())
+    pump = NESTED if nested else "Xcp up upb dn dnb ibias vc vdd 0 cp"
     return FIXTURE.format(ibias=spice.ibias_source("ibias", corner),
-                          drivers=drivers, vc=pwl(staircase()))
+                          drivers=drivers, vc=pwl(staircase()), pump=pump)
 
 
 def pulse_currents(t, current):
@@ -93,9 +102,10 @@ def pulse_currents(t, current):
     return i_up, i_dn
 
 
-def currents(corner, tag, pre=()):
+def currents(corner, tag, pre=(), nested=False):
+    """vc levels and the pump's up and down currents there, from pulses out of idle."""
     stop = len(LEVELS) * PERIOD
-    text = spice.deck(corner, "cp pulse currents", body(corner))
+    text = spice.deck(corner, "cp pulse currents", body(corner, nested))
     columns = spice.run(text, f"cp_{tag}", corner.workdir, vectors=["i(vvc)"],
                         analysis=f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                         tstop=stop, pre=list(pre))

@@ -154,3 +154,56 @@ because ngspice stopped a few femtoseconds short of the requested stop time
 and the power window ended at the stop time. The window now ends at the last
 time point. The tt figures of that run were computed afterwards from its saved
 waveforms with the corrected code.
+
+Pump match set by four mirror groups
+------------------------------------
+
+The first pump set its up to down ratio with four mirror groups of six
+instances. Under the pump bench's seed it gave 2.7, 5.0 and 3.3% at tt, ss and
+ff (commit c41a433), but over 20 further seeds at tt the mean was 7.7% and the
+worst 22%, because each group keeps about 8 mV of offset against 0.15 V of
+degeneration. Splitting every group into 48 instances only brought the mean to
+5.2% (development deck), since the cascodes and the single reference devices
+then dominate. The sink now copies the source: between pulses the source's
+current runs into the sink, which is diode-connected onto a held gate, so the
+offsets of both sides cancel.
+
+Pump copy disturbed by single pulses
+------------------------------------
+
+In the first copying pump the idle side of a single pulse drove the copy
+node to a rail. The mirrors' gate-drain capacitance then dragged vbp, vcp and
+ibias, the up current read 10% low after 1 ns, and the held gate moved by up
+to 10 mV (development deck, tt). A follower now holds the copy node at the
+held gate during pulses. Its first version had an NMOS input pair, whose tail
+starved with gn at 0.27 V at ss, so it has a PMOS pair. A version whose
+amplifier set the copy node to vc was also tried and dropped, because its
+NMOS input starved at the bottom of the window at ss.
+
+Trap ringing in the pump current
+--------------------------------
+
+The pump bench's current through its ideal vc source alternated by 0.23 uA
+every time step under trap integration, which biased the pulse averages by up
+to 2% (development deck, tt). The bench integrates with gear.
+
+vmid buffer offset with split devices
+-------------------------------------
+
+With its pair in twelve instances a side and its mirror in six, the vmid
+buffer still had 14.5 mV rms of offset over the hold bench's 20 seeds at ss
+(development deck), because the mirror in weak inversion weighs as much as
+the pair. The pair now has 24 instances a side and the mirror twelve, over
+source resistors. The resistors made the offset follow the tail current
+through the unequal drain voltages of a 20 nm pair, so the pair is 40 nm long.
+The resistors also raised the output resistance to 300 ohm at ss, and the tail
+went from 500 to 600 uA, which gives 265 ohm.
+
+Hold bench too slow with the reference running
+----------------------------------------------
+
+A hold bench run of 6 us with the reference running throughout took 44,000
+time points and 225 s, about 2.5 hours a corner for 20 seeds (development
+deck, ss). The reference now runs for the first 20 cycles after hold is
+asserted, which show the phase detector held in reset, and a run takes about
+20 s.
