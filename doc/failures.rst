@@ -172,9 +172,9 @@ Pump copy disturbed by single pulses
 ------------------------------------
 
 In the first copying pump the idle side of a single pulse drove the copy
-node to a rail. The mirrors' gate-drain capacitance then dragged vbp, vcp and
-ibias, the up current read 10% low after 1 ns, and the held gate moved by up
-to 10 mV (development deck, tt). A follower now holds the copy node at the
+node to a rail. The mirrors' gate-drain capacitance then dragged vbp by 12 mV
+and vcp by 60 mV, and the held gate moved by up to 10 mV (development deck,
+tt). A follower now holds the copy node at the
 held gate during pulses. Its first version had an NMOS input pair, whose tail
 starved with gn at 0.27 V at ss, so it has a PMOS pair. A version whose
 amplifier set the copy node to vc was also tried and dropped, because its
@@ -183,9 +183,9 @@ NMOS input starved at the bottom of the window at ss.
 Trap ringing in the pump current
 --------------------------------
 
-The pump bench's current through its ideal vc source alternated by 0.23 uA
-every time step under trap integration, which biased the pulse averages by up
-to 2% (development deck, tt). The bench integrates with gear.
+The pump bench's current through its ideal vc source swung by 0.23 uA with a
+period of 0.2 ns under trap integration, which biased the averages over the
+end of each pulse (development deck, tt). The bench integrates with gear.
 
 vmid buffer offset with split devices
 -------------------------------------
