@@ -76,7 +76,7 @@ Nbusy_n busy idle vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 * copy switch and held gate
 * Between pulses the sink is diode-connected through this switch, so gn settles where the
 * sink takes the source's current. The capacitor is large against the switch's charge
-* (about 0.1 mV a pulse) and small enough that the copy settles in a few nanoseconds.
+* (under 0.5 mV a pulse at ss) and small enough that the copy settles in a few nanoseconds.
 Ncopy_n vd idle gn vss nmos_lvt l=20n nfin=2 $ transmission gate, both halves equal to cancel feedthrough
 Ncopy_p vd busy gn vdd pmos_lvt l=20n nfin=2 $ transmission gate, both halves equal to cancel feedthrough
 Chold gn vss {200f*cspread}
