@@ -60,7 +60,10 @@ Rffen ffensrc ff_en 100
 
 Xpll refclk fbclk hold en ff_en ibias vc vl vl0 ring b0 b1 b2 b3 b4 b5 vdd 0 hold_path
 Rclamp ring 0 10
-.option method=gear chgtol=1e-18
+
+* At ff the operating point converges only with a 1 Gohm shunt on every node,
+* which draws under a nanoampere.
+.option method=gear chgtol=1e-18 rshunt=1e9
 """
 
 VECTORS = ["v(vc)", "v(vl)", "v(vl0)", "v(xpll.xlpf.bo)", "v(xpll.xlpf.vmid)"]
