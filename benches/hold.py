@@ -39,7 +39,7 @@ Cload_ck ck vss 2f
 
 # The ring is held still with its output clamped low through 10 ohm, so a run of
 # microseconds needs no picosecond steps. Its sources still draw their current
-# from vl through the first two stages and the third stage's PMOS.
+# from vl, through the third stage's PMOS into the clamp.
 FIXTURE = """
 Vdd vdd 0 {{vdd}}
 {ibias}
