@@ -207,3 +207,11 @@ time points and 225 s, about 2.5 hours a corner for 20 seeds (development
 deck, ss). The reference now runs for the first 20 cycles after hold is
 asserted, which show the phase detector held in reset, and a run takes about
 20 s.
+
+Hold bench operating point at ff
+--------------------------------
+
+At ff the steady-state run of seed hold07 stopped with "timestep too small" at
+its operating point, on node ibias (hold bench, ff, commit aaeb530). The bench
+now shunts every node by 1 Gohm, as the loop bench does at ff, which draws
+under a nanoampere.
