@@ -1,12 +1,16 @@
 # Block figures for the loop model
 
+import importlib.util
 import json
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from model import loop, measure, mismatch, spice
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SEED = "loop"
 VC_FAST = 0.26
@@ -165,27 +169,21 @@ def hold_tau(values, resistance):
 
 
 def pump_current(corner, at):
-    """Up and down pump currents over the window, and both at the voltage at."""
-    sweeps = {}
-    for direction in ("up", "dn"):
-        body = _pump_body(corner, False, at)
-        if direction == "up":
-            body = body.replace("Vup up 0 0", "Vup up 0 {vdd}").replace("Vupb upb 0 {vdd}", "Vupb upb 0 0")
-        else:
-            body = body.replace("Vdn dn 0 0", "Vdn dn 0 {vdd}").replace("Vdnb dnb 0 {vdd}", "Vdnb dnb 0 0")
-        columns = spice.run(spice.deck(corner, f"Model bench, pump {direction}", body),
-                            f"model_pump_{direction}", corner.workdir, vectors=["i(vvc)"],
-                            analysis=f"dc vvc {VC_FAST} {VC_SLOW + 0.001} 0.005",
-                            pre=_offsets(corner, body))
-        names = list(columns)
-        vc, current = columns[names[0]], columns[names[1]]
+    """Up and down pump currents over the window, and both at the voltage at.
 
-        # Vvc takes the up current into its positive terminal
-        sweeps[direction] = (vc, current if direction == "up" else -current)
-    vc, up = sweeps["up"]
-    _, down = sweeps["dn"]
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise spice.SimulationError("pump current has the wrong sign in the window")
+    The sink copies the source between pulses onto a held gate, so its current
+    exists only in a transient. The cp bench's pulse deck measures it, here with
+    the loop's instance path and seed.
+    """
+    spec = importlib.util.spec_from_file_location("bench_cp", ROOT / "benches" / "cp.py")
+    bench_cp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench_cp)
+    body = bench_cp.body(corner, nested=True)
+    alters = mismatch.alter_lines(mismatch.device_paths(corner.cells(), body), SEED, corner.sigma_vt)
+    try:
+        vc, up, down = bench_cp.currents(corner, "model", alters, nested=True)
+    except ValueError as error:
+        raise spice.SimulationError(f"pump: {error}") from None
     return {"vc": vc, "up": up, "dn": down,
             "icp_up_a": measure.interpolate(vc, up, at),
             "icp_dn_a": measure.interpolate(vc, down, at)}
