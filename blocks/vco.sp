@@ -2,20 +2,36 @@
 .subckt vco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss
 
 * Fixed source bias from ibias
-* Both PMOS of the fixed mirror drop 0.16 V on a source resistor. This cuts the
-* ring current's threshold mismatch sensitivity by half and raises the fixed
-* source's output resistance, so vl ripple barely moves it.
-Nbias_mirror pgate ibias vss vss nmos_lvt l=60n nfin=2 $ 20 uA, 2x the ibias diode
-Rbias_source vl dsrc {8k*rspread}
-Nbias_diode pgate pgate dsrc vl pmos_lvt l=40n nfin=20 $ 1 uA a fin near threshold, 2x min L
+* Each PMOS of the fixed mirror drops 80 mV on a source resistor, which halves
+* the ring current's threshold mismatch sensitivity and leaves the fixed source
+* room to stay saturated. Twice the minimum length gives it the output
+* resistance that keeps vl ripple out of the ring current.
+Nbias_mirror0 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ six copies of the 10 uA ibias diode, 60 uA
+Nbias_mirror1 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
+Nbias_mirror2 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
+Nbias_mirror3 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
+Nbias_mirror4 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
+Nbias_mirror5 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
+Rbias_source vl dsrc {1.33k*rspread}
+Nbias_diode0 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ 1 uA a fin
+Nbias_diode1 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
+Nbias_diode2 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
+Nbias_diode3 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
+Nbias_diode4 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
+Nbias_diode5 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
 Cbypass pgate vl {10p*cspread}
 
 * Ring supply sources
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
-Rfixed_source vl fsrc {139*rspread}
-Nfixed vr pgate fsrc vl pmos_lvt l=40n nfin=1150 $ 57.5x the bias diode, about 0.85 mA with its resistor
+Rfixed_source vl fsrc {69.5*rspread}
+Nfixed0 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ 19.2x the bias diode in all, about 1.15 mA
+Nfixed1 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
+Nfixed2 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
+Nfixed3 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
+Nfixed4 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
+Nfixed5 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
 Rdegen vl tsource {600*rspread}
 Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
 
