@@ -12,15 +12,30 @@ import numpy as np
 from model import measure, mismatch, spice, tone
 
 F_REF = 100e6
-VC_HOLD = 0.325
+VC_START = 0.325
 INJECT_AMPS = 0.35e-6
 INJECT_OHMS = 1e6
 F_TARGET = 3.2e9
 SEARCH_STOP = 14e-9
 SEARCH_SETTLED = 6e-9
 STEP = 6e-12
-SETTLE = 60e-9
-PERIODS = 20
+SETTLE = 40e-9
+
+# Ripple tones into the filter, each near 0.5 mV on vc. The record holds whole
+# periods of every tone, and tones two record bins apart do not leak into each
+# other's Hann-weighted fit.
+RIPPLE_TONES = (50e6, 70e6, 100e6, 140e6, 200e6)
+RIPPLE_RECORD = 100e-9
+
+# Tones into ffx for the regulator's closed-loop response, about 0.7 mV each
+# there, through a small capacitor so that ffx keeps its DC and impedance.
+REGULATOR_TONES = tuple(f * 1e6 for f in (100, 200, 300, 400, 500, 600, 800, 1000,
+                                          1200, 1500, 2000))
+REGULATOR_VOLTS = 3e-3
+REGULATOR_CAP = 0.1e-12
+REGULATOR_SETTLE = 16e-9
+REGULATOR_RECORD = 20e-9
+REGULATOR_STEP = 4e-12
 SENSE_POLE = 400e6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
 TOGGLE_FALL = 40e-9
@@ -51,24 +66,47 @@ def ff_en_levels(corner, mode):
             (TOGGLE_RISE, 0), (TOGGLE_RISE + edge, high)]
 
 
-def body(corner, mode, inject, code=0):
+def tone_sources(name, node, tones, amplitudes, dc=0.0):
+    """A chain of sine sources from node down to ground, one a tone."""
+    lines, top = [], node
+    for index, (frequency, amplitude) in enumerate(zip(tones, amplitudes)):
+        bottom = "0" if index == len(tones) - 1 else f"{name}_{index}"
+        offset = dc if index == 0 else 0.0
+        lines.append(f"V{name}{index} {top} {bottom} dc {offset:.6g} "
+                     f"sin({offset:.6g} {amplitude:.6g} {frequency:.6g})")
+        top = bottom
+    return "\n".join(lines)
+
+
+def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False):
     """Regulator, filter and ring with the ring current metered and sensed."""
     band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
-    amplitude = INJECT_AMPS * INJECT_OHMS if inject else 0.0
+
+    # Scale each ripple tone with frequency, since C2 and C_HF set vc's impedance
+    amplitudes = [INJECT_AMPS * INJECT_OHMS * (f / F_REF if inject else 0.0) / 2
+                  for f in RIPPLE_TONES]
+    ripple = tone_sources("inj", "inj", RIPPLE_TONES, amplitudes, dc=vc)
+    probe = ""
+    if regulator:
+        probe = (tone_sources("reg", "reg", REGULATOR_TONES, [REGULATOR_VOLTS] * len(REGULATOR_TONES))
+                 + f"\nCreg reg ffx {REGULATOR_CAP:.6g}")
 
     return f"""
 Vdd vdd 0 {{vdd}}
 {spice.ibias_source("ibias", corner)}
 Ven en_src 0 {{vdd}}
 Ren en_src en 100
-Vhold hold_src 0 0
+Vhold hold_src 0 {corner.vdd if hold else 0:.6g}
 Rhold hold_src hold 100
 {logic_driver("ffe", "ff_en", ff_en_levels(corner, mode))}
 {band}
 
 * ripple into the filter through a real resistor, DC at vmid
-Vinj inj 0 dc {VC_HOLD} sin({VC_HOLD} {amplitude:.6g} {F_REF:.6g})
+{ripple}
 Rinj inj vc {INJECT_OHMS:.6g}
+
+* regulator probe tones into ffx
+{probe}
 
 * cells
 Xldo ffx vl0 ff_en vlr ibias en vdd 0 ldo
@@ -94,9 +132,9 @@ Cs3 s3 0 {SENSE_C / 10:.6g}
 """
 
 
-def sense_gain():
-    """Transimpedance of the sense filter at F_REF in ohms, from its element values."""
-    s = 2j * np.pi * F_REF
+def sense_gain(frequency=F_REF):
+    """Transimpedance of the sense filter in ohms, from its element values."""
+    s = 2j * np.pi * frequency
     g1, g2, g3 = 1 / 1e3, 1 / 1e3, 1 / 10e3
     admittance = np.array([
         [g1 + g2, -g2, 0],
@@ -105,12 +143,75 @@ def sense_gain():
     return abs(np.linalg.solve(admittance, [1, 0, 0])[2])
 
 
-def transient(corner, mode, inject, stop, alters, code, name=None):
-    text = spice.deck(corner, f"ff bench, ff_en {mode}", body(corner, mode, inject, code))
+def transient(corner, mode, inject, stop, alters, code, name=None, step=STEP, **options):
+    text = spice.deck(corner, f"ff bench, ff_en {mode}", body(corner, mode, inject, code, **options))
     return spice.run(text, name or f"ff_{mode}", corner.workdir,
-                     vectors=["v(s3)", "v(vc)", "v(vl)", "v(ring)", "v(ffx)"],
-                     analysis=f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+                     vectors=["v(s3)", "v(vc)", "v(vl)", "v(ring)", "v(ffx)", "v(xldo.inp)"],
+                     analysis=f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      tstop=stop, pre=alters)
+
+
+def phasor(t, x, frequency, record):
+    """Complex amplitude of one tone over the last record of a run."""
+    amplitude, phase, _ = tone.fit(t, x, frequency, int(round(frequency * record)))
+    return amplitude * np.exp(1j * phase)
+
+
+def closed_loop_bandwidth(frequency, response):
+    """-3 dB frequency and peaking in dB of a low-pass response sampled at tones.
+
+    The response is normalised to its lowest tone, which must lie well inside
+    the band. The magnitude is interpolated against log frequency at its first
+    fall through -3 dB; a response that never falls that far raises.
+    """
+    frequency, response = _sweep(frequency, response)
+    magnitude = np.abs(response) / abs(response[0])
+    below = np.flatnonzero(magnitude < 2 ** -0.5)
+    if below.size == 0:
+        raise ValueError(f"response stays above -3 dB up to {frequency[-1] / 1e6:.0f} MHz")
+    k = below[0]
+    if k == 0:
+        raise ValueError("response is below -3 dB at its lowest tone")
+    decibels = 20 * np.log10(magnitude[k - 1:k + 1])
+    corner = 10 ** np.interp(-10 * np.log10(2), decibels[::-1], np.log10(frequency[k - 1:k + 1])[::-1])
+    return float(corner), float(20 * np.log10(magnitude.max()))
+
+
+def loop_margin(frequency, closed):
+    """Crossover frequency and phase margin in degrees from a closed-loop response.
+
+    The regulator feeds its whole output back to its pair, so the loop gain is
+    L = H / (1 - H) for the response H from the pair's input to vl. |L| is
+    interpolated against log frequency at its first fall through 1, and the
+    phase of L linearly between the same tones.
+    """
+    frequency, closed = _sweep(frequency, closed)
+    loop = closed / (1 - closed)
+    magnitude = np.abs(loop)
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("loop gain does not fall through 1 between the tones")
+    k = below[0]
+    logf = np.log10(frequency[k - 1:k + 1])
+    logm = np.log10(magnitude[k - 1:k + 1])
+    crossing = np.interp(0.0, logm[::-1], logf[::-1])
+    phase = np.unwrap(np.angle(loop))
+    phase_at = np.interp(crossing, logf, phase[k - 1:k + 1])
+    return float(10 ** crossing), float(180 + np.degrees(phase_at))
+
+
+def _sweep(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
+        raise ValueError("frequency and response must be equal sweeps of at least 3 tones")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("response contains NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency is not positive and strictly increasing")
+    if np.any(response == 0):
+        raise ValueError("response has a zero tone")
+    return frequency, response
 
 
 def ring_frequency(columns, start):
@@ -126,17 +227,19 @@ def main():
     corner = spice.Corner.from_env()
     paths = mismatch.device_paths(corner.cells(), body(corner, "on", True))
     alters = mismatch.alter_lines(paths, "ff", corner.sigma_vt)
-    stop = SETTLE + PERIODS / F_REF
-    gain = sense_gain()
+    stop = SETTLE + RIPPLE_RECORD
 
-    # Take the band nearest 3.2 GHz at vmid, by the binary search the logic uses
-    results = {}
+    # Search with hold high, so vc sits at the filter's own vmid
+    results, vmid = {}, {}
 
     def search_frequency(trial):
         if trial not in results:
-            columns = transient(corner, "on", False, SEARCH_STOP, alters, trial, f"ff_band_{trial}")
+            columns = transient(corner, "on", False, SEARCH_STOP, alters, trial, f"ff_band_{trial}",
+                                hold=True)
             results[trial] = ring_frequency(columns, SEARCH_SETTLED)
-            print(f"band {trial}: {results[trial] / 1e9:.4f} GHz", file=sys.stderr, flush=True)
+            vmid[trial] = columns["v(vc)"][columns["time"] >= SEARCH_SETTLED].mean()
+            print(f"band {trial}: {results[trial] / 1e9:.4f} GHz, vc {vmid[trial]:.4f} V",
+                  file=sys.stderr, flush=True)
         return results[trial]
 
     code = 0
@@ -145,43 +248,68 @@ def main():
             code |= 1 << bit
     if code < 63 and abs(search_frequency(code + 1) - F_TARGET) < abs(search_frequency(code) - F_TARGET):
         code += 1
+    vc = float(np.mean(list(vmid.values())))
 
     # Measure the ring current ripple in each mode
     ripple = {}
     for mode in ("on", "off"):
         print(f"ripple run, feed-forward {mode}", file=sys.stderr, flush=True)
-        columns = transient(corner, mode, True, stop, alters, code)
+        columns = transient(corner, mode, True, stop, alters, code, vc=vc)
         t = columns["time"]
-        current = tone.amplitude(t, columns["v(s3)"], F_REF, PERIODS) / gain
-        vc = tone.amplitude(t, columns["v(vc)"], F_REF, PERIODS)
+        ripple[mode] = {f: tone.amplitude(t, columns["v(s3)"], f, int(round(f * RIPPLE_RECORD)))
+                        / sense_gain(f) for f in RIPPLE_TONES}
+        vc_ripple = tone.amplitude(t, columns["v(vc)"], F_REF, int(round(F_REF * RIPPLE_RECORD)))
         ring = ring_frequency(columns, SETTLE)
-        ripple[mode] = current
         if mode == "on":
             ripple_ring = ring
         settled = t >= SETTLE
-        print(f"  ring {ring / 1e9:.3f} GHz, vl {columns['v(vl)'][settled].mean():.4f} V, "
-              f"ring current {columns['v(s3)'][settled].mean():.4f} mA, "
-              f"vc ripple {vc * 1e3:.3f} mV, ring current ripple {current * 1e6:.4f} uA",
+        vl = columns["v(vl)"][settled].mean()
+        current = columns["v(s3)"][settled].mean()
+        print(f"  ring {ring / 1e9:.3f} GHz, vl {vl:.4f} V, "
+              f"ring current {current:.4f} mA, vc ripple at 100 MHz {vc_ripple * 1e3:.3f} mV, "
+              f"ring current ripple at 100 MHz {ripple[mode][F_REF] * 1e6:.4f} uA",
               file=sys.stderr, flush=True)
-    if ripple["on"] <= 0:
+    if min(ripple["on"].values()) <= 0:
         raise spice.SimulationError("no ripple found with feed-forward on")
 
-    # Find the high-pass corner of C_HF into R_HF and vl0
+    # Probe the regulator with tones into ffx, the ring oscillating as its load
+    print("regulator run", file=sys.stderr, flush=True)
+    columns = transient(corner, "on", False, REGULATOR_SETTLE + REGULATOR_RECORD, alters, code,
+                        "ff_regulator", REGULATOR_STEP, vc=vc, regulator=True)
+    t = columns["time"]
+    vl, ffx, inp = ([phasor(t, columns[name], f, REGULATOR_RECORD) for f in REGULATOR_TONES]
+                    for name in ("v(vl)", "v(ffx)", "v(xldo.inp)"))
+    follow = np.array(vl) / np.array(ffx)
+    closed = np.array(vl) / np.array(inp)
+    for f, gain, loop in zip(REGULATOR_TONES, follow, closed):
+        print(f"  {f / 1e6:6.0f} MHz: vl/ffx {abs(gain):.4f} at {np.degrees(np.angle(gain)):7.1f} deg, "
+              f"vl/inp {abs(loop):.4f} at {np.degrees(np.angle(loop)):7.1f} deg",
+              file=sys.stderr, flush=True)
+    fldo, peaking = closed_loop_bandwidth(REGULATOR_TONES, follow)
+    crossover, margin = loop_margin(REGULATOR_TONES, closed)
+    print(f"  loop crossover {crossover / 1e6:.0f} MHz", file=sys.stderr, flush=True)
+
+    # Find the high-pass corner of C_HF into R_HF and vl0, and f_LDO on the still ring
     print("high-pass run", file=sys.stderr, flush=True)
     text = spice.deck(corner, "ff bench, high-pass path",
-                      body(corner, "on", False, code).replace(f"dc {VC_HOLD} sin", f"dc {VC_HOLD} ac 1 sin"))
+                      body(corner, "on", False, code, vc=vc).replace(
+                          f"Vinj0 inj inj_0 dc {vc:.6g} sin", f"Vinj0 inj inj_0 dc {vc:.6g} ac 1 sin"))
     columns = spice.run(text, "ff_hf", corner.workdir,
-                        vectors=["vr(ffx)", "vi(ffx)", "vr(vc)", "vi(vc)"],
-                        analysis="ac dec 100 1e5 1e9", pre=alters)
-    response = ((columns["vr(ffx)"] + 1j * columns["vi(ffx)"])
-                / (columns["vr(vc)"] + 1j * columns["vi(vc)"]))
+                        vectors=["vr(ffx)", "vi(ffx)", "vr(vc)", "vi(vc)", "vr(vl)", "vi(vl)"],
+                        analysis="ac dec 100 1e5 1e10", pre=alters)
+    ffx_ac = columns["vr(ffx)"] + 1j * columns["vi(ffx)"]
+    response = ffx_ac / (columns["vr(vc)"] + 1j * columns["vi(vc)"])
     fhf = measure.high_pass_corner(columns["frequency"], response)
     beta = abs(response[np.argmin(abs(columns["frequency"] - F_REF))])
     print(f"  high-pass gain at 100 MHz {beta:.4f}", file=sys.stderr, flush=True)
+    band_pass = columns["frequency"] >= 50e6
+    fldo_still, _ = closed_loop_bandwidth(
+        columns["frequency"][band_pass],
+        ((columns["vr(vl)"] + 1j * columns["vi(vl)"]) / ffx_ac)[band_pass])
 
     # Toggle ff_en with vc floating on the bench source, as in lock
     print("toggle run", file=sys.stderr, flush=True)
-    columns = transient(corner, "toggle", False, TOGGLE_STOP, alters, code)
+    columns = transient(corner, "toggle", False, TOGGLE_STOP, alters, code, vc=vc)
     t = columns["time"]
 
     # Average over SMOOTH on a quarter-step grid to remove the ring ripple
@@ -190,15 +318,22 @@ def main():
                         for name in ("v(vc)", "v(vl)"))
 
     # Report
-    print(f"band = {code}")
-    print(f"ring_ghz = {ripple_ring / 1e9:.4f}")
-    print(f"cancel_db = {measure.cancel_db(off=ripple['off'], on=ripple['on']):.2f}")
-    print(f"fhf_mhz = {fhf / 1e6:.3f}")
-    print(f"toggle_vc_mv = {vc_move * 1e3:.3f}")
-    print(f"toggle_vl_mv = {vl_move * 1e3:.3f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     seconds = sum(u.ru_utime + u.ru_stime for u in usage)
-    print(f"CPU {seconds:.1f} s, ngspice included", file=sys.stderr)
+    print(f"band = {code}")
+    print(f"vmid_v = {vc:.4f}")
+    print(f"ring_ghz = {ripple_ring / 1e9:.4f}")
+    print(f"cancel_db = {measure.cancel_db(off=ripple['off'][F_REF], on=ripple['on'][F_REF]):.2f}")
+    for f in RIPPLE_TONES:
+        print(f"cancel_{f / 1e6:.0f}_db = {measure.cancel_db(off=ripple['off'][f], on=ripple['on'][f]):.2f}")
+    print(f"fhf_mhz = {fhf / 1e6:.3f}")
+    print(f"fldo_mhz = {fldo / 1e6:.1f}")
+    print(f"ldo_peaking_db = {peaking:.2f}")
+    print(f"ldo_pm_deg = {margin:.1f}")
+    print(f"fldo_still_ring_mhz = {fldo_still / 1e6:.1f}")
+    print(f"toggle_vc_mv = {vc_move * 1e3:.3f}")
+    print(f"toggle_vl_mv = {vl_move * 1e3:.3f}")
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":
