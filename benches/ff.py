@@ -16,10 +16,10 @@ VC_START = 0.325
 INJECT_AMPS = 0.35e-6
 INJECT_OHMS = 1e6
 F_TARGET = 3.2e9
-SEARCH_STOP = 14e-9
+SEARCH_STOP = 12e-9
 SEARCH_SETTLED = 6e-9
 STEP = 6e-12
-SETTLE = 40e-9
+SETTLE = 30e-9
 
 # Ripple tones into the filter, each near 0.5 mV on vc. The record holds whole
 # periods of every tone, and tones two record bins apart do not leak into each
@@ -35,12 +35,12 @@ REGULATOR_VOLTS = 3e-3
 REGULATOR_CAP = 0.1e-12
 REGULATOR_SETTLE = 16e-9
 REGULATOR_RECORD = 20e-9
-REGULATOR_STEP = 4e-12
+REGULATOR_STEP = 5e-12
 SENSE_POLE = 400e6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
-TOGGLE_FALL = 40e-9
-TOGGLE_RISE = 120e-9
-TOGGLE_STOP = 200e-9
+TOGGLE_FALL = 30e-9
+TOGGLE_RISE = 80e-9
+TOGGLE_STOP = 130e-9
 SMOOTH = 1e-9
 
 
@@ -328,7 +328,7 @@ def main():
         print(f"cancel_{f / 1e6:.0f}_db = {measure.cancel_db(off=ripple['off'][f], on=ripple['on'][f]):.2f}")
     print(f"fhf_mhz = {fhf / 1e6:.3f}")
     print(f"fldo_mhz = {fldo / 1e6:.1f}")
-    print(f"ldo_peaking_db = {peaking:.2f}")
+    print(f"ldo_peaking_db = {abs(peaking):.2f}")
     print(f"ldo_pm_deg = {margin:.1f}")
     print(f"fldo_still_ring_mhz = {fldo_still / 1e6:.1f}")
     print(f"toggle_vc_mv = {vc_move * 1e3:.3f}")

@@ -25,7 +25,7 @@ Nsrp vl0 ff_en inp vdd pmos_lvt l=20n nfin=2 $ vl0 path
 * The pair's tail copies a beta multiplier, whose current is n*UT*ln(K)/Rbm,
 * so the pair's gm and f_LDO = gm/Cm follow 1/RC like f_HF over corners and
 * temperature. The ibias copy into the PMOS diode keeps it out of its
-* zero-current state and moves its current by about 3%.
+* zero-current state.
 Nbm1_0 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode, 22 uA in 24 fins
 Nbm1_1 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
 Nbm1_2 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
@@ -51,7 +51,7 @@ Nbp2_2 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
 Nbp2_3 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
 Nbp2_4 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
 Nbp2_5 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nstart n2 ibias vss vss nmos_lvt l=400n nfin=1 $ about 2 uA start-up from ibias
+Nstart n2 ibias vss vss nmos_lvt l=1200n nfin=1 $ under 1 uA start-up from ibias, long so it barely moves the PTAT current
 
 * error amplifier first stage
 Ntail_0 tail n1 vss vss nmos_lvt l=60n nfin=14 $ 3.5x the diode, 80 uA
@@ -98,8 +98,11 @@ Nfsk pg ibias vss vss nmos_lvt l=60n nfin=4 $ 40 uA sink
 Nen pg en vdd vdd pmos_lvt l=20n nfin=8 $ turns the pass device off while en is low
 
 * pass device and Miller compensation
+* Cm sets f_LDO near 700 MHz with the oscillating ring as load. Cout stays small,
+* because the ring's own source capacitance already loads vl and a larger Cout
+* would bring the output pole down into the loop's crossover.
 Npass vl pg vdd vdd pmos_lvt l=20n nfin=600 $ 2 mA at 80 mV dropout, slow corner
-Cm ea cmr {115f*cspread}
+Cm ea cmr {118f*cspread}
 Rm cmr vl {500*rspread}
 Cout vl vss {0.5p*cspread}
 

@@ -154,3 +154,39 @@ because ngspice stopped a few femtoseconds short of the requested stop time
 and the power window ended at the stop time. The window now ends at the last
 time point. The tt figures of that run were computed afterwards from its saved
 waveforms with the corrected code.
+
+Regulator bandwidth spread over corners
+---------------------------------------
+
+An AC run of the ff bench's deck (CI of c41a433, its seed, the ring still)
+gave f_LDO of 1.0, 0.58 and 1.74 GHz at tt, ss and ff, because the pair's gm
+followed ibias/T while Cm followed the capacitor spread. The pair's tail now
+copies a beta multiplier, so gm is set by a resistor and f_LDO follows 1/RC
+like f_HF. The ff bench measures f_LDO with the oscillating ring as load: 748
+and 537 MHz at tt and ss (commit c0566a8, development bench).
+
+Regulator offset from unequal drains
+------------------------------------
+
+The output follower held the error amplifier's output 0.18 V above the load
+diode, so the pair worked at unequal drain voltages and vl sat 30 mV above
+vl0 with the ff seed (development deck at tt). The load's gate now comes from a
+replica of the follower on the diode side, which leaves 2 mV of offset without
+mismatch and 20 mV with the ff seed, from the six-instance pair and load.
+
+Fixed ring source out of saturation
+-----------------------------------
+
+With vl at 0.583 V the fixed source kept only 90 to 160 mV across its drain
+after a 0.16 V drop on its source resistor, and its drain conductance carried
+vl ripple into the ring current (0.32 mS against 1.23 mS of tuning
+transconductance, development deck at tt), which held the cancellation near
+12 dB at tt. The source resistor now drops 80 mV and the device is twice the
+minimum length. A deck of the ring alone with vl and vc moved together still
+shows 0.32 mS through the fixed source, a third of it because its gate lags
+vl through its own gate-drain capacitance, so the ring alone cancels 9.7 dB
+with an ideal feed-forward path. The ff bench reaches 13.0 dB at tt and
+8.7 dB at ss (commit c0566a8, bench of the following commit), because the
+regulator's gain just below one offsets part of this path. A cascode on the
+fixed source would cut it further, but leaves 0.23 V or less for three
+devices at ss.
