@@ -272,7 +272,8 @@ def main():
     if min(ripple["on"].values()) <= 0:
         raise spice.SimulationError("no ripple found with feed-forward on")
 
-    # Probe the regulator with tones into ffx, the ring oscillating as its load
+    # Probe the regulator with tones into ffx, the ring oscillating as its load.
+    # The margin is read from the loop gain H/(1 - H), H being vl over the pair's input.
     print("regulator run", file=sys.stderr, flush=True)
     columns = transient(corner, "on", False, REGULATOR_SETTLE + REGULATOR_RECORD, alters, code,
                         "ff_regulator", REGULATOR_STEP, vc=vc, regulator=True)

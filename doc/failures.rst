@@ -162,8 +162,10 @@ An AC run of the ff bench's deck (CI of c41a433, its seed, the ring still)
 gave f_LDO of 1.0, 0.58 and 1.74 GHz at tt, ss and ff, because the pair's gm
 followed ibias/T while Cm followed the capacitor spread. The pair's tail now
 copies a beta multiplier, so gm is set by a resistor and f_LDO follows 1/RC
-like f_HF. The ff bench measures f_LDO with the oscillating ring as load: 748
-and 537 MHz at tt and ss (commit c0566a8, development bench).
+like f_HF. The ff bench now measures f_LDO with the oscillating ring as load:
+678, 501 and 903 MHz at tt, ss and ff (ff bench, commit 78c939d). The spread
+of 1.80 is close to that of 1/RC alone (1.66), so the ±30% window leaves
+only a few percent at ss and ff.
 
 Regulator offset from unequal drains
 ------------------------------------
@@ -185,8 +187,8 @@ transconductance, development deck at tt), which held the cancellation near
 minimum length. A deck of the ring alone with vl and vc moved together still
 shows 0.32 mS through the fixed source, a third of it because its gate lags
 vl through its own gate-drain capacitance, so the ring alone cancels 9.7 dB
-with an ideal feed-forward path. The ff bench reaches 13.0 dB at tt and
-8.7 dB at ss (commit c0566a8, bench of the following commit), because the
-regulator's gain just below one offsets part of this path. A cascode on the
+with an ideal feed-forward path. The ff bench reaches 12.96, 8.66 and
+16.63 dB at tt, ss and ff (commit 78c939d), because the regulator's gain
+just below one offsets part of this path. A cascode on the
 fixed source would cut it further, but leaves 0.23 V or less for three
 devices at ss.
