@@ -192,3 +192,13 @@ with an ideal feed-forward path. The ff bench reaches 12.96, 8.66 and
 just below one offsets part of this path. A cascode on the
 fixed source would cut it further, but leaves 0.23 V or less for three
 devices at ss.
+
+Ring bench stopped on a repeated time point
+-------------------------------------------
+
+The ring bench at ss (commit 78c939d) stopped in its divider run for ratio
+code 0, because ngspice wrote one time point twice and the edge finder
+refuses a time scale that is not strictly increasing. The figures of that
+run, computed again from its saved waveforms with the repeated point dropped,
+meet every ring row. The bench must drop repeated time points before it looks
+for edges.
