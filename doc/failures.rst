@@ -202,3 +202,14 @@ refuses a time scale that is not strictly increasing. The figures of that
 run, computed again from its saved waveforms with the repeated point dropped,
 meet every ring row. The bench must drop repeated time points before it looks
 for edges.
+
+Divider run aborted at its stop time
+------------------------------------
+
+At tt and ff (ring bench, commit 78c939d) the divider run for ratio code 0
+aborted with a time step too small exactly at its stop time, on a band
+source's branch, after every edge it needed had been written. The same deck
+with its stop time moved by 0.03% ran through at tt and counted every ratio
+correctly at tt and ff. The ring bench must not end a run on a point that
+ngspice cannot reach, for example by stopping a few steps past the last edge
+it uses.
