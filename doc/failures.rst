@@ -298,3 +298,62 @@ At ff the steady-state run of seed hold07 stopped with "timestep too small" at
 its operating point, on node ibias (hold bench, ff, commit aaeb530). The bench
 now shunts every node by 1 Gohm, as the loop bench does at ff, which draws
 under a nanoampere.
+
+Regulator bandwidth spread over corners
+---------------------------------------
+
+An AC run of the ff bench's deck (CI of c41a433, its seed, the ring still)
+gave f_LDO of 1.0, 0.58 and 1.74 GHz at tt, ss and ff, because the pair's gm
+followed ibias/T while Cm followed the capacitor spread. The pair's tail now
+copies a beta multiplier, so gm is set by a resistor and f_LDO follows 1/RC
+like f_HF. The ff bench now measures f_LDO with the oscillating ring as load:
+678, 501 and 903 MHz at tt, ss and ff (ff bench, commit 78c939d). The spread
+of 1.80 is close to that of 1/RC alone (1.66), so the ±30% window leaves
+only a few percent at ss and ff.
+
+Regulator offset from unequal drains
+------------------------------------
+
+The output follower held the error amplifier's output 0.18 V above the load
+diode, so the pair worked at unequal drain voltages and vl sat 30 mV above
+vl0 with the ff seed (development deck at tt). The load's gate now comes from a
+replica of the follower on the diode side, which leaves 2 mV of offset without
+mismatch and 20 mV with the ff seed, from the six-instance pair and load.
+
+Fixed ring source out of saturation
+-----------------------------------
+
+With vl at 0.583 V the fixed source kept only 90 to 160 mV across its drain
+after a 0.16 V drop on its source resistor, and its drain conductance carried
+vl ripple into the ring current (0.32 mS against 1.23 mS of tuning
+transconductance, development deck at tt), which held the cancellation near
+12 dB at tt. The source resistor now drops 80 mV and the device is twice the
+minimum length. A deck of the ring alone with vl and vc moved together still
+shows 0.32 mS through the fixed source, a third of it because its gate lags
+vl through its own gate-drain capacitance, so the ring alone cancels 9.7 dB
+with an ideal feed-forward path. The ff bench reaches 12.96, 8.66 and
+16.63 dB at tt, ss and ff (commit 78c939d), because the regulator's gain
+just below one offsets part of this path. A cascode on the
+fixed source would cut it further, but leaves 0.23 V or less for three
+devices at ss.
+
+Ring bench stopped on a repeated time point
+-------------------------------------------
+
+The ring bench at ss (commit 78c939d) stopped in its divider run for ratio
+code 0, because ngspice wrote one time point twice and the edge finder
+refuses a time scale that is not strictly increasing. The figures of that
+run, computed again from its saved waveforms with the repeated point dropped,
+meet every ring row. The bench must drop repeated time points before it looks
+for edges.
+
+Divider run aborted at its stop time
+------------------------------------
+
+At tt and ff (ring bench, commit 78c939d) the divider run for ratio code 0
+aborted with a time step too small exactly at its stop time, on a band
+source's branch, after every edge it needed had been written. The same deck
+with its stop time moved by 0.03% ran through at tt and counted every ratio
+correctly at tt and ff. The ring bench must not end a run on a point that
+ngspice cannot reach, for example by stopping a few steps past the last edge
+it uses.
