@@ -26,16 +26,17 @@ First review
        50 GHz/V and the loop, spur and jitter all fail.
      - A fixed PMOS source carries 85 to 90% of the ring current. The tuning
        PMOS carries the rest, which sets K_VCO/f near 0.9 /V.
-     - Ring bench prints ``kvco_per_v`` at vmid. The model rows that use it
-       (phase margin, bandwidth) are not built yet.
+     - Ring bench prints ``kvco_per_v`` at vmid. The model bench measures
+       K_VCO with the loop's seed for rows ``phase_margin`` and
+       ``loop_bandwidth``.
    * - DR-2
      - serious
      - With the feed-forward path on, the high-pass branch and R(s) cost about
        16 degrees at crossover, leaving 51 degrees at the slow corner.
      - The 3 MHz figure is read as the closed-loop bandwidth, so the crossover
        is near 1.9 MHz. I_CP = 16 uA tracks 1/R and C1 = 60 pF.
-     - Rows ``phase_margin`` and ``loop_bandwidth`` of the model bench, not
-       built yet.
+     - Rows ``phase_margin`` and ``loop_bandwidth`` of the model bench, every
+       ratio and corner.
    * - DR-3
      - serious
      - During band search the pump kept running into the held node, and vmid
@@ -44,8 +45,8 @@ First review
      - ``hold`` keeps the PFD in reset. vmid has its own branch and a buffer
        that sources and sinks 50 uA. The sequencer waits before the first
        count.
-     - The PFD's hold input and the lpf's buffer and hold gate are built. The
-       hold bench and the logic's cold-start case are not built yet.
+     - Hold bench (``make hold``) from vc = 0 and 0.6 V at ss and ff over 20
+       seeds. Logic bench cases ``cold_start`` and ``cold_start_high``.
    * - DR-4
      - serious
      - R_HF returned to the 55 kOhm vl0 node, so f_HF fell to 2.9 MHz, the
@@ -59,7 +60,8 @@ First review
      - A 6-bit bank with its largest step at most 4%. The search keeps the
        nearer of the final code and its neighbour.
      - Ring bench prints ``max_step_pct`` and the end bands at vmid. Row
-       ``search_margin`` and the logic's end-band cases are not built yet.
+       ``search_margin`` of the model bench. Logic bench cases
+       ``end_out_1pct``, ``end_out_3pct`` and ``end_in_3pct``.
    * - DR-6
      - serious
      - R_HF's far end moved between vl0 and ground with ff_en, so toggling the
@@ -73,8 +75,8 @@ First review
      - A lock detector that compares counts reads a loop that slips a cycle
        every microsecond as locked.
      - A running reference-minus-feedback edge difference flags loss of lock.
-     - Logic bench cases with the ring 1% and 3% beyond the pump's reach, not
-       built yet.
+     - Logic bench cases ``drift_1pct`` and ``drift_3pct``, with the ring 1%
+       and 3% beyond the pump's reach.
    * - DR-8
      - serious
      - Presetting vc from mismatch-free benches left a 1 to 3% frequency error
@@ -102,15 +104,14 @@ First review
      - minor
      - clkout carried every trial frequency of the band search.
      - obuf has an ``oe`` input and holds its output low until lock.
-     - The loop bench runs with ``oe`` high. The logic's check that ``oe``
-       stays low before lock is not built yet.
+     - Logic bench case ``oe_before_lock``.
    * - DR-12
      - serious
      - With C1 = 100 pF the R1·C1 tail made lock to 5 ps take over 4 us.
      - C1 = 60 pF, and the divider restarts on a reference edge when hold is
        released.
-     - Row ``lock_time`` of the model bench, not built yet. The transistor
-       loop's settling is row ``lock_typical``.
+     - Row ``lock_time`` of the model bench, every ratio and corner. The
+       settling run's figure is row ``lock``.
 
 Second review
 -------------
@@ -137,8 +138,9 @@ simulation. Each was checked against the design as built.
        time constant is 0.47 us at tt and 0.60 us at ss. The sequencer must
        still wait five vl0 time constants at ss (3 us) before the first
        count, and the hold bench must start with ``en`` low and vl0 at 0 V.
-     - Not built yet: the logic and the hold bench. Listed in the pending
-       list with this rule.
+     - The hold bench gives 3.41 us at ss (vl within 2 mV) and 2.10 us at
+       ff. The sequencer's wait (``SETTLE_CYCLES``) is 2000 reference cycles,
+       20 us. Logic bench case ``cold_start``.
    * - SR-2
      - serious
      - With the ring 1% slow at an end code, every 64-cycle window counts 63
@@ -146,14 +148,16 @@ simulation. Each was checked against the design as built.
      - Lock needs the edge difference constant across all four windows
        together, and loss of lock soon after the single end-code attempt sets
        cal_fail.
-     - Not built yet: the logic and its no-band case that misses by 1%.
+     - Logic bench cases ``end_out_1pct`` and ``end_early_lol``.
    * - SR-3
      - serious
      - A single cycle slip leaves the running edge difference at 1, below the
        threshold of 2, so lock stays asserted after clkout lost 32 cycles.
      - Sample the Gray count on the reference's falling edge, away from the
        aligned edges, and flag a change of one.
-     - Not built yet: the logic and its one-slip cases in each direction.
+     - Logic bench cases ``slip_ahead`` and ``slip_behind``. The planted
+       fault ``logic_lol_threshold`` restores the threshold of 2, and the
+       bench fails.
    * - SR-4
      - serious
      - A fixed ring source biased from vl alone drifts with temperature, so a
@@ -165,8 +169,9 @@ simulation. Each was checked against the design as built.
      - Still open. A development deck at tt without mismatch, run outside CI
        on the ring before its band re-centring, gave 3.18 GHz at -40 C,
        3.73 GHz at 25 C and 4.63 GHz at 105 C at vmid in one band, 46% over
-       the range, far beyond the control window. The model's temperature ramp is
-       not built yet. Listed in the pending list.
+       the range, far beyond the control window. Row ``ramp_margin`` of the
+       model bench ramps the die both ways after calibration, and fails.
+       Listed in the pending list.
 
 Changes since the plan
 ----------------------
@@ -192,3 +197,119 @@ Changes since the plan
        search and the loop absorb, and the 40 pF bypass keeps vl0 an AC
        ground above a few hundred kHz.
      - Ring bench range rows at every corner. Loop bench at tt with the seed.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, benches and
+logs, by two development runs of the ring bench's deck and by the pump bench
+at two crossings. Nothing here eases a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LR-1
+     - serious
+     - The loop never came within 5 ps in its 500 ns run, because the preset
+       was measured while the bank nodes still settled and the R1·C1 tail
+       needs about 1 us. A full settle costs over two hours a corner.
+     - The two-run fallback at every corner. A settling run with the phase
+       detector, pump, filter and regulator on transistors and the ring and
+       dividers fitted to the loop's own open-loop runs lasts four R1·C1.
+       Ten cycles of the whole transistor loop then start from its state.
+       Open-loop runs measure after 60 ns.
+     - Rows ``lock_typical``, ``lock``, ``lock_count`` and
+       ``lock_correction`` of the loop bench. ``make loop-long`` runs the
+       whole transistor settle at tt.
+   * - LR-2
+     - serious
+     - The lock figure was the spread of the last 20 cycles, which a slow
+       tail keeps small while it is still several picoseconds out.
+     - ``lock_error_ps`` is the largest distance from the settled value, which
+       a fit of the tail gives. A record that has not reached its tail
+       extrapolates far and fails.
+     - Unit tests ``test_lock_error_fails_a_tail_still_out`` and
+       ``test_lock_error_passes_a_settled_offset``.
+   * - LR-3
+     - serious
+     - The pump row was judged on nominal devices (0.5 to 1.3%), while the
+       bench's seed gave up to 5.0%.
+     - The row takes the seeded figure. The sink copies the source's current
+       onto a held gate between pulses, so both sides share one set of
+       offsets.
+     - Row ``cp_window`` with the seed at every corner. The nominal figure is
+       printed as ``mismatch_nominal_pct``.
+   * - LR-4
+     - serious
+     - The spur figures came from loops that had not settled.
+     - The spur comes from the five transistor cycles that start in lock,
+       with a cubic trend removed. The bench gives no spur figure where those
+       cycles move more than 5 ps from the settled error.
+     - Rows ``spur``, ``spur_stretch`` and ``spur_every_corner``. Unit test
+       ``test_spur_with_trend_removed``.
+   * - LR-5
+     - serious
+     - No bench measured the regulator. An AC run gave f_LDO of 1.0, 0.58 and
+       1.74 GHz at tt, ss and ff, so the notch moved off 100 MHz.
+     - The pair's tail copies a beta multiplier, so gm follows 1/R and f_LDO
+       follows 1/RC like f_HF. The fixed ring source drops less on its
+       resistor and is split. Its drain still passes part of vl's ripple.
+     - ff bench prints ``fldo_mhz`` and ``ldo_pm_deg`` with the ring
+       oscillating, and at tt the cancellation from 50 to 200 MHz. Rows
+       ``cancellation_typical`` and ``cancellation``.
+   * - LR-6
+     - serious
+     - The vmid buffer and the regulator's pair were single devices with
+       about 30 mV of offset, and every bench searched at 0.325 V.
+     - The buffer's pair has 24 instances a side and its mirror 12, and the
+       regulator's pair and load six each. Every bench searches at the
+       filter's own vmid. vmid stays a supply divider centred at tt, so it
+       sits at 0.309 V at ss and 0.341 V at ff.
+     - Hold bench (``make hold``): buffer offset 8.5 mV rms at ss and 8.0 mV
+       at ff over 20 seeds. Row ``search_margin``.
+   * - LR-7
+     - serious
+     - The prescaler had no reset, so each release started anywhere within
+       four ring periods, and a release in the counter's setup window loaded
+       some bits and counted others.
+     - divrstb resets the prescaler through two retiming flops, and the
+       counter is released on ck4.
+     - Ring bench releases divrstb at 20 phases across one ck4 period and
+       counts every ratio after each (``divider_errors``). The loop bench
+       prints ``predicted_first_fb_error_ps``.
+   * - LR-8
+     - serious
+     - At a fixed band the ring speeds up about 50% from -40 to 105 C against
+       a window worth about 12%, so a part calibrated cold loses lock as it
+       warms.
+     - Not fixed yet. The fixed source needs a temperature-compensated
+       current.
+     - Row ``ramp_margin`` of the model bench, both ramps at every corner.
+       Listed in the pending list.
+   * - LR-9
+     - minor
+     - The fixed source's bias diode and mirror were single devices, so
+       K_VCO/f moved with the seed.
+     - Both are six instances. The model takes K_VCO from runs with the
+       loop's own seed. The IP's master ibias diode is still one device,
+       because the pump's and filter's mirrors are ratioed to it.
+     - Rows ``loop_bandwidth`` and ``model_agreement``.
+   * - LR-10
+     - minor
+     - The prescaler was static, not the TSPC divider the specification
+       names.
+     - A TSPC divide-by-4 with its dynamic nodes set by ``.ic`` in every
+       bench.
+     - Ring bench ``divider_errors`` at every corner.
+   * - LR-11
+     - serious
+     - The CI run took about 50 minutes of one core for each loop bench, so a
+       2-core machine would overrun the 120 minutes of CI.
+     - The loop fallback, and every bench prints its CPU seconds.
+     - The README's table of CPU time per bench and corner.
