@@ -60,6 +60,7 @@ C1 = 60e-12
 # operating point starts them precharged, as they are between edges.
 PFD_SET = ("xpll.xpfd.xup.set", "xpll.xpfd.xdn.set")
 FILTER_C1 = "xpll.xlpf.nc1"
+OPEN_C1 = "xpll.filter_c1"
 RING_KICK = "xpll.xvco.s1"
 SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
 
@@ -140,13 +141,31 @@ def open_top(top, dividers=False, vmid_only=False, gate_only=False):
     if gate_only:
         lines += ["Rffx_tie ffx vl0 {13.9k*rspread}"]
     else:
-        lines += [top.line("xlpf")]
+        lines += filter_passives()
     lines += [top.line("xobuf")]
     if dividers:
         lines += [top.line("xpre"), top.line("xcnt")]
     else:
         lines += ["Cload_ck ck vss 1.5f", "Rfb_tie fbclk vss 1meg"]
     return top.text(lines)
+
+
+def filter_passives():
+    """The filter's R1, C1, C2, C_HF and R_HF, copied from its block.
+
+    The open-loop runs take these alone, because the powered-down vmid buffer
+    has no part in them and would double their cost.
+    """
+    wanted = {"r1", "c1", "c2", "chf", "rhf"}
+    lines = []
+    for raw in (ROOT / "blocks" / "lpf.sp").read_text().splitlines():
+        words = raw.split(" $ ")[0].split()
+        if words and words[0].lower() in wanted:
+            nets = ["filter_c1" if word.lower() == "nc1" else word for word in words[1:3]]
+            lines.append(" ".join([f"{words[0]}_copy", *nets, *words[3:]]))
+    if len(lines) != len(wanted):
+        raise spice.SimulationError("blocks/lpf.sp: filter passives R1 C1 C2 Chf Rhf not all found")
+    return lines
 
 
 def fitted_top(top):
@@ -260,7 +279,7 @@ class Loop:
         """Ring frequency, regulator output and ring current with vc forced."""
         nets = self.ring_nets() if snapshot else ()
         ic = dict(start or {})
-        ic.pop(FILTER_C1, None)
+        ic.pop(OPEN_C1, None)
         if start:
             ic["xpll.vc"] = vc
         if not start:
@@ -268,7 +287,7 @@ class Loop:
         if dividers:
             ic.update(self.divider_start())
         body = "\n".join([levels(band, divrstb_release=release), "Vref refsrc 0 0",
-                          f"Xpll {PORTS} tomrel_pll", f"Vvc_force {FILTER_C1} 0 {{vc_force}}",
+                          f"Xpll {PORTS} tomrel_pll", f"Vvc_force {OPEN_C1} 0 {{vc_force}}",
                           initial(ic)])
         vectors = ["v(xpll.ring)", "v(xpll.vl)", "i(v.xpll.vring_meter)"]
         if dividers:
@@ -295,7 +314,7 @@ class Loop:
 
     def ring_nets(self):
         nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.ring", "xpll.ck", "clkout", "tree"]
-        for name, cell in (("xldo", "ldo"), ("xlpf", "lpf"), ("xvco", "vco"), ("xobuf", "obuf")):
+        for name, cell in (("xldo", "ldo"), ("xvco", "vco"), ("xobuf", "obuf")):
             nets += mismatch.internal_nodes(self.cells, cell, f"xpll.{name}")
         return nets
 
