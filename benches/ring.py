@@ -9,11 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import bands, measure, mismatch, spice
+from model import bands, divider, measure, mismatch, spice
 
 SEED = "ring"
 VC_FAST = 0.26
-VMID = 0.325
 VC_SLOW = 0.39
 KVCO_DELTA = 0.01
 F_TARGET = 3.2e9
@@ -23,7 +22,7 @@ RATIO_CODES = range(5)
 # Time base of the frequency runs. The estimate only sizes the step and the stop time;
 # every frequency is measured from the run itself.
 SETTLE = 2e-9
-CYCLES = 5
+CYCLES = 3
 KVCO_CYCLES = 12
 POINTS_PER_CYCLE = 50
 MIN_POINTS_PER_CYCLE = 40
@@ -31,18 +30,42 @@ F_CODE0_HIGH = 5.0e9
 F_CODE0_LOW = 2.8e9
 BAND_SLOPE = 0.0357
 
-# Cap the step. At 8 and 13 ps some bands aborted with a timestep too small at
-# the regulator's ibias node (tt and ff corners), while 4 ps ran through.
-MAX_STEP = 4e-12
+# Cap the step. Without a charge tolerance, 8 and 13 ps steps aborted some bands
+# with a timestep too small at the regulator's ibias node, and 6 ps aborted the
+# divider run at its ff_en inverter. The band runs set chgtol=1e-18 and take up
+# to 13 ps, within 0.05% of 4 ps runs at tt. That tolerance more than doubles the
+# divider run's time points, so the divider runs keep the default and 5 ps.
+MAX_STEP = 13e-12
+DIVIDER_MAX_STEP = 5e-12
 
 # Divider runs, sized from the frequencies the sweep measured
 STEP_MARGIN = 1.1
 RELEASE = 2e-9
-FB_INTERVALS = 2
 DIVIDER_POINTS_PER_CYCLE = 40
+CALIBRATION_CYCLES = 20
+
+# Release cases, all in one transient. Release k uses ratio code k mod 5 and
+# lands 3.55 k ring periods, modulo one ck4 period, after the first, so the
+# twenty releases cover the ck4 period and twenty places in the ring period.
+# Each case's count is a whole number of ck4 periods and its reset 3.5 ring
+# periods, so a release waits only 0.05 of a period for its place. The prescaler
+# is flushed 3 periods after the reset at the latest. The last case runs one
+# more interval, through the counter's own reload.
+RELEASES = 20
+RELOADS = 1
+RESET_CYCLES = 3.5
+PHASE_STEP = 3.55
+RELEASE_LEAD = 2
+EDGE = 20e-12
+
+# Node of the prescaler's first retiming flop, which marks the synchronised release
+RETIMED = "xpre.sample"
+
+# Prescaler nodes set at the operating point, all to 0 V
+PRESCALER_START = ("xpre.q1", "xpre.q2", "xpre.mid1", "xpre.mid2", "xpre.sample", "xpre.armed")
 
 FIXTURE = """
-.option method=trap rshunt=1e9
+.option method=trap {options} rshunt=1e9
 
 * supplies and bias
 Vdd vdd 0 {{vdd}}
@@ -67,23 +90,44 @@ Cload_ring ring 0 2f
 {kick}
 """
 
+HOLD_FIXTURE = """
+.option method=trap chgtol=1e-18 rshunt=1e9
+
+* supplies, bias and controls
+Vdd vdd 0 {{vdd}}
+{ibias}
+Ven en_src 0 {{vdd}}
+Ren en_src en 100
+Vffe ffe_src 0 {{vdd}}
+Rffe ffe_src ff_en 100
+Vhold hold_src 0 {{vdd}}
+Rhold hold_src hold 100
+
+* regulator and filter with hold asserted, so vc sits on the vmid buffer
+Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo
+Xlpf vc ffx vl0 ibias hold ff_en vdd 0 lpf
+"""
+
 # Kick the first stage at t = 0, because from its balanced operating point a
-# slow band can take 4 ns to build up at the slow corner. The divider runs start
-# with ck held low instead: at the restorer's mid-rail operating point both
-# latches of each prescaler stage conduct, the toggle loop has only a metastable
-# DC solution, and the operating point failed to converge at tt and ff.
+# slow band can take 4 ns to build up at the slow corner. The divider runs hold
+# ck low instead and start the prescaler where its reset leaves it. With ck low
+# the TSPC outputs and evaluate stacks have no DC path, and with ck at the
+# restorer's mid-rail level the static flops' operating point failed to
+# converge at tt and ff.
 KICK = ".ic v(xvco.s1)=0"
-DIVIDER_START = ".ic v(ck)=0"
+DIVIDER_START = ".ic v(ck)=0 " + " ".join(f"v({node})=0" for node in PRESCALER_START)
 
 DIVIDER = """
 * prescaler and counter
-Xpre ck ck4 vdd 0 prescaler
-{ratios}
+Xpre ck rstb ck4 vdd 0 prescaler
 Xcnt ck4 m0 m1 m2 rstb fb vdd 0 counter
 Cload_fb fb 0 1f
 
-* divider reset released through 100 ohm and an inverter pair
-Vrst rst_src 0 pwl(0 0 {release:.4g} 0 {edge:.4g} {{vdd}})
+* ratio code through 100 ohm
+{ratios}
+
+* divider reset through 100 ohm and an inverter pair
+Vrst rst_src 0 {reset}
 Rrst rst_src rst_in 100
 Nrst_p1 rst_mid rst_in vdd vdd pmos_lvt l=20n nfin=2
 Nrst_n1 rst_mid rst_in 0 0 nmos_lvt l=20n nfin=1
@@ -97,15 +141,34 @@ Cload_ck ck 0 1.5f
 """
 
 
-def body(corner, with_divider):
-    bands = "\n".join(f"Vband{bit} b{bit} 0 0" for bit in range(6))
-    if with_divider:
-        ratios = "\n".join(f"Vratio{bit} m{bit} 0 0" for bit in range(3))
-        divider = DIVIDER.format(ratios=ratios, release=RELEASE, edge=RELEASE + 20e-12)
-    else:
-        divider = PRESCALER_LOAD
-    return FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=VMID,
-                          bands=bands, divider=divider, kick=DIVIDER_START if with_divider else KICK)
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def steps(levels, times):
+    """Waveform that holds levels[0], then moves to each next level at its time."""
+    points = [(0, levels[0])]
+    for level, time in zip(levels[1:], times):
+        points += [(time, points[-1][1]), (time + EDGE, level)]
+    return pwl(points)
+
+
+def divider_body(corner, vmid, reset, ratios):
+    """Ring and dividers; reset and ratios are the sources' waveforms."""
+    ratio_lines = "\n".join(f"Vratio{bit} m{bit}_src 0 {ratios[bit]}\nRratio{bit} m{bit}_src m{bit} 100"
+                           for bit in range(3))
+    divider = DIVIDER.format(ratios=ratio_lines, reset=reset)
+    return FIXTURE.format(options="", ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
+                          bands=band_sources(), divider=divider, kick=DIVIDER_START)
+
+
+def band_sources():
+    return "\n".join(f"Vband{bit} b{bit} 0 0" for bit in range(6))
+
+
+def body(corner, vmid):
+    return FIXTURE.format(options="chgtol=1e-18", ibias=spice.ibias_source("ibias", corner).rstrip(),
+                          vmid=vmid, bands=band_sources(), divider=PRESCALER_LOAD, kick=KICK)
 
 
 def estimate(code):
@@ -114,38 +177,23 @@ def estimate(code):
     return F_CODE0_HIGH / scale, F_CODE0_LOW / scale
 
 
-def level_lines(corner, code, vc, ratio=None):
+def level_lines(corner, code, vc):
     lines = [f"alter Vband{bit} dc={corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
     lines.append(f"alter Vc dc={vc}")
-    if ratio is not None:
-        lines += [f"alter Vratio{bit} dc={corner.vdd if ratio >> bit & 1 else 0}" for bit in range(3)]
     return lines
 
 
-def offsets(corner):
-    """Threshold offsets drawn once over the whole chain, so both sessions share them."""
-    paths = mismatch.device_paths(corner.cells(), body(corner, True))
+def offsets(corner, body_text):
+    """Threshold offsets of every device in a body, keyed on its own name."""
+    paths = mismatch.device_paths(corner.cells(), body_text)
     return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
 
 
-def session(corner, name, body_text, runs, vectors, fresh=False):
-    """ngspice over many transients; returns each run's columns.
-
-    Without fresh the runs share one session. With fresh each run has its own
-    ngspice, so its operating point does not start from the last run's
-    solution, which failed to converge at ff in the divider runs.
-    """
-    present = set(mismatch.device_paths(corner.cells(), body_text))
-    pre = ["save " + " ".join(vectors)]
-    pre += [line for line in offsets(corner) if line.split("@")[1].split("[")[0] in present]
+def session(corner, name, body_text, runs, vectors):
+    """One ngspice over many transients; returns each run's columns."""
+    pre = ["save " + " ".join(vectors)] + offsets(corner, body_text)
     runs = [(levels, float(f"{step:.4g}"), float(f"{stop:.4g}")) for levels, step, stop in runs]
     text = spice.deck(corner, f"Ring bench, {name}", body_text)
-    if fresh:
-        results = [spice.run(text, f"{name}_{index}", corner.workdir, vectors=vectors,
-                             analysis=f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                             tstop=stop, pre=pre + levels)
-                   for index, (levels, step, stop) in enumerate(runs)]
-        return results
     lines = []
     for index, (levels, step, stop) in enumerate(runs):
         lines += levels
@@ -180,63 +228,145 @@ def frequency(columns, start, step, what):
     return value
 
 
-def sweep(corner):
+def hold_level(corner):
+    """vmid as the filter's buffer drives it onto vc with hold asserted."""
+    body_text = HOLD_FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip())
+    print("vmid from the filter's buffer with hold asserted", file=sys.stderr, flush=True)
+    columns = session(corner, "vmid", body_text, [([], 20e-12, 200e-12)],
+                      ["v(xlpf.bo)", "v(xlpf.vmid)"])[0]
+    level = float(np.mean(columns["v(xlpf.bo)"]))
+    divided = float(np.mean(columns["v(xlpf.vmid)"]))
+    print(f"vmid {level:.4f} V from the buffer, {divided:.4f} V at its input",
+          file=sys.stderr, flush=True)
+    if not 0 < level < corner.vdd:
+        raise spice.SimulationError(f"vmid {level:.4f} V outside the supply")
+    if not VC_FAST < level < VC_SLOW:
+        print(f"vmid {level:.4f} V lies outside the control window", file=sys.stderr, flush=True)
+    return level
+
+
+def sweep(corner, vmid):
     """Every band at both window edges and at vmid."""
-    points = [(code, vc) for vc in (VC_FAST, VMID, VC_SLOW) for code in CODES]
+    points = [(code, vc) for vc in (VC_FAST, vmid, VC_SLOW) for code in CODES]
     runs = []
     for code, vc in points:
         high, low = estimate(code)
         step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
         runs.append((level_lines(corner, code, vc), step, SETTLE + CYCLES / low))
     print(f"sweeping {len(points)} band and control points", file=sys.stderr, flush=True)
-    results = session(corner, "bands", body(corner, False), runs, ["v(ring)"])
+    results = session(corner, "bands", body(corner, vmid), runs, ["v(ring)"])
     table = {}
     for (code, vc), columns, (_, step, _) in zip(points, results, runs):
         table[code, vc] = frequency(columns, SETTLE, step, f"band {code} at vc {vc} V")
     return table
 
 
-def divider_and_gain(corner, band, f_band, f_fast):
-    """K_VCO around vmid in one band, then every ratio in the fastest band."""
+def gain(corner, vmid, band, f_band):
+    """K_VCO around vmid in one band."""
     step = min(1 / (POINTS_PER_CYCLE * STEP_MARGIN * f_band), MAX_STEP)
-    runs = [(level_lines(corner, band, vc, 0), step, SETTLE + KVCO_CYCLES / f_band)
-            for vc in (VMID - KVCO_DELTA, VMID + KVCO_DELTA)]
-    fast_step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), MAX_STEP)
-    for ratio in RATIO_CODES:
-        cycles = 4 * (ratio + 4) * (FB_INTERVALS + 1.5)
-        runs.append((level_lines(corner, 0, VC_FAST, ratio), fast_step, RELEASE + cycles / f_fast))
-    print(f"K_VCO in band {band}, then {len(RATIO_CODES)} ratios in band 0", file=sys.stderr, flush=True)
-    results = session(corner, "divider", body(corner, True), runs, ["v(ring)", "v(ck)", "v(fb)", "v(vl)"],
-                      fresh=True)
-
-    gain_runs = results[:2]
+    stop = SETTLE + KVCO_CYCLES / f_band
+    runs = [(level_lines(corner, band, vc), step, stop) for vc in (vmid - KVCO_DELTA, vmid + KVCO_DELTA)]
+    print(f"K_VCO in band {band}", file=sys.stderr, flush=True)
+    results = session(corner, "gain", body(corner, vmid), runs, ["v(ring)", "v(vl)"])
     f_low_vc, f_high_vc = (frequency(columns, SETTLE, step, f"band {band} near vmid")
-                           for columns in gain_runs)
-    gain = bands.kvco(f_low_vc, f_high_vc, KVCO_DELTA)
-    vl = np.mean(gain_runs[0]["v(vl)"][gain_runs[0]["time"] >= SETTLE])
+                           for columns in results)
+    vl = np.mean(results[0]["v(vl)"][results[0]["time"] >= SETTLE])
     print(f"vl from the regulator {vl:.4f} V", file=sys.stderr, flush=True)
+    return bands.kvco(f_low_vc, f_high_vc, KVCO_DELTA)
 
-    # Count ck edges in each fb period after the divider's release
-    counts, divides = [], []
-    for ratio, columns in zip(RATIO_CODES, results[2:]):
-        divide = 4 * (ratio + 4)
-        time = columns["time"]
-        ck_edges = measure.rising_edges(time, columns["v(ck)"], 0.5 * corner.vdd)
-        fb_edges = measure.rising_edges(time, columns["v(fb)"], 0.5 * corner.vdd)
-        counts.append(measure.divider_counts(ck_edges, fb_edges, RELEASE))
-        divides.append(divide)
-        print(f"ratio code {ratio}: ck edges between fb edges {counts[-1]}, want {divide}",
-              file=sys.stderr, flush=True)
-    return gain, measure.divider_errors(counts, divides, FB_INTERVALS)
+
+def release_plan(f_fast):
+    """Reset and release instants, ratio codes and case windows for the release run."""
+    period = 1 / f_fast
+    codes = [index % len(RATIO_CODES) for index in range(RELEASES)]
+    phases = [(PHASE_STEP * index) % 4 for index in range(RELEASES)]
+    intervals = [int(index >= RELEASES - RELOADS) for index in range(RELEASES)]
+    gaps, previous = [], 0
+    for code, extra in zip(codes, intervals):
+        # the last case's count, then this case's reset
+        gaps.append((previous + RESET_CYCLES) * period)
+        previous = 4 * (code + 4) * (1 + extra)
+    releases = divider.release_times(RELEASE, period, gaps, phases)
+    resets = [release - RESET_CYCLES * period for release in releases]
+    stops = resets[1:] + [releases[-1] + previous * period]
+    return codes, phases, intervals, list(zip([0.0] + resets[1:], releases, stops))
+
+
+def loaded_frequency(corner, vmid, f_fast):
+    """Fastest band with the divider on ck, held in reset.
+
+    The release instants are placed with this frequency, because the divider's
+    load moves the ring by several tenths of a percent from the sweep's, which
+    walks the later releases off their places in the ring period.
+    """
+    step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
+    stop = SETTLE + CALIBRATION_CYCLES / f_fast
+    ratios = ["dc 0"] * 3
+    columns = session(corner, "loaded", divider_body(corner, vmid, "dc 0", ratios),
+                      [(level_lines(corner, 0, VC_FAST), step, stop)], ["v(ring)"])[0]
+    value = frequency(columns, SETTLE, step, "band 0 with the divider")
+    print(f"band 0 at vc {VC_FAST} V: {value / 1e9:.4f} GHz with the divider, "
+          f"{f_fast / 1e9:.4f} GHz in the sweep", file=sys.stderr, flush=True)
+    return value
+
+
+def release_cases(corner, vmid, f_fast):
+    """Release the divider at twenty phases in the fastest band and check every count."""
+    codes, phases, intervals, windows = release_plan(f_fast)
+    resets = [window[0] for window in windows[1:]]
+    releases = [window[1] for window in windows]
+    reset = steps([0] + ["{vdd}", 0] * len(resets) + ["{vdd}"],
+                  [time for pair in zip(releases, resets) for time in pair] + [releases[-1]])
+    ratios = [steps([corner.vdd if code >> bit & 1 else 0 for code in codes], resets)
+              for bit in range(3)]
+    stop = windows[-1][2]
+    step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
+    print(f"{RELEASES} divider releases in band 0 at vc {VC_FAST} V, {stop * 1e9:.0f} ns",
+          file=sys.stderr, flush=True)
+    vectors = ["v(ck)", "v(ck4)", "v(fb)", f"v({RETIMED})"]
+    columns = session(corner, "release", divider_body(corner, vmid, reset, ratios),
+                      [(level_lines(corner, 0, VC_FAST), step, stop)], vectors)[0]
+
+    # Drop repeated time points, which ngspice writes at some source breakpoints
+    time = columns["time"]
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    level = 0.5 * corner.vdd
+    clock, prescaled, divided, retimed = (measure.rising_edges(time[keep], columns[vector][keep], level)
+                                          for vector in vectors)
+    errors, firsts, places = 0, set(), []
+    for code, extra, window in zip(codes, intervals, windows):
+        ratio = 4 * (code + 4)
+        case = divider.release_case(clock, retimed, prescaled, divided, window, ratio,
+                                    RELEASE_LEAD, extra)
+        errors += not case["good"]
+        if case["first"] is not None:
+            firsts.add(case["first"] - ratio)
+        placed = clock[clock <= window[1]]
+        place = (window[1] - placed[-1]) * f_fast if placed.size else float("nan")
+        places.append(place % 1)
+        print(f"release at {window[1] * 1e9:.3f} ns ({place:.2f} of a ring period after ck), "
+              f"N = {ratio}: first fb after {case['first']} ring cycles, then {case['counts']}, "
+              f"ck4 steps {sorted(set(case['prescale']))}, early fb {case['early']}"
+              + ("" if case["good"] else "  MISCOUNT"), file=sys.stderr, flush=True)
+    spread = np.sort(places)
+    gap = max(np.max(np.diff(spread)), 1 - spread[-1] + spread[0])
+    print(f"largest gap between release places {gap:.2f} of a ring period", file=sys.stderr, flush=True)
+    return errors, firsts
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def main():
     corner = spice.Corner.from_env()
     print(f"ring bench at {corner.name}", file=sys.stderr, flush=True)
 
-    table = sweep(corner)
+    vmid = hold_level(corner)
+    table = sweep(corner, vmid)
     fast = [table[code, VC_FAST] for code in CODES]
-    mid = [table[code, VMID] for code in CODES]
+    mid = [table[code, vmid] for code in CODES]
     slow = [table[code, VC_SLOW] for code in CODES]
 
     # Judge the bands over the control window
@@ -245,20 +375,25 @@ def main():
     step = bands.max_step_pct(mid)
     band = bands.nearest_band(mid, F_TARGET)
 
-    (kvco, kvco_per_v), errors = divider_and_gain(corner, band, mid[band], fast[0])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr, flush=True)
+    kvco, kvco_per_v = gain(corner, vmid, band, mid[band])
+    errors, firsts = release_cases(corner, vmid, loaded_frequency(corner, vmid, fast[0]))
+    if len(firsts) != 1:
+        print(f"first fb edge after N {sorted(firsts)} ring cycles", file=sys.stderr, flush=True)
+        errors += 1
 
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.3f}")
     print(f"divider_errors = {errors}")
+    print(f"divider_releases = {RELEASES}")
+    print(f"vmid_v = {vmid:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"kvco_per_v = {kvco_per_v:.4f}")
     print(f"band_n32 = {band}")
     print(f"fvmid_lo_ghz = {mid[-1] / 1e9:.4f}")
     print(f"fvmid_hi_ghz = {mid[0] / 1e9:.4f}")
     print(f"max_step_pct = {step:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

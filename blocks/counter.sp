@@ -3,16 +3,23 @@
 .subckt counter ck4 m0 m1 m2 rstb fb vdd vss
 
 * Buffer both clock phases
-Nckb_p ckb ck4 vdd vdd pmos_lvt l=20n nfin=2 $ drives the gates of sixteen transmission gates
-Nckb_n ckb ck4 vss vss nmos_lvt l=20n nfin=2 $ drives the gates of sixteen transmission gates
+Nckb_p ckb ck4 vdd vdd pmos_lvt l=20n nfin=2 $ drives the gates of twenty transmission gates
+Nckb_n ckb ck4 vss vss nmos_lvt l=20n nfin=2 $ drives the gates of twenty transmission gates
 Nckd_p ckd ckb vdd vdd pmos_lvt l=20n nfin=2 $ matched to the first phase for equal edges
 Nckd_n ckd ckb vss vss nmos_lvt l=20n nfin=2 $ matched to the first phase for equal edges
 
-* Load on the cycle after terminal count, and hold the load while rstb is low
+* Retime the reset release to ck4
+* The prescaler stops ck4 low while rstb is low, so the release flop is cleared
+* directly and the first ck4 edge after the release loads the ratio into every bit.
+Nrst_p rst rstb vdd vdd pmos_lvt l=20n nfin=1 $ static clear, minimum
+Nrst_n rst rstb vss vss nmos_lvt l=20n nfin=1 $ static clear, minimum
+Xrelease rstb run runb ckd ckb rst vdd vss counter_release
+
+* Load on the cycle after terminal count, and hold the load until the release
 Nload_p1 load fbb vdd vdd pmos_lvt l=20n nfin=1 $ static select, not timing critical
-Nload_p2 load rstb vdd vdd pmos_lvt l=20n nfin=1 $ static select, not timing critical
+Nload_p2 load run vdd vdd pmos_lvt l=20n nfin=1 $ static select, not timing critical
 Nload_n1 load fbb nload vss nmos_lvt l=20n nfin=2 $ two in series, doubled to match the pull-up
-Nload_n2 nload rstb vss vss nmos_lvt l=20n nfin=2 $ two in series, doubled to match the pull-up
+Nload_n2 nload run vss vss nmos_lvt l=20n nfin=2 $ two in series, doubled to match the pull-up
 Nloadb_p loadb load vdd vdd pmos_lvt l=20n nfin=1 $ drives six mux gates
 Nloadb_n loadb load vss vss nmos_lvt l=20n nfin=1 $ drives six mux gates
 
@@ -36,7 +43,12 @@ Ntc_p3 tc s0 tc2 vdd pmos_lvt l=20n nfin=2 $ three in series, doubled for a time
 Ntc_n1 tc s2b vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down, minimum
 Ntc_n2 tc s1b vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down, minimum
 Ntc_n3 tc s0 vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down, minimum
-Xretime tc fb fbb ckd ckb vdd vss counter_flop
+
+* Mask the terminal count while loading
+* State 6 never coincides with a load in counting, but on the first edge after a
+* release the bits still hold the state from before the reset.
+Xmask loadb load tc vss tcm vdd vss counter_mux
+Xretime tcm fb fbb ckd ckb vdd vss counter_flop
 
 Cw_ck4 ck4 0 {cwire}
 Cw_m0 m0 0 {cwire}
@@ -65,6 +77,10 @@ Cw_d2 d2 0 {cwire}
 Cw_tc tc 0 {cwire}
 Cw_tc1 tc1 0 {cwire}
 Cw_tc2 tc2 0 {cwire}
+Cw_tcm tcm 0 {cwire}
+Cw_rst rst 0 {cwire}
+Cw_run run 0 {cwire}
+Cw_runb runb 0 {cwire}
 .ends counter
 
 * Transmission-gate mux, out follows a while sel is high and b while it is low
@@ -113,3 +129,41 @@ Cw_m2 m2 0 {cwire}
 Cw_m3 m3 0 {cwire}
 Cw_s1 s1 0 {cwire}
 .ends counter_flop
+
+* Static master-slave flip-flop, rising edge of ck, output cleared while clear is high
+.subckt counter_release d q qb ck ckb clear vdd vss
+
+* Master, open while ck is low
+Nmi_n m1 ckb d vss nmos_lvt l=20n nfin=1 $ minimum transmission gate
+Nmi_p m1 ck d vdd pmos_lvt l=20n nfin=1 $ minimum transmission gate
+Nma_p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives the slave gate and the keeper
+Nma_n m2 m1 vss vss nmos_lvt l=20n nfin=1 $ minimum, drives the slave gate and the keeper
+Nmk_p m3 m2 vdd vdd pmos_lvt l=20n nfin=1 $ keeper inverter, minimum
+Nmk_n m3 m2 vss vss nmos_lvt l=20n nfin=1 $ keeper inverter, minimum
+Nmf_n m1 ck m3 vss nmos_lvt l=20n nfin=1 $ keeper gate, closed while the input is open
+Nmf_p m1 ckb m3 vdd pmos_lvt l=20n nfin=1 $ keeper gate, closed while the input is open
+
+* Slave, open while ck is high, its output a NOR with clear
+Nsi_n s1 ck m2 vss nmos_lvt l=20n nfin=1 $ minimum transmission gate
+Nsi_p s1 ckb m2 vdd pmos_lvt l=20n nfin=1 $ minimum transmission gate
+Nsq_p1 sq s1 vdd vdd pmos_lvt l=20n nfin=2 $ two in series, doubled
+Nsq_p2 q clear sq vdd pmos_lvt l=20n nfin=2 $ two in series, doubled
+Nsq_n1 q s1 vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down, minimum
+Nsq_n2 q clear vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down, minimum
+Nsk_p qb q vdd vdd pmos_lvt l=20n nfin=1 $ keeper and complement output
+Nsk_n qb q vss vss nmos_lvt l=20n nfin=1 $ keeper and complement output
+Nsf_n s1 ckb qb vss nmos_lvt l=20n nfin=1 $ keeper gate, closed while the input is open
+Nsf_p s1 ck qb vdd pmos_lvt l=20n nfin=1 $ keeper gate, closed while the input is open
+
+Cw_d d 0 {cwire}
+Cw_q q 0 {cwire}
+Cw_qb qb 0 {cwire}
+Cw_ck ck 0 {cwire}
+Cw_ckb ckb 0 {cwire}
+Cw_clear clear 0 {cwire}
+Cw_m1 m1 0 {cwire}
+Cw_m2 m2 0 {cwire}
+Cw_m3 m3 0 {cwire}
+Cw_s1 s1 0 {cwire}
+Cw_sq sq 0 {cwire}
+.ends counter_release

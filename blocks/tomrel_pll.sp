@@ -16,7 +16,7 @@ Xcp dn dnb up upb ibias vc vdd vss cp
 
 * ring and dividers
 Xvco vl vc ibias band0 band1 band2 band3 band4 band5 ring ck vdd vss vco
-Xpre ck ck4 vdd vss prescaler
+Xpre ck divrstb ck4 vdd vss prescaler
 Xcnt ck4 ratio0 ratio1 ratio2 divrstb fbclk vdd vss counter
 
 * output

@@ -154,3 +154,43 @@ because ngspice stopped a few femtoseconds short of the requested stop time
 and the power window ended at the stop time. The window now ends at the last
 time point. The tt figures of that run were computed afterwards from its saved
 waveforms with the corrected code.
+
+Divider release asynchronous to the ring
+----------------------------------------
+
+The static prescaler had no reset, and divrstb, released on a reference edge,
+went straight to the counter's load. Each release started the loop with a
+phase error anywhere within four ring periods, and a release inside the
+counter's setup window could load some bits and count others. At ff in the CI
+run of d7f996e the first feedback edge came 622 ps from its prediction, two
+ring periods. The prescaler is now the TSPC divider with a reset. Two static
+flops retime divrstb to ck, the second on the falling edge, and hold the TSPC
+Johnson pair at 00 while it is low, which stops ck4 low. The counter takes its
+release through a flop on ck4 that divrstb clears, so the first ck4 edge after
+the release loads the ratio into every bit, and the terminal count is masked
+while the counter loads. The first fbclk edge then comes N - 2 ring cycles
+after the ring edge that first samples divrstb high. The ring bench checks this
+at twenty release phases (ring bench at tt, ss and ff on the commit that made
+the change).
+
+TSPC prescaler with its dynamic nodes initialised
+-------------------------------------------------
+
+With ck held low at the operating point, the outputs of both TSPC stages
+(q1, q2) and the nodes between their evaluate devices (mid1, mid2) have no DC
+path. The benches set them to 0 V with ``.ic``, the state that the reset
+leaves, together with the two retiming flops (sample, armed). The divider then
+simulates with the ring bench's options at every corner.
+
+Ring bench over its CPU budget
+------------------------------
+
+The ring bench took 531 s of CPU at tt on commit c41a433, over its 8 minutes,
+because all 192 band runs used a 4 ps step. A 13 ps cap with ``chgtol=1e-18``
+on the band runs gave frequencies within 0.05% of the 4 ps runs at tt
+(development deck). The same tolerance more than doubled the time points of
+the divider run, and a 6.1 ps step without it stopped that run with a time
+step too small at the regulator's ff_en inverter (development deck at tt), so
+the divider runs take 5 ps without it. Each release case now runs in one
+transient with the others, and the band runs measure over three cycles instead
+of five.
