@@ -32,16 +32,20 @@ BAND_SLOPE = 0.0357
 
 # Cap the step. Without a charge tolerance, 8 and 13 ps steps aborted some bands
 # with a timestep too small at the regulator's ibias node, and 6 ps aborted the
-# divider run at its ff_en inverter. The band runs set chgtol=1e-18 and take up
-# to 13 ps, within 0.05% of 4 ps runs at tt. That tolerance more than doubles the
+# divider run at its ff_en inverter. The band runs set chgtol=1e-18, which at
+# 13 ps gave frequencies within 0.05% of 4 ps runs at tt, but at ff every run
+# with a step over 7.5 ps stopped at ibias. They take up to 7 ps, and a run that
+# still stops early is repeated at 4 ps. The tolerance more than doubles the
 # divider run's time points, so the divider runs keep the default and 5 ps.
-MAX_STEP = 13e-12
+MAX_STEP = 7e-12
+RETRY_STEP = 4e-12
 DIVIDER_MAX_STEP = 5e-12
 
 # Divider runs, sized from the frequencies the sweep measured
 STEP_MARGIN = 1.1
 RELEASE = 2e-9
 DIVIDER_POINTS_PER_CYCLE = 40
+CALIBRATION_START = 12e-9
 CALIBRATION_CYCLES = 20
 
 # Release cases, all in one transient. Release k uses ratio code k mod 5 and
@@ -228,6 +232,15 @@ def frequency(columns, start, step, what):
     return value
 
 
+def finished(path, stop):
+    """Columns of a run that reached its stop time, or None."""
+    try:
+        columns = spice.read_columns(path)
+    except spice.SimulationError:
+        return None
+    return columns if columns["time"][-1] >= float(f"{stop:.4g}") * (1 - 1e-6) else None
+
+
 def hold_level(corner):
     """vmid as the filter's buffer drives it onto vc with hold asserted."""
     body_text = HOLD_FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip())
@@ -254,7 +267,22 @@ def sweep(corner, vmid):
         step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
         runs.append((level_lines(corner, code, vc), step, SETTLE + CYCLES / low))
     print(f"sweeping {len(points)} band and control points", file=sys.stderr, flush=True)
-    results = session(corner, "bands", body(corner, vmid), runs, ["v(ring)"])
+    try:
+        results = session(corner, "bands", body(corner, vmid), runs, ["v(ring)"])
+    except spice.SimulationError as error:
+        print(f"some band runs stopped early: {error}", file=sys.stderr, flush=True)
+        results = [finished(corner.workdir / (f"bands_{index}.dat" if index < len(runs) - 1 else "bands.dat"),
+                            stop) for index, (_, _, stop) in enumerate(runs)]
+
+    # Repeat each run that stopped early with the divider runs' step
+    again = [index for index, columns in enumerate(results) if columns is None]
+    if again:
+        print(f"repeating {len(again)} band runs with a {RETRY_STEP * 1e12:.0f} ps step",
+              file=sys.stderr, flush=True)
+        retry = [(runs[index][0], min(runs[index][1], RETRY_STEP), runs[index][2]) for index in again]
+        for index, columns, run in zip(again, session(corner, "retry", body(corner, vmid), retry, ["v(ring)"]),
+                                       retry):
+            results[index], runs[index] = columns, run
     table = {}
     for (code, vc), columns, (_, step, _) in zip(points, results, runs):
         table[code, vc] = frequency(columns, SETTLE, step, f"band {code} at vc {vc} V")
@@ -297,14 +325,15 @@ def loaded_frequency(corner, vmid, f_fast):
 
     The release instants are placed with this frequency, because the divider's
     load moves the ring by several tenths of a percent from the sweep's, which
-    walks the later releases off their places in the ring period.
+    walks the later releases off their places in the ring period. It is taken
+    after the bank nodes have mostly settled, for the same reason.
     """
     step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
-    stop = SETTLE + CALIBRATION_CYCLES / f_fast
+    stop = CALIBRATION_START + CALIBRATION_CYCLES / f_fast
     ratios = ["dc 0"] * 3
     columns = session(corner, "loaded", divider_body(corner, vmid, "dc 0", ratios),
                       [(level_lines(corner, 0, VC_FAST), step, stop)], ["v(ring)"])[0]
-    value = frequency(columns, SETTLE, step, "band 0 with the divider")
+    value = frequency(columns, CALIBRATION_START, step, "band 0 with the divider")
     print(f"band 0 at vc {VC_FAST} V: {value / 1e9:.4f} GHz with the divider, "
           f"{f_fast / 1e9:.4f} GHz in the sweep", file=sys.stderr, flush=True)
     return value

@@ -188,7 +188,10 @@ Ring bench over its CPU budget
 The ring bench took 531 s of CPU at tt on commit c41a433, over its 8 minutes,
 because all 192 band runs used a 4 ps step. A 13 ps cap with ``chgtol=1e-18``
 on the band runs gave frequencies within 0.05% of the 4 ps runs at tt
-(development deck). The same tolerance more than doubled the time points of
+(development deck), but at ff every band run with a step over 7.5 ps stopped
+with a time step too small at ibias (ring bench at ff on commit 62e3a4e). The
+band runs now take up to 7 ps, and a run that still stops early is repeated at
+4 ps. The same tolerance more than doubled the time points of
 the divider run, and a 6.1 ps step without it stopped that run with a time
 step too small at the regulator's ff_en inverter (development deck at tt), so
 the divider runs take 5 ps without it. Each release case now runs in one
