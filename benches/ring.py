@@ -36,7 +36,8 @@ BAND_SLOPE = 0.0357
 # 13 ps gave frequencies within 0.05% of 4 ps runs at tt, but at ff every run
 # with a step over 7.5 ps stopped at ibias. They take up to 7 ps, and a run that
 # still stops early is repeated at 4 ps. The tolerance more than doubles the
-# divider run's time points, so the divider runs keep the default and 5 ps.
+# divider run's time points, so the divider runs keep the default and take 5 ps,
+# repeated at 4 ps if they stop, as one release run did at tt.
 MAX_STEP = 7e-12
 RETRY_STEP = 4e-12
 DIVIDER_MAX_STEP = 5e-12
@@ -320,6 +321,18 @@ def release_plan(f_fast):
     return codes, phases, intervals, list(zip([0.0] + resets[1:], releases, stops))
 
 
+def divider_run(corner, name, body_text, levels, step, stop, vectors):
+    """One divider transient, repeated at 4 ps if it stops early."""
+    try:
+        return session(corner, name, body_text, [(levels, step, stop)], vectors)[0]
+    except spice.SimulationError as error:
+        if step <= RETRY_STEP:
+            raise
+        print(f"{name} stopped early, repeating at {RETRY_STEP * 1e12:.0f} ps: {error}",
+              file=sys.stderr, flush=True)
+        return session(corner, f"{name}_retry", body_text, [(levels, RETRY_STEP, stop)], vectors)[0]
+
+
 def loaded_frequency(corner, vmid, f_fast):
     """Fastest band with the divider on ck, held in reset.
 
@@ -331,8 +344,8 @@ def loaded_frequency(corner, vmid, f_fast):
     step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
     stop = CALIBRATION_START + CALIBRATION_CYCLES / f_fast
     ratios = ["dc 0"] * 3
-    columns = session(corner, "loaded", divider_body(corner, vmid, "dc 0", ratios),
-                      [(level_lines(corner, 0, VC_FAST), step, stop)], ["v(ring)"])[0]
+    columns = divider_run(corner, "loaded", divider_body(corner, vmid, "dc 0", ratios),
+                          level_lines(corner, 0, VC_FAST), step, stop, ["v(ring)"])
     value = frequency(columns, CALIBRATION_START, step, "band 0 with the divider")
     print(f"band 0 at vc {VC_FAST} V: {value / 1e9:.4f} GHz with the divider, "
           f"{f_fast / 1e9:.4f} GHz in the sweep", file=sys.stderr, flush=True)
@@ -353,8 +366,8 @@ def release_cases(corner, vmid, f_fast):
     print(f"{RELEASES} divider releases in band 0 at vc {VC_FAST} V, {stop * 1e9:.0f} ns",
           file=sys.stderr, flush=True)
     vectors = ["v(ck)", "v(ck4)", "v(fb)", f"v({RETIMED})"]
-    columns = session(corner, "release", divider_body(corner, vmid, reset, ratios),
-                      [(level_lines(corner, 0, VC_FAST), step, stop)], vectors)[0]
+    columns = divider_run(corner, "release", divider_body(corner, vmid, reset, ratios),
+                          level_lines(corner, 0, VC_FAST), step, stop, vectors)
 
     # Drop repeated time points, which ngspice writes at some source breakpoints
     time = columns["time"]

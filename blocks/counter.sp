@@ -20,8 +20,8 @@ Nload_p1 load fbb vdd vdd pmos_lvt l=20n nfin=1 $ static select, not timing crit
 Nload_p2 load run vdd vdd pmos_lvt l=20n nfin=1 $ static select, not timing critical
 Nload_n1 load fbb nload vss nmos_lvt l=20n nfin=2 $ two in series, doubled to match the pull-up
 Nload_n2 nload run vss vss nmos_lvt l=20n nfin=2 $ two in series, doubled to match the pull-up
-Nloadb_p loadb load vdd vdd pmos_lvt l=20n nfin=1 $ drives six mux gates
-Nloadb_n loadb load vss vss nmos_lvt l=20n nfin=1 $ drives six mux gates
+Nloadb_p loadb load vdd vdd pmos_lvt l=20n nfin=1 $ drives eight mux gates
+Nloadb_n loadb load vss vss nmos_lvt l=20n nfin=1 $ drives eight mux gates
 
 * Count down, or load the ratio code
 Xnext0 load loadb m0 s0b d0 vdd vss counter_mux
