@@ -270,8 +270,8 @@ def sweep(corner, vmid):
     print(f"sweeping {len(points)} band and control points", file=sys.stderr, flush=True)
     try:
         results = session(corner, "bands", body(corner, vmid), runs, ["v(ring)"])
-    except spice.SimulationError as error:
-        print(f"some band runs stopped early: {error}", file=sys.stderr, flush=True)
+    except spice.SimulationError:
+        print("some band runs stopped before their end (see bands.log)", file=sys.stderr, flush=True)
         results = [finished(corner.workdir / (f"bands_{index}.dat" if index < len(runs) - 1 else "bands.dat"),
                             stop) for index, (_, _, stop) in enumerate(runs)]
 
@@ -325,11 +325,11 @@ def divider_run(corner, name, body_text, levels, step, stop, vectors):
     """One divider transient, repeated at 4 ps if it stops early."""
     try:
         return session(corner, name, body_text, [(levels, step, stop)], vectors)[0]
-    except spice.SimulationError as error:
+    except spice.SimulationError:
         if step <= RETRY_STEP:
             raise
-        print(f"{name} stopped early, repeating at {RETRY_STEP * 1e12:.0f} ps: {error}",
-              file=sys.stderr, flush=True)
+        print(f"{name} run stopped before its end with a {step * 1e12:.1f} ps step "
+              f"(see {name}.log); repeating it at {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr, flush=True)
         return session(corner, f"{name}_retry", body_text, [(levels, RETRY_STEP, stop)], vectors)[0]
 
 
@@ -359,7 +359,9 @@ def release_cases(corner, vmid, f_fast):
     releases = [window[1] for window in windows]
     reset = steps([0] + ["{vdd}", 0] * len(resets) + ["{vdd}"],
                   [time for pair in zip(releases, resets) for time in pair] + [releases[-1]])
-    ratios = [steps([corner.vdd if code >> bit & 1 else 0 for code in codes], resets)
+    # Change the ratio code inside each reset, away from the reset's own edges
+    changes = [time + 1.5 / f_fast for time in resets]
+    ratios = [steps([corner.vdd if code >> bit & 1 else 0 for code in codes], changes)
               for bit in range(3)]
     stop = windows[-1][2]
     step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
