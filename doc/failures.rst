@@ -197,3 +197,9 @@ step too small at the regulator's ff_en inverter (development deck at tt), so
 the divider runs take 5 ps without it. Each release case now runs in one
 transient with the others, and the band runs measure over three cycles instead
 of five.
+
+At 5 ps the release run at tt then stopped with a time step too small at
+39.02 ns, where the reset fall and the ratio code change met a ring edge
+(ring bench at tt on commit 1860271). The code now changes 1.5 ring periods
+into each reset, and a divider run that stops early is repeated at 4 ps, which
+costs about 5 minutes more.
