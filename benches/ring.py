@@ -37,7 +37,8 @@ BAND_SLOPE = 0.0357
 # with a step over 7.5 ps stopped at ibias. They take up to 7 ps, and a run that
 # still stops early is repeated at 4 ps. The tolerance more than doubles the
 # divider run's time points, so the divider runs keep the default and take 5 ps,
-# repeated at 4 ps if they stop, as one release run did at tt.
+# and one that stops is repeated at 4 ps with the tolerance. Release runs
+# stopped at tt, and at ff even at 4 ps without it.
 MAX_STEP = 7e-12
 RETRY_STEP = 4e-12
 DIVIDER_MAX_STEP = 5e-12
@@ -158,12 +159,12 @@ def steps(levels, times):
     return pwl(points)
 
 
-def divider_body(corner, vmid, reset, ratios):
+def divider_body(corner, vmid, reset, ratios, options=""):
     """Ring and dividers; reset and ratios are the sources' waveforms."""
     ratio_lines = "\n".join(f"Vratio{bit} m{bit}_src 0 {ratios[bit]}\nRratio{bit} m{bit}_src m{bit} 100"
                            for bit in range(3))
     divider = DIVIDER.format(ratios=ratio_lines, reset=reset)
-    return FIXTURE.format(options="", ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
+    return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
                           bands=band_sources(), divider=divider, kick=DIVIDER_START)
 
 
@@ -322,15 +323,15 @@ def release_plan(f_fast):
 
 
 def divider_run(corner, name, body_text, levels, step, stop, vectors):
-    """One divider transient, repeated at 4 ps if it stops early."""
+    """One divider transient, repeated at 4 ps with chgtol=1e-18 if it stops early."""
     try:
-        return session(corner, name, body_text, [(levels, step, stop)], vectors)[0]
+        return session(corner, name, body_text(""), [(levels, step, stop)], vectors)[0]
     except spice.SimulationError:
-        if step <= RETRY_STEP:
-            raise
         print(f"{name} run stopped before its end with a {step * 1e12:.1f} ps step "
-              f"(see {name}.log); repeating it at {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr, flush=True)
-        return session(corner, f"{name}_retry", body_text, [(levels, RETRY_STEP, stop)], vectors)[0]
+              f"(see {name}.log); repeating it at {RETRY_STEP * 1e12:.0f} ps with chgtol=1e-18",
+              file=sys.stderr, flush=True)
+        return session(corner, f"{name}_retry", body_text("chgtol=1e-18"),
+                       [(levels, min(step, RETRY_STEP), stop)], vectors)[0]
 
 
 def loaded_frequency(corner, vmid, f_fast):
@@ -344,7 +345,7 @@ def loaded_frequency(corner, vmid, f_fast):
     step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
     stop = CALIBRATION_START + CALIBRATION_CYCLES / f_fast
     ratios = ["dc 0"] * 3
-    columns = divider_run(corner, "loaded", divider_body(corner, vmid, "dc 0", ratios),
+    columns = divider_run(corner, "loaded", lambda options: divider_body(corner, vmid, "dc 0", ratios, options),
                           level_lines(corner, 0, VC_FAST), step, stop, ["v(ring)"])
     value = frequency(columns, CALIBRATION_START, step, "band 0 with the divider")
     print(f"band 0 at vc {VC_FAST} V: {value / 1e9:.4f} GHz with the divider, "
@@ -368,7 +369,7 @@ def release_cases(corner, vmid, f_fast):
     print(f"{RELEASES} divider releases in band 0 at vc {VC_FAST} V, {stop * 1e9:.0f} ns",
           file=sys.stderr, flush=True)
     vectors = ["v(ck)", "v(ck4)", "v(fb)", f"v({RETIMED})"]
-    columns = divider_run(corner, "release", divider_body(corner, vmid, reset, ratios),
+    columns = divider_run(corner, "release", lambda options: divider_body(corner, vmid, reset, ratios, options),
                           level_lines(corner, 0, VC_FAST), step, stop, vectors)
 
     # Drop repeated time points, which ngspice writes at some source breakpoints
