@@ -202,4 +202,6 @@ At 5 ps the release run at tt then stopped with a time step too small at
 39.02 ns, where the reset fall and the ratio code change met a ring edge
 (ring bench at tt on commit 1860271). The code now changes 1.5 ring periods
 into each reset, and a divider run that stops early is repeated at 4 ps, which
-costs about 5 minutes more.
+costs about 5 minutes more. At ff the release run stopped at 5 ps (3.8 ns, at
+the regulator's ff_en inverter) and again at 4 ps (5.2 ns, at ibias) on
+commit c38c9a4, so the repeat now also sets ``chgtol=1e-18``.
