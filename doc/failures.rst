@@ -357,3 +357,54 @@ with its stop time moved by 0.03% ran through at tt and counted every ratio
 correctly at tt and ff. The ring bench must not end a run on a point that
 ngspice cannot reach, for example by stopping a few steps past the last edge
 it uses.
+
+Divider release asynchronous to the ring
+----------------------------------------
+
+The static prescaler had no reset, and divrstb, released on a reference edge,
+went straight to the counter's load. Each release started the loop with a
+phase error anywhere within four ring periods, and a release inside the
+counter's setup window could load some bits and count others. At ff in the CI
+run of d7f996e the first feedback edge came 622 ps from its prediction, two
+ring periods. The prescaler is now the TSPC divider with a reset. Two static
+flops retime divrstb to ck, the second on the falling edge, and hold the TSPC
+Johnson pair at 00 while it is low, which stops ck4 low. The counter takes its
+release through a flop on ck4 that divrstb clears, so the first ck4 edge after
+the release loads the ratio into every bit, and the terminal count is masked
+while the counter loads. The first fbclk edge then comes N - 2 ring cycles
+after the ring edge that first samples divrstb high. The ring bench checks this
+at twenty release phases (ring bench at tt, ss and ff on the commit that made
+the change).
+
+TSPC prescaler with its dynamic nodes initialised
+-------------------------------------------------
+
+With ck held low at the operating point, the outputs of both TSPC stages
+(q1, q2) and the nodes between their evaluate devices (mid1, mid2) have no DC
+path. The benches set them to 0 V with ``.ic``, the state that the reset
+leaves, together with the two retiming flops (sample, armed). The divider then
+simulates with the ring bench's options at every corner.
+
+Ring bench over its CPU budget
+------------------------------
+
+The ring bench took 531 s of CPU at tt on commit c41a433, over its 8 minutes,
+because all 192 band runs used a 4 ps step. A 13 ps cap with ``chgtol=1e-18``
+on the band runs gave frequencies within 0.05% of the 4 ps runs at tt
+(development deck), but at ff every band run with a step over 7.5 ps stopped
+with a time step too small at ibias (ring bench at ff on commit 62e3a4e). The
+band runs now take up to 7 ps, and a run that still stops early is repeated at
+4 ps. The same tolerance more than doubled the time points of
+the divider run, and a 6.1 ps step without it stopped that run with a time
+step too small at the regulator's ff_en inverter (development deck at tt), so
+the divider runs take 5 ps without it. Each release case now runs in one
+transient with the others, and the band runs measure over three cycles instead
+of five.
+
+At 5 ps the release run at tt then stopped with a time step too small at
+39.02 ns, where the reset fall and the ratio code change met a ring edge
+(ring bench at tt on commit 1860271). The code now changes 1.5 ring periods
+into each reset, and a divider run that stops early is repeated at 4 ps, which
+costs about 5 minutes more. At ff the release run stopped at 5 ps (3.8 ns, at
+the regulator's ff_en inverter) and again at 4 ps (5.2 ns, at ibias) on
+commit c38c9a4, so the repeat now also sets ``chgtol=1e-18``.
