@@ -59,6 +59,7 @@ C1 = 60e-12
 # The PFD's set nodes are dynamic and have no DC value of their own, so the
 # operating point starts them precharged, as they are between edges.
 PFD_SET = ("xpll.xpfd.xup.set", "xpll.xpfd.xdn.set")
+PRESCALER_START = ("q1", "q2", "mid1", "mid2", "sample", "armed")
 FILTER_C1 = "xpll.xlpf.nc1"
 OPEN_C1 = "xpll.filter_c1"
 RING_KICK = "xpll.xvco.s1"
@@ -319,7 +320,8 @@ class Loop:
         return nets
 
     def divider_start(self):
-        return {}
+        """Prescaler's dynamic nodes and retiming flops, with ck low, for a defined operating point."""
+        return {"xpll.ck": 0.0, **{f"xpll.xpre.{node}": 0.0 for node in PRESCALER_START}}
 
     def search_band(self, vmid):
         """Binary search of the bank at vmid, as the logic will, then the nearer neighbour."""
