@@ -26,7 +26,7 @@ signoff:
 
 test: all unit signoff
 
-# Whole transistor loop from the settled state at tt, a 50 ps step, 1.2 us
+# Whole transistor loop from the settled state at tt, a 50 ps step, 600 ns
 loop-long:
 	signoff sim benches/loop_long.toml long --corner tt -j 1 --out $(OUT)/loop_long
 

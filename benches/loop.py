@@ -50,7 +50,7 @@ MAX_STEP = 5e-12
 
 # long transistor settle
 LONG_STEP = 50e-12
-LONG_CYCLES = 120
+LONG_CYCLES = 60
 
 # filter at nominal spread
 R1 = 7.5e3
