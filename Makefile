@@ -30,6 +30,15 @@ test: all unit signoff
 loop-long:
 	signoff sim benches/loop_long.toml long --corner tt -j 1 --out $(OUT)/loop_long
 
+# Hold and cold-start bench at ss and ff, outside CI
+hold:
+	signoff sim $(CONFIG) hold --corner ss -j 1 --out $(OUT)/hold_ss
+	signoff sim $(CONFIG) hold --corner ff -j 1 --out $(OUT)/hold_ff
+
+# Logic bench in Verilator and Icarus
+logic:
+	signoff sim $(CONFIG) logic -j 1 --out $(OUT)/logic
+
 # Development loop with every block behavioural
 behavioural:
 	mkdir -p build/behavioural

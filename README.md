@@ -30,92 +30,150 @@ speeds up as vc falls. C_HF couples the filter's ripple into ffx, which the
 regulator follows, so vl carries the ripple of vc and the tuning PMOS sees
 little of it. The notch lies at f_R = sqrt(f_HF · f_LDO) = 100 MHz.
 
+## Design
+
+The pump's source runs continuously and is steered either to vc or, between
+pulses, into the sink, which is then diode-connected onto a held gate. The
+sink therefore copies the source's own current, whatever the offsets of
+either side, and up and down match within a few percent under the 20 mV
+offsets. The regulator's pair takes its tail from a beta multiplier, so its gm
+follows 1/R and f_LDO follows 1/RC as f_HF does. vl0 and vmid are dividers of
+the supply, vl0 bypassed by 40 pF. The vmid buffer drives vc through the hold
+gate during band search.
+
+The prescaler is the specification's TSPC divide-by-4. divrstb resets it, and
+two static flops retime the release to ck, so the first fbclk edge comes
+exactly N - 2 ring cycles after the retimed release. The counter is released
+on ck4 and loads the ratio on its first edge.
+
+The control logic in `rtl/` runs from refclk. After start it holds vc at vmid
+for `SETTLE_CYCLES` reference cycles (2000, 20 us, against the 3.41 us that
+the hold bench needs at ss), searches the 64 bands by successive
+approximation with a 128-cycle count at vmid, compares the result with its
+neighbour, releases hold with the divider restarted on the same edge, and
+declares lock after four 64-cycle windows with a constant
+reference-minus-feedback edge difference. Any change of that difference while
+locked is a loss of lock, so a single cycle slip is caught. oe stays low until
+lock.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 start, 2 ff_en (reset 1), 3 auto-relock, 4 band override |
+| 1 | RATIO | 2:0 ratio code, N = 16 + 4 × code; codes 5 to 7 are refused and set bit 7 |
+| 2 | BAND | override band on write, current band on read |
+| 3 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 busy, 7:4 state |
+
 ## Results
 
-Every figure below comes from the command benches of `signoff run
-signoff/tomrel.toml` on the schematic netlists of `blocks/`, with the fixed
-mismatch seed of each bench (20 mV threshold offset, 1 sigma, on every device),
-in the CI run of commit d7f996e unless a row says otherwise. Corners are tt
-(0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C,
-R -15%, C -10%).
+Every figure below comes from the command benches of the CI run of commit
+@@CI@@ (`signoff run signoff/tomrel.toml` on a clean clone), on the schematic
+netlists of `blocks/`, with each bench's fixed mismatch seed (20 mV threshold
+offset, 1 sigma, on every device). Corners are tt (0.70 V, 25 °C), ss
+(0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
+The model rows come from the loop model fitted to block runs at the corner
+with the loop's seed. The lock rows come from the loop bench's settling run,
+whose ring and dividers are behavioural and fitted at the corner, and from ten
+cycles of the whole transistor loop.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 0.997 | 0.983 | 1.079 | ring |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 3.710 | 3.803 | 3.767 | ring |
-| Smallest band overlap | ≥ 5% | 12.1 | 10.1 | 13.3 | ring |
-| Ratios miscounted in the fastest band | 0 | 0 | 0 | 0 | ring |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.39 | 3.58 | 3.04 | ring |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (architecture) | 1.18 | 1.04 | 1.28 | ring |
-| Pump up/down mismatch over the window | ≤ 5% | 0.49 | 1.34 | 0.45 | cp |
-| Pump mismatch with the seed (information) | | 2.7 | 5.0 | 3.3 | cp |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 12.3 | 8.8 | 14.2 | ff |
-| Measured f_HF | 14.3 MHz (architecture) | 14.0 | 11.1 | 18.3 | ff |
-| Spur at 3.2 GHz, N = 32 | ≤ -35 dBc at ss | -53.5 | -49.0 | -38.8 | loop |
-| Power, clock-tree load included | ≤ 14 mW at tt | 2.53 | 2.18 | 2.96 | loop |
-| Lock: phase error spread, last 20 cycles | ≤ 5 ps | 26.8 | 22.4 | 139 | loop |
-| Preset frequency error | 0.03% (architecture) | -0.18 | -0.09 | -0.33 | loop |
-| Open-loop K_VCO in the loop's band | | 2.55 GHz/V | 2.58 GHz/V | 2.19 GHz/V | loop |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.246 | 1.156 | 1.440 | ring, schematic |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.497 | 4.363 | 4.865 | ring, schematic |
+| Smallest band overlap | ≥ 5% | 9.40 | 8.05 | 10.26 | ring, schematic |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, schematic |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.35 | 3.50 | 3.00 | ring, schematic |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (architecture) | 1.00 | 0.91 | 0.99 | ring, schematic |
+| Pump up/down mismatch over the window, bench seed | ≤ 5% | 1.00 | 2.56 | 0.48 | cp, schematic |
+| Pump mismatch on nominal devices (information) | | 0.50 | 2.05 | 0.29 | cp, schematic |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 12.66 | 9.07 | 16.03 | ff, schematic |
+| Cancellation at 50, 70, 140, 200 MHz (information) | | 12.1, 12.8, 11.7, 10.0 | 9.7, 9.6, 8.1, 6.7 | 12.1, 14.4, 15.8, 13.8 | ff, schematic |
+| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 682.9 | 504.4 | 908.6 | ff, schematic |
+| Regulator loop margin | ≥ 60° (architecture) | 94.8 | 93.9 | 96.1 | ff, schematic |
+| Measured f_HF | 14.3 MHz (architecture) | 13.98 | 11.05 | 18.27 | ff, schematic |
+| Phase margin, worst ratio | ≥ 55° | 55.6 (N 20) | 52.8 (N 32) | 55.4 (N 16) | model |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 2.59 (N 24) | 2.77 (N 24) | 1.81 (N 16) | model |
+| Search margin, worst ratio | ≥ 2% | 3.64 (N 24) | 3.86 (N 32) | -10.6 (N 16) | model |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.05 (N 24) | 2.60 (N 32) | 3.26 (N 16) | model |
+| vc margin over the -40 to 105 °C ramps | ≥ 0 mV (project row) | -310 | -275 | -345 | model |
+| Cold start to lock at N = 32 (information) | | 14.2 us | 15.2 us | 14.3 us | model |
+@@LOOP_ROWS@@
+| Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 25, 0 | | | logic, Verilator and Icarus |
 
-The ring rows come from `signoff sim signoff/tomrel.toml ring` at each corner on
-commit 2b4c4bf, whose divider runs start with ck held low. In the CI run of
-d7f996e the ring bench stopped at ff, where a divider run's operating point did
-not converge. The ff rows come from `signoff sim signoff/tomrel.toml ff` at
-each corner on commit 5864f10, whose bench searches for the band
-nearest 3.2 GHz at vmid (bands 17, 13 and 25, ring at 3.19, 3.23 and
-3.18 GHz); the CI run of d7f996e had measured in a fixed band at 3.9 to
-4.8 GHz and gave the same cancellation within 0.05 dB. K_VCO/f is above the architecture's 0.8 to 1.0 /V at tt and ff because
-the ring seed moves the fixed source's current by about 20% (see the pending
-list).
+The rows that are not met stand in `signoff/pending` with their reasons, as do
+the noise, duty and flow benches, which are not built yet, so a full run ends
+SIGNOFF OPEN at best. The loop model's phase margin is short at ss because the
+ring follows vl more strongly than vc, which the feed-forward path does not
+expect. At ff the band nearest 1.6 GHz at vmid is band 0, an end code, so the
+search margin, bandwidth and lock time fail at N = 16. The ring speeds up 37
+to 40% from -40 to 105 °C in one band, so lock is not held over a
+temperature ramp.
 
-The lock rows are measured and not met. The rows of the loop model (phase
-margin, bandwidth, lock time, search margin, agreement), random jitter, duty
-cycle, the logic and its flow are not built yet. All of them stand in
-`signoff/pending` with their reasons, so the design is not signed off, and a
-full run ends SIGNOFF OPEN at best. The prescaler is a static master-slave
-divider rather than the specification's TSPC divider, which is also listed
-there.
+### CPU time
+
+Each bench prints its CPU seconds, ngspice included. These come from the
+whole-run above, with up to eight benches side by side on an 8-core machine,
+which inflates each by up to about half against an idle core.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+@@CPU_ROWS@@
+
+The whole run takes about @@CPU_TOTAL@@ minutes of CPU, over the 150 minutes it
+must stay under, and the loop bench takes more than 30 minutes a corner. Both
+stand in the pending list.
+
+### Hold bench
+
+`make hold` runs the hold bench outside CI: pfd, cp, lpf, ldo and vco under
+the loop's instance names, 20 seeds, from vc = 0 and 0.6 V with en low and
+vl0 at 0 V. Its figures, from commit 76ad7fc, are below.
+
+| Corner | vmid | Buffer offset, worst / rms | vl from final at 3.08 us | Settling time, worst |
+|---|---|---|---|---|
+| ss | 0.3087 V | +15.9 / 8.5 mV | -3.41 mV | 3.41 us |
+| ff | 0.3412 V | -14.1 / 8.0 mV | -0.14 mV | 2.10 us |
 
 ## Transistor loop bench
 
-The loop bench (`benches/loop.py`) runs the whole IP as transistors at
-N = 32 with ff_en high, hold low and the loop's fixed mismatch seed. It first
-finds the band nearest 3.2 GHz at vmid by a binary search of open-loop runs,
-as the band search logic will. Two short open-loop runs of the same netlist
-and seed, with vc forced to 0.30 and 0.35 V, then give the vc that makes
-3.2 GHz and the time of the divider's first edge. The closed loop starts from
-that vc on the filter, its R1-C1 node preset to the same voltage, and a
-reference whose edges arrive 50 ps behind the feedback edges. The run stops
-50 reference cycles after the step. The bench prints the spread of the phase
-error over the last 20 cycles (`lock_error_ps`), the first reference spur at
-clkout over the same cycles, the supply power of the IP with the clock-tree
-load, the preset's frequency error and the run's CPU seconds.
+The whole transistor loop would need about 1 us after a 50 ps step to come
+within 5 ps, which costs hours a corner, so `benches/loop.py loop` uses the
+specification's two-run fallback at every corner. All of its runs use the
+loop's own mismatch seed, and every device keeps the instance path it has in
+`blocks/tomrel_pll.sp`, so each one carries the same offset in every run.
 
-The loop figures come from the CI run of commit d7f996e. At tt and ff the
-bench stopped in its own power window after the simulation had ended (see
-`doc/failures.rst`), so their figures were computed from that run's saved
-waveforms with the corrected measurement code. At ff the divider's first edge
-was predicted 0.6 ns off, so that run started with a 622 ps phase error
-instead of 50 ps. The loop does not yet settle within 5 ps in the 500 ns
-after the step at any corner run so far, and the lock rows stand in the
-pending list with the reason.
+1. vmid is read from the filter's own buffer with hold high. The band nearest
+   3.2 GHz at that vmid is found by a binary search of short open-loop runs of
+   the regulator, ring and output buffer, then compared with its neighbour.
+2. Four open-loop runs in that band fit the ring's frequency against vc and vl
+   (a square term in vc) and its supply current against both. vc is forced
+   on the filter's C1 node, so vc keeps its R1, C2 and C_HF and carries the
+   ring's own ripple. The first run measures after 60 ns, once the bank nodes
+   have settled, and the others start from its final state.
+3. The settling run has the phase detector, pump, filter and regulator on
+   transistors, and the ring and dividers in
+   `benches/behavioural/ring_divider_fit.sp` with the fitted values. It starts
+   at the fitted 3.2 GHz point with the reference 50 ps behind the feedback
+   edge and runs four R1·C1 at the corner. It prints `lock_error_ps`, the
+   largest distance of the last 20 phase errors from the settled value, which
+   a fit of the tail gives.
+4. An open-loop run of the transistor ring at the settled vc gives the
+   preset's frequency error, and vc is trimmed by it. A run of the whole
+   transistor loop from the settled state with no reference edge predicts
+   the first feedback edge.
+5. Ten reference cycles of the whole transistor loop start from the settled
+   state. The first five are in lock and give the spur (with a cubic trend
+   removed) and, with the rest, the power. At the sixth the reference steps
+   50 ps early. Every feedback period must hold 32 ring cycles
+   (`count_errors`), the pump charge in each cycle after the step must have
+   the sign that reduces the error (`sign_errors`), and the model's response
+   to the same step is compared cycle by cycle (`agree_pct`). The spur is not
+   given where the five cycles in lock move more than 5 ps from the settled
+   error.
 
-| Corner | Whole loop bench, wall time | Closed-loop run | CPU |
-|---|---|---|---|
-| tt | 55 min | 40 min | not printed (the bench stopped before its last line) |
-| ss | 47 min | 34 min | 2764 s |
-| ff | 64 min | 46 min | not printed (as at tt) |
+`make loop-long` runs the same stages at tt and then 60 reference cycles of
+the whole transistor loop after a 50 ps step.
 
-Each time is for one ngspice thread on a machine running the three corners
-and the other benches side by side.
-
-The transistor loop runs for more than 30 minutes at each corner, so the
-specification's fallback for such corners (a settling run with behavioural
-ring and dividers fitted at that corner, and ten reference cycles on
-transistors) applies. It is not built yet and stands in the pending list.
-The behavioural models of the ring and dividers are in `benches/behavioural/`.
-Their parameters are still the architecture's nominal values, not yet fitted
-to the ring bench.
+@@LONG@@
 
 ## Development loop
 
@@ -127,14 +185,13 @@ over the last 20 cycles of a 1.2 us run. With the regulator on transistors
 too, trap integration stopped with a time step too small, and a gear run
 settled only to a 12 ps spread in 1.2 us, because the behavioural ring was
 preset for vl = 0.550 V while that regulator gave 0.547 V, a 0.27% frequency
-error. The transistor loop bench presets from its own open-loop runs for this
-reason, but the ring's drift after its start still leaves that preset 0.09 to
-0.33% off.
+error. The loop bench fits its ring from its own open-loop runs for this
+reason.
 
 ## Commands
 
-You need the machine's tools on PATH: ngspice, python3 with the packages of
-`requirements.txt`, and `signoff`, the sign-off command that judges every row of
+You need the machine's tools on PATH: ngspice, Icarus Verilog (iverilog, vvp),
+Verilator, python3 with the packages of `requirements.txt`, and `signoff`, the sign-off command that judges every row of
 the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 While items stand in `signoff/pending`, a run ends SIGNOFF OPEN.
 
@@ -144,6 +201,9 @@ While items stand in `signoff/pending`, a run ends SIGNOFF OPEN.
 | `make test` | Runs the unit tests, then `signoff run signoff/tomrel.toml` |
 | `make bench BENCH=ring CORNER=ss` | Runs one bench at one corner |
 | `make behavioural` | Runs the development loop with every block behavioural |
+| `make loop-long` | Runs the whole transistor settle at tt, outside CI |
+| `make hold` | Runs the hold bench at ss and ff, outside CI |
+| `make logic` | Runs the logic bench in Verilator and Icarus |
 
 CI runs `.ci/run`, which installs the pinned Python packages and calls
 `make test`.
@@ -153,8 +213,10 @@ CI runs `.ci/run`, which installs the pinned Python packages and calls
 | Folder | Contents |
 |---|---|
 | `blocks/` | One leaf block a file, and `tomrel_pll.sp`, the top level |
-| `benches/` | Command benches (ring, cp, ff, loop) and the behavioural development loop |
-| `model/` | ngspice runner, mismatch draws and the measurement functions |
-| `tests/` | Unit tests of the measurements and the mismatch draws |
+| `benches/` | Command benches (ring, cp, ff, model, loop, logic, hold), the fitted ring and the behavioural development loop |
+| `model/` | ngspice runner, mismatch draws, measurements, the loop model and its time-domain run |
+| `rtl/` | Control logic, and real-number models of the analog blocks in `rtl/models/` |
+| `tb/` | Self-checking logic bench and the Icarus reset test |
+| `tests/` | Unit tests, their cases, and the planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Design review table and design failures |
