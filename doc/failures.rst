@@ -408,3 +408,48 @@ into each reset, and a divider run that stops early is repeated at 4 ps, which
 costs about 5 minutes more. At ff the release run stopped at 5 ps (3.8 ns, at
 the regulator's ff_en inverter) and again at 4 ps (5.2 ns, at ibias) on
 commit c38c9a4, so the repeat now also sets ``chgtol=1e-18``.
+
+Settling run stalled at the reference input
+-------------------------------------------
+
+The first settling runs with the fitted ring (development decks at tt, before
+commit 89144a3) stopped with a time step too small, reported at the reference
+driver's input, whenever the maximum step was above 20 ps. The fitted ring
+drove fbclk from an ideal source whose edge carries no breakpoint, and the
+step could not be cut to cross it. A source with a soft edge now drives fbclk
+through 100 ohm and an inverter pair, as the reference is driven, and the run
+uses a tighter truncation tolerance (trtol = 1), which lets it step 100 ps
+between edges. The phase errors of 20 cycles agreed within 0.01 ps with a run
+at a 20 ps maximum step.
+
+Fitted ring off frequency by the node shunt
+-------------------------------------------
+
+A version of the fitted ring that integrated the whole divided phase on a
+1 pF node (development deck at tt) ran 0.26% fast, because the simulator's
+1 Gohm shunt on that node drew a current comparable to the integrator's. The
+ring now integrates the phase's deviation from the nominal frequency on a
+1 uF node, where the shunt moves the frequency by well under 1 Hz.
+
+Transistor cycles off the settled state
+---------------------------------------
+
+The first runs of the ten transistor cycles (development runs of the loop
+bench at tt and ss before commit b86ae98) started 22 ps and then 7.5 ps
+from the predicted first feedback edge and drifted up to 145 ps. The
+open-loop fit runs had no output buffer on the ring, which ran 0.18% faster
+without that load, and the prediction came from an open-loop deck whose
+regulator and high-pass states differed from the closed loop's start. The fit
+runs now carry the output buffer and its clock-tree load and force vc on the
+filter's C1 node, and the first edge is predicted by the whole transistor
+deck from the transistor run's own start, which put it within 0.01 ps at tt.
+
+Agreement swamped by a small step
+---------------------------------
+
+With a 4 ps step over all ten transistor cycles (development run at tt,
+commit b86ae98), the model and the transistor loop differed by 74%
+of the step, because the transistor loop's own settled error lay 1.6 ps from
+the fitted run's and a 0.008% preset error added about 0.2 ps a cycle. The
+bench now takes five cycles in lock, which give the spur and the transistor
+loop's own settled error, and then steps the reference by 50 ps.
