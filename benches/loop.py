@@ -101,16 +101,8 @@ class Top:
 
     def __init__(self):
         text = (ROOT / "blocks" / "tomrel_pll.sp").read_text()
-        lines, header, self.instances = [], None, {}
-        for raw in text.splitlines():
-            line = raw.split(" $ ")[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.lstrip().startswith("+") and lines:
-                lines[-1] += " " + line.lstrip()[1:]
-            else:
-                lines.append(line.strip())
-        for line in lines:
+        header, self.instances = None, {}
+        for line in mismatch.logical_lines(text):
             head = line.split()[0].lower()
             if head == ".subckt":
                 header = line

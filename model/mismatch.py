@@ -29,7 +29,8 @@ def draw(seed, count, sigma):
     return np.random.default_rng(number).normal(0.0, sigma, count)
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Netlist lines with comments cut and continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(" $ ")[0].split(";")[0].rstrip()
@@ -44,7 +45,7 @@ def _logical_lines(text):
 
 def _subcircuits(text):
     subckts, current, top = {}, None, []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -121,7 +122,7 @@ def internal_nodes(text, cell, prefix):
     """
     subckts, _ = _subcircuits(text)
     ports = {}
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word
