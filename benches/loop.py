@@ -244,8 +244,20 @@ class Loop:
         pre = ["set numdgt=10", "save " + " ".join(list(vectors) + [f"v({net})" for net in snapshot])]
         pre += mismatch.alter_lines(paths, SEED, self.corner.sigma_vt)
         post = [f"print v({net})[length(time)-1]" for net in snapshot]
-        columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
-                            analysis=analysis, pre=pre, post=post)
+        try:
+            columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
+                                analysis=analysis, pre=pre, post=post)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or "method=trap" not in options:
+                raise
+
+            # Repeat once with gear, which the whole transistor deck at ff needed
+            # to pass the first feedback edge without a reference edge
+            print(f"  {name} stopped on its time step, repeated with gear", file=sys.stderr, flush=True)
+            text = text.replace(options, options.replace("method=trap", "method=gear"))
+            name = f"{name}_gear"
+            columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
+                                analysis=analysis, pre=pre, post=post)
         self.runs += 1
         last = {}
         if snapshot:
