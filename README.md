@@ -96,8 +96,21 @@ cycles of the whole transistor loop.
 | Lock time after band search, worst ratio | ≤ 3 us | 2.05 (N 24) | 2.60 (N 32) | 3.26 (N 16) | model |
 | vc margin over the -40 to 105 °C ramps | ≥ 0 mV (project row) | -310 | -275 | -345 | model |
 | Cold start to lock at N = 32 (information) | | 14.2 us | 15.2 us | 14.3 us | model |
-@@LOOP_ROWS@@
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.22 | 0.04 | 5.36 | loop, settling run with fitted ring |
+| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | @@FF_COUNT@@ | loop, schematic |
+| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | @@FF_SIGN@@ | loop, schematic |
+| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | not given | -77.5 | @@FF_SPUR@@ | loop, schematic |
+| Power, clock-tree load included | ≤ 14 mW at tt | 2.77 | 2.38 | @@FF_POWER@@ | loop, schematic |
+| Model against the transistor loop after the 50 ps step | ≤ 20% | 48.9 | 1.9 | @@FF_AGREE@@ | loop, model and schematic |
+| Preset frequency error before the trim | 0.03% (architecture) | 0.019 | -0.020 | 0.084 | loop, schematic |
+| Largest distance from settled in the five locked cycles (information) | | 15.1 ps | 2.9 ps | @@FF_DRIFT@@ | loop, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 25, 0 | | | logic, Verilator and Icarus |
+
+At tt the five cycles in lock drifted by about 4 ps a cycle, because the trimmed
+preset left the transistor ring about 0.04% slow, so the spur is not given
+there and the step response rides on that drift. At ss the transistor loop
+held within 3 ps of the settled error and followed the model within 2% of
+the step.
 
 The rows that are not met stand in `signoff/pending` with their reasons, as do
 the noise, duty and flow benches, which are not built yet, so a full run ends
@@ -116,7 +129,13 @@ which inflates each by up to about half against an idle core.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-@@CPU_ROWS@@
+| ring | 869 s | 766 s | 1455 s |
+| cp | 46 s | 45 s | 46 s |
+| ff | 437 s | 413 s | 501 s |
+| model | 621 s | 570 s | 556 s |
+| loop | 2165 s | 2109 s | @@FF_LOOP_CPU@@ |
+| logic (no corner) | 108 s | | |
+| faults (pump slip at three corners, logic slip) | 114 s of wall time | | |
 
 The whole run takes about @@CPU_TOTAL@@ minutes of CPU, over the 150 minutes it
 must stay under, and the loop bench takes more than 30 minutes a corner. Both
