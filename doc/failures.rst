@@ -453,3 +453,13 @@ of the step, because the transistor loop's own settled error lay 1.6 ps from
 the fitted run's and a 0.008% preset error added about 0.2 ps a cycle. The
 bench now takes five cycles in lock, which give the spur and the transistor
 loop's own settled error, and then steps the reference by 50 ps.
+
+Prediction run stopped at ff
+----------------------------
+
+In the CI run of commit 803cdbb the loop bench stopped at ff, because the run
+of the whole transistor deck that predicts the first feedback edge, with no
+reference edge yet, ended with a time step too small 0.2 ns after that edge.
+The same deck ran through with gear integration and with a 2 ps maximum step
+(development runs of that deck). A loop-bench run that stops on its time step
+is now repeated once with gear.

@@ -189,6 +189,7 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    given where the five cycles in lock move more than 5 ps from the settled
    error.
 
+A run that stops on its time step is repeated once with gear integration.
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
