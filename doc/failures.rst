@@ -459,7 +459,7 @@ Prediction run stopped at ff
 
 In the CI run of commit 803cdbb the loop bench stopped at ff, because the run
 of the whole transistor deck that predicts the first feedback edge, with no
-reference edge yet, ended with a time step too small just after that edge.
+reference edge yet, ended with a time step too small 0.26 ns after that edge.
 The same deck ran through with gear integration and with a 2 ps maximum step
 (development runs of that deck). A loop-bench run that stops on its time step
 is now repeated once with gear.
