@@ -66,7 +66,10 @@ lock.
 ## Results
 
 Every figure below comes from the command benches of the CI run of commit
-@@CI@@ (`signoff run signoff/tomrel.toml` on a clean clone), on the schematic
+803cdbb (`signoff run signoff/tomrel.toml` on a clean clone), except the ff column of the ten
+transistor cycles, which comes from `signoff sim signoff/tomrel.toml loop --corner ff` on commit
+7aaf028, because the CI run's ff loop bench stopped in its prediction run (see `doc/failures.rst`).
+The figures are on the schematic
 netlists of `blocks/`, with each bench's fixed mismatch seed (20 mV threshold
 offset, 1 sigma, on every device). Corners are tt (0.70 V, 25 °C), ss
 (0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
@@ -97,18 +100,19 @@ cycles of the whole transistor loop.
 | vc margin over the -40 to 105 °C ramps | ≥ 0 mV (project row) | -310 | -275 | -345 | model |
 | Cold start to lock at N = 32 (information) | | 14.2 us | 15.2 us | 14.3 us | model |
 | Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.22 | 0.04 | 5.36 | loop, settling run with fitted ring |
-| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | @@FF_COUNT@@ | loop, schematic |
-| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | @@FF_SIGN@@ | loop, schematic |
-| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | not given | -77.5 | @@FF_SPUR@@ | loop, schematic |
-| Power, clock-tree load included | ≤ 14 mW at tt | 2.77 | 2.38 | @@FF_POWER@@ | loop, schematic |
-| Model against the transistor loop after the 50 ps step | ≤ 20% | 48.9 | 1.9 | @@FF_AGREE@@ | loop, model and schematic |
+| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | 0 | loop, schematic |
+| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | 0 | loop, schematic |
+| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | not given | -77.5 | not given (44.2 ps) | loop, schematic |
+| Power, clock-tree load included | ≤ 14 mW at tt | 2.77 | 2.38 | 3.26 | loop, schematic |
+| Model against the transistor loop after the 50 ps step | ≤ 20% | 48.9 | 1.9 | 132.8 | loop, model and schematic |
 | Preset frequency error before the trim | 0.03% (architecture) | 0.019 | -0.020 | 0.084 | loop, schematic |
-| Largest distance from settled in the five locked cycles (information) | | 15.1 ps | 2.9 ps | @@FF_DRIFT@@ | loop, schematic |
+| Largest distance from settled in the five locked cycles (information) | | 15.1 ps | 2.9 ps | 44.2 ps | loop, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 25, 0 | | | logic, Verilator and Icarus |
 
 At tt the five cycles in lock drifted by about 4 ps a cycle, because the trimmed
 preset left the transistor ring about 0.04% slow, so the spur is not given
-there and the step response rides on that drift. At ss the transistor loop
+there and the step response rides on that drift. At ff the preset was 0.084%
+off before its trim and the locked cycles moved 44 ps, so the same holds. At ss the transistor loop
 held within 3 ps of the settled error and followed the model within 2% of
 the step.
 
@@ -133,11 +137,11 @@ which inflates each by up to about half against an idle core.
 | cp | 46 s | 45 s | 46 s |
 | ff | 437 s | 413 s | 501 s |
 | model | 621 s | 570 s | 556 s |
-| loop | 2165 s | 2109 s | @@FF_LOOP_CPU@@ |
+| loop | 2165 s | 2109 s | 3002 s |
 | logic (no corner) | 108 s | | |
 | faults (pump slip at three corners, logic slip) | 114 s of wall time | | |
 
-The whole run takes about @@CPU_TOTAL@@ minutes of CPU, over the 150 minutes it
+The whole run takes about 230 minutes of CPU, over the 150 minutes it
 must stay under, and the loop bench takes more than 30 minutes a corner. Both
 stand in the pending list.
 
@@ -193,7 +197,15 @@ A run that stops on its time step is repeated once with gear integration.
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
-@@LONG@@
+### Long transistor settle
+
+`make loop-long` was run once, on commit 4477bc9 at tt, and used 6506 s of
+CPU. After the 50 ps step (48.3 ps from the fitted run's settled error) the
+phase error of the whole transistor loop rose to 62.5 ps from settled seven
+cycles after the step, then fell by about 1 ps a cycle, to 14.1 ps 60 cycles
+after it (600 ns). It did not come within 5 ps in that time, and its tail had not
+settled, so the lock figure fitted to it reads 78 ps. The run was not
+lengthened, because a microsecond more would take about three hours of CPU.
 
 ## Development loop
 
