@@ -21,20 +21,23 @@ N_DIV = 4 * (RATIO_CODE + 4)
 T_REF = 1 / F_REF
 
 # open-loop runs on the regulator, filter and ring
-SEARCH_SETTLE = 8e-9
-SEARCH_STOP = 14e-9
+SEARCH_SETTLE = 5e-9
+SEARCH_STOP = 8e-9
 FIRST_SETTLE = 60e-9              # six bank-node time constants from the operating point
 WARM_SETTLE = 20e-9               # after a step of vc from a settled state
 MEASURE = 10e-9
 VC_STEP = 0.015
 FFX_PERTURB = 0.5e-6              # current into ffx for the ring's gain from vl
-OPEN_STEP = 2e-12
+# Trap's ring frequency depends on the step (0.028% lower at 5 ps than at 2 ps
+# at tt), so the open-loop runs take the transistor run's step.
+OPEN_STEP = 5e-12
 
 # settling run with the fitted ring
 SETTLE_STEP = 50e-12              # reference behind the feedback edges
 FIRST_FB = 3e-9
 SETTLE_TAUS = 4.0
 SETTLE_MAX_STEP = 100e-12
+FITTED_VL_STOP = 20e-9
 LOCK_CYCLES = 20
 
 # ten cycles on transistors
@@ -164,11 +167,21 @@ def filter_passives():
 def fitted_top(top):
     """Transistor phase detector, pump, filter and regulator around the fitted ring."""
     lines = [top.line(name) for name in ("xldo", "xlpf", "xpfd", "xcp")]
-    lines += ["Xvco vl vc fbclk vdd vss ring_divider_fit fnom={fnom} ndiv={ndiv} f0={f0} "
-              "vc0={vc0} vl0={vlnom} kvc={kvc} kvc2={kvc2} kvl={kvl} i0={i0} gvc={gvc} "
-              "gvl={gvl} cgate={cgate}",
-              "Rclk_tie clkout vss 1meg"]
+    lines += [fitted_ring_line(), "Rclk_tie clkout vss 1meg"]
     return top.text(lines)
+
+
+def fitted_open_top(top):
+    """Regulator and filter passives around the fitted ring, with C1 forced from outside."""
+    lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", fitted_ring_line(),
+             "Iffx_inject vss ffx {ffx_inject}", *filter_passives(), "Rclk_tie clkout vss 1meg"]
+    return top.text(lines)
+
+
+def fitted_ring_line():
+    return ("Xvco vl vc fbclk vdd vss ring_divider_fit fnom={fnom} ndiv={ndiv} f0={f0} "
+            "vc0={vc0} vl0={vlnom} kvc={kvc} kvc2={kvc2} kvl={kvl} i0={i0} gvc={gvc} "
+            "gvl={gvl} cgate={cgate}")
 
 
 def transistor_top(top):
@@ -302,14 +315,18 @@ class Loop:
             f"tran {OPEN_STEP:.4g} {stop:.6e} 0 {OPEN_STEP:.4g}", vectors, tstop=stop,
             snapshot=nets, params={"vc_force": vc, "ffx_inject": ffx_inject})
         t = columns["time"]
-        keep = t >= settle
         try:
             edges = measure.swing_edges(t, columns["v(xpll.ring)"], settle, 0.1)
             freq = measure.frequency(edges)
         except ValueError as error:
             raise spice.SimulationError(f"{name}: ring {error}") from None
-        result = {"vc": vc, "freq": freq, "vl": float(np.mean(columns["v(xpll.vl)"][keep])),
-                  "current": float(np.mean(columns["i(v.xpll.vring_meter)"][keep])), "state": last}
+
+        # Average over whole ring periods
+        span = (edges[0], edges[-1])
+        result = {"vc": vc, "freq": freq,
+                  "vl": measure.time_average(t, columns["v(xpll.vl)"], *span),
+                  "current": measure.time_average(t, columns["i(v.xpll.vring_meter)"], *span),
+                  "state": last}
         if dividers:
             half = self.corner.vdd / 2
             result["fb"] = measure.rising_edges(t, columns["v(fbclk)"], half)
@@ -390,9 +407,40 @@ class Loop:
         current = columns["imag(i(vvc_force))"]
         return float(np.mean(np.abs(current) / (2 * np.pi * columns["frequency"])))
 
+    def fitted_vl(self, band, fit, cgate):
+        """Regulator output with the fitted ring as its load, vc forced at the anchor.
+
+        The fitted ring's steady current and the ring's own edges load the
+        regulator differently, so the fitted ring takes its vl reference from
+        this run and the settling run starts where the transistor ring would
+        make 3.2 GHz.
+        """
+        # Start the regulator where the anchor run left it, because at ff its
+        # operating point does not converge from scratch
+        shared = ("xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0")
+        ic = {net: value for net, value in fit["state"].items()
+              if net in shared or net.startswith("xpll.xldo.")}
+        ic["xpll.xvco.dev"] = -F_TARGET / N_DIV * FIRST_FB
+        body = "\n".join([levels(band), "Vref refsrc 0 0", f"Xpll {PORTS} tomrel_pll",
+                          f"Vvc_force {OPEN_C1} 0 {{vc_force}}", initial(ic)])
+        params = self.fitted_params(fit, cgate, fit["vlnom"])
+        params.update({"vc_force": fit["vc0"], "ffx_inject": 0.0})
+        columns, _ = self.simulate("fitted_vl", fitted_open_top(self.top), body,
+                                   f"tran 10p {FITTED_VL_STOP:.4g} 0 {SETTLE_MAX_STEP:.4g}",
+                                   ["v(xpll.vl)"], tstop=FITTED_VL_STOP, params=params,
+                                   options=SETTLE_OPTIONS)
+        return measure.time_average(columns["time"], columns["v(xpll.vl)"], FITTED_VL_STOP / 2,
+                                    FITTED_VL_STOP)
+
+    @staticmethod
+    def fitted_params(fit, cgate, vl_reference):
+        params = {key: fit[key] for key in ("f0", "vc0", "kvc", "kvc2", "kvl", "i0", "gvc", "gvl")}
+        params.update({"vlnom": vl_reference, "fnom": F_TARGET, "ndiv": N_DIV, "cgate": cgate})
+        return params
+
     # Settling run
 
-    def settle(self, band, fit, cgate):
+    def settle(self, band, fit, cgate, vl_reference):
         corner = self.corner
         tau = R1 * corner.rspread * C1 * corner.cspread
         cycles = int(np.ceil(SETTLE_TAUS * tau / T_REF))
@@ -407,8 +455,7 @@ class Loop:
                           initial({"xpll.vc": fit["vc0"], FILTER_C1: fit["vc0"],
                                    "xpll.xvco.dev": -F_TARGET / N_DIV * FIRST_FB,
                                    **{node: corner.vdd for node in PFD_SET}})])
-        params = {key: fit[key] for key in ("f0", "vc0", "vlnom", "kvc", "kvc2", "kvl", "i0", "gvc", "gvl")}
-        params.update({"fnom": F_TARGET, "ndiv": N_DIV, "cgate": cgate})
+        params = self.fitted_params(fit, cgate, vl_reference)
         print(f"  settling run, {cycles} reference cycles", file=sys.stderr, flush=True)
         columns, last = self.simulate(
             "settle", fitted_top(self.top), body,
@@ -499,11 +546,14 @@ def settle_stages(loop):
     cgate = loop.gate_capacitance(band, fit["vc0"])
     loop.measure_reference_delay()
 
-    errors, settled, _ = loop.settle(band, fit, cgate)
+    vl_fitted = loop.fitted_vl(band, fit, cgate)
+    print(f"  regulator under the fitted ring: vl {vl_fitted:.5f} V, "
+          f"{(vl_fitted - fit['vlnom']) * 1e3:+.3f} mV from the ring's own", file=sys.stderr, flush=True)
+    errors, settled, _ = loop.settle(band, fit, cgate, vl_fitted)
     lock = measure.lock_error(errors, LOCK_CYCLES)
     loop.settled_error = measure.settled_value(errors)
     return {"vmid": vmid, "band": band, "f_band": f_band, "fit": fit, "cgate": cgate,
-            "errors": errors, "lock": lock, "settled": settled}
+            "vl_fitted": vl_fitted, "errors": errors, "lock": lock, "settled": settled}
 
 
 def main():
@@ -526,6 +576,7 @@ def main():
     print(f"kvl_ghz_per_v = {fit['kvl'] / 1e9:.4f}")
     print(f"ring_ma = {fit['i0'] * 1e3:.4f}")
     print(f"tuning_gate_ff = {stages['cgate'] * 1e15:.2f}")
+    print(f"fitted_vl_offset_mv = {(stages['vl_fitted'] - fit['vlnom']) * 1e3:.3f}")
     print(f"settle_step_ps = {(stages['errors'][0] - loop.settled_error) * 1e12:.2f}")
     print(f"settled_error_ps = {loop.settled_error * 1e12:.3f}")
     print(f"lock_error_ps = {stages['lock'] * 1e12:.3f}")
@@ -581,7 +632,9 @@ def main():
 
     # Judge the correction after the step against the last cycle before it
     baseline = errors[STEP_CYCLE - 1]
-    response = errors[STEP_CYCLE:] - baseline
+    response = measure.step_response(errors, STEP_CYCLE)
+    drift = np.polyfit(np.arange(STEP_CYCLE), errors[:STEP_CYCLE], 1)[0]
+    print(f"locked_drift_ps_per_cycle = {drift * 1e12:.3f}")
     charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"],
                                        ref_times[STEP_CYCLE:CHECK_CYCLES], T_REF)
     wrong, judged = measure.sign_errors(errors[STEP_CYCLE:CHECK_CYCLES], baseline, charges,

@@ -463,3 +463,30 @@ reference edge yet, ended with a time step too small 0.26 ns after that edge.
 The same deck ran through with gear integration and with a 2 ps maximum step
 (development runs of that deck). A loop-bench run that stops on its time step
 is now repeated once with gear.
+
+Preset trimmed at another time step
+-----------------------------------
+
+The open-loop fit and preset runs stepped at 2 ps and the ten transistor
+cycles at 5 ps. Trap integration runs the ring 0.028% slower at 5 ps than at
+2 ps (preset deck of the CI run of commit 803cdbb at tt, rerun at both
+steps), so the trimmed preset still left the transistor cycles drifting about
+4 ps a cycle at tt, and the regulator's output in the fit runs sat 0.3 mV
+above the settling run's at ff. That offset started the settling run at ff
+about 0.05% off lock, and the slow integral path took the whole run to pull
+it in (lock figure 5.36 ps in that CI run). The open-loop runs now take the
+transistor cycles' 5 ps step, their vl and ring current are averaged over
+whole ring periods by time rather than by sample, and a short run of the
+regulator with the fitted ring gives the fitted ring its vl reference. The
+lock figure at ff came to 3.08 ps (development run of the loop bench at ff).
+
+Looser tolerances for the settling run
+--------------------------------------
+
+A charge tolerance of 1e-17 in place of 1e-18 cut the settling run's time by
+a quarter on one deck (tt, 20 cycles) with the same edges within 0.01 ps, but
+the settling runs of the loop bench at tt and ff with the same setting stopped
+with a time step too small at the first feedback edge. Moving the first edge
+7 ns later, a trap damping factor (xmu 0.3 to 0.45) and a trtol of 3 did not
+make it hold, so the settling run keeps 1e-18. The same change in the whole
+transistor deck moved the first feedback edge by 1.5 ps and cost more time.

@@ -194,6 +194,22 @@ def sign_errors(errors, settled, charges, dead_band, minimum_judged=3):
     return int(np.count_nonzero(judged & (offset * charges >= 0))), int(np.count_nonzero(judged))
 
 
+def step_response(errors, step_cycle, minimum_before=3):
+    """Phase errors from the step on, less the course the cycles before it were on.
+
+    A residual frequency error makes the locked cycles drift in a straight
+    line, and that drift goes on under the step's response, so a line fitted
+    to the cycles before the step is carried forward and taken off.
+    """
+    errors = _errors(errors, step_cycle + 1)
+    if step_cycle < minimum_before:
+        raise ValueError(f"{step_cycle} cycles before the step, at least {minimum_before} needed")
+    before = np.arange(step_cycle)
+    slope, offset = np.polyfit(before, errors[:step_cycle], 1)
+    after = np.arange(step_cycle, errors.size)
+    return errors[step_cycle:] - (offset + slope * after)
+
+
 def agreement_pct(measured, predicted, step):
     """Largest gap between two phase-step responses, in percent of the step."""
     measured = _errors(measured, 2)
@@ -258,13 +274,13 @@ def spur_dbc(edge_times, f_ref, f_out, trend=0):
     return float(20 * np.log10(beta / 2))
 
 
-def power_mw(t, i_supply, vdd, t_from, t_to):
-    """Average power in mW delivered by a supply source over a window.
+def time_average(t, v, t_from, t_to):
+    """Mean of a waveform over a window, weighted by time, not by sample.
 
-    i_supply is the source current as ngspice reports it, negative while the
-    source delivers power.
+    The simulator crowds its points around edges, so a plain mean of the
+    samples leans toward the values there.
     """
-    t, current = _waveform(t, i_supply)
+    t, v = _waveform(t, v)
     if not (t[0] <= t_from < t_to <= t[-1]):
         raise ValueError(f"window {t_from:.4g} to {t_to:.4g} s is outside the data "
                          f"({t[0]:.4g} to {t[-1]:.4g} s)")
@@ -272,10 +288,18 @@ def power_mw(t, i_supply, vdd, t_from, t_to):
     # Integrate over the window with its ends interpolated
     inner = (t > t_from) & (t < t_to)
     times = np.concatenate([[t_from], t[inner], [t_to]])
-    values = np.concatenate([[np.interp(t_from, t, current)], current[inner],
-                             [np.interp(t_to, t, current)]])
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    power = -vdd * charge / (t_to - t_from) * 1e3
+    values = np.concatenate([[np.interp(t_from, t, v)], v[inner], [np.interp(t_to, t, v)]])
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_to - t_from))
+
+
+def power_mw(t, i_supply, vdd, t_from, t_to):
+    """Average power in mW delivered by a supply source over a window.
+
+    i_supply is the source current as ngspice reports it, negative while the
+    source delivers power.
+    """
+    power = -vdd * time_average(t, i_supply, t_from, t_to) * 1e3
     if power < 0:
         raise ValueError("supply absorbs power: check the current's sign")
     return float(power)

@@ -278,6 +278,28 @@ def test_sign_errors_skip_the_dead_band_and_refuse_too_few():
         measure.sign_errors(errors, np.nan, charges, 1e-12)
 
 
+@pytest.mark.parametrize("drift", [0.0, 1.4e-12, -4e-12])
+def test_step_response_removes_the_drift_before_the_step(drift):
+    cycles = np.arange(11)
+    response = 50e-12 * np.exp(-np.arange(6) / 4.0)
+    errors = -10e-12 + drift * cycles + np.r_[np.zeros(5), response]
+    assert measure.step_response(errors, 5) == pytest.approx(response, abs=1e-18)
+
+
+def test_step_response_of_a_step_against_its_sign():
+    errors = np.r_[np.full(5, 2e-12), np.full(4, -48e-12)]
+    assert measure.step_response(errors, 5) == pytest.approx(np.full(4, -50e-12), abs=1e-18)
+
+
+def test_step_response_needs_cycles_on_both_sides():
+    with pytest.raises(ValueError):
+        measure.step_response(np.zeros(3), 2)
+    with pytest.raises(ValueError):
+        measure.step_response(np.zeros(5), 5)
+    with pytest.raises(ValueError):
+        measure.step_response(np.r_[np.zeros(8), np.nan], 5)
+
+
 def test_agreement_in_both_orders():
     measured = np.array([4.0, 3.5, 3.0, 2.4]) * 1e-12
     predicted = np.array([4.0, 3.3, 2.8, 2.4]) * 1e-12
@@ -311,6 +333,40 @@ def test_settle_time_of_settled_and_unsettled_records():
 
 
 # Power
+
+def test_time_average_weights_crowded_samples_by_time():
+    # Square wave, 0.2 V for 30% of the period and 0.7 V for the rest, with
+    # ten times the samples in the low part, as a simulator crowds an edge
+    period = 1e-9
+    low = np.linspace(0, 0.3 * period, 301)[:-1]
+    high = np.linspace(0.3 * period, period, 71)[:-1]
+    one = np.concatenate([low, high])
+    t = np.concatenate([one + k * period for k in range(5)] + [[5 * period]])
+    v = np.where(np.mod(t, period) < 0.3 * period, 0.2, 0.7)
+    average = measure.time_average(t, v, 0.0, 5 * period)
+    assert average == pytest.approx(0.3 * 0.2 + 0.7 * 0.7, abs=3e-3)
+    assert np.mean(v) < 0.4
+
+
+def test_time_average_of_a_ramp_between_samples():
+    t = np.linspace(0, 10e-9, 11)
+    v = 2.0 * t / 10e-9
+    assert measure.time_average(t, v, 2.5e-9, 7.5e-9) == pytest.approx(1.0, rel=1e-12)
+    assert measure.time_average(t, v, 0.0, 5e-9) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_time_average_rejects_bad_input():
+    t = np.linspace(0, 10e-9, 11)
+    v = np.ones_like(t)
+    with pytest.raises(ValueError):
+        measure.time_average(t, v, 9e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.time_average(t, v, 0.0, 11e-9)
+    with pytest.raises(ValueError):
+        measure.time_average(t, v[:-1], 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        measure.time_average(t, np.r_[v[:-1], np.nan], 0.0, 5e-9)
+
 
 def test_power_of_known_current():
     t = np.linspace(0.0, 100e-9, 2001)
