@@ -490,3 +490,15 @@ with a time step too small at the first feedback edge. Moving the first edge
 7 ns later, a trap damping factor (xmu 0.3 to 0.45) and a trtol of 3 did not
 make it hold, so the settling run keeps 1e-18. The same change in the whole
 transistor deck moved the first feedback edge by 1.5 ps and cost more time.
+
+Agreement read through the locked drift
+---------------------------------------
+
+model_agreement missed at tt (48.9%) and ff (132.8%) in the CI run of commit
+803cdbb and the signoff sim of 7aaf028, because the step response was taken
+against the last locked cycle while the locked cycles drifted by 4 ps a
+cycle at tt and more at ff, and that drift went on under the response. The
+step response is now the phase errors after the step less a line fitted to the
+five locked cycles and carried forward. On the transistor cycles of the
+development run at ff (drift 1.4 ps a cycle after the step-size fix above) this
+reads 4.2% where the last-cycle baseline read 20.7%.
