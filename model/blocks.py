@@ -37,6 +37,19 @@ STEP_SETTLE = 1.5e-9
 STEP_SPAN = 40e-9
 STEP_WINDOW = 4e-9
 
+# Band table runs. The ring runs within 0.3 ns of its kick, and reading from
+# 0.4 ns instead of 1 ns moves a band by at most 0.06% (tt and ss, bands 0 and
+# 63), where the search margin is a few percent. Each run is sized from its own
+# band's estimate at 50 points a cycle, with an 8 ps cap in place of the 4 ps of
+# the gain runs, which costs at most 0.08% more in the slowest bands. Steps
+# above 11 ps stopped some runs with "timestep too small".
+BAND_SETTLE = 0.4e-9
+BAND_CYCLES = 3.5
+BAND_SPREAD = 0.05
+BAND_MAX_STEP = 8e-12
+EDGE_SPAN = {VC_FAST: (1.0, 1.12), VC_SLOW: (0.88, 1.0)}
+EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
 # Filter elements, read from the filter block with their corner spread
 FILTER = {"r1": "R1", "c1": "C1", "c2": "C2", "chf": "Chf", "rhf": "Rhf"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -208,6 +221,17 @@ def _ring_body(corner, code, vc, ffx_step=None):
     return _body(corner, "ring", lines)
 
 
+def band_estimates(first, last, count=64):
+    """Frequency of every band from the two ends of the table.
+
+    The bank adds the same capacitance for each step of the code, so the period
+    grows linearly with it.
+    """
+    if not (first > last > 0):
+        raise ValueError(f"band 0 at {first:.4g} Hz is not faster than the last at {last:.4g} Hz")
+    return [1 / (1 / first + (1 / last - 1 / first) * code / (count - 1)) for code in range(count)]
+
+
 def _estimate(code):
     scale = 1 + BAND_SLOPE * code
     return F_CODE0_HIGH / scale, F_CODE0_LOW / scale
@@ -223,72 +247,159 @@ class RingSession:
         self.runs = []
         self.columns = []
 
-    def add(self, code, vc, *, cycles=CYCLES, ffx_amps=0.0, temp=None, f_guess=None):
+    def add(self, code, vc, *, cycles=CYCLES, ffx_amps=0.0, temp=None, f_guess=None,
+            span=None, settle=SETTLE, max_step=MAX_STEP):
         high, low = _estimate(code)
         if f_guess:
             high, low = 1.3 * f_guess, 0.75 * f_guess
-        step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
-        stop = SETTLE + cycles / low
+        if span:
+            low, high = span
+        step = 1 / (POINTS_PER_CYCLE * high)
+        if max_step:
+            step = min(step, max_step)
+        stop = settle + cycles / low
         lines = _band_alters(self.corner, code) + [f"alter Vvc dc={vc:.6g}",
                                                    f"alter Iffx dc={ffx_amps:.6g}"]
         if temp is not None:
             lines.append(f"option temp={temp:g}")
-        self.runs.append((lines, float(f"{step:.3g}"), float(f"{stop:.4g}")))
+        self.runs.append((lines, float(f"{step:.3g}"), float(f"{stop:.4g}"), settle))
         return len(self.runs) - 1
 
-    def run(self):
+    def _session(self, name, runs):
+        """Run some of the transients in one ngspice; the columns of those that finished."""
         vectors = ["v(ring)", "v(vl)"]
+        files = [self.corner.workdir / f"{name}_{index}.dat" for index in range(len(runs))]
         lines = []
-        for index, (levels, step, stop) in enumerate(self.runs):
+        for index, (levels, step, stop, _) in enumerate(runs):
+            files[index].unlink(missing_ok=True)
             lines += levels
             lines.append(f"tran {step:.3g} {stop:.4g} 0 {step:.3g}")
-            if index < len(self.runs) - 1:
-                lines.append(f"wrdata {self.name}_{index}.dat " + " ".join(vectors))
+            lines.append(f"wrdata {files[index].name} " + " ".join(vectors))
+            if index < len(runs) - 1:
                 lines.append("destroy all")
         pre = ["save " + " ".join(vectors)] + _offsets(self.corner, self.body)
         text = spice.deck(self.corner, f"Model bench, {self.name}", self.body)
-        print(f"  {len(self.runs)} ring runs in one session", file=sys.stderr, flush=True)
-        last = spice.run(text, self.name, self.corner.workdir, vectors=vectors,
-                         analysis="\n".join(lines), tstop=self.runs[-1][2], pre=pre)
+        print(f"  {len(runs)} ring runs in one session", file=sys.stderr, flush=True)
+        error = None
+        try:
+            spice.run(text, name, self.corner.workdir, vectors=vectors,
+                      analysis="\n".join(lines), tstop=runs[-1][2], pre=pre)
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower():
+                raise
+            error = failure
+        # ngspice goes on after a run that stopped, so keep only the runs up to it
+        done = []
+        for path, (_, _, stop, _) in zip(files, runs):
+            if not path.is_file():
+                break
+            data = spice.read_columns(path)
+            if data["time"][-1] < stop * (1 - 1e-6):
+                break
+
+            # Drop a point written twice, as ngspice can at the stop time
+            keep = np.concatenate(([True], np.diff(data["time"]) > 0))
+            done.append({key: values[keep] for key, values in data.items()})
+        return done, error
+
+    def run(self):
+        """Every transient's ring frequency and mean vl after its settle.
+
+        A run that stops on its time step is repeated once at half the step in
+        a new ngspice, with the runs after it, because the same run passes
+        there. Every other run keeps its own step.
+        """
+        runs = list(self.runs)
+        columns, repeated = [], set()
+        while len(columns) < len(runs):
+            first = len(columns)
+            name = self.name if first == 0 else f"{self.name}_from{first}"
+            done, error = self._session(name, runs[first:])
+            columns += done
+            if error is None:
+                break
+            index = len(columns)
+            if index in repeated or index >= len(runs):
+                raise error
+            repeated.add(index)
+            levels, step, stop, settle = runs[index]
+            runs[index] = (levels, step / 2, stop, settle)
+            print(f"  {self.name} run {index} stopped on its time step, repeated at "
+                  f"{step / 2:.3g} s", file=sys.stderr, flush=True)
+        if len(columns) != len(runs):
+            raise spice.SimulationError(f"{self.name}: {len(columns)} of {len(runs)} runs written")
+
         results = []
-        for index, (_, step, stop) in enumerate(self.runs):
-            if index < len(self.runs) - 1:
-                columns = spice.read_columns(self.corner.workdir / f"{self.name}_{index}.dat")
-            else:
-                columns = last
-            time = columns["time"]
+        for index, ((_, step, stop, settle), data) in enumerate(zip(runs, columns)):
+            time = data["time"]
             if time[-1] < stop * (1 - 1e-6):
                 raise spice.SimulationError(f"{self.name} run {index} stopped at {time[-1]:.4g} s")
             try:
-                edges = measure.swing_edges(time, columns["v(ring)"], SETTLE, 0.1)
+                edges = measure.swing_edges(time, data["v(ring)"], settle, 0.1)
                 frequency = measure.average_frequency(edges)
             except ValueError as error:
                 raise spice.SimulationError(f"{self.name} run {index}: ring {error}") from None
             if frequency * step > 1 / 40:
                 raise spice.SimulationError(f"{self.name} run {index}: too few points a cycle")
-            vl = float(np.mean(columns["v(vl)"][time >= SETTLE]))
+            vl = float(np.mean(data["v(vl)"][time >= settle]))
             results.append((frequency, vl))
-            self.columns.append(columns)
+            self.columns.append(data)
         return results
 
 
 def band_table(corner, mid):
     """Every band at vmid and at both window edges, code 0 first.
 
-    The vmid runs are sized from a rough estimate; the edge runs from the
-    vmid figure of their band, which keeps them short.
+    Both ends of the table, read first, size the vmid runs. The edges are run
+    in every eighth band and the last, each sized from its vmid figure; every
+    other band takes its vmid figure times the edge-to-vmid ratio interpolated
+    between its neighbours. That ratio changes by 0.2% across all 64 bands, and
+    the interpolation from every eighth band gives a complete table within
+    0.03% (tt, ss and ff).
     """
+    session = RingSession(corner, "model_bands_ends")
+    for code in (0, 63):
+        session.add(code, mid, cycles=BAND_CYCLES, settle=BAND_SETTLE)
+    estimate = band_estimates(*(frequency for frequency, _ in session.run()))
+
+    # Read both ends again with the others, so every band is read alike
     session = RingSession(corner, "model_bands_mid")
     for code in range(64):
-        session.add(code, mid)
+        session.add(code, mid, cycles=BAND_CYCLES, settle=BAND_SETTLE, max_step=BAND_MAX_STEP,
+                    span=((1 - BAND_SPREAD) * estimate[code], (1 + BAND_SPREAD) * estimate[code]))
     band_mid = [frequency for frequency, _ in session.run()]
 
     session = RingSession(corner, "model_bands_edges")
     for vc in (VC_FAST, VC_SLOW):
-        for code in range(64):
-            session.add(code, vc, f_guess=band_mid[code])
+        low, high = EDGE_SPAN[vc]
+        for code in EDGE_CODES:
+            session.add(code, vc, cycles=BAND_CYCLES, settle=BAND_SETTLE, max_step=BAND_MAX_STEP,
+                        span=(low * band_mid[code], high * band_mid[code]))
     edges = [frequency for frequency, _ in session.run()]
-    return band_mid, edges[:64], edges[64:]
+    count = len(EDGE_CODES)
+    return (band_mid, edge_table(band_mid, EDGE_CODES, edges[:count]),
+            edge_table(band_mid, EDGE_CODES, edges[count:]))
+
+
+def edge_table(band_mid, codes, edges):
+    """Every band's frequency at a window edge from the bands run there.
+
+    The edge-to-vmid ratio is interpolated linearly in the code between the
+    bands run; those bands keep their own figure.
+    """
+    band_mid = np.asarray(band_mid, dtype=float)
+    codes = np.asarray(codes)
+    edges = np.asarray(edges, dtype=float)
+    if codes.shape != edges.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise ValueError("edge bands must be increasing and match their figures")
+    if codes[0] != 0 or codes[-1] != band_mid.size - 1:
+        raise ValueError("edge bands must include both ends of the table")
+    if not (np.all(np.isfinite(edges)) and np.all(edges > 0) and np.all(np.isfinite(band_mid))):
+        raise ValueError("edge or vmid figures are garbled")
+    ratio = np.interp(np.arange(band_mid.size), codes, edges / band_mid[codes])
+    table = band_mid * ratio
+    table[codes] = edges
+    return [float(value) for value in table]
 
 
 def nearest_band(frequencies, target=F_TARGET):
@@ -335,7 +446,9 @@ def ring_gain(corner, code, mid, f_band):
     # Step ffx after STEP_CYCLES, then follow the gain as the bias catches up
     step_at = SETTLE + STEP_CYCLES / f_band
     session = RingSession(corner, "model_gain_step", ffx_step=(FFX_STEP, step_at))
-    session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band)
+    # End the run with the last window
+    session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band,
+                span=(f_band, 1.3 * f_band))
     session.run()
     columns = session.columns[0]
     f_before, vl_before = window_frequency(columns, SETTLE, step_at)

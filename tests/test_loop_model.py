@@ -369,3 +369,98 @@ def test_bias_pole_fit_refuses_a_gain_above_dc_or_falling_away():
         blocks.bias_pole(times[:2], np.array([4e9, 5e9]), 8.6e9)
     with pytest.raises(ValueError):
         blocks.bias_pole(times, np.full(times.size, np.nan), 8.6e9)
+
+
+def test_band_estimates_keep_the_period_linear_in_the_code():
+    estimate = blocks.band_estimates(4.8e9, 1.5e9)
+    assert len(estimate) == 64
+    assert estimate[0] == pytest.approx(4.8e9)
+    assert estimate[63] == pytest.approx(1.5e9)
+    assert 1 / estimate[21] == pytest.approx(1 / 4.8e9 + (1 / 1.5e9 - 1 / 4.8e9) / 3)
+    assert all(a > b for a, b in zip(estimate, estimate[1:]))
+
+
+def test_band_estimates_refuse_swapped_or_garbled_ends():
+    with pytest.raises(ValueError):
+        blocks.band_estimates(1.5e9, 4.8e9)
+    with pytest.raises(ValueError):
+        blocks.band_estimates(4.8e9, 0.0)
+    with pytest.raises(ValueError):
+        blocks.band_estimates(float("nan"), 1.5e9)
+
+
+def test_edge_table_interpolates_the_ratio_between_the_bands_run():
+    band_mid = np.array(blocks.band_estimates(4.8e9, 1.5e9))
+    codes = np.array(blocks.EDGE_CODES)
+    ratio = 1.06 + 0.002 * np.arange(64) / 63
+    edges = band_mid[codes] * ratio[codes]
+    table = blocks.edge_table(band_mid, codes, edges)
+    assert table == pytest.approx(list(band_mid * ratio), rel=1e-12)
+
+    # A band run keeps its own figure and moves only the bands beside it
+    edges[4] *= 2
+    table = np.array(blocks.edge_table(band_mid, codes, edges))
+    assert table[32] == pytest.approx(2 * band_mid[32] * ratio[32])
+    assert table[28] / band_mid[28] == pytest.approx(0.5 * (ratio[24] + 2 * ratio[32]), rel=1e-9)
+    assert table[16] == pytest.approx(band_mid[16] * ratio[16])
+    assert table[47] == pytest.approx(band_mid[47] * ratio[47])
+
+
+def test_edge_table_refuses_missing_ends_or_garbled_figures():
+    band_mid = blocks.band_estimates(4.8e9, 1.5e9)
+    with pytest.raises(ValueError):
+        blocks.edge_table(band_mid, [8, 63], [3e9, 1.6e9])
+    with pytest.raises(ValueError):
+        blocks.edge_table(band_mid, [0, 32], [5e9, 2.2e9])
+    with pytest.raises(ValueError):
+        blocks.edge_table(band_mid, [0, 63], [5e9])
+    with pytest.raises(ValueError):
+        blocks.edge_table(band_mid, [63, 0], [1.6e9, 5e9])
+    with pytest.raises(ValueError):
+        blocks.edge_table(band_mid, [0, 63], [5e9, float("nan")])
+
+
+def ring_columns(frequency, stop, step):
+    time = np.arange(0.0, stop + step / 2, step)
+    return {"time": time, "v(ring)": 0.3 + 0.25 * np.sin(2 * np.pi * frequency * time),
+            "v(vl)": np.full(time.size, 0.55)}
+
+
+def fake_session(failures, any_step=False):
+    """A ring session whose runs are sine waves, stopping on their step where failures says."""
+    session = object.__new__(blocks.RingSession)
+    session.name = "fake"
+    session.columns = []
+    session.runs = [([], 4e-12, 2e-9, 0.4e-9) for _ in range(5)]
+    frequencies = [4e9, 3.5e9, 3e9, 2.5e9, 2e9]
+    calls = []
+
+    def run_some(name, runs):
+        first = len(session.runs) - len(runs)
+        calls.append((first, [step for _, step, _, _ in runs]))
+        done = []
+        for offset, (_, step, stop, _) in enumerate(runs):
+            if failures.get(first + offset, 0) > 0 and (any_step or step == 4e-12):
+                failures[first + offset] -= 1
+                return done, blocks.spice.SimulationError("ngspice fake failed: timestep too small")
+            done.append(ring_columns(frequencies[first + offset], stop, step))
+        return done, None
+
+    session._session = run_some
+    return session, frequencies, calls
+
+
+def test_ring_session_repeats_a_run_that_stopped_on_its_step():
+    session, frequencies, calls = fake_session({2: 1})
+    results = session.run()
+    assert [f for f, _ in results] == pytest.approx(frequencies, rel=1e-3)
+    assert calls[0][0] == 0 and calls[1][0] == 2
+    assert calls[1][1] == [2e-12, 4e-12, 4e-12]
+    assert session.runs[2][1] == 4e-12
+
+
+def test_ring_session_fails_when_a_run_stops_twice():
+    session, _, calls = fake_session({3: 2}, any_step=True)
+    with pytest.raises(blocks.spice.SimulationError, match="timestep too small"):
+        session.run()
+    assert [first for first, _ in calls] == [0, 3]
