@@ -40,13 +40,13 @@ STEP_WINDOW = 4e-9
 # Band table runs. The ring runs within 0.3 ns of its kick, and reading from
 # 0.4 ns instead of 1 ns moves a band by at most 0.06% (tt and ss, bands 0 and
 # 63), where the search margin is a few percent. Each run is sized from its own
-# band's estimate at 50 points a cycle, with an 8 ps cap in place of the 4 ps of
+# band's estimate at 50 points a cycle, with a 6 ps cap in place of the 4 ps of
 # the gain runs, which costs at most 0.08% more in the slowest bands. Steps
-# above 11 ps stopped some runs with "timestep too small".
+# from 7.3 ps at ff and 11 ps at tt stopped some runs with "timestep too small".
 BAND_SETTLE = 0.4e-9
-BAND_CYCLES = 3.5
+BAND_CYCLES = 3.0
 BAND_SPREAD = 0.05
-BAND_MAX_STEP = 8e-12
+BAND_MAX_STEP = 6e-12
 EDGE_SPAN = {VC_FAST: (1.0, 1.12), VC_SLOW: (0.88, 1.0)}
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
@@ -266,7 +266,7 @@ class RingSession:
         return len(self.runs) - 1
 
     def _session(self, name, runs):
-        """Run some of the transients in one ngspice; the columns of those that finished."""
+        """Run transients in one ngspice; the columns of each, or None where it stopped short."""
         vectors = ["v(ring)", "v(vl)"]
         files = [self.corner.workdir / f"{name}_{index}.dat" for index in range(len(runs))]
         lines = []
@@ -288,14 +288,17 @@ class RingSession:
             if "timestep too small" not in str(failure).lower():
                 raise
             error = failure
-        # ngspice goes on after a run that stopped, so keep only the runs up to it
+
+        # ngspice goes on after a run that stopped, so judge every run by its own data
         done = []
         for path, (_, _, stop, _) in zip(files, runs):
-            if not path.is_file():
-                break
-            data = spice.read_columns(path)
-            if data["time"][-1] < stop * (1 - 1e-6):
-                break
+            try:
+                data = spice.read_columns(path)
+            except spice.SimulationError:
+                data = None
+            if data is None or data["time"][-1] < stop * (1 - 1e-6):
+                done.append(None)
+                continue
 
             # Drop a point written twice, as ngspice can at the stop time
             keep = np.concatenate(([True], np.diff(data["time"]) > 0))
@@ -306,28 +309,32 @@ class RingSession:
         """Every transient's ring frequency and mean vl after its settle.
 
         A run that stops on its time step is repeated once at half the step in
-        a new ngspice, with the runs after it, because the same run passes
-        there. Every other run keeps its own step.
+        a new ngspice, where the same run passes. Every other run keeps its data
+        and its own step.
         """
         runs = list(self.runs)
-        columns, repeated = [], set()
-        while len(columns) < len(runs):
-            first = len(columns)
-            name = self.name if first == 0 else f"{self.name}_from{first}"
-            done, error = self._session(name, runs[first:])
-            columns += done
-            if error is None:
+        columns = [None] * len(runs)
+        repeated = set()
+        name = self.name
+        while True:
+            pending = [index for index, data in enumerate(columns) if data is None]
+            done, error = self._session(name, [runs[index] for index in pending])
+            for index, data in zip(pending, done):
+                columns[index] = data
+            missing = [index for index in pending if columns[index] is None]
+            if not missing:
                 break
-            index = len(columns)
-            if index in repeated or index >= len(runs):
+            if error is None:
+                raise spice.SimulationError(f"{self.name}: runs {missing} ended before their stop")
+            if repeated.intersection(missing):
                 raise error
-            repeated.add(index)
-            levels, step, stop, settle = runs[index]
-            runs[index] = (levels, step / 2, stop, settle)
-            print(f"  {self.name} run {index} stopped on its time step, repeated at "
-                  f"{step / 2:.3g} s", file=sys.stderr, flush=True)
-        if len(columns) != len(runs):
-            raise spice.SimulationError(f"{self.name}: {len(columns)} of {len(runs)} runs written")
+            for index in missing:
+                levels, step, stop, settle = runs[index]
+                runs[index] = (levels, step / 2, stop, settle)
+                print(f"  {self.name} run {index} stopped on its time step, repeated at "
+                      f"{step / 2:.3g} s", file=sys.stderr, flush=True)
+            repeated.update(missing)
+            name = f"{self.name}_repeat{len(repeated)}"
 
         results = []
         for index, ((_, step, stop, settle), data) in enumerate(zip(runs, columns)):

@@ -427,24 +427,29 @@ def ring_columns(frequency, stop, step):
 
 
 def fake_session(failures, any_step=False):
-    """A ring session whose runs are sine waves, stopping on their step where failures says."""
+    """A ring session whose runs are sine waves, stopping on their step where failures says.
+
+    As in ngspice, the runs after one that stopped still go on.
+    """
     session = object.__new__(blocks.RingSession)
     session.name = "fake"
     session.columns = []
-    session.runs = [([], 4e-12, 2e-9, 0.4e-9) for _ in range(5)]
+    session.runs = [([f"* run {index}"], 4e-12, 2e-9, 0.4e-9) for index in range(5)]
     frequencies = [4e9, 3.5e9, 3e9, 2.5e9, 2e9]
     calls = []
 
     def run_some(name, runs):
-        first = len(session.runs) - len(runs)
-        calls.append((first, [step for _, step, _, _ in runs]))
-        done = []
-        for offset, (_, step, stop, _) in enumerate(runs):
-            if failures.get(first + offset, 0) > 0 and (any_step or step == 4e-12):
-                failures[first + offset] -= 1
-                return done, blocks.spice.SimulationError("ngspice fake failed: timestep too small")
-            done.append(ring_columns(frequencies[first + offset], stop, step))
-        return done, None
+        indices = [int(levels[0].split()[-1]) for levels, _, _, _ in runs]
+        calls.append((indices, [step for _, step, _, _ in runs]))
+        done, error = [], None
+        for index, (_, step, stop, _) in zip(indices, runs):
+            if failures.get(index, 0) > 0 and (any_step or step == 4e-12):
+                failures[index] -= 1
+                error = blocks.spice.SimulationError("ngspice fake failed: timestep too small")
+                done.append(None)
+            else:
+                done.append(ring_columns(frequencies[index], stop, step))
+        return done, error
 
     session._session = run_some
     return session, frequencies, calls
@@ -454,8 +459,8 @@ def test_ring_session_repeats_a_run_that_stopped_on_its_step():
     session, frequencies, calls = fake_session({2: 1})
     results = session.run()
     assert [f for f, _ in results] == pytest.approx(frequencies, rel=1e-3)
-    assert calls[0][0] == 0 and calls[1][0] == 2
-    assert calls[1][1] == [2e-12, 4e-12, 4e-12]
+    assert [indices for indices, _ in calls] == [[0, 1, 2, 3, 4], [2]]
+    assert calls[1][1] == [2e-12]
     assert session.runs[2][1] == 4e-12
 
 
@@ -463,4 +468,56 @@ def test_ring_session_fails_when_a_run_stops_twice():
     session, _, calls = fake_session({3: 2}, any_step=True)
     with pytest.raises(blocks.spice.SimulationError, match="timestep too small"):
         session.run()
-    assert [first for first, _ in calls] == [0, 3]
+    assert [indices for indices, _ in calls] == [[0, 1, 2, 3, 4], [3]]
+
+
+def test_ring_session_fails_when_a_run_ends_short_without_a_message():
+    session, _, _ = fake_session({})
+    inner = session._session
+
+    def short(name, runs):
+        done, _ = inner(name, runs)
+        return [None] + done[1:], None
+
+    session._session = short
+    with pytest.raises(blocks.spice.SimulationError, match="before their stop"):
+        session.run()
+
+
+def test_ring_session_keeps_the_runs_that_finished_and_drops_a_doubled_point(tmp_path, monkeypatch):
+    session = object.__new__(blocks.RingSession)
+    session.name = "fake"
+    session.corner = SimpleNamespace(workdir=tmp_path)
+    session.body = ""
+    runs = [([], 4e-12, 2e-9, 0.4e-9), ([], 4e-12, 2e-9, 0.4e-9), ([], 4e-12, 2e-9, 0.4e-9)]
+
+    def write(path, stop):
+        data = ring_columns(3e9, stop, 4e-12)
+        rows = np.column_stack([data["time"], data["v(ring)"], data["v(vl)"]])
+        rows = np.vstack([rows, rows[-1]])
+        np.savetxt(path, rows, header="time v(ring) v(vl)", comments="")
+
+    def fake_run(text, name, folder, **options):
+        files = [line.split()[1] for line in options["analysis"].splitlines() if line.startswith("wrdata")]
+        assert len(files) == 3
+        write(folder / files[0], 2e-9)
+        write(folder / files[1], 1.2e-9)
+        write(folder / files[2], 2e-9)
+        raise blocks.spice.SimulationError("ngspice fake failed: Timestep too small; time = 1.2e-9")
+
+    monkeypatch.setattr(blocks, "_offsets", lambda corner, body: [])
+    monkeypatch.setattr(blocks.spice, "deck", lambda *args, **options: "")
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    done, error = session._session("fake", runs)
+    assert error is not None and len(done) == 3 and done[1] is None
+    for data in (done[0], done[2]):
+        assert np.all(np.diff(data["time"]) > 0)
+        assert data["time"][-1] == pytest.approx(2e-9)
+
+    # Any other ngspice failure is not repeated
+    def broken(text, name, folder, **options):
+        raise blocks.spice.SimulationError("ngspice fake failed: singular matrix")
+
+    monkeypatch.setattr(blocks.spice, "run", broken)
+    with pytest.raises(blocks.spice.SimulationError, match="singular"):
+        session._session("fake", runs)
