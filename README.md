@@ -136,7 +136,7 @@ which inflates each by up to about half against an idle core.
 | ring | 869 s | 766 s | 1455 s |
 | cp | 46 s | 45 s | 46 s |
 | ff | 437 s | 413 s | 501 s |
-| model | 621 s | 570 s | 556 s |
+| model (`signoff sim` of this bench alone, commit 0c37ebc) | 272 s | 267 s | 255 s |
 | loop | 2165 s | 2109 s | 3002 s |
 | logic (no corner) | 108 s | | |
 | faults (pump slip at three corners, logic slip) | 114 s of wall time | | |
