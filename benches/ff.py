@@ -16,16 +16,27 @@ VC_START = 0.325
 INJECT_AMPS = 0.35e-6
 INJECT_OHMS = 1e6
 F_TARGET = 3.2e9
-SEARCH_STOP = 12e-9
-SEARCH_SETTLED = 6e-9
 STEP = 6e-12
-SETTLE = 30e-9
 
-# Ripple tones into the filter, each near 0.5 mV on vc. The record holds whole
-# periods of every tone, and tones two record bins apart do not leak into each
-# other's Hann-weighted fit.
+# The search runs read the ring from 2.5 to 5 ns, which puts every band about
+# 0.1% below its 6 to 12 ns figure. That shifts each band alike, so the
+# nearest band is the same unless two lie within that of the target.
+SEARCH_STOP = 5e-9
+SEARCH_SETTLED = 2.5e-9
+
+# Ripple tones into the filter, each near 0.5 mV on vc, fitted together after
+# SETTLE. Only tt's row asks for the tones beside 100 MHz, so the other
+# corners inject 100 MHz alone over a shorter record.
+SETTLE = 10e-9
 RIPPLE_TONES = (50e6, 70e6, 100e6, 140e6, 200e6)
-RIPPLE_RECORD = 100e-9
+RIPPLE_RECORD = 50e-9
+SINGLE_TONE = (F_REF,)
+SINGLE_RECORD = 30e-9
+
+# Baseline of the ripple fit. A line leaves the slow settling of vc and the
+# high-pass path in the 50 and 70 MHz tones of a 50 ns record, by up to
+# 0.7 dB, where a cubic leaves under 0.1 dB.
+BASELINE_DEGREE = 3
 
 # Tones into ffx for the regulator's closed-loop response, about 0.7 mV each
 # there, through a small capacitor so that ffx keeps its DC and impedance.
@@ -33,14 +44,17 @@ REGULATOR_TONES = tuple(f * 1e6 for f in (100, 200, 300, 400, 500, 600, 800, 100
                                           1200, 1500, 2000))
 REGULATOR_VOLTS = 3e-3
 REGULATOR_CAP = 0.1e-12
-REGULATOR_SETTLE = 16e-9
+REGULATOR_SETTLE = 12e-9
 REGULATOR_RECORD = 20e-9
 REGULATOR_STEP = 5e-12
 SENSE_POLE = 400e6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
+
+# vc still drifts after the fall at ss, so the rise waits 40 ns. The largest
+# move comes within 2 ns of the rise, and the run ends 10 ns after it.
 TOGGLE_FALL = 30e-9
-TOGGLE_RISE = 80e-9
-TOGGLE_STOP = 130e-9
+TOGGLE_RISE = 70e-9
+TOGGLE_STOP = 80e-9
 SMOOTH = 1e-9
 
 
@@ -78,14 +92,22 @@ def tone_sources(name, node, tones, amplitudes, dc=0.0):
     return "\n".join(lines)
 
 
-def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False):
+def ripple_plan(corner):
+    """Ripple tones and record length of the ripple runs at a corner."""
+    if corner.name == "tt":
+        return RIPPLE_TONES, RIPPLE_RECORD
+    return SINGLE_TONE, SINGLE_RECORD
+
+
+def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False,
+         tones=RIPPLE_TONES):
     """Regulator, filter and ring with the ring current metered and sensed."""
     band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
 
     # Scale each ripple tone with frequency, since C2 and C_HF set vc's impedance
     amplitudes = [INJECT_AMPS * INJECT_OHMS * (f / F_REF if inject else 0.0) / 2
-                  for f in RIPPLE_TONES]
-    ripple = tone_sources("inj", "inj", RIPPLE_TONES, amplitudes, dc=vc)
+                  for f in tones]
+    ripple = tone_sources("inj", "inj", tones, amplitudes, dc=vc)
     probe = ""
     if regulator:
         probe = (tone_sources("reg", "reg", REGULATOR_TONES, [REGULATOR_VOLTS] * len(REGULATOR_TONES))
@@ -149,6 +171,62 @@ def transient(corner, mode, inject, stop, alters, code, name=None, step=STEP, **
                      vectors=["v(s3)", "v(vc)", "v(vl)", "v(ring)", "v(ffx)", "v(xldo.inp)"],
                      analysis=f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      tstop=stop, pre=alters)
+
+
+def tone_phasors(t, x, frequencies, record, degree=BASELINE_DEGREE):
+    """Complex amplitudes of known tones fitted together over the last record of a run.
+
+    The tones and a polynomial baseline are fitted by least squares, with the
+    inner products taken by the trapezoid rule under a Hann taper, as in
+    tone.fit. Fitting the tones together removes their leakage into each
+    other, so the record needs to hold only two periods of the lowest tone
+    and one period of the closest pair's difference. Returns one phasor a
+    tone, amplitude * exp(j phase) for amplitude * cos(2 pi f t + phase).
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise ValueError("waveform is too short or contains NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(frequencies > 0):
+        raise ValueError("tones must be positive frequencies")
+    if not (record > 0 and record <= (t[-1] - t[0]) * (1 + 1e-9)):
+        raise ValueError(f"record of {record:.4g} s does not fit in the run")
+    if frequencies.min() * record < 2 * (1 - 1e-9):
+        raise ValueError(f"record holds under two periods of {frequencies.min() / 1e6:.4g} MHz")
+    spread = np.diff(np.sort(frequencies))
+    if spread.size and spread.min() * record < 1 - 1e-9:
+        raise ValueError("record is too short to separate the closest tones")
+
+    # Take the record from the end of the run
+    start = max(t[-1] - record, t[0])
+    inside = t > start
+    times = np.concatenate([[start], t[inside]])
+    values = np.concatenate([[np.interp(start, t, x)], x[inside]])
+    if times.size < 8 * frequencies.max() * record:
+        raise ValueError(f"{times.size} samples are under 8 a period of {frequencies.max() / 1e6:.4g} MHz")
+
+    # Build the baseline and tone columns
+    scaled = 2 * (times - times[0]) / (times[-1] - times[0]) - 1
+    angle = 2 * np.pi * np.outer(frequencies, times)
+    basis = np.vstack([scaled ** k for k in range(degree + 1)]
+                      + [np.cos(angle), np.sin(angle)])
+
+    # Solve the tapered normal equations
+    weights = np.zeros_like(times)
+    steps = np.diff(times)
+    weights[:-1] += 0.5 * steps
+    weights[1:] += 0.5 * steps
+    weights *= 0.5 - 0.5 * np.cos(np.pi * (scaled + 1))
+    gram = (basis * weights) @ basis.T
+    solution = np.linalg.solve(gram, (basis * weights) @ values)
+    cosine = solution[degree + 1:degree + 1 + frequencies.size]
+    sine = solution[degree + 1 + frequencies.size:]
+    return cosine - 1j * sine
 
 
 def phasor(t, x, frequency, record):
@@ -227,7 +305,8 @@ def main():
     corner = spice.Corner.from_env()
     paths = mismatch.device_paths(corner.cells(), body(corner, "on", True))
     alters = mismatch.alter_lines(paths, "ff", corner.sigma_vt)
-    stop = SETTLE + RIPPLE_RECORD
+    tones, record = ripple_plan(corner)
+    stop = SETTLE + record
 
     # Search with hold high, so vc sits at the filter's own vmid
     results, vmid = {}, {}
@@ -254,11 +333,11 @@ def main():
     ripple = {}
     for mode in ("on", "off"):
         print(f"ripple run, feed-forward {mode}", file=sys.stderr, flush=True)
-        columns = transient(corner, mode, True, stop, alters, code, vc=vc)
+        columns = transient(corner, mode, True, stop, alters, code, vc=vc, tones=tones)
         t = columns["time"]
-        ripple[mode] = {f: tone.amplitude(t, columns["v(s3)"], f, int(round(f * RIPPLE_RECORD)))
-                        / sense_gain(f) for f in RIPPLE_TONES}
-        vc_ripple = tone.amplitude(t, columns["v(vc)"], F_REF, int(round(F_REF * RIPPLE_RECORD)))
+        sensed = np.abs(tone_phasors(t, columns["v(s3)"], tones, record))
+        ripple[mode] = {f: a / sense_gain(f) for f, a in zip(tones, sensed)}
+        vc_ripple = abs(tone_phasors(t, columns["v(vc)"], tones, record)[tones.index(F_REF)])
         ring = ring_frequency(columns, SETTLE)
         if mode == "on":
             ripple_ring = ring
@@ -292,9 +371,12 @@ def main():
 
     # Find the high-pass corner of C_HF into R_HF and vl0, and f_LDO on the still ring
     print("high-pass run", file=sys.stderr, flush=True)
+    still = body(corner, "on", False, code, vc=vc)
+    source = f"Vinj0 inj inj_0 dc {vc:.6g} sin"
+    if source not in still:
+        raise spice.SimulationError("no ripple source to drive in the high-pass run")
     text = spice.deck(corner, "ff bench, high-pass path",
-                      body(corner, "on", False, code, vc=vc).replace(
-                          f"Vinj0 inj inj_0 dc {vc:.6g} sin", f"Vinj0 inj inj_0 dc {vc:.6g} ac 1 sin"))
+                      still.replace(source, f"Vinj0 inj inj_0 dc {vc:.6g} ac 1 sin"))
     columns = spice.run(text, "ff_hf", corner.workdir,
                         vectors=["vr(ffx)", "vi(ffx)", "vr(vc)", "vi(vc)", "vr(vl)", "vi(vl)"],
                         analysis="ac dec 100 1e5 1e10", pre=alters)
@@ -325,7 +407,7 @@ def main():
     print(f"vmid_v = {vc:.4f}")
     print(f"ring_ghz = {ripple_ring / 1e9:.4f}")
     print(f"cancel_db = {measure.cancel_db(off=ripple['off'][F_REF], on=ripple['on'][F_REF]):.2f}")
-    for f in RIPPLE_TONES:
+    for f in tones:
         print(f"cancel_{f / 1e6:.0f}_db = {measure.cancel_db(off=ripple['off'][f], on=ripple['on'][f]):.2f}")
     print(f"fhf_mhz = {fhf / 1e6:.3f}")
     print(f"fldo_mhz = {fldo / 1e6:.1f}")
