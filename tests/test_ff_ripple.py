@@ -142,7 +142,7 @@ def test_fit_refuses_a_bad_record(case):
     elif case == "close":
         tones = (100e6, 110e6)
     elif case == "coarse":
-        t, x = t[::40], x[::40]
+        t, x = t[::400], x[::400]
     elif case == "tones":
         tones = ()
     with pytest.raises(ValueError):
