@@ -44,17 +44,16 @@ REGULATOR_TONES = tuple(f * 1e6 for f in (100, 200, 300, 400, 500, 600, 800, 100
                                           1200, 1500, 2000))
 REGULATOR_VOLTS = 3e-3
 REGULATOR_CAP = 0.1e-12
-REGULATOR_SETTLE = 12e-9
+REGULATOR_SETTLE = 8e-9
 REGULATOR_RECORD = 20e-9
 REGULATOR_STEP = 5e-12
 SENSE_POLE = 400e6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
 
-# vc still drifts after the fall at ss, so the rise waits 40 ns. The largest
-# move comes within 2 ns of the rise, and the run ends 10 ns after it.
+# The largest move comes within 2 ns of the rise, and the run ends 10 ns after it
 TOGGLE_FALL = 30e-9
-TOGGLE_RISE = 70e-9
-TOGGLE_STOP = 80e-9
+TOGGLE_RISE = 60e-9
+TOGGLE_STOP = 70e-9
 SMOOTH = 1e-9
 
 
@@ -292,6 +291,47 @@ def _sweep(frequency, response):
     return frequency, response
 
 
+def nearest_band(frequency_of, target, count=64):
+    """Code of the band nearest target, for band frequencies that fall as the code rises.
+
+    The search holds the highest code known at or above target and the lowest
+    known below it, and ends when they are adjacent. The ring's period grows
+    almost linearly with the code, so a probe goes where the period line
+    through the two known bands nearest the bracket meets the target's period.
+    Two such probes landing on the same side are followed by a halving, which
+    bounds the search near twice the halving search's count.
+    """
+    known = {}
+    above, below = -1, count
+    halve, previous = False, None
+    while below - above > 1:
+        code, aimed = (above + below + 1) // 2, False
+
+        # Aim along the period line through the two known bands nearest the bracket
+        if len(known) >= 2 and not halve:
+            middle = 0.5 * (above + below)
+            first, second = sorted(known, key=lambda k: (abs(k - middle), k))[:2]
+            slope = (1 / known[second] - 1 / known[first]) / (second - first)
+            if slope > 0:
+                aim = first + (1 / target - 1 / known[first]) / slope
+                code, aimed = int(min(max(np.floor(aim), above + 1), below - 1)), True
+
+        known[code] = frequency_of(code)
+        side = known[code] >= target
+        if side:
+            above = code
+        else:
+            below = code
+        halve = aimed and side == previous
+        previous = side if aimed else None
+
+    if above < 0:
+        return 0
+    if below >= count:
+        return count - 1
+    return below if abs(known[below] - target) < abs(known[above] - target) else above
+
+
 def ring_frequency(columns, start):
     try:
         edges = measure.swing_edges(columns["time"], columns["v(ring)"], start, 0.1)
@@ -321,12 +361,7 @@ def main():
                   file=sys.stderr, flush=True)
         return results[trial]
 
-    code = 0
-    for bit in reversed(range(6)):
-        if search_frequency(code | 1 << bit) >= F_TARGET:
-            code |= 1 << bit
-    if code < 63 and abs(search_frequency(code + 1) - F_TARGET) < abs(search_frequency(code) - F_TARGET):
-        code += 1
+    code = nearest_band(search_frequency, F_TARGET)
     vc = float(np.mean(list(vmid.values())))
 
     # Measure the ring current ripple in each mode

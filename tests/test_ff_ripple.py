@@ -147,3 +147,61 @@ def test_fit_refuses_a_bad_record(case):
         tones = ()
     with pytest.raises(ValueError):
         ff.tone_phasors(t, x, tones, record)
+
+
+def halving_search(frequency_of, target):
+    """The bench's former search: binary on the code, then the nearer neighbour."""
+    code = 0
+    for bit in reversed(range(6)):
+        if frequency_of(code | 1 << bit) >= target:
+            code |= 1 << bit
+    if code < 63 and abs(frequency_of(code + 1) - target) < abs(frequency_of(code) - target):
+        code += 1
+    return code
+
+
+def ladder(period, slope, curve=0.0):
+    """Band frequencies whose period grows with the code, linearly or with a bow."""
+    return lambda code: 1 / (period + slope * code + curve * code ** 2)
+
+
+LADDERS = {
+    "tt": ladder(0.2009e-9, 0.00706e-9),
+    "ss": ladder(0.2069e-9, 0.00802e-9),
+    "ff": ladder(0.1843e-9, 0.00582e-9),
+    "bowed": ladder(0.2e-9, 0.002e-9, 0.0001e-9),
+    "sagging": ladder(0.15e-9, 0.012e-9, -0.00009e-9),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LADDERS))
+def test_band_search_matches_the_halving_search(name):
+    print(f"searching the {name} ladder over targets from 1 to 6 GHz")
+    frequency_of = LADDERS[name]
+    for target in np.linspace(1e9, 6e9, 301):
+        calls = []
+        code = ff.nearest_band(lambda k: calls.append(k) or frequency_of(k), target)
+        assert code == halving_search(frequency_of, target), target
+        assert len(calls) == len(set(calls)) and len(calls) <= 10
+
+
+def test_band_search_needs_three_or_four_runs_on_a_straight_ladder():
+    print("counting the runs near 3.2 GHz")
+    for name in ("tt", "ss", "ff"):
+        calls = []
+        ff.nearest_band(lambda k: calls.append(k) or LADDERS[name](k), 3.2e9)
+        assert len(calls) <= 4
+
+
+@pytest.mark.parametrize("below, above", [(3.15e9, 3.26e9), (3.19e9, 3.30e9)])
+def test_band_search_picks_the_nearer_of_the_pair(below, above):
+    print(f"choosing between {above / 1e9} and {below / 1e9} GHz")
+    frequency_of = lambda code: above * 1.03 ** (20 - code) if code <= 20 else below * 1.03 ** (21 - code)
+    expected = 21 if abs(below - 3.2e9) < abs(above - 3.2e9) else 20
+    assert ff.nearest_band(frequency_of, 3.2e9) == expected
+
+
+def test_band_search_ends_on_the_end_codes():
+    print("searching past both ends of the ladder")
+    assert ff.nearest_band(LADDERS["tt"], 20e9) == 0
+    assert ff.nearest_band(LADDERS["tt"], 0.5e9) == 63
