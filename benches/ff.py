@@ -50,10 +50,13 @@ REGULATOR_STEP = 5e-12
 SENSE_POLE = 400e6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
 
-# The largest move comes within 2 ns of the rise, and the run ends 10 ns after it
+# The largest move comes within 1.5 ns of the rise, so the run ends 5 ns after
+# it. Keep the rise at 80 ns: the averaged vl still carries about 0.1 mV of
+# the ring's own ripple, so its peak moved from 0.27 to 0.17 mV at tt with
+# the rise at 60 ns.
 TOGGLE_FALL = 30e-9
-TOGGLE_RISE = 60e-9
-TOGGLE_STOP = 70e-9
+TOGGLE_RISE = 80e-9
+TOGGLE_STOP = 85e-9
 SMOOTH = 1e-9
 
 
