@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import measure, mismatch, spice, tone
+from model import measure, mismatch, spice
 
 F_REF = 100e6
 VC_START = 0.325
@@ -18,11 +18,11 @@ INJECT_OHMS = 1e6
 F_TARGET = 3.2e9
 STEP = 6e-12
 
-# The search runs read the ring from 2.5 to 5 ns, which puts every band about
-# 0.1% below its 6 to 12 ns figure. That shifts each band alike, so the
+# The search runs read the ring from 2 to 4 ns, which puts every band about
+# 0.08% below its 6 to 12 ns figure. That shifts each band alike, so the
 # nearest band is the same unless two lie within that of the target.
-SEARCH_STOP = 5e-9
-SEARCH_SETTLED = 2.5e-9
+SEARCH_STOP = 4e-9
+SEARCH_SETTLED = 2e-9
 
 # Ripple tones into the filter, each near 0.5 mV on vc, fitted together after
 # SETTLE. Only tt's row asks for the tones beside 100 MHz, so the other
@@ -44,7 +44,10 @@ REGULATOR_TONES = tuple(f * 1e6 for f in (100, 200, 300, 400, 500, 600, 800, 100
                                           1200, 1500, 2000))
 REGULATOR_VOLTS = 3e-3
 REGULATOR_CAP = 0.1e-12
-REGULATOR_SETTLE = 8e-9
+
+# With the tones fitted together, f_LDO from 6 ns on came within 0.2% of its
+# figure from 16 ns on at every corner
+REGULATOR_SETTLE = 6e-9
 REGULATOR_RECORD = 20e-9
 REGULATOR_STEP = 5e-12
 SENSE_POLE = 400e6
@@ -231,12 +234,6 @@ def tone_phasors(t, x, frequencies, record, degree=BASELINE_DEGREE):
     return cosine - 1j * sine
 
 
-def phasor(t, x, frequency, record):
-    """Complex amplitude of one tone over the last record of a run."""
-    amplitude, phase, _ = tone.fit(t, x, frequency, int(round(frequency * record)))
-    return amplitude * np.exp(1j * phase)
-
-
 def closed_loop_bandwidth(frequency, response):
     """-3 dB frequency and peaking in dB of a low-pass response sampled at tones.
 
@@ -395,7 +392,7 @@ def main():
     columns = transient(corner, "on", False, REGULATOR_SETTLE + REGULATOR_RECORD, alters, code,
                         "ff_regulator", REGULATOR_STEP, vc=vc, regulator=True)
     t = columns["time"]
-    vl, ffx, inp = ([phasor(t, columns[name], f, REGULATOR_RECORD) for f in REGULATOR_TONES]
+    vl, ffx, inp = (tone_phasors(t, columns[name], REGULATOR_TONES, REGULATOR_RECORD)
                     for name in ("v(vl)", "v(ffx)", "v(xldo.inp)"))
     follow = np.array(vl) / np.array(ffx)
     closed = np.array(vl) / np.array(inp)

@@ -205,3 +205,17 @@ def test_band_search_ends_on_the_end_codes():
     print("searching past both ends of the ladder")
     assert ff.nearest_band(LADDERS["tt"], 20e9) == 0
     assert ff.nearest_band(LADDERS["tt"], 0.5e9) == 63
+
+
+def test_regulator_tones_give_back_a_known_response():
+    print("fitting the eleven regulator tones over a settling vl")
+    t = run_grid(ff.REGULATOR_SETTLE + ff.REGULATOR_RECORD)
+    tones = np.array(ff.REGULATOR_TONES)
+    response = 1 / (1 + 1j * tones / 700e6)
+    phases = np.linspace(-3, 3, tones.size)
+    ffx = 0.5 + tones_of(t, tones, [0.7e-3] * tones.size, phases)
+    vl = settling(t) + tones_of(t, tones, 0.7e-3 * np.abs(response), phases + np.angle(response))
+    ratio = (ff.tone_phasors(t, vl, tones, ff.REGULATOR_RECORD)
+             / ff.tone_phasors(t, ffx, tones, ff.REGULATOR_RECORD))
+    assert np.abs(ratio) == pytest.approx(np.abs(response), rel=0.01)
+    assert np.angle(ratio) == pytest.approx(np.angle(response), abs=0.01)
