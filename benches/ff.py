@@ -33,9 +33,10 @@ RIPPLE_RECORD = 50e-9
 SINGLE_TONE = (F_REF,)
 SINGLE_RECORD = 30e-9
 
-# Baseline of the ripple fit. A line leaves the slow settling of vc and the
-# high-pass path in the 50 and 70 MHz tones of a 50 ns record, by up to
-# 0.7 dB, where a cubic leaves under 0.1 dB.
+# Baseline of the ripple fit. Over a 50 ns record a line leaves the slow
+# settling of vc and the high-pass path in the 50 and 70 MHz tones, off by up
+# to 0.85 dB from a 100 ns record's figure, where a cubic stays within 0.1 dB
+# at tt and 0.2 dB at ss and ff.
 BASELINE_DEGREE = 3
 
 # Tones into ffx for the regulator's closed-loop response, about 0.7 mV each
@@ -291,39 +292,51 @@ def _sweep(frequency, response):
     return frequency, response
 
 
-def nearest_band(frequency_of, target, count=64):
+def nearest_band(frequency_of, target, count=64, start=16, step=8):
     """Code of the band nearest target, for band frequencies that fall as the code rises.
 
     The search holds the highest code known at or above target and the lowest
     known below it, and ends when they are adjacent. The ring's period grows
-    almost linearly with the code, so a probe goes where the period line
-    through the two known bands nearest the bracket meets the target's period.
-    Two such probes landing on the same side are followed by a halving, which
-    bounds the search near twice the halving search's count.
+    almost linearly with the code, so after two probes near tt's band each
+    round aims where the period line through the two known bands nearest the
+    bracket meets the target's period, then tries the neighbour across. If
+    that round leaves the bracket open, the search halves it from then on.
     """
     known = {}
     above, below = -1, count
-    halve, previous = False, None
-    while below - above > 1:
-        code, aimed = (above + below + 1) // 2, False
 
-        # Aim along the period line through the two known bands nearest the bracket
-        if len(known) >= 2 and not halve:
-            middle = 0.5 * (above + below)
-            first, second = sorted(known, key=lambda k: (abs(k - middle), k))[:2]
-            slope = (1 / known[second] - 1 / known[first]) / (second - first)
-            if slope > 0:
-                aim = first + (1 / target - 1 / known[first]) / slope
-                code, aimed = int(min(max(np.floor(aim), above + 1), below - 1)), True
-
+    def probe(code):
+        nonlocal above, below
+        code = int(min(max(code, above + 1), below - 1))
         known[code] = frequency_of(code)
-        side = known[code] >= target
-        if side:
+        if known[code] >= target:
             above = code
-        else:
-            below = code
-        halve = aimed and side == previous
-        previous = side if aimed else None
+            return True
+        below = code
+        return False
+
+    # Start near tt's band and step toward the target
+    if probe(start):
+        probe(start + step)
+    else:
+        probe(start - step)
+
+    aimed = False
+    while below - above > 1:
+        if aimed:
+            probe((above + below + 1) // 2)
+            continue
+
+        # Aim along the period line, then try the neighbour across the target
+        middle = 0.5 * (above + below)
+        first, second = sorted(known, key=lambda k: (abs(k - middle), k))[:2]
+        slope = (1 / known[second] - 1 / known[first]) / (second - first)
+        aimed = True
+        if slope <= 0:
+            continue
+        landed_above = probe(np.floor(first + (1 / target - 1 / known[first]) / slope))
+        if below - above > 1:
+            probe(above + 1 if landed_above else below - 1)
 
     if above < 0:
         return 0
