@@ -135,7 +135,7 @@ which inflates each by up to about half against an idle core.
 |---|---|---|---|
 | ring | 869 s | 766 s | 1455 s |
 | cp | 46 s | 45 s | 46 s |
-| ff | 437 s | 413 s | 501 s |
+| ff (signoff sim of 804178a, one corner at a time; two tt runs) | 191 to 241 s | 151 s | 206 s |
 | model | 621 s | 570 s | 556 s |
 | loop | 2165 s | 2109 s | 3002 s |
 | logic (no corner) | 108 s | | |
