@@ -443,9 +443,11 @@ def main():
     columns = transient(corner, "toggle", False, TOGGLE_STOP, alters, code, vc=vc)
     t = columns["time"]
 
-    # Average over SMOOTH on a quarter-step grid to remove the ring ripple
+    # Average over the whole ring periods nearest SMOOTH to remove the ring ripple
+    width = max(1, round(SMOOTH * ripple_ring)) / ripple_ring
+    spacing = width / round(width / (STEP / 4))
     vc_move, vl_move = (measure.excursion(t, columns[name], 10e-9, TOGGLE_FALL, TOGGLE_STOP,
-                                          SMOOTH, STEP / 4)
+                                          width, spacing)
                         for name in ("v(vc)", "v(vl)"))
 
     # Report
