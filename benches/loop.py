@@ -44,6 +44,8 @@ LOCK_CYCLES = 20
 T_RELEASE = 1e-9
 PRESET_SETTLE = 10e-9
 PRESET_STOP = 25e-9
+CLOSED_FROM = 2e-9                # ring edges after the start's own settling
+CLOSED_GUARD = 0.5e-9             # and before the dividers' first edge loads it
 CHECK_CYCLES = 10
 STEP_CYCLE = 5
 CHECK_STEP = 50e-12
@@ -68,10 +70,14 @@ OPEN_C1 = "xpll.filter_c1"
 RING_KICK = "xpll.xvco.s1"
 SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
 
-# ngspice's default charge tolerance exceeds the charge on the smallest nodes,
-# and trap then rings on the reference input. At ff the operating point only
-# converges with a 1 Gohm shunt on every node, which draws under a nanoampere.
-OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9"
+# At ff the operating point only converges with a 1 Gohm shunt on every node,
+# which draws under a nanoampere. The default charge tolerance lets the whole
+# deck step at its 5 ps limit, at about half the time of chgtol=1e-18. A run
+# that stops on its time step is repeated with the tighter tolerance, and then
+# with gear as well.
+OPTIONS = ".option method=trap rshunt=1e9"
+FALLBACKS = (".option method=trap chgtol=1e-18 rshunt=1e9",
+             ".option method=gear chgtol=1e-18 rshunt=1e9")
 
 # The settling run steps up to 100 ps between edges, where the default
 # truncation tolerance stalled the step at the reference input.
@@ -83,7 +89,9 @@ Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * reference through 100 ohm and an inverter pair
+* 20 fF holds the input's time constant near the 5 ps step, where trap would ring
 Rref_src refsrc refin 100
+Cref_in refin 0 20f
 Nref_p1 refmid refin vddb vddb pmos_lvt l=20n nfin=4
 Nref_n1 refmid refin 0 0 nmos_lvt l=20n nfin=4
 Nref_p2 refclk refmid vddb vddb pmos_lvt l=20n nfin=4
@@ -261,16 +269,23 @@ class Loop:
             columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
                                 analysis=analysis, pre=pre, post=post)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or "method=trap" not in options:
+            if "timestep too small" not in str(error).lower():
                 raise
 
-            # Repeat once with gear, which the whole transistor deck at ff needed
-            # to pass the first feedback edge without a reference edge
-            print(f"  {name} stopped on its time step, repeated with gear", file=sys.stderr, flush=True)
-            text = text.replace(options, options.replace("method=trap", "method=gear"))
-            name = f"{name}_gear"
-            columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
-                                analysis=analysis, pre=pre, post=post)
+            # Repeat with each tighter setting in turn
+            retries = FALLBACKS if options == OPTIONS else (options.replace("trap", "gear"),)
+            for count, retry in enumerate(retries, start=1):
+                print(f"  {name} stopped on its time step, repeated with: {retry}",
+                      file=sys.stderr, flush=True)
+                text = text.replace(options, retry)
+                options, name = retry, f"{name.split('_retry')[0]}_retry{count}"
+                try:
+                    columns = spice.run(text, name, self.corner.workdir, tstop=tstop,
+                                        vectors=vectors, analysis=analysis, pre=pre, post=post)
+                    break
+                except spice.SimulationError as again:
+                    if "timestep too small" not in str(again).lower() or retry == retries[-1]:
+                        raise
         self.runs += 1
         last = {}
         if snapshot:
@@ -503,10 +518,12 @@ class Loop:
         return columns
 
     def predict(self, name, band, ic):
-        """First feedback edge of the whole transistor loop, with no reference edge yet.
+        """First feedback edge of the whole transistor loop, with no reference edge yet, and its ring frequency.
 
         The run starts from exactly the state of the transistor run, so the
-        first feedback edge lands where it will land there.
+        first feedback edge lands where it will land there. The ring is timed
+        over whole prescaler periods, because the prescaler's load changes
+        from one ring cycle to the next.
         """
         tstop = T_RELEASE + 1.3 * T_REF
         columns = self.closed(name, band, ic, [], tstop)
@@ -516,8 +533,15 @@ class Loop:
         fb = fb[fb > T_RELEASE]
         if len(fb) < 1:
             raise spice.SimulationError(f"{name}: no feedback edge")
-        print(f"  {name}: first fbclk edge {fb[0] * 1e9:.4f} ns", file=sys.stderr, flush=True)
-        return fb[0]
+        ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
+        ck = ck[(ck > CLOSED_FROM) & (ck < fb[0] - CLOSED_GUARD)]
+        periods = (ck.size - 1) // 4 * 4
+        if periods < 16:
+            raise spice.SimulationError(f"{name}: {ck.size} ring edges before the first feedback edge")
+        freq = periods / (ck[periods] - ck[0])
+        print(f"  {name}: first fbclk edge {fb[0] * 1e9:.4f} ns, ring {freq / 1e9:.5f} GHz",
+              file=sys.stderr, flush=True)
+        return fb[0], freq
 
     def transistor(self, band, ic, first_fb, step, cycles, step_cycle, name="transistor"):
         """The whole loop on transistors from the settled state, the reference stepped early at step_cycle."""
@@ -591,7 +615,16 @@ def main():
     ic = loop.start_state(fit["state"], settled)
     for net in ("xpll.vc", FILTER_C1):
         ic[net] += shift
-    first_fb = loop.predict("predict", stages["band"], ic)
+    first_fb, f_closed = loop.predict("predict", stages["band"], ic)
+
+    # Trim again to the whole deck's own ring, whose dividers and filter load
+    # it differently, and move the first edge by the same fraction
+    closed_shift = (f_closed - F_TARGET) / -fit["kvc"]
+    print(f"closed_deck_error_pct = {(f_closed / F_TARGET - 1) * 100:.4f}")
+    print(f"closed_trim_mv = {closed_shift * 1e3:.4f}")
+    for net in ("xpll.vc", FILTER_C1):
+        ic[net] += closed_shift
+    first_fb *= f_closed / F_TARGET
 
     if mode == "loop-long":
         long_run(loop, stages, ic, first_fb)

@@ -488,8 +488,7 @@ a quarter on one deck (tt, 20 cycles) with the same edges within 0.01 ps, but
 the settling runs of the loop bench at tt and ff with the same setting stopped
 with a time step too small at the first feedback edge. Moving the first edge
 7 ns later, a trap damping factor (xmu 0.3 to 0.45) and a trtol of 3 did not
-make it hold, so the settling run keeps 1e-18. The same change in the whole
-transistor deck moved the first feedback edge by 1.5 ps and cost more time.
+make it hold, so the settling run keeps 1e-18.
 
 Agreement read through the locked drift
 ---------------------------------------

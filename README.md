@@ -168,12 +168,17 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    3.2 GHz at that vmid is found by a binary search of short open-loop runs of
    the regulator, ring and output buffer, then compared with its neighbour.
 2. Four open-loop runs in that band fit the ring's frequency against vc and vl
-   (a square term in vc) and its supply current against both. vc is forced
-   on the filter's C1 node, so vc keeps its R1, C2 and C_HF and carries the
-   ring's own ripple. The first run measures after 60 ns, once the bank nodes
-   have settled, and the others start from its final state.
-3. The settling run has the phase detector, pump, filter and regulator on
-   transistors, and the ring and dividers in
+   (a square term in vc) and its supply current against both, averaged by
+   time over whole ring periods. vc is forced on the filter's C1 node, so vc
+   keeps its R1, C2 and C_HF and carries the ring's own ripple. The first run
+   measures after 60 ns, once the bank nodes have settled, and the others
+   start from its final state. These runs take the same 5 ps step and
+   tolerances as the transistor cycles, because trap's ring frequency depends
+   on the step by a few hundredths of a percent.
+3. A short run of the regulator with the fitted ring as its load gives the
+   fitted ring its vl reference, so that it makes 3.2 GHz where the
+   transistor ring does. The settling run has the phase detector, pump,
+   filter and regulator on transistors, and the ring and dividers in
    `benches/behavioural/ring_divider_fit.sp` with the fitted values. It starts
    at the fitted 3.2 GHz point with the reference 50 ps behind the feedback
    edge and runs four R1·C1 at the corner. It prints `lock_error_ps`, the
@@ -189,11 +194,14 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    50 ps early. Every feedback period must hold 32 ring cycles
    (`count_errors`), the pump charge in each cycle after the step must have
    the sign that reduces the error (`sign_errors`), and the model's response
-   to the same step is compared cycle by cycle (`agree_pct`). The spur is not
-   given where the five cycles in lock move more than 5 ps from the settled
-   error.
+   to the same step is compared cycle by cycle (`agree_pct`). The measured
+   response is the phase error after the step less the line that the five
+   locked cycles were on, carried forward, so a residual drift of the preset
+   is not read as part of the response. The spur is not given where the five
+   cycles in lock move more than 5 ps from the settled error.
 
-A run that stops on its time step is repeated once with gear integration.
+A run that stops on its time step is repeated with a charge tolerance of
+1e-18, and then with gear integration as well.
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
