@@ -70,14 +70,10 @@ OPEN_C1 = "xpll.filter_c1"
 RING_KICK = "xpll.xvco.s1"
 SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
 
-# At ff the operating point only converges with a 1 Gohm shunt on every node,
-# which draws under a nanoampere. The default charge tolerance lets the whole
-# deck step at its 5 ps limit, at about half the time of chgtol=1e-18. A run
-# that stops on its time step is repeated with the tighter tolerance, and then
-# with gear as well.
-OPTIONS = ".option method=trap rshunt=1e9"
-FALLBACKS = (".option method=trap chgtol=1e-18 rshunt=1e9",
-             ".option method=gear chgtol=1e-18 rshunt=1e9")
+# ngspice's default charge tolerance exceeds the charge on the smallest nodes,
+# and trap then rings on the reference input. At ff the operating point only
+# converges with a 1 Gohm shunt on every node, which draws under a nanoampere.
+OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9"
 
 # The settling run steps up to 100 ps between edges, where the default
 # truncation tolerance stalled the step at the reference input.
@@ -89,9 +85,7 @@ Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * reference through 100 ohm and an inverter pair
-* 20 fF holds the input's time constant near the 5 ps step, where trap would ring
 Rref_src refsrc refin 100
-Cref_in refin 0 20f
 Nref_p1 refmid refin vddb vddb pmos_lvt l=20n nfin=4
 Nref_n1 refmid refin 0 0 nmos_lvt l=20n nfin=4
 Nref_p2 refclk refmid vddb vddb pmos_lvt l=20n nfin=4
@@ -269,23 +263,16 @@ class Loop:
             columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
                                 analysis=analysis, pre=pre, post=post)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower() or "method=trap" not in options:
                 raise
 
-            # Repeat with each tighter setting in turn
-            retries = FALLBACKS if options == OPTIONS else (options.replace("trap", "gear"),)
-            for count, retry in enumerate(retries, start=1):
-                print(f"  {name} stopped on its time step, repeated with: {retry}",
-                      file=sys.stderr, flush=True)
-                text = text.replace(options, retry)
-                options, name = retry, f"{name.split('_retry')[0]}_retry{count}"
-                try:
-                    columns = spice.run(text, name, self.corner.workdir, tstop=tstop,
-                                        vectors=vectors, analysis=analysis, pre=pre, post=post)
-                    break
-                except spice.SimulationError as again:
-                    if "timestep too small" not in str(again).lower() or retry == retries[-1]:
-                        raise
+            # Repeat once with gear, which the whole transistor deck at ff needed
+            # to pass the first feedback edge without a reference edge
+            print(f"  {name} stopped on its time step, repeated with gear", file=sys.stderr, flush=True)
+            text = text.replace(options, options.replace("method=trap", "method=gear"))
+            name = f"{name}_gear"
+            columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
+                                analysis=analysis, pre=pre, post=post)
         self.runs += 1
         last = {}
         if snapshot:

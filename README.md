@@ -187,7 +187,10 @@ loop's own mismatch seed, and every device keeps the instance path it has in
 4. An open-loop run of the transistor ring at the settled vc gives the
    preset's frequency error, and vc is trimmed by it. A run of the whole
    transistor loop from the settled state with no reference edge predicts
-   the first feedback edge.
+   the first feedback edge and times the ring over whole prescaler periods.
+   The dividers and the filter load the ring a little differently from the
+   open-loop runs, so vc is trimmed again by that run's frequency error and
+   the predicted edge is moved by the same fraction.
 5. Ten reference cycles of the whole transistor loop start from the settled
    state. The first five are in lock and give the spur (with a cubic trend
    removed) and, with the rest, the power. At the sixth the reference steps
@@ -200,8 +203,7 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    is not read as part of the response. The spur is not given where the five
    cycles in lock move more than 5 ps from the settled error.
 
-A run that stops on its time step is repeated with a charge tolerance of
-1e-18, and then with gear integration as well.
+A run that stops on its time step is repeated once with gear integration.
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
