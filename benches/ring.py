@@ -21,8 +21,15 @@ RATIO_CODES = range(5)
 
 # Time base of the frequency runs. The estimate only sizes the step and the stop time;
 # every frequency is measured from the run itself.
-SETTLE = 2e-9
+# A band is measured from 0.5 ns after the kick, or 0.3 ns after its bank is
+# switched in, because the ring runs within 0.3 ns of either. The regulator then
+# still moves it by about 0.15% over 3 ns, so a band comes out up to about 0.17%
+# below the mean from 2 ns on that the sweep used to take.
+SETTLE = 0.5e-9
+KVCO_SETTLE = 2e-9
+SWITCH_SETTLE = 0.3e-9
 CYCLES = 3
+SLOW_MARGIN = 0.9
 KVCO_CYCLES = 12
 POINTS_PER_CYCLE = 50
 MIN_POINTS_PER_CYCLE = 40
@@ -31,17 +38,18 @@ F_CODE0_LOW = 2.8e9
 BAND_SLOPE = 0.0357
 
 # Cap the step. Without a charge tolerance, 8 and 13 ps steps aborted some bands
-# with a timestep too small at the regulator's ibias node, and 6 ps aborted the
-# divider run at its ff_en inverter. The band runs set chgtol=1e-18, which at
-# 13 ps gave frequencies within 0.05% of 4 ps runs at tt, but at ff every run
-# with a step over 7.5 ps stopped at ibias. They take up to 7 ps, and a run that
-# still stops early is repeated at 4 ps. The tolerance more than doubles the
-# divider run's time points, so the divider runs keep the default and take 5 ps,
-# and one that stops is repeated at 4 ps with the tolerance. Release runs
-# stopped at tt, and at ff even at 4 ps without it.
+# with a timestep too small at the regulator's ibias node. Up to 7 ps the band
+# and K_VCO runs hold with the default tolerance, which keeps the step on its
+# cap, so the two K_VCO runs share one time grid. With chgtol=1e-18 each run
+# picks its own points, and K_VCO moved by 0.8% at ff between steps 0.07% apart.
+# A run that still stops early is repeated at 4 ps with chgtol=1e-18.
+# The divider runs take 3.5 ps. At ff the release run stopped with a timestep
+# too small at 4 to 7 ps, also with chgtol=1e-17, gear or looser tolerances,
+# and one that stops is repeated with chgtol=1e-18.
 MAX_STEP = 7e-12
+SWEEP_OPTIONS = ""
 RETRY_STEP = 4e-12
-DIVIDER_MAX_STEP = 5e-12
+DIVIDER_MAX_STEP = 3.5e-12
 
 # Divider runs, sized from the frequencies the sweep measured
 STEP_MARGIN = 1.1
@@ -168,13 +176,14 @@ def divider_body(corner, vmid, reset, ratios, options=""):
                           bands=band_sources(), divider=divider, kick=DIVIDER_START)
 
 
-def band_sources():
-    return "\n".join(f"Vband{bit} b{bit} 0 0" for bit in range(6))
+def band_sources(switched=False):
+    level = "pwl(0 0 1 0)" if switched else "0"
+    return "\n".join(f"Vband{bit} b{bit} 0 {level}" for bit in range(6))
 
 
-def body(corner, vmid):
-    return FIXTURE.format(options="chgtol=1e-18", ibias=spice.ibias_source("ibias", corner).rstrip(),
-                          vmid=vmid, bands=band_sources(), divider=PRESCALER_LOAD, kick=KICK)
+def body(corner, vmid, options="chgtol=1e-18", sources=None):
+    return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(),
+                          vmid=vmid, bands=sources or band_sources(), divider=PRESCALER_LOAD, kick=KICK)
 
 
 def estimate(code):
@@ -234,6 +243,12 @@ def frequency(columns, start, step, what):
     return value
 
 
+def segment_frequency(columns, begin, end, step, what):
+    """Mean frequency of the ring node from begin up to end, over whole cycles."""
+    keep = columns["time"] <= end
+    return frequency({name: values[keep] for name, values in columns.items()}, begin, step, what)
+
+
 def finished(path, stop):
     """Columns of a run that reached its stop time, or None."""
     try:
@@ -260,47 +275,115 @@ def hold_level(corner):
     return level
 
 
-def sweep(corner, vmid):
-    """Every band at both window edges and at vmid."""
-    points = [(code, vc) for vc in (VC_FAST, vmid, VC_SLOW) for code in CODES]
-    runs = []
-    for code, vc in points:
-        high, low = estimate(code)
-        step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
-        runs.append((level_lines(corner, code, vc), step, SETTLE + CYCLES / low))
-    print(f"sweeping {len(points)} band and control points", file=sys.stderr, flush=True)
-    try:
-        results = session(corner, "bands", body(corner, vmid), runs, ["v(ring)"])
-    except spice.SimulationError:
-        print("some band runs stopped before their end (see bands.log)", file=sys.stderr, flush=True)
-        results = [finished(corner.workdir / (f"bands_{index}.dat" if index < len(runs) - 1 else "bands.dat"),
-                            stop) for index, (_, _, stop) in enumerate(runs)]
+# Sweep the bands in chains, switching them in one run without a new operating
+# point and kick. A chain only ever switches a bank in, because a bank switched
+# out leaves its node near ground and its switch partly on until the pull-up
+# recharges it, about 10 ns.
+def chains(bits):
+    """Band codes in chains that switch one more bank on at each step, every code once."""
+    result = [[0]]
+    for bit in range(bits):
+        weight = 1 << bit
+        grown = []
+        for chain in result:
+            grown.append(chain + [chain[-1] | weight])
+            if len(chain) > 1:
+                grown.append([code | weight for code in chain[:-1]])
+        result = grown
+    return result
 
-    # Repeat each run that stopped early with the divider runs' step
+
+def chain_run(corner, chain, vc, lows):
+    """Alter lines, step, stop and band start times of one chain of bands at one vc."""
+    starts, time = [], 0.0
+    for code in chain:
+        starts.append(time)
+        time += (SETTLE if code == chain[0] else SWITCH_SETTLE) + CYCLES / lows[code]
+    high, _ = estimate(chain[0])
+    step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
+    lines = []
+    for bit in range(6):
+        levels = [corner.vdd if code >> bit & 1 else 0 for code in chain]
+        points = [(0, levels[0])]
+        for level, start in zip(levels[1:], starts[1:]):
+            if level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + EDGE, level)]
+        points.append((1, levels[-1]))
+        lines.append(f"alter @vband{bit}[pwl] = [ " + " ".join(f"{t:.6g} {v}" for t, v in points) + " ]")
+    lines.append(f"alter Vc dc={vc}")
+    return lines, step, time, starts
+
+
+def band_sweep(corner, vmid, name, plan):
+    """Band frequencies of each (vc, chain, lower bounds) in plan, one chain a run."""
+    runs = [chain_run(corner, chain, vc, lows) for vc, chain, lows in plan]
+    print(f"sweeping {sum(len(chain) for _, chain, _ in plan)} band and control points in {len(plan)} runs",
+          file=sys.stderr, flush=True)
+    text = body(corner, vmid, SWEEP_OPTIONS, band_sources(switched=True))
+    try:
+        results = session(corner, name, text, [run[:3] for run in runs], ["v(ring)"])
+    except spice.SimulationError:
+        print(f"some band runs stopped before their end (see {name}.log)", file=sys.stderr, flush=True)
+        results = [finished(corner.workdir / (f"{name}_{index}.dat" if index < len(runs) - 1 else f"{name}.dat"),
+                            run[2]) for index, run in enumerate(runs)]
+
+    # Repeat each run that stopped early with the divider runs' step and a charge tolerance
     again = [index for index, columns in enumerate(results) if columns is None]
     if again:
-        print(f"repeating {len(again)} band runs with a {RETRY_STEP * 1e12:.0f} ps step",
+        print(f"repeating {len(again)} band runs with a {RETRY_STEP * 1e12:.0f} ps step and chgtol=1e-18",
               file=sys.stderr, flush=True)
-        retry = [(runs[index][0], min(runs[index][1], RETRY_STEP), runs[index][2]) for index in again]
-        for index, columns, run in zip(again, session(corner, "retry", body(corner, vmid), retry, ["v(ring)"]),
-                                       retry):
+        retry = [(runs[index][0], min(runs[index][1], RETRY_STEP), runs[index][2], runs[index][3])
+                 for index in again]
+        text = body(corner, vmid, "chgtol=1e-18", band_sources(switched=True))
+        for index, columns, run in zip(again, session(corner, f"{name}_retry", text, [run[:3] for run in retry],
+                                                      ["v(ring)"]), retry):
             results[index], runs[index] = columns, run
+
+    # Measure each band from its settling time to the next switch
     table = {}
-    for (code, vc), columns, (_, step, _) in zip(points, results, runs):
-        table[code, vc] = frequency(columns, SETTLE, step, f"band {code} at vc {vc} V")
+    for (vc, chain, _), columns, (_, step, stop, starts) in zip(plan, results, runs):
+        for index, (code, begin) in enumerate(zip(chain, starts)):
+            end = starts[index + 1] if index + 1 < len(chain) else stop
+            settle = SETTLE if index == 0 else SWITCH_SETTLE
+            table[code, vc] = segment_frequency(columns, begin + settle, end, step, f"band {code} at vc {vc} V")
+    return table
+
+
+def sweep(corner, vmid):
+    """Every band at both window edges and at vmid."""
+    every = chains(6)
+    longest = max(every, key=len)
+    table = band_sweep(corner, vmid, "calibration", [(VC_SLOW, longest, [estimate(code)[1] for code in CODES])])
+
+    # Bound the other slow-edge bands from a line through the measured periods
+    fit = np.polyfit(longest, [1 / table[code, VC_SLOW] for code in longest], 1)
+    lows = [SLOW_MARGIN / np.polyval(fit, code) for code in CODES]
+    table.update(band_sweep(corner, vmid, "slow", [(VC_SLOW, chain, lows) for chain in every
+                                                   if chain is not longest]))
+
+    # Bound the other runs by the slow edge, because a band only speeds up as vc falls
+    faster = [SLOW_MARGIN * table[code, VC_SLOW] for code in CODES]
+    middle = faster if vmid < VC_SLOW else [estimate(code)[1] for code in CODES]
+    table.update(band_sweep(corner, vmid, "bands", [(vc, chain, lows) for vc, lows in
+                                                    ((VC_FAST, faster), (vmid, middle)) for chain in every]))
     return table
 
 
 def gain(corner, vmid, band, f_band):
     """K_VCO around vmid in one band."""
     step = min(1 / (POINTS_PER_CYCLE * STEP_MARGIN * f_band), MAX_STEP)
-    stop = SETTLE + KVCO_CYCLES / f_band
+    stop = KVCO_SETTLE + KVCO_CYCLES / f_band
     runs = [(level_lines(corner, band, vc), step, stop) for vc in (vmid - KVCO_DELTA, vmid + KVCO_DELTA)]
     print(f"K_VCO in band {band}", file=sys.stderr, flush=True)
-    results = session(corner, "gain", body(corner, vmid), runs, ["v(ring)", "v(vl)"])
-    f_low_vc, f_high_vc = (frequency(columns, SETTLE, step, f"band {band} near vmid")
+    try:
+        results = session(corner, "gain", body(corner, vmid, SWEEP_OPTIONS), runs, ["v(ring)", "v(vl)"])
+    except spice.SimulationError:
+        print("a K_VCO run stopped before its end (see gain.log); repeating both with chgtol=1e-18",
+              file=sys.stderr, flush=True)
+        results = session(corner, "gain_retry", body(corner, vmid), runs, ["v(ring)", "v(vl)"])
+    f_low_vc, f_high_vc = (frequency(columns, KVCO_SETTLE, step, f"band {band} near vmid")
                            for columns in results)
-    vl = np.mean(results[0]["v(vl)"][results[0]["time"] >= SETTLE])
+    vl = np.mean(results[0]["v(vl)"][results[0]["time"] >= KVCO_SETTLE])
     print(f"vl from the regulator {vl:.4f} V", file=sys.stderr, flush=True)
     return bands.kvco(f_low_vc, f_high_vc, KVCO_DELTA)
 
@@ -323,15 +406,15 @@ def release_plan(f_fast):
 
 
 def divider_run(corner, name, body_text, levels, step, stop, vectors):
-    """One divider transient, repeated at 4 ps with chgtol=1e-18 if it stops early."""
+    """One divider transient, repeated with chgtol=1e-18 if it stops early."""
     try:
         return session(corner, name, body_text(""), [(levels, step, stop)], vectors)[0]
     except spice.SimulationError:
+        again = min(step, RETRY_STEP)
         print(f"{name} run stopped before its end with a {step * 1e12:.1f} ps step "
-              f"(see {name}.log); repeating it at {RETRY_STEP * 1e12:.0f} ps with chgtol=1e-18",
+              f"(see {name}.log); repeating it at {again * 1e12:.1f} ps with chgtol=1e-18",
               file=sys.stderr, flush=True)
-        return session(corner, f"{name}_retry", body_text("chgtol=1e-18"),
-                       [(levels, min(step, RETRY_STEP), stop)], vectors)[0]
+        return session(corner, f"{name}_retry", body_text("chgtol=1e-18"), [(levels, again, stop)], vectors)[0]
 
 
 def loaded_frequency(corner, vmid, f_fast):
