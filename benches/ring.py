@@ -21,10 +21,12 @@ RATIO_CODES = range(5)
 
 # Time base of the frequency runs. The estimate only sizes the step and the stop time;
 # every frequency is measured from the run itself.
-# A band is measured from 0.5 ns after the kick, or 0.3 ns after its bank is
-# switched in, because the ring runs within 0.3 ns of either. The regulator then
-# still moves it by about 0.15% over 3 ns, so a band comes out up to about 0.17%
-# below the mean from 2 ns on that the sweep used to take.
+# A band is measured from 0.5 ns after the kick, because the ring runs within
+# 0.3 ns. The regulator then still moves it by about 0.15% over 3 ns, so a band
+# comes out up to about 0.2% below the mean from 2 ns on that the sweep used to
+# take. Switching in the largest bank pulls the ring node 0.2 V below ground,
+# and its first cycle after that ran 17% short at tt, so a switched band is
+# measured one cycle of its lower bound plus 0.3 ns after the switch.
 SETTLE = 0.5e-9
 KVCO_SETTLE = 2e-9
 SWITCH_SETTLE = 0.3e-9
@@ -294,11 +296,12 @@ def chains(bits):
 
 
 def chain_run(corner, chain, vc, lows):
-    """Alter lines, step, stop and band start times of one chain of bands at one vc."""
-    starts, time = [], 0.0
+    """Alter lines, step, stop, switch times and measurement starts of one chain of bands at one vc."""
+    starts, begins, time = [], [], 0.0
     for code in chain:
         starts.append(time)
-        time += (SETTLE if code == chain[0] else SWITCH_SETTLE) + CYCLES / lows[code]
+        begins.append(time + (SETTLE if code == chain[0] else SWITCH_SETTLE + 1 / lows[code]))
+        time = begins[-1] + CYCLES / lows[code]
     high, _ = estimate(chain[0])
     step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
     lines = []
@@ -311,7 +314,7 @@ def chain_run(corner, chain, vc, lows):
         points.append((1, levels[-1]))
         lines.append(f"alter @vband{bit}[pwl] = [ " + " ".join(f"{t:.6g} {v}" for t, v in points) + " ]")
     lines.append(f"alter Vc dc={vc}")
-    return lines, step, time, starts
+    return lines, step, time, starts, begins
 
 
 def band_sweep(corner, vmid, name, plan):
@@ -332,8 +335,7 @@ def band_sweep(corner, vmid, name, plan):
     if again:
         print(f"repeating {len(again)} band runs with a {RETRY_STEP * 1e12:.0f} ps step and chgtol=1e-18",
               file=sys.stderr, flush=True)
-        retry = [(runs[index][0], min(runs[index][1], RETRY_STEP), runs[index][2], runs[index][3])
-                 for index in again]
+        retry = [(run[0], min(run[1], RETRY_STEP)) + run[2:] for run in (runs[index] for index in again)]
         text = body(corner, vmid, "chgtol=1e-18", band_sources(switched=True))
         for index, columns, run in zip(again, session(corner, f"{name}_retry", text, [run[:3] for run in retry],
                                                       ["v(ring)"]), retry):
@@ -341,11 +343,10 @@ def band_sweep(corner, vmid, name, plan):
 
     # Measure each band from its settling time to the next switch
     table = {}
-    for (vc, chain, _), columns, (_, step, stop, starts) in zip(plan, results, runs):
-        for index, (code, begin) in enumerate(zip(chain, starts)):
-            end = starts[index + 1] if index + 1 < len(chain) else stop
-            settle = SETTLE if index == 0 else SWITCH_SETTLE
-            table[code, vc] = segment_frequency(columns, begin + settle, end, step, f"band {code} at vc {vc} V")
+    for (vc, chain, _), columns, (_, step, stop, starts, begins) in zip(plan, results, runs):
+        ends = starts[1:] + [stop]
+        for code, begin, end in zip(chain, begins, ends):
+            table[code, vc] = segment_frequency(columns, begin, end, step, f"band {code} at vc {vc} V")
     return table
 
 

@@ -463,3 +463,17 @@ reference edge yet, ended with a time step too small 0.26 ns after that edge.
 The same deck ran through with gear integration and with a 2 ps maximum step
 (development runs of that deck). A loop-bench run that stops on its time step
 is now repeated once with gear.
+
+Release run stopped at ff
+-------------------------
+
+In the CI run of commit 803cdbb the ring bench's release run stopped at ff
+with a time step too small at 3.58 ns, on a rising edge of ck, and its repeat
+at 4 ps with chgtol=1e-18 took about 790 s. In development decks of that run,
+the first two release cases stopped in the same way at 4 to 7 ps, also with
+chgtol=1e-16 or 1e-17, with gear, and with looser reltol, vntol, abstol or
+pivot settings. The node named was ibias, en or the regulator's ff_en
+inverter output, and the step fell to 6e-24 s before ngspice gave up. At
+3.5 ps with the default tolerance every case ran through, so the divider runs
+now take 3.5 ps at every corner and keep the repeat with chgtol=1e-18 for a
+run that still stops (ring bench at ff on commit a18807c).

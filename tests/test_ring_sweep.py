@@ -62,10 +62,12 @@ def test_chain_run_switches_each_bit_at_its_band():
     print("band sources and times of the chain 0, 1, 3")
     corner = SimpleNamespace(vdd=0.7)
     lows = [1e9] * 64
-    lines, step, stop, starts = ring.chain_run(corner, [0, 1, 3], 0.26, lows)
+    lines, step, stop, starts, begins = ring.chain_run(corner, [0, 1, 3], 0.26, lows)
     first = ring.SETTLE + 3e-9
-    later = ring.SWITCH_SETTLE + 3e-9
+    later = ring.SWITCH_SETTLE + 1e-9 + 3e-9
     assert starts == pytest.approx([0, first, first + later])
+    assert begins == pytest.approx([ring.SETTLE, first + ring.SWITCH_SETTLE + 1e-9,
+                                    first + later + ring.SWITCH_SETTLE + 1e-9])
     assert stop == pytest.approx(first + 2 * later)
     assert step == pytest.approx(min(1 / (ring.POINTS_PER_CYCLE * ring.estimate(0)[0]), ring.MAX_STEP))
     assert lines[-1] == "alter Vc dc=0.26"
@@ -81,9 +83,10 @@ def test_chain_run_sizes_each_band_from_its_own_bound():
     print("band windows follow their own lower bounds")
     corner = SimpleNamespace(vdd=0.7)
     lows = [2e9 if code == 1 else 1e9 for code in range(64)]
-    _, _, stop, starts = ring.chain_run(corner, [0, 1, 3], 0.39, lows)
-    assert starts[2] - starts[1] == pytest.approx(ring.SWITCH_SETTLE + 3 / 2e9)
-    assert stop - starts[2] == pytest.approx(ring.SWITCH_SETTLE + 3 / 1e9)
+    _, _, stop, starts, begins = ring.chain_run(corner, [0, 1, 3], 0.39, lows)
+    assert begins[1] - starts[1] == pytest.approx(ring.SWITCH_SETTLE + 1 / 2e9)
+    assert starts[2] - starts[1] == pytest.approx(ring.SWITCH_SETTLE + 4 / 2e9)
+    assert stop - starts[2] == pytest.approx(ring.SWITCH_SETTLE + 4 / 1e9)
 
 
 @pytest.mark.parametrize("first, second", [(2e9, 3e9), (3e9, 2e9)])
