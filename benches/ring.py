@@ -45,13 +45,15 @@ BAND_SLOPE = 0.0357
 # cap, so the two K_VCO runs share one time grid. With chgtol=1e-18 each run
 # picks its own points, and K_VCO moved by 0.8% at ff between steps 0.07% apart.
 # A run that still stops early is repeated at 4 ps with chgtol=1e-18.
-# The divider runs take 3.5 ps. At ff the release run stopped with a timestep
-# too small at 4 to 7 ps, also with chgtol=1e-17, gear or looser tolerances,
-# and one that stops is repeated with chgtol=1e-18.
+# The divider runs take 5 ps, as at tt and ss, or 3.5 ps at a fast or cold
+# corner. At ff the release run stopped with a timestep too small at 4 to 7 ps,
+# also with chgtol=1e-17, gear or looser tolerances. A divider run that stops
+# is repeated with chgtol=1e-18.
 MAX_STEP = 7e-12
 SWEEP_OPTIONS = ""
 RETRY_STEP = 4e-12
-DIVIDER_MAX_STEP = 3.5e-12
+DIVIDER_MAX_STEP = 5e-12
+FAST_DIVIDER_MAX_STEP = 3.5e-12
 
 # Divider runs, sized from the frequencies the sweep measured
 STEP_MARGIN = 1.1
@@ -406,6 +408,12 @@ def release_plan(f_fast):
     return codes, phases, intervals, list(zip([0.0] + resets[1:], releases, stops))
 
 
+def divider_step(corner, f_fast):
+    """Step of the divider runs in the fastest band."""
+    cap = FAST_DIVIDER_MAX_STEP if corner.process == "ff" or corner.temp < 0 else DIVIDER_MAX_STEP
+    return min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), cap)
+
+
 def divider_run(corner, name, body_text, levels, step, stop, vectors):
     """One divider transient, repeated with chgtol=1e-18 if it stops early."""
     try:
@@ -426,7 +434,7 @@ def loaded_frequency(corner, vmid, f_fast):
     walks the later releases off their places in the ring period. It is taken
     after the bank nodes have mostly settled, for the same reason.
     """
-    step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
+    step = divider_step(corner, f_fast)
     stop = CALIBRATION_START + CALIBRATION_CYCLES / f_fast
     ratios = ["dc 0"] * 3
     columns = divider_run(corner, "loaded", lambda options: divider_body(corner, vmid, "dc 0", ratios, options),
@@ -449,7 +457,7 @@ def release_cases(corner, vmid, f_fast):
     ratios = [steps([corner.vdd if code >> bit & 1 else 0 for code in codes], changes)
               for bit in range(3)]
     stop = windows[-1][2]
-    step = min(1 / (DIVIDER_POINTS_PER_CYCLE * STEP_MARGIN * f_fast), DIVIDER_MAX_STEP)
+    step = divider_step(corner, f_fast)
     print(f"{RELEASES} divider releases in band 0 at vc {VC_FAST} V, {stop * 1e9:.0f} ns",
           file=sys.stderr, flush=True)
     vectors = ["v(ck)", "v(ck4)", "v(fb)", f"v({RETIMED})"]

@@ -110,3 +110,12 @@ def test_segment_frequency_fails_when_cut_short():
     columns = ring_wave([(2e9, 2e-9)])
     with pytest.raises(spice.SimulationError):
         ring.segment_frequency(columns, 0.5e-9, 0.9e-9, 1e-12, "short")
+
+
+@pytest.mark.parametrize("process, temp, cap", [("tt", 25, 5e-12), ("ss", 105, 5e-12), ("ff", -40, 3.5e-12),
+                                                ("ss", -40, 3.5e-12), ("ff", 105, 3.5e-12)])
+def test_divider_step_is_smaller_at_a_fast_or_cold_corner(process, temp, cap):
+    print(f"divider step at {process}, {temp} C")
+    corner = SimpleNamespace(process=process, temp=temp)
+    assert ring.divider_step(corner, 1e9) == pytest.approx(cap)
+    assert ring.divider_step(corner, 1e12) == pytest.approx(1 / (ring.DIVIDER_POINTS_PER_CYCLE * ring.STEP_MARGIN * 1e12))
