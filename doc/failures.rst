@@ -474,6 +474,7 @@ the first two release cases stopped in the same way at 4 to 7 ps, also with
 chgtol=1e-16 or 1e-17, with gear, and with looser reltol, vntol, abstol or
 pivot settings. The node named was ibias, en or the regulator's ff_en
 inverter output, and the step fell to 6e-24 s before ngspice gave up. At
-3.5 ps with the default tolerance every case ran through, so the divider runs
-now take 3.5 ps at every corner and keep the repeat with chgtol=1e-18 for a
-run that still stops (ring bench at ff on commit a18807c).
+3.5 ps with the default tolerance every case ran through (ring bench at ff on
+commit a18807c), so the divider runs now take 3.5 ps at a fast or cold corner
+and 5 ps, as before, at tt and ss, and keep the repeat with chgtol=1e-18 for a
+run that still stops.

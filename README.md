@@ -133,7 +133,7 @@ which inflates each by up to about half against an idle core.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 869 s | 766 s | 1455 s |
+| ring (signoff sim one corner at a time, tt and ss on commit 19ef1d2, ff on c2c3242, whose ff decks are the same) | 751 s | 777 s | 490 s |
 | cp | 46 s | 45 s | 46 s |
 | ff | 437 s | 413 s | 501 s |
 | model | 621 s | 570 s | 556 s |
