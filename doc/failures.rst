@@ -501,3 +501,18 @@ step response is now the phase errors after the step less a line fitted to the
 five locked cycles and carried forward. On the transistor cycles of the
 development run at ff (drift 1.4 ps a cycle after the step-size fix above) this
 reads 4.2% where the last-cycle baseline read 20.7%.
+
+Release run stopped at ff
+-------------------------
+
+In the CI run of commit 803cdbb the ring bench's release run stopped at ff
+with a time step too small at 3.58 ns, on a rising edge of ck, and its repeat
+at 4 ps with chgtol=1e-18 took about 790 s. In development decks of that run,
+the first two release cases stopped in the same way at 4 to 7 ps, also with
+chgtol=1e-16 or 1e-17, with gear, and with looser reltol, vntol, abstol or
+pivot settings. The node named was ibias, en or the regulator's ff_en
+inverter output, and the step fell to 6e-24 s before ngspice gave up. At
+3.5 ps with the default tolerance every case ran through (ring bench at ff on
+commit a18807c), so the divider runs now take 3.5 ps at a fast or cold corner
+and 5 ps, as before, at tt and ss, and keep the repeat with chgtol=1e-18 for a
+run that still stops.

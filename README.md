@@ -133,7 +133,7 @@ which inflates each by up to about half against an idle core.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 869 s | 766 s | 1455 s |
+| ring (signoff sim one corner at a time, tt and ss on commit 19ef1d2, ff on c2c3242, whose ff decks are the same) | 751 s | 777 s | 490 s |
 | cp | 46 s | 45 s | 46 s |
 | ff (signoff sim of 804178a, one corner at a time; two tt runs) | 191 to 241 s | 151 s | 206 s |
 | model (`signoff sim` of this bench alone, commit 0c37ebc) | 272 s | 267 s | 255 s |
