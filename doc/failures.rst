@@ -516,3 +516,17 @@ inverter output, and the step fell to 6e-24 s before ngspice gave up. At
 commit a18807c), so the divider runs now take 3.5 ps at a fast or cold corner
 and 5 ps, as before, at tt and ss, and keep the repeat with chgtol=1e-18 for a
 run that still stops.
+
+Whole deck's ring faster than the open-loop runs
+------------------------------------------------
+
+After the open-loop runs took the transistor cycles' step, the locked cycles
+at ss still drifted by 5 ps a cycle (development run of the loop bench at ss
+on commit 301bb77), so the spur there was not given. The whole deck's ring,
+timed over whole prescaler periods in the prediction run, ran 0.047% faster
+than the open-loop preset at the same vc, because the prescaler and counter
+load the ring's ck output and the filter sits on vc in place of the copied
+passives. The bench now trims vc a second time by the prediction run's own
+ring frequency and moves the predicted first edge by the same fraction. In a
+development run at ss with that trim the drift fell to 0.6 ps a cycle, the
+first edge landed within 0.26 ps of its prediction and the spur was given.
