@@ -241,6 +241,7 @@ class Loop:
         self.top = Top()
         self.cells = corner.cells()
         self.runs = 0
+        self.closed_options = OPTIONS
         self.top_path = corner.workdir / "tomrel_top.sp"
         self.fit_model = ROOT / "benches" / "behavioural" / "ring_divider_fit.sp"
 
@@ -274,6 +275,7 @@ class Loop:
             columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
                                 analysis=analysis, pre=pre, post=post)
         self.runs += 1
+        self.last_name = name
         last = {}
         if snapshot:
             log = (self.corner.workdir / f"{name}.log").read_text(errors="replace")
@@ -500,8 +502,13 @@ class Loop:
                           f"Xpll {PORTS} tomrel_pll", initial(ic)])
         vectors = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xpll.ck)", "v(xpll.vc)",
                    "i(vdd)", "i(v.xpll.vpump_probe)"]
+        # A whole deck that needed gear once needs it again, so later runs
+        # start with gear rather than repeat a long trap run that stops
         columns, _ = self.simulate(name, transistor_top(self.top), body,
-                                   f"tran 2p {tstop:.6e} 0 {MAX_STEP:.4g}", vectors, tstop=tstop)
+                                   f"tran 2p {tstop:.6e} 0 {MAX_STEP:.4g}", vectors, tstop=tstop,
+                                   options=self.closed_options)
+        if self.last_name.endswith("_gear"):
+            self.closed_options = OPTIONS.replace("method=trap", "method=gear")
         return columns
 
     def predict(self, name, band, ic):

@@ -203,7 +203,8 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    is not read as part of the response. The spur is not given where the five
    cycles in lock move more than 5 ps from the settled error.
 
-A run that stops on its time step is repeated once with gear integration.
+A run that stops on its time step is repeated once with gear integration,
+and once the whole deck has needed gear, its later runs start with gear.
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
