@@ -530,3 +530,15 @@ passives. The bench now trims vc a second time by the prediction run's own
 ring frequency and moves the predicted first edge by the same fraction. In a
 development run at ss with that trim the drift fell to 0.6 ps a cycle, the
 first edge landed within 0.26 ps of its prediction and the spur was given.
+
+Transistor cycles stopped at ff
+-------------------------------
+
+In the CI run of commit 66a785d at ff, the prediction run stopped with a time
+step too small just before the first feedback edge and passed with gear, and
+the ten transistor cycles then stopped the same way at 69 ns, after about 14
+minutes, and were repeated with gear. A 20 fF capacitor on the reference
+input, where ngspice reported the trouble, did not let the prediction run
+through (development run of that deck). The transistor cycles now start with
+gear whenever the prediction run has needed it, which saves the stopped trap
+run, and the loop bench's time limit was raised to 120 minutes.
