@@ -112,7 +112,8 @@ and fitted at the corner, and from ten cycles of the whole transistor loop.
 
 In the CI run the loop bench at ff was stopped by its 90-minute limit during
 the ten transistor cycles, which had stopped on their time step and were being
-repeated with gear (see `doc/failures.rst`). Its lock figure (3.05 ps) was
+repeated with gear (see `doc/failures.rst`), so that run ended SIGNOFF FAIL
+on the loop rows at ff, which gave no value. Its lock figure (3.05 ps) was
 computed from that run's completed settling run with `model/measure.py`, and
 its whole-deck ring error (-0.043%) is from that run's log. The ff figures
 marked (d) come from a development run of the loop bench at ff
