@@ -46,6 +46,7 @@ PRESET_SETTLE = 10e-9
 PRESET_STOP = 25e-9
 CLOSED_FROM = 2e-9                # ring edges after the start's own settling
 CLOSED_GUARD = 0.5e-9             # and before the dividers' first edge loads it
+PREDICT_AFTER = 1e-9              # the first edge comes 9.8 ns after the release at 3.2 GHz
 CHECK_CYCLES = 10
 STEP_CYCLE = 5
 CHECK_STEP = 50e-12
@@ -519,7 +520,7 @@ class Loop:
         over whole prescaler periods, because the prescaler's load changes
         from one ring cycle to the next.
         """
-        tstop = T_RELEASE + 1.3 * T_REF
+        tstop = T_RELEASE + N_DIV / F_TARGET + PREDICT_AFTER
         columns = self.closed(name, band, ic, [], tstop)
         t = columns["time"]
         half = self.corner.vdd / 2

@@ -386,7 +386,10 @@ def gain(corner, vmid, band, f_band):
         results = session(corner, "gain_retry", body(corner, vmid), runs, ["v(ring)", "v(vl)"])
     f_low_vc, f_high_vc = (frequency(columns, KVCO_SETTLE, step, f"band {band} near vmid")
                            for columns in results)
-    vl = np.mean(results[0]["v(vl)"][results[0]["time"] >= KVCO_SETTLE])
+    # by time over whole ring periods, as the points crowd around the edges
+    columns = results[0]
+    edges = measure.swing_edges(columns["time"], columns["v(ring)"], KVCO_SETTLE, 0.1)
+    vl = measure.time_average(columns["time"], columns["v(vl)"], edges[0], edges[-1])
     print(f"vl from the regulator {vl:.4f} V", file=sys.stderr, flush=True)
     return bands.kvco(f_low_vc, f_high_vc, KVCO_DELTA)
 

@@ -222,8 +222,10 @@ at two crossings. Nothing here eases a row.
      - The two-run fallback at every corner. A settling run with the phase
        detector, pump, filter and regulator on transistors and the ring and
        dividers fitted to the loop's own open-loop runs lasts four R1·C1.
-       Ten cycles of the whole transistor loop then start from its state.
-       Open-loop runs measure after 60 ns.
+       Ten cycles of the whole transistor loop then start from its state,
+       with vc trimmed to the whole deck's own ring and the first edge
+       predicted by a run of that deck from the same start. Open-loop runs
+       measure after 60 ns, at the transistor cycles' step.
      - Rows ``lock_typical``, ``lock``, ``lock_count`` and
        ``lock_correction`` of the loop bench. ``make loop-long`` runs the
        whole transistor settle at tt.
@@ -311,5 +313,10 @@ at two crossings. Nothing here eases a row.
      - serious
      - The CI run took about 50 minutes of one core for each loop bench, so a
        2-core machine would overrun the 120 minutes of CI.
-     - The loop fallback, and every bench prints its CPU seconds.
-     - The README's table of CPU time per bench and corner.
+     - The loop fallback, and every bench prints its CPU seconds. Not met:
+       the loop bench still takes about 50 minutes a corner, most of it in
+       the settling run's edges at a tight truncation tolerance, which no
+       looser setting survived (see the design failures), and in the ten
+       transistor cycles.
+     - The README's table of CPU time per bench and corner. Listed in the
+       pending list.

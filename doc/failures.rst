@@ -542,3 +542,28 @@ input, where ngspice reported the trouble, did not let the prediction run
 through (development run of that deck). The transistor cycles now start with
 gear whenever the prediction run has needed it, which saves the stopped trap
 run, and the loop bench's time limit was raised to 120 minutes.
+
+Settling run bound to its tight truncation tolerance
+----------------------------------------------------
+
+The settling run is a third of the loop bench's CPU (21 of 54 minutes at tt
+in the CI run of 66a785d). In a 200 ns window of that run's deck at tt, 60%
+of its time points sit in the 160 ps around each rising edge, at steps near
+0.4 ps, 23% around the falling edges and 14% between edges at the 100 ps
+cap. ngspice's own account of a 50 ns window (``rusage all``) gave 91% of the
+time to loading the devices, four Newton iterations a point and 27% of the
+points rejected. On the same deck, trtol of 3 or 7, a charge tolerance of
+1e-17 or the default, gear, ``itl4=60``, looser abstol, vntol or gmin, and
+breakpoints 0.3 ns either side of every feedback edge each stopped with a
+time step too small at 2.9 to 93 ns; trtol of 2 ran 22% fewer points and a
+200 ps cap 2 to 6% fewer (tt, ss and ff decks of that CI run, 300 ns).
+
+The stop reproduces on four transistors: the fitted ring's soft-edged source
+through 100 ohm into its inverter pair, alone with an ideal supply, stops
+at the first edge with a 100 ps cap and the default tolerances. It runs
+through with a 10 ps cap, with either device of the first inverter removed,
+or with a diagnostic copy of the kit's model cards whose gate-tunnelling
+terms are off, but the whole settling deck with those cards still stops, so
+the cause is not found. The settling run keeps trtol = 1 and
+chgtol = 1e-18, and the loop bench stays over its CPU budget (see the
+pending list).

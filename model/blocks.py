@@ -348,7 +348,9 @@ class RingSession:
                 raise spice.SimulationError(f"{self.name} run {index}: ring {error}") from None
             if frequency * step > 1 / 40:
                 raise spice.SimulationError(f"{self.name} run {index}: too few points a cycle")
-            vl = float(np.mean(data["v(vl)"][time >= settle]))
+            # vl by time over whole ring periods, as the simulator crowds its
+            # points around the ring's edges
+            vl = measure.time_average(time, data["v(vl)"], edges[0], edges[-1])
             results.append((frequency, vl))
             self.columns.append(data)
         return results
@@ -417,7 +419,7 @@ def nearest_band(frequencies, target=F_TARGET):
 
 
 def window_frequency(columns, start, stop):
-    """Mean ring frequency and vl between two times."""
+    """Mean ring frequency between two times, and vl averaged by time over its whole periods."""
     time = columns["time"]
     keep = (time >= start) & (time <= stop)
     try:
@@ -425,7 +427,7 @@ def window_frequency(columns, start, stop):
         frequency = measure.average_frequency(edges)
     except ValueError as error:
         raise spice.SimulationError(f"ring between {start:.3g} and {stop:.3g} s: {error}") from None
-    return frequency, float(np.mean(columns["v(vl)"][keep]))
+    return frequency, measure.time_average(time, columns["v(vl)"], edges[0], edges[-1])
 
 
 def ring_gain(corner, code, mid, f_band):
