@@ -138,7 +138,7 @@ def open_top(top, dividers=False, vmid_only=False, gate_only=False):
     lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xvco"),
              "Iffx_inject vss ffx {ffx_inject}"]
     if gate_only:
-        lines += ["Rffx_tie ffx vl0 {13.9k*rspread}"]
+        lines += filter_passives(("rhf",))
     else:
         lines += filter_passives()
     lines += [top.line("xobuf")]
@@ -149,13 +149,13 @@ def open_top(top, dividers=False, vmid_only=False, gate_only=False):
     return top.text(lines)
 
 
-def filter_passives():
-    """The filter's R1, C1, C2, C_HF and R_HF, copied from its block.
+def filter_passives(names=("r1", "c1", "c2", "chf", "rhf")):
+    """The filter's R1, C1, C2, C_HF and R_HF, or some of them, copied from its block.
 
     The open-loop runs take these alone, because the powered-down vmid buffer
     has no part in them and would double their cost.
     """
-    wanted = {"r1", "c1", "c2", "chf", "rhf"}
+    wanted = set(names)
     lines = []
     for raw in (ROOT / "blocks" / "lpf.sp").read_text().splitlines():
         words = raw.split(" $ ")[0].split()
@@ -163,7 +163,7 @@ def filter_passives():
             nets = ["filter_c1" if word.lower() == "nc1" else word for word in words[1:3]]
             lines.append(" ".join([f"{words[0]}_copy", *nets, *words[3:]]))
     if len(lines) != len(wanted):
-        raise spice.SimulationError("blocks/lpf.sp: filter passives R1 C1 C2 Chf Rhf not all found")
+        raise spice.SimulationError(f"blocks/lpf.sp: filter passives {sorted(wanted)} not all found")
     return lines
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import bands, divider, measure, mismatch, spice
+from model import bands, blocks, divider, measure, mismatch, spice
 
 SEED = "ring"
 VC_FAST = 0.26
@@ -95,7 +95,7 @@ Rffe ffe_src ff_en 100
 
 * regulator, input held at vl0 through the filter's R_HF
 Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo
-Rhf ffx vl0 {{13.9k*rspread}}
+Rhf ffx vl0 {rhf:.6g}
 
 * control voltage and band levels
 Vc vc 0 {vmid}
@@ -177,7 +177,8 @@ def divider_body(corner, vmid, reset, ratios, options=""):
                            for bit in range(3))
     divider = DIVIDER.format(ratios=ratio_lines, reset=reset)
     return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
-                          bands=band_sources(), divider=divider, kick=DIVIDER_START)
+                          rhf=blocks.filter_values(corner)["rhf"], bands=band_sources(), divider=divider,
+                          kick=DIVIDER_START)
 
 
 def band_sources(switched=False):
@@ -187,7 +188,8 @@ def band_sources(switched=False):
 
 def body(corner, vmid, options="chgtol=1e-18", sources=None):
     return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(),
-                          vmid=vmid, bands=sources or band_sources(), divider=PRESCALER_LOAD, kick=KICK)
+                          vmid=vmid, rhf=blocks.filter_values(corner)["rhf"], bands=sources or band_sources(),
+                          divider=PRESCALER_LOAD, kick=KICK)
 
 
 def estimate(code):

@@ -476,11 +476,14 @@ def ring_gain(corner, code, mid, f_band):
             "vl_bias_tau_s": tau, "vl_v": vl0, "f_band_hz": f0}
 
 
-def bias_pole(times, gains, k_dc, flat=0.05):
+def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     """Gain just after a step and the time constant with which it rises to k_dc.
 
     The gains are fitted as k_dc - (k_dc - k_fast) exp(-t / tau). Gains all
     within flat of k_dc mean there is no slow part: k_dc and zero come back.
+    Later gains within settled of k_dc carry more of the runs' noise than of
+    the rise, so the fit takes the gains before the first of them, at least
+    three. A gain more than 1% above k_dc fails.
     """
     times = np.asarray(times, dtype=float)
     gains = np.asarray(gains, dtype=float)
@@ -491,8 +494,13 @@ def bias_pole(times, gains, k_dc, flat=0.05):
     distance = k_dc - gains
     if np.all(np.abs(distance) < flat * k_dc):
         return float(k_dc), 0.0
-    if np.any(distance <= 0.01 * k_dc):
+    if np.any(distance < -0.01 * k_dc):
         raise ValueError("the gain after the step does not stay under its DC value")
+    near = np.flatnonzero(distance < settled * k_dc)
+    rising = near[0] if near.size else times.size
+    if rising < 3:
+        raise ValueError("the gain after the step reached its DC value within two windows")
+    times, distance = times[:rising], distance[:rising]
     slope, intercept = np.polyfit(times, np.log(distance), 1)
     if not slope < 0:
         raise ValueError("the gain after the step does not approach its DC value")

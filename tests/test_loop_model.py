@@ -354,6 +354,21 @@ def test_bias_pole_fit_of_an_exponential_rise():
     assert tau == pytest.approx(36e-9, rel=1e-6)
 
 
+def test_bias_pole_fit_of_a_rise_that_settles_inside_the_record():
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    gains = 5.756e9 - 2.0e9 * np.exp(-times / 8e-9)
+    assert (5.756e9 - gains[-1]) / 5.756e9 < 0.01
+    fast, tau = blocks.bias_pole(times, gains, 5.756e9)
+    assert fast == pytest.approx(3.756e9, rel=1e-6)
+    assert tau == pytest.approx(8e-9, rel=1e-6)
+
+
+def test_bias_pole_fit_refuses_a_rise_settled_in_two_windows():
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times, 5.756e9 - 2.0e9 * np.exp(-times / 3e-9), 5.756e9)
+
+
 def test_bias_pole_fit_of_a_flat_gain_has_no_pole():
     times = np.arange(3.5e-9, 40e-9, 4e-9)
     assert blocks.bias_pole(times, np.full(times.size, 4.0e9), 4.05e9) == (4.05e9, 0.0)
