@@ -314,9 +314,10 @@ at two crossings. Nothing here eases a row.
      - The CI run took about 50 minutes of one core for each loop bench, so a
        2-core machine would overrun the 120 minutes of CI.
      - The loop fallback, and every bench prints its CPU seconds. Not met:
-       the loop bench still takes about 50 minutes a corner, most of it in
-       the settling run's edges at a tight truncation tolerance, which no
-       looser setting survived (see the design failures), and in the ten
-       transistor cycles.
+       the loop bench still takes 37 to 38 minutes a corner (CI run of
+       cbe13ab), most of it in the settling run's edges at a tight truncation
+       tolerance, where every looser setting tried either stopped on its time
+       step or saved at most a fifth of the points (see the design failures),
+       and in the ten transistor cycles.
      - The README's table of CPU time per bench and corner. Listed in the
        pending list.

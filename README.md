@@ -69,105 +69,110 @@ lock.
 ## Results
 
 Every figure below comes from the command benches of the CI run of commit
-66a785d (`signoff run signoff/tomrel.toml` on a clean clone).
-The figures are on the schematic
-netlists of `blocks/`, with each bench's fixed mismatch seed (20 mV threshold
-offset, 1 sigma, on every device). Corners are tt (0.70 V, 25 °C), ss
-(0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
-The model rows come from the loop model fitted to block runs at the corner
-with the loop's seed. The model bench runs the window edges in bands 0, 8, 16,
-24, 32, 40, 48, 56 and 63, and every other band takes its vmid figure times
-the edge-to-vmid ratio interpolated between those bands. The lock rows come
-from the loop bench's settling run, whose ring and dividers are behavioural
-and fitted at the corner, and from ten cycles of the whole transistor loop.
+cbe13ab (`.ci/run` on a clean clone with an empty HOME, which ran
+`signoff run signoff/tomrel.toml` and ended SIGNOFF OPEN). The figures are on
+the schematic netlists of `blocks/`, with each bench's fixed mismatch seed
+(20 mV threshold offset, 1 sigma, on every device). Corners are tt (0.70 V,
+25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C,
+R -15%, C -10%). The model rows come from the loop model fitted to block runs
+at the corner with the loop's seed. The model bench runs the window edges in
+bands 0, 8, 16, 24, 32, 40, 48, 56 and 63, and every other band takes its
+vmid figure times the edge-to-vmid ratio interpolated between those bands.
+The lock rows come from the loop bench's settling run, whose ring and
+dividers are behavioural and fitted at the corner, and from ten cycles of the
+whole transistor loop.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.246 | 1.157 | 1.440 | ring, schematic |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.491 | 4.359 | 4.860 | ring, schematic |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.492 | 4.359 | 4.860 | ring, schematic |
 | Smallest band overlap | ≥ 5% | 9.36 | 8.06 | 10.16 | ring, schematic |
 | Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, schematic |
 | Largest band step at vmid | ≤ 4% (architecture) | 3.40 | 3.53 | 3.09 | ring, schematic |
 | K_VCO/f at vmid, band nearest 3.2 GHz | 0.8 to 1.0 /V (architecture) | 1.00 | 0.91 | 0.99 | ring, schematic |
 | Pump up/down mismatch over the window, bench seed | ≤ 5% | 1.00 | 2.56 | 0.48 | cp, schematic |
 | Pump mismatch on nominal devices (information) | | 0.50 | 2.05 | 0.29 | cp, schematic |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 12.67 | 9.10 | 16.02 | ff, schematic |
-| Cancellation at 50, 70, 140, 200 MHz (information, tt only) | | 12.0, 12.8, 11.7, 10.0 | not measured | not measured | ff, schematic |
-| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 683.8 | 504.6 | 909.5 | ff, schematic |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 13.28 | 9.66 | 15.42 | ff, schematic |
+| Cancellation at 50, 70, 140, 200 MHz (information, tt only) | | 10.8, 12.5, 12.5, 10.6 | not measured | not measured | ff, schematic |
+| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 683.7 | 504.7 | 909.3 | ff, schematic |
 | Regulator loop margin | ≥ 60° (architecture) | 94.8 | 93.9 | 96.0 | ff, schematic |
-| Measured f_HF | 14.3 MHz (architecture) | 13.98 | 11.05 | 18.27 | ff, schematic |
-| Phase margin, worst ratio | ≥ 55° | 55.6 (N 20) | 52.8 (N 32) | 55.4 (N 16) | model |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 2.59 (N 24) | 2.77 (N 24) | 1.81 (N 16) | model |
-| Search margin, worst ratio | ≥ 2% | 3.69 (N 24) | 3.76 (N 32) | -10.6 (N 16) | model |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.04 (N 24) | 2.64 (N 32) | 3.26 (N 16) | model |
+| Measured f_HF | 14.3 MHz (architecture; raised, see below) | 18.69 | 14.78 | 24.42 | ff, schematic |
+| Phase margin, worst ratio | ≥ 55° | 58.9 (N 20) | 57.1 (N 32) | 57.3 (N 16) | model |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 2.46 (N 24) | 2.65 (N 24) | 1.75 (N 16) | model |
+| Search margin, worst ratio | ≥ 2% | 3.69 (N 24) | 3.77 (N 32) | -10.6 (N 16) | model |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.03 (N 24) | 2.64 (N 32) | 3.27 (N 16) | model |
 | vc margin over the -40 to 105 °C ramps | ≥ 0 mV (project row) | -310 | -275 | -345 | model |
 | Cold start to lock at N = 32 (information) | | 14.1 us | 15.3 us | 14.3 us | model |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.14 | 0.16 | 3.05 | loop, settling run with fitted ring |
-| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | 0 (d) | loop, schematic |
-| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | 0 (d) | loop, schematic |
-| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | -74.1 | -81.6 | -72.9 (d) | loop, schematic |
-| Power, clock-tree load included | ≤ 14 mW at tt | 2.77 | 2.38 | 3.26 (d) | loop, schematic |
-| Model against the transistor loop after the 50 ps step | ≤ 20% | 5.07 | 2.99 | 4.2 (d) | loop, model and schematic |
-| Preset frequency error before the trims | 0.03% (architecture) | 0.007 | -0.007 | 0.013 (d) | loop, schematic |
-| Whole deck's ring error before the second trim (information) | | 0.013% | 0.047% | -0.043% | loop, schematic |
-| Largest distance from settled in the five locked cycles (information) | | 1.7 ps | 3.6 ps | 4.0 ps (d) | loop, schematic |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.25 | 0.12 | 3.35 | loop, settling run with fitted ring |
+| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | 0 | loop, schematic |
+| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | 0 | loop, schematic |
+| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | not given (see below) | -79.4 | -71.4 | loop, schematic |
+| Power, clock-tree load included | ≤ 14 mW at tt | 2.77 | 2.38 | 3.26 | loop, schematic |
+| Model against the transistor loop after the 50 ps step | ≤ 20% | 8.30 | 2.06 | 9.25 | loop, model and schematic |
+| Preset frequency error before the trims | 0.03% (architecture) | 0.011 | -0.012 | 0.032 | loop, schematic |
+| Whole deck's ring error before the second trim (information) | | -0.002% | 0.051% | -0.031% | loop, schematic |
+| Largest distance from settled in the five locked cycles (information) | | 5.70 ps | 4.67 ps | 1.19 ps | loop, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 25, 0 | | | logic, Verilator and Icarus |
 
-In the CI run the loop bench at ff was stopped by its 90-minute limit during
-the ten transistor cycles, which had stopped on their time step and were being
-repeated with gear (see `doc/failures.rst`), so that run ended SIGNOFF FAIL
-on the loop rows at ff, which gave no value. Its lock figure (3.05 ps) was
-computed from that run's completed settling run with `model/measure.py`, and
-its whole-deck ring error (-0.043%) is from that run's log. The ff figures
-marked (d) come from a development run of the loop bench at ff
-(`signoff sim signoff/tomrel.toml loop --corner ff`) on the working tree just
-before commit 301bb77, which had no second trim and averaged vl and the ring
-current by sample. Its agreement figure is that run's transistor and model
-responses taken through `measure.step_response`, 4.2%; the bench printed
-20.7% with the last locked cycle as its baseline. After the second trim the
-locked cycles at tt and ss drifted by 0.04 and -0.40 ps a cycle, against
-about 4 ps a cycle at tt in the CI run of 803cdbb.
+All three planted faults were caught in that run: `cp_hold_cap` (the pump's
+held-gate capacitor written 2 fF) fails `cp_window`, `logic_lol_threshold`
+fails the logic bench, and `lpf_rhf_plan` (R_HF at the architecture's
+13.9 kohm) fails `phase_margin`, at 52.8° at ss (development run of the model
+bench at ss with that patch).
+
+R_HF is 10.4 kohm, not the architecture's 13.9 kohm, so f_HF lies above the
+plan's 14.3 MHz: with 13.9 kohm the loop model gave 52.8° of phase margin at
+ss in the CI run of 66a785d, because the ring follows vl more strongly than vc
+and the feed-forward path's lag sat near the crossover (Design failures,
+"Phase margin short with the feed-forward path on"). The cancellation rose at
+every corner with the change and still peaks at 100 MHz at tt.
+
+At tt the five cycles in lock moved 5.70 ps from the settling run's settled
+error, over the bench's 5 ps limit for a spur figure, so the bench gave none
+(it would have read -63.9 dBc); the spur row is judged at ss, and the
+every-corner spur row is a stretch row. The locked cycles started 2.8 ps from
+settled and drifted by -0.74 ps a cycle, against 0.04 ps in the CI run of
+66a785d; at ss and ff they drifted by -0.59 and 0.53 ps a cycle. At ff the
+prediction and transistor runs ran through with trap in this run, without the
+gear repeat.
 
 The rows that are not met stand in `signoff/pending` with their reasons, as do
 the noise, duty and flow benches, which are not built yet, so a full run ends
-SIGNOFF OPEN at best. The loop model's phase margin is short at ss because the
-ring follows vl more strongly than vc, which the feed-forward path does not
-expect. At ff the band nearest 1.6 GHz at vmid is band 0, an end code, so the
-search margin, bandwidth and lock time fail at N = 16. The ring speeds up 37
-to 40% from -40 to 105 °C in one band, so lock is not held over a
-temperature ramp.
+SIGNOFF OPEN at best. At ff the band nearest 1.6 GHz at vmid is band 63, the
+slowest end code, so the search margin, bandwidth and lock time fail at
+N = 16. The ring speeds up 37 to 40% from -40 to 105 °C in one band, so lock
+is not held over a temperature ramp.
 
 ### CPU time
 
 Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 66a785d, with up to eight benches side by side on
-an 8-core machine. A CPU second was not a steady measure of work on this
-machine: the ten transistor cycles at tt have about 49,700 time points in both
-that run and the CI run of 803cdbb, and took 1221 s of wall time against
-674 s. The table therefore also gives the time points of the largest runs.
+from the CI run of commit cbe13ab, with up to eight benches side by side on
+an 8-core machine; the whole `.ci/run` took 47 minutes of wall time and
+204 minutes of user CPU, planted faults included. A CPU second was not a
+steady measure of work on this machine: the ten transistor cycles at tt had
+about 49,800 time points in this run and in the CI runs of 66a785d and
+803cdbb, and took 684 s, 1221 s and 674 s of wall time. The table therefore
+also gives the time points of the largest runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 781 s | 783 s | 890 s |
-| cp | 64 s | 63 s | 63 s |
-| ff | 322 s | 275 s | 279 s |
-| model | 331 s | 336 s | 335 s |
-| loop | 3098 s | 2958 s | stopped at its 90-minute limit |
-| logic (no corner) | 145 s | | |
+| ring | 745 s | 811 s | 871 s |
+| cp | 58 s | 61 s | 64 s |
+| ff | 308 s | 249 s | 290 s |
+| model | 347 s | 333 s | 341 s |
+| loop | 2291 s | 2215 s | 2291 s |
+| logic (no corner) | 147 s | | |
 
-The ring bench's runs fell from 185,600, 171,000 and 248,700 time points
-(tt, ss, ff) to 118,200, 123,300 and 119,800, and the model bench's band
-table from 192 runs of about 2 ns to two runs that size the others, 64
-shorter runs at vmid and 18 at the window edges. In the loop bench the band search fell from about 7,600 to
-2,700 points a run and the first fit run from 36,500 to 17,000, because the
-open-loop runs now take the transistor cycles' 5 ps step. The settling run
-(113,000 points at tt, 129,500 at ss) and the ten transistor cycles (49,700
-and 42,300) are the same work as before, and they are set by four R1·C1 and
-ten reference cycles on transistors. The whole run took 10,723 s (179
-minutes) of CPU without the loop bench at ff, over the 150 minutes it must
-stay under,
-and the loop bench takes more than 30 minutes a corner. Both stand in the
-pending list.
+The benches took 11,420 s (190 minutes) of CPU, and the planted faults and
+unit tests the other 14 of the 204, over the 150 minutes the whole run must
+stay under; the loop bench takes 37 to 38 minutes a corner, over its 30. In
+the loop bench at tt the settling run (114,200 points; 130,200 at ss and
+98,100 at ff) took 18 minutes of wall time and the ten transistor cycles
+(49,800; 42,700 and 55,200) 11 minutes. The settling run spends 60% of its
+points in the 160 ps around each rising edge at steps near 0.4 ps, and the
+looser settings tried on it either stopped on their time step or saved at
+most a fifth of its points (Design failures, "Settling run bound to its tight
+truncation tolerance"). Both stand in the pending list.
 
 ### Hold bench
 
