@@ -579,3 +579,17 @@ terms are off, but the whole settling deck with those cards still stops, so
 the cause is not found. The settling run keeps trtol = 1 and
 chgtol = 1e-18, and the loop bench stays over its CPU budget (see the
 pending list).
+
+Bias-pole fit stopped on a settled gain
+---------------------------------------
+
+With R_HF at 10.4 kohm the model bench stopped at ff (development run), because
+the ring's vl gain in the last 4 ns window after the ffx step came within 1% of
+its DC value (0.992 of it), which the fit of the bias pole refused as a gain
+above DC. The same windows read the same with vl averaged by sample or by
+time, so the averaging was not the cause. The fit now leaves out the windows
+from the first within 2% of the DC gain, fails only on a gain more than 1%
+above it or on fewer than three rising windows. The model bench at ff then
+gave 2.88 GHz/V just after the step and 10.7 ns (development run after the
+change, and the CI run of cbe13ab).
+

@@ -481,9 +481,9 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
 
     The gains are fitted as k_dc - (k_dc - k_fast) exp(-t / tau). Gains all
     within flat of k_dc mean there is no slow part: k_dc and zero come back.
-    Later gains within settled of k_dc carry more of the runs' noise than of
-    the rise, so the fit takes the gains before the first of them, at least
-    three. A gain more than 1% above k_dc fails.
+    The log fit takes the gains before the first that lies within settled of
+    k_dc, at least three, because the log of so small a distance weighs the
+    runs' noise heavily. A gain more than 1% above k_dc fails.
     """
     times = np.asarray(times, dtype=float)
     gains = np.asarray(gains, dtype=float)
