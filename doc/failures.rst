@@ -206,10 +206,11 @@ In the CI run of 66a785d the margin was still 52.8° at ss (N = 32) against
 55.6° at tt and 55.4° at ff. The loop model on that run's block figures gave
 the margin against each element of the filter: a smaller R_HF gained the most,
 because it moves f_HF, and with it the feed-forward path's lag, away from the
-1.5 MHz crossover, while a larger C1 or a smaller pump current gained less and
-lengthened the lock past 3 us at ss. R_HF went from 13.9 to 10.4 kohm, which
-puts f_HF at 18.7 MHz at tt and 14.8 MHz at ss (ff bench) against the plan's
-14.3 MHz. The model bench then gave 57.1° at ss, and the ff bench a
+1.5 MHz crossover. A C1 20 to 30% larger gained about as much at tt and ff but
+lengthened the lock past 3 us at ss, and a pump current 10% lower gained 1.3°
+at ss and cut the bandwidth at ff further. R_HF went from 13.9 to 10.4 kohm,
+which puts f_HF at 18.7 MHz at tt and 14.8 MHz at ss (ff bench) against the
+plan's 14.3 MHz. The model bench then gave 57.1° at ss, and the ff bench a
 cancellation of 13.3 dB at tt and 9.7 dB at ss, up from 12.7 and 9.1 dB, still
 peaking at 100 MHz at tt (development runs of both benches on the change).
 The fixed source's current still follows vl.
