@@ -29,7 +29,7 @@ ibias and bypassed to vl, and a tuning PMOS whose gate is vc, so the ring
 speeds up as vc falls. C_HF couples the filter's ripple into ffx, which the
 regulator follows, so vl carries the ripple of vc and the tuning PMOS sees
 little of it. The plan puts the notch at f_R = sqrt(f_HF · f_LDO) = 100 MHz
-with f_HF at 14.3 MHz. R_HF now sets f_HF near 19 MHz at tt, for phase margin
+with f_HF at 14.3 MHz. R_HF now sets f_HF near 19 MHz at tt (ff bench, CI run of cbe13ab), for phase margin
 at ss, and the cancellation still peaks at 100 MHz (Design failures, "Phase
 margin short with the feed-forward path on").
 
