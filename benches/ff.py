@@ -52,6 +52,14 @@ REGULATOR_SETTLE = 6e-9
 REGULATOR_RECORD = 20e-9
 REGULATOR_STEP = 5e-12
 SENSE_POLE = 400e6
+
+# Ring gain from vl beyond vl - vc. The fixed source's bias follows a step of
+# vl with the pole of its diode on the bypass capacitor, near 25 MHz, so the
+# runs settle 20 ns before a record of two 100 MHz periods.
+GAIN_SETTLE = 20e-9
+GAIN_RECORD = 20e-9
+GAIN_VC_STEP = 5e-3
+GAIN_FFX_AMPS = 0.5e-6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
 
 # The largest move comes within 1.5 ns of the rise, so the run ends 5 ns after
@@ -106,7 +114,7 @@ def ripple_plan(corner):
 
 
 def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False,
-         tones=RIPPLE_TONES):
+         tones=RIPPLE_TONES, probe_tones=REGULATOR_TONES, vt=spice.VT_PRESET, ffx_amps=0.0):
     """Regulator, filter and ring with the ring current metered and sensed."""
     band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
 
@@ -116,8 +124,10 @@ def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False,
     ripple = tone_sources("inj", "inj", tones, amplitudes, dc=vc)
     probe = ""
     if regulator:
-        probe = (tone_sources("reg", "reg", REGULATOR_TONES, [REGULATOR_VOLTS] * len(REGULATOR_TONES))
+        probe = (tone_sources("reg", "reg", probe_tones, [REGULATOR_VOLTS] * len(probe_tones))
                  + f"\nCreg reg ffx {REGULATOR_CAP:.6g}")
+    if ffx_amps:
+        probe += f"\nIffx 0 ffx dc {ffx_amps:.6g}"
 
     return f"""
 Vdd vdd 0 {{vdd}}
@@ -139,8 +149,9 @@ Rinj inj vc {INJECT_OHMS:.6g}
 * cells
 Xldo ffx vl0 ff_en vlr ibias en vdd 0 ldo
 Vmeter vlr vl 0
-Xlpf vc ffx vl0 ibias hold ff_en vdd 0 lpf
-Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
+Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Vvt vt 0 {vt:.6g}
 
 * next stages
 Cload_ring ring 0 2f
@@ -158,6 +169,38 @@ Cs3 s3 0 {SENSE_C / 10:.6g}
 .ic v(ring)=0
 .option method=trap
 """
+
+
+def vl_gain_ratios(corner, alters, code, vc, vt):
+    """The ring's gain from vl beyond vl - vc, as a share of its vc gain, at DC and 100 MHz.
+
+    Three runs at one vt: a still one, one with vc moved and a 100 MHz tone
+    on vc, and one with vl moved through a DC current into ffx and a 100 MHz
+    tone into ffx. The DC figure takes the ring frequency, and the 100 MHz
+    figure the sensed ring current, whose ripple is the frequency's.
+    """
+    stop = GAIN_SETTLE + GAIN_RECORD
+    runs = {"still": {}, "vc": {"inject": True, "vc": vc + GAIN_VC_STEP},
+            "vl": {"regulator": True, "ffx_amps": GAIN_FFX_AMPS}}
+    figures = {}
+    for name, options in runs.items():
+        options = {"vc": vc, **options}
+        columns = transient(corner, "on", options.pop("inject", False), stop, alters, code,
+                            f"ff_gain_{name}_{vt * 1e3:.0f}mv", vt=vt, tones=SINGLE_TONE,
+                            probe_tones=SINGLE_TONE, **options)
+        t = columns["time"]
+        record = t >= GAIN_SETTLE
+        means = [ring_frequency(columns, GAIN_SETTLE)]
+        means += [measure.time_average(t, columns[net], GAIN_SETTLE, stop) for net in ("v(vl)", "v(vc)")]
+        phasors = [tone_phasors(t, columns[net], SINGLE_TONE, GAIN_RECORD)[0]
+                   for net in ("v(s3)", "v(vl)", "v(vc)")]
+        phasors[0] /= sense_gain(F_REF)
+        figures[name] = (means, phasors)
+        print(f"  vt {vt:.3f} V, {name}: ring {means[0] / 1e9:.4f} GHz, vl {means[1]:.5f} V, "
+              f"vc {means[2]:.5f} V, {int(record.sum())} points", file=sys.stderr, flush=True)
+    dc = measure.vl_excess_ratio(figures["still"][0], figures["vc"][0], figures["vl"][0])
+    tone = measure.vl_excess_ratio(None, figures["vc"][1], figures["vl"][1])
+    return dc, tone
 
 
 def sense_gain(frequency=F_REF):
@@ -450,6 +493,10 @@ def main():
                                           width, spacing)
                         for name in ("v(vc)", "v(vl)"))
 
+    # Ring gain from vl beyond vl - vc, with vt at each end of its range
+    print("vl gain runs", file=sys.stderr, flush=True)
+    ratios = {vt: vl_gain_ratios(corner, alters, code, vc, vt) for vt in spice.VT_RANGE}
+
     # Report
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     seconds = sum(u.ru_utime + u.ru_stime for u in usage)
@@ -466,6 +513,10 @@ def main():
     print(f"fldo_still_ring_mhz = {fldo_still / 1e6:.1f}")
     print(f"toggle_vc_mv = {vc_move * 1e3:.3f}")
     print(f"toggle_vl_mv = {vl_move * 1e3:.3f}")
+    for vt, (dc, tone) in ratios.items():
+        print(f"vl_gain_dc_pct_vt{vt * 1e3:.0f} = {dc * 100:.2f}")
+        print(f"vl_gain_100mhz_pct_vt{vt * 1e3:.0f} = {tone * 100:.2f}")
+    print(f"vl_gain_pct = {max(max(pair) for pair in ratios.values()) * 100:.2f}")
     print(f"cpu_s = {seconds:.1f}")
 
 

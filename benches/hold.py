@@ -26,13 +26,14 @@ FILTER_C1 = "xpll.xlpf.nc1"
 # operating point starts them precharged, as they are between edges.
 PFD_SET = ("xpll.xpfd.xup.set", "xpll.xpfd.xdn.set")
 
-WRAPPER = """
+WRAPPER = f"""
 .subckt hold_path refclk fbclk hold en ff_en ibias vc vl vl0 ring b0 b1 b2 b3 b4 b5 vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xlpf vc ffx vl0 ibias hold ff_en vdd vss lpf
+Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xpfd refclk fbclk hold up upb dn dnb vdd vss pfd
 Xcp dn dnb up upb ibias vc vdd vss cp
-Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Vvt vt vss {spice.VT_PRESET:.6g}
 Cload_ck ck vss 2f
 .ends hold_path
 """
@@ -66,7 +67,7 @@ Rclamp ring 0 10
 .option method=gear chgtol=1e-18 rshunt=1e9
 """
 
-VECTORS = ["v(vc)", "v(vl)", "v(vl0)", "v(xpll.xlpf.bo)", "v(xpll.xlpf.vmid)"]
+VECTORS = ["v(vc)", "v(vl)", "v(vl0)", "v(xpll.xlpf.bo)", "v(xpll.vmid)"]
 
 
 def reference():
@@ -142,15 +143,15 @@ def main():
         # steady state with hold and en high
         _, final = run(corner, seed, None, alters)
         final = {name: float(values[0]) for name, values in final.items()}
-        offsets.append(final["xpll.xlpf.bo"] - final["xpll.xlpf.vmid"])
-        vmids.append(final["xpll.xlpf.vmid"])
+        offsets.append(final["xpll.xlpf.bo"] - final["xpll.vmid"])
+        vmids.append(final["xpll.vmid"])
         finals.append(final)
 
         # cold starts
         for start in STARTS:
             t, wave = run(corner, seed, start, alters)
             at = {name: float(np.interp(FIRST_COUNT, t, values)) for name, values in wave.items()}
-            vc_errors.append(at["vc"] - at["xpll.xlpf.vmid"])
+            vc_errors.append(at["vc"] - at["xpll.vmid"])
             vl_errors.append(at["vl"] - final["vl"])
             settles.append(max(settle(t, wave["vc"], final["vc"]),
                                settle(t, wave["vl"], final["vl"])))

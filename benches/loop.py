@@ -99,7 +99,7 @@ Ctree_far tree 0 0.7p
 """
 
 PORTS = ("vdd 0 refclk ibias band0 band1 band2 band3 band4 band5 ratio0 ratio1 ratio2 "
-         "ff_en hold en oe divrstb clkout fbclk")
+         "ff_en hold track en oe divrstb clkout fbclk range_flag")
 
 
 class Top:
@@ -136,7 +136,7 @@ def open_top(top, dividers=False, vmid_only=False, gate_only=False):
         lines = [top.line("xlpf"), "Rvl0_tie vl0 vss 1meg", "Rffx_tie ffx vl0 1meg"]
         return top.text(lines + ["Rfb_tie fbclk vss 1meg", "Rclk_tie clkout vss 1meg"])
     lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xvco"),
-             "Iffx_inject vss ffx {ffx_inject}"]
+             "Iffx_inject vss ffx {ffx_inject}", f"Vvt_preset vt vss {spice.VT_PRESET:.6g}"]
     if gate_only:
         lines += filter_passives(("rhf",))
     else:
@@ -206,6 +206,7 @@ def levels(band, hold=False, divrstb_release=None):
     for name in ("ff_en", "en", "oe"):
         lines.append(f"V{name} {name} 0 {{vdd}}")
     lines.append(f"Vhold hold 0 {'{vdd}' if hold else '0'}")
+    lines.append("Vtrack track 0 0")
     if divrstb_release is None:
         lines.append("Vdivrstb divrstb 0 0")
     else:
@@ -496,6 +497,10 @@ class Loop:
         ic.update(settled)
         ic.update({node: self.corner.vdd for node in PFD_SET})
         ic.update(self.divider_start())
+
+        # Hold vt where the open-loop runs forced it, as the centring path
+        # does with track low
+        ic["xpll.vt"] = spice.VT_PRESET
         return ic
 
     def closed(self, name, band, ic, ref_edges, tstop):

@@ -97,12 +97,13 @@ Rffe ffe_src ff_en 100
 Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo
 Rhf ffx vl0 {rhf:.6g}
 
-* control voltage and band levels
+* control voltages and band levels
 Vc vc 0 {vmid}
+Vvt vt 0 {vt}
 {bands}
 
 * ring and its loads
-Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Cload_ring ring 0 2f
 {divider}
 {kick}
@@ -123,7 +124,7 @@ Rhold hold_src hold 100
 
 * regulator and filter with hold asserted, so vc sits on the vmid buffer
 Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo
-Xlpf vc ffx vl0 ibias hold ff_en vdd 0 lpf
+Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
 """
 
 # Kick the first stage at t = 0, because from its balanced operating point a
@@ -177,6 +178,7 @@ def divider_body(corner, vmid, reset, ratios, options=""):
                            for bit in range(3))
     divider = DIVIDER.format(ratios=ratio_lines, reset=reset)
     return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
+                          vt=spice.VT_PRESET,
                           rhf=blocks.filter_values(corner)["rhf"], bands=band_sources(), divider=divider,
                           kick=DIVIDER_START)
 
@@ -188,7 +190,7 @@ def band_sources(switched=False):
 
 def body(corner, vmid, options="chgtol=1e-18", sources=None):
     return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(),
-                          vmid=vmid, rhf=blocks.filter_values(corner)["rhf"], bands=sources or band_sources(),
+                          vmid=vmid, vt=spice.VT_PRESET, rhf=blocks.filter_values(corner)["rhf"], bands=sources or band_sources(),
                           divider=PRESCALER_LOAD, kick=KICK)
 
 
@@ -269,9 +271,9 @@ def hold_level(corner):
     body_text = HOLD_FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip())
     print("vmid from the filter's buffer with hold asserted", file=sys.stderr, flush=True)
     columns = session(corner, "vmid", body_text, [([], 20e-12, 200e-12)],
-                      ["v(xlpf.bo)", "v(xlpf.vmid)"])[0]
+                      ["v(xlpf.bo)", "v(vmid)"])[0]
     level = float(np.mean(columns["v(xlpf.bo)"]))
-    divided = float(np.mean(columns["v(xlpf.vmid)"]))
+    divided = float(np.mean(columns["v(vmid)"]))
     print(f"vmid {level:.4f} V from the buffer, {divided:.4f} V at its input",
           file=sys.stderr, flush=True)
     if not 0 < level < corner.vdd:

@@ -1,5 +1,5 @@
 * Loop filter and hold reference
-.subckt lpf vc ffx vl0 ibias hold ff_en vdd vss
+.subckt lpf vc ffx vl0 ibias hold ff_en vmid vdd vss
 
 * loop filter
 R1 vc nc1 {7.5k*rspread}

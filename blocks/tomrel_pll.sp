@@ -4,18 +4,21 @@
 * The phase detector's reference-leads output drives the pump's sinking input,
 * because the ring speeds up as vc falls.
 .subckt tomrel_pll vdd vss refclk ibias band0 band1 band2 band3 band4 band5
-+ ratio0 ratio1 ratio2 ff_en hold en oe divrstb clkout fbclk
++ ratio0 ratio1 ratio2 ff_en hold track en oe divrstb clkout fbclk range_flag
 
 * regulator and loop filter
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xlpf vc ffx vl0 ibias hold ff_en vdd vss lpf
+Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 
 * phase detector and pump
 Xpfd refclk fbclk hold up upb dn dnb vdd vss pfd
 Xcp dn dnb up upb ibias vc vdd vss cp
 
+* centring path
+Xcenter vc vmid hold track ibias vt range_flag vdd vss center
+
 * ring and dividers
-Xvco vl vc ibias band0 band1 band2 band3 band4 band5 ring ck vdd vss vco
+Xvco vl vc vt ibias band0 band1 band2 band3 band4 band5 ring ck vdd vss vco
 Xpre ck divrstb ck4 vdd vss prescaler
 Xcnt ck4 ratio0 ratio1 ratio2 divrstb fbclk vdd vss counter
 

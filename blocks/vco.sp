@@ -1,39 +1,125 @@
 * Supply-regulated ring oscillator
-.subckt vco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss
+.subckt vco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss
 
-* Fixed source bias from ibias
-* Each PMOS of the fixed mirror drops 80 mV on a source resistor, which halves
-* the ring current's threshold mismatch sensitivity and leaves the fixed source
-* room to stay saturated. Twice the minimum length gives it the output
-* resistance that keeps vl ripple out of the ring current.
-Nbias_mirror0 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ six copies of the 10 uA ibias diode, 60 uA
-Nbias_mirror1 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
-Nbias_mirror2 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
-Nbias_mirror3 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
-Nbias_mirror4 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
-Nbias_mirror5 pgate ibias vss vss nmos_lvt l=60n nfin=1 $ mirror unit
-Rbias_source vl dsrc {1.33k*rspread}
-Nbias_diode0 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ 1 uA a fin
-Nbias_diode1 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
-Nbias_diode2 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
-Nbias_diode3 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
-Nbias_diode4 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
-Nbias_diode5 pgate pgate dsrc vl pmos_lvt l=80n nfin=10 $ diode unit
+* Threshold-referenced current
+* Nth_ref runs in deep weak inversion, about 17 nA a fin, where its Vgs falls
+* about 0.4 mV/K. The loop of Nth_ref and Nth_fol holds that Vgs across Rth, so
+* the resistor current falls with temperature and moves as 1/rspread like ibias.
+Nth_ref0 vy vx vss vss nmos_lvt l=80n nfin=100 $ reference, weak inversion for a falling Vgs
+Nth_ref1 vy vx vss vss nmos_lvt l=80n nfin=100 $ unit
+Nth_ref2 vy vx vss vss nmos_lvt l=80n nfin=100 $ unit
+Nth_ref3 vy vx vss vss nmos_lvt l=80n nfin=100 $ unit
+Nth_ref4 vy vx vss vss nmos_lvt l=80n nfin=100 $ unit
+Nth_ref5 vy vx vss vss nmos_lvt l=80n nfin=100 $ unit
+Nth_fol vz vy vx vss nmos_lvt l=40n nfin=40 $ follower, wide to keep vy under the PMOS headroom
+Rth vx vss {15k*rspread}
+Cth vy vss {0.5p*cspread}
+Nth_start vz ibias vss vss nmos_lvt l=300n nfin=1 $ a few uA, out of the zero-current state at 105 C
+Nth_pd0 vz vz thpd0 vdd pmos_lvt l=80n nfin=8 $ mirror diode
+Nth_pd1 vz vz thpd1 vdd pmos_lvt l=80n nfin=8 $ unit
+Rth_pd0 vdd thpd0 {6.5k*rspread}
+Rth_pd1 vdd thpd1 {6.5k*rspread}
+Nth_pm0 vy vz thpm0 vdd pmos_lvt l=80n nfin=8 $ feeds the reference
+Nth_pm1 vy vz thpm1 vdd pmos_lvt l=80n nfin=8 $ unit
+Rth_pm0 vdd thpm0 {6.5k*rspread}
+Rth_pm1 vdd thpm1 {6.5k*rspread}
+
+* Temperature-falling share
+* Twelve times the reference current less twelve ibias copies. The difference
+* falls by about half over -40 to 105 C, which cancels most of the ring's own
+* speed-up at a constant current.
+Nth_po0 thn vz thpo0 vdd pmos_lvt l=80n nfin=24 $ 1.5x the mirror diode
+Nth_po1 thn vz thpo1 vdd pmos_lvt l=80n nfin=24 $ unit
+Nth_po2 thn vz thpo2 vdd pmos_lvt l=80n nfin=24 $ unit
+Nth_po3 thn vz thpo3 vdd pmos_lvt l=80n nfin=24 $ unit
+Nth_po4 thn vz thpo4 vdd pmos_lvt l=80n nfin=24 $ unit
+Nth_po5 thn vz thpo5 vdd pmos_lvt l=80n nfin=24 $ unit
+Nth_po6 thn vz thpo6 vdd pmos_lvt l=80n nfin=24 $ unit
+Nth_po7 thn vz thpo7 vdd pmos_lvt l=80n nfin=24 $ unit
+Rth_po0 vdd thpo0 {2.17k*rspread}
+Rth_po1 vdd thpo1 {2.17k*rspread}
+Rth_po2 vdd thpo2 {2.17k*rspread}
+Rth_po3 vdd thpo3 {2.17k*rspread}
+Rth_po4 vdd thpo4 {2.17k*rspread}
+Rth_po5 vdd thpo5 {2.17k*rspread}
+Rth_po6 vdd thpo6 {2.17k*rspread}
+Rth_po7 vdd thpo7 {2.17k*rspread}
+Nth_steal0 thn ibias vss vss nmos_lvt l=60n nfin=1 $ ibias copy, 10 uA
+Nth_steal1 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal2 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal3 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal4 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal5 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal6 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal7 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal8 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal9 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal10 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_steal11 thn ibias vss vss nmos_lvt l=60n nfin=1 $ unit
+Nth_nd0 thn thn thnd0 vss nmos_lvt l=80n nfin=4 $ share mirror diode
+Nth_nd1 thn thn thnd1 vss nmos_lvt l=80n nfin=4 $ unit
+Nth_nd2 thn thn thnd2 vss nmos_lvt l=80n nfin=4 $ unit
+Nth_nd3 thn thn thnd3 vss nmos_lvt l=80n nfin=4 $ unit
+Rth_nd0 thnd0 vss {3k*rspread}
+Rth_nd1 thnd1 vss {3k*rspread}
+Rth_nd2 thnd2 vss {3k*rspread}
+Rth_nd3 thnd3 vss {3k*rspread}
+
+* Centring share from vt
+* Nvt_in is wide so that its current starts near vt = 0.15 V and rises about
+* linearly to 0.5 V. The share sits inside the centring loop, so its match is
+* of no concern.
+Nvt_in vtp vt vtsrc vss nmos_lvt l=40n nfin=200 $ wide, Vgs near 0.15 V
+Rvt vtsrc vss {6k*rspread}
+Nvt_pd vtp vtp vdd vdd pmos_lvt l=80n nfin=32 $ mirror diode, low Vsg so Nvt_in stays saturated at vt = 0.5 V
+Nvt_pm vtn vtp vdd vdd pmos_lvt l=80n nfin=32 $ mirror output
+Nvt_nd vtn vtn vss vss nmos_lvt l=80n nfin=24 $ low Vgs, so the sink keeps its drain voltage
+
+* Fixed source bias
+* The sinks meet at the source of one cascode under the diode, so vl sees its
+* drain and not theirs. The diode runs at 0.15 uA a fin over a 20 mV source
+* drop to leave the cascode and sinks about 0.25 V under vl.
+Rbias_source vl dsrc {333*rspread}
+Nbias_diode0 pgate pgate dsrc vl pmos_lvt l=80n nfin=60 $ diode unit
+Nbias_diode1 pgate pgate dsrc vl pmos_lvt l=80n nfin=60 $ unit
+Nbias_diode2 pgate pgate dsrc vl pmos_lvt l=80n nfin=60 $ unit
+Nbias_diode3 pgate pgate dsrc vl pmos_lvt l=80n nfin=60 $ unit
+Nbias_diode4 pgate pgate dsrc vl pmos_lvt l=80n nfin=60 $ unit
+Nbias_diode5 pgate pgate dsrc vl pmos_lvt l=80n nfin=60 $ unit
 Cbypass pgate vl {10p*cspread}
+Nbias_cascode pgate ncas bsum vss nmos_lvt l=40n nfin=40 $ holds bsum near 0.15 V
+Rncas vdd ncas {60k*rspread}
+Nncas ncas ncas vss vss nmos_lvt l=200n nfin=1 $ long and dense, one Vgs above bsum
+Nsum_th0 bsum thn sumth0 vss nmos_lvt l=80n nfin=4 $ temperature-falling share
+Nsum_th1 bsum thn sumth1 vss nmos_lvt l=80n nfin=4 $ unit
+Nsum_th2 bsum thn sumth2 vss nmos_lvt l=80n nfin=4 $ unit
+Nsum_th3 bsum thn sumth3 vss nmos_lvt l=80n nfin=4 $ unit
+Rsum_th0 sumth0 vss {3k*rspread}
+Rsum_th1 sumth1 vss {3k*rspread}
+Rsum_th2 sumth2 vss {3k*rspread}
+Rsum_th3 sumth3 vss {3k*rspread}
+Nsum_vt bsum vtn vss vss nmos_lvt l=80n nfin=24 $ centring share
+
+* Fixed source cascode bias
+Npcas_diode pcas pcas vl vl pmos_lvt l=80n nfin=2 $ dense, so pcas sits about 0.1 V under pgate
+Npcas_sink pcas ibias vss vss nmos_lvt l=60n nfin=1 $ 10 uA
+Cpcas pcas vl {2p*cspread}
 
 * Ring supply sources
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
-Rfixed_source vl fsrc {69.5*rspread}
-Nfixed0 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ 19.2x the bias diode in all, about 1.15 mA
-Nfixed1 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
-Nfixed2 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
-Nfixed3 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
-Nfixed4 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
-Nfixed5 vr pgate fsrc vl pmos_lvt l=80n nfin=192 $ fixed source unit
+Rfixed_source vl fsrc {26.29*rspread}
+Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=760 $ 12.7x the bias diode in all
+Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=760 $ unit
+Nfixed2 fdrain pgate fsrc vl pmos_lvt l=80n nfin=760 $ unit
+Nfixed3 fdrain pgate fsrc vl pmos_lvt l=80n nfin=760 $ unit
+Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=760 $ unit
+Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=760 $ unit
+Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=1152 $ cascode, keeps vl - vr out of the fixed current
 Rdegen vl tsource {600*rspread}
 Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
+
 
 * Three-stage ring
 Nstage1n s1 ring vss vss nmos_lvt l=20n nfin=1100 $ wide, so the ring runs near 0.28 V and the sources keep headroom
@@ -133,6 +219,38 @@ Cw_dsrc dsrc 0 {cwire}
 Cw_fsrc fsrc 0 {cwire}
 Cw_tsource tsource 0 {cwire}
 Cw_vr vr 0 {cwire}
+Cw_bsum bsum 0 {cwire}
+Cw_fdrain fdrain 0 {cwire}
+Cw_ncas ncas 0 {cwire}
+Cw_pcas pcas 0 {cwire}
+Cw_sumth0 sumth0 0 {cwire}
+Cw_sumth1 sumth1 0 {cwire}
+Cw_sumth2 sumth2 0 {cwire}
+Cw_sumth3 sumth3 0 {cwire}
+Cw_thn thn 0 {cwire}
+Cw_thnd0 thnd0 0 {cwire}
+Cw_thnd1 thnd1 0 {cwire}
+Cw_thnd2 thnd2 0 {cwire}
+Cw_thnd3 thnd3 0 {cwire}
+Cw_thpd0 thpd0 0 {cwire}
+Cw_thpd1 thpd1 0 {cwire}
+Cw_thpm0 thpm0 0 {cwire}
+Cw_thpm1 thpm1 0 {cwire}
+Cw_thpo0 thpo0 0 {cwire}
+Cw_thpo1 thpo1 0 {cwire}
+Cw_thpo2 thpo2 0 {cwire}
+Cw_thpo3 thpo3 0 {cwire}
+Cw_thpo4 thpo4 0 {cwire}
+Cw_thpo5 thpo5 0 {cwire}
+Cw_thpo6 thpo6 0 {cwire}
+Cw_thpo7 thpo7 0 {cwire}
+Cw_vt vt 0 {cwire}
+Cw_vtn vtn 0 {cwire}
+Cw_vtp vtp 0 {cwire}
+Cw_vtsrc vtsrc 0 {cwire}
+Cw_vx vx 0 {cwire}
+Cw_vy vy 0 {cwire}
+Cw_vz vz 0 {cwire}
 Cw_s1 s1 0 {cwire}
 Cw_s2 s2 0 {cwire}
 Cw_rin rin 0 {cwire}

@@ -60,21 +60,21 @@ WRAPPERS = {
     "pump": """
 .subckt model_pump vc ffx vl0 up upb dn dnb hold ff_en ibias en vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xlpf vc ffx vl0 ibias hold ff_en vdd vss lpf
+Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xcp up upb dn dnb ibias vc vdd vss cp
 .ends model_pump
 """,
     "ring": """
-.subckt model_ring vc ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
+.subckt model_ring vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_ring
 """,
     "path": """
-.subckt model_path vc ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
+.subckt model_path vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xlpf vc ffx vl0 ibias hold ff_en vdd vss lpf
-Xvco vl vc ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
+Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_path
 """,
 }
@@ -214,7 +214,8 @@ def _ring_body(corner, code, vc, ffx_step=None):
         f"Vvc vc 0 {vc:.6g}",
         f"Rhf ffx vl0 {filter_values(corner)['rhf']:.6g}",
         source,
-        "Xpll vc ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring",
+        f"Vvt vt 0 {spice.VT_PRESET:.6g}",
+        "Xpll vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".ic v(xpll.xvco.s1)=0",
         ".option method=trap rshunt=1e9"]
@@ -532,7 +533,8 @@ def paths(corner, mid, code):
     lines = _band_sources(corner, code) + [
         f"Vvc vc 0 dc {mid:.6g} ac 1",
         "Vhold hold 0 0",
-        "Xpll vc ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
+        f"Vvt vt 0 {spice.VT_PRESET:.6g}",
+        "Xpll vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".option rshunt=1e9"]
     body = _body(corner, "path", lines)

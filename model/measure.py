@@ -476,3 +476,35 @@ def excursion(t, v, start, event, stop, width, spacing, minimum_before=10):
     if after.size == 0:
         raise ValueError("no averaged points after the event")
     return float(np.max(np.abs(after - before.mean())))
+
+
+def vl_excess_ratio(base, vc_run, vl_run):
+    """Ring's gain from vl beyond its gain from vl - vc, as a share of its vc gain.
+
+    Each run is (change, vl, vc): the ring's change (frequency or current)
+    and the means or phasors of vl and vc. The DC form takes the runs' means
+    against base; for a tone, base is None and the runs carry phasors. The
+    change solves change = g_vl vl + g_vc vc from the two runs, and the ring
+    that follows vl - vc alone has g_vl = -g_vc, so the figure is
+    |g_vl + g_vc| / |g_vc|.
+    """
+    runs = [vc_run, vl_run]
+    if base is not None:
+        runs = [tuple(np.asarray(value, dtype=float) - np.asarray(ref, dtype=float)
+                      for value, ref in zip(run, base)) for run in runs]
+    rows, changes = [], []
+    for run in runs:
+        if len(run) != 3:
+            raise ValueError("each run needs its change, vl and vc")
+        change, vl, vc = (complex(value) for value in run)
+        if not all(np.isfinite(value) for value in (change, vl, vc)):
+            raise ValueError("a run holds NaN or infinity")
+        rows.append([vl, vc])
+        changes.append(change)
+    matrix = np.array(rows, dtype=complex)
+    if abs(np.linalg.det(matrix)) < 1e-6 * np.prod(np.linalg.norm(matrix, axis=1)):
+        raise ValueError("the two runs do not move vl and vc apart")
+    g_vl, g_vc = np.linalg.solve(matrix, np.array(changes, dtype=complex))
+    if g_vc == 0:
+        raise ValueError("the ring does not follow vc")
+    return float(abs(g_vl + g_vc) / abs(g_vc))

@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+# vt at the centring path's preset, for the benches that run the ring without it
+VT_PRESET = 0.325
+VT_RANGE = (0.15, 0.50)
 OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 
 # Lines that mean ngspice gave up, even when it exits 0

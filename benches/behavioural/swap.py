@@ -41,7 +41,7 @@ BEHAVIOURAL = {
 TRANSISTOR = {
     "pfd": "Xpfd refclk fbclk hold up upb dn dnb vdd 0 pfd",
     "cp": "Xcp dn dnb up upb ibias vc vdd 0 cp",
-    "lpf": "Xlpf vc ffx vl0 ibias hold ff_en vdd 0 lpf",
+    "lpf": "Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf",
     "ldo": "Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo",
 }
 
