@@ -27,7 +27,7 @@ GAIN_CYCLES = 12
 POINTS_PER_CYCLE = 50
 MAX_STEP = 4e-12
 F_CODE0_HIGH = 5.0e9
-F_CODE0_LOW = 2.8e9
+F_CODE0_LOW = 2.0e9
 BAND_SLOPE = 0.0357
 KVCO_DELTA = 0.01
 FFX_CURRENT = 1e-6
@@ -47,7 +47,7 @@ BAND_SETTLE = 0.4e-9
 BAND_CYCLES = 3.0
 BAND_SPREAD = 0.05
 BAND_MAX_STEP = 6e-12
-EDGE_SPAN = {VC_FAST: (1.0, 1.12), VC_SLOW: (0.88, 1.0)}
+EDGE_SPAN = {VC_FAST: (1.0, 1.25), VC_SLOW: (0.75, 1.0)}
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 # Filter elements, read from the filter block with their corner spread
@@ -478,13 +478,14 @@ def ring_gain(corner, code, mid, f_band):
 
 
 def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
-    """Gain just after a step and the time constant with which it rises to k_dc.
+    """Gain just after a step and the time constant with which it settles to k_dc.
 
-    The gains are fitted as k_dc - (k_dc - k_fast) exp(-t / tau). Gains all
-    within flat of k_dc mean there is no slow part: k_dc and zero come back.
-    The log fit takes the gains before the first that lies within settled of
-    k_dc, at least three, because the log of so small a distance weighs the
-    runs' noise heavily. A gain more than 1% above k_dc fails.
+    The gains are fitted as k_dc - (k_dc - k_fast) exp(-t / tau), from below
+    or from above. Gains all within flat of k_dc mean there is no slow part:
+    k_dc and zero come back. The log fit takes the gains before the first
+    that lies within settled of k_dc, at least three, because the log of so
+    small a distance weighs the runs' noise heavily. A gain more than 1% across
+    k_dc from the first one fails.
     """
     times = np.asarray(times, dtype=float)
     gains = np.asarray(gains, dtype=float)
@@ -495,8 +496,10 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     distance = k_dc - gains
     if np.all(np.abs(distance) < flat * k_dc):
         return float(k_dc), 0.0
+    side = 1.0 if distance[0] > 0 else -1.0
+    distance = side * distance
     if np.any(distance < -0.01 * k_dc):
-        raise ValueError("the gain after the step does not stay under its DC value")
+        raise ValueError("the gain after the step crosses its DC value")
     near = np.flatnonzero(distance < settled * k_dc)
     rising = near[0] if near.size else times.size
     if rising < 3:
@@ -505,7 +508,7 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     slope, intercept = np.polyfit(times, np.log(distance), 1)
     if not slope < 0:
         raise ValueError("the gain after the step does not approach its DC value")
-    return float(k_dc - np.exp(intercept)), float(-1 / slope)
+    return float(k_dc - side * np.exp(intercept)), float(-1 / slope)
 
 
 def ring_temperature(corner, code, mid, f_band):
@@ -629,5 +632,5 @@ def loop_params(corner, n, code, vc):
         kvco_hz_per_v=gain["kvco_hz_per_v"], kvl_hz_per_v=gain["kvl_hz_per_v"],
         r1_ohm=values["r1"], c1_f=values["c1"], c2_f=values["c2"], chf_f=values["chf"],
         rhf_ohm=values["rhf"], fldo_hz=path["fldo_hz"], cphf_f=cphf, n=n,
-        kvl_slow_hz_per_v=max(0.0, gain["kvl_dc_hz_per_v"] - gain["kvl_hz_per_v"]),
+        kvl_slow_hz_per_v=gain["kvl_dc_hz_per_v"] - gain["kvl_hz_per_v"] if gain["vl_bias_tau_s"] else 0.0,
         vl_bias_tau_s=gain["vl_bias_tau_s"])

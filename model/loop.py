@@ -39,16 +39,20 @@ class LoopParams:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be finite and positive, got {value!r}")
-        for name in ("kvl_hz_per_v", "c2_f", "chf_f", "rhf_ohm", "cphf_f", "kvl_slow_hz_per_v",
-                     "vl_bias_tau_s"):
+        for name in ("kvl_hz_per_v", "c2_f", "chf_f", "rhf_ohm", "cphf_f", "vl_bias_tau_s"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} must be finite and not negative, got {value!r}")
+
+        # The slow part may take the vl gain down toward DC, never below zero
+        slow = self.kvl_slow_hz_per_v
+        if not (math.isfinite(slow) and self.kvl_hz_per_v + slow >= 0):
+            raise ValueError(f"kvl_slow_hz_per_v must be finite and leave a DC vl gain, got {slow!r}")
         if self.chf_f > 0 and self.rhf_ohm <= 0:
             raise ValueError("C_HF needs R_HF to its AC ground")
         if int(self.n) != self.n or self.n < 1:
             raise ValueError(f"divider ratio must be a positive integer, got {self.n!r}")
-        if self.kvl_slow_hz_per_v > 0 and self.vl_bias_tau_s <= 0:
+        if self.kvl_slow_hz_per_v != 0 and self.vl_bias_tau_s <= 0:
             raise ValueError("a slow vl gain needs its time constant")
         if self.sampling not in SAMPLING:
             raise ValueError(f"sampling must be one of {SAMPLING}, got {self.sampling!r}")
@@ -105,7 +109,8 @@ def from_measured(params, n, code=None, **options):
     the ratio uses they are scaled by the band's own slope at its lock point.
     C_PHF is the ffx load that the measured f_HF implies beside C_HF. The ring's
     vl gain rises from kvl_hz_per_v just after a step of vl to kvl_dc_hz_per_v
-    with vl_bias_tau_s when the block figures give them.
+    with vl_bias_tau_s when the block figures give them, or falls to it where the
+    fast gain is the larger.
     """
     for key in MEASURED:
         _figure(params, key)
@@ -124,7 +129,7 @@ def from_measured(params, n, code=None, **options):
     slow, tau = 0.0, 0.0
     if params.get("vl_bias_tau_s"):
         tau = float(_figure(params, "vl_bias_tau_s"))
-        slow = max(0.0, float(_figure(params, "kvl_dc_hz_per_v")) - params["kvl_hz_per_v"]) * scale
+        slow = (float(_figure(params, "kvl_dc_hz_per_v")) - params["kvl_hz_per_v"]) * scale
     return LoopParams(
         icp_a=0.5 * (params["icp_up_a"] + params["icp_dn_a"]),
         kvco_hz_per_v=params["kvco_hz_per_v"] * scale,

@@ -536,3 +536,29 @@ def test_ring_session_keeps_the_runs_that_finished_and_drops_a_doubled_point(tmp
     monkeypatch.setattr(blocks.spice, "run", broken)
     with pytest.raises(blocks.spice.SimulationError, match="singular"):
         session._session("fake", runs)
+
+
+def test_bias_pole_fit_of_an_exponential_fall():
+    # A cascoded bias can leave the gain just after the step above its DC value
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    gains = 4.4e9 + 1.2e9 * np.exp(-times / 20e-9)
+    fast, tau = blocks.bias_pole(times, gains, 4.4e9)
+    assert fast == pytest.approx(5.6e9, rel=1e-6)
+    assert tau == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_bias_pole_fit_refuses_a_gain_that_crosses_dc():
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    gains = 4.4e9 + 1.2e9 * np.exp(-times / 20e-9) - 0.5e9
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times, gains, 4.4e9)
+
+
+def test_falling_vl_gain_reaches_the_loop_below_its_fast_value():
+    values = figures()
+    values.update(kvl_dc_hz_per_v=0.5 * values["kvl_hz_per_v"], vl_bias_tau_s=20e-9)
+    p = loop.from_measured(values, 32, code=6)
+    assert p.kvl_slow_hz_per_v == pytest.approx(-0.5 * p.kvl_hz_per_v, rel=1e-6)
+    assert loop.vl_gain(p, 0j) == pytest.approx(0.5 * p.kvl_hz_per_v, rel=1e-6)
+    with pytest.raises(ValueError):
+        textbook(kvl_hz_per_v=1e9, kvl_slow_hz_per_v=-2e9, vl_bias_tau_s=20e-9)

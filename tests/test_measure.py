@@ -657,3 +657,57 @@ def test_excursion_rejects_bad_windows():
     v[1000] = np.nan
     with pytest.raises(ValueError):
         measure.excursion(t, v, 10e-9, 40e-9, 120e-9, 1e-9, 2e-12)
+
+
+# Ring gain from vl beyond vl - vc
+
+def ring_change(vl, vc, excess=0.08, gain=3.0e9):
+    """A ring that follows vl - vc at gain and vl alone at excess times that."""
+    return gain * (vl - vc) + excess * gain * vl
+
+
+def test_vl_excess_of_a_known_ring_at_dc():
+    base = (ring_change(0.55, 0.325), 0.55, 0.325)
+    vc_run = (ring_change(0.5501, 0.330), 0.5501, 0.330)
+    vl_run = (ring_change(0.561, 0.3252), 0.561, 0.3252)
+    assert measure.vl_excess_ratio(base, vc_run, vl_run) == pytest.approx(0.08, rel=1e-6)
+
+
+def test_vl_excess_of_a_known_ring_with_phasors():
+    # Tones with phase, as fitted at 100 MHz, and an excess of the other sign
+    vc_run = (ring_change(0.1j, 1.0 + 0.2j, excess=-0.05), 0.1j, 1.0 + 0.2j)
+    vl_run = (ring_change(1.0, 0.4j, excess=-0.05), 1.0, 0.4j)
+    assert measure.vl_excess_ratio(None, vc_run, vl_run) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_vl_excess_of_a_ring_that_follows_vl_minus_vc_is_zero():
+    vc_run = (ring_change(0.0, 1.0, excess=0.0), 0.0, 1.0)
+    vl_run = (ring_change(1.0, 0.0, excess=0.0), 1.0, 0.0)
+    assert measure.vl_excess_ratio(None, vc_run, vl_run) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_vl_excess_is_not_fooled_by_swapped_runs():
+    # The runs name which voltage moved, so swapping them must keep the figure
+    vc_run = (ring_change(0.002, 0.01), 0.002, 0.01)
+    vl_run = (ring_change(0.01, 0.003), 0.01, 0.003)
+    assert measure.vl_excess_ratio(None, vl_run, vc_run) == pytest.approx(0.08, rel=1e-6)
+
+
+def test_vl_excess_rejects_runs_that_do_not_separate_vl_and_vc():
+    same = (ring_change(0.01, 0.01), 0.01, 0.01)
+    with pytest.raises(ValueError):
+        measure.vl_excess_ratio(None, same, same)
+
+
+@pytest.mark.parametrize("run", [(1.0, float("nan"), 0.1), (1.0, 0.1)])
+def test_vl_excess_rejects_garbled_runs(run):
+    good = (ring_change(0.01, 0.003), 0.01, 0.003)
+    with pytest.raises(ValueError):
+        measure.vl_excess_ratio(None, run, good)
+
+
+def test_vl_excess_rejects_a_ring_that_ignores_vc():
+    vc_run = (0.0, 0.0, 1.0)
+    vl_run = (5.0, 1.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.vl_excess_ratio(None, vc_run, vl_run)
