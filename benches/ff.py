@@ -55,11 +55,11 @@ SENSE_POLE = 400e6
 
 # Ring gain from vl beyond vl - vc. Each run starts from its own operating
 # point, so only the ring's start and the tones need to settle before a record
-# of two 100 MHz periods. The figures are differences of runs alike, and a
-# 10 ps step reads them as the 6 ps step does.
+# of two 100 MHz periods. At tt an 8 ns settle at a 10 ps step gave the
+# figures of a 20 ns settle at 6 ps within half a point, but the 10 ps step
+# stopped at ff on its time step, so the runs keep the bench's own step.
 GAIN_SETTLE = 8e-9
 GAIN_RECORD = 20e-9
-GAIN_STEP = 10e-12
 GAIN_VC_STEP = 5e-3
 GAIN_FFX_AMPS = 0.5e-6
 SENSE_C = 1 / (2 * np.pi * SENSE_POLE * 1e3)
@@ -188,7 +188,7 @@ def vl_gain_ratios(corner, alters, code, vc, vt):
     for name, options in runs.items():
         options = {"vc": vc, **options}
         columns = transient(corner, "on", options.pop("inject", False), stop, alters, code,
-                            f"ff_gain_{name}_{vt * 1e3:.0f}mv", GAIN_STEP, vt=vt, tones=SINGLE_TONE,
+                            f"ff_gain_{name}_{vt * 1e3:.0f}mv", vt=vt, tones=SINGLE_TONE,
                             probe_tones=SINGLE_TONE, **options)
         t = columns["time"]
         record = t >= GAIN_SETTLE

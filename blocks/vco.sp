@@ -166,7 +166,7 @@ Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
 Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
 Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
 Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=1152 $ cascode, keeps vl - vr out of the fixed current
+Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=4600 $ cascode, wide for a low Vsg that leaves the fixed source its drain voltage
 Rdegen vl tsource {600*rspread}
 Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
 
