@@ -24,6 +24,7 @@ MODEL_FILES = [
     "cp_model.sv",
     "lpf_model.sv",
     "ldo_model.sv",
+    "center_model.sv",
     "vco_model.sv",
     "prescaler_model.sv",
     "counter_model.sv",
@@ -38,7 +39,9 @@ RTL_FILES = [
     "tomrel_logic.sv",
 ]
 
-# Case name and its plusargs
+# Case name and its plusargs. The ramps run 1 ms of model time, so their
+# filter and regulator take 2 ns steps instead of 0.5 ns; the ramp from -40 C
+# at tt gave the same figures with either step.
 CASES = [
     ("lock_n16", []),
     ("lock_n20", []),
@@ -65,6 +68,10 @@ CASES = [
     ("band_override", []),
     ("cold_start", ["+cold"]),
     ("cold_start_high", ["+cold", "+vc_start=0.6"]),
+    ("ramp_cold_hot", ["+step_ns=2"]),
+    ("ramp_hot_cold", ["+step_ns=2"]),
+    ("range_low", []),
+    ("range_high", []),
 ]
 
 CASE_LINE = re.compile(r"^CASE (\S+) checks=(\d+) failures=(\d+)", re.M)
@@ -91,14 +98,22 @@ def run(command, cwd, log):
     return output
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def prepare(work):
-    """Write the parameter include from the committed corner and check the committed copy."""
-    params = write_params.json.loads((MODELS / "params_tt.json").read_text())
-    write_params.check(params)
-    text = write_params.render(params, "params_tt.json")
+    """Write the parameter include from the committed sets and check the committed copy."""
+    try:
+        sets = write_params.committed_sets(MODELS)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"committed parameter sets: {error}") from error
+    text = write_params.render(sets)
     (work / "tomrel_params.svh").write_text(text)
     if (MODELS / "tomrel_params.svh").read_text() != text:
-        raise BenchError("rtl/models/tomrel_params.svh is stale: rerun write_params.py params_tt.json")
+        raise BenchError("rtl/models/tomrel_params.svh is stale: rerun write_params.py include")
+    return [name for name, _, _ in sets]
 
 
 def sources():
@@ -107,11 +122,21 @@ def sources():
     ]
 
 
+# Icarus takes about 75 s of CPU for a 1 ms ramp, so it runs the temperature
+# ramps in 0.5 ms; Verilator runs them in 1 ms
+ICARUS_RAMP_US = 500
+
+
 def build_icarus(work):
     print("building the testbench in Icarus", flush=True)
     run(["iverilog", "-g2012", f"-I{work}", "-s", "tomrel_tb", "-o", str(work / "tomrel_tb.vvp")] + sources(),
         work, work / "icarus_build.log")
-    return lambda case, plusargs: ["vvp", "-n", str(work / "tomrel_tb.vvp"), f"+case={case}"] + plusargs
+
+    def command(case, plusargs):
+        if case.startswith("ramp_"):
+            plusargs = plusargs + [f"+ramp_us={ICARUS_RAMP_US}"]
+        return ["vvp", "-n", str(work / "tomrel_tb.vvp"), f"+case={case}"] + plusargs
+    return command
 
 
 def build_verilator(work):
@@ -124,22 +149,28 @@ def build_verilator(work):
     return lambda case, plusargs: [str(objects / "tomrel_tb"), f"+case={case}"] + plusargs
 
 
-def run_cases(name, command, work):
-    """Run every case in one simulator; return failed checks, cases run and misses."""
-    failures, cases, misses = 0, 0, []
-    for case, plusargs in CASES:
-        output = run(command(case, plusargs), work, work / f"{name}_{case}.log")
-        found = [m for m in CASE_LINE.finditer(output) if m.group(1) == case]
-        if len(found) != 1:
-            raise BenchError(f"{name} {case}: no result line, see {work / f'{name}_{case}.log'}")
-        checks, failed = int(found[0].group(2)), int(found[0].group(3))
-        if checks == 0:
-            raise BenchError(f"{name} {case}: ran no check")
-        print(f"{name} {case}: {checks} checks, {failed} failed", flush=True)
-        failures += failed
-        cases += 1
-        if failed:
-            misses.append(case)
+def run_cases(name, command, work, sets):
+    """Run every case on every set in one simulator; return failed checks, cases run on every set and misses."""
+    failures, misses = 0, []
+    completed = {case: 0 for case, _ in CASES}
+    for params in sets:
+        for case, plusargs in CASES:
+            log = work / f"{name}_{params}_{case}.log"
+            started = cpu_seconds()
+            output = run(command(case, plusargs + [f"+params={params}"]), work, log)
+            used = cpu_seconds() - started
+            found = [m for m in CASE_LINE.finditer(output) if m.group(1) == case]
+            if len(found) != 1:
+                raise BenchError(f"{name} {params} {case}: no result line, see {log}")
+            checks, failed = int(found[0].group(2)), int(found[0].group(3))
+            if checks == 0:
+                raise BenchError(f"{name} {params} {case}: ran no check")
+            print(f"{name} {params} {case}: {checks} checks, {failed} failed, {used:.1f} s", flush=True)
+            failures += failed
+            completed[case] += 1
+            if failed:
+                misses.append(f"{params} {case}")
+    cases = sum(1 for count in completed.values() if count == len(sets))
     return failures, cases, misses
 
 
@@ -161,11 +192,11 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
-        prepare(work)
+        sets = prepare(work)
         simulators = {"verilator": build_verilator(work), "icarus": build_icarus(work)}
         failures, counts = 0, []
         for name, command in simulators.items():
-            failed, cases, misses = run_cases(name, command, work)
+            failed, cases, misses = run_cases(name, command, work, sets)
             failures += failed
             counts.append(cases)
             for case in misses:
@@ -175,11 +206,11 @@ def main():
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cases = {min(counts)}")
+    print(f"parameter_sets = {len(sets)}")
     print(f"reset_unknowns = {unknowns}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -19,7 +19,11 @@ module tomrel_logic #(
   output logic [5:0] band,
   output logic [2:0] ratio,
   output logic       divrstb,
-  output logic       oe
+  output logic       oe,
+
+  // Centring path
+  output logic       track,
+  input  logic       range_flag
 );
 
   localparam int WIDTH = 12;
@@ -40,7 +44,7 @@ module tomrel_logic #(
   logic             lock_found;
   logic             lol;
   logic             acquire;
-  logic             track;
+  logic             tracking;
 
   tomrel_regs u_regs (
     .refclk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
@@ -54,15 +58,15 @@ module tomrel_logic #(
   );
 
   tomrel_lockdet #(.WIDTH(WIDTH)) u_lockdet (
-    .refclk, .rst_n, .fb_count, .acquire, .track, .lock_found, .lol
+    .refclk, .rst_n, .fb_count, .acquire, .track(tracking), .lock_found, .lol
   );
 
   tomrel_seq #(.WIDTH(WIDTH), .SETTLE_CYCLES(SETTLE_CYCLES)) u_seq (
     .refclk, .rst_n,
     .enable, .start, .ff_en_request, .auto_relock, .band_override, .band_request, .ratio_request,
     .locked, .lol_event, .cal_fail, .busy, .state_code,
-    .fb_count, .lock_found, .lol, .acquire, .track,
-    .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe
+    .fb_count, .lock_found, .lol, .acquire, .tracking,
+    .range_flag, .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe, .track
   );
 
 endmodule

@@ -32,16 +32,18 @@ module tomrel_seq #(
   input  logic             lock_found,
   input  logic             lol,
   output logic             acquire,
-  output logic             track,
+  output logic             tracking,
 
   // Analog controls
+  input  logic             range_flag,
   output logic             hold,
   output logic             en,
   output logic             ff_en,
   output logic [5:0]       band,
   output logic [2:0]       ratio,
   output logic             divrstb,
-  output logic             oe
+  output logic             oe,
+  output logic             track
 );
 
   typedef enum logic [3:0] {
@@ -80,6 +82,8 @@ module tomrel_seq #(
   logic [WIDTH-1:0] next_count;
   logic             next_measured;
   logic             divider_run;
+  logic             range_meta;
+  logic             range_sync;
 
   // Distance of a count from the target
   function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value);
@@ -106,22 +110,36 @@ module tomrel_seq #(
   assign locked     = (state == LOCKED || state == FF_CHECK);
   assign busy       = (state != IDLE && state != LOCKED && state != FAIL && state != LOST);
   assign acquire    = (state == LOCKING);
-  assign track      = (state == LOCKED || state == FF_CHECK);
+  assign tracking   = (state == LOCKED || state == FF_CHECK);
   assign state_code = state;
 
   // Register the analog controls, so a decode of several state bits
-  // cannot glitch hold or oe; the divider release is delayed to match
+  // cannot glitch hold, oe or track; the divider release is delayed to match.
+  // track is the lock detector's tracking condition one cycle later.
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
       hold    <= 1'b1;
       en      <= 1'b0;
       oe      <= 1'b0;
       divrstb <= 1'b0;
+      track   <= 1'b0;
     end else begin
       hold    <= !(state == LOCKING || state == LOCKED || state == FF_CHECK);
       en      <= (state != IDLE);
       oe      <= locked;
       divrstb <= divider_run;
+      track   <= tracking;
+    end
+  end
+
+  // Synchronise the centring path's range flag
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      range_meta <= 1'b0;
+      range_sync <= 1'b0;
+    end else begin
+      range_meta <= range_flag;
+      range_sync <= range_meta;
     end
   end
 
@@ -141,7 +159,7 @@ module tomrel_seq #(
       ff_en         <= 1'b1;
       band          <= 6'h3f;
       ratio         <= 3'd4;
-      divider_run       <= 1'b0;
+      divider_run   <= 1'b0;
     end else begin
       lol_event <= 1'b0;
       timer     <= timer + 1'b1;
@@ -153,14 +171,14 @@ module tomrel_seq #(
         ff_en <= ff_en_request;
 
       if (!enable) begin
-        state   <= IDLE;
+        state       <= IDLE;
         divider_run <= 1'b0;
       end else if (start) begin
-        state    <= SETTLE;
-        timer    <= '0;
-        cal_fail <= 1'b0;
-        ratio    <= ratio_request;
-        divider_run  <= 1'b0;
+        state       <= SETTLE;
+        timer       <= '0;
+        cal_fail    <= 1'b0;
+        ratio       <= ratio_request;
+        divider_run <= 1'b0;
       end else begin
         case (state)
           IDLE: ;
@@ -170,7 +188,7 @@ module tomrel_seq #(
             divider_run <= 1'b0;
             if (timer >= 16'(SETTLE_CYCLES)) begin
               timer         <= '0;
-              divider_run       <= 1'b1;
+              divider_run   <= 1'b1;
               code_measured <= 1'b0;
               end_attempt   <= 1'b0;
               if (band_override) begin
@@ -230,8 +248,8 @@ module tomrel_seq #(
               divider_run <= 1'b0;
             end else begin
               divider_run <= 1'b1;
-              timer   <= '0;
-              state   <= LOCKING;
+              timer       <= '0;
+              state       <= LOCKING;
             end
           end
 
@@ -245,11 +263,12 @@ module tomrel_seq #(
             end
           end
 
-          // Lost lock: an early loss after an end-code attempt fails calibration
+          // Lost lock, or vt near the end of its range: an early loss after
+          // an end-code attempt fails calibration
           LOCKED, FF_CHECK: begin
             if (lock_age != 16'hffff)
               lock_age <= lock_age + 1'b1;
-            if (lol) begin
+            if (lol || range_sync) begin
               lol_event <= 1'b1;
               timer     <= '0;
               if (end_attempt && lock_age < 16'(EARLY_LOL)) begin
@@ -257,7 +276,7 @@ module tomrel_seq #(
                 state    <= FAIL;
               end else if (auto_relock) begin
                 divider_run <= 1'b0;
-                state   <= SETTLE;
+                state       <= SETTLE;
               end else begin
                 state <= LOST;
               end

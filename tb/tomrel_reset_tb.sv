@@ -17,11 +17,13 @@ module tomrel_reset_tb;
   logic [2:0] ratio;
   logic       divrstb;
   logic       oe;
+  logic       track;
+  logic       range_flag;
 
   // Short settling wait so that the search runs within the test
   tomrel_logic #(.SETTLE_CYCLES(20)) u_logic (
     .refclk, .rst_n, .fbclk, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
-    .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe
+    .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe, .track, .range_flag
   );
 
   // Reference and a free-running feedback clock near the target
@@ -29,6 +31,7 @@ module tomrel_reset_tb;
   always #5 refclk = ~refclk;
   initial fbclk = 1'b0;
   always #4.9 fbclk = ~fbclk;
+  initial range_flag = 1'b0;
 
   int unknowns;
   int samples;
@@ -38,12 +41,12 @@ module tomrel_reset_tb;
   task automatic sample_outputs(input string when);
     logic [31:0] outputs;
     int          found;
-    outputs = {hold, en, ff_en, band, ratio, divrstb, oe, reg_rdata};
+    outputs = {hold, en, ff_en, band, ratio, divrstb, oe, track, reg_rdata};
     found   = 0;
-    for (int index = 0; index < 26; index++)
+    for (int index = 0; index < 27; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) found++;
     if (found != 0 && unknowns == 0)
-      $display("unknown outputs %s at %0.1f ns: %b", when, $realtime, outputs[25:0]);
+      $display("unknown outputs %s at %0.1f ns: %b", when, $realtime, outputs[26:0]);
     unknowns += found;
     samples++;
   endtask

@@ -22,6 +22,7 @@ module tomrel_tb;
   localparam int  STATE_CHECK  = 8;
   localparam int  STATE_FAIL   = 9;
   localparam int  STATE_LOST   = 10;
+  localparam int  RAMP_STEPS   = 1000;
 
   logic       refclk;
   logic       rst_n;
@@ -36,23 +37,28 @@ module tomrel_tb;
   logic [2:0] ratio;
   logic       divrstb;
   logic       oe;
+  logic       track;
+  logic       range_flag;
   logic       fbclk;
   logic       clkout;
+  real        die_c;
   real        trim;
+  real        vt_force = -1.0;
   logic       slip_ahead;
   logic       slip_behind;
   real        vc;
   real        vc_average;
   real        vl;
+  real        vt;
 
   tomrel_logic u_logic (
     .refclk, .rst_n, .fbclk, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
-    .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe
+    .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe, .track, .range_flag
   );
 
   tomrel_pll_model u_pll (
-    .refclk, .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe, .fbclk, .clkout,
-    .trim, .slip_ahead, .slip_behind, .vc, .vc_average, .vl
+    .refclk, .hold, .en, .ff_en, .band, .ratio, .divrstb, .oe, .track, .fbclk, .clkout, .range_flag,
+    .temperature(die_c), .trim, .vt_force, .slip_ahead, .slip_behind, .vc, .vc_average, .vl, .vt
   );
 
   // Reference with rising edges at 5 ns + k * 10 ns
@@ -129,23 +135,61 @@ module tomrel_tb;
   int unknown_outputs;
   int clkout_edges;
   bit reset_done;
-  int clkout_at_oe;
+  int clkout_before_oe;
   always @(posedge oe) begin
-    if (oe_rises == 0) clkout_at_oe = clkout_edges;
     oe_rises++;
     if (phase_ok_edges < 16) oe_early++;
   end
-  always @(posedge clkout) begin
-    clkout_edges++;
-    if (!oe) clk_while_off++;
+
+  // clkout edges are counted only while a case asks, to save an event on
+  // every ring cycle of the long runs
+  bit count_clkout;
+  always begin
+    wait (count_clkout);
+    @(posedge clkout);
+    if (count_clkout) clkout_edges++;
+  end
+
+  // Any edge while oe is low; one made by oe's own rise while the ring is high is not counted
+  always begin
+    wait (!oe);
+    @(posedge clkout or posedge oe);
+    if (!oe) begin
+      clk_while_off++;
+      if (oe_rises == 0) clkout_before_oe++;
+    end
   end
   always @(posedge refclk) begin
-    if (reset_done && (^{hold, en, ff_en, band, ratio, divrstb, oe, reg_rdata}) === 1'bx) begin
+    if (reset_done && (^{hold, en, ff_en, band, ratio, divrstb, oe, track, reg_rdata}) === 1'bx) begin
       if (unknown_outputs == 0)
-        $display("unknown output: hold %b en %b ff_en %b band %b ratio %b divrstb %b oe %b rdata %b",
-                 hold, en, ff_en, band, ratio, divrstb, oe, reg_rdata);
+        $display("unknown output: hold %b en %b ff_en %b band %b ratio %b divrstb %b oe %b track %b rdata %b",
+                 hold, en, ff_en, band, ratio, divrstb, oe, track, reg_rdata);
       unknown_outputs++;
     end
+  end
+
+  // track rises and falls with oe, so it is high exactly while locked
+  int track_apart;
+  always @(track or oe) begin
+    #1;
+    if (reset_done && track !== oe)
+      track_apart++;
+  end
+
+  // Range flag, and the lock detector's own loss of lock as the sequencer
+  // samples it; the detector is watched only when a case asks, to save events
+  int  flag_rises;
+  real flag_ns;
+  int  detector_lols;
+  bit  watch_detector;
+  always @(posedge range_flag) begin
+    flag_rises++;
+    flag_ns = $realtime;
+  end
+  always begin
+    wait (watch_detector);
+    @(posedge refclk);
+    if (u_logic.u_lockdet.lol) detector_lols++;
   end
 
   // First count: record vl at the first divider release
@@ -196,6 +240,11 @@ module tomrel_tb;
     return 4.0 * (code + 4);
   endfunction
 
+  // Ring frequency against the band table, from the bench's trim and the die temperature
+  function automatic real ring_scale();
+    return (1.0 + trim) * temperature_scale(die_c);
+  endfunction
+
   // Start the loop at one ratio
   task automatic start_loop(input int ratio_code, input int extra_ctrl = FF_ON);
     write_reg(RATIO, ratio_code);
@@ -225,11 +274,11 @@ module tomrel_tb;
 
     // Band chosen at vmid
     read_reg(BAND, data);
-    nearest = nearest_band(target_hz / (1.0 + trim));
+    nearest = nearest_band(target_hz / ring_scale());
     check({tag, " band nearest the target at vmid, reaching it inside the window"},
           (data - nearest <= 1 && nearest - data <= 1)
-          && band_fast_hz(data) * (1.0 + trim) > target_hz && band_slow_hz(data) * (1.0 + trim) < target_hz,
-          $sformatf("band %0d (%0.3f GHz at vmid, nearest %0d)", data, band_mid_hz(data) * (1.0 + trim) / 1e9,
+          && band_fast_hz(data) * ring_scale() > target_hz && band_slow_hz(data) * ring_scale() < target_hz,
+          $sformatf("band %0d (%0.3f GHz at vmid, nearest %0d)", data, band_mid_hz(data) * ring_scale() / 1e9,
                     nearest));
     read_reg(STATUS, data);
     check({tag, " no cal_fail or lol"}, (data & (S_CAL_FAIL | S_LOL)) == 0,
@@ -237,9 +286,11 @@ module tomrel_tb;
 
     // Settled edges and the output clock over the next 2 us
     wait_us(2.0);
-    fb_before  = fb_edges;
-    clk_before = clkout_edges;
+    fb_before    = fb_edges;
+    clk_before   = clkout_edges;
+    count_clkout = 1'b1;
     wait_us(2.0);
+    count_clkout = 1'b0;
     check({tag, " fbclk counts 200 edges in 2 us"}, fb_edges - fb_before == 200,
           $sformatf("%0d", fb_edges - fb_before));
     check({tag, " clkout at N x 100 MHz"},
@@ -249,6 +300,8 @@ module tomrel_tb;
           $sformatf("%0.1f ps", phase_error_ns * 1000.0));
     check({tag, " vc inside the window"}, vc_average > VC_MIN_V && vc_average < VC_MAX_V,
           $sformatf("%0.4f V", vc_average));
+    check({tag, " track high, range flag low"}, track && !range_flag,
+          $sformatf("track %b, vt %0.4f V", track, vt));
   endtask
 
   // Expect a failed calibration
@@ -295,6 +348,16 @@ module tomrel_tb;
     int  code;
     real lol_us;
     real t0;
+    real from_c;
+    real to_c;
+    real vt_gain;
+    real vt_target;
+    real vt_tracked;
+    real vc_excursion;
+    real ramp_us;
+    real lost_c;
+    bit  lost;
+    string detail;
 
     if (name == "lock_n16") begin
       lock_and_check(0, "N=16", locked);
@@ -423,7 +486,7 @@ module tomrel_tb;
         while ($realtime - t0 < 5000.0) begin
           @(posedge refclk);
           if (u_logic.u_seq.state_code == 4'(STATE_CHECK)) state_check_seen = 1'b1;
-          if (!oe) locked_dropped = 1'b1;
+          if (!oe || !track) locked_dropped = 1'b1;
         end
         read_reg(STATUS, data);
         check($sformatf("ff_en %0d goes through the check", pass), state_check_seen && ff_en == (pass != 0));
@@ -441,11 +504,13 @@ module tomrel_tb;
         if (u_logic.u_seq.state_code >= 4'd2 && u_logic.u_seq.state_code <= 4'd4) seen = 1'b1;
       end
       check("search ran with oe low", seen);
-      check("no clkout edge before lock", oe_rises == 1 && clk_while_off == 0 && clkout_at_oe == 0,
-            $sformatf("%0d edges", clkout_at_oe));
+      check("no clkout edge before lock", oe_rises == 1 && clk_while_off == 0 && clkout_before_oe == 0,
+            $sformatf("%0d edges", clkout_before_oe));
       wait_status(S_LOCKED, S_LOCKED, 1.0, locked);
       check("locked when oe rises", locked);
+      count_clkout = 1'b1;
       wait_us(1.0);
+      count_clkout = 1'b0;
       check("clkout runs after lock", clkout_edges > 1000, $sformatf("%0d edges", clkout_edges));
     end else if (name == "reset_search") begin
       // Reset in the middle of the band search, then a clean start
@@ -477,6 +542,92 @@ module tomrel_tb;
       wait_status(S_LOCKED, S_LOCKED, 40.0, locked);
       check("locks in the given band", locked && band == 6'(code), $sformatf("band %0d", band));
 
+    end else if (name == "ramp_cold_hot" || name == "ramp_hot_cold") begin
+      // Calibrate at one end of the die's range, then ramp to the other in 1 ms with the centring
+      // path on. N = 28 lies inside the bank at both ends in every set: at ff and 105 C even the
+      // slowest band runs above 2.4 GHz, and at ss and -40 C the fastest gives 3.27 GHz at vmid.
+      // +ramp_us shortens the ramp where 1 ms of model time costs too much CPU; a faster ramp
+      // leaves the centring path further behind, so it is the harder test.
+      ramp_us = 1000.0;
+      void'($value$plusargs("ramp_us=%f", ramp_us));
+      from_c = (name == "ramp_cold_hot") ? -40.0 : 105.0;
+      to_c   = (name == "ramp_cold_hot") ? 105.0 : -40.0;
+      die_c  = from_c;
+      lock_and_check(3, $sformatf("N=28 at %0.0f C", from_c), locked);
+      if (locked) begin
+        flag_rises   = 0;
+        vc_excursion = 0.0;
+        vt_tracked   = vt;
+        lost         = 1'b0;
+        for (int step = 1; step <= RAMP_STEPS; step++) begin
+          #(ramp_us * 1000.0 / RAMP_STEPS);
+          if (!oe && !lost) begin
+            lost   = 1'b1;
+            lost_c = die_c;
+          end
+          die_c = from_c + (to_c - from_c) * step / RAMP_STEPS;
+          if (track) begin
+            vt_tracked = vt;
+            if (magnitude(vc_average - VMID_V) > vc_excursion) vc_excursion = magnitude(vc_average - VMID_V);
+          end
+        end
+        read_reg(STATUS, data);
+        detail = $sformatf("status 0x%02x", 8'(data));
+        if (lost) detail = $sformatf("%s, lock lost at %0.1f C", detail, lost_c);
+        check("lock held over the ramp, no loss of lock",
+              (data & (S_LOCKED | S_LOL)) == S_LOCKED && (data >> 4) == STATE_LOCKED, detail);
+        check("range flag never raised", flag_rises == 0,
+              $sformatf("%0d times, first at %0.1f us", flag_rises, flag_ns / 1000.0));
+        check("vt moved against the drift",
+              (vt_tracked - VT0_V) * (temperature_scale(to_c) - temperature_scale(from_c)) < 0.0,
+              $sformatf("vt %0.4f V, preset %0.4f V", vt_tracked, VT0_V));
+        $display("INFO ramp %0.0f to %0.0f C in %0.0f us: ring drift %0.1f%%, vt %0.4f V, vc at most %0.1f mV from vmid",
+                 from_c, to_c, ramp_us, 100.0 * (temperature_scale(to_c) / temperature_scale(from_c) - 1.0),
+                 vt_tracked, vc_excursion * 1000.0);
+      end
+
+    end else if (name == "range_low" || name == "range_high") begin
+      // vt is forced 10 mV past a flag threshold while the ring is trimmed by the opposite share, as
+      // after a slow drift that the centring path followed; the loop stays locked, so only the flag
+      // can end lock. The low end relocks by itself, the high end stops in the lost state.
+      lock_and_check(2, "N=24", locked);
+      if (locked) begin
+        if (name == "range_low") write_reg(CTRL, ENABLE | FF_ON | AUTO_RELOCK);
+        read_reg(BAND, code);
+        wait_us(1.0);
+        flag_rises     = 0;
+        detector_lols  = 0;
+        watch_detector = 1'b1;
+        vt_gain   = KVT_HZ_PER_V / band_mid_hz(REF_BAND);
+        vt_target = (name == "range_low") ? FLAG_LOW_V - 0.01 : FLAG_HIGH_V + 0.01;
+        trim      = (1.0 + trim) * (1.0 + vt_gain * (vt - VT0_V)) / (1.0 + vt_gain * (vt_target - VT0_V)) - 1.0;
+        vt_force  = vt_target;
+        expect_lol("range end", 0.05, lol_us);
+        watch_detector = 1'b0;
+        check("range flag raised, no cycle slip before the loss of lock", flag_rises == 1 && detector_lols == 0,
+              $sformatf("%0d flags, %0d slips", flag_rises, detector_lols));
+
+        // Hold presets vt again, which clears the flag
+        wait (hold == 1'b1);
+        vt_force = -1.0;
+        repeat (3) @(posedge refclk);
+        check("track low, hold high, flag cleared by the preset", !track && hold && !range_flag && vt == VT0_V,
+              $sformatf("track %b hold %b flag %b vt %0.4f V", track, hold, range_flag, vt));
+        if (name == "range_low") begin
+          wait_status(S_LOCKED, S_LOCKED, 80.0, locked);
+          read_reg(BAND, data);
+          check("new search relocks in a slower band", locked && data > code,
+                $sformatf("band %0d, before %0d", data, code));
+          read_reg(STATUS, data);
+          check("lol sticky after the relock", (data & S_LOL) != 0, $sformatf("status 0x%02x", 8'(data)));
+        end else begin
+          wait_us(2.0);
+          read_reg(STATUS, data);
+          check("lost state without auto-relock, lol sticky", (data >> 4) == STATE_LOST && (data & S_LOL) != 0,
+                $sformatf("status 0x%02x", 8'(data)));
+        end
+      end
+
     end else begin
       $display("unknown case %s", name);
       check("case exists", 1'b0);
@@ -501,10 +652,18 @@ module tomrel_tb;
     clk_while_off    = 0;
     unknown_outputs  = 0;
     clkout_edges     = 0;
+    count_clkout     = 1'b0;
     first_count_seen = 1'b0;
     hold_released    = 1'b0;
+    die_c            = TEMP_C;
+    flag_rises       = 0;
+    detector_lols    = 0;
+    track_apart      = 0;
+    watch_detector   = 1'b0;
     if (!$value$plusargs("case=%s", case_name)) case_name = "lock_n32";
-    $display("CASE %s starts", case_name);
+    if (PARAMS_SET < 0)
+      $fatal(1, "+params= names no committed parameter set");
+    $display("CASE %s starts on the %s set", case_name, params_name());
 
     // Reset
     repeat (3) @(posedge refclk);
@@ -521,6 +680,7 @@ module tomrel_tb;
     check("oe only on a settled loop", oe_early == 0, $sformatf("%0d early", oe_early));
     check("clkout quiet while oe is low", clk_while_off == 0, $sformatf("%0d edges", clk_while_off));
     check("no unknown output after reset", unknown_outputs == 0, $sformatf("%0d cycles", unknown_outputs));
+    check("track high exactly while oe is", track_apart == 0, $sformatf("%0d cycles apart", track_apart));
 
     $display("CASE %s checks=%0d failures=%0d time_us=%0.1f", case_name, checks, failures, $realtime / 1000.0);
     $finish;

@@ -16,6 +16,7 @@ module ldo_model
   real  time_last;
   real  target_last;
   logic tick;
+  real  step_ns;
 
   // The reference divider starts discharged after power-up (+cold)
   initial begin
@@ -26,7 +27,12 @@ module ldo_model
     tick        = 1'b0;
   end
 
-  always #(STEP_NS) tick = ~tick;
+  // Time step; long runs may take a coarser one with +step_ns
+  initial begin
+    step_ns = STEP_NS;
+    void'($value$plusargs("step_ns=%f", step_ns));
+    forever #(step_ns) tick = ~tick;
+  end
 
   // Settle vl0 on its bypass and vl at the regulator's bandwidth
   task automatic advance();

@@ -12,7 +12,8 @@ module lpf_model
   input  logic hold,
   output real  vc,
   output real  v1,
-  output real  ffx
+  output real  ffx,
+  output real  vmid
 );
 
   real  u;
@@ -20,6 +21,7 @@ module lpf_model
   real  icp_last;
   logic hold_last;
   logic tick;
+  real  step_ns;
   real  vc_start;
 
   // Start settled at vmid, or discharged after power-up (+cold), or from +vc_start
@@ -27,6 +29,7 @@ module lpf_model
     vc_start = $test$plusargs("cold") ? 0.0 : VMID_V;
     if ($value$plusargs("vc_start=%f", vc_start))
       $display("lpf: vc starts at %0.3f V", vc_start);
+    vmid      = VMID_V;
     vc        = vc_start;
     v1        = vc_start;
     ffx       = $test$plusargs("cold") ? 0.0 : VL_V;
@@ -37,7 +40,12 @@ module lpf_model
     tick      = 1'b0;
   end
 
-  always #(STEP_NS) tick = ~tick;
+  // Time step; long runs may take a coarser one with +step_ns
+  initial begin
+    step_ns = STEP_NS;
+    void'($value$plusargs("step_ns=%f", step_ns));
+    forever #(step_ns) tick = ~tick;
+  end
 
   // Backward-Euler step of vc, C1 node and C_HF over the time since the last event
   task automatic advance();

@@ -10,19 +10,17 @@ module prescaler_model (
   logic [1:0] sync;
   logic [1:0] count;
 
-  // Release the reset on ck, so every stage starts together
+  // Release the reset on ck, so every stage starts together; one process
+  // for both, because it wakes on every ring cycle
   always @(posedge ck or negedge rstb) begin
-    if (!rstb)
-      sync <= 2'b00;
-    else
-      sync <= {sync[0], 1'b1};
-  end
-
-  always @(posedge ck or negedge rstb) begin
-    if (!rstb)
+    if (!rstb) begin
+      sync  <= 2'b00;
       count <= 2'd0;
-    else if (sync[1])
-      count <= count + 2'd1;
+    end else begin
+      sync <= {sync[0], 1'b1};
+      if (sync[1])
+        count <= count + 2'd1;
+    end
   end
 
   assign q = count[1];

@@ -13,16 +13,21 @@ module tomrel_pll_model
   input  logic [2:0] ratio,
   input  logic       divrstb,
   input  logic       oe,
+  input  logic       track,
   output logic       fbclk,
   output logic       clkout,
+  output logic       range_flag,
 
-  // Bench controls and probes
+  // Die temperature, bench controls and probes
+  input  real        temperature,
   input  real        trim,
+  input  real        vt_force,
   input  logic       slip_ahead,
   input  logic       slip_behind,
   output real        vc,
   output real        vc_average,
-  output real        vl
+  output real        vl,
+  output real        vt
 );
 
   logic up;
@@ -30,6 +35,7 @@ module tomrel_pll_model
   real  icp;
   real  ffx;
   real  vl0;
+  real  vmid;
   logic ring;
   logic ck;
   logic ck4;
@@ -38,11 +44,13 @@ module tomrel_pll_model
 
   cp_model u_cp (.up, .dn, .vc, .icp);
 
-  lpf_model u_lpf (.icp, .vl0, .hold, .vc, .v1(vc_average), .ffx);
+  lpf_model u_lpf (.icp, .vl0, .hold, .vc, .v1(vc_average), .ffx, .vmid);
 
   ldo_model u_ldo (.ffx, .ff_en, .en, .vl0, .vl);
 
-  vco_model u_vco (.vl, .vc, .band, .trim, .ring, .ck);
+  center_model u_center (.vc, .vmid, .track, .hold, .vt, .range_flag, .vt_force);
+
+  vco_model u_vco (.vl, .vc, .band, .vt, .temperature, .trim, .ring, .ck);
 
   prescaler_model u_pre (.ck, .rstb(divrstb), .q(ck4));
 
@@ -56,6 +64,8 @@ module tomrel_pll_model
       model_fail($sformatf("vl %0.4f V not settled when the count starts", vl));
     if (hold && (vc < VMID_V - 0.002 || vc > VMID_V + 0.002))
       model_fail($sformatf("vc %0.4f V not at vmid when the count starts", vc));
+    if (hold && vt != VT0_V)
+      model_fail($sformatf("vt %0.4f V not at its preset when the count starts", vt));
   end
 
   // Check the control window while the clock is out; the C1 node is used,

@@ -59,12 +59,35 @@ reference-minus-feedback edge difference. Any change of that difference while
 locked is a loss of lock, so a single cycle slip is caught. oe stays low until
 lock.
 
+While the loop is locked, and through the check that follows an ff_en write,
+the logic raises track, and the centring path `center` integrates vc − vmid
+into vt. track is registered and rises and falls with oe, so it falls on a
+loss of lock, on a new search (start or auto-relock) and when enable is
+cleared. A ratio written while locked takes effect only at the next start.
+`center` raises range_flag when vt comes within 50 mV of either end of its
+range. The logic synchronises the flag in two refclk flops and treats it as a
+cycle slip: lol is set, and the part searches again under auto-relock or
+stops in the lost state.
+
+| Signal | Direction | Function |
+|---|---|---|
+| hold | out | holds vc at vmid and the phase detector in reset, presets vt to vt0 |
+| en | out | enables the regulator |
+| ff_en | out | feed-forward on |
+| band[5:0] | out | ring band |
+| ratio[2:0] | out | counter ratio code |
+| divrstb | out | divider reset, active low |
+| oe | out | clkout enable |
+| track | out | lets `center` integrate |
+| fbclk | in | feedback clock |
+| range_flag | in | vt within 50 mV of either end of its range |
+
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 start, 2 ff_en (reset 1), 3 auto-relock, 4 band override |
 | 1 | RATIO | 2:0 ratio code, N = 16 + 4 × code; codes 5 to 7 are refused and set bit 7 |
 | 2 | BAND | override band on write, current band on read |
-| 3 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 busy, 7:4 state |
+| 3 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear; a cycle slip or the range flag), 2 cal_fail, 3 busy, 7:4 state |
 
 ## Results
 
@@ -259,6 +282,60 @@ settled only to a 12 ps spread in 1.2 us, because the behavioural ring was
 preset for vl = 0.550 V while that regulator gave 0.547 V, a 0.27% frequency
 error. The loop bench fits its ring from its own open-loop runs for this
 reason.
+
+## Logic bench
+
+`make logic` runs every case of `tb/tomrel_tb.sv` in Verilator and in Icarus
+on three parameter sets of the real-number models, tt, ss and ff, then the
+reset test in Icarus. It prints failures, cases, parameter_sets,
+reset_unknowns and cpu_s, and each case's checks and CPU seconds as it goes.
+
+Each set (`rtl/models/params_tt.json`, `params_ss.json`, `params_ff.json`) is
+the `model_params.json` of a recorded model-bench run, and its `source` field
+names that run. To make a set from a run and render the three sets into
+`rtl/models/tomrel_params.svh`, run:
+
+```
+python3 rtl/models/write_params.py from-run RUN/model_params.json rtl/models/params_tt.json --run "COMMAND on commit HASH"
+python3 rtl/models/write_params.py include
+```
+
+A testbench run picks its set with `+params=tt`, `ss` or `ff`. The writer and
+the bench refuse a set with a missing or garbled figure, a centring path whose
+flags do not lie between the ends of vt's range and vt0, and an include that
+does not match the sets.
+
+The committed sets come from model-bench runs at tt, ss and ff on commit
+dd4752f. That design has no centring path, so the `center` figures and
+`kvt_hz_per_v` of every set are placeholders, not measurements, as each
+`source` says: g_m 0.2 µS, C_T 50 pF, vt from 0.15 to 0.5 V with vt0 at
+0.325 V, flags at 0.2 and 0.45 V, no offset and 4 GHz/V. Regenerate the sets
+from a run that measures `center` once the block is built.
+
+The ring model scales every band by the reference band's measured frequency at
+the die temperature (`ring_temp_hz`, linear between −40, 25 and 105 °C) over
+its frequency at the corner's own temperature, and by 1 + K_vt/f · (vt − vt0),
+with K_vt/f taken in the reference band.
+
+| Case | What it does | Passes when |
+|---|---|---|
+| ramp_cold_hot, ramp_hot_cold | locks at N = 28 with the die at −40 °C (105 °C), then ramps it to 105 °C (−40 °C) | lock held without lol, range flag never raised, vt moved against the drift |
+| range_low, range_high | locks at N = 24, then forces vt 10 mV past the low (high) flag and trims the ring by the opposite share, so the loop stays locked | lol within 50 ns and no slip before it, track low and vt back at vt0; range_low searches again under auto-relock and locks in a slower band, range_high stops in the lost state |
+
+The ramps take 2 ns steps in the filter and regulator models instead of
+0.5 ns. Verilator ramps in 1 ms, as the architecture's model ramps do. Icarus
+ramps in 0.5 ms, because 1 ms costs it about 75 s of CPU a case, and the
+faster ramp leaves vc further from vmid, so it is the harder test.
+
+On the committed sets both ramp cases fail at every corner, and `lock_n16`
+fails at ff. In the 1 ms ramps lock is lost between 42 and 61 °C on the way
+up and between 60 and 15 °C on the way down, because the sets carry the
+present ring's drift of 37 to 40% from −40 to 105 °C, and the placeholder
+centring path covers about ±15.6% before a flag (1.25 /V times 125 mV) with a
+unity-gain frequency near 1 kHz, so vc strays 50 to 75 mV from vmid. At ff the
+slowest band still runs at 1.77 GHz at the window's slow edge, so N = 16
+ends in cal_fail, as the search margin row of the model bench shows. Every
+other case passes on all three sets in both simulators.
 
 ## Commands
 
