@@ -157,15 +157,15 @@ Cpcas pcas vl {2p*cspread}
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
-Rfixed_source vl fsrc {34.15*rspread}
-Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ 13x the bias diode in all
-Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed2 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed3 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
-Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=585 $ unit
+Rfixed_source vl fsrc {37.0*rspread}
+Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ 12x the bias diode in all
+Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Nfixed2 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Nfixed3 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
 Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=4600 $ cascode, wide for a low Vsg that leaves the fixed source its drain voltage
 Rdegen vl tsource {600*rspread}
 Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
