@@ -116,8 +116,9 @@ def ripple_plan(corner):
 
 
 def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False,
-         tones=RIPPLE_TONES, probe_tones=REGULATOR_TONES, vt=spice.VT_PRESET, ffx_amps=0.0):
+         tones=RIPPLE_TONES, probe_tones=REGULATOR_TONES, vt=None, ffx_amps=0.0):
     """Regulator, filter and ring with the ring current metered and sensed."""
+    vt = spice.vt_preset(corner.vdd) if vt is None else vt
     band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
 
     # Scale each ripple tone with frequency, since C2 and C_HF set vc's impedance

@@ -136,7 +136,7 @@ def open_top(top, dividers=False, vmid_only=False, gate_only=False):
         lines = [top.line("xlpf"), "Rvl0_tie vl0 vss 1meg", "Rffx_tie ffx vl0 1meg"]
         return top.text(lines + ["Rfb_tie fbclk vss 1meg", "Rclk_tie clkout vss 1meg"])
     lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xvco"),
-             "Iffx_inject vss ffx {ffx_inject}", f"Vvt_preset vt vss {spice.VT_PRESET:.6g}"]
+             "Iffx_inject vss ffx {ffx_inject}", f"Vvt_preset vt vss {{vdd*{spice.VT_SHARE:.6g}}}"]
     if gate_only:
         lines += filter_passives(("rhf",))
     else:
@@ -500,7 +500,7 @@ class Loop:
 
         # Hold vt where the open-loop runs forced it, as the centring path
         # does with track low
-        ic["xpll.vt"] = spice.VT_PRESET
+        ic["xpll.vt"] = spice.vt_preset(self.corner.vdd)
         return ic
 
     def closed(self, name, band, ic, ref_edges, tstop):

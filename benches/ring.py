@@ -178,7 +178,7 @@ def divider_body(corner, vmid, reset, ratios, options=""):
                            for bit in range(3))
     divider = DIVIDER.format(ratios=ratio_lines, reset=reset)
     return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
-                          vt=spice.VT_PRESET,
+                          vt=spice.vt_preset(corner.vdd),
                           rhf=blocks.filter_values(corner)["rhf"], bands=band_sources(), divider=divider,
                           kick=DIVIDER_START)
 
@@ -190,7 +190,7 @@ def band_sources(switched=False):
 
 def body(corner, vmid, options="chgtol=1e-18", sources=None):
     return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(),
-                          vmid=vmid, vt=spice.VT_PRESET, rhf=blocks.filter_values(corner)["rhf"], bands=sources or band_sources(),
+                          vmid=vmid, vt=spice.vt_preset(corner.vdd), rhf=blocks.filter_values(corner)["rhf"], bands=sources or band_sources(),
                           divider=PRESCALER_LOAD, kick=KICK)
 
 

@@ -214,7 +214,7 @@ def _ring_body(corner, code, vc, ffx_step=None):
         f"Vvc vc 0 {vc:.6g}",
         f"Rhf ffx vl0 {filter_values(corner)['rhf']:.6g}",
         source,
-        f"Vvt vt 0 {spice.VT_PRESET:.6g}",
+        f"Vvt vt 0 {spice.vt_preset(corner.vdd):.6g}",
         "Xpll vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".ic v(xpll.xvco.s1)=0",
@@ -536,7 +536,7 @@ def paths(corner, mid, code):
     lines = _band_sources(corner, code) + [
         f"Vvc vc 0 dc {mid:.6g} ac 1",
         "Vhold hold 0 0",
-        f"Vvt vt 0 {spice.VT_PRESET:.6g}",
+        f"Vvt vt 0 {spice.vt_preset(corner.vdd):.6g}",
         "Xpll vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".option rshunt=1e9"]

@@ -11,9 +11,14 @@ import numpy as np
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
-# vt at the centring path's preset, for the benches that run the ring without it
-VT_PRESET = 0.325
+# vt at the centring path's preset, a share of the supply as vmid is, for the
+# benches that run the ring without it, and the ends of vt's range
+VT_SHARE = 0.325 / 0.70
 VT_RANGE = (0.15, 0.50)
+
+
+def vt_preset(vdd):
+    return vdd * VT_SHARE
 OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 
 # Lines that mean ngspice gave up, even when it exits 0
