@@ -594,3 +594,64 @@ above it or on fewer than three rising windows. The model bench at ff then
 gave 2.88 GHz/V just after the step and 10.7 ns (development run after the
 change, and the CI run of cbe13ab).
 
+
+Temperature compensation without headroom
+-----------------------------------------
+
+The first temperature-falling share was a copy of a threshold-referenced
+current, a Vgs over a resistor, at about 0.8 uA a fin. Its Vgs moved only
+8 mV from -40 to 105 C, so the ring's drift at a fixed band grew from 43% to
+71% (tt, band 16, vmid, nominal devices, development runs of the ring with
+the regulator). Moving the reference to about 20 nA a fin gave a Vgs that
+falls by a third over the range, but at 105 C the reference then stayed in
+its zero-current state until its start-up leak was made a few microamperes.
+The share that cancels the drift is twelve times the reference current less
+twelve ibias copies.
+
+The bias diode hangs from vl, and its NMOS cascode and sinks had only 0.15 to
+0.35 V below it. With the diode at 1 uA a fin over 80 mV of degeneration the
+cascode ran at 44 mV of drain voltage at -40 C. The diode now runs at 0.15 uA
+a fin over 25 mV.
+
+Mismatch of the temperature-falling share
+-----------------------------------------
+
+With the first compensated bias, twelve seeds of 20 mV offsets on the ring's
+devices spread the ring frequency by 12.9% (1 sigma, tt, band 7, vmid, vt at
+0.325 V), against 6.5% for the ring before the change. Runs with offsets on
+one group of devices at a time gave 10.4% for the reference's PMOS mirror,
+whose diode was two instances, 8.4% for the vt share, whose mirrors were
+single devices, and 8.8% for the diode and fixed source. The subtraction of
+the ibias copies multiplies every error of the reference and its mirror by
+about five. The mirror diode is now eight instances, the vt share four a
+stage, and the diode and fixed source eight each. The groups then gave 6.8%,
+5.0% and 7.7%, and the whole ring still about 12 to 15% over twelve seeds,
+so the spread stays near twice the old ring's. The ring bench's seed put the
+slowest band at ff 1.3% over 1.6 GHz, and the fixed source was cut by 8%.
+
+Ring gain from vl beyond vl - vc
+--------------------------------
+
+With the fixed source cascoded and the sinks summed under one cascode, the
+ring's gain from vl beyond vl - vc fell from 161% of its vc gain at DC
+(old ring, tt, band 16) to 19 to 57% over vt = 0.15 to 0.5 V (tt, band 7).
+The fixed source still changed its current with its own drain voltage,
+because the cascode's gate diode hung on a 10 uA sink with 0.12 V across it,
+which let the gate follow vl by only 68%, and the fixed source itself had
+about 0.1 V of drain voltage. Three changes were tried (development runs at
+tt, band 7, DC):
+
+* The cascode gate taken from pgate through 200 to 300 kohm onto a long
+  sink, with a cascode of 3000 fins: 17 to 52%.
+* Those with twice the length in the diode and fixed source, a long NMOS
+  cascode and 10 mV of degeneration: 17 to 36%, at the cost of the mirror's
+  match.
+* A cascode of 4600 fins on the diode-biased gate: 25 to 45%, with no cost to
+  the match.
+
+The last was kept. At 100 MHz, where the bypass capacitors hold both gates to
+vl, the ff bench gave 5.2% with vt at 0.15 V and 19.9% at 0.5 V (development
+run at tt, before the wider cascode), and the cancellation rose to 23.1 dB at
+tt and 24.2 dB at ss. The 10% budget is not met at DC, nor with vt at its
+upper end at 100 MHz, because the stack from vl to the ring's supply node
+has about 0.25 V for the degeneration, the fixed source and its cascode.
