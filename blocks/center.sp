@@ -13,18 +13,34 @@ Ntinvn trk trkb vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 Ntinvp trk trkb vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 
 * bias
-* A long copy of the ibias diode gives about 0.65 uA at tt, which the PMOS diode
+* Two long copies of the ibias diode give about 0.65 uA at tt, which the PMOS diode
 * divides among the tails.
-Nbcopy pbias ibias vss vss nmos_lvt l=1200n nfin=1 $ 0.65 uA copy of ibias at tt
-Npdiode_1 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 4 fins in all, one of four
-Npdiode_2 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 4 fins in all, one of four
-Npdiode_3 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 4 fins in all, one of four
-Npdiode_4 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 4 fins in all, one of four
-Nnbsrc nbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ 0.16 uA into the NMOS diode
+Nbcopy_1 pbias ibias vss vss nmos_lvt l=2400n nfin=1 $ 0.33 uA copy of ibias at tt, one of two
+Nbcopy_2 pbias ibias vss vss nmos_lvt l=2400n nfin=1 $ 0.33 uA copy of ibias at tt, one of two
+Npdiode_1 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_2 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_3 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_4 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_5 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_6 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_7 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_8 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_9 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_10 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_11 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_12 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_13 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_14 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_15 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Npdiode_16 pbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ bias diode, 40 nA a fin, one of 16
+Nnbsrc nbias pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA into the NMOS diode
 Nnbdiode nbias nbias vss vss nmos_lvt l=100n nfin=1 $ NMOS bias diode for the upper comparator
 
 * transconductor tail
-Ntail ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 0.16 uA tail at tt
+Ntail_1 ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail at tt, one of four
+Ntail_2 ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail at tt, one of four
+Ntail_3 ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail at tt, one of four
+Ntail_4 ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail at tt, one of four
 
 * input pair
 * Each side is split into 48 instances, so the pair gives about 4 mV (1 sigma) of the offset.
@@ -127,255 +143,307 @@ Ninb_48 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 4
 
 * vmid side: load diode and output sink
 * The output devices carry 1/4 of the branch current, which sets gm_T for the
-* centring loop's bandwidth. They are bare, so that vt keeps its range at 0.665 V,
-* and each is split as finely as its diode.
-Nloada_1 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_2 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_3 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_4 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_5 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_6 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_7 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_8 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_9 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_10 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_11 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_12 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_13 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_14 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_15 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_16 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_17 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_18 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_19 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_20 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_21 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_22 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_23 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_24 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_25 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_26 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_27 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_28 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_29 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_30 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_31 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_32 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_33 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_34 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_35 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_36 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_37 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_38 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_39 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_40 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_41 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_42 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_43 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_44 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_45 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_46 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_47 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nloada_48 da da vss vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
-Nsinka_1 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_2 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_3 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_4 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_5 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_6 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_7 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_8 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_9 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_10 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_11 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_12 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_13 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_14 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_15 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_16 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_17 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_18 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_19 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_20 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_21 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_22 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_23 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_24 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_25 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_26 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_27 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_28 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_29 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_30 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_31 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_32 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_33 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_34 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_35 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_36 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_37 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_38 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_39 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_40 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_41 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_42 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_43 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_44 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_45 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_46 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_47 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
-Nsinka_48 vo da vss vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+* centring loop's bandwidth. Both output mirrors drop 40 mV on their source resistors
+* at balance, which halves their share of the offset and leaves vt its range at 0.665 V.
+Nloada_1 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_2 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_3 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_4 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_5 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_6 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_7 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_8 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_9 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_10 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_11 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_12 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_13 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_14 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_15 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_16 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_17 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_18 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_19 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_20 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_21 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_22 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_23 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_24 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_25 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_26 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_27 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_28 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_29 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_30 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_31 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_32 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_33 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_34 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_35 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_36 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_37 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_38 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_39 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_40 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_41 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_42 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_43 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_44 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_45 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_46 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_47 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nloada_48 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 48
+Nsinka_1 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_2 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_3 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_4 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_5 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_6 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_7 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_8 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_9 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_10 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_11 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_12 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_13 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_14 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_15 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_16 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_17 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_18 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_19 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_20 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_21 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_22 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_23 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_24 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_25 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_26 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_27 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_28 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_29 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_30 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_31 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_32 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_33 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_34 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_35 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_36 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_37 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_38 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_39 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_40 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_41 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_42 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_43 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_44 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_45 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_46 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_47 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Nsinka_48 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 48
+Rsda sda vss {500k*rspread}
+Rssa ssa vss {2meg*rspread}
 Noffa da trkb vss vss nmos_lvt l=40n nfin=1 $ turns the sink off while not tracking, leaks 0.5% of the diode current
 
 * vc side: degenerated load mirror into the PMOS diode, and output source
-* The inner mirror drops 0.1 V on its source resistors, which cuts its share of
-* the offset to about a third.
-Nloadb_1 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_2 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_3 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_4 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_5 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_6 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_7 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_8 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_9 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_10 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_11 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_12 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_13 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_14 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_15 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_16 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_17 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_18 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_19 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_20 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_21 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_22 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_23 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nloadb_24 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 24
-Nmirb_1 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_2 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_3 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_4 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_5 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_6 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_7 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_8 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_9 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_10 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_11 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_12 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_13 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_14 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_15 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_16 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_17 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_18 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_19 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_20 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_21 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_22 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_23 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Nmirb_24 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 24
-Rdb sdb vss {1.2meg*rspread}
-Rnb snb vss {1.2meg*rspread}
-Npdb_1 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_2 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_3 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_4 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_5 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_6 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_7 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_8 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_9 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_10 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_11 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_12 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_13 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_14 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_15 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_16 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_17 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_18 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_19 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_20 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_21 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_22 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_23 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_24 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_25 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_26 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_27 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_28 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_29 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_30 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_31 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_32 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_33 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_34 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_35 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_36 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_37 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_38 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_39 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_40 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_41 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_42 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_43 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_44 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_45 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_46 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_47 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Npdb_48 pg pg vdd vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
-Nsrcb_1 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_2 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_3 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_4 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_5 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_6 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_7 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_8 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_9 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_10 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_11 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_12 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_13 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_14 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_15 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_16 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_17 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_18 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_19 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_20 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_21 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_22 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_23 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_24 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_25 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_26 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_27 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_28 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_29 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_30 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_31 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_32 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_33 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_34 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_35 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_36 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_37 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_38 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_39 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_40 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_41 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_42 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_43 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_44 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_45 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_46 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_47 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
-Nsrcb_48 vo pg vdd vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+* The inner mirror drops 50 mV on its source resistors at balance, which cuts its
+* share of the offset by half and leaves the pair headroom with the whole tail on one side.
+Nloadb_1 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_2 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_3 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_4 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_5 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_6 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_7 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_8 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_9 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_10 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_11 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_12 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_13 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_14 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_15 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_16 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_17 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_18 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_19 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_20 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_21 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_22 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_23 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_24 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_25 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_26 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_27 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_28 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_29 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_30 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_31 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_32 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_33 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_34 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_35 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_36 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_37 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_38 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_39 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_40 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_41 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_42 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_43 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_44 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_45 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_46 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_47 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nloadb_48 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 48
+Nmirb_1 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_2 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_3 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_4 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_5 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_6 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_7 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_8 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_9 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_10 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_11 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_12 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_13 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_14 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_15 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_16 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_17 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_18 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_19 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_20 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_21 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_22 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_23 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_24 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_25 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_26 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_27 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_28 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_29 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_30 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_31 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_32 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_33 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_34 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_35 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_36 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_37 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_38 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_39 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_40 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_41 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_42 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_43 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_44 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_45 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_46 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_47 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Nmirb_48 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 48
+Rdb sdb vss {600k*rspread}
+Rnb snb vss {600k*rspread}
+Npdb_1 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_2 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_3 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_4 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_5 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_6 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_7 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_8 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_9 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_10 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_11 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_12 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_13 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_14 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_15 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_16 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_17 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_18 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_19 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_20 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_21 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_22 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_23 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_24 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_25 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_26 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_27 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_28 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_29 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_30 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_31 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_32 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_33 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_34 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_35 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_36 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_37 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_38 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_39 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_40 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_41 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_42 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_43 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_44 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_45 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_46 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_47 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Npdb_48 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 48
+Nsrcb_1 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_2 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_3 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_4 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_5 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_6 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_7 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_8 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_9 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_10 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_11 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_12 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_13 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_14 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_15 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_16 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_17 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_18 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_19 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_20 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_21 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_22 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_23 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_24 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_25 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_26 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_27 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_28 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_29 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_30 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_31 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_32 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_33 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_34 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_35 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_36 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_37 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_38 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_39 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_40 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_41 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_42 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_43 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_44 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_45 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_46 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_47 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Nsrcb_48 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 48
+Rspb vdd spb {500k*rspread}
+Rssb vdd ssb {2meg*rspread}
 
 * track switch
 * While not tracking, the sink is off and the source lifts vo to vdd, so the switch
@@ -401,7 +469,7 @@ Rthmid thh thl {636k*rspread}
 Rthbot thl vss {270k*rspread}
 
 * lower comparator, PMOS pair
-Nclt cls pbias vdd vdd pmos_lvt l=100n nfin=1 $ 0.16 uA tail
+Nclt cls pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail
 Ncla_1 clo vt cls vdd pmos_lvt l=100n nfin=1 $ vt input, one of 6
 Ncla_2 clo vt cls vdd pmos_lvt l=100n nfin=1 $ vt input, one of 6
 Ncla_3 clo vt cls vdd pmos_lvt l=100n nfin=1 $ vt input, one of 6
@@ -427,10 +495,10 @@ Nclm_4 clo cld vss vss nmos_lvt l=100n nfin=1 $ mirror output, one of 6
 Nclm_5 clo cld vss vss nmos_lvt l=100n nfin=1 $ mirror output, one of 6
 Nclm_6 clo cld vss vss nmos_lvt l=100n nfin=1 $ mirror output, one of 6
 Nclg lowb clo vss vss nmos_lvt l=40n nfin=1 $ gain stage, low while vt is under thl
-Nclc lowb pbias vdd vdd pmos_lvt l=100n nfin=1 $ 0.16 uA load
+Nclc lowb pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA load
 
 * upper comparator, NMOS pair
-Ncht chs nbias vss vss nmos_lvt l=100n nfin=1 $ 0.16 uA tail
+Ncht chs nbias vss vss nmos_lvt l=100n nfin=1 $ 40 nA tail
 Ncha_1 cho vt chs vss nmos_lvt l=100n nfin=1 $ vt input, one of 6
 Ncha_2 cho vt chs vss nmos_lvt l=100n nfin=1 $ vt input, one of 6
 Ncha_3 cho vt chs vss nmos_lvt l=100n nfin=1 $ vt input, one of 6
@@ -456,7 +524,7 @@ Nchm_4 cho chd vdd vdd pmos_lvt l=100n nfin=1 $ mirror output, one of 6
 Nchm_5 cho chd vdd vdd pmos_lvt l=100n nfin=1 $ mirror output, one of 6
 Nchm_6 cho chd vdd vdd pmos_lvt l=100n nfin=1 $ mirror output, one of 6
 Nchg high cho vdd vdd pmos_lvt l=40n nfin=1 $ gain stage, high while vt is over thh
-Nchc high nbias vss vss nmos_lvt l=100n nfin=1 $ 0.16 uA load
+Nchc high nbias vss vss nmos_lvt l=100n nfin=1 $ 40 nA load
 
 * flag logic
 Nfinvn highb high vss vss nmos_lvt l=20n nfin=1 $ logic inverter
@@ -482,6 +550,10 @@ Cw_pbias pbias 0 {cwire}
 Cw_nbias nbias 0 {cwire}
 Cw_ts ts 0 {cwire}
 Cw_da da 0 {cwire}
+Cw_sda sda 0 {cwire}
+Cw_ssa ssa 0 {cwire}
+Cw_spb spb 0 {cwire}
+Cw_ssb ssb 0 {cwire}
 Cw_db db 0 {cwire}
 Cw_sdb sdb 0 {cwire}
 Cw_snb snb 0 {cwire}

@@ -1,11 +1,14 @@
 # Loop model bench
 
+import json
 import math
 import resource
 import sys
+from pathlib import Path
 
 from model import blocks, loop, spice, timedomain
 
+ROOT = Path(__file__).resolve().parents[1]
 RATIOS = loop.RATIOS
 RAMP_SECONDS = 1e-3
 RAMPS = ((-40.0, 105.0), (105.0, -40.0))
@@ -42,6 +45,8 @@ def ratio_figures(params, n):
         lock_us, release = LOCK_CYCLES / timedomain.F_REF * 1e6, None
     ramps = [timedomain.ramp(params, n, start, stop, RAMP_SECONDS) for start, stop in RAMPS]
     worst_ramp = min(ramps, key=lambda item: item.margin)
+    ramp_pm = min(timedomain.ramp_phase_margin(params, n, r.code)[0] for r in ramps)
+    cost = loop.centring_cost_deg(linear)
     print(f"  N = {n}: band {search.code} (counts {search.counts}), "
           f"margin {margin:.2f}%, PM {figures['pm_deg']:.1f} deg, "
           f"bandwidth {figures['bw_mhz']:.3f} MHz, crossover {figures['fc_mhz']:.3f} MHz, "
@@ -49,13 +54,63 @@ def ratio_figures(params, n):
           f"(release {release} ring periods), ramp margins "
           + ", ".join(f"{1e3 * r.margin:.1f} mV (band {r.code}, worst at {r.worst_temp:.0f} C, "
                       f"left the window at {r.exit_temp:.0f} C, needs vc = {r.needed_vc:.3f} V "
-                      "at the ramp's end)" for r in ramps),
+                      f"at the ramp's end with vt at vt0, flag at {r.flag_temp:.0f} C, "
+                      f"vt ends at {r.vt_end:.3f} V)" for r in ramps)
+          + f", ramp PM {ramp_pm:.1f} deg, centring costs {cost:.2f} deg",
           file=sys.stderr, flush=True)
-    return {"pm_deg": figures["pm_deg"], "bw_mhz": figures["bw_mhz"],
+    return {"pm_deg": figures["pm_deg"], "bw_mhz": figures["bw_mhz"], "ramp_pm_deg": ramp_pm,
             "search_margin_pct": margin, "lock_us": lock_us,
             "ramp_margin_mv": 1e3 * worst_ramp.margin, "end_code": search.end_code,
             "ramp_need_mv": 1e3 * min(min(r.needed_vc - timedomain.VC_MIN, timedomain.VC_MAX - r.needed_vc)
                                       for r in ramps)}
+
+
+def centring_ugf_khz(params):
+    """Largest unity-gain frequency of the centring loop over the measured temperatures."""
+    temps = [float(t) for t in params.get("kvt_temp_hz_per_v", {})] or [params["temp_c"]]
+    highest = 0.0
+    for temp in temps:
+        options = loop.centring_options(params, temp if len(temps) > 1 else None)
+        kvco = (loop.temperature_table(params, "kvco_temp_hz_per_v", temp)
+                if "kvco_temp_hz_per_v" in params else params["kvco_hz_per_v"])
+        ugf = (options["gm_t_s"] * options["kvt_hz_per_v"]) / (2 * math.pi * options["ct_f"] * kvco)
+        highest = max(highest, ugf)
+    return highest / 1e3
+
+
+def deviation_pct(own, committed, key="figures"):
+    """Largest deviation in percent of the committed figures from the bench's own.
+
+    Numbers, lists and tables present in both are compared; strings are left out.
+    """
+    if isinstance(own, dict) and isinstance(committed, dict):
+        common = [name for name in own if name in committed and not isinstance(own[name], str)]
+        if not common:
+            raise ValueError(f"{key}: no figures in common")
+        found = [deviation_pct(own[name], committed[name], name) for name in common]
+        return max(found)
+    if isinstance(own, (list, tuple)):
+        if not isinstance(committed, (list, tuple)) or len(own) != len(committed) or not own:
+            raise ValueError(f"{key}: committed table differs in length")
+        return max(deviation_pct(a, b, key) for a, b in zip(own, committed))
+    if isinstance(own, bool) or isinstance(committed, bool):
+        return 0.0 if own == committed else 100.0
+    own, committed = float(own), float(committed)
+    if not (math.isfinite(own) and math.isfinite(committed)):
+        raise ValueError(f"{key}: figure is not finite")
+    if own == 0:
+        return 0.0 if committed == 0 else math.inf
+    return abs(committed / own - 1) * 100
+
+
+def committed_deviation(params, folder=ROOT / "rtl" / "models"):
+    """Deviation of the committed parameter set for the corner, or None when it is missing."""
+    path = folder / f"params_{params['corner']}.json"
+    if not path.is_file():
+        print(f"no committed parameter set {path.name}, so no deviation is given",
+              file=sys.stderr, flush=True)
+        return None
+    return deviation_pct(params, json.loads(path.read_text()))
 
 
 def run_model(params):
@@ -68,6 +123,7 @@ def run_model(params):
     rows["lock_us"] = loop.worst({n: f["lock_us"] for n, f in by_ratio.items()}, lower_is_worse=False)
     rows["ramp_margin_mv"] = loop.worst({n: f["ramp_margin_mv"] for n, f in by_ratio.items()})
     rows["ramp_need_mv"] = loop.worst({n: f["ramp_need_mv"] for n, f in by_ratio.items()})
+    rows["ramp_pm_deg"] = loop.worst({n: f["ramp_pm_deg"] for n, f in by_ratio.items()})
     end_codes = [n for n, f in by_ratio.items() if f["end_code"]]
 
     # Power up with vc at ground, the hold wait, search and lock at N = 32
@@ -92,6 +148,7 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
+    deviation = committed_deviation(params)
     for name, (value, ratio) in rows.items():
         print(f"{name} = {value:.4f}")
         print(f"{name.rsplit('_', 1)[0]}_ratio = {ratio}")
@@ -114,6 +171,21 @@ def main():
         print(f"ring_{key.replace('-', 'm')}c_ghz = {value / 1e9:.4f}")
     print(f"ramp_ms = {RAMP_SECONDS * 1e3:g}")
     print(f"ff_residual_db = {feed_forward_residual_db(params):.2f}")
+    centre = params["center"]
+    print(f"center_ugf_khz = {centring_ugf_khz(params):.3f}")
+    print(f"center_gm_ns = {centre['gm_s'] * 1e9:.2f}")
+    print(f"center_ct_pf = {centre['ct_f'] * 1e12:.2f}")
+    print(f"center_vt0_v = {centre['vt0_v']:.4f}")
+    print(f"center_vt_low_v = {centre['vt_low_v']:.4f}")
+    print(f"center_vt_high_v = {centre['vt_high_v']:.4f}")
+    print(f"center_flag_low_v = {centre['flag_low_v']:.4f}")
+    print(f"center_flag_high_v = {centre['flag_high_v']:.4f}")
+    print(f"center_offset_mv = {centre['offset_v'] * 1e3:.3f}")
+    print(f"center_offset_3sigma_mv = {centre['offset_3sigma_v'] * 1e3:.3f}")
+    if "kvt_hz_per_v" in params:
+        print(f"kvt_ghz_per_v = {params['kvt_hz_per_v'] / 1e9:.4f}")
+    if deviation is not None:
+        print(f"params_deviation_pct = {deviation:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

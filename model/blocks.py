@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop, measure, mismatch, spice
+from model import center, loop, measure, mismatch, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -589,6 +589,11 @@ def measure_all(corner):
     print("feed-forward path", file=sys.stderr, flush=True)
     path = paths(corner, mid, code)
 
+    print("centring block", file=sys.stderr, flush=True)
+    centre = center.measure(corner)
+    print(f"  centring offset over {len(centre['offset_seeds_v'])} seeds: "
+          f"{1e3 * centre['offset_3sigma_v']:.2f} mV at 3 sigma", file=sys.stderr, flush=True)
+
     return {
         "corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
         "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
@@ -605,6 +610,7 @@ def measure_all(corner):
         "vl_v": gain["vl_v"],
         "band_code": code,
         "hold_ohm": resistance,
+        "center": centre,
     }
 
 

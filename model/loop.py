@@ -33,6 +33,9 @@ class LoopParams:
     f_ref: float = F_REF
     sampling: str = "delay"
     feed_forward: bool = True
+    kvt_hz_per_v: float = 0.0
+    gm_t_s: float = 0.0
+    ct_f: float = 0.0
 
     def __post_init__(self):
         for name in ("icp_a", "kvco_hz_per_v", "r1_ohm", "c1_f", "fldo_hz", "f_ref"):
@@ -40,7 +43,7 @@ class LoopParams:
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be finite and positive, got {value!r}")
         for name in ("kvl_hz_per_v", "c2_f", "chf_f", "rhf_ohm", "cphf_f", "kvl_slow_hz_per_v",
-                     "vl_bias_tau_s"):
+                     "vl_bias_tau_s", "kvt_hz_per_v", "gm_t_s", "ct_f"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} must be finite and not negative, got {value!r}")
@@ -50,6 +53,8 @@ class LoopParams:
             raise ValueError(f"divider ratio must be a positive integer, got {self.n!r}")
         if self.kvl_slow_hz_per_v > 0 and self.vl_bias_tau_s <= 0:
             raise ValueError("a slow vl gain needs its time constant")
+        if self.kvt_hz_per_v * self.gm_t_s > 0 and self.ct_f <= 0:
+            raise ValueError("the centring path needs its capacitor C_T")
         if self.sampling not in SAMPLING:
             raise ValueError(f"sampling must be one of {SAMPLING}, got {self.sampling!r}")
 
@@ -121,6 +126,7 @@ def from_measured(params, n, code=None, **options):
     slope = np.polyval(np.polyder(band_curve(params, code)), vc)
     scale = float(slope / reference_slope)
     cphf = max(0.0, 1 / (2 * math.pi * params["rhf_ohm"] * params["fhf_hz"]) - params["chf_f"])
+    options = {**centring_options(params, options.pop("temp", None), scale), **options}
     slow, tau = 0.0, 0.0
     if params.get("vl_bias_tau_s"):
         tau = float(_figure(params, "vl_bias_tau_s"))
@@ -132,6 +138,36 @@ def from_measured(params, n, code=None, **options):
         r1_ohm=params["r1_ohm"], c1_f=params["c1_f"], c2_f=params["c2_f"],
         chf_f=params["chf_f"], rhf_ohm=params["rhf_ohm"], fldo_hz=params["fldo_hz"],
         cphf_f=cphf, kvl_slow_hz_per_v=slow, vl_bias_tau_s=tau, n=n, f_ref=f_ref, **options)
+
+
+def temperature_table(params, key, temp):
+    """A per-temperature figure at temp, interpolated linearly and held beyond the table's ends."""
+    table = params.get(key)
+    if not isinstance(table, dict) or len(table) < 2:
+        raise ValueError(f"block figure {key} needs two temperatures or more")
+    points = sorted((float(t), float(value)) for t, value in table.items())
+    temps = np.array([t for t, _ in points])
+    values = np.array([value for _, value in points])
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)) or np.any(np.diff(temps) <= 0):
+        raise ValueError(f"block figure {key} is garbled: {table!r}")
+    return float(np.interp(temp, temps, values))
+
+
+def centring_options(params, temp=None, scale=1.0):
+    """gm_T, C_T and K_vt of the centring path, at temp when the figures have a table.
+
+    Without the centring block's figures the path is left out.
+    """
+    block = params.get("center")
+    if not block:
+        return {}
+    gm = float(_figure(block, "gm_s"))
+    ct = float(_figure(block, "ct_f"))
+    if temp is not None and "kvt_temp_hz_per_v" in params:
+        kvt = temperature_table(params, "kvt_temp_hz_per_v", temp)
+    else:
+        kvt = float(_figure(params, "kvt_hz_per_v"))
+    return {"kvt_hz_per_v": kvt * scale, "gm_t_s": gm, "ct_f": ct}
 
 
 # Blocks in s
@@ -165,6 +201,9 @@ def ring_gain(p, s):
     cancels part of the direct one.
     """
     gain = -p.kvco_hz_per_v * np.ones_like(s)
+    if p.kvt_hz_per_v * p.gm_t_s > 0:
+        # vt integrates vc's distance from vmid and speeds the ring up as it rises
+        gain = gain - p.kvt_hz_per_v * p.gm_t_s / (s * p.ct_f)
     if p.feed_forward:
         gain = gain + vl_gain(p, s) * regulator(p, s) * high_pass(p, s)
     return gain
@@ -355,6 +394,18 @@ def phase_step_errors(p, step_s, cycles):
 def figures(p):
     return {"pm_deg": phase_margin(p), "bw_mhz": bandwidth(p) / 1e6,
             "fc_mhz": crossover(p) / 1e6}
+
+
+def centring_ugf(p):
+    """Unity-gain frequency of the centring loop, gm_T K_vt / (2 pi C_T K_VCO), in Hz."""
+    if not p.kvt_hz_per_v * p.gm_t_s > 0:
+        raise ValueError("the loop has no centring path")
+    return p.gm_t_s * p.kvt_hz_per_v / (2 * math.pi * p.ct_f * p.kvco_hz_per_v)
+
+
+def centring_cost_deg(p):
+    """Phase margin that the centring path costs."""
+    return phase_margin(replace(p, kvt_hz_per_v=0.0)) - phase_margin(p)
 
 
 def worst(values_by_ratio, lower_is_worse=True, target=None):

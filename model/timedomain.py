@@ -1,5 +1,6 @@
 # Cycle-by-cycle loop model
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -81,6 +82,46 @@ class Ring:
         return value * scale, slope * scale
 
 
+class Centre:
+    """The centring path: vt integrates vc's distance from vmid plus the block's offset.
+
+    vt is clamped to the output stage's range, and integrate() reports the
+    flag, raised when vt passes either flag threshold. K_vt follows the die
+    temperature where the figures give it by temperature.
+    """
+
+    def __init__(self, params):
+        block = params["center"]
+        for key in ("gm_s", "ct_f", "vt0_v", "vt_low_v", "vt_high_v", "flag_low_v", "flag_high_v"):
+            value = block.get(key)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"centring figure {key} is missing or garbled: {value!r}")
+        offset = block.get("offset_v")
+        if not (isinstance(offset, (int, float)) and math.isfinite(offset)):
+            raise ValueError(f"centring figure offset_v is missing or garbled: {offset!r}")
+        if not (block["vt_low_v"] < block["flag_low_v"] < block["vt0_v"] < block["flag_high_v"]
+                < block["vt_high_v"]):
+            raise ValueError("centring range, flag thresholds and vt0 are out of order")
+        self.rate = block["gm_s"] / block["ct_f"]
+        self.target = params["vmid_v"] + offset
+        self.vt0 = self.vt = float(block["vt0_v"])
+        self.low, self.high = block["vt_low_v"], block["vt_high_v"]
+        self.flag_low, self.flag_high = block["flag_low_v"], block["flag_high_v"]
+        self.params = params
+        if "kvt_temp_hz_per_v" not in params:
+            loop.centring_options(params)
+
+    def kvt(self, temp):
+        if temp is not None and "kvt_temp_hz_per_v" in self.params:
+            return loop.temperature_table(self.params, "kvt_temp_hz_per_v", temp)
+        return float(self.params["kvt_hz_per_v"])
+
+    def integrate(self, vc, h):
+        """Move vt over h with vc's mean over that time; True once the flag is raised."""
+        self.vt = min(max(self.vt - self.rate * (vc - self.target) * h, self.low), self.high)
+        return self.vt <= self.flag_low or self.vt >= self.flag_high
+
+
 class Loop:
     """The loop's analog state and its event-driven run, one band and ratio at a time.
 
@@ -115,6 +156,10 @@ class Loop:
         self.kvl_base = linear.kvl_hz_per_v / linear.kvco_hz_per_v
         self.kvl_slow = linear.kvl_slow_hz_per_v / linear.kvco_hz_per_v
 
+        self.centre = Centre(params) if params.get("center") else None
+        self.tracking = False
+        self.flag_time = None
+
         self.time = 0.0
         self.state = [params["vmid_v"], params["vmid_v"], 0.0, 0.0, 0.0]
         self.phase = 0.0
@@ -148,6 +193,8 @@ class Loop:
         voltages = self._voltages(modes)
         vc, vl, slow = voltages
         value, slope = self.ring.frequency(vc, temp)
+        if self.centre:
+            value += self.centre.kvt(temp) * (self.centre.vt - self.centre.vt0)
 
         # The ring's vl gains follow its vc gain across bands
         gains = (slope, -slope * self.kvl_base, -slope * self.kvl_slow)
@@ -179,6 +226,7 @@ class Loop:
             integral.append(phi1 * z + phi2 * drive)
         vc_area, vl_area, slow_area = self._voltages(integral)
         vc, vl, slow = voltages
+        self.vc_mean = vc_area / h if h > 0 else vc
         cycles = (f0 * h + gains[0] * (vc_area - vc * h) + gains[1] * (vl_area - vl * h)
                   + gains[2] * (slow_area - slow * h))
         return modes, cycles
@@ -210,16 +258,23 @@ class Loop:
                 modes, cycles = self._advance(guess, current, start)
                 self.time += guess
                 self.modes = modes
+                flagged = self.tracking and self.centre.integrate(self.vc_mean, guess)
                 self.phase = fb_target
                 fb_target += self.n
                 self.trace.fb.append(self.time)
                 self.fb_lead = True
                 if self.ref_lead:
                     self.reset_end = self.time + self.reset_pulse
+                if flagged:
+                    self.flag_time = self.time
+                    return next_ref, fb_target
                 continue
             self.time = end
             self.modes = modes
             self.phase += cycles
+            if self.tracking and self.centre.integrate(self.vc_mean, h):
+                self.flag_time = self.time
+                return next_ref, fb_target
             if end == self.reset_end:
                 self.ref_lead = self.fb_lead = False
                 self.reset_end = math.inf
@@ -398,6 +453,8 @@ class Ramp:
     worst_temp: float
     exit_temp: float
     needed_vc: float
+    flag_temp: float = math.nan
+    vt_end: float = math.nan
 
 
 def needed_vc(ring, target, temp):
@@ -432,7 +489,12 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
     negative outside it; vc is taken no further than the rails, where the pump
     stops, so a loop that lost lock reads at most one window edge's distance
     to its rail. needed_vc is where the calibrated band would need vc at
-    temp_to, and exit_temp the temperature at which vc first left the window.
+    temp_to with vt at vt0, and exit_temp the temperature at which vc first
+    left the window.
+
+    With the centring block's figures, track rises at lock and vt integrates
+    from vt0. A raised flag ends the ramp as a failure: the margin is then
+    minus half the window, as for a loop that must search again.
     """
     search = band_search(params, n, temp=temp_from)
     ramp_start = search.time + settle_cycles / F_REF
@@ -445,16 +507,47 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
     model.time = search.time
     model.state = [search.vc, search.vc, 0.0, 0.0, 0.0]
     edges = reference(search.time + 1 / F_REF)
-    model.run(ramp_start + seconds, edges, float(n), record_vc=True)
+    next_ref, target = model.run(ramp_start, edges, float(n), record_vc=True)
+
+    # Raise track once locked
+    model.tracking = model.centre is not None
+    model.run(ramp_start + seconds, itertools.chain([next_ref], edges), target, record_vc=True)
     times = np.array(model.trace.ref)
     vc = np.clip(np.array(model.trace.vc), 0.0, model.vdd)
     during = times >= ramp_start
+    if not np.any(during):
+        raise ValueError("the ramp ended before it began")
     distance = np.minimum(vc[during] - VC_MIN, VC_MAX - vc[during])
     worst = int(np.argmin(distance))
     outside = np.flatnonzero(distance < 0)
     exit_temp = temperature(times[during][outside[0]]) if outside.size else math.nan
-    return Ramp(float(distance[worst]), search.code, temperature(times[during][worst]),
-                exit_temp, needed_vc(model.ring, n * F_REF, temp_to))
+    margin = float(distance[worst])
+    flag_temp, vt_end = math.nan, math.nan
+    if model.centre:
+        vt_end = model.centre.vt
+        if model.flag_time is not None:
+            flag_temp = temperature(model.flag_time)
+            margin = -(VC_MAX - VC_MIN) / 2
+    return Ramp(margin, search.code, temperature(times[during][worst]), exit_temp,
+                needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end)
+
+
+def ramp_phase_margin(params, n, code, temps=np.linspace(-40.0, 105.0, 30)):
+    """Worst phase margin of the calibrated band over the ramp's temperatures, and where.
+
+    K_VCO and K_vt take their measured figures at each temperature.
+    """
+    worst = (math.inf, None)
+    for temp in temps:
+        linear = loop.from_measured(params, n, code, temp=float(temp))
+        if "kvco_temp_hz_per_v" in params:
+            scale = linear.kvco_hz_per_v / params["kvco_hz_per_v"]
+            kvco = loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp)) * scale
+            linear = loop.with_options(linear, kvco_hz_per_v=kvco)
+        margin = loop.phase_margin(linear)
+        if margin < worst[0]:
+            worst = (margin, float(temp))
+    return worst
 
 
 # Cold start

@@ -1,0 +1,250 @@
+# Centring path figures
+
+import re
+import sys
+
+import numpy as np
+
+from model import blocks, mismatch, spice
+
+SEED = "loop"
+SEEDS = tuple(f"center{index:02d}" for index in range(20))
+
+# The output stage's range ends where its current, with the input fully
+# unbalanced, falls to this share of its value at vt0.
+RANGE_SHARE = 0.8
+OVERDRIVE = 0.1
+OFFSET_SPAN = 0.04
+OFFSET_STEP = 0.01
+PRESET_STEP = 0.02
+VT_STEP = 0.01
+FLAG_RAMP = 5e-6
+FLAG_MAX_STEP = 10e-9
+FREE = 1e15
+
+WRAPPER = """
+.subckt model_center vc vmid hold track ibias vt flag vdd vss
+Xcenter vc vmid hold track ibias vt flag vdd vss center
+.ends model_center
+"""
+
+# The master ibias diode sits in the regulator, so a bare copy of it stands in here.
+# vc follows vt through Evc, which closes the centring loop at DC for the offset, and
+# is set to zero gain for the sweeps. Rvt frees vt for the closed loop. Gear, because
+# trap stopped on its time step as the lower comparator switched, and so did gear with
+# steps over 10 ns.
+FIXTURE = """
+Vdd vdd 0 {vdd}
+{ibias}Nbias_master ibias ibias 0 0 nmos_lvt l=60n nfin=1
+Vvmid vmid 0 {vmid:.6g}
+Vvc vc vce 0
+Evc vce vmid vt vref 1
+Vref vref 0 {half:.6g}
+Vhold hold 0 0
+Vtrack track 0 0
+Rvt vt vtf 1
+Vvt vtf vramp {half:.6g}
+Vramp vramp 0 pwl(0 0 {ramp:.4g} {{vdd}})
+Xpll vc vmid hold track ibias vt flag vdd 0 model_center
+.option rshunt=1e12 method=gear
+"""
+
+
+def _block(text, cell):
+    block = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not block:
+        raise spice.SimulationError(f"no {cell} subcircuit in the netlist")
+    return block.group(1)
+
+
+def _element(block, name, spread_name):
+    line = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([^}}*]+)\*{spread_name}\}}", block, re.M | re.I)
+    if not line:
+        raise spice.SimulationError(f"element {name} not found or not scaled by {spread_name}")
+    return blocks.spice_number(line.group(1))
+
+
+def capacitance(corner):
+    """C_T of the centring block at the corner, in farads."""
+    return _element(_block(corner.cells(), "center"), "Ct", "cspread") * corner.cspread
+
+
+def divider_vmid(corner):
+    """The filter's vmid divider output, which the centring block compares vc with."""
+    block = _block(corner.cells(), "lpf")
+    top = _element(block, "Rmidtop", "rspread")
+    bottom = _element(block, "Rmid", "rspread")
+    return corner.vdd * bottom / (top + bottom)
+
+
+# Measurements on swept currents
+
+def _sweep(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise ValueError("sweep must be two equal one-dimensional arrays of three points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("sweep contains NaN or infinity")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("sweep is not strictly increasing")
+    return x, y
+
+
+def zero_crossing(vc, current):
+    """vc where the output current crosses zero, and the slope there (positive for a falling current).
+
+    The current into vt must fall as vc rises, and cross zero exactly once.
+    """
+    vc, current = _sweep(vc, current)
+    signs = np.sign(current)
+    changes = np.flatnonzero(signs[:-1] * signs[1:] < 0)
+    exact = np.flatnonzero(current == 0)
+    if changes.size + exact.size != 1:
+        raise ValueError(f"output current crosses zero {changes.size + exact.size} times in the sweep")
+    if exact.size:
+        k = int(exact[0])
+        k = min(max(k, 1), vc.size - 1) - 1
+        at = vc[exact[0]]
+    else:
+        k = int(changes[0])
+        at = vc[k] - current[k] * (vc[k + 1] - vc[k]) / (current[k + 1] - current[k])
+    slope = -(current[k + 1] - current[k]) / (vc[k + 1] - vc[k])
+    if not slope > 0:
+        raise ValueError("output current rises with vc: the inputs are the wrong way round")
+    return float(at), float(slope)
+
+
+def range_end(vt, current, vt0, direction, share=RANGE_SHARE):
+    """First vt from vt0 toward direction (-1 down, +1 up) where |current| falls under share of its vt0 value."""
+    vt, current = _sweep(vt, current)
+    if direction not in (-1, 1):
+        raise ValueError("direction must be -1 or +1")
+    if not vt[0] < vt0 < vt[-1]:
+        raise ValueError("vt0 lies outside the sweep")
+    magnitude = np.abs(current)
+    level = share * float(np.interp(vt0, vt, magnitude))
+    if not level > 0:
+        raise ValueError("no output current at vt0")
+    k0 = int(np.searchsorted(vt, vt0))
+    order = range(k0, vt.size) if direction > 0 else range(k0 - 1, -1, -1)
+    previous = None
+    for k in order:
+        if magnitude[k] < level:
+            if previous is None:
+                return float(vt[k])
+            a, b = magnitude[previous], magnitude[k]
+            return float(vt[previous] + (level - a) * (vt[k] - vt[previous]) / (b - a))
+        previous = k
+    raise ValueError("output current never falls to its range end within the sweep")
+
+
+def flag_edges(vt, flag, vt0, vdd):
+    """vt where the flag falls below vt0 and rises above it, at half the supply."""
+    vt, flag = _sweep(vt, flag)
+    half = vdd / 2
+    if not vt[0] < vt0 < vt[-1]:
+        raise ValueError("vt0 lies outside the sweep")
+    if np.interp(vt0, vt, flag) > half:
+        raise ValueError("flag is high at vt0")
+    if not (flag[0] > half and flag[-1] > half):
+        raise ValueError("flag is not high at both ends of the sweep")
+    below = np.flatnonzero((vt < vt0) & (flag > half))
+    above = np.flatnonzero((vt > vt0) & (flag > half))
+    edges = []
+    for k, step in ((below[-1], 1), (above[0], -1)):
+        j = k + step
+        edges.append(float(vt[k] + (half - flag[k]) * (vt[j] - vt[k]) / (flag[j] - flag[k])))
+    return edges[0], edges[1]
+
+
+def three_sigma(offsets):
+    """Largest expected offset: the mean's size plus three sample deviations."""
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need two or more finite offsets")
+    return float(abs(values.mean()) + 3 * values.std(ddof=1))
+
+
+# Block runs
+
+def _body(corner, mid):
+    return WRAPPER + FIXTURE.format(vdd="{vdd}", ibias=spice.ibias_source("ibias", corner),
+                                    vmid=mid, half=corner.vdd / 2, ramp=FLAG_RAMP)
+
+
+def _read(path):
+    """Scale and the one vector of a sweep written by wrdata."""
+    columns = list(spice.read_columns(path).values())
+    if len(columns) != 2:
+        raise spice.SimulationError(f"{path} holds {len(columns)} columns, not a scale and one vector")
+    return columns[0], columns[1]
+
+
+def measure(corner):
+    """Every figure of the centring block at the corner, with the loop's seed and 20 others."""
+    mid = divider_vmid(corner)
+    body = _body(corner, mid)
+    paths = mismatch.device_paths(corner.cells(), body)
+    if not paths:
+        raise spice.SimulationError("no devices found for the mismatch draw")
+    text = spice.deck(corner, "Model bench, centring block", body)
+    vdd = corner.vdd
+    work = corner.workdir
+
+    # Preset, range and flag with the loop's seed
+    lines = ["alter Evc gain=0", f"alter Vhold dc={vdd:.6g}",
+             f"dc Vvt {0.2 * vdd:.4f} {0.8 * vdd:.4f} {PRESET_STEP}", "wrdata center_preset.dat i(Vvt)",
+             "alter Vhold dc=0", f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={OVERDRIVE:.6g}",
+             f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
+             f"alter Vvc dc={-OVERDRIVE:.6g}",
+             f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
+             "alter Vtrack dc=0", "alter Vvc dc=0", "alter Vvt dc=0",
+             f"tran {FLAG_MAX_STEP:.3g} {FLAG_RAMP:.4g} 0 {FLAG_MAX_STEP:.3g}"]
+    for name in ("center_preset", "center_sink", "center_source"):
+        (work / f"{name}.dat").unlink(missing_ok=True)
+    print("  centring block: preset, range and flag", file=sys.stderr, flush=True)
+    ramp = spice.run(text, "model_center", work, vectors=["v(vt)", "v(flag)"],
+                     analysis="\n".join(lines), tstop=FLAG_RAMP,
+                     pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
+    try:
+        vt0 = zero_crossing(*_read(work / "center_preset.dat"))[0]
+        vt_low = range_end(*_read(work / "center_sink.dat"), vt0, -1)
+        vt_high = range_end(*_read(work / "center_source.dat"), vt0, +1)
+        rising = np.concatenate(([True], np.diff(ramp["v(vt)"]) > 0))
+        flag_low, flag_high = flag_edges(ramp["v(vt)"][rising], ramp["v(flag)"][rising], vt0, vdd)
+    except (KeyError, ValueError) as error:
+        raise spice.SimulationError(f"centring block: {error}") from None
+
+    # gm_T at vt0 with the loop's seed, then the loop closed through Evc for each seed
+    names = (SEED,) + SEEDS
+    lines = [f"alter Vtrack dc={vdd:.6g}", f"alter Vvt dc={vt0:.6g}", f"alter Vref dc={vt0:.6g}",
+             "alter Evc gain=0", f"dc Vvc {-OFFSET_SPAN:.6g} {OFFSET_SPAN:.6g} {OFFSET_STEP}",
+             "wrdata center_gm.dat i(Vvt)", "alter Evc gain=1", f"alter Rvt resistance={FREE:.3g}"]
+    for index, seed in enumerate(names):
+        lines += mismatch.alter_lines(paths, seed, corner.sigma_vt)
+        lines += ["op", "let point = v(vc) - v(vmid)", f"set offset{index} = \"$&point\""]
+    lines.append(f"let data = vector({len(names)})")
+    lines += [f"let data[{index}] = $offset{index}" for index in range(len(names))]
+    lines.append("setscale data")
+    (work / "center_gm.dat").unlink(missing_ok=True)
+    print(f"  centring block: gm_T, and the offset over {len(names)} seeds", file=sys.stderr, flush=True)
+    columns = spice.run(text, "model_center_offset", work, vectors=["data"], analysis="\n".join(lines))
+    offsets = list(columns.values())[-1]
+    if offsets.size != len(names) or not np.all(np.isfinite(offsets)):
+        raise spice.SimulationError("centring block: the offset runs returned no operating points")
+    try:
+        vc, current = _read(work / "center_gm.dat")
+        loop_offset, gm = zero_crossing(vc, current)
+    except ValueError as error:
+        raise spice.SimulationError(f"centring block: {error}") from None
+
+    # The swept and the closed-loop offsets of the loop's seed must agree
+    if abs(loop_offset - offsets[0]) > 1e-3:
+        raise spice.SimulationError(f"centring block: offset {1e3 * offsets[0]:.2f} mV closed and "
+                                    f"{1e3 * loop_offset:.2f} mV swept")
+    offsets = [float(value) for value in offsets]
+    return {"gm_s": gm, "ct_f": capacitance(corner), "vt_low_v": vt_low,
+            "vt_high_v": vt_high, "vt0_v": vt0, "flag_low_v": flag_low, "flag_high_v": flag_high,
+            "offset_v": offsets[0], "offset_seeds_v": offsets[1:],
+            "offset_3sigma_v": three_sigma(offsets[1:]), "vmid_divider_v": mid}

@@ -1,0 +1,169 @@
+# Centring block measurement tests
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import center, spice
+
+
+def transconductor(vc, offset=0.004, gm=0.8e-6, vmid=0.325, full=40e-9):
+    """Current into vt of a tanh transconductor that sinks while vc is above vmid + offset."""
+    return full * np.tanh(-gm * (vc - vmid - offset) / full)
+
+
+# Offset and gm_T
+
+def test_zero_crossing_gives_the_offset_and_gm():
+    print("offset and gm_T of a known transconductor")
+    vc = np.arange(0.285, 0.3651, 0.01)
+    at, gm = center.zero_crossing(vc, transconductor(vc))
+    assert at - 0.325 == pytest.approx(0.004, abs=2e-4)
+    assert gm == pytest.approx(0.8e-6, rel=0.03)
+
+
+def test_zero_crossing_sees_a_factor_of_two_in_gm():
+    vc = np.arange(0.285, 0.3651, 0.01)
+    _, gm = center.zero_crossing(vc, transconductor(vc, gm=1.6e-6))
+    assert gm == pytest.approx(1.6e-6, rel=0.05)
+
+
+def test_zero_crossing_refuses_swapped_inputs():
+    vc = np.arange(0.285, 0.3651, 0.01)
+    with pytest.raises(ValueError, match="wrong way round"):
+        center.zero_crossing(vc, -transconductor(vc))
+
+
+@pytest.mark.parametrize("current", [np.full(9, 1e-9), np.sin(np.linspace(0, 9, 9)) * 1e-9])
+def test_zero_crossing_refuses_none_or_many(current):
+    with pytest.raises(ValueError, match="crosses zero"):
+        center.zero_crossing(np.linspace(0.28, 0.36, 9), current)
+
+
+@pytest.mark.parametrize("vc, current", [
+    ([0.3, 0.31], [1e-9, -1e-9]),
+    ([0.3, 0.31, np.nan], [1e-9, 0.5e-9, -1e-9]),
+    ([0.3, 0.29, 0.31], [1e-9, 0.5e-9, -1e-9]),
+    ([0.3, 0.31, 0.32], [1e-9, -1e-9]),
+])
+def test_zero_crossing_refuses_garbled_sweeps(vc, current):
+    with pytest.raises(ValueError):
+        center.zero_crossing(vc, current)
+
+
+# Range ends
+
+def output_stage(vt, low=0.0, high=0.7, knee=0.03, current=40e-9):
+    """Output current that dies within a few knees of low (sink) and high (source)."""
+    return current * np.clip((1 - np.exp(-(vt - low) / knee)) * (1 - np.exp(-(high - vt) / knee)), 0, None)
+
+
+def test_range_end_of_a_known_stage():
+    print("range ends of a known output stage")
+    vt = np.arange(0, 0.7001, 0.005)
+    current = output_stage(vt)
+    share = center.RANGE_SHARE
+    low = center.range_end(vt, -current, 0.35, -1)
+    high = center.range_end(vt, current, 0.35, +1)
+    assert low == pytest.approx(-0.03 * np.log(1 - share), abs=2e-3)
+    assert high == pytest.approx(0.7 + 0.03 * np.log(1 - share), abs=2e-3)
+
+
+def test_range_end_moves_with_the_headroom():
+    vt = np.arange(0, 0.7001, 0.005)
+    narrow = center.range_end(vt, output_stage(vt, high=0.6), 0.35, +1)
+    wide = center.range_end(vt, output_stage(vt, high=0.7), 0.35, +1)
+    assert wide - narrow == pytest.approx(0.1, abs=3e-3)
+
+
+def test_range_end_that_never_comes_fails():
+    vt = np.arange(0, 0.7001, 0.005)
+    with pytest.raises(ValueError, match="never falls"):
+        center.range_end(vt, np.full(vt.size, 40e-9), 0.35, +1)
+
+
+@pytest.mark.parametrize("vt0, direction", [(0.8, 1), (0.35, 0)])
+def test_range_end_refuses_bad_arguments(vt0, direction):
+    vt = np.arange(0, 0.7001, 0.005)
+    with pytest.raises(ValueError):
+        center.range_end(vt, output_stage(vt), vt0, direction)
+
+
+# Flag thresholds
+
+def flag_trace(vt, low=0.16, high=0.52, vdd=0.7):
+    return np.where((vt < low) | (vt > high), vdd, 0.0)
+
+
+def test_flag_edges_of_a_known_flag():
+    print("flag thresholds of a known flag")
+    vt = np.linspace(0, 0.7, 701)
+    low, high = center.flag_edges(vt, flag_trace(vt), 0.35, 0.7)
+    assert low == pytest.approx(0.16, abs=2e-3)
+    assert high == pytest.approx(0.52, abs=2e-3)
+
+
+def test_flag_edges_are_not_swapped():
+    vt = np.linspace(0, 0.7, 701)
+    low, high = center.flag_edges(vt, flag_trace(vt, low=0.2, high=0.45), 0.35, 0.7)
+    assert (low, high) == (pytest.approx(0.2, abs=2e-3), pytest.approx(0.45, abs=2e-3))
+
+
+@pytest.mark.parametrize("flag", [
+    lambda vt: np.zeros(vt.size),
+    lambda vt: np.full(vt.size, 0.7),
+    lambda vt: np.where(vt > 0.52, 0.7, 0.0),
+])
+def test_flag_that_is_stuck_or_one_sided_fails(flag):
+    vt = np.linspace(0, 0.7, 701)
+    with pytest.raises(ValueError):
+        center.flag_edges(vt, flag(vt), 0.35, 0.7)
+
+
+# Spread over seeds
+
+def test_three_sigma_of_known_offsets():
+    offsets = [-0.002, 0.0, 0.002, 0.004]
+    assert center.three_sigma(offsets) == pytest.approx(0.001 + 3 * np.std(offsets, ddof=1))
+
+
+def test_three_sigma_counts_a_negative_mean():
+    assert center.three_sigma([-0.01, -0.012]) == pytest.approx(center.three_sigma([0.01, 0.012]))
+
+
+@pytest.mark.parametrize("offsets", [[0.01], [0.01, np.nan], []])
+def test_three_sigma_refuses_too_few_or_garbled(offsets):
+    with pytest.raises(ValueError):
+        center.three_sigma(offsets)
+
+
+# Elements read from the netlist
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.sp"
+    path.write_text(text)
+    return SimpleNamespace(cells=path.read_text, cspread=1.1, rspread=1.15, vdd=0.665)
+
+
+def test_capacitance_carries_the_corner_spread(tmp_path):
+    corner = netlist(tmp_path, ".subckt center vt vss\nCt vt vss {80p*cspread}\n.ends center\n")
+    assert center.capacitance(corner) == pytest.approx(88e-12)
+
+
+def test_capacitance_without_its_spread_fails(tmp_path):
+    corner = netlist(tmp_path, ".subckt center vt vss\nCt vt vss 80p\n.ends center\n")
+    with pytest.raises(spice.SimulationError):
+        center.capacitance(corner)
+
+
+def test_missing_block_fails(tmp_path):
+    corner = netlist(tmp_path, ".subckt lpf a b\n.ends lpf\n")
+    with pytest.raises(spice.SimulationError, match="no center"):
+        center.capacitance(corner)
+
+
+def test_divider_vmid_from_the_filter(tmp_path):
+    corner = netlist(tmp_path, ".subckt lpf vmid vdd vss\nRmidtop vdd vmid {37.5k*rspread}\n"
+                               "Rmid vmid vss {32.5k*rspread}\n.ends lpf\n")
+    assert center.divider_vmid(corner) == pytest.approx(0.665 * 32.5 / 70)
