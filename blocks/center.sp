@@ -451,10 +451,11 @@ Rssb vdd ssb {2meg*rspread}
 Ntrack vo trk vt vss nmos_lvt l=20n nfin=48 $ wide, so it passes the output current within 0.15 V of vdd at -40 C
 
 * preset
-* vt0 is half the supply. The divider draws current only while hold is high, and
+* vt0 is the same share of the supply as vmid, 0.325 V at tt, where the ring bench runs
+* its bands. The divider draws current only while hold is high, and
 * otherwise its output rests at vdd, which keeps the hold switch's leakage down.
 Rpretop vdd vp {40k*rspread}
-Rprebot vp pe {38k*rspread}
+Rprebot vp pe {32.7k*rspread}
 Npreen pe hold vss vss nmos_lvt l=20n nfin=8 $ about 2 kohm on, trimmed out of Rprebot
 Nhold vp hold vt vss nmos_lvt l=40n nfin=8 $ about 5 kohm on at vt0, small beside the divider
 

@@ -71,8 +71,10 @@ def centring_ugf_khz(params):
     highest = 0.0
     for temp in temps:
         options = loop.centring_options(params, temp if len(temps) > 1 else None)
-        kvco = (loop.temperature_table(params, "kvco_temp_hz_per_v", temp)
-                if "kvco_temp_hz_per_v" in params else params["kvco_hz_per_v"])
+        kvco = params["kvco_hz_per_v"]
+        if "kvco_temp_hz_per_v" in params:
+            kvco *= (loop.temperature_table(params, "kvco_temp_hz_per_v", temp)
+                     / loop.temperature_table(params, "kvco_temp_hz_per_v", float(params["temp_c"])))
         ugf = (options["gm_t_s"] * options["kvt_hz_per_v"]) / (2 * math.pi * options["ct_f"] * kvco)
         highest = max(highest, ugf)
     return highest / 1e3

@@ -30,6 +30,8 @@ F_CODE0_HIGH = 5.0e9
 F_CODE0_LOW = 2.8e9
 BAND_SLOPE = 0.0357
 KVCO_DELTA = 0.01
+KVT_DELTA = 0.02
+TEMPERATURE_CYCLES = 6
 FFX_CURRENT = 1e-6
 FFX_STEP = 2e-6
 STEP_CYCLES = 10
@@ -249,7 +251,7 @@ class RingSession:
         self.columns = []
 
     def add(self, code, vc, *, cycles=CYCLES, ffx_amps=0.0, temp=None, f_guess=None,
-            span=None, settle=SETTLE, max_step=MAX_STEP):
+            span=None, settle=SETTLE, max_step=MAX_STEP, vt=spice.VT_PRESET):
         high, low = _estimate(code)
         if f_guess:
             high, low = 1.3 * f_guess, 0.75 * f_guess
@@ -259,7 +261,7 @@ class RingSession:
         if max_step:
             step = min(step, max_step)
         stop = settle + cycles / low
-        lines = _band_alters(self.corner, code) + [f"alter Vvc dc={vc:.6g}",
+        lines = _band_alters(self.corner, code) + [f"alter Vvc dc={vc:.6g}", f"alter Vvt dc={vt:.6g}",
                                                    f"alter Iffx dc={ffx_amps:.6g}"]
         if temp is not None:
             lines.append(f"option temp={temp:g}")
@@ -508,22 +510,50 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     return float(k_dc - np.exp(intercept)), float(-1 / slope)
 
 
-def ring_temperature(corner, code, mid, f_band):
-    """The band's frequency at vmid at each temperature, the corner's process and supply."""
-    session = RingSession(corner, "model_temperature")
-    for temp in TEMPERATURES:
-        session.add(code, mid, f_guess=f_band, temp=temp)
-    session.add(code, mid, f_guess=f_band, temp=corner.temp)
-    results = session.run()
-    frequencies = [frequency for frequency, _ in results]
+def ring_temperature(corner, code, mid, f_band, vt0):
+    """The band's frequency, K_VCO and K_vt at vmid and vt0 at each temperature.
 
-    # The corner's own temperature must give back the band table's figure
-    if abs(frequencies[-1] / f_band - 1) > 0.01:
-        raise spice.SimulationError(f"ring at the corner's temperature {frequencies[-1]:.4g} Hz "
+    K_VCO and K_vt come from steps of vc and vt either side of vmid and vt0.
+    The corner's own temperature must give back the band table's figure.
+    """
+    session = RingSession(corner, "model_temperature")
+    for temp in TEMPERATURES + (corner.temp,):
+        for vc, vt in ((mid, vt0), (mid - KVCO_DELTA, vt0), (mid + KVCO_DELTA, vt0),
+                       (mid, vt0 - KVT_DELTA), (mid, vt0 + KVT_DELTA)):
+            session.add(code, vc, cycles=TEMPERATURE_CYCLES, f_guess=f_band, temp=temp, vt=vt)
+    results = [frequency for frequency, _ in session.run()]
+    table = gains_by_temperature(TEMPERATURES + (corner.temp,), results)
+    corner_figures = table.pop("corner")
+    if abs(corner_figures["f_hz"] / f_band - 1) > 0.01 + abs(vt0 - spice.VT_PRESET) * corner_figures[
+            "kvt_hz_per_v"] / f_band:
+        raise spice.SimulationError(f"ring at the corner's temperature {corner_figures['f_hz']:.4g} Hz "
                                     f"against {f_band:.4g} Hz in the band table")
-    if len({round(f / 1e6) for f in frequencies[:3]}) < 3:
+    if len({round(table[f"{temp:g}"]["f_hz"] / 1e6) for temp in TEMPERATURES}) < 3:
         raise spice.SimulationError("the temperature setting did not take effect")
-    return {f"{temp:g}": frequency for temp, frequency in zip(TEMPERATURES, frequencies)}
+    return table, corner_figures
+
+
+def gains_by_temperature(temps, frequencies):
+    """Frequency, K_VCO and K_vt at each temperature from five runs a temperature.
+
+    The runs of a temperature are the base, vc down and up by KVCO_DELTA, and vt
+    down and up by KVT_DELTA. The last temperature is the corner's own, and is
+    returned under "corner". The ring must slow as vc rises and speed up as vt rises.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (5 * len(temps),) or not np.all(np.isfinite(frequencies)):
+        raise ValueError("five finite ring frequencies are needed at each temperature")
+    table = {}
+    for index, temp in enumerate(temps):
+        base, vc_down, vc_up, vt_down, vt_up = frequencies[5 * index:5 * index + 5]
+        kvco = (vc_down - vc_up) / (2 * KVCO_DELTA)
+        kvt = (vt_up - vt_down) / (2 * KVT_DELTA)
+        if not (kvco > 0 and kvt > 0):
+            raise ValueError(f"ring gains at {temp:g} C have the wrong sign: K_VCO {kvco:.4g}, "
+                             f"K_vt {kvt:.4g}")
+        key = "corner" if index == len(temps) - 1 else f"{temp:g}"
+        table[key] = {"f_hz": float(base), "kvco_hz_per_v": float(kvco), "kvt_hz_per_v": float(kvt)}
+    return table
 
 
 # Small-signal paths
@@ -584,17 +614,17 @@ def measure_all(corner):
     band_mid, band_fast, band_slow = band_table(corner, mid)
     code = nearest_band(band_mid)
 
-    print(f"ring gain and temperature in band {code}", file=sys.stderr, flush=True)
-    gain = ring_gain(corner, code, mid, band_mid[code])
-    ring_temp = ring_temperature(corner, code, mid, band_mid[code])
-
-    print("feed-forward path", file=sys.stderr, flush=True)
-    path = paths(corner, mid, code)
-
     print("centring block", file=sys.stderr, flush=True)
     centre = center.measure(corner)
     print(f"  centring offset over {len(centre['offset_seeds_v'])} seeds: "
           f"{1e3 * centre['offset_3sigma_v']:.2f} mV at 3 sigma", file=sys.stderr, flush=True)
+
+    print(f"ring gain and temperature in band {code}", file=sys.stderr, flush=True)
+    gain = ring_gain(corner, code, mid, band_mid[code])
+    ring_temp, ring_corner = ring_temperature(corner, code, mid, band_mid[code], centre["vt0_v"])
+
+    print("feed-forward path", file=sys.stderr, flush=True)
+    path = paths(corner, mid, code)
 
     return {
         "corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
@@ -607,7 +637,10 @@ def measure_all(corner):
         "fldo_hz": path["fldo_hz"], "fhf_hz": path["fhf_hz"],
         "r1_ohm": values["r1"], "c1_f": values["c1"], "c2_f": values["c2"],
         "chf_f": values["chf"], "rhf_ohm": values["rhf"],
-        "ring_temp_hz": ring_temp,
+        "ring_temp_hz": {key: value["f_hz"] for key, value in ring_temp.items()},
+        "kvco_temp_hz_per_v": {key: value["kvco_hz_per_v"] for key, value in ring_temp.items()},
+        "kvt_temp_hz_per_v": {key: value["kvt_hz_per_v"] for key, value in ring_temp.items()},
+        "kvt_hz_per_v": ring_corner["kvt_hz_per_v"],
         "hold_tau_s": hold_tau(values, resistance),
         "vl_v": gain["vl_v"],
         "band_code": code,

@@ -14,13 +14,11 @@ SEEDS = tuple(f"center{index:02d}" for index in range(20))
 # unbalanced, falls to this share of its value at vt0.
 RANGE_SHARE = 0.8
 OVERDRIVE = 0.1
-OFFSET_SPAN = 0.04
+OFFSET_SPAN = 0.03
 OFFSET_STEP = 0.01
 PRESET_STEP = 0.02
-VT_STEP = 0.01
-FLAG_RAMP = 5e-6
-FLAG_MAX_STEP = 10e-9
-FREE = 1e15
+VT_STEP = 0.02
+FLAG_STEP = 0.01
 
 WRAPPER = """
 .subckt model_center vc vmid hold track ibias vt flag vdd vss
@@ -28,25 +26,16 @@ Xcenter vc vmid hold track ibias vt flag vdd vss center
 .ends model_center
 """
 
-# The master ibias diode sits in the regulator, so a bare copy of it stands in here.
-# vc follows vt through Evc, which closes the centring loop at DC for the offset, and
-# is set to zero gain for the sweeps. Rvt frees vt for the closed loop. Gear, because
-# trap stopped on its time step as the lower comparator switched, and so did gear with
-# steps over 10 ns.
+# The master ibias diode sits in the regulator, so a bare copy of it stands in here
 FIXTURE = """
 Vdd vdd 0 {vdd}
 {ibias}Nbias_master ibias ibias 0 0 nmos_lvt l=60n nfin=1
 Vvmid vmid 0 {vmid:.6g}
-Vvc vc vce 0
-Evc vce vmid vt vref 1
-Vref vref 0 {half:.6g}
+Vvc vc 0 {vmid:.6g}
 Vhold hold 0 0
 Vtrack track 0 0
-Rvt vt vtf 1
-Vvt vtf vramp {half:.6g}
-Vramp vramp 0 pwl(0 0 {ramp:.4g} {{vdd}})
+Vvt vt 0 {half:.6g}
 Xpll vc vmid hold track ibias vt flag vdd 0 model_center
-.option rshunt=1e12 method=gear
 """
 
 
@@ -170,7 +159,7 @@ def three_sigma(offsets):
 
 def _body(corner, mid):
     return WRAPPER + FIXTURE.format(vdd="{vdd}", ibias=spice.ibias_source("ibias", corner),
-                                    vmid=mid, half=corner.vdd / 2, ramp=FLAG_RAMP)
+                                    vmid=mid, half=corner.vdd / 2)
 
 
 def _read(path):
@@ -193,57 +182,44 @@ def measure(corner):
     work = corner.workdir
 
     # Preset, range and flag with the loop's seed
-    lines = ["alter Evc gain=0", f"alter Vhold dc={vdd:.6g}",
+    lines = [f"alter Vhold dc={vdd:.6g}",
              f"dc Vvt {0.2 * vdd:.4f} {0.8 * vdd:.4f} {PRESET_STEP}", "wrdata center_preset.dat i(Vvt)",
-             "alter Vhold dc=0", f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={OVERDRIVE:.6g}",
+             "alter Vhold dc=0", f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={mid + OVERDRIVE:.6g}",
              f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
-             f"alter Vvc dc={-OVERDRIVE:.6g}",
+             f"alter Vvc dc={mid - OVERDRIVE:.6g}",
              f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
-             "alter Vtrack dc=0", "alter Vvc dc=0", "alter Vvt dc=0",
-             f"tran {FLAG_MAX_STEP:.3g} {FLAG_RAMP:.4g} 0 {FLAG_MAX_STEP:.3g}"]
+             "alter Vtrack dc=0", f"alter Vvc dc={mid:.6g}", f"dc Vvt 0 {vdd:.4f} {FLAG_STEP}"]
     for name in ("center_preset", "center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)
     print("  centring block: preset, range and flag", file=sys.stderr, flush=True)
-    ramp = spice.run(text, "model_center", work, vectors=["v(vt)", "v(flag)"],
-                     analysis="\n".join(lines), tstop=FLAG_RAMP,
-                     pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
+    sweep = spice.run(text, "model_center", work, vectors=["v(flag)"], analysis="\n".join(lines),
+                      pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
     try:
         vt0 = zero_crossing(*_read(work / "center_preset.dat"))[0]
         vt_low = range_end(*_read(work / "center_sink.dat"), vt0, -1)
         vt_high = range_end(*_read(work / "center_source.dat"), vt0, +1)
-        rising = np.concatenate(([True], np.diff(ramp["v(vt)"]) > 0))
-        flag_low, flag_high = flag_edges(ramp["v(vt)"][rising], ramp["v(flag)"][rising], vt0, vdd)
-    except (KeyError, ValueError) as error:
-        raise spice.SimulationError(f"centring block: {error}") from None
-
-    # gm_T at vt0 with the loop's seed, then the loop closed through Evc for each seed
-    names = (SEED,) + SEEDS
-    lines = [f"alter Vtrack dc={vdd:.6g}", f"alter Vvt dc={vt0:.6g}", f"alter Vref dc={vt0:.6g}",
-             "alter Evc gain=0", f"dc Vvc {-OFFSET_SPAN:.6g} {OFFSET_SPAN:.6g} {OFFSET_STEP}",
-             "wrdata center_gm.dat i(Vvt)", "alter Evc gain=1", f"alter Rvt resistance={FREE:.3g}"]
-    for index, seed in enumerate(names):
-        lines += mismatch.alter_lines(paths, seed, corner.sigma_vt)
-        lines += ["op", "let point = v(vc) - v(vmid)", f"set offset{index} = \"$&point\""]
-    lines.append(f"let data = vector({len(names)})")
-    lines += [f"let data[{index}] = $offset{index}" for index in range(len(names))]
-    lines.append("setscale data")
-    (work / "center_gm.dat").unlink(missing_ok=True)
-    print(f"  centring block: gm_T, and the offset over {len(names)} seeds", file=sys.stderr, flush=True)
-    columns = spice.run(text, "model_center_offset", work, vectors=["data"], analysis="\n".join(lines))
-    offsets = list(columns.values())[-1]
-    if offsets.size != len(names) or not np.all(np.isfinite(offsets)):
-        raise spice.SimulationError("centring block: the offset runs returned no operating points")
-    try:
-        vc, current = _read(work / "center_gm.dat")
-        loop_offset, gm = zero_crossing(vc, current)
+        flag_low, flag_high = flag_edges(*list(sweep.values())[:2], vt0, vdd)
     except ValueError as error:
         raise spice.SimulationError(f"centring block: {error}") from None
 
-    # The swept and the closed-loop offsets of the loop's seed must agree
-    if abs(loop_offset - offsets[0]) > 1e-3:
-        raise spice.SimulationError(f"centring block: offset {1e3 * offsets[0]:.2f} mV closed and "
-                                    f"{1e3 * loop_offset:.2f} mV swept")
-    offsets = [float(value) for value in offsets]
+    # Offset and gm_T at vt0, the loop's seed first
+    names = (SEED,) + SEEDS
+    lines = [f"alter Vtrack dc={vdd:.6g}", f"alter Vvt dc={vt0:.6g}"]
+    for index, seed in enumerate(names):
+        (work / f"center_offset_{index}.dat").unlink(missing_ok=True)
+        lines += mismatch.alter_lines(paths, seed, corner.sigma_vt)
+        lines.append(f"dc Vvc {mid - OFFSET_SPAN:.6g} {mid + OFFSET_SPAN:.6g} {OFFSET_STEP}")
+        lines.append(f"wrdata center_offset_{index}.dat i(Vvt)")
+    print(f"  centring block: offset over {len(names)} seeds", file=sys.stderr, flush=True)
+    spice.run(text, "model_center_offset", work, vectors=["i(Vvt)"], analysis="\n".join(lines))
+    results = []
+    for index, seed in enumerate(names):
+        try:
+            results.append(zero_crossing(*_read(work / f"center_offset_{index}.dat")))
+        except ValueError as error:
+            raise spice.SimulationError(f"centring block, seed {seed}: {error}") from None
+    gm = results[0][1]
+    offsets = [at - mid for at, _ in results]
     return {"gm_s": gm, "ct_f": capacitance(corner), "vt_low_v": vt_low,
             "vt_high_v": vt_high, "vt0_v": vt0, "flag_low_v": flag_low, "flag_high_v": flag_high,
             "offset_v": offsets[0], "offset_seeds_v": offsets[1:],

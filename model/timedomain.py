@@ -541,9 +541,9 @@ def ramp_phase_margin(params, n, code, temps=np.linspace(-40.0, 105.0, 30)):
     for temp in temps:
         linear = loop.from_measured(params, n, code, temp=float(temp))
         if "kvco_temp_hz_per_v" in params:
-            scale = linear.kvco_hz_per_v / params["kvco_hz_per_v"]
-            kvco = loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp)) * scale
-            linear = loop.with_options(linear, kvco_hz_per_v=kvco)
+            drift = (loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp))
+                     / loop.temperature_table(params, "kvco_temp_hz_per_v", float(params["temp_c"])))
+            linear = loop.with_options(linear, kvco_hz_per_v=linear.kvco_hz_per_v * drift)
         margin = loop.phase_margin(linear)
         if margin < worst[0]:
             worst = (margin, float(temp))
