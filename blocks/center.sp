@@ -463,11 +463,11 @@ Nhold vp hold vt vss nmos_lvt l=40n nfin=8 $ about 5 kohm on at vt0, small besid
 Ct vt vss {80p*cspread}
 
 * flag thresholds
-* thl and thh lie at 0.225 and 0.755 of the supply, at least 50 mV inside the ends of
-* the output stage's range, where its current falls to 80%.
+* thl and thh lie at 0.30 and 0.755 of the supply. The lower comparator trips up to 35 mV
+* under thl, and both flag edges stay at least 50 mV inside the output stage's range.
 Rthtop vdd thh {294k*rspread}
-Rthmid thh thl {636k*rspread}
-Rthbot thl vss {270k*rspread}
+Rthmid thh thl {546k*rspread}
+Rthbot thl vss {360k*rspread}
 
 * lower comparator, PMOS pair
 Nclt cls pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail
