@@ -185,6 +185,43 @@ vl0 at 0 V. Its figures, from commit 76ad7fc, are below.
 | ss | 0.3087 V | +15.9 / 8.5 mV | -3.41 mV | 3.41 us |
 | ff | 0.3412 V | -14.1 / 8.0 mV | -0.14 mV | 2.10 us |
 
+### Centring path
+
+`center` holds vc at vmid after lock. A PMOS pair, split into 48 instances a
+side, compares vc with the filter's vmid divider, and a symmetrical load with
+1:4 output mirrors charges C_T (80 pF times cspread) at the output vt. vt
+falls while vc is above vmid, and a higher vt makes the ring faster. The
+output mirrors drop 40 mV on source resistors at balance and the inner mirror
+50 mV, which halves their share of the offset. The block draws about 1.7 uA
+from two long copies of ibias.
+
+| Port | Direction | Function |
+|---|---|---|
+| vc, vmid | in | Control voltage and the filter's vmid divider, gates only |
+| hold | in | High: vt is switched to its preset vt0 (0.464 of the supply) |
+| track | in | High: vt integrates; hold has priority |
+| ibias | in | The IP's 10 uA bias node |
+| vt | out | Ring bias input, held on C_T while neither is high |
+| flag | out | High while vt is under 0.30 or over 0.755 of the supply |
+
+While neither hold nor track is high, the output sink is off and the source
+lifts the transconductor's output to vdd, so the track switch's gate lies at
+least vt below both its terminals. The preset divider draws current only
+while hold is high, and its output otherwise rests at vdd.
+
+The model bench measures the block alone under the loop's instance path
+(`xpll.xcenter`) at each corner. It reads gm_T and the offset from a sweep of
+vc with vt forced at vt0, the range ends where the output current with 0.1 V
+of input overdrive falls to 80% of its value at vt0, and the flag edges from a
+sweep of vt. It also gives the offset over 20 named seeds as its mean's size
+plus three deviations. Block runs on commit 98abbf4 (loop seed, before the
+lower threshold moved to 0.30 of the supply) gave these figures.
+
+| Corner | vt0 | Range ends | 3-sigma offset over 20 seeds | Loop seed offset |
+|---|---|---|---|---|
+| tt | 0.318 V | 0.094 to 0.588 V | 17.0 mV | 2.8 mV |
+| ss | 0.303 V | 0.102 to 0.561 V | 19.5 mV | 3.6 mV |
+
 ## Transistor loop bench
 
 The whole transistor loop would need about 1 us after a 50 ps step to come
