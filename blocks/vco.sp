@@ -157,15 +157,15 @@ Cpcas pcas vl {2p*cspread}
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
-Rfixed_source vl fsrc {37.0*rspread}
-Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ 12x the bias diode in all
-Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
-Nfixed2 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
-Nfixed3 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
-Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
-Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
-Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
-Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=540 $ unit
+Rfixed_source vl fsrc {40.78*rspread}
+Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ 10.9x the bias diode in all
+Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
+Nfixed2 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
+Nfixed3 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
+Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
+Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
+Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
+Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
 Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=4600 $ cascode, wide for a low Vsg that leaves the fixed source its drain voltage
 Rdegen vl tsource {600*rspread}
 Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
@@ -183,64 +183,64 @@ Nstage3p ring s2 vr vr pmos_lvt l=20n nfin=1450 $ as stage 1
 * Each switch node is pulled to vdd while its switch is off, so it rides above vss
 * and the switch never conducts on the ring's low swing. R scales as 1/C.
 Cfix1 s1 vss {100f*cspread}
-Cband1_0 s1 bank1_0 {8.75f*cspread}
+Cband1_0 s1 bank1_0 {9.625f*cspread}
 Nswitch1_0 bank1_0 b0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, about 6 ps RC at tt
 Rpull1_0 bank1_0 vdd {1.2meg*rspread}
-Cband1_1 s1 bank1_1 {17.5f*cspread}
+Cband1_1 s1 bank1_1 {19.25f*cspread}
 Nswitch1_1 bank1_1 b1 vss vss nmos_lvt l=20n nfin=16 $ scaled with its capacitor
 Rpull1_1 bank1_1 vdd {600k*rspread}
-Cband1_2 s1 bank1_2 {35f*cspread}
+Cband1_2 s1 bank1_2 {38.5f*cspread}
 Nswitch1_2 bank1_2 b2 vss vss nmos_lvt l=20n nfin=32 $ scaled with its capacitor
 Rpull1_2 bank1_2 vdd {300k*rspread}
-Cband1_3 s1 bank1_3 {70f*cspread}
+Cband1_3 s1 bank1_3 {77f*cspread}
 Nswitch1_3 bank1_3 b3 vss vss nmos_lvt l=20n nfin=64 $ scaled with its capacitor
 Rpull1_3 bank1_3 vdd {150k*rspread}
-Cband1_4 s1 bank1_4 {140f*cspread}
+Cband1_4 s1 bank1_4 {154f*cspread}
 Nswitch1_4 bank1_4 b4 vss vss nmos_lvt l=20n nfin=128 $ scaled with its capacitor
 Rpull1_4 bank1_4 vdd {75k*rspread}
-Cband1_5 s1 bank1_5 {280f*cspread}
+Cband1_5 s1 bank1_5 {308f*cspread}
 Nswitch1_5 bank1_5 b5 vss vss nmos_lvt l=20n nfin=256 $ scaled with its capacitor
 Rpull1_5 bank1_5 vdd {37.5k*rspread}
 
 * Band bank, stage 2
 Cfix2 s2 vss {100f*cspread}
-Cband2_0 s2 bank2_0 {8.75f*cspread}
+Cband2_0 s2 bank2_0 {9.625f*cspread}
 Nswitch2_0 bank2_0 b0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, about 6 ps RC at tt
 Rpull2_0 bank2_0 vdd {1.2meg*rspread}
-Cband2_1 s2 bank2_1 {17.5f*cspread}
+Cband2_1 s2 bank2_1 {19.25f*cspread}
 Nswitch2_1 bank2_1 b1 vss vss nmos_lvt l=20n nfin=16 $ scaled with its capacitor
 Rpull2_1 bank2_1 vdd {600k*rspread}
-Cband2_2 s2 bank2_2 {35f*cspread}
+Cband2_2 s2 bank2_2 {38.5f*cspread}
 Nswitch2_2 bank2_2 b2 vss vss nmos_lvt l=20n nfin=32 $ scaled with its capacitor
 Rpull2_2 bank2_2 vdd {300k*rspread}
-Cband2_3 s2 bank2_3 {70f*cspread}
+Cband2_3 s2 bank2_3 {77f*cspread}
 Nswitch2_3 bank2_3 b3 vss vss nmos_lvt l=20n nfin=64 $ scaled with its capacitor
 Rpull2_3 bank2_3 vdd {150k*rspread}
-Cband2_4 s2 bank2_4 {140f*cspread}
+Cband2_4 s2 bank2_4 {154f*cspread}
 Nswitch2_4 bank2_4 b4 vss vss nmos_lvt l=20n nfin=128 $ scaled with its capacitor
 Rpull2_4 bank2_4 vdd {75k*rspread}
-Cband2_5 s2 bank2_5 {280f*cspread}
+Cband2_5 s2 bank2_5 {308f*cspread}
 Nswitch2_5 bank2_5 b5 vss vss nmos_lvt l=20n nfin=256 $ scaled with its capacitor
 Rpull2_5 bank2_5 vdd {37.5k*rspread}
 
 * Band bank, stage 3
 Cfix3 ring vss {100f*cspread}
-Cband3_0 ring bank3_0 {8.75f*cspread}
+Cband3_0 ring bank3_0 {9.625f*cspread}
 Nswitch3_0 bank3_0 b0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, about 6 ps RC at tt
 Rpull3_0 bank3_0 vdd {1.2meg*rspread}
-Cband3_1 ring bank3_1 {17.5f*cspread}
+Cband3_1 ring bank3_1 {19.25f*cspread}
 Nswitch3_1 bank3_1 b1 vss vss nmos_lvt l=20n nfin=16 $ scaled with its capacitor
 Rpull3_1 bank3_1 vdd {600k*rspread}
-Cband3_2 ring bank3_2 {35f*cspread}
+Cband3_2 ring bank3_2 {38.5f*cspread}
 Nswitch3_2 bank3_2 b2 vss vss nmos_lvt l=20n nfin=32 $ scaled with its capacitor
 Rpull3_2 bank3_2 vdd {300k*rspread}
-Cband3_3 ring bank3_3 {70f*cspread}
+Cband3_3 ring bank3_3 {77f*cspread}
 Nswitch3_3 bank3_3 b3 vss vss nmos_lvt l=20n nfin=64 $ scaled with its capacitor
 Rpull3_3 bank3_3 vdd {150k*rspread}
-Cband3_4 ring bank3_4 {140f*cspread}
+Cband3_4 ring bank3_4 {154f*cspread}
 Nswitch3_4 bank3_4 b4 vss vss nmos_lvt l=20n nfin=128 $ scaled with its capacitor
 Rpull3_4 bank3_4 vdd {75k*rspread}
-Cband3_5 ring bank3_5 {280f*cspread}
+Cband3_5 ring bank3_5 {308f*cspread}
 Nswitch3_5 bank3_5 b5 vss vss nmos_lvt l=20n nfin=256 $ scaled with its capacitor
 Rpull3_5 bank3_5 vdd {37.5k*rspread}
 

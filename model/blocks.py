@@ -38,6 +38,7 @@ STEP_CYCLES = 10
 STEP_SETTLE = 1.5e-9
 STEP_SPAN = 40e-9
 STEP_WINDOW = 4e-9
+NEAR_DC = 0.15
 
 # Band table runs. The ring runs within 0.3 ns of its kick, and reading from
 # 0.4 ns instead of 1 ns moves a band by at most 0.06% (tt and ss, bands 0 and
@@ -488,8 +489,9 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     or from above. Gains all within flat of k_dc mean there is no slow part:
     k_dc and zero come back. The log fit takes the gains before the first
     that lies within settled of k_dc, at least three, because the log of so
-    small a distance weighs the runs' noise heavily. A gain more than 1% across
-    k_dc from the first one fails.
+    small a distance weighs the runs' noise heavily. Gains that pass k_dc by
+    more than 1% come back as k_dc and zero if they all lie within NEAR_DC
+    of it, and fail otherwise.
     """
     times = np.asarray(times, dtype=float)
     gains = np.asarray(gains, dtype=float)
@@ -503,6 +505,11 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     side = 1.0 if distance[0] > 0 else -1.0
     distance = side * distance
     if np.any(distance < -0.01 * k_dc):
+        # A gain that passes its DC value has no single pole. Within NEAR_DC
+        # of it everywhere, the loop's crossover, microseconds slow, sees the
+        # DC gain.
+        if np.all(np.abs(distance) < NEAR_DC * k_dc):
+            return float(k_dc), 0.0
         raise ValueError("the gain after the step crosses its DC value")
     near = np.flatnonzero(distance < settled * k_dc)
     rising = near[0] if near.size else times.size

@@ -158,8 +158,11 @@ def three_sigma(offsets):
 # Block runs
 
 def _body(corner, mid):
-    return WRAPPER + FIXTURE.format(vdd="{vdd}", ibias=spice.ibias_source("ibias", corner),
-                                    vmid=mid, half=corner.vdd / 2)
+    # At ff the sweeps of vt stopped near 0.24 V with the default 50 iterations
+    # a point, where the comparators and the nanoampere bias switch over
+    return (WRAPPER + FIXTURE.format(vdd="{vdd}", ibias=spice.ibias_source("ibias", corner),
+                                     vmid=mid, half=corner.vdd / 2)
+            + ".option itl2=1000\n")
 
 
 def _read(path):

@@ -549,7 +549,7 @@ def test_bias_pole_fit_of_an_exponential_fall():
 
 def test_bias_pole_fit_refuses_a_gain_that_crosses_dc():
     times = np.arange(3.5e-9, 40e-9, 4e-9)
-    gains = 4.4e9 + 1.2e9 * np.exp(-times / 20e-9) - 0.5e9
+    gains = 4.4e9 + 3.0e9 * np.exp(-times / 20e-9) - 1.0e9
     with pytest.raises(ValueError):
         blocks.bias_pole(times, gains, 4.4e9)
 
@@ -562,3 +562,12 @@ def test_falling_vl_gain_reaches_the_loop_below_its_fast_value():
     assert loop.vl_gain(p, 0j) == pytest.approx(0.5 * p.kvl_hz_per_v, rel=1e-6)
     with pytest.raises(ValueError):
         textbook(kvl_hz_per_v=1e9, kvl_slow_hz_per_v=-2e9, vl_bias_tau_s=20e-9)
+
+
+def test_bias_pole_fit_of_a_gain_that_passes_dc_near_it_is_flat():
+    # Below DC at first and above it later, within 15%: the DC gain stands
+    times = np.arange(3.5e-9, 40e-9, 4e-9)
+    gains = 4.6e9 - 0.6e9 * np.exp(-times / 15e-9)
+    assert blocks.bias_pole(times, gains, 4.3e9) == (4.3e9, 0.0)
+    with pytest.raises(ValueError):
+        blocks.bias_pole(times, 6.0e9 - 2.0e9 * np.exp(-times / 15e-9), 4.3e9)
