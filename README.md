@@ -44,6 +44,19 @@ follows 1/R and f_LDO follows 1/RC as f_HF does. vl0 and vmid are dividers of
 the supply, vl0 bypassed by 40 pF. The vmid buffer drives vc through the hold
 gate during band search.
 
+The ring's fixed source carries most of the ring current, from a bias diode
+that hangs from vl and is bypassed to it. Every current into that diode is
+summed at the source of one NMOS cascode under it, and the fixed source has a
+PMOS cascode of its own, so vl moves the fixed current only through the drain
+voltage that the cascodes leave. The diode's current is twelve times a
+threshold-referenced current (the Vgs of a weak-inversion reference over a
+resistor) less twelve ibias copies, which falls by about half from -40 to
+105 C, plus the centring share that vt sets. With nominal devices and vt at
+its preset, the ring at vmid then moves +3% from -40 to 105 C at tt, +14% at
+ss and -2% at ff (development runs of the ring and regulator, band 16),
+instead of the 43% of a fixed current. vt moves the ring by about -20% to
++18% over 0.15 to 0.5 V.
+
 The prescaler is the specification's TSPC divide-by-4. divrstb resets it, and
 two static flops retime the release to ck, so the first fbclk edge comes
 exactly N - 2 ring cycles after the retimed release. The counter is released
@@ -210,9 +223,10 @@ vl0 at 0 V. Its figures, from commit 76ad7fc, are below.
 
 ### Centring path
 
-`center` holds vc at vmid after lock. A PMOS pair, split into 48 instances a
+`center` holds vc at vmid after lock. A PMOS pair, split into 24 instances a
 side, compares vc with the filter's vmid divider, and a symmetrical load with
-1:4 output mirrors charges C_T (80 pF times cspread) at the output vt. vt
+1:4 output mirrors, each of its six devices split into 12 instances, charges
+C_T (80 pF times cspread) at the output vt. vt
 falls while vc is above vmid, and a higher vt makes the ring faster. The
 output mirrors drop 40 mV on source resistors at balance and the inner mirror
 50 mV, which halves their share of the offset. The block draws about 1.7 uA
