@@ -489,7 +489,8 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     or from above. Gains all within flat of k_dc mean there is no slow part:
     k_dc and zero come back. The log fit takes the gains before the first
     that lies within settled of k_dc, at least three, because the log of so
-    small a distance weighs the runs' noise heavily. Gains that pass k_dc by
+    small a distance weighs the runs' noise heavily. Gains that reach k_dc
+    within two windows come back as k_dc and zero. Gains that pass k_dc by
     more than 1% come back as k_dc and zero if they all lie within NEAR_DC
     of it, and fail otherwise.
     """
@@ -514,7 +515,9 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     near = np.flatnonzero(distance < settled * k_dc)
     rising = near[0] if near.size else times.size
     if rising < 3:
-        raise ValueError("the gain after the step reached its DC value within two windows")
+        # Settled within two windows, a few nanoseconds, far faster than the
+        # loop's crossover: the loop sees the DC gain
+        return float(k_dc), 0.0
     times, distance = times[:rising], distance[:rising]
     slope, intercept = np.polyfit(times, np.log(distance), 1)
     if not slope < 0:

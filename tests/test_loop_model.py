@@ -363,10 +363,9 @@ def test_bias_pole_fit_of_a_rise_that_settles_inside_the_record():
     assert tau == pytest.approx(8e-9, rel=1e-6)
 
 
-def test_bias_pole_fit_refuses_a_rise_settled_in_two_windows():
+def test_bias_pole_fit_of_a_rise_settled_in_two_windows_is_flat():
     times = np.arange(3.5e-9, 40e-9, 4e-9)
-    with pytest.raises(ValueError):
-        blocks.bias_pole(times, 5.756e9 - 2.0e9 * np.exp(-times / 3e-9), 5.756e9)
+    assert blocks.bias_pole(times, 5.756e9 - 2.0e9 * np.exp(-times / 3e-9), 5.756e9) == (5.756e9, 0.0)
 
 
 def test_bias_pole_fit_of_a_flat_gain_has_no_pole():
