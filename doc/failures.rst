@@ -655,3 +655,16 @@ run at tt, before the wider cascode), and the cancellation rose to 23.1 dB at
 tt and 24.2 dB at ss. The 10% budget is not met at DC, nor with vt at its
 upper end at 100 MHz, because the stack from vl to the ring's supply node
 has about 0.25 V for the degeneration, the fixed source and its cascode.
+
+Bias-pole fit after the cascoded bias
+-------------------------------------
+
+With the cascoded fixed source the model bench stopped in the fit of the
+ring's vl gain at every corner (development runs). At tt the gain in the
+windows after the ffx step rose from 4.01 to 4.50 GHz/V over 40 ns and passed
+the DC run's figure, and at ss it reached the DC figure within two windows.
+Neither has a single pole for the fit to find, and both settle far faster
+than the loop's crossover of about 2 MHz, so the fit now returns the DC gain
+with no slow part where every window lies within 15% of it, or where the
+gain reaches it within two windows. A gain that settles from above, which
+the cascodes can give, is fitted as one from below.
