@@ -150,18 +150,22 @@ whole transistor loop.
 | Largest distance from settled in the five locked cycles (information) | | 5.70 ps | 4.67 ps | 1.19 ps | loop, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 25, 0 | | | logic, Verilator and Icarus |
 
-All three planted faults were caught in that run: `cp_hold_cap` (the pump's
-held-gate capacitor written 2 fF) fails `cp_window`, `logic_lol_threshold`
-fails the logic bench, and `lpf_rhf_plan` (R_HF at the architecture's
-13.9 kohm) fails `phase_margin`, at 52.8° at ss (development run of the model
-bench at ss with that patch).
+Three planted faults guard the design: `cp_hold_cap` (the pump's held-gate
+capacitor written 2 fF) must fail `cp_window`, `logic_lol_threshold` the logic
+bench, and `center_ct_digit` (C_T written 8 pF) the centring bandwidth row.
+The earlier fault `lpf_rhf_plan` (R_HF at the architecture's 13.9 kohm,
+failing `phase_margin` at 52.8° at ss in the CI run of cbe13ab) was removed,
+because with the cascoded fixed source the loop model on this design's
+figures gives about 58° at ss with R_HF near that value, so it is no longer a
+slip.
 
-R_HF is 10.4 kohm, not the architecture's 13.9 kohm, so f_HF lies above the
-plan's 14.3 MHz: with 13.9 kohm the loop model gave 52.8° of phase margin at
-ss in the CI run of 66a785d, because the ring follows vl more strongly than vc
-and the feed-forward path's lag sat near the crossover (Design failures,
-"Phase margin short with the feed-forward path on"). The cancellation rose at
-every corner with the change and still peaks at 100 MHz at tt.
+R_HF is still 10.4 kohm, not the architecture's 13.9 kohm, so f_HF lies above
+the plan's 14.3 MHz (18.7 MHz at tt in the ff bench). It was lowered for phase
+margin when the ring followed vl more strongly than vc (Design failures,
+"Phase margin short with the feed-forward path on"). On the model-bench
+figures of this design the loop model gives 60.9° at tt and 58.0° at ss with
+13.6 kohm (f_HF 14.3 MHz at tt), so R_HF can move back toward the plan once
+the ff, model and loop benches are rerun with it.
 
 At tt the five cycles in lock moved 5.70 ps from the settling run's settled
 error, over the bench's 5 ps limit for a spur figure, so the bench gave none
