@@ -349,9 +349,11 @@ reading worked the plan's change for temperature and range through its cases
      - The fixed source takes a temperature-falling share (twelve times a
        threshold-referenced current less twelve ibias copies), and the
        centring path ``center`` holds vc at vmid after lock through an extra
-       current set by vt. With nominal devices the drift at vt0 fell to +3%
-       at tt, +14% at ss and -2% at ff, and vt moves the ring by about
-       -20% to +18% over 0.15 to 0.5 V.
+       current set by vt. In the model bench's runs with the loop's seed the
+       drift from -40 to 105 C at vt0 fell to 7.7% at tt, 12.9% at ss and
+       6.5% at ff, with K_vt of 3.6 to 5.5 GHz/V. K_VCO/f still rises from
+       about 1.0 /V at -40 C to 1.4 /V at 105 C, because the tuning
+       transconductance does not follow the fixed current.
      - Rows ``ramp_margin`` and ``ramp_pm_deg`` (model, both ramps, every
        corner and ratio, centring path on). Logic bench cases
        ``ramp_cold_hot`` and ``ramp_hot_cold`` on the tt, ss and ff sets.

@@ -52,10 +52,12 @@ voltage that the cascodes leave. The diode's current is twelve times a
 threshold-referenced current (the Vgs of a weak-inversion reference over a
 resistor) less twelve ibias copies, which falls by about half from -40 to
 105 C, plus the centring share that vt sets. With nominal devices and vt at
-its preset, the ring at vmid then moves +3% from -40 to 105 C at tt, +14% at
-ss and -2% at ff (development runs of the ring and regulator, band 16),
-instead of the 43% of a fixed current. vt moves the ring by about -20% to
-+18% over 0.15 to 0.5 V.
+its preset, the ring at vmid then moves 7.7% from -40 to 105 C at tt, 12.9% at
+ss and 6.5% at ff in the band nearest 3.2 GHz (model bench with the loop's
+seed, commits 510cd5f and eeecb53), instead of the 43% of a fixed current, and
+K_vt is 3.6 to 5.5 GHz/V. K_VCO/f still rises from about 1.0 /V at -40 C to
+1.4 /V at 105 C, because the tuning transconductance does not follow the
+fixed current.
 
 The prescaler is the specification's TSPC divide-by-4. divrstb resets it, and
 two static flops retime the release to ck, so the first fbclk edge comes
