@@ -362,12 +362,14 @@ reading worked the plan's change for temperature and range through its cases
      - The search needs each target at vmid at any calibration temperature,
        while the range rows are judged at the window edges. At ff and
        N = 16 the slowest band ran 14% fast at vmid.
-     - Not fixed here. The bank's span and a seventh bit are the next
-       change. The temperature-falling share makes the ss and ff corners
-       move apart (ss runs hot and slower, ff cold and faster), while the
-       crossings move together.
-     - Rows ``search_margin``, ``loop_bandwidth`` and ``lock_time``, listed in
-       the pending list. ``make crossings`` is not built yet.
+     - In part. The bank's capacitors grew by 10% and the fixed source was
+       slowed, so the search margin at ff and N = 16 is met. The
+       temperature-falling share moves the ss and ff corners apart (ss runs
+       hot and slower, ff cold and faster), and at ss 3.2 GHz now needs
+       band 0. The span at both temperature ends, with a seventh bit where
+       needed, is still to come.
+     - Rows ``search_margin``, ``loop_bandwidth``, ``lock_time`` and
+       ``ramp_margin``. ``make crossings`` is not built yet (pending list).
    * - LR-14
      - serious
      - The ring followed vl beyond vl - vc, through the fixed source's drain
