@@ -668,3 +668,23 @@ than the loop's crossover of about 2 MHz, so the fit now returns the DC gain
 with no slow part where every window lies within 15% of it, or where the
 gain reaches it within two windows. A gain that settles from above, which
 the cascodes can give, is fitted as one from below.
+
+Bandwidth and lock time at ss after the temperature-falling share
+-----------------------------------------------------------------
+
+With the fixed current falling by about half from -40 to 105 C, the ring at
+ss (105 C) runs on less current while the tuning PMOS keeps its
+transconductance, so K_VCO/f in the loop's band rose to about 1.4 /V (model
+bench, CI run of 12f290d: 4.41 GHz/V in band 0). The loop model then gave
+4.45 MHz of bandwidth at N = 16 and 3.11 us of lock at N = 32, over their
+rows, where the ring before the change gave 2.65 MHz and 2.64 us. The fix is
+a tuning transconductance that follows the fixed current, for example a
+tuning path biased from the same compensated diode current.
+
+Lock at ff with the compensated ring
+------------------------------------
+
+In the CI run of 12f290d the loop bench's settling run at ff started 9.5 ps
+from the settled value that a fit of its tail gives and ended 25.7 ps from
+it after 138 reference cycles, so it had not settled. At tt and ss the same
+run settled to 0.27 and 1.83 ps. The cause is not yet found.
