@@ -243,7 +243,13 @@ class Loop:
         self.top = Top()
         self.cells = corner.cells()
         self.runs = 0
+        # At ff the whole deck's ten cycles stopped on their time step with trap
+        # at 105.5 of 111 ns (CI run of 12f290d), after 27 minutes, and the gear
+        # repeat then ran into CI's time limit, so at ff the whole deck starts
+        # with gear
         self.closed_options = OPTIONS
+        if corner.name == "ff":
+            self.closed_options = OPTIONS.replace("method=trap", "method=gear")
         self.top_path = corner.workdir / "tomrel_top.sp"
         self.fit_model = ROOT / "benches" / "behavioural" / "ring_divider_fit.sp"
 

@@ -311,7 +311,9 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    cycles in lock move more than 5 ps from the settled error.
 
 A run that stops on its time step is repeated once with gear integration,
-and once the whole deck has needed gear, its later runs start with gear.
+and once the whole deck has needed gear, its later runs start with gear. At ff
+the whole deck starts with gear, because its ten cycles stopped on their
+time step with trap near their end in the CI run of 12f290d.
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
