@@ -143,11 +143,11 @@ ten cycles of the whole transistor loop.
 | Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 28.9 | 31.2 | 27.4 | model |
 | Cold start to lock at N = 32 (information) | | 14.6 us | 17.3 us | 14.0 us | model |
 | Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.27 | 1.83 | 25.7 | loop, settling run with fitted ring |
-| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | FFCOUNT | loop, schematic |
-| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | FFSIGN | loop, schematic |
-| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | -72.1 | -81.7 | FFSPUR | loop, schematic |
-| Power, clock-tree load included | ≤ 14 mW at tt | 2.72 | 2.25 | FFPOWER | loop, schematic |
-| Model against the transistor loop after the 50 ps step | ≤ 20% | 15.3 | 12.2 | FFAGREE | loop, model and schematic |
+| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | not finished | loop, schematic |
+| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | not finished | loop, schematic |
+| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | -72.1 | -81.7 | not finished | loop, schematic |
+| Power, clock-tree load included | ≤ 14 mW at tt | 2.72 | 2.25 | not finished | loop, schematic |
+| Model against the transistor loop after the 50 ps step | ≤ 20% | 15.3 | 12.2 | not finished | loop, model and schematic |
 | Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 32, 29, 0 | | | logic, Verilator and Icarus, three parameter sets |
 
 The search margin, bandwidth and lock time at ff, which missed at N = 16 in
@@ -160,7 +160,11 @@ loop's band rises to about 1.4 /V and the bandwidth and lock time miss. At ss
 cooled to -40 °C cannot reach 3.2 GHz inside the window even with vt at its
 upper flag, so the ramp row misses there. At ff the settling run ended with
 its tail 25.7 ps from the value its fit gives, after a start only 9.5 ps from
-it, so the lock row misses at ff. These rows stand in `signoff/pending`.
+it, so the lock row misses at ff. These rows stand in `signoff/pending`. At ff
+the ten transistor cycles stopped on their time step with trap at 105.5 of
+111 ns, and their gear repeat had not finished when these figures were
+written, so the ff column of the transistor rows is empty. The loop bench now
+starts the whole deck with gear at ff.
 
 Three planted faults guard the design: `cp_hold_cap` (the pump's held-gate
 capacitor written 2 fF) must fail `cp_window`, `logic_lol_threshold` the logic
@@ -202,7 +206,7 @@ time for the same 49,800 points in three earlier CI runs).
 | cp | 43 s | 42 s | 40 s |
 | ff | 557 s | 511 s | 420 s |
 | model | 836 s | 788 s | 939 s |
-| loop | 2895 s | 2733 s | FFCPU |
+| loop | 2895 s | 2733 s | not finished |
 | logic (no corner) | 475 s | | |
 
 Against the CI run of cbe13ab the ring bench moved by -4 to +15% with the
