@@ -259,13 +259,18 @@ The model bench measures the block alone under the loop's instance path
 vc with vt forced at vt0, the range ends where the output current with 0.1 V
 of input overdrive falls to 80% of its value at vt0, and the flag edges from a
 sweep of vt. It also gives the offset over 20 named seeds as its mean's size
-plus three deviations. Block runs on commit 98abbf4 (loop seed, before the
-lower threshold moved to 0.30 of the supply) gave these figures.
+plus three deviations. The model bench of the CI run of 12f290d, on the block
+trimmed to 24 instances a side, gave these figures with the loop's seed.
 
-| Corner | vt0 | Range ends | 3-sigma offset over 20 seeds | Loop seed offset |
-|---|---|---|---|---|
-| tt | 0.318 V | 0.094 to 0.588 V | 17.0 mV | 2.8 mV |
-| ss | 0.303 V | 0.102 to 0.561 V | 19.5 mV | 3.6 mV |
+| Corner | vt0 | Range ends | Flag edges | gm_T | 3-sigma offset over 20 seeds | Loop seed offset |
+|---|---|---|---|---|---|---|
+| tt | 0.318 V | 0.098 to 0.586 V | 0.205, 0.505 V | 895 nS | 28.9 mV | 4.6 mV |
+| ss | 0.303 V | 0.104 to 0.558 V | 0.195, 0.475 V | 597 nS | 31.2 mV | 3.9 mV |
+| ff | 0.334 V | 0.099 to 0.585 V | 0.215, 0.525 V | 1404 nS | 27.4 mV | 6.4 mV |
+
+The 3-sigma offsets are over the architecture's 25 mV (pending list,
+`center_offset`). Before the trim, at 48 instances a side, block runs on
+commit 98abbf4 gave 17.0 mV at tt and 19.5 mV at ss.
 
 ## Transistor loop bench
 
