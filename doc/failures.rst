@@ -688,3 +688,17 @@ In the CI run of 12f290d the loop bench's settling run at ff started 9.5 ps
 from the settled value that a fit of its tail gives and ended 25.7 ps from
 it after 138 reference cycles, so it had not settled. At tt and ss the same
 run settled to 0.27 and 1.83 ps. The cause is not yet found.
+
+Logic cases written before the centring path
+--------------------------------------------
+
+On the parameter sets measured from this design, the logic bench failed 32
+checks in eight case and set pairs (development run before the listed
+misses). The drift and end-out cases expect a loss of lock or a failed
+calibration when the ring drifts or the search ends off the bank, but the
+measured sets carry a higher K_VCO/f and the centring path, so the loop locks
+with vc just outside the window or ends in the failed state instead of the
+lost one. The ff ramp from cold fails in Icarus alone, which runs it in
+0.5 ms, 50 ps from the reference at -40 C. Not fixed yet: these pairs run as
+listed misses, named in the bench and in the pending list, until their
+expectations are set for the centring path.
