@@ -8,10 +8,9 @@ C2 vc vss {0.4p*cspread}
 
 * feed-forward high-pass
 Chf vc ffx {0.8p*cspread}
-* R_HF sets f_HF above the plan's 14.3 MHz, to 18.7 MHz at tt and 14.8 MHz at ss, so
-* that the 1.5 MHz crossover stays a tenth of f_HF at ss, where the ring's vl gain
-* rises 2.4 times behind its bias pole. The cancellation still peaks at 100 MHz at tt.
-Rhf ffx vl0 {10.4k*rspread} $ phase margin 57.1 deg at ss, cancellation 13.3 dB at tt
+* R_HF sets f_HF at the plan's 14.3 MHz at tt. The cascoded fixed source keeps the
+* ring's vl gain flat past the crossover, so the phase margin holds at ss.
+Rhf ffx vl0 {13.6k*rspread} $ f_HF 14.3 MHz at tt
 
 * hold control
 Nhi holdb hold vss vss nmos_lvt l=20n nfin=1 $ logic inverter
