@@ -41,19 +41,12 @@ RTL_FILES = [
 
 # Cases that fail on a measured parameter set, kept in and run as listed
 # misses. Their failed checks are printed as listed_miss_checks and do not
-# count in failures; the reasons stand in the sign-off's pending list. The
-# drift and end-out cases were written before the centring path, whose vt
-# carries the ring on after lock, and the ff ramp fails in Icarus alone, at
-# half the ramp time.
-LISTED_MISSES = {
-    ("tt", "drift_1pct"), ("tt", "end_out_1pct"),
-    ("ss", "drift_1pct"), ("ss", "drift_3pct"), ("ss", "end_out_1pct"), ("ss", "end_out_slow"),
-    ("ff", "drift_1pct"), ("ff", "ramp_cold_hot"),
-}
+# count in failures; the reasons stand in the sign-off's pending list.
+LISTED_MISSES = set()
 
 # Case name and its plusargs. The ramps run 1 ms of model time, so their
-# filter and regulator take 2 ns steps instead of 0.5 ns; the ramp from -40 C
-# at tt gave the same figures with either step.
+# filter takes 2 ns steps and their regulator 1 ns, instead of 0.5 ns; the
+# lock at N = 28 on the ff set ends 2.1 ps from the reference with either.
 CASES = [
     ("lock_n16", []),
     ("lock_n20", []),

@@ -325,6 +325,18 @@ module tomrel_tb;
     return target_hz / ((1.0 + share) * band_fast_hz(code)) - 1.0;
   endfunction
 
+  // Band at the end of the pump's headroom past either window edge, with vt at its preset
+  function automatic real band_reach_hz(input int code, input bit fast);
+    if (fast)
+      return band_fast_hz(code) + (band_fast_hz(code) - band_mid_hz(code)) / (VMID_V - VC_MIN_V) * PUMP_REACH_V;
+    return band_slow_hz(code) - (band_mid_hz(code) - band_slow_hz(code)) / (VC_MAX_V - VMID_V) * PUMP_REACH_V;
+  endfunction
+
+  // Ring speed-up from vt against its preset, as the ring model applies it
+  function automatic real centring_scale();
+    return 1.0 + KVT_HZ_PER_V / band_mid_hz(REF_BAND) * (vt - VT0_V);
+  endfunction
+
   // Lock, then wait for a loss of lock after a disturbance
   task automatic expect_lol(input string tag, input real limit_us, output real lol_us);
     bit  seen;
@@ -354,6 +366,7 @@ module tomrel_tb;
     real vt_target;
     real vt_tracked;
     real vc_excursion;
+    real centring;
     real ramp_us;
     real lost_c;
     bit  lost;
@@ -377,10 +390,14 @@ module tomrel_tb;
       trim = 2.0;
       expect_cal_fail(0, 63, 1'b1);
     end else if (name == "end_out_1pct") begin
-      // Fastest band 1% and 3% short of the target at the window edge
-      trim = trim_beyond(0, 3.2e9, 0.01);
+      // Fastest band 1% short of the target where the pump's headroom ends. The pump still sinks
+      // current 5 mV past the window edge, worth 0.45 to 0.75% of the ring, so a shortfall taken
+      // at the edge leaves a slip only every few hundred cycles, and four clean windows can then
+      // declare lock on a ring that cannot hold it.
+      trim = 3.2e9 / (1.01 * band_reach_hz(0, 1'b1)) - 1.0;
       expect_cal_fail(4, 0, 1'b1);
     end else if (name == "end_out_3pct") begin
+      // Fastest band 3% short at the window edge
       trim = trim_beyond(0, 3.2e9, 0.03);
       expect_cal_fail(4, 0, 1'b1);
     end else if (name == "end_in_3pct") begin
@@ -397,8 +414,8 @@ module tomrel_tb;
       check("locked in band 63", data == 63, $sformatf("band %0d", data));
 
     end else if (name == "end_out_slow") begin
-      // Slowest band 1% too fast at the window's slow edge
-      trim = 1.6e9 * 1.01 / band_slow_hz(63) - 1.0;
+      // Slowest band 1% too fast where the pump's headroom past the slow edge ends
+      trim = 1.6e9 * 1.01 / band_reach_hz(63, 1'b0) - 1.0;
       expect_cal_fail(0, 63, 1'b1);
 
     end else if (name == "end_early_lol") begin
@@ -414,18 +431,27 @@ module tomrel_tb;
       check("fail state, lol flagged, oe low", (data >> 4) == STATE_FAIL && (data & S_LOL) != 0 && !oe,
             $sformatf("status 0x%02x", 8'(data)));
     end else if (name == "drift_1pct" || name == "drift_3pct") begin
-      // Ring drifts to the window edge, then steps beyond the pump's reach
+      // Ring drifts to the window edge, then steps 1% or 3% beyond what the pump and vt reach.
+      // The centring path moves the ring by no more than 0.25% a microsecond, so a cycle slips
+      // long before vt can catch the step.
       lock_and_check(4, "N=32", locked);
       read_reg(BAND, code);
+
+      // Let the lock outlive the early-loss window of an end-code attempt, 1024 reference cycles,
+      // because at ss N = 32 needs band 0 and an early loss there fails calibration instead
+      wait_us(4.0);
+
+      // Drift from where vt has brought the ring
+      centring = centring_scale();
       for (int step = 1; step <= 100; step++) begin
-        trim = trim_beyond(code, 3.2e9, -0.005) * step / 100.0;
+        trim = (3.2e9 / (0.995 * band_fast_hz(code) * centring) - 1.0) * step / 100.0;
         #30;
       end
       wait_us(1.0);
       read_reg(STATUS, data);
       check("still locked at the window edge", (data & (S_LOCKED | S_LOL)) == S_LOCKED,
-            $sformatf("status 0x%02x, vc %0.4f V", 8'(data), vc_average));
-      trim = trim_beyond(code, 3.2e9, name == "drift_1pct" ? 0.01 : 0.03);
+            $sformatf("status 0x%02x, vc %0.4f V, vt %0.4f V", 8'(data), vc_average, vt));
+      trim = 3.2e9 / ((name == "drift_1pct" ? 1.01 : 1.03) * band_reach_hz(code, 1'b1) * centring_scale()) - 1.0;
       expect_lol("drift", 2.0, lol_us);
       read_reg(STATUS, data);
       check("lost state", (data >> 4) == STATE_LOST, $sformatf("status 0x%02x", 8'(data)));

@@ -4,7 +4,7 @@
 module cp_model
   import tomrel_params_pkg::*;
 #(
-  parameter real REACH_V = 0.005
+  parameter real REACH_V = PUMP_REACH_V
 ) (
   input  logic up,
   input  logic dn,

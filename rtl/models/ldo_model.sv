@@ -27,10 +27,13 @@ module ldo_model
     tick        = 1'b0;
   end
 
-  // Time step; long runs may take a coarser one with +step_ns
+  // Time step; long runs may take a coarser one with +step_ns, up to 1 ns.
+  // vl holds between steps, and a 2 ns staircase delays the feed-forward
+  // path enough to leave the ff loop ringing by 50 ps after lock.
   initial begin
     step_ns = STEP_NS;
     void'($value$plusargs("step_ns=%f", step_ns));
+    if (step_ns > 1.0) step_ns = 1.0;
     forever #(step_ns) tick = ~tick;
   end
 

@@ -4,6 +4,9 @@
 package tomrel_params_pkg;
 `include "tomrel_params.svh"
 
+  // Span past either window edge over which the pump's current fades out
+  localparam real PUMP_REACH_V = 0.005;
+
   // Reference band's frequency at vmid at a die temperature, linear between the measured points
   function automatic real ring_temperature_hz(input real temp_c);
     if (temp_c < 25.0)

@@ -371,12 +371,9 @@ the bench refuse a set with a missing or garbled figure, a centring path whose
 flags do not lie between the ends of vt's range and vt0, and an include that
 does not match the sets.
 
-The committed sets come from model-bench runs at tt, ss and ff on commit
-dd4752f. That design has no centring path, so the `center` figures and
-`kvt_hz_per_v` of every set are placeholders, not measurements, as each
-`source` says: g_m 0.2 µS, C_T 50 pF, vt from 0.15 to 0.5 V with vt0 at
-0.325 V, flags at 0.2 and 0.45 V, no offset and 4 GHz/V. Regenerate the sets
-from a run that measures `center` once the block is built.
+The committed sets come from model-bench runs on commit 510cd5f at tt and ff
+and on commit eeecb53 at ss, with the centring block measured, as each
+`source` says.
 
 The ring model scales every band by the reference band's measured frequency at
 the die temperature (`ring_temp_hz`, linear between −40, 25 and 105 °C) over
@@ -387,21 +384,37 @@ with K_vt/f taken in the reference band.
 |---|---|---|
 | ramp_cold_hot, ramp_hot_cold | locks at N = 28 with the die at −40 °C (105 °C), then ramps it to 105 °C (−40 °C) | lock held without lol, range flag never raised, vt moved against the drift |
 | range_low, range_high | locks at N = 24, then forces vt 10 mV past the low (high) flag and trims the ring by the opposite share, so the loop stays locked | lol within 50 ns and no slip before it, track low and vt back at vt0; range_low searches again under auto-relock and locks in a slower band, range_high stops in the lost state |
+| end_out_1pct, end_out_slow | trims the ring so that band 0 falls 1% short of 3.2 GHz (band 63 runs 1% over 1.6 GHz) where the pump's 5 mV of headroom past the window edge ends | cal_fail after one lock attempt on the end band, oe never high |
+| drift_1pct, drift_3pct | locks at N = 32 and waits out the early-loss window, drifts the ring to 0.5% inside the window edge, then steps it 1% (3%) beyond what the pump reaches with vt where it stands | still locked at the edge, then lol within 2 us and the lost state |
 
-The ramps take 2 ns steps in the filter and regulator models instead of
-0.5 ns. Verilator ramps in 1 ms, as the architecture's model ramps do. Icarus
-ramps in 0.5 ms, because 1 ms costs it about 75 s of CPU a case, and the
-faster ramp leaves vc further from vmid, so it is the harder test.
+The ramps take 2 ns steps in the filter model and 1 ns in the regulator
+instead of 0.5 ns. The regulator's vl holds between its steps, and at 2 ns
+that staircase delayed the feed-forward path enough to leave the ff loop
+ringing by up to 80 ps after lock at N = 28 in both simulators. The phase
+check 4 us after lock caught the ringing at -50.0 ps (cold) and -31.8 ps (hot)
+in Icarus and at -21.6 and -13.4 ps in Verilator, so the cold ramp failed in
+Icarus alone. With the regulator at 1 ns every ramp's lock ends within 9 ps of
+the reference in both simulators, and the lock at N = 28 on the ff set gives
+the same -2.1 ps in Icarus as with 0.5 ns steps. The finer regulator step
+costs about 30 s more CPU over the twelve ramps.
 
-On the committed sets both ramp cases fail at every corner, and `lock_n16`
-fails at ff. In the 1 ms ramps lock is lost between 42 and 61 °C on the way
-up and between 60 and 15 °C on the way down, because the sets carry the
-present ring's drift of 37 to 40% from −40 to 105 °C, and the placeholder
-centring path covers about ±15.6% before a flag (1.25 /V times 125 mV) with a
-unity-gain frequency near 1 kHz, so vc strays 50 to 75 mV from vmid. At ff the
-slowest band still runs at 1.77 GHz at the window's slow edge, so N = 16
-ends in cal_fail, as the search margin row of the model bench shows. Every
-other case passes on all three sets in both simulators.
+Verilator ramps in 1 ms, as the architecture's model ramps do. Icarus ramps in
+0.5 ms, because 1 ms costs it about 75 s of CPU a case, and the faster ramp
+leaves vc further from vmid, so it is the harder test.
+
+The pump keeps some current for 5 mV past either window edge, worth 0.45 to
+0.75% of the ring at the end bands, so the end-out and drift cases take their
+shares from where that headroom ends. The pump can hold a ring that misses the
+window edge by less than the headroom, and one that misses by a little more
+slips only every few hundred cycles, so four clean windows can declare lock on
+it with vc outside the window. That case stands in `signoff/pending`. The
+drift cases also count vt's share at the moment of the step, since the
+centring path has by then moved the ring, and they wait until the lock is
+older than the early-loss window, because at ss N = 32 needs band 0 and an
+early loss there ends in cal_fail rather than the lost state.
+
+On the committed sets every case passes on all three sets in both
+simulators, and no case runs as a listed miss.
 
 ## Commands
 
