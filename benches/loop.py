@@ -86,7 +86,11 @@ Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * reference through 100 ohm and an inverter pair
+* The node capacitors stand for the wire. Without them trap stopped at ff on
+* the bare inverter nodes.
 Rref_src refsrc refin 100
+Cref_in refin 0 2f
+Cref_mid refmid 0 1f
 Nref_p1 refmid refin vddb vddb pmos_lvt l=20n nfin=4
 Nref_n1 refmid refin 0 0 nmos_lvt l=20n nfin=4
 Nref_p2 refclk refmid vddb vddb pmos_lvt l=20n nfin=4
@@ -243,13 +247,7 @@ class Loop:
         self.top = Top()
         self.cells = corner.cells()
         self.runs = 0
-        # At ff the whole deck's ten cycles stopped on their time step with trap
-        # at 105.5 of 111 ns (CI run of 12f290d), after 27 minutes, and the gear
-        # repeat then ran into CI's time limit, so at ff the whole deck starts
-        # with gear
         self.closed_options = OPTIONS
-        if corner.name == "ff":
-            self.closed_options = OPTIONS.replace("method=trap", "method=gear")
         self.top_path = corner.workdir / "tomrel_top.sp"
         self.fit_model = ROOT / "benches" / "behavioural" / "ring_divider_fit.sp"
 

@@ -18,6 +18,8 @@ Cdev dev 0 1u
 * edge drives a real inverter pair through 100 ohm, as the reference does.
 Bfb fbsrc vss V = v(vdd,vss)/2*(1 + tanh(sharp*sin(6.283185307*(fnom/ndiv*time + v(dev)))))
 Rfb fbsrc fbin 100
+Cfb_in fbin vss 2f
+Cfb_mid fbmid vss 1f
 Nfb_p1 fbmid fbin vdd vdd pmos_lvt l=20n nfin=4
 Nfb_n1 fbmid fbin vss vss nmos_lvt l=20n nfin=4
 Nfb_p2 fbclk fbmid vdd vdd pmos_lvt l=20n nfin=4
