@@ -157,10 +157,6 @@ Cpcas pcas vl {2p*cspread}
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
-* A quarter of the degeneration is PMOS in deep triode, whose resistance rises
-* about 40% from -40 to 105 C, so the tuning gm falls with the fixed current and
-* K_VCO/f stays within about 15% over the corners instead of 50%. The triode's
-* gate sits at vss, which adds some gain from vl.
 Rfixed_source vl fsrc {40.78*rspread}
 Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ 10.9x the bias diode in all
 Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
@@ -171,11 +167,7 @@ Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
 Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
 Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
 Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=4600 $ cascode, wide for a low Vsg that leaves the fixed source its drain voltage
-Rdegen vl tmid {450*rspread}
-Ndegen0 tsource vss tmid vl pmos_lvt l=40n nfin=20 $ triode, one of four, about 600 ohm each at tt
-Ndegen1 tsource vss tmid vl pmos_lvt l=40n nfin=20 $ triode, one of four, about 600 ohm each at tt
-Ndegen2 tsource vss tmid vl pmos_lvt l=40n nfin=20 $ triode, one of four, about 600 ohm each at tt
-Ndegen3 tsource vss tmid vl pmos_lvt l=40n nfin=20 $ triode, one of four, about 600 ohm each at tt
+Rdegen vl tsource {600*rspread}
 Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
 
 
@@ -276,7 +268,6 @@ Cw_pgate pgate 0 {cwire}
 Cw_dsrc dsrc 0 {cwire}
 Cw_fsrc fsrc 0 {cwire}
 Cw_tsource tsource 0 {cwire}
-Cw_tmid tmid 0 {cwire}
 Cw_vr vr 0 {cwire}
 Cw_bsum bsum 0 {cwire}
 Cw_fdrain fdrain 0 {cwire}
