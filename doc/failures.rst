@@ -556,6 +556,18 @@ through (development run of that deck). The transistor cycles now start with
 gear whenever the prediction run has needed it, which saves the stopped trap
 run, and the loop bench's time limit was raised to 120 minutes.
 
+In the CI run of 12f290d the trap run of the ten cycles at ff stopped at
+105.5 of 111 ns with ngspice naming the reference's inner node refmid, and
+the whole deck was then started with gear at ff. The gear run took about an
+hour, and the loop bench at ff with it, together with the planted faults
+that follow the main run, took CI past its two hours. With 2 fF on the
+reference input and 1 fF on refmid, standing for their wire, trap ran the
+CI's ff deck through (development run, 2,092 s of CPU on a loaded machine).
+The same deck with trap's damping option xmu = 0.45, with and without the
+capacitors, was stopped at 95 ns, past nothing it had failed on. The fitted
+divider in the settling run drives its feedback through the same inverter
+pair and now carries the same capacitors.
+
 Settling run bound to its tight truncation tolerance
 ----------------------------------------------------
 
@@ -677,9 +689,27 @@ ss (105 C) runs on less current while the tuning PMOS keeps its
 transconductance, so K_VCO/f in the loop's band rose to about 1.4 /V (model
 bench, CI run of 12f290d: 4.41 GHz/V in band 0). The loop model then gave
 4.45 MHz of bandwidth at N = 16 and 3.11 us of lock at N = 32, over their
-rows, where the ring before the change gave 2.65 MHz and 2.64 us. The fix is
-a tuning transconductance that follows the fixed current, for example a
-tuning path biased from the same compensated diode current.
+rows, where the ring before the change gave 2.65 MHz and 2.64 us.
+
+The tuning PMOS's 600 ohm degeneration sets its transconductance, so K_VCO/f
+goes as the inverse of the ring's current. Ring runs at band 7 and vmid
+(development runs, nominal devices) gave these K_VCO/f figures at ff -40 C,
+tt 25 C and ss 105 C:
+
+* 600 ohm of resistor: 0.87, 1.08 and 1.30 /V.
+* 300 ohm, or none on a narrower device: 1.44 to 2.09 and 0.76 to 2.85 /V,
+  because the threshold falls at 105 C.
+* A PMOS in deep triode alone, gate at vss: 1.04, 0.90 and 0.70 /V.
+* 450 ohm of resistor in series with about 150 ohm of triode PMOS: 0.90,
+  1.00 and 1.03 /V.
+
+The last was kept. The triode's resistance follows its source, which sits
+near vl, so the ring's gain from vl beyond vl - vc rose, from 19% to 26% at
+tt in the same runs, and to 33 to 58% at ss in the ff bench, where the
+cancellation fell to 11.0 dB. At ss the model bench then gave 3.85 MHz of
+bandwidth at N = 16, inside the row. Its lock time rose to 3.37 us, because
+the ring at 105 C now runs slower, so 3.2 GHz sits further from vmid on the
+bank's end band, which the bank's span leaves there.
 
 Lock at ff with the compensated ring
 ------------------------------------
