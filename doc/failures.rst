@@ -703,13 +703,16 @@ tt 25 C and ss 105 C:
 * 450 ohm of resistor in series with about 150 ohm of triode PMOS: 0.90,
   1.00 and 1.03 /V.
 
-The last was kept. The triode's resistance follows its source, which sits
-near vl, so the ring's gain from vl beyond vl - vc rose, from 19% to 26% at
-tt in the same runs, and to 33 to 58% at ss in the ff bench, where the
-cancellation fell to 11.0 dB. At ss the model bench then gave 3.85 MHz of
-bandwidth at N = 16, inside the row. Its lock time rose to 3.37 us, because
-the ring at 105 C now runs slower, so 3.2 GHz sits further from vmid on the
-bank's end band, which the bank's span leaves there.
+The last was tried in the whole design, with R_HF at 13.6 kohm (development
+runs of commit a1881ab). The triode's resistance follows its source, which
+sits near vl, so the ring's gain from vl beyond vl - vc rose to 33 to 58% at
+ss in the ff bench, and the cancellation there fell to 11.0 dB. At ss the
+model bench gave 3.85 MHz of bandwidth at N = 16, inside the row, but the
+ring at 105 C ran slower on the bank's end band, so the search margin fell
+to 1.07%, under its 2% row, and the lock time rose to 3.37 us. The 600 ohm
+resistor was put back, and the bandwidth at ss stays over its row until the
+bank covers 3.2 GHz at ss near vmid and the tuning path is biased from the
+compensated current.
 
 Lock at ff with the compensated ring
 ------------------------------------
