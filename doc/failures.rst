@@ -720,7 +720,18 @@ Lock at ff with the compensated ring
 In the CI run of 12f290d the loop bench's settling run at ff started 9.5 ps
 from the settled value that a fit of its tail gives and ended 25.7 ps from
 it after 138 reference cycles, so it had not settled. At tt and ss the same
-run settled to 0.27 and 1.83 ps. The cause is not yet found.
+run settled to 0.27 and 1.83 ps.
+
+A repeat of that settling deck with the pump's current saved gave the charge
+per reference cycle against the lead of dn over up at the detector. With
+equal pulses the pump takes 134 aC from vc, about 8 ps of I_CP, so the loop
+balances with dn about 10 ps ahead. The charge changes by 17 to 18 uA a
+picosecond of lead below 6 ps and above 16 ps, but by only about 6 uA between
+them, so the loop's gain near the ff balance point is a third of its design
+value and the last part of the settling takes several R1*C1. The regulator's
+feed-forward path is not the cause, since the same deck with ff_en low gave
+the same tail. The pump's soft region and its static charge at ff are not
+yet repaired.
 
 Logic cases written before the centring path
 --------------------------------------------
@@ -732,6 +743,13 @@ calibration when the ring drifts or the search ends off the bank, but the
 measured sets carry a higher K_VCO/f and the centring path, so the loop locks
 with vc just outside the window or ends in the failed state instead of the
 lost one. The ff ramp from cold fails in Icarus alone, which runs it in
-0.5 ms, 50 ps from the reference at -40 C. Not fixed yet: these pairs run as
-listed misses, named in the bench and in the pending list, until their
-expectations are set for the centring path.
+0.5 ms, 50 ps from the reference at -40 C.
+
+The drift cases now take their step from the end of the pump's reach with
+vt's share included, and wait 4 us after lock, past the sequencer's early-loss
+window, before they drift. The end-out cases take their 1% shortfall from the
+end of the pump's 5 mV headroom past the window edge. The ff ramp failed at
+its lock check at -40 C, before the ramp, because the ramps stepped the
+regulator model by 2 ns, which delayed the feed-forward path and left the
+loop ringing by up to 80 ps in both simulators. The regulator model now steps
+at most 1 ns, and every case passes in both simulators on all three sets.
