@@ -29,9 +29,10 @@ ibias and bypassed to vl, and a tuning PMOS whose gate is vc, so the ring
 speeds up as vc falls. C_HF couples the filter's ripple into ffx, which the
 regulator follows, so vl carries the ripple of vc and the tuning PMOS sees
 little of it. The plan puts the notch at f_R = sqrt(f_HF · f_LDO) = 100 MHz
-with f_HF at 14.3 MHz. R_HF now sets f_HF near 19 MHz at tt (ff bench, CI run of cbe13ab), for phase margin
-at ss, and the cancellation still peaks at 100 MHz (Design failures, "Phase
-margin short with the feed-forward path on").
+with f_HF at 14.3 MHz, and R_HF = 13.6 kohm puts it there at tt (ff bench,
+development run of commit 5944e73). With the cascoded fixed source the phase
+margin at ss holds at that f_HF, where the earlier ring needed f_HF near
+19 MHz (Design failures, "Phase margin short with the feed-forward path on").
 
 ## Design
 
@@ -320,9 +321,9 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    cycles in lock move more than 5 ps from the settled error.
 
 A run that stops on its time step is repeated once with gear integration,
-and once the whole deck has needed gear, its later runs start with gear. At ff
-the whole deck starts with gear, because its ten cycles stopped on their
-time step with trap near their end in the CI run of 12f290d.
+and once the whole deck has needed gear, its later runs start with gear. The
+reference's inverter nodes carry 2 fF and 1 fF of wire, without which trap
+stopped on them at ff (Design failures, "Transistor cycles stopped at ff").
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
