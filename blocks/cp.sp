@@ -81,6 +81,12 @@ Ncopy_n vd idle gn vss nmos_lvt l=20n nfin=2 $ transmission gate, both halves eq
 Ncopy_p vd busy gn vdd pmos_lvt l=20n nfin=2 $ transmission gate, both halves equal to cancel feedthrough
 Chold gn vss {200f*cspread}
 
+* copy node capacitor
+* While the first switch of a pulse is on and the keeper not yet, the other side's
+* current lands on vd. On wire alone vd then swung far enough to bend the charge
+* against the phase lead at ff, to a third of I_CP over about 10 ps of lead.
+Cvd vd vss {50f*cspread}
+
 * copy node keeper
 * While either side is on vc, the other would drive vd to a rail and drag the bias nodes
 * through the mirrors' gate-drain capacitance. This follower holds vd at gn until the copy
