@@ -730,8 +730,18 @@ picosecond of lead below 6 ps and above 16 ps, but by only about 6 uA between
 them, so the loop's gain near the ff balance point is a third of its design
 value and the last part of the settling takes several R1*C1. The regulator's
 feed-forward path is not the cause, since the same deck with ff_en low gave
-the same tail. The pump's soft region and its static charge at ff are not
-yet repaired.
+the same tail.
+
+A bench of the detector and pump alone at ff, with the loop's seed and vc
+held, swept the lead over 30 ps either way and showed the same soft regions,
+at about -11 and +15 ps, with 0.5 ps steps as with 2 ps. While the first
+switch of a pulse is on and the keeper is not yet connected, the other
+side's current lands on the copy node vd, which had only its wire
+capacitance. 30 fF or 100 fF on vd made the charge linear, 13 to 15 uA a
+picosecond over the whole sweep. The pump now has 50 fF there, and the
+settling run at ff ended 0.43 ps from its settled value (development run of
+commit 73b4c70). The held-gate fault still fails the pump's window at ss,
+7.8% against 5%.
 
 Logic cases written before the centring path
 --------------------------------------------
