@@ -74,7 +74,9 @@ SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
 # ngspice's default charge tolerance exceeds the charge on the smallest nodes,
 # and trap then rings on the reference input. At ff the operating point only
 # converges with a 1 Gohm shunt on every node, which draws under a nanoampere.
-OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9"
+# Trap still stopped at ff on the reference's inverter nodes, so xmu = 0.45
+# damps it slightly.
+OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9 xmu=0.45"
 
 # The settling run steps up to 100 ps between edges, where the default
 # truncation tolerance stalled the step at the reference input.

@@ -568,6 +568,13 @@ capacitors, was stopped at 95 ns, past nothing it had failed on. The fitted
 divider in the settling run drives its feedback through the same inverter
 pair and now carries the same capacitors.
 
+With R_HF at 13.6 kohm the ff deck stopped again, now at 64.6 ns on the
+reference input itself, with the capacitors in place (development run of
+commit 5944e73). On that deck 1 kohm and 20 fF on the input with 5 fF on
+refmid stopped at 10.5 ns, while xmu = 0.45 with either fixture ran past the
+stop. The loop bench's transistor runs now take xmu = 0.45 with the 2 fF and
+1 fF of wire.
+
 Settling run bound to its tight truncation tolerance
 ----------------------------------------------------
 

@@ -107,87 +107,79 @@ stops in the lost state.
 
 ## Results
 
-Every figure below comes from the command benches of the CI run of commit
-12f290d (`.ci/run` on a clean clone with an empty HOME, which ran
-`signoff run signoff/tomrel.toml`). The figures are on the schematic
-netlists of `blocks/`, with each bench's fixed mismatch seed (20 mV threshold
-offset, 1 sigma, on every device). Corners are tt (0.70 V, 25 °C), ss
-(0.665 V, 105 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
-The model rows come from the loop model fitted to block runs at the corner
-with the loop's seed. The lock rows come from the loop bench's settling run,
-whose ring and dividers are behavioural and fitted at the corner, and from
-ten cycles of the whole transistor loop.
+The figures are on the schematic netlists of `blocks/`, with each bench's
+fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
+(0.735 V, -40 °C, R -15%, C -10%). Each row names its run. "CI 12f290d" is
+the CI run of that commit (`.ci/run` on a clean clone with an empty HOME).
+"dev 5944e73" and "dev 73b4c70" are `make bench` runs of one bench at one
+corner on those commits. The ring bench's blocks are unchanged since
+12f290d, and the model and ff benches' blocks since 5944e73, because the
+later pump change touches only its switching transients. The model rows
+come from the loop model fitted to block runs at the corner with the loop's
+seed. The lock rows come from the loop bench's settling run, whose ring and
+dividers are behavioural and fitted at the corner, and from ten cycles of
+the whole transistor loop.
 
-| Row | Limit | tt | ss | ff | Bench, source |
+| Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.190 | 0.883 | 1.543 | ring, schematic |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.571 | 3.707 | 5.438 | ring, schematic |
-| Smallest band overlap | ≥ 5% | 8.90 | 11.57 | 7.96 | ring, schematic |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, schematic |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.68 | 3.93 | 3.35 | ring, schematic |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 0.99 | 1.17 | 0.86 | ring, schematic |
-| Pump up/down mismatch over the window, bench seed | ≤ 5% | 1.00 | 2.56 | 0.48 | cp, schematic |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 23.36 | 33.39 | 16.46 | ff, schematic |
-| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 701.0 | 530.7 | 917.4 | ff, schematic |
-| Regulator loop margin | ≥ 60° (architecture) | 94.0 | 92.2 | 95.7 | ff, schematic |
-| Measured f_HF | 14.3 MHz (architecture; see below) | 18.69 | 14.78 | 24.42 | ff, schematic |
-| Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.3 / 28.7 | 6.6 / 24.7 | 10.9 / 30.8 | ff, schematic |
-| The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.4 | 6.4 / 12.7 | 5.0 / 13.2 | ff, schematic |
-| Phase margin, worst ratio | ≥ 55° | 62.9 (N 16) | 59.1 (N 16) | 62.3 (N 32) | model |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.47 (N 16) | 4.45 (N 16) | 2.26 (N 32) | model |
-| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 24) | 3.11 (N 32) | 1.49 (N 20) | model |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 46.8 (N 32) | -57.9 (N 32) | 32.6 (N 32) | model |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 62.4 | 59.1 | 62.3 | model |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 2.25 | 1.47 | 3.69 | model |
-| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 28.9 | 31.2 | 27.4 | model |
-| Cold start to lock at N = 32 (information) | | 14.6 us | 17.3 us | 14.0 us | model |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.27 | 1.83 | 25.7 | loop, settling run with fitted ring |
-| Feedback periods miscounted in ten transistor cycles | 0 | 0 | 0 | not finished | loop, schematic |
-| Cycles whose pump charge has the wrong sign after the 50 ps step | 0 | 0 | 0 | not finished | loop, schematic |
-| Spur at 3.2 GHz, N = 32, five cycles in lock | ≤ -35 dBc at ss | -72.1 | -81.7 | not finished | loop, schematic |
-| Power, clock-tree load included | ≤ 14 mW at tt | 2.72 | 2.25 | not finished | loop, schematic |
-| Model against the transistor loop after the 50 ps step | ≤ 20% | 15.3 | 12.2 | not finished | loop, model and schematic |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 32, 29, 0 | | | logic, Verilator and Icarus, three parameter sets |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.190 | 0.883 | 1.543 | ring, CI 12f290d |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.571 | 3.707 | 5.438 | ring, CI 12f290d |
+| Smallest band overlap | ≥ 5% | 8.90 | 11.57 | 7.96 | ring, CI 12f290d |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 12f290d |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.68 | 3.93 | 3.35 | ring, CI 12f290d |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 0.99 | 1.17 | 0.86 | ring, CI 12f290d |
+| Pump up/down mismatch over the window, bench seed | ≤ 5% | 0.94 | 2.85 | 0.61 | cp, dev 73b4c70 |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 29.42 | 25.66 | 19.84 | ff, dev 5944e73 |
+| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 701.1 | 530.7 | 917.6 | ff, dev 5944e73 |
+| Regulator loop margin | ≥ 60° (architecture) | 94.0 | 92.2 | 95.7 | ff, dev 5944e73 |
+| Measured f_HF | 14.3 MHz (architecture) | 14.29 | 11.30 | 18.68 | ff, dev 5944e73 |
+| Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.4 / 28.7 | 6.6 / 24.6 | 10.9 / 30.9 | ff, dev 5944e73 |
+| The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.5 | 6.5 / 12.8 | 4.9 / 13.1 | ff, dev 5944e73 |
+| Phase margin, worst ratio | ≥ 55° | 60.8 (N 16) | 56.5 (N 16) | 61.0 (N 32) | model, dev 5944e73 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.56 (N 16) | 4.47 (N 16) | 2.31 (N 32) | model, dev 5944e73 |
+| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, dev 5944e73 |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, dev 5944e73 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.0 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, dev 5944e73 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.0 | model, dev 5944e73 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 2.25 | 1.47 | 3.69 | model, dev 5944e73 |
+| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 5944e73 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 28.9 | 31.2 | 27.4 | model, dev 5944e73 |
+| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 5944e73 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | see CI | 0.43 | loop, settling run, dev 73b4c70 |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 0e6cdd0 |
 
-The search margin, bandwidth and lock time at ff, which missed at N = 16 in
-the CI run of cbe13ab, are now met there, because the bank's capacitors grew
-by 10% and the fixed source was slowed to keep the slowest band under
-1.6 GHz at ff. At ss the temperature-falling share leaves the ring with less
-current at 105 °C while the tuning transconductance stays, so K_VCO/f in the
-loop's band rises to about 1.4 /V and the bandwidth and lock time miss. At ss
-3.2 GHz needs band 0, the bank's fastest, and after calibration hot the ring
-cooled to -40 °C cannot reach 3.2 GHz inside the window even with vt at its
-upper flag, so the ramp row misses there. At ff the settling run ended with
-its tail 25.7 ps from the value its fit gives, after a start only 9.5 ps from
-it, so the lock row misses at ff. These rows stand in `signoff/pending`. At ff
-the ten transistor cycles stopped on their time step with trap at 105.5 of
-111 ns, and their gear repeat had not finished when these figures were
-written, so the ff column of the transistor rows is empty. The loop bench now
-starts the whole deck with gear at ff.
+The transistor rows of the loop bench (miscounted periods, wrong-sign
+cycles, spur, power and the model's agreement) are given by the CI run of
+the final commit. The last whole run that gave them, CI 12f290d, read 0 and
+0 miscounts and wrong-sign cycles at tt and ss, a spur of -72.1 and
+-81.7 dBc, a power of 2.72 and 2.25 mW and an agreement of 15.3 and 12.2%,
+with the ff column not finished.
+
+At ss the temperature-falling share leaves the ring with less current at
+105 °C while the tuning transconductance stays, so K_VCO/f in the loop's band
+rises to about 1.4 /V and the bandwidth and lock time miss. A triode share in
+the tuning degeneration held K_VCO/f within 15% over the corners but slowed
+the ring at 105 °C and cut the search margin at ss to 1.07%, so it was put
+back (Design failures, "Bandwidth and lock time at ss after the
+temperature-falling share"). At ss 3.2 GHz needs band 0, the bank's fastest,
+and after calibration hot the ring cooled to -40 °C cannot reach 3.2 GHz
+inside the window even with vt at its upper flag, so the ramp row misses
+there. These rows stand in `signoff/pending`.
+
+The lock row at ff, 25.7 ps in CI 12f290d, is met after the pump's copy node
+was given 50 fF. Its bare node swung while only one switch of a pulse was on,
+which bent the pump's charge against the phase lead to a third of I_CP
+around the ff balance point (Design failures, "Lock at ff with the
+compensated ring").
+
+R_HF is 13.6 kohm, so f_HF sits at the plan's 14.3 MHz at tt, and the phase
+margin at ss is 56.5°.
 
 Three planted faults guard the design: `cp_hold_cap` (the pump's held-gate
-capacitor written 2 fF) must fail `cp_window`, `logic_lol_threshold` the logic
-bench, and `center_ct_digit` (C_T written 8 pF) the centring bandwidth row.
-The earlier fault `lpf_rhf_plan` (R_HF at the architecture's 13.9 kohm,
-failing `phase_margin` at 52.8° at ss in the CI run of cbe13ab) was removed,
-because with the cascoded fixed source the loop model on this design's
-figures gives about 58° at ss with R_HF near that value, so it is no longer a
-slip.
-
-R_HF is still 10.4 kohm, not the architecture's 13.9 kohm, so f_HF lies above
-the plan's 14.3 MHz (18.7 MHz at tt in the ff bench). It was lowered for phase
-margin when the ring followed vl more strongly than vc (Design failures,
-"Phase margin short with the feed-forward path on"). On the model-bench
-figures of this design the loop model gives 60.9° at tt and 58.0° at ss with
-13.6 kohm (f_HF 14.3 MHz at tt), so R_HF can move back toward the plan once
-the ff, model and loop benches are rerun with it.
-
-At tt the five cycles in lock now stay within 4.21 ps of the settling run's
-settled error, under the bench's 5 ps gate for a spur figure, so the spur is
-given at tt too. The locked cycles drifted by -0.71 ps a cycle at tt and
--0.27 ps at ss.
+capacitor written 2 fF) must fail `cp_window` (7.8% at ss, dev 73b4c70),
+`logic_lol_threshold` the logic bench, and `center_ct_digit` (C_T written
+8 pF) the centring bandwidth row.
 
 The rows that are not met stand in `signoff/pending` with their reasons, as do
 the noise, duty and flow benches, which are not built yet, so a full run ends
@@ -322,8 +314,9 @@ loop's own mismatch seed, and every device keeps the instance path it has in
 
 A run that stops on its time step is repeated once with gear integration,
 and once the whole deck has needed gear, its later runs start with gear. The
-reference's inverter nodes carry 2 fF and 1 fF of wire, without which trap
-stopped on them at ff (Design failures, "Transistor cycles stopped at ff").
+reference's inverter nodes carry 2 fF and 1 fF of wire, and the transistor
+runs take trap with xmu = 0.45, without which trap stopped on those nodes at
+ff (Design failures, "Transistor cycles stopped at ff").
 `make loop-long` runs the same stages at tt and then 60 reference cycles of
 the whole transistor loop after a 50 ps step.
 
