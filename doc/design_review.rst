@@ -353,7 +353,9 @@ reading worked the plan's change for temperature and range through its cases
        drift from -40 to 105 C at vt0 fell to 7.7% at tt, 12.9% at ss and
        6.5% at ff, with K_vt of 3.6 to 5.5 GHz/V. K_VCO/f still rises from
        about 1.0 /V at -40 C to 1.4 /V at 105 C, because the tuning
-       transconductance does not follow the fixed current.
+       transconductance does not follow the fixed current. A triode share
+       in the tuning degeneration flattened it but cut the search margin
+       at ss, and was put back (Design failures).
      - Rows ``ramp_margin`` and ``ramp_pm_deg`` (model, both ramps, every
        corner and ratio, centring path on). Logic bench cases
        ``ramp_cold_hot`` and ``ramp_hot_cold`` on the tt, ss and ff sets.
