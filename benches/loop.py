@@ -74,9 +74,14 @@ SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
 # ngspice's default charge tolerance exceeds the charge on the smallest nodes,
 # and trap then rings on the reference input. At ff the operating point only
 # converges with a 1 Gohm shunt on every node, which draws under a nanoampere.
-# Trap still stopped at ff on the reference's inverter nodes, so xmu = 0.45
-# damps it slightly.
-OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9 xmu=0.45"
+OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9"
+
+# The whole deck's trap runs still stopped at ff on the reference's inverter
+# nodes, so they damp trap slightly with xmu = 0.45. The open-loop runs keep
+# plain trap, because the damping moved the regulator's settled vl in the
+# fit runs and the fitted parameters then left the settling run's operating
+# point unsolved at ss.
+CLOSED_OPTIONS = OPTIONS + " xmu=0.45"
 
 # The settling run steps up to 100 ps between edges, where the default
 # truncation tolerance stalled the step at the reference input.
@@ -249,7 +254,7 @@ class Loop:
         self.top = Top()
         self.cells = corner.cells()
         self.runs = 0
-        self.closed_options = OPTIONS
+        self.closed_options = CLOSED_OPTIONS
         self.top_path = corner.workdir / "tomrel_top.sp"
         self.fit_model = ROOT / "benches" / "behavioural" / "ring_divider_fit.sp"
 
@@ -520,7 +525,7 @@ class Loop:
                                    f"tran 2p {tstop:.6e} 0 {MAX_STEP:.4g}", vectors, tstop=tstop,
                                    options=self.closed_options)
         if self.last_name.endswith("_gear"):
-            self.closed_options = OPTIONS.replace("method=trap", "method=gear")
+            self.closed_options = CLOSED_OPTIONS.replace("method=trap", "method=gear")
         return columns
 
     def predict(self, name, band, ic):

@@ -573,7 +573,11 @@ reference input itself, with the capacitors in place (development run of
 commit 5944e73). On that deck 1 kohm and 20 fF on the input with 5 fF on
 refmid stopped at 10.5 ns, while xmu = 0.45 with either fixture ran past the
 stop. The loop bench's transistor runs now take xmu = 0.45 with the 2 fF and
-1 fF of wire.
+1 fF of wire. With xmu in every run of the loop bench, the fit runs at ss
+settled the regulator 0.9 mV apart after the vc step, and the fitted ring's
+parameters left the settling run's operating point unsolved with either
+method (first whole CI attempt on commit 32aa8de, stopped), so the open-loop
+and settling runs keep plain trap.
 
 Settling run bound to its tight truncation tolerance
 ----------------------------------------------------
