@@ -273,20 +273,40 @@ class Loop:
         pre = ["set numdgt=10", "save " + " ".join(list(vectors) + [f"v({net})" for net in snapshot])]
         pre += mismatch.alter_lines(paths, SEED, self.corner.sigma_vt)
         post = [f"print v({net})[length(time)-1]" for net in snapshot]
+        def run(text, name):
+            return spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
+                             analysis=analysis, pre=pre, post=post)
+
         try:
-            columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
-                                analysis=analysis, pre=pre, post=post)
+            columns = run(text, name)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or "method=trap" not in options:
+            message = str(error).lower()
+            if "timestep too small" not in message or "method=trap" not in options:
                 raise
+
+            # Repeat a failed operating point with a 10 Gohm shunt, which solved
+            # the whole deck at ff where 1 Gohm did not for one set of start values
+            columns = None
+            if "initial timepoint" in message and "rshunt=1e9" in options:
+                print(f"  {name} found no operating point, repeated with a 10 Gohm shunt",
+                      file=sys.stderr, flush=True)
+                shunted = options.replace("rshunt=1e9", "rshunt=1e10")
+                text = text.replace(options, shunted)
+                options = shunted
+                name = f"{name}_shunt"
+                try:
+                    columns = run(text, name)
+                except spice.SimulationError as second:
+                    if "timestep too small" not in str(second).lower():
+                        raise
 
             # Repeat once with gear, which the whole transistor deck at ff needed
             # to pass the first feedback edge without a reference edge
-            print(f"  {name} stopped on its time step, repeated with gear", file=sys.stderr, flush=True)
-            text = text.replace(options, options.replace("method=trap", "method=gear"))
-            name = f"{name}_gear"
-            columns = spice.run(text, name, self.corner.workdir, tstop=tstop, vectors=vectors,
-                                analysis=analysis, pre=pre, post=post)
+            if columns is None:
+                print(f"  {name} stopped on its time step, repeated with gear", file=sys.stderr, flush=True)
+                text = text.replace(options, options.replace("method=trap", "method=gear"))
+                name = f"{name}_gear"
+                columns = run(text, name)
         self.runs += 1
         self.last_name = name
         last = {}

@@ -579,6 +579,14 @@ parameters left the settling run's operating point unsolved with either
 method (first whole CI attempt on commit 32aa8de, stopped), so the open-loop
 and settling runs keep plain trap.
 
+In the next whole run, on commit 07cde7d, the ff transistor deck found no
+operating point at all, with trap or gear, although the prediction run had
+solved from start values 0.24 mV apart. On that deck the operating point
+solved with the node shunt at 100 Mohm or 10 Gohm, or with tighter absolute
+tolerances, and failed at 1 Gohm with either integration method or with more
+iterations or stepping. A run whose operating point fails is now repeated
+with a 10 Gohm shunt before gear.
+
 Settling run bound to its tight truncation tolerance
 ----------------------------------------------------
 
