@@ -84,8 +84,8 @@ Chold gn vss {200f*cspread}
 * copy node capacitor
 * While the first switch of a pulse is on and the keeper not yet, the other side's
 * current lands on vd. On wire alone vd then swung far enough to bend the charge
-* against the phase lead at ff, to a third of I_CP over about 10 ps of lead.
-Cvd vd vss {50f*cspread}
+* against the phase difference at ff, to a third of I_CP over about 10 ps of it.
+Cvd vd vss {50f*cspread} $ 30 fF already made the charge linear at ff, 50 fF for margin
 
 * copy node keeper
 * While either side is on vc, the other would drive vd to a rail and drag the bias nodes

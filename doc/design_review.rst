@@ -386,7 +386,8 @@ reading worked the plan's change for temperature and range through its cases
        with vt at 0.15 and 0.5 V. Rows ``cancellation``,
        ``cancellation_typical`` and ``phase_margin``. The 10% budget is
        listed in the pending list as ``ring_vl_path``. R_HF is back at
-       13.6 kOhm, f_HF 14.3 MHz at tt, where the model gives 56.5° at ss.
+       13.6 kOhm, f_HF 14.3 MHz at tt, where the model gives 56.5° at ss
+       (model bench, development run of commit 5944e73).
    * - LR-15
      - serious
      - The CI runs since the first loop took 52 to 82 minutes on 8 cores and

@@ -742,17 +742,17 @@ it after 138 reference cycles, so it had not settled. At tt and ss the same
 run settled to 0.27 and 1.83 ps.
 
 A repeat of that settling deck with the pump's current saved gave the charge
-per reference cycle against the lead of dn over up at the detector. With
+per reference cycle against the advance of dn over up at the detector. With
 equal pulses the pump takes 134 aC from vc, about 8 ps of I_CP, so the loop
 balances with dn about 10 ps ahead. The charge changes by 17 to 18 uA a
-picosecond of lead below 6 ps and above 16 ps, but by only about 6 uA between
+picosecond of advance below 6 ps and above 16 ps, but by only about 6 uA between
 them, so the loop's gain near the ff balance point is a third of its design
 value and the last part of the settling takes several R1*C1. The regulator's
 feed-forward path is not the cause, since the same deck with ff_en low gave
 the same tail.
 
 A bench of the detector and pump alone at ff, with the loop's seed and vc
-held, swept the lead over 30 ps either way and showed the same soft regions,
+held, swept the advance over 30 ps either way and showed the same soft regions,
 at about -11 and +15 ps, with 0.5 ps steps as with 2 ps. While the first
 switch of a pulse is on and the keeper is not yet connected, the other
 side's current lands on the copy node vd, which had only its wire

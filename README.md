@@ -169,7 +169,7 @@ there. These rows stand in `signoff/pending`.
 
 The lock row at ff, 25.7 ps in CI 12f290d, is met after the pump's copy node
 was given 50 fF. Its bare node swung while only one switch of a pulse was on,
-which bent the pump's charge against the phase lead to a third of I_CP
+which bent the pump's charge against the phase difference to a third of I_CP
 around the ff balance point (Design failures, "Lock at ff with the
 compensated ring").
 
