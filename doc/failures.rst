@@ -782,3 +782,27 @@ its lock check at -40 C, before the ramp, because the ramps stepped the
 regulator model by 2 ns, which delayed the feed-forward path and left the
 loop ringing by up to 80 ps in both simulators. The regulator model now steps
 at most 1 ns, and every case passes in both simulators on all three sets.
+
+Centring offset over its budget
+-------------------------------
+
+With the input pair at 24 instances a side and each mirror at 12, the
+centring block's offset over 20 seeds was 28.9, 31.2 and 27.4 mV at 3 sigma
+(tt, ss, ff; model bench, development runs of commit 5944e73) against the
+architecture's 25 mV. A sensitivity run, one instance of each group moved by
+10 mV at a time, split the 9.4 mV (1 sigma) at tt into 6.9 mV from the pair
+and 3.4 to 3.9 mV from each of the three mirrors. The pair's share falls only
+with its instance count, since it already runs in weak inversion. The two
+output mirrors already drop 40 mV on their source resistors, and more drop
+would cost vt's range at 0.665 V.
+
+The pair is now 48 instances a side, the two output mirrors 24 a side, and
+the inner NMOS mirror 18 a side with 800 kohm source resistors (64 mV at
+balance). A first try at 1.2 Mohm took the vc-side input into triode at ss
+and cut gm_T by a quarter, with a tail-current share of the offset that was
+not there before. The block grew from 192 to 300 devices, which the whole
+transistor deck carries. With 48 instances a side the offset sweep's
+operating point at ff failed on one seed, and the new preset run stopped at
+ff where the flag's comparators switch; both now repeat once with a 10 Gohm
+shunt, and say so. The shunt moved the offsets at ss by up to 5 mV, so the
+plain run is always tried first.

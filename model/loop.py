@@ -1,5 +1,6 @@
 # Linear loop model
 
+import bisect
 import math
 from dataclasses import dataclass, replace
 
@@ -148,15 +149,39 @@ def from_measured(params, n, code=None, **options):
 
 def temperature_table(params, key, temp):
     """A per-temperature figure at temp, interpolated linearly and held beyond the table's ends."""
+    return temperature_interpolator(params, key)(temp)
+
+
+def temperature_interpolator(params, key):
+    """The per-temperature figure as a function of temperature, its table checked once.
+
+    Linear between the table's temperatures and held beyond its ends. The
+    ramps call it at every loop event, so it reads the table only here.
+    """
     table = params.get(key)
     if not isinstance(table, dict) or len(table) < 2:
         raise ValueError(f"block figure {key} needs two temperatures or more")
-    points = sorted((float(t), float(value)) for t, value in table.items())
-    temps = np.array([t for t, _ in points])
-    values = np.array([value for _, value in points])
-    if not (np.all(np.isfinite(values)) and np.all(values > 0)) or np.any(np.diff(temps) <= 0):
+    try:
+        points = sorted((float(t), float(value)) for t, value in table.items())
+    except (TypeError, ValueError):
+        raise ValueError(f"block figure {key} is garbled: {table!r}") from None
+    temps = [t for t, _ in points]
+    values = [value for _, value in points]
+    if (not all(math.isfinite(v) and v > 0 for v in values)
+            or not all(math.isfinite(t) for t in temps)
+            or any(b <= a for a, b in zip(temps, temps[1:]))):
         raise ValueError(f"block figure {key} is garbled: {table!r}")
-    return float(np.interp(temp, temps, values))
+
+    def at(temp):
+        if temp <= temps[0]:
+            return values[0]
+        k = bisect.bisect_left(temps, temp)
+        if k >= len(temps):
+            return values[-1]
+        share = (temp - temps[k - 1]) / (temps[k] - temps[k - 1])
+        return values[k - 1] + share * (values[k] - values[k - 1])
+
+    return at
 
 
 def centring_options(params, temp=None, scale=1.0):

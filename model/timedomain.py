@@ -108,12 +108,15 @@ class Centre:
         self.low, self.high = block["vt_low_v"], block["vt_high_v"]
         self.flag_low, self.flag_high = block["flag_low_v"], block["flag_high_v"]
         self.params = params
-        if "kvt_temp_hz_per_v" not in params:
+        self.kvt_at = None
+        if "kvt_temp_hz_per_v" in params:
+            self.kvt_at = loop.temperature_interpolator(params, "kvt_temp_hz_per_v")
+        else:
             loop.centring_options(params)
 
     def kvt(self, temp):
-        if temp is not None and "kvt_temp_hz_per_v" in self.params:
-            return loop.temperature_table(self.params, "kvt_temp_hz_per_v", temp)
+        if temp is not None and self.kvt_at is not None:
+            return self.kvt_at(temp)
         return float(self.params["kvt_hz_per_v"])
 
     def integrate(self, vc, h):

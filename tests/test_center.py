@@ -138,6 +138,84 @@ def test_three_sigma_refuses_too_few_or_garbled(offsets):
         center.three_sigma(offsets)
 
 
+# Preset settling and hold drift
+
+def preset(t, tau=2e-6, start=0.0, vt0=0.32):
+    """An RC preset from start toward vt0."""
+    return vt0 + (start - vt0) * np.exp(-t / tau)
+
+
+def test_settle_time_of_a_known_rc():
+    print("preset settling of an RC with a known time constant")
+    t = np.linspace(0, 20e-6, 4001)
+    # 0.32 V to within 1 mV takes tau * ln(320)
+    settle = center.settle_time(t, preset(t), 0.32, 1e-3, 20e-6)
+    assert settle == pytest.approx(2e-6 * np.log(320), rel=0.01)
+    slower = center.settle_time(t, preset(t, tau=3e-6), 0.32, 1e-3, 20e-6)
+    assert slower == pytest.approx(1.5 * settle, rel=0.01)
+
+
+def test_settle_time_from_above_and_after_an_overshoot():
+    t = np.linspace(0, 20e-6, 4001)
+    assert center.settle_time(t, preset(t, start=0.64), 0.32, 1e-3, 20e-6) == pytest.approx(
+        2e-6 * np.log(320), rel=0.01)
+    ringing = 0.32 + 0.01 * np.exp(-t / 2e-6) * np.cos(2 * np.pi * t / 4e-6)
+    settle = center.settle_time(t, ringing, 0.32, 1e-3, 20e-6)
+    assert 2e-6 * np.log(10) - 1e-6 < settle < 2e-6 * np.log(10) + 1e-6
+
+
+def test_settle_time_counts_from_the_record_start():
+    t = np.linspace(5e-6, 25e-6, 4001)
+    assert center.settle_time(t, preset(t - 5e-6), 0.32, 1e-3, 25e-6) == pytest.approx(
+        2e-6 * np.log(320), rel=0.01)
+
+
+def test_settle_time_that_never_settles_fails():
+    t = np.linspace(0, 20e-6, 4001)
+    with pytest.raises(ValueError, match="still"):
+        center.settle_time(t, preset(t, tau=20e-6), 0.32, 1e-3, 20e-6)
+
+
+@pytest.mark.parametrize("t, v, until", [
+    (np.linspace(0, 1e-6, 5), np.full(4, 0.3), 1e-6),
+    (np.array([0, 2e-6, 1e-6]), np.zeros(3), 1e-6),
+    (np.linspace(0, 1e-6, 5), np.array([0, 0.1, np.nan, 0.3, 0.3]), 1e-6),
+    (np.linspace(0, 1e-6, 5), np.full(5, 0.3), 2e-6),
+])
+def test_settle_time_refuses_garbled_records(t, v, until):
+    with pytest.raises(ValueError):
+        center.settle_time(t, v, 0.3, 1e-3, until)
+
+
+def test_drift_of_a_known_leak():
+    print("hold drift of 100 pA on 80 pF over 1 ms")
+    t = np.linspace(0, 1e-3, 201)
+    v = 0.3 - 100e-12 * t / 80e-12
+    assert center.drift(t, v, 0.0, 1e-3) == pytest.approx(-1.25e-3, rel=1e-6)
+    assert center.drift(t, v[::-1] - v[-1] + v[0], 0.0, 1e-3) == pytest.approx(1.25e-3, rel=1e-6)
+
+
+def test_drift_refuses_a_span_outside_the_record():
+    t = np.linspace(0, 1e-3, 201)
+    with pytest.raises(ValueError):
+        center.drift(t, np.zeros(201), 0.0, 2e-3)
+    with pytest.raises(ValueError):
+        center.drift(t, np.zeros(201), 1e-3, 0.0)
+
+
+def test_largest_keeps_the_sign_in_either_order():
+    assert center.largest([-2e-3, 1e-3]) == -2e-3
+    assert center.largest([1e-3, -2e-3]) == -2e-3
+    assert center.largest([3e-3, -2e-3]) == 3e-3
+    assert center.largest([-2e-3, 3e-3]) == 3e-3
+
+
+@pytest.mark.parametrize("values", [[], [1e-3, np.nan]])
+def test_largest_refuses_none_or_garbled(values):
+    with pytest.raises(ValueError):
+        center.largest(values)
+
+
 # Elements read from the netlist
 
 def netlist(tmp_path, text):
@@ -167,3 +245,30 @@ def test_divider_vmid_from_the_filter(tmp_path):
     corner = netlist(tmp_path, ".subckt lpf vmid vdd vss\nRmidtop vdd vmid {37.5k*rspread}\n"
                                "Rmid vmid vss {32.5k*rspread}\n.ends lpf\n")
     assert center.divider_vmid(corner) == pytest.approx(0.665 * 32.5 / 70)
+
+
+# Repeat with a shunt
+
+def test_a_stopped_run_is_repeated_with_the_shunt(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, name, work, **kwargs):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise spice.SimulationError("ngspice x failed: Timestep too small")
+        return {"time": np.zeros(3)}
+
+    monkeypatch.setattr(spice, "run", run)
+    center._run("Vdd vdd 0 1\n" + center.OPTIONS + "\n", "model_center", tmp_path, vectors=["v(vt)"],
+                analysis="op")
+    assert [name for name, _ in calls] == ["model_center", "model_center_shunt"]
+    assert center.SHUNTED in calls[1][1] and "rshunt" not in calls[0][1]
+
+
+def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
+    def run(text, name, work, **kwargs):
+        raise spice.SimulationError("ngspice x failed: unknown subckt")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        center._run(center.OPTIONS + "\n", "model_center", tmp_path, vectors=[], analysis="op")
