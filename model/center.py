@@ -22,14 +22,16 @@ FLAG_STEP = 0.01
 
 # Preset and hold runs. The sequencer holds for 2000 reference cycles before
 # the search, so the preset is judged over 20 us; the hold is judged over
-# 1 ms at 105 C, where the switches leak most, from both flag thresholds.
+# 1 ms at 105 C, where the switches leak most, from just inside both flag
+# thresholds, the ends of vt's range in use.
 PRESET_TIME = 20e-6
 PRESET_TOLERANCE = 1e-3
 HOLD_TIME = 1e-3
 HOLD_TEMP = 105.0
 HOLD_INSIDE = 0.02                # hold runs start this far inside the flag thresholds
 # The flag's comparators switch on tens of nanoamperes as vt crosses a
-# threshold, and larger steps than 2 ns stopped there with trap and with gear.
+# threshold. Steps of 10 ns with trap and 100 ns with gear stopped there at
+# tt; 2 ns with gear passed.
 PRESET_MAX_STEP = 2e-9
 
 WRAPPER = """
@@ -80,15 +82,16 @@ def divider_vmid(corner):
 
 # Measurements on swept currents
 
-def _sweep(x, y):
+def _sweep(x, y, what="sweep"):
+    """x and y as arrays, checked: a sweep of a voltage, or a record in time."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or x.size < 3:
-        raise ValueError("sweep must be two equal one-dimensional arrays of three points or more")
+        raise ValueError(f"{what} must be two equal one-dimensional arrays of three points or more")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("sweep contains NaN or infinity")
+        raise ValueError(f"{what} contains NaN or infinity")
     if np.any(np.diff(x) <= 0):
-        raise ValueError("sweep is not strictly increasing")
+        raise ValueError(f"{what} is not strictly increasing")
     return x, y
 
 
@@ -159,21 +162,9 @@ def flag_edges(vt, flag, vt0, vdd):
     return edges[0], edges[1]
 
 
-def _record(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise ValueError("record must be two equal one-dimensional arrays of three points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("record contains NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("record's time is not strictly increasing")
-    return t, v
-
-
 def settle_time(t, v, target, tolerance, until):
     """Time from the record's start after which v stays within tolerance of target up to until."""
-    t, v = _record(t, v)
+    t, v = _sweep(t, v, "record")
     if not t[0] < until <= t[-1]:
         raise ValueError("until lies outside the record")
     inside = t <= until
@@ -192,7 +183,7 @@ def settle_time(t, v, target, tolerance, until):
 
 def drift(t, v, start, stop):
     """Change of v from start to stop, linear between the record's points."""
-    t, v = _record(t, v)
+    t, v = _sweep(t, v, "record")
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError("start and stop must lie in order inside the record")
     return float(np.interp(stop, t, v) - np.interp(start, t, v))
@@ -269,8 +260,8 @@ def preset_and_hold(corner, mid, vt0, starts, paths):
     pre = mismatch.alter_lines(paths, SEED, corner.sigma_vt)
     text = spice.deck(corner, "Model bench, centring preset", _free_body(corner, mid, 0.0, corner.vdd))
     columns = _run(text, "model_center_preset", work, vectors=["v(vt)"],
-                        analysis=f"tran 10n {PRESET_TIME:.4g} 0 {PRESET_MAX_STEP:.4g}",
-                        tstop=PRESET_TIME, pre=pre + ["option method=gear"])
+                   analysis=f"tran 10n {PRESET_TIME:.4g} 0 {PRESET_MAX_STEP:.4g}",
+                   tstop=PRESET_TIME, pre=pre + ["option method=gear"])
     t, vt = columns["time"], columns["v(vt)"]
     try:
         settle = settle_time(t, vt, vt0, PRESET_TOLERANCE, PRESET_TIME)
@@ -282,9 +273,9 @@ def preset_and_hold(corner, mid, vt0, starts, paths):
         step = HOLD_TIME / 200
         # The corner's header sets its own temperature, so the hold run sets 105 C after it
         columns = _run(text, f"model_center_hold_{index}", work, vectors=["v(vt)"],
-                            analysis=f"tran {step:.4g} {HOLD_TIME:.4g} 0 {step:.4g}",
-                            tstop=HOLD_TIME,
-                            pre=pre + ["option method=gear", f"option temp={HOLD_TEMP:g}"])
+                       analysis=f"tran {step:.4g} {HOLD_TIME:.4g} 0 {step:.4g}",
+                       tstop=HOLD_TIME,
+                       pre=pre + ["option method=gear", f"option temp={HOLD_TEMP:g}"])
         try:
             drifts.append(drift(columns["time"], columns["v(vt)"], 0.0, HOLD_TIME))
         except ValueError as error:
