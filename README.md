@@ -147,15 +147,19 @@ the whole transistor loop.
 | Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 7222c69 |
 | Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 19.1 | 18.6 | 24.0 (shunt) | model, dev 7222c69 |
 | Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 7222c69 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | see CI | 0.43 | loop, settling run, dev 73b4c70 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | 2.76 | 0.43 | loop, settling run, dev 7222c69 |
+| Miscounted ring periods, ten transistor cycles | 0 | 0 | 0 | 0 | loop, dev 7222c69 |
+| Wrong-sign cycles after the 50 ps step | 0 | 0 | 0 | 0 | loop, dev 7222c69 |
+| Reference spur, five locked transistor cycles | ≤ -35 dBc, ≤ -45 dBc stretch | -78.4 | -73.6 | -77.3 | loop, dev 7222c69 |
+| Loop power, transistor cycles | ≤ 14 mW | 2.72 | 2.25 | 3.30 | loop, dev 7222c69 |
+| Model against transistor step response | ≤ 20% | 2.56 | 2.58 | 2.23 | loop, dev 7222c69 |
 | Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 0e6cdd0 |
 
-The transistor rows of the loop bench (miscounted periods, wrong-sign
-cycles, spur, power and the model's agreement) are given by the CI run of
-the final commit. The last whole run that gave them, CI 12f290d, read 0 and
-0 miscounts and wrong-sign cycles at tt and ss, a spur of -72.1 and
--81.7 dBc, a power of 2.72 and 2.25 mW and an agreement of 15.3 and 12.2%,
-with the ff column not finished.
+The loop bench's rows come from development runs of commit 7222c69, with
+the centring block at 300 devices, eight benches side by side. They are the
+first whole set at ff for this design: the CI run of 12f290d stopped before
+the ff column, and read agreements of 15.3 and 12.2% at tt and ss before the
+pump's copy node was given 50 fF.
 
 At ss the temperature-falling share leaves the ring with less current at
 105 °C while the tuning transconductance stays, so K_VCO/f in the loop's band
@@ -219,8 +223,8 @@ of the development run of 5944e73). The centring block's preset and hold
 runs add about 90 s a corner, and its 300 devices, up from 192, add to every
 whole-deck run of the loop bench. The development runs of 7222c69, eight
 benches side by side, took 932, 824 and 1449 s for the model bench at tt, ss
-and ff; at ff the offset sweep and the preset run were each repeated with
-the shunt.
+and ff (at ff the offset sweep and the preset run were each repeated with
+the shunt), and 3344, 3115 and 3854 s for the loop bench.
 
 ### Hold bench
 
