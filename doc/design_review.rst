@@ -431,10 +431,7 @@ reading worked the plan's change for temperature and range through its cases
      - The input pair and load of ``center`` are split into at least 24
        instances each.
      - Model bench ``center_offset_mv`` and its 3-sigma figure over 20
-       seeds: 19.1 and 18.6 mV at tt and ss with 48 instances a side
-       (development runs of commit 7222c69); at ff the sweep needed a 10
-       Gohm shunt for one seed, so its 24.0 mV is not a clean figure. The
-       hold bench with track high is not built yet.
+       seeds. The hold bench with track high is not built yet.
    * - TR-3
      - serious
      - Each plain sink on the bias diode's node adds drain conductance to

@@ -796,13 +796,16 @@ with its instance count, since it already runs in weak inversion. The two
 output mirrors already drop 40 mV on their source resistors, and more drop
 would cost vt's range at 0.665 V.
 
-The pair is now 48 instances a side, the two output mirrors 24 a side, and
-the inner NMOS mirror 18 a side with 800 kohm source resistors (64 mV at
-balance). A first try at 1.2 Mohm took the vc-side input into triode at ss
-and cut gm_T by a quarter, with a tail-current share of the offset that was
-not there before. The block grew from 192 to 300 devices, which the whole
-transistor deck carries. With 48 instances a side the offset sweep's
-operating point at ff failed on one seed, and the new preset run stopped at
-ff where the flag's comparators switch; both now repeat once with a 10 Gohm
-shunt, and say so. The shunt moved the offsets at ss by up to 5 mV, so the
-plain run is always tried first.
+With the pair at 48 instances a side, the two output mirrors at 24 and the
+inner NMOS mirror at 18 with 800 kohm source resistors (300 devices), the
+model bench gave 19.1 and 18.6 mV at tt and ss (development runs of commit
+7222c69); at ff one seed's sweep found no operating point without a 10 Gohm
+shunt on every node, which moved the offsets at ss by up to 5 mV. A first
+try at 1.2 Mohm took the vc-side input into triode at ss and cut gm_T by a
+quarter. The same commit added preset and hold runs of the block. Its whole
+CI run (clean clone, empty HOME) took 7164 s of the 7200 allowed and failed:
+with the planted C_T fault the preset run stopped at tt even with the shunt,
+so the model bench gave no centring bandwidth. The block, the preset and hold
+runs and the parameter sets were put back to 192 devices; the offset stays
+on the pending list. The next attempt needs an operating point at ff without
+a shunt and a preset run that survives a small C_T, within the CI time.

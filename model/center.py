@@ -20,20 +20,6 @@ PRESET_STEP = 0.02
 VT_STEP = 0.02
 FLAG_STEP = 0.01
 
-# Preset and hold runs. The sequencer holds for 2000 reference cycles before
-# the search, so the preset is judged over 20 us; the hold is judged over
-# 1 ms at 105 C, where the switches leak most, from just inside both flag
-# thresholds, the ends of vt's range in use.
-PRESET_TIME = 20e-6
-PRESET_TOLERANCE = 1e-3
-HOLD_TIME = 1e-3
-HOLD_TEMP = 105.0
-HOLD_INSIDE = 0.02                # hold runs start this far inside the flag thresholds
-# The flag's comparators switch on tens of nanoamperes as vt crosses a
-# threshold. Steps of 10 ns with trap and 100 ns with gear stopped there at
-# tt; 2 ns with gear passed.
-PRESET_MAX_STEP = 2e-9
-
 WRAPPER = """
 .subckt model_center vc vmid hold track ibias vt flag vdd vss
 Xcenter vc vmid hold track ibias vt flag vdd vss center
@@ -82,16 +68,15 @@ def divider_vmid(corner):
 
 # Measurements on swept currents
 
-def _sweep(x, y, what="sweep"):
-    """x and y as arrays, checked: a sweep of a voltage, or a record in time."""
+def _sweep(x, y):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or x.size < 3:
-        raise ValueError(f"{what} must be two equal one-dimensional arrays of three points or more")
+        raise ValueError("sweep must be two equal one-dimensional arrays of three points or more")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError(f"{what} contains NaN or infinity")
+        raise ValueError("sweep contains NaN or infinity")
     if np.any(np.diff(x) <= 0):
-        raise ValueError(f"{what} is not strictly increasing")
+        raise ValueError("sweep is not strictly increasing")
     return x, y
 
 
@@ -162,41 +147,6 @@ def flag_edges(vt, flag, vt0, vdd):
     return edges[0], edges[1]
 
 
-def settle_time(t, v, target, tolerance, until):
-    """Time from the record's start after which v stays within tolerance of target up to until."""
-    t, v = _sweep(t, v, "record")
-    if not t[0] < until <= t[-1]:
-        raise ValueError("until lies outside the record")
-    inside = t <= until
-    t, v = t[inside], v[inside]
-    outside = np.flatnonzero(np.abs(v - target) > tolerance)
-    if outside.size == 0:
-        return 0.0
-    k = int(outside[-1])
-    if k == t.size - 1:
-        raise ValueError(f"v is still {v[-1] - target:+.4g} from its target at the end")
-    # where the last excursion crosses back inside the tolerance
-    edge = target + np.sign(v[k] - target) * tolerance
-    share = (edge - v[k]) / (v[k + 1] - v[k])
-    return float(t[k] + share * (t[k + 1] - t[k]) - t[0])
-
-
-def drift(t, v, start, stop):
-    """Change of v from start to stop, linear between the record's points."""
-    t, v = _sweep(t, v, "record")
-    if not t[0] <= start < stop <= t[-1]:
-        raise ValueError("start and stop must lie in order inside the record")
-    return float(np.interp(stop, t, v) - np.interp(start, t, v))
-
-
-def largest(values):
-    """The value of largest size, with its sign."""
-    values = [float(v) for v in values]
-    if not values or not all(np.isfinite(values)):
-        raise ValueError("need one or more finite values")
-    return max(values, key=abs)
-
-
 def three_sigma(offsets):
     """Largest expected offset: the mean's size plus three sample deviations."""
     values = np.asarray(offsets, dtype=float)
@@ -207,80 +157,12 @@ def three_sigma(offsets):
 
 # Block runs
 
-OPTIONS = ".option itl2=1000"
-SHUNTED = ".option itl2=1000 rshunt=1e10"
-
-
 def _body(corner, mid):
     # At ff the sweeps of vt stopped near 0.24 V with the default 50 iterations
     # a point, where the comparators and the nanoampere bias switch over
     return (WRAPPER + FIXTURE.format(vdd="{vdd}", ibias=spice.ibias_source("ibias", corner),
                                      vmid=mid, half=corner.vdd / 2)
-            + OPTIONS + "\n")
-
-
-def _run(text, name, work, **kwargs):
-    """One block run, repeated once with a 10 Gohm shunt on every node if it stops.
-
-    With 48 input instances a side the offset sweep's operating point at ff
-    failed on one seed, and the preset run stopped where the flag switches.
-    Both solved with the shunt. It moved the offsets at ss by up to 5 mV, so it
-    is used only where the plain run stops, and the bench says so.
-    """
-    try:
-        return spice.run(text, name, work, **kwargs)
-    except spice.SimulationError as error:
-        message = str(error).lower()
-        if "timestep too small" not in message and "operating point" not in message:
-            raise
-    print(f"  {name} stopped, repeated with a 10 Gohm shunt on every node "
-          "(its figures carry the shunt)", file=sys.stderr, flush=True)
-    if OPTIONS + "\n" not in text:
-        raise spice.SimulationError(f"{name}: the deck no longer holds its options line")
-    return spice.run(text.replace(OPTIONS + "\n", SHUNTED + "\n"), f"{name}_shunt", work, **kwargs)
-
-
-def _free_body(corner, mid, vt_start, hold):
-    """The block with vt free on C_T from vt_start, hold at a fixed level and track low."""
-    body = _body(corner, mid)
-    forced = f"Vvt vt 0 {corner.vdd / 2:.6g}\n"
-    if forced not in body:
-        raise spice.SimulationError("the centring fixture no longer forces vt as expected")
-    body = body.replace(forced, "").replace("Vhold hold 0 0\n", f"Vhold hold 0 {hold:.6g}\n")
-    return body + f".ic v(vt)={vt_start:.6g}\n"
-
-
-def preset_and_hold(corner, mid, vt0, starts, paths):
-    """Preset settling from 0 V with hold high, and the hold drift from each start at 105 C.
-
-    vt starts at 0 V for the preset, beyond the lower range end, where a
-    part that lost lock may have left it.
-    """
-    work = corner.workdir
-    pre = mismatch.alter_lines(paths, SEED, corner.sigma_vt)
-    text = spice.deck(corner, "Model bench, centring preset", _free_body(corner, mid, 0.0, corner.vdd))
-    columns = _run(text, "model_center_preset", work, vectors=["v(vt)"],
-                   analysis=f"tran 10n {PRESET_TIME:.4g} 0 {PRESET_MAX_STEP:.4g}",
-                   tstop=PRESET_TIME, pre=pre + ["option method=gear"])
-    t, vt = columns["time"], columns["v(vt)"]
-    try:
-        settle = settle_time(t, vt, vt0, PRESET_TOLERANCE, PRESET_TIME)
-    except ValueError as error:
-        raise spice.SimulationError(f"centring preset: {error}") from None
-    drifts = []
-    for index, start in enumerate(starts):
-        text = spice.deck(corner, "Model bench, centring hold", _free_body(corner, mid, start, 0.0))
-        step = HOLD_TIME / 200
-        # The corner's header sets its own temperature, so the hold run sets 105 C after it
-        columns = _run(text, f"model_center_hold_{index}", work, vectors=["v(vt)"],
-                       analysis=f"tran {step:.4g} {HOLD_TIME:.4g} 0 {step:.4g}",
-                       tstop=HOLD_TIME,
-                       pre=pre + ["option method=gear", f"option temp={HOLD_TEMP:g}"])
-        try:
-            drifts.append(drift(columns["time"], columns["v(vt)"], 0.0, HOLD_TIME))
-        except ValueError as error:
-            raise spice.SimulationError(f"centring hold from {start:.3f} V: {error}") from None
-    return settle, drifts
+            + ".option itl2=1000\n")
 
 
 def _read(path):
@@ -313,7 +195,7 @@ def measure(corner):
     for name in ("center_preset", "center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)
     print("  centring block: preset, range and flag", file=sys.stderr, flush=True)
-    sweep = _run(text, "model_center", work, vectors=["v(flag)"], analysis="\n".join(lines),
+    sweep = spice.run(text, "model_center", work, vectors=["v(flag)"], analysis="\n".join(lines),
                       pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
     try:
         vt0 = zero_crossing(*_read(work / "center_preset.dat"))[0]
@@ -332,7 +214,7 @@ def measure(corner):
         lines.append(f"dc Vvc {mid - OFFSET_SPAN:.6g} {mid + OFFSET_SPAN:.6g} {OFFSET_STEP}")
         lines.append(f"wrdata center_offset_{index}.dat i(Vvt)")
     print(f"  centring block: offset over {len(names)} seeds", file=sys.stderr, flush=True)
-    _run(text, "model_center_offset", work, vectors=["i(Vvt)"], analysis="\n".join(lines))
+    spice.run(text, "model_center_offset", work, vectors=["i(Vvt)"], analysis="\n".join(lines))
     results = []
     for index, seed in enumerate(names):
         try:
@@ -341,11 +223,7 @@ def measure(corner):
             raise spice.SimulationError(f"centring block, seed {seed}: {error}") from None
     gm = results[0][1]
     offsets = [at - mid for at, _ in results]
-    print("  centring block: preset and hold", file=sys.stderr, flush=True)
-    settle, drifts = preset_and_hold(corner, mid, vt0,
-                                     (flag_low + HOLD_INSIDE, flag_high - HOLD_INSIDE), paths)
     return {"gm_s": gm, "ct_f": capacitance(corner), "vt_low_v": vt_low,
             "vt_high_v": vt_high, "vt0_v": vt0, "flag_low_v": flag_low, "flag_high_v": flag_high,
             "offset_v": offsets[0], "offset_seeds_v": offsets[1:],
-            "offset_3sigma_v": three_sigma(offsets[1:]), "vmid_divider_v": mid,
-            "preset_settle_s": settle, "hold_drift_v": largest(drifts)}
+            "offset_3sigma_v": three_sigma(offsets[1:]), "vmid_divider_v": mid}

@@ -112,11 +112,10 @@ fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
 (0.735 V, -40 °C, R -15%, C -10%). Each row names its run. "CI 12f290d" is
 the CI run of that commit (`.ci/run` on a clean clone with an empty HOME).
-"dev 5944e73", "dev 73b4c70" and "dev 7222c69" are `make bench` runs of one
-bench at one corner on those commits. The ring bench's blocks are unchanged
-since 12f290d, and the ff bench's blocks since 5944e73, because the later
-pump change touches only its switching transients and the centring block is
-not in the ff bench. The model rows
+"dev 5944e73" and "dev 73b4c70" are `make bench` runs of one bench at one
+corner on those commits. The ring bench's blocks are unchanged since
+12f290d, and the model and ff benches' blocks since 5944e73, because the
+later pump change touches only its switching transients. The model rows
 come from the loop model fitted to block runs at the corner with the loop's
 seed. The lock rows come from the loop bench's settling run, whose ring and
 dividers are behavioural and fitted at the corner, and from ten cycles of
@@ -137,29 +136,25 @@ the whole transistor loop.
 | Measured f_HF | 14.3 MHz (architecture) | 14.29 | 11.30 | 18.68 | ff, dev 5944e73 |
 | Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.4 / 28.7 | 6.6 / 24.6 | 10.9 / 30.9 | ff, dev 5944e73 |
 | The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.5 | 6.5 / 12.8 | 4.9 / 13.1 | ff, dev 5944e73 |
-| Phase margin, worst ratio | ≥ 55° | 60.8 (N 16) | 56.5 (N 16) | 61.0 (N 32) | model, dev 7222c69 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.55 (N 16) | 4.45 (N 16) | 2.31 (N 32) | model, dev 7222c69 |
-| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, dev 7222c69 |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, dev 7222c69 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 50.2 (N 28) | -58.0 (N 32) | 32.6 (N 32) | model, dev 7222c69 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.0 | model, dev 7222c69 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 2.28 | 1.46 | 3.70 | model, dev 7222c69 |
-| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 7222c69 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 19.1 | 18.6 | 24.0 (shunt) | model, dev 7222c69 |
-| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 7222c69 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | 2.76 | 0.43 | loop, settling run, dev 7222c69 |
-| Miscounted ring periods, ten transistor cycles | 0 | 0 | 0 | 0 | loop, dev 7222c69 |
-| Wrong-sign cycles after the 50 ps step | 0 | 0 | 0 | 0 | loop, dev 7222c69 |
-| Reference spur, five locked transistor cycles | ≤ -35 dBc, ≤ -45 dBc stretch | -78.4 | -73.6 | -77.3 | loop, dev 7222c69 |
-| Loop power, transistor cycles | ≤ 14 mW | 2.72 | 2.25 | 3.30 | loop, dev 7222c69 |
-| Model against transistor step response | ≤ 20% | 2.56 | 2.58 | 2.23 | loop, dev 7222c69 |
+| Phase margin, worst ratio | ≥ 55° | 60.8 (N 16) | 56.5 (N 16) | 61.0 (N 32) | model, dev 5944e73 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.56 (N 16) | 4.47 (N 16) | 2.31 (N 32) | model, dev 5944e73 |
+| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, dev 5944e73 |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, dev 5944e73 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.0 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, dev 5944e73 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.0 | model, dev 5944e73 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 2.25 | 1.47 | 3.69 | model, dev 5944e73 |
+| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 5944e73 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 28.9 | 31.2 | 27.4 | model, dev 5944e73 |
+| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 5944e73 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | see CI | 0.43 | loop, settling run, dev 73b4c70 |
 | Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 0e6cdd0 |
 
-The loop bench's rows come from development runs of commit 7222c69, with
-the centring block at 300 devices, eight benches side by side. They are the
-first whole set at ff for this design: the CI run of 12f290d stopped before
-the ff column, and read agreements of 15.3 and 12.2% at tt and ss before the
-pump's copy node was given 50 fF.
+The transistor rows of the loop bench (miscounted periods, wrong-sign
+cycles, spur, power and the model's agreement) are given by the CI run of
+the final commit. The last whole run that gave them, CI 12f290d, read 0 and
+0 miscounts and wrong-sign cycles at tt and ss, a spur of -72.1 and
+-81.7 dBc, a power of 2.72 and 2.25 mW and an agreement of 15.3 and 12.2%,
+with the ff column not finished.
 
 At ss the temperature-falling share leaves the ring with less current at
 105 °C while the tuning transconductance stays, so K_VCO/f in the loop's band
@@ -216,16 +211,6 @@ corner at tt and ss, because the whole deck now holds the centring block and
 the larger bias. The whole run stays over the 150 minutes
 of CPU it must stay under (pending list, `cpu_budget`).
 
-Since then the model bench's ramps read their temperature tables once
-rather than at every loop event, which cut the model's own computation at tt
-from 325 s to 72 s with the same figures (timed alone on the block figures
-of the development run of 5944e73). The centring block's preset and hold
-runs add about 90 s a corner, and its 300 devices, up from 192, add to every
-whole-deck run of the loop bench. The development runs of 7222c69, eight
-benches side by side, took 932, 824 and 1449 s for the model bench at tt, ss
-and ff (at ff the offset sweep and the preset run were each repeated with
-the shunt), and 3344, 3115 and 3854 s for the loop bench.
-
 ### Hold bench
 
 `make hold` runs the hold bench outside CI: pfd, cp, lpf, ldo and vco under
@@ -239,14 +224,14 @@ vl0 at 0 V. Its figures, from commit 76ad7fc, are below.
 
 ### Centring path
 
-`center` holds vc at vmid after lock. A PMOS pair, split into 48 instances a
+`center` holds vc at vmid after lock. A PMOS pair, split into 24 instances a
 side, compares vc with the filter's vmid divider, and a symmetrical load with
-1:4 output mirrors charges C_T (80 pF times cspread) at the output vt. vt
-falls while vc is above vmid, and a higher vt makes the ring faster. The two
-output mirrors are split into 24 instances a side and drop 40 mV on source
-resistors at balance; the inner NMOS mirror is split into 18 a side and drops
-64 mV. The block has 300 devices and draws about 1.7 uA from two long copies
-of ibias.
+1:4 output mirrors, each of its six devices split into 12 instances, charges
+C_T (80 pF times cspread) at the output vt. vt
+falls while vc is above vmid, and a higher vt makes the ring faster. The
+output mirrors drop 40 mV on source resistors at balance and the inner mirror
+50 mV, which halves their share of the offset. The block draws about 1.7 uA
+from two long copies of ibias.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -267,30 +252,18 @@ The model bench measures the block alone under the loop's instance path
 vc with vt forced at vt0, the range ends where the output current with 0.1 V
 of input overdrive falls to 80% of its value at vt0, and the flag edges from a
 sweep of vt. It also gives the offset over 20 named seeds as its mean's size
-plus three deviations. With hold high it runs vt from 0 V for 20 us (the
-sequencer holds for 2000 reference cycles before its search) and gives the
-time after which vt stays within 1 mV of vt0. With hold and track low it
-runs vt for 1 ms at 105 C from 20 mV inside each flag threshold and gives
-the larger drift. A block run that stops on its time step or finds no
-operating point is repeated once with a 10 Gohm shunt on every node, and
-the bench says so; the shunt moved the offsets at ss by up to 5 mV, so a
-figure from such a run is marked below. The model benches of the
-development runs of commit 7222c69 gave these figures with the loop's seed.
+plus three deviations. The model bench of the CI run of 12f290d, on the block
+trimmed to 24 instances a side, gave these figures with the loop's seed.
 
-| Corner | vt0 | Range ends | Flag edges | gm_T | 3-sigma offset over 20 seeds | Loop seed offset | Preset settles | Hold drift, 1 ms at 105 C |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.318 V | 0.097 to 0.588 V | 0.205, 0.505 V | 910 nS | 19.1 mV | 0.9 mV | 9.3 us | -1.26 mV |
-| ss | 0.303 V | 0.103 to 0.560 V | 0.195, 0.475 V | 591 nS | 18.6 mV | 0.5 mV | 12.2 us | -0.69 mV |
-| ff | 0.334 V | 0.098 to 0.585 V | 0.215, 0.525 V | 1405 nS | 24.0 mV (shunt) | 0.4 mV (shunt) | 7.0 us (shunt) | -2.24 mV |
+| Corner | vt0 | Range ends | Flag edges | gm_T | 3-sigma offset over 20 seeds | Loop seed offset |
+|---|---|---|---|---|---|---|
+| tt | 0.318 V | 0.098 to 0.586 V | 0.205, 0.505 V | 895 nS | 28.9 mV | 4.6 mV |
+| ss | 0.303 V | 0.104 to 0.558 V | 0.195, 0.475 V | 597 nS | 31.2 mV | 3.9 mV |
+| ff | 0.334 V | 0.099 to 0.585 V | 0.215, 0.525 V | 1404 nS | 27.4 mV | 6.4 mV |
 
-The offsets at tt and ss meet the architecture's 25 mV. At ff the offset
-sweep found no operating point for one seed without the shunt, so its
-24.0 mV is not a clean figure, and the item stays on the pending list
-(`center_offset`). A sensitivity run, one instance of each group moved by
-10 mV at a time, gave 21.3 mV at 3 sigma at ss on the same devices (Design
-failures, "Centring offset over its budget"). At ss the offset runs at
-105 C, so C_T's leakage there is included; at tt and ff it is the
-leakage of the corner's own temperature.
+The 3-sigma offsets are over the architecture's 25 mV (pending list,
+`center_offset`). Before the trim, at 48 instances a side, block runs on
+commit 98abbf4 gave 17.0 mV at tt and 19.5 mV at ss.
 
 ## Transistor loop bench
 
