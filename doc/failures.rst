@@ -802,8 +802,10 @@ model bench gave 19.1 and 18.6 mV at tt and ss (development runs of commit
 7222c69); at ff one seed's sweep found no operating point without a 10 Gohm
 shunt on every node, which moved the offsets at ss by up to 5 mV. A first
 try at 1.2 Mohm took the vc-side input into triode at ss and cut gm_T by a
-quarter. The same commit added preset and hold runs of the block. Its whole
-CI run (clean clone, empty HOME) took 7164 s of the 7200 allowed and failed:
+quarter. The same commit added preset and hold runs of the block. The whole
+CI run of commit fc43e66, which carried both (clean clone, empty HOME, with
+three development runs beside it for its first 35 minutes), took 7164 s of
+the 7200 allowed and failed:
 with the planted C_T fault the preset run stopped at tt even with the shunt,
 so the model bench gave no centring bandwidth. The block, the preset and hold
 runs and the parameter sets were put back to 192 devices; the offset stays

@@ -202,3 +202,14 @@ def test_gains_by_temperature_refuse_a_wrong_sign_or_short_list():
         blocks.gains_by_temperature((25.0, 105.0), runs)
     with pytest.raises(ValueError):
         blocks.gains_by_temperature((25.0,), [3e9, np.nan, 3e9, 3e9, 3e9])
+
+
+def test_temperature_interpolator_at_table_points_and_in_any_key_order():
+    table = {"105": 3.0, "-40": 1.0, "25": 2.0}
+    at = loop.temperature_interpolator({"k": table}, "k")
+    assert at(25.0) == pytest.approx(2.0)
+    assert at(105.0) == pytest.approx(3.0)
+    assert at(-7.5) == pytest.approx(1.5)
+    assert at(200.0) == pytest.approx(3.0)
+    with pytest.raises(ValueError, match="garbled"):
+        loop.temperature_interpolator({"k": {"25": "x", "105": 1.0}}, "k")
