@@ -188,28 +188,25 @@ SIGNOFF OPEN at best.
 ### CPU time
 
 Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 12f290d, with up to eight benches side by side on
-an 8-core machine. A CPU second was not a steady measure of work on this
-machine (the ten transistor cycles at tt took 684 s, 1221 s and 674 s of wall
-time for the same 49,800 points in three earlier CI runs).
+from the CI run of commit 4d449f2 (clean clone, empty HOME, 2906 s of wall
+time and 10,801 s of user CPU on an 8-core machine, benches side by side). A
+CPU second was not a steady measure of work on this machine. The same benches
+took about twice as long in the CI run of commit 12f290d (ring 829 to 930 s,
+loop 2733 to 2895 s), and the ten transistor cycles at tt took 684 s, 1221 s
+and 674 s of wall time for the same 49,800 points in three earlier CI runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 829 s | 930 s | 839 s |
-| cp | 43 s | 42 s | 40 s |
-| ff | 557 s | 511 s | 420 s |
-| model | 836 s | 788 s | 939 s |
-| loop | 2895 s | 2733 s | not finished |
-| logic (no corner) | 475 s | | |
+| ring | 406 s | 473 s | 421 s |
+| cp | 24 s | 22 s | 23 s |
+| ff | 261 s | 218 s | 274 s |
+| model | 396 s | 393 s | 484 s |
+| loop | 1835 s | 1694 s | 2085 s |
+| logic (no corner) | 333 s | | |
 
-Against the CI run of cbe13ab the ring bench moved by -4 to +15% with the
-ring's larger bias, the ff bench grew by 130 to 260 s a corner with the six
-runs of the ring's vl gain, and the model bench by 450 to 600 s a corner with
-the centring block's runs, the ring's gains at three temperatures and the
-ramps with the centring path. The loop bench grew by 9 to 10 minutes a
-corner at tt and ss, because the whole deck now holds the centring block and
-the larger bias. The whole run stays over the 150 minutes
-of CPU it must stay under (pending list, `cpu_budget`).
+The benches took 9342 s together, and the three planted faults 760 s of wall
+time after them. The whole run took 180 minutes of user CPU, over the 150
+minutes it must stay under (pending list, `cpu_budget`).
 
 ### Hold bench
 
