@@ -191,8 +191,8 @@ Each bench prints its CPU seconds, ngspice included. The figures below come
 from the CI run of commit 4d449f2 (clean clone, empty HOME, 2906 s of wall
 time and 10,801 s of user CPU on an 8-core machine, benches side by side). A
 CPU second was not a steady measure of work on this machine. The same benches
-took about twice as long in the CI run of commit 12f290d (ring 829 to 930 s,
-loop 2733 to 2895 s), and the ten transistor cycles at tt took 684 s, 1221 s
+took 1.6 to 2.0 times as long in the CI run of commit 12f290d (ring 829 to
+930 s, loop 2733 to 2895 s), and the ten transistor cycles at tt took 684 s, 1221 s
 and 674 s of wall time for the same 49,800 points in three earlier CI runs.
 
 | Bench | tt | ss | ff |
@@ -204,8 +204,8 @@ and 674 s of wall time for the same 49,800 points in three earlier CI runs.
 | loop | 1835 s | 1694 s | 2085 s |
 | logic (no corner) | 333 s | | |
 
-The benches took 9342 s together, and the three planted faults 760 s of wall
-time after them. The whole run took 180 minutes of user CPU, over the 150
+The benches took 9342 s together. The sign-off printed 760 s for the three
+planted faults, which ran after them. The whole run took 180 minutes of user CPU, over the 150
 minutes it must stay under (pending list, `cpu_budget`).
 
 ### Hold bench
