@@ -43,60 +43,95 @@ Ntail_3 ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail at tt, one of four
 Ntail_4 ts pbias vdd vdd pmos_lvt l=100n nfin=1 $ 40 nA tail at tt, one of four
 
 * input pair
-* Each side is split into 24 instances, so the pair gives about 6 mV (1 sigma) of the offset.
-Nina_1 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_2 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_3 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_4 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_5 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_6 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_7 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_8 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_9 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_10 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_11 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_12 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_13 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_14 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_15 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_16 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_17 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_18 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_19 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_20 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_21 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_22 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_23 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Nina_24 da vmid ts vdd pmos_lvt l=100n nfin=1 $ vmid input, weak inversion, one of 24
-Ninb_1 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_2 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_3 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_4 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_5 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_6 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_7 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_8 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_9 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_10 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_11 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_12 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_13 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_14 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_15 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_16 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_17 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_18 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_19 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_20 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_21 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_22 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_23 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
-Ninb_24 db vc ts vdd pmos_lvt l=100n nfin=1 $ vc input, weak inversion, one of 24
+* Each side is split into 40 instances, so the pair gives about 5 mV (1 sigma) of the offset.
+* The long devices raise the tail node, which leaves the vc side its drain voltage
+* above the inner mirror's 150 mV drop at ss.
+Nina_1 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_2 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_3 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_4 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_5 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_6 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_7 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_8 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_9 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_10 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_11 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_12 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_13 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_14 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_15 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_16 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_17 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_18 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_19 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_20 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_21 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_22 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_23 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_24 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_25 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_26 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_27 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_28 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_29 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_30 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_31 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_32 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_33 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_34 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_35 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_36 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_37 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_38 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_39 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Nina_40 da vmid ts vdd pmos_lvt l=1000n nfin=1 $ vmid input, weak inversion, one of 40
+Ninb_1 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_2 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_3 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_4 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_5 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_6 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_7 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_8 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_9 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_10 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_11 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_12 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_13 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_14 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_15 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_16 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_17 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_18 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_19 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_20 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_21 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_22 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_23 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_24 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_25 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_26 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_27 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_28 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_29 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_30 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_31 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_32 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_33 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_34 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_35 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_36 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_37 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_38 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_39 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
+Ninb_40 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 40
 
 * vmid side: load diode and output sink
 * The output devices carry 1/4 of the branch current, which sets gm_T for the
-* centring loop's bandwidth. Both output mirrors drop 40 mV on their source resistors
-* at balance, which halves their share of the offset and leaves vt its range at 0.665 V.
+* centring loop's bandwidth. This mirror drops 60 mV on its source resistors at
+* balance, which cuts its share of the offset and still leaves vt 60 mV under the
+* lower flag at ss.
 Nloada_1 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 12
 Nloada_2 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 12
 Nloada_3 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 12
@@ -121,63 +156,78 @@ Nsinka_9 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 12
 Nsinka_10 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 12
 Nsinka_11 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 12
 Nsinka_12 vo da ssa vss nmos_lvt l=1000n nfin=1 $ output sink at 1/4, one of 12
-Rsda sda vss {500k*rspread}
-Rssa ssa vss {2meg*rspread}
+Rsda sda vss {750k*rspread}
+Rssa ssa vss {3meg*rspread}
 Noffa da trkb vss vss nmos_lvt l=40n nfin=1 $ turns the sink off while not tracking, leaks 0.5% of the diode current
 
 * vc side: degenerated load mirror into the PMOS diode, and output source
-* The inner mirror drops 50 mV on its source resistors at balance, which cuts its
-* share of the offset by half and leaves the pair headroom with the whole tail on one side.
-Nloadb_1 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_2 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_3 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_4 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_5 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_6 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_7 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_8 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_9 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_10 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_11 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nloadb_12 db db sdb vss nmos_lvt l=400n nfin=1 $ load diode, one of 12
-Nmirb_1 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_2 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_3 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_4 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_5 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_6 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_7 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_8 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_9 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_10 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_11 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Nmirb_12 pg db snb vss nmos_lvt l=400n nfin=1 $ inner mirror, one of 12
-Rdb sdb vss {600k*rspread}
-Rnb snb vss {600k*rspread}
-Npdb_1 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_2 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_3 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_4 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_5 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_6 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_7 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_8 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_9 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_10 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_11 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Npdb_12 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 12
-Nsrcb_1 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_2 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_3 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_4 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_5 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_6 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_7 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_8 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_9 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_10 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_11 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
-Nsrcb_12 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 12
+* The inner mirror drops 150 mV on its source resistors at balance, which cuts its
+* share of the offset to about a quarter. Four fins a device keep db low enough
+* for the pair's drain at ss.
+Nloadb_1 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_2 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_3 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_4 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_5 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_6 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_7 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_8 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_9 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_10 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_11 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nloadb_12 db db sdb vss nmos_lvt l=400n nfin=4 $ load diode, one of 12
+Nmirb_1 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_2 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_3 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_4 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_5 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_6 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_7 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_8 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_9 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_10 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_11 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Nmirb_12 pg db snb vss nmos_lvt l=400n nfin=4 $ inner mirror, one of 12
+Rdb sdb vss {1.8meg*rspread}
+Rnb snb vss {1.8meg*rspread}
+* The PMOS mirror keeps a 40 mV drop, since the upper range end has no more
+* headroom at ff, so it takes 18 instances a side instead.
+Npdb_1 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_2 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_3 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_4 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_5 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_6 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_7 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_8 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_9 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_10 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_11 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_12 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_13 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_14 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_15 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_16 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_17 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Npdb_18 pg pg spb vdd pmos_lvt l=1000n nfin=4 $ PMOS diode, one of 18
+Nsrcb_1 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_2 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_3 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_4 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_5 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_6 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_7 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_8 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_9 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_10 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_11 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_12 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_13 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_14 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_15 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_16 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_17 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
+Nsrcb_18 vo pg ssb vdd pmos_lvt l=1000n nfin=1 $ output source at 1/4, one of 18
 Rspb vdd spb {500k*rspread}
 Rssb vdd ssb {2meg*rspread}
 

@@ -184,6 +184,8 @@ def main():
     print(f"center_flag_high_v = {centre['flag_high_v']:.4f}")
     print(f"center_offset_mv = {centre['offset_v'] * 1e3:.3f}")
     print(f"center_offset_3sigma_mv = {centre['offset_3sigma_v'] * 1e3:.3f}")
+    print(f"center_preset_us = {centre['preset_settling_s'] * 1e6:.3f}")
+    print(f"center_hold_drift_mv_per_ms = {centre['hold_drift_v_per_s']:.4f}")
     if "kvt_hz_per_v" in params:
         print(f"kvt_ghz_per_v = {params['kvt_hz_per_v'] / 1e9:.4f}")
     if deviation is not None:

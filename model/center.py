@@ -147,6 +147,47 @@ def flag_edges(vt, flag, vt0, vdd):
     return edges[0], edges[1]
 
 
+def hold_current(vt, current, vt0):
+    """Current into vt at vt0 while neither hold nor track is high, from a sweep of vt."""
+    vt, current = _sweep(vt, current)
+    if not vt[0] <= vt0 <= vt[-1]:
+        raise ValueError("vt0 lies outside the sweep")
+    return float(np.interp(vt0, vt, current))
+
+
+def preset_settling(vt, current, vt0, ct, within=1e-3):
+    """Time for the preset to bring vt from the farther end of the sweep to within of vt0.
+
+    current is the preset's current into vt (C_T dvt/dt), so it must be positive
+    below vt0 and negative above it. The run is integrated as dt = C_T dvt / i(vt).
+    """
+    vt, current = _sweep(vt, current)
+    if not vt[0] < vt0 - within and vt0 + within < vt[-1]:
+        raise ValueError("vt0 lies outside the sweep")
+    if not (np.isfinite(ct) and ct > 0 and within > 0):
+        raise ValueError("C_T and the settling band must be positive")
+    below = vt < vt0 - within
+    above = vt > vt0 + within
+    if np.any(current[below] <= 0) or np.any(current[above] >= 0):
+        raise ValueError("the preset pushes vt away from vt0")
+
+    # Integrate from the farther sweep end, exactly for a current linear between points
+    if vt0 - vt[0] >= vt[-1] - vt0:
+        stop = vt0 - within
+        points = np.append(vt[vt < stop], stop)
+    else:
+        stop = vt0 + within
+        points = np.append(vt[vt > stop][::-1], stop)
+    speed = np.abs(np.interp(points, vt, current)) / ct
+    if np.any(speed <= 0):
+        raise ValueError("the preset current vanishes before vt reaches vt0")
+    steps = np.abs(np.diff(points))
+    first, second = speed[:-1], speed[1:]
+    equal = np.isclose(first, second, rtol=1e-9, atol=0)
+    ratio = np.where(equal, 1.0, np.log(second / first) / np.where(equal, 1.0, second - first))
+    return float(np.sum(steps * np.where(equal, 1 / first, ratio)))
+
+
 def three_sigma(offsets):
     """Largest expected offset: the mean's size plus three sample deviations."""
     values = np.asarray(offsets, dtype=float)
@@ -173,6 +214,15 @@ def _read(path):
     return columns[0], columns[1]
 
 
+def _joined(work, stem):
+    """One rising sweep from the halves swept up and down from the same start."""
+    up = _read(work / f"{stem}_up.dat")
+    down = _read(work / f"{stem}_down.dat")
+    if down[0][0] != up[0][0]:
+        raise spice.SimulationError(f"{stem}: the two halves do not start at the same point")
+    return (np.concatenate((down[0][:0:-1], up[0])), np.concatenate((down[1][:0:-1], up[1])))
+
+
 def measure(corner):
     """Every figure of the centring block at the corner, with the loop's seed and 20 others."""
     mid = divider_vmid(corner)
@@ -195,35 +245,45 @@ def measure(corner):
     for name in ("center_preset", "center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)
     print("  centring block: preset, range and flag", file=sys.stderr, flush=True)
-    sweep = spice.run(text, "model_center", work, vectors=["v(flag)"], analysis="\n".join(lines),
-                      pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
+    sweep = spice.run(text, "model_center", work, vectors=["v(flag)", "i(Vvt)"],
+                      analysis="\n".join(lines), pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
+    scale, flag, held = list(sweep.values())
+    ct = capacitance(corner)
     try:
-        vt0 = zero_crossing(*_read(work / "center_preset.dat"))[0]
+        preset = _read(work / "center_preset.dat")
+        vt0 = zero_crossing(*preset)[0]
+        settling = preset_settling(*preset, vt0, ct)
         vt_low = range_end(*_read(work / "center_sink.dat"), vt0, -1)
         vt_high = range_end(*_read(work / "center_source.dat"), vt0, +1)
-        flag_low, flag_high = flag_edges(*list(sweep.values())[:2], vt0, vdd)
+        flag_low, flag_high = flag_edges(scale, flag, vt0, vdd)
+        leak = hold_current(scale, held, vt0)
     except ValueError as error:
         raise spice.SimulationError(f"centring block: {error}") from None
 
     # Offset and gm_T at vt0, the loop's seed first
     names = (SEED,) + SEEDS
-    lines = [f"alter Vtrack dc={vdd:.6g}", f"alter Vvt dc={vt0:.6g}"]
+    # Shunt every node with 1 Tohm, the size of gmin, and sweep out from vmid both
+    # ways: at ff some seeds found no operating point at vmid or 30 mV under it
+    # without either, and the shunt's 0.3 pA is far under the output's nanoamperes
+    lines = ["option rshunt=1e12", f"alter Vtrack dc={vdd:.6g}", f"alter Vvt dc={vt0:.6g}"]
     for index, seed in enumerate(names):
-        (work / f"center_offset_{index}.dat").unlink(missing_ok=True)
         lines += mismatch.alter_lines(paths, seed, corner.sigma_vt)
-        lines.append(f"dc Vvc {mid - OFFSET_SPAN:.6g} {mid + OFFSET_SPAN:.6g} {OFFSET_STEP}")
-        lines.append(f"wrdata center_offset_{index}.dat i(Vvt)")
+        for half, sign in (("up", 1), ("down", -1)):
+            (work / f"center_offset_{index}_{half}.dat").unlink(missing_ok=True)
+            lines.append(f"dc Vvc {mid:.6g} {mid + sign * OFFSET_SPAN:.6g} {sign * OFFSET_STEP}")
+            lines.append(f"wrdata center_offset_{index}_{half}.dat i(Vvt)")
     print(f"  centring block: offset over {len(names)} seeds", file=sys.stderr, flush=True)
     spice.run(text, "model_center_offset", work, vectors=["i(Vvt)"], analysis="\n".join(lines))
     results = []
     for index, seed in enumerate(names):
         try:
-            results.append(zero_crossing(*_read(work / f"center_offset_{index}.dat")))
+            results.append(zero_crossing(*_joined(work, f"center_offset_{index}")))
         except ValueError as error:
             raise spice.SimulationError(f"centring block, seed {seed}: {error}") from None
     gm = results[0][1]
     offsets = [at - mid for at, _ in results]
-    return {"gm_s": gm, "ct_f": capacitance(corner), "vt_low_v": vt_low,
+    return {"gm_s": gm, "ct_f": ct, "vt_low_v": vt_low, "preset_settling_s": settling,
+            "hold_drift_v_per_s": leak / ct,
             "vt_high_v": vt_high, "vt0_v": vt0, "flag_low_v": flag_low, "flag_high_v": flag_high,
             "offset_v": offsets[0], "offset_seeds_v": offsets[1:],
             "offset_3sigma_v": three_sigma(offsets[1:]), "vmid_divider_v": mid}

@@ -167,3 +167,94 @@ def test_divider_vmid_from_the_filter(tmp_path):
     corner = netlist(tmp_path, ".subckt lpf vmid vdd vss\nRmidtop vdd vmid {37.5k*rspread}\n"
                                "Rmid vmid vss {32.5k*rspread}\n.ends lpf\n")
     assert center.divider_vmid(corner) == pytest.approx(0.665 * 32.5 / 70)
+
+
+# Hold drift and preset settling
+
+def preset_current(vt, vt0=0.325, conductance=40e-6):
+    """Current into vt of a linear preset, g (vt0 - vt)."""
+    return conductance * (vt0 - vt)
+
+
+def test_preset_settling_of_a_linear_preset():
+    print("settling of a known linear preset")
+    vt = np.arange(0.14, 0.5601, 0.02)
+    ct, vt0 = 80e-12, 0.325
+    expected = ct / 40e-6 * np.log((0.56 - vt0) / 1e-3)
+    assert center.preset_settling(vt, preset_current(vt), vt0, ct) == pytest.approx(expected, rel=0.01)
+
+
+def test_preset_settling_sees_a_factor_of_two():
+    vt = np.arange(0.14, 0.5601, 0.02)
+    fast = center.preset_settling(vt, preset_current(vt, conductance=80e-6), 0.325, 80e-12)
+    slow = center.preset_settling(vt, preset_current(vt), 0.325, 80e-12)
+    assert slow / fast == pytest.approx(2, rel=0.01)
+
+
+def test_preset_settling_starts_from_the_farther_end():
+    vt = np.arange(0.14, 0.5601, 0.02)
+    low = center.preset_settling(vt, preset_current(vt, vt0=0.45), 0.45, 80e-12)
+    high = center.preset_settling(vt, preset_current(vt, vt0=0.25), 0.25, 80e-12)
+    assert low == pytest.approx(2e-6 * np.log(0.31 / 1e-3), rel=0.01)
+    assert high == pytest.approx(2e-6 * np.log(0.31 / 1e-3), rel=0.01)
+
+
+def test_preset_that_pushes_vt_away_fails():
+    vt = np.arange(0.14, 0.5601, 0.02)
+    with pytest.raises(ValueError, match="away"):
+        center.preset_settling(vt, -preset_current(vt), 0.325, 80e-12)
+
+
+@pytest.mark.parametrize("vt0, ct", [(0.6, 80e-12), (0.325, 0.0), (0.325, np.nan)])
+def test_preset_settling_refuses_bad_arguments(vt0, ct):
+    vt = np.arange(0.14, 0.5601, 0.02)
+    with pytest.raises(ValueError):
+        center.preset_settling(vt, preset_current(vt), vt0, ct)
+
+
+def test_hold_current_at_vt0():
+    vt = np.linspace(0, 0.7, 71)
+    leak = 2e-12 + 10e-12 * vt
+    assert center.hold_current(vt, leak, 0.325) == pytest.approx(5.25e-12)
+    assert center.hold_current(vt, -leak, 0.325) == pytest.approx(-5.25e-12)
+
+
+@pytest.mark.parametrize("vt, current", [
+    (np.linspace(0, 0.3, 31), np.zeros(31)),
+    (np.linspace(0, 0.7, 71), np.full(71, np.nan)),
+    (np.linspace(0.7, 0, 71), np.zeros(71)),
+])
+def test_hold_current_refuses_garbled_sweeps(vt, current):
+    with pytest.raises(ValueError):
+        center.hold_current(vt, current, 0.325)
+
+
+# Offset sweeps in two halves
+
+def write_half(path, vc, current):
+    rows = "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(vc, current))
+    path.write_text(f"v-sweep i(vvt)\n{rows}\n")
+
+
+def test_halves_join_into_one_rising_sweep(tmp_path):
+    up = np.array([0.325, 0.335, 0.345])
+    down = np.array([0.325, 0.315, 0.305])
+    write_half(tmp_path / "s_up.dat", up, transconductor(up))
+    write_half(tmp_path / "s_down.dat", down, transconductor(down))
+    vc, current = center._joined(tmp_path, "s")
+    assert list(vc) == pytest.approx([0.305, 0.315, 0.325, 0.335, 0.345])
+    at, _ = center.zero_crossing(vc, current)
+    assert at - 0.325 == pytest.approx(0.004, abs=5e-4)
+
+
+def test_halves_from_different_starts_fail(tmp_path):
+    write_half(tmp_path / "s_up.dat", [0.325, 0.335, 0.345], [1e-9, 0, -1e-9])
+    write_half(tmp_path / "s_down.dat", [0.33, 0.315, 0.305], [1e-9, 2e-9, 3e-9])
+    with pytest.raises(spice.SimulationError, match="same point"):
+        center._joined(tmp_path, "s")
+
+
+def test_missing_half_fails(tmp_path):
+    write_half(tmp_path / "s_up.dat", [0.325, 0.335, 0.345], [1e-9, 0, -1e-9])
+    with pytest.raises(spice.SimulationError, match="no data"):
+        center._joined(tmp_path, "s")
