@@ -431,7 +431,8 @@ reading worked the plan's change for temperature and range through its cases
      - The input pair and load of ``center`` are split into at least 24
        instances each.
      - Model bench ``center_offset_mv`` and its 3-sigma figure over 20
-       seeds. The hold bench with track high is not built yet.
+       seeds. With vt forced, the sweep reads the net current into vt, so
+       the figure at ss includes the leakage onto C_T at 105 C.
    * - TR-3
      - serious
      - Each plain sink on the bias diode's node adds drain conductance to

@@ -811,3 +811,28 @@ so the model bench gave no centring bandwidth. The block, the preset and hold
 runs and the parameter sets were put back to 192 devices; the offset stays
 on the pending list. The next attempt needs an operating point at ff without
 a shunt and a preset run that survives a small C_T, within the CI time.
+
+The third attempt works on the pair's headroom instead of the device count
+alone. Operating points of the block showed the vc-side pair's drain 0.16 V
+under its source at ss, which is why the larger inner degeneration had put
+it in triode. The pair's devices were lengthened from 100 nm to 1 um, which
+raises the tail node by about 40 mV, and the inner mirror was given four fins
+a device, which lowers its diode by about 40 mV more. The inner mirror then
+takes 150 mV of degeneration and the vmid-side mirror 60 mV, and the pair was
+split into 40 instances a side and the PMOS mirror into 18, whose 40 mV drop
+could not grow because the upper range end has only 12 mV to spare at ff
+(236 devices). The sensitivity run at tt then gives 7.3 mV (1 sigma): 5.2 mV
+from the pair, 3.3 mV from the vmid-side mirror, 3.5 mV from the PMOS mirror
+and 1.6 mV from the inner mirror. Over the 20 seeds the block's own runs gave
+22.4, 22.8 and 22.3 mV at 3 sigma (tt, ss, ff, development runs of commit
+47a3823), with gm_T at 781, 517 and 1210 nS and the lower range end at 0.130
+to 0.135 V, 62 mV or more under the lower flag.
+
+At ff some seeds found no operating point at vc = vmid or 30 mV under it,
+though the same point converged from a neighbouring vc and with a 1 Tohm
+shunt on every node. The offset runs now sweep vc out from vmid both ways and
+carry that shunt, the size of gmin, whose 0.3 pA is far under the output's
+nanoamperes. With both, the old block's figures at ss and ff were unchanged
+to the printed digit (31.2 and 27.4 mV). The preset and hold figures now come
+from the DC sweeps that the block's run already makes, so no transient run
+of the block is left to stop on a small C_T.

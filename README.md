@@ -112,10 +112,11 @@ fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
 (0.735 V, -40 °C, R -15%, C -10%). Each row names its run. "CI 12f290d" is
 the CI run of that commit (`.ci/run` on a clean clone with an empty HOME).
-"dev 5944e73" and "dev 73b4c70" are `make bench` runs of one bench at one
-corner on those commits. The ring bench's blocks are unchanged since
-12f290d, and the model and ff benches' blocks since 5944e73, because the
-later pump change touches only its switching transients. The model rows
+"dev 5944e73", "dev 73b4c70" and "dev 47a3823" are `make bench` runs of one
+bench at one corner on those commits. The ring bench's blocks are unchanged
+since 12f290d, and the ff bench's blocks since 5944e73, because the later
+pump change touches only its switching transients and the ff bench has no
+`center`. The model rows
 come from the loop model fitted to block runs at the corner with the loop's
 seed. The lock rows come from the loop bench's settling run, whose ring and
 dividers are behavioural and fitted at the corner, and from ten cycles of
@@ -136,16 +137,16 @@ the whole transistor loop.
 | Measured f_HF | 14.3 MHz (architecture) | 14.29 | 11.30 | 18.68 | ff, dev 5944e73 |
 | Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.4 / 28.7 | 6.6 / 24.6 | 10.9 / 30.9 | ff, dev 5944e73 |
 | The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.5 | 6.5 / 12.8 | 4.9 / 13.1 | ff, dev 5944e73 |
-| Phase margin, worst ratio | ≥ 55° | 60.8 (N 16) | 56.5 (N 16) | 61.0 (N 32) | model, dev 5944e73 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.56 (N 16) | 4.47 (N 16) | 2.31 (N 32) | model, dev 5944e73 |
-| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, dev 5944e73 |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, dev 5944e73 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.0 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, dev 5944e73 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.0 | model, dev 5944e73 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 2.25 | 1.47 | 3.69 | model, dev 5944e73 |
-| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 5944e73 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 28.9 | 31.2 | 27.4 | model, dev 5944e73 |
-| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 5944e73 |
+| Phase margin, worst ratio | ≥ 55° | 60.9 (N 16) | 56.5 (N 16) | 61.1 (N 32) | model, dev 47a3823 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.55 (N 16) | 4.45 (N 16) | 2.31 (N 32) | model, dev 47a3823 |
+| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, dev 47a3823 |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, dev 47a3823 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.5 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, dev 47a3823 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.1 | model, dev 47a3823 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 1.96 | 1.28 | 3.18 | model, dev 47a3823 |
+| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 47a3823 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, dev 47a3823 |
+| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 47a3823 |
 | Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | see CI | 0.43 | loop, settling run, dev 73b4c70 |
 | Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 0e6cdd0 |
 
@@ -221,14 +222,16 @@ vl0 at 0 V. Its figures, from commit 76ad7fc, are below.
 
 ### Centring path
 
-`center` holds vc at vmid after lock. A PMOS pair, split into 24 instances a
+`center` holds vc at vmid after lock. A PMOS pair, split into 40 instances a
 side, compares vc with the filter's vmid divider, and a symmetrical load with
-1:4 output mirrors, each of its six devices split into 12 instances, charges
-C_T (80 pF times cspread) at the output vt. vt
-falls while vc is above vmid, and a higher vt makes the ring faster. The
-output mirrors drop 40 mV on source resistors at balance and the inner mirror
-50 mV, which halves their share of the offset. The block draws about 1.7 uA
-from two long copies of ibias.
+1:4 output mirrors charges C_T (80 pF times cspread) at the output vt. vt
+falls while vc is above vmid, and a higher vt makes the ring faster. Each
+mirror device is split into 12 instances, or 18 in the PMOS mirror. The
+mirrors drop 60 mV (vmid side), 150 mV (inner) and 40 mV (PMOS) on source
+resistors at balance, which cuts their share of the offset. The pair's
+devices are 1 um long, which lifts the tail node and leaves the vc side its
+drain voltage above the inner mirror's drop at ss. The block draws about
+1.7 uA from two long copies of ibias.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -249,18 +252,30 @@ The model bench measures the block alone under the loop's instance path
 vc with vt forced at vt0, the range ends where the output current with 0.1 V
 of input overdrive falls to 80% of its value at vt0, and the flag edges from a
 sweep of vt. It also gives the offset over 20 named seeds as its mean's size
-plus three deviations. The model bench of the CI run of 12f290d, on the block
-trimmed to 24 instances a side, gave these figures with the loop's seed.
+plus three deviations. Since vt is forced, each sweep reads the net current
+into vt, so the figure at ss includes the leakage onto C_T at 105 °C. The
+offset sweeps start at vmid and carry a 1 Tohm shunt on every node, without
+which some seeds found no operating point at ff (Design failures, "Centring
+offset over its budget"). The model bench runs of commit 47a3823 gave these
+figures with the loop's seed.
 
 | Corner | vt0 | Range ends | Flag edges | gm_T | 3-sigma offset over 20 seeds | Loop seed offset |
 |---|---|---|---|---|---|---|
-| tt | 0.318 V | 0.098 to 0.586 V | 0.205, 0.505 V | 895 nS | 28.9 mV | 4.6 mV |
-| ss | 0.303 V | 0.104 to 0.558 V | 0.195, 0.475 V | 597 nS | 31.2 mV | 3.9 mV |
-| ff | 0.334 V | 0.099 to 0.585 V | 0.215, 0.525 V | 1404 nS | 27.4 mV | 6.4 mV |
+| tt | 0.318 V | 0.130 to 0.592 V | 0.205, 0.505 V | 781 nS | 22.4 mV | 3.1 mV |
+| ss | 0.303 V | 0.134 to 0.557 V | 0.195, 0.475 V | 517 nS | 22.8 mV | 2.9 mV |
+| ff | 0.334 V | 0.135 to 0.588 V | 0.215, 0.525 V | 1210 nS | 22.3 mV | 4.2 mV |
 
-The 3-sigma offsets are over the architecture's 25 mV (pending list,
-`center_offset`). Before the trim, at 48 instances a side, block runs on
-commit 98abbf4 gave 17.0 mV at tt and 19.5 mV at ss.
+The same runs give the preset's settling and the drift of vt while it is
+held. The settling time is integrated from the preset's current against vt,
+from the farther end of a sweep over 0.2 to 0.8 of the supply to within
+1 mV of vt0. The drift is the net current into vt at vt0 with hold and track
+low, over C_T. The settling is well inside the sequencer's 20 us wait.
+
+| Corner | Preset settling | Hold drift |
+|---|---|---|
+| tt | 10.1 us | -0.22 mV/ms |
+| ss | 12.7 us | -0.12 mV/ms |
+| ff | 7.5 us | -0.39 mV/ms |
 
 ## Transistor loop bench
 
