@@ -148,7 +148,7 @@ the whole transistor loop.
 | Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, dev 47a3823 |
 | Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 47a3823 |
 | Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | see CI | 0.43 | loop, settling run, dev 73b4c70 |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 0e6cdd0 |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 235ef41 |
 
 The transistor rows of the loop bench (miscounted periods, wrong-sign
 cycles, spur, power and the model's agreement) are given by the CI run of
@@ -377,9 +377,10 @@ the bench refuse a set with a missing or garbled figure, a centring path whose
 flags do not lie between the ends of vt's range and vt0, and an include that
 does not match the sets.
 
-The committed sets come from model-bench runs on commit 510cd5f at tt and ff
-and on commit eeecb53 at ss, with the centring block measured, as each
-`source` says.
+The committed sets come from model-bench runs on commit 47a3823 at tt, ss and
+ff, with the centring block measured, as each `source` says. On them the
+logic bench gave 0 failures over 29 cases in both simulators on all three sets
+and no unknowns after reset (development run of 235ef41, 283 s of CPU).
 
 The ring model scales every band by the reference band's measured frequency at
 the die temperature (`ring_temp_hz`, linear between −40, 25 and 105 °C) over
