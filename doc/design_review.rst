@@ -428,8 +428,11 @@ reading worked the plan's change for temperature and range through its cases
      - ``center``'s own offset sets where vc locks. Six instances a side
        would leave 16 mV (1 sigma) and park vc at the window's floor at ss
        at 3 sigma.
-     - The input pair and load of ``center`` are split into at least 24
-       instances each.
+     - The input pair of ``center`` is split into 40 instances a side and
+       each load mirror into 12 or 18, with 60 and 150 mV of source
+       degeneration in the NMOS mirrors. Over 20 seeds the offset is 22.4,
+       22.8 and 22.3 mV at 3 sigma (tt, ss, ff; model bench, development
+       runs of commit 47a3823), inside the architecture's 25 mV.
      - Model bench ``center_offset_mv`` and its 3-sigma figure over 20
        seeds. With vt forced, the sweep reads the net current into vt, so
        the figure at ss includes the leakage onto C_T at 105 C.
