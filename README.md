@@ -110,52 +110,47 @@ stops in the lost state.
 The figures are on the schematic netlists of `blocks/`, with each bench's
 fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
-(0.735 V, -40 °C, R -15%, C -10%). Each row names its run. "CI 12f290d" is
-the CI run of that commit (`.ci/run` on a clean clone with an empty HOME).
-"dev 5944e73", "dev 73b4c70" and "dev 47a3823" are `make bench` runs of one
-bench at one corner on those commits. The ring bench's blocks are unchanged
-since 12f290d, and the ff bench's blocks since 5944e73, because the later
-pump change touches only its switching transients and the ff bench has no
-`center`. The model rows
-come from the loop model fitted to block runs at the corner with the loop's
-seed. The lock rows come from the loop bench's settling run, whose ring and
-dividers are behavioural and fitted at the corner, and from ten cycles of
-the whole transistor loop.
+(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 21939e8", the CI
+run of that commit (`.ci/run` on a clean clone with an empty HOME). The model
+rows come from the loop model fitted to block runs at the corner with the
+loop's seed. The lock rows come from the loop bench's settling run, whose
+ring and dividers are behavioural and fitted at the corner, and from ten
+cycles of the whole transistor loop.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.190 | 0.883 | 1.543 | ring, CI 12f290d |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.571 | 3.707 | 5.438 | ring, CI 12f290d |
-| Smallest band overlap | ≥ 5% | 8.90 | 11.57 | 7.96 | ring, CI 12f290d |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 12f290d |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.68 | 3.93 | 3.35 | ring, CI 12f290d |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 0.99 | 1.17 | 0.86 | ring, CI 12f290d |
-| Pump up/down mismatch over the window, bench seed | ≤ 5% | 0.94 | 2.85 | 0.61 | cp, dev 73b4c70 |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 29.42 | 25.66 | 19.84 | ff, dev 5944e73 |
-| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 701.1 | 530.7 | 917.6 | ff, dev 5944e73 |
-| Regulator loop margin | ≥ 60° (architecture) | 94.0 | 92.2 | 95.7 | ff, dev 5944e73 |
-| Measured f_HF | 14.3 MHz (architecture) | 14.29 | 11.30 | 18.68 | ff, dev 5944e73 |
-| Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.4 / 28.7 | 6.6 / 24.6 | 10.9 / 30.9 | ff, dev 5944e73 |
-| The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.5 | 6.5 / 12.8 | 4.9 / 13.1 | ff, dev 5944e73 |
-| Phase margin, worst ratio | ≥ 55° | 60.9 (N 16) | 56.5 (N 16) | 61.1 (N 32) | model, dev 47a3823 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.55 (N 16) | 4.45 (N 16) | 2.31 (N 32) | model, dev 47a3823 |
-| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, dev 47a3823 |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, dev 47a3823 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.5 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, dev 47a3823 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.1 | model, dev 47a3823 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 1.96 | 1.28 | 3.18 | model, dev 47a3823 |
-| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, dev 47a3823 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, dev 47a3823 |
-| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, dev 47a3823 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | see CI | 0.43 | loop, settling run, dev 73b4c70 |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, dev 235ef41 |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.190 | 0.883 | 1.543 | ring, CI 21939e8 |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.571 | 3.707 | 5.438 | ring, CI 21939e8 |
+| Smallest band overlap | ≥ 5% | 8.90 | 11.57 | 7.96 | ring, CI 21939e8 |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 21939e8 |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.68 | 3.93 | 3.35 | ring, CI 21939e8 |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 0.99 | 1.17 | 0.86 | ring, CI 21939e8 |
+| Pump up/down mismatch over the window, bench seed | ≤ 5% | 0.94 | 2.85 | 0.61 | cp, CI 21939e8 |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 29.42 | 25.66 | 19.84 | ff, CI 21939e8 |
+| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 701.1 | 530.7 | 917.6 | ff, CI 21939e8 |
+| Regulator loop margin | ≥ 60° (architecture) | 94.0 | 92.2 | 95.7 | ff, CI 21939e8 |
+| Measured f_HF | 14.3 MHz (architecture) | 14.29 | 11.30 | 18.68 | ff, CI 21939e8 |
+| Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.4 / 28.7 | 6.6 / 24.6 | 10.9 / 30.9 | ff, CI 21939e8 |
+| The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.5 | 6.5 / 12.8 | 4.9 / 13.1 | ff, CI 21939e8 |
+| Phase margin, worst ratio | ≥ 55° | 60.9 (N 16) | 56.5 (N 16) | 61.1 (N 32) | model, CI 21939e8 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.55 (N 16) | 4.45 (N 16) | 2.31 (N 32) | model, CI 21939e8 |
+| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, CI 21939e8 |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, CI 21939e8 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.5 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, CI 21939e8 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.1 | model, CI 21939e8 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 1.96 | 1.28 | 3.18 | model, CI 21939e8 |
+| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, CI 21939e8 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 21939e8 |
+| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, CI 21939e8 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | 2.76 | 0.43 | loop, settling run, CI 21939e8 |
+| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 21939e8 |
+| First reference spur, N = 32 | ≤ -35 dBc at ss | -78.4 | -71.0 | -73.0 | loop, CI 21939e8 |
+| Total power | ≤ 14 mW at tt | 2.72 | 2.25 | 3.30 | loop, CI 21939e8 |
+| Model against transistors after a 50 ps step | ≤ 20% | 2.77 | 2.82 | 2.27 | loop, CI 21939e8 |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 21939e8 |
 
-The transistor rows of the loop bench (miscounted periods, wrong-sign
-cycles, spur, power and the model's agreement) are given by the CI run of
-the final commit. The last whole run that gave them, CI 12f290d, read 0 and
-0 miscounts and wrong-sign cycles at tt and ss, a spur of -72.1 and
--81.7 dBc, a power of 2.72 and 2.25 mW and an agreement of 15.3 and 12.2%,
-with the ff column not finished.
+At ff the ten transistor cycles stayed within 5 ps of the settled error in
+this run, so the spur is given at every corner.
 
 At ss the temperature-falling share leaves the ring with less current at
 105 °C while the tuning transconductance stays, so K_VCO/f in the loop's band
@@ -189,8 +184,8 @@ SIGNOFF OPEN at best.
 ### CPU time
 
 Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 4d449f2 (clean clone, empty HOME, 2906 s of wall
-time and 10,801 s of user CPU on an 8-core machine, benches side by side). A
+from the CI run of commit 21939e8 (clean clone, empty HOME, 3156 s of wall
+time and 11,286 s of user CPU on an 8-core machine, benches side by side). A
 CPU second was not a steady measure of work on this machine. The same benches
 took 1.6 to 2.0 times as long in the CI run of commit 12f290d (ring 829 to
 930 s, loop 2733 to 2895 s), and the ten transistor cycles at tt took 684 s, 1221 s
@@ -198,16 +193,19 @@ and 674 s of wall time for the same 49,800 points in three earlier CI runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 406 s | 473 s | 421 s |
-| cp | 24 s | 22 s | 23 s |
-| ff | 261 s | 218 s | 274 s |
-| model | 396 s | 393 s | 484 s |
-| loop | 1835 s | 1694 s | 2085 s |
-| logic (no corner) | 333 s | | |
+| ring | 427 s | 476 s | 431 s |
+| cp | 28 s | 28 s | 31 s |
+| ff | 279 s | 243 s | 249 s |
+| model | 479 s | 417 s | 605 s |
+| loop | 1772 s | 1619 s | 2043 s |
+| logic (no corner) | 263 s | | |
 
-The benches took 9342 s together. The sign-off printed 760 s for the three
-planted faults, which ran after them. The whole run took 180 minutes of user CPU, over the 150
-minutes it must stay under (pending list, `cpu_budget`).
+The benches took 9390 s together. The sign-off printed 1051 s for the three
+planted faults, which ran after them. The whole run took 188 minutes of user
+CPU, over the 150 minutes it must stay under (pending list, `cpu_budget`).
+Against the CI run of commit 4d449f2 the model bench grew by 24 to 121 s a
+corner, most at ff, because the centring block has 236 devices instead
+of 192 and each seed's offset is now swept in two halves from vmid.
 
 ### Hold bench
 
