@@ -156,7 +156,7 @@ def hold_current(vt, current, vt0):
 
 
 def preset_settling(vt, current, vt0, ct, within=1e-3):
-    """Time for the preset to bring vt from the farther end of the sweep to within of vt0.
+    """Time for the preset to bring vt from the farther end of the sweep to within 1 mV of vt0.
 
     current is the preset's current into vt (C_T dvt/dt), so it must be positive
     below vt0 and negative above it. The run is integrated as dt = C_T dvt / i(vt).
