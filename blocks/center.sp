@@ -130,8 +130,8 @@ Ninb_40 db vc ts vdd pmos_lvt l=1000n nfin=1 $ vc input, weak inversion, one of 
 * vmid side: load diode and output sink
 * The output devices carry 1/4 of the branch current, which sets gm_T for the
 * centring loop's bandwidth. This mirror drops 60 mV on its source resistors at
-* balance, which cuts its share of the offset and still leaves vt 60 mV under the
-* lower flag at ss.
+* balance, which cuts its share of the offset and still leaves the range end
+* 60 mV under the lower flag at ss.
 Nloada_1 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 12
 Nloada_2 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 12
 Nloada_3 da da sda vss nmos_lvt l=1000n nfin=4 $ load diode, one of 12

@@ -813,15 +813,17 @@ on the pending list. The next attempt needs an operating point at ff without
 a shunt and a preset run that survives a small C_T, within the CI time.
 
 The third attempt works on the pair's headroom instead of the device count
-alone. Operating points of the block showed the vc-side pair's drain 0.16 V
+alone. Operating points of the block (a development script outside the
+project, under the model bench's fixture) showed the vc-side pair's drain 0.16 V
 under its source at ss, which is why the larger inner degeneration had put
 it in triode. The pair's devices were lengthened from 100 nm to 1 um, which
-raises the tail node by about 40 mV, and the inner mirror was given four fins
+raises the tail node by 40 to 66 mV, and the inner mirror was given four fins
 a device, which lowers its diode by about 40 mV more. The inner mirror then
 takes 150 mV of degeneration and the vmid-side mirror 60 mV, and the pair was
 split into 40 instances a side and the PMOS mirror into 18, whose 40 mV drop
-could not grow because the upper range end has only 12 mV to spare at ff
-(236 devices). The sensitivity run at tt then gives 7.3 mV (1 sigma): 5.2 mV
+could not grow because the upper range end lies only 62 mV above the upper
+flag at ff, 12 mV beyond the 50 mV it must keep (236 devices). The same
+sensitivity run as before, from that development script, at tt then gives 7.3 mV (1 sigma): 5.2 mV
 from the pair, 3.3 mV from the vmid-side mirror, 3.5 mV from the PMOS mirror
 and 1.6 mV from the inner mirror. Over the 20 seeds the block's own runs gave
 22.4, 22.8 and 22.3 mV at 3 sigma (tt, ss, ff, development runs of commit
@@ -832,7 +834,9 @@ At ff some seeds found no operating point at vc = vmid or 30 mV under it,
 though the same point converged from a neighbouring vc and with a 1 Tohm
 shunt on every node. The offset runs now sweep vc out from vmid both ways and
 carry that shunt, the size of gmin, whose 0.3 pA is far under the output's
-nanoamperes. With both, the old block's figures at ss and ff were unchanged
-to the printed digit (31.2 and 27.4 mV). The preset and hold figures now come
+nanoamperes. On the old block the two-way sweep alone left the figure at ss
+unchanged to the printed digit (31.2 mV), and the sweep with the shunt did so
+at ff (27.4 mV). On the new block the two-way sweep with the shunt moved the
+to 22.4 mV and left ss at 22.8 mV. The preset and hold figures now come
 from the DC sweeps that the block's run already makes, so no transient run
 of the block is left to stop on a small C_T.
