@@ -837,6 +837,6 @@ carry that shunt, the size of gmin, whose 0.3 pA is far under the output's
 nanoamperes. On the old block the two-way sweep alone left the figure at ss
 unchanged to the printed digit (31.2 mV), and the sweep with the shunt did so
 at ff (27.4 mV). On the new block the two-way sweep with the shunt moved the
-to 22.4 mV and left ss at 22.8 mV. The preset and hold figures now come
+figure at tt from 22.3 to 22.4 mV and left ss at 22.8 mV. The preset and hold figures now come
 from the DC sweeps that the block's run already makes, so no transient run
 of the block is left to stop on a small C_T.
