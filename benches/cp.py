@@ -68,7 +68,10 @@ def pwl(knots):
 # The loop's instance path, so that a seed draws the loop's own offsets
 NESTED = """
 .subckt cp_in_pll up upb dn dnb ibias vc vdd vss
-Xcp up upb dn dnb ibias vc vdd vss cp
+Xbias vt ibias isum icp vdd vss bias
+Vvt vt vss {vdd*0.325/0.70}
+Visum isum vss 0.15
+Xcp up upb dn dnb ibias icp vc vdd vss cp
 .ends cp_in_pll
 Xpll up upb dn dnb ibias vc vdd 0 cp_in_pll"""
 
@@ -79,7 +82,8 @@ def body(corner, nested=False):
     drivers = "".join(f"V{name} {name}_src 0 pwl({pwl(pulses(corner, at, invert))})\n"
                       f"R{name} {name}_src {name} 100\n"
                       for name, (at, invert) in inputs.items())
-    pump = NESTED if nested else "Xcp up upb dn dnb ibias vc vdd 0 cp"
+    pump = NESTED if nested else ("Xbias vt ibias isum icp vdd 0 bias\nVvt vt 0 {vdd*0.325/0.70}\n"
+                                   "Visum isum 0 0.15\nXcp up upb dn dnb ibias icp vc vdd 0 cp")
     return FIXTURE.format(ibias=spice.ibias_source("ibias", corner),
                           drivers=drivers, vc=pwl(staircase()), pump=pump)
 

@@ -153,7 +153,9 @@ Rinj inj vc {INJECT_OHMS:.6g}
 Xldo ffx vl0 ff_en vlr ibias en vdd 0 ldo
 Vmeter vlr vl 0
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
-Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xbias vt ibias isum icp vdd 0 bias
+Vicp icp 0 0.45
+Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Vvt vt 0 {vt:.6g}
 
 * next stages

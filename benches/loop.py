@@ -146,8 +146,9 @@ def open_top(top, dividers=False, vmid_only=False, gate_only=False):
     if vmid_only:
         lines = [top.line("xlpf"), "Rvl0_tie vl0 vss 1meg", "Rffx_tie ffx vl0 1meg"]
         return top.text(lines + ["Rfb_tie fbclk vss 1meg", "Rclk_tie clkout vss 1meg"])
-    lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xvco"),
-             "Iffx_inject vss ffx {ffx_inject}", f"Vvt_preset vt vss {{vdd*{spice.VT_SHARE:.6g}}}"]
+    lines = [top.line("xldo", vl="vl_reg"), "Vring_meter vl_reg vl 0", top.line("xbias"), top.line("xvco"),
+             "Iffx_inject vss ffx {ffx_inject}", f"Vvt_preset vt vss {{vdd*{spice.VT_SHARE:.6g}}}",
+             "Vicp_tie icp vss 0.45"]
     if gate_only:
         lines += filter_passives(("rhf",))
     else:
@@ -180,8 +181,9 @@ def filter_passives(names=("r1", "c1", "c2", "chf", "rhf")):
 
 def fitted_top(top):
     """Transistor phase detector, pump, filter and regulator around the fitted ring."""
-    lines = [top.line(name) for name in ("xldo", "xlpf", "xpfd", "xcp")]
-    lines += [fitted_ring_line(), "Rclk_tie clkout vss 1meg"]
+    lines = [top.line(name) for name in ("xldo", "xlpf", "xpfd", "xcp", "xbias")]
+    lines += [fitted_ring_line(), "Rclk_tie clkout vss 1meg", "Visum_tie isum vss 0.15",
+              f"Vvt_preset vt vss {{vdd*{spice.VT_SHARE:.6g}}}"]
     return top.text(lines)
 
 
@@ -373,7 +375,7 @@ class Loop:
 
     def ring_nets(self):
         nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.ring", "xpll.ck", "clkout", "tree"]
-        for name, cell in (("xldo", "ldo"), ("xvco", "vco"), ("xobuf", "obuf")):
+        for name, cell in (("xldo", "ldo"), ("xbias", "bias"), ("xvco", "vco"), ("xobuf", "obuf")):
             nets += mismatch.internal_nodes(self.cells, cell, f"xpll.{name}")
         return nets
 

@@ -103,7 +103,9 @@ Vvt vt 0 {vt}
 {bands}
 
 * ring and its loads
-Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xbias vt ibias isum icp vdd 0 bias
+Vicp icp 0 0.45
+Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Cload_ring ring 0 2f
 {divider}
 {kick}

@@ -1,6 +1,6 @@
 * Charge pump
 
-.subckt cp up upb dn dnb ibias vc vdd vss
+.subckt cp up upb dn dnb ibias icp vc vdd vss
 
 * The sink copies the source. Between pulses the source's current runs into the sink
 * through vd, whose mirror is diode-connected onto its gate gn, which holds through
@@ -13,35 +13,27 @@ Nncas_bias vcp ibias vss vss nmos_lvt l=60n nfin=1 $ 10 uA, ibias mirror 1:1
 Npcas_bias vcp vcp vdd vdd pmos_lvt l=60n nfin=1 $ dense diode sets the P cascode gate
 
 * P reference
-* The ibias pin loses about 5% to its leak, and the reference width restores 16 uA at the output.
-* The reference and its feed set I_CP, so they are split like the source.
-Nnref_in1 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in2 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in3 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in4 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in5 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in6 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in7 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
-Nnref_in8 vbp ibias vss vss nmos_lvt l=60n nfin=1 $ 80 uA from ibias in eight 1:1 instances, one of eight
+* The bias block sinks 80 uA from icp, and the reference width gives 16 uA at the output.
+* The reference sets I_CP, so it is split like the source.
 Npref_sw pref_s vss vdd vdd pmos_lvt l=20n nfin=40 $ always-on, as the source's own
 Rpref pref_s pref_src {1.67k*rspread}
-Npref1 pref_m vbp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
-Npref2 pref_m vbp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
-Npref3 pref_m vbp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
-Npref4 pref_m vbp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
-Npref5 pref_m vbp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
-Npref6 pref_m vbp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
-Npref_cas vbp vcp pref_m vdd pmos_lvt l=60n nfin=240 $ P reference cascode, wide for a low Vgs
+Npref1 pref_m icp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
+Npref2 pref_m icp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
+Npref3 pref_m icp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
+Npref4 pref_m icp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
+Npref5 pref_m icp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
+Npref6 pref_m icp pref_src vdd pmos_lvt l=60n nfin=72 $ P mirror reference, one of six, 432 fins for 16 uA out
+Npref_cas icp vcp pref_m vdd pmos_lvt l=60n nfin=240 $ P reference cascode, wide for a low Vgs
 
 * source, always on
 Npup_sw pup_s vss vdd vdd pmos_lvt l=20n nfin=8 $ always-on, keeps the 1:5 ratio to the reference
 Rpup pup_s pup_src {7.5k*rspread}
-Npup1 pup_m vbp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
-Npup2 pup_m vbp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
-Npup3 pup_m vbp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
-Npup4 pup_m vbp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
-Npup5 pup_m vbp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
-Npup6 pup_m vbp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
+Npup1 pup_m icp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
+Npup2 pup_m icp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
+Npup3 pup_m icp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
+Npup4 pup_m icp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
+Npup5 pup_m icp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
+Npup6 pup_m icp pup_src vdd pmos_lvt l=60n nfin=16 $ sets I_CP against Npref, one of six
 Npup_cas pt vcp pup_m vdd pmos_lvt l=60n nfin=51 $ P output cascode, wide for a low Vgs
 
 * source steering
@@ -108,7 +100,7 @@ Cw_dnb dnb 0 {cwire}
 Cw_ibias ibias 0 {cwire}
 Cw_vc vc 0 {cwire}
 Cw_vcp vcp 0 {cwire}
-Cw_vbp vbp 0 {cwire}
+Cw_icp icp 0 {cwire}
 Cw_pref_s pref_s 0 {cwire}
 Cw_pref_src pref_src 0 {cwire}
 Cw_pref_m pref_m 0 {cwire}

@@ -12,13 +12,14 @@ Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 
 * phase detector and pump
 Xpfd refclk fbclk hold up upb dn dnb vdd vss pfd
-Xcp dn dnb up upb ibias vc vdd vss cp
+Xcp dn dnb up upb ibias icp vc vdd vss cp
 
 * centring path
 Xcenter vc vmid hold track ibias vt range_flag vdd vss center
 
 * ring and dividers
-Xvco vl vc vt ibias band0 band1 band2 band3 band4 band5 ring ck vdd vss vco
+Xbias vt ibias isum icp vdd vss bias
+Xvco vl vc isum ibias band0 band1 band2 band3 band4 band5 ring ck vdd vss vco
 Xpre ck divrstb ck4 vdd vss prescaler
 Xcnt ck4 ratio0 ratio1 ratio2 divrstb fbclk vdd vss counter
 

@@ -62,22 +62,29 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 WRAPPERS = {
     "pump": """
 .subckt model_pump vc ffx vl0 up upb dn dnb hold ff_en ibias en vdd vss
+Xbias vt ibias isum icp vdd vss bias
+Vvt vt vss {vdd*0.325/0.70}
+Visum isum vss 0.15
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
-Xcp up upb dn dnb ibias vc vdd vss cp
+Xcp up upb dn dnb ibias icp vc vdd vss cp
 .ends model_pump
 """,
     "ring": """
 .subckt model_ring vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xbias vt ibias isum icp vdd vss bias
+Vicp icp vss 0.45
+Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_ring
 """,
     "path": """
 .subckt model_path vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
-Xvco vl vc vt ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xbias vt ibias isum icp vdd vss bias
+Vicp icp vss 0.45
+Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_path
 """,
 }
