@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import measure, mismatch, spice
+from model import blocks, measure, mismatch, spice
+from model.tone import closed_loop_bandwidth, loop_margin, tone_phasors, tone_sources
 
 F_REF = 100e6
 VC_START = 0.325
@@ -39,18 +40,10 @@ SINGLE_RECORD = 30e-9
 # at tt and 0.2 dB at ss and ff.
 BASELINE_DEGREE = 3
 
-# Tones into ffx for the regulator's closed-loop response, about 0.7 mV each
-# there, through a small capacitor so that ffx keeps its DC and impedance.
-REGULATOR_TONES = tuple(f * 1e6 for f in (100, 200, 300, 400, 500, 600, 800, 1000,
-                                          1200, 1500, 2000))
-REGULATOR_VOLTS = 3e-3
-REGULATOR_CAP = 0.1e-12
-
-# With the tones fitted together, f_LDO from 6 ns on came within 0.2% of its
-# figure from 16 ns on at every corner
-REGULATOR_SETTLE = 6e-9
-REGULATOR_RECORD = 20e-9
-REGULATOR_STEP = 5e-12
+# The regulator probe is the model bench's, so the two f_LDO figures share a method
+REGULATOR_TONES, REGULATOR_VOLTS, REGULATOR_CAP = blocks.REGULATOR_TONES, blocks.REGULATOR_VOLTS, blocks.REGULATOR_CAP
+REGULATOR_SETTLE, REGULATOR_RECORD, REGULATOR_STEP = (blocks.REGULATOR_SETTLE, blocks.REGULATOR_RECORD,
+                                                      blocks.REGULATOR_STEP)
 SENSE_POLE = 400e6
 
 # Ring gain from vl beyond vl - vc. Each run starts from its own operating
@@ -96,16 +89,6 @@ def ff_en_levels(corner, mode):
             (TOGGLE_RISE, 0), (TOGGLE_RISE + edge, high)]
 
 
-def tone_sources(name, node, tones, amplitudes, dc=0.0):
-    """A chain of sine sources from node down to ground, one a tone."""
-    lines, top = [], node
-    for index, (frequency, amplitude) in enumerate(zip(tones, amplitudes)):
-        bottom = "0" if index == len(tones) - 1 else f"{name}_{index}"
-        offset = dc if index == 0 else 0.0
-        lines.append(f"V{name}{index} {top} {bottom} dc {offset:.6g} "
-                     f"sin({offset:.6g} {amplitude:.6g} {frequency:.6g})")
-        top = bottom
-    return "\n".join(lines)
 
 
 def ripple_plan(corner):
@@ -227,117 +210,12 @@ def transient(corner, mode, inject, stop, alters, code, name=None, step=STEP, **
                      tstop=stop, pre=alters)
 
 
-def tone_phasors(t, x, frequencies, record, degree=BASELINE_DEGREE):
-    """Complex amplitudes of known tones fitted together over the last record of a run.
-
-    The tones and a polynomial baseline are fitted by least squares, with the
-    inner products taken by the trapezoid rule under a Hann taper, as in
-    tone.fit. Fitting the tones together removes their leakage into each
-    other, so the record needs to hold only two periods of the lowest tone
-    and one period of the closest pair's difference. Returns one phasor a
-    tone, amplitude * exp(j phase) for amplitude * cos(2 pi f t + phase).
-    """
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape:
-        raise ValueError("time and value must be one-dimensional and of equal length")
-    if t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise ValueError("waveform is too short or contains NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time is not strictly increasing")
-    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(frequencies > 0):
-        raise ValueError("tones must be positive frequencies")
-    if not (record > 0 and record <= (t[-1] - t[0]) * (1 + 1e-9)):
-        raise ValueError(f"record of {record:.4g} s does not fit in the run")
-    if frequencies.min() * record < 2 * (1 - 1e-9):
-        raise ValueError(f"record holds under two periods of {frequencies.min() / 1e6:.4g} MHz")
-    spread = np.diff(np.sort(frequencies))
-    if spread.size and spread.min() * record < 1 - 1e-9:
-        raise ValueError("record is too short to separate the closest tones")
-
-    # Take the record from the end of the run
-    start = max(t[-1] - record, t[0])
-    inside = t > start
-    times = np.concatenate([[start], t[inside]])
-    values = np.concatenate([[np.interp(start, t, x)], x[inside]])
-    if times.size < 8 * frequencies.max() * record:
-        raise ValueError(f"{times.size} samples are under 8 a period of {frequencies.max() / 1e6:.4g} MHz")
-
-    # Build the baseline and tone columns
-    scaled = 2 * (times - times[0]) / (times[-1] - times[0]) - 1
-    angle = 2 * np.pi * np.outer(frequencies, times)
-    basis = np.vstack([scaled ** k for k in range(degree + 1)]
-                      + [np.cos(angle), np.sin(angle)])
-
-    # Solve the tapered normal equations
-    weights = np.zeros_like(times)
-    steps = np.diff(times)
-    weights[:-1] += 0.5 * steps
-    weights[1:] += 0.5 * steps
-    weights *= 0.5 - 0.5 * np.cos(np.pi * (scaled + 1))
-    gram = (basis * weights) @ basis.T
-    solution = np.linalg.solve(gram, (basis * weights) @ values)
-    cosine = solution[degree + 1:degree + 1 + frequencies.size]
-    sine = solution[degree + 1 + frequencies.size:]
-    return cosine - 1j * sine
 
 
-def closed_loop_bandwidth(frequency, response):
-    """-3 dB frequency and peaking in dB of a low-pass response sampled at tones.
-
-    The response is normalised to its lowest tone, which must lie well inside
-    the band. The magnitude is interpolated against log frequency at its first
-    fall through -3 dB; a response that never falls that far raises.
-    """
-    frequency, response = _sweep(frequency, response)
-    magnitude = np.abs(response) / abs(response[0])
-    below = np.flatnonzero(magnitude < 2 ** -0.5)
-    if below.size == 0:
-        raise ValueError(f"response stays above -3 dB up to {frequency[-1] / 1e6:.0f} MHz")
-    k = below[0]
-    if k == 0:
-        raise ValueError("response is below -3 dB at its lowest tone")
-    decibels = 20 * np.log10(magnitude[k - 1:k + 1])
-    corner = 10 ** np.interp(-10 * np.log10(2), decibels[::-1], np.log10(frequency[k - 1:k + 1])[::-1])
-    return float(corner), float(20 * np.log10(magnitude.max()))
 
 
-def loop_margin(frequency, closed):
-    """Crossover frequency and phase margin in degrees from a closed-loop response.
-
-    The regulator feeds its whole output back to its pair, so the loop gain is
-    L = H / (1 - H) for the response H from the pair's input to vl. |L| is
-    interpolated against log frequency at its first fall through 1, and the
-    phase of L linearly between the same tones.
-    """
-    frequency, closed = _sweep(frequency, closed)
-    loop = closed / (1 - closed)
-    magnitude = np.abs(loop)
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("loop gain does not fall through 1 between the tones")
-    k = below[0]
-    logf = np.log10(frequency[k - 1:k + 1])
-    logm = np.log10(magnitude[k - 1:k + 1])
-    crossing = np.interp(0.0, logm[::-1], logf[::-1])
-    phase = np.unwrap(np.angle(loop))
-    phase_at = np.interp(crossing, logf, phase[k - 1:k + 1])
-    return float(10 ** crossing), float(180 + np.degrees(phase_at))
 
 
-def _sweep(frequency, response):
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
-        raise ValueError("frequency and response must be equal sweeps of at least 3 tones")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise ValueError("response contains NaN or infinity")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency is not positive and strictly increasing")
-    if np.any(response == 0):
-        raise ValueError("response has a zero tone")
-    return frequency, response
 
 
 def nearest_band(frequency_of, target, count=64, start=16, step=8):

@@ -56,11 +56,15 @@ def ratio_figures(params, n):
                       f"left the window at {r.exit_temp:.0f} C, needs vc = {r.needed_vc:.3f} V "
                       f"at the ramp's end with vt at vt0, flag at {r.flag_temp:.0f} C, "
                       f"vt ends at {r.vt_end:.3f} V)" for r in ramps)
-          + f", ramp PM {ramp_pm:.1f} deg, centring costs {cost:.2f} deg",
+          + f", ramp PM {ramp_pm:.1f} deg, ramp bandwidth "
+          f"{min(r.bw_min_mhz for r in ramps):.2f} to {max(r.bw_max_mhz for r in ramps):.2f} MHz, "
+          f"centring costs {cost:.2f} deg",
           file=sys.stderr, flush=True)
     return {"pm_deg": figures["pm_deg"], "bw_mhz": figures["bw_mhz"], "ramp_pm_deg": ramp_pm,
             "search_margin_pct": margin, "lock_us": lock_us,
             "ramp_margin_mv": 1e3 * worst_ramp.margin, "end_code": search.end_code,
+            "ramp_bw_min_mhz": min(r.bw_min_mhz for r in ramps),
+            "ramp_bw_max_mhz": max(r.bw_max_mhz for r in ramps),
             "ramp_need_mv": 1e3 * min(min(r.needed_vc - timedomain.VC_MIN, timedomain.VC_MAX - r.needed_vc)
                                       for r in ramps)}
 
@@ -126,6 +130,9 @@ def run_model(params):
     rows["ramp_margin_mv"] = loop.worst({n: f["ramp_margin_mv"] for n, f in by_ratio.items()})
     rows["ramp_need_mv"] = loop.worst({n: f["ramp_need_mv"] for n, f in by_ratio.items()})
     rows["ramp_pm_deg"] = loop.worst({n: f["ramp_pm_deg"] for n, f in by_ratio.items()})
+    rows["ramp_bw_min_mhz"] = loop.worst({n: f["ramp_bw_min_mhz"] for n, f in by_ratio.items()})
+    rows["ramp_bw_max_mhz"] = loop.worst({n: f["ramp_bw_max_mhz"] for n, f in by_ratio.items()},
+                                         lower_is_worse=False)
     end_codes = [n for n, f in by_ratio.items() if f["end_code"]]
 
     # Power up with vc at ground, the hold wait, search and lock at N = 32
@@ -165,6 +172,8 @@ def main():
     print(f"vmid_v = {params['vmid_v']:.5f}")
     print(f"vl_v = {params['vl_v']:.5f}")
     print(f"fldo_mhz = {params['fldo_hz'] / 1e6:.2f}")
+    print(f"fldo_static_mhz = {params['fldo_static_hz'] / 1e6:.2f}")
+    print(f"ldo_peaking_db = {params['ldo_peaking_db']:.2f}")
     print(f"fhf_mhz = {params['fhf_hz'] / 1e6:.3f}")
     print(f"hold_tau_ns = {params['hold_tau_s'] * 1e9:.1f}")
     temps = params["ring_temp_hz"]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import center, loop, measure, mismatch, spice
+from model import center, loop, measure, mismatch, spice, tone
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -53,6 +53,18 @@ BAND_MAX_STEP = 6e-12
 EDGE_SPAN = {VC_FAST: (1.0, 1.25), VC_SLOW: (0.75, 1.0)}
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
+# Tones into ffx for the regulator's closed-loop response, about 0.7 mV each
+# there, through a small capacitor so that ffx keeps its DC and impedance. With
+# the tones fitted together, f_LDO from 6 ns on came within 0.2% of its figure
+# from 16 ns on at every corner (ff bench).
+REGULATOR_TONES = tuple(f * 1e6 for f in (100, 200, 300, 400, 500, 600, 800, 1000,
+                                          1200, 1500, 2000))
+REGULATOR_VOLTS = 3e-3
+REGULATOR_CAP = 0.1e-12
+REGULATOR_SETTLE = 6e-9
+REGULATOR_RECORD = 20e-9
+REGULATOR_STEP = 5e-12
+
 # Filter elements, read from the filter block with their corner spread
 FILTER = {"r1": "R1", "c1": "C1", "c2": "C2", "chf": "Chf", "rhf": "Rhf"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -77,6 +89,15 @@ Xbias vt ibias isum icp vdd vss bias
 Vicp icp vss 0.45
 Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_ring
+""",
+    "bias": """
+.subckt model_bias vt ibias en ff_en vdd vss
+Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
+Rhf ffx vl0 10k
+Xbias vt ibias isum icp vdd vss bias
+Visum isum vss 0.15
+Vicp icp vss 0.45
+.ends model_bias
 """,
     "path": """
 .subckt model_path vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
@@ -578,6 +599,50 @@ def gains_by_temperature(temps, frequencies):
     return table
 
 
+# Pump bias copy
+
+def bias_copy(corner, vt_points):
+    """The bias block's pump current at each temperature and vt, from DC sweeps of vt.
+
+    The pump mirrors this current, so I_CP follows it over temperature and
+    centring. The regulator is there for the master ibias diode. Returns
+    temperatures, vt points and a table of amps, one row a temperature.
+    """
+    vt_points = sorted(float(vt) for vt in vt_points)
+    if len(vt_points) < 2 or vt_points[0] <= 0 or vt_points[-1] >= corner.vdd:
+        raise ValueError("vt points must be at least two inside the supply")
+    lines = [f"Vvt vt 0 {vt_points[0]:.6g}", "Xpll vt ibias en ff_en vdd 0 model_bias"]
+    body = _body(corner, "bias", lines)
+    step = 0.005
+    lo, hi = vt_points[0] - step, vt_points[-1] + step
+    analysis = []
+    for index, temp in enumerate(TEMPERATURES):
+        analysis += [f"option temp={temp:g}", f"dc Vvt {lo:.4g} {hi:.4g} {step:.4g}"]
+        if index < len(TEMPERATURES) - 1:
+            analysis += [f"wrdata model_bias_{index}.dat i(v.xpll.vicp)", "destroy all"]
+    last = spice.run(spice.deck(corner, "Model bench, pump bias copy", body), "model_bias", corner.workdir,
+                     vectors=["i(v.xpll.vicp)"], analysis="\n".join(analysis), pre=_offsets(corner, body))
+    table = []
+    for index in range(len(TEMPERATURES)):
+        columns = last if index == len(TEMPERATURES) - 1 else spice.read_columns(
+            corner.workdir / f"model_bias_{index}.dat")
+        # The source supplies the current that the copy sinks, so it reads negative
+        values = list(columns.values())
+        sweep = np.asarray(values[0], dtype=float)
+        amps = -np.asarray(values[1], dtype=float)
+        if sweep.size < 3 or sweep[0] > vt_points[0] or sweep[-1] < vt_points[-1]:
+            raise spice.SimulationError("bias copy sweep does not cover the vt points")
+        row = [float(np.interp(vt, sweep, amps)) for vt in vt_points]
+        if not all(value > 0 for value in row):
+            raise spice.SimulationError(f"bias copy carries no current at {TEMPERATURES[index]:g} C: {row}")
+        table.append(row)
+    for temp, row in zip(TEMPERATURES, table):
+        print(f"  pump bias copy at {temp:g} C: " + ", ".join(f"{1e6 * value:.2f} uA at vt {vt:.3f} V"
+                                                          for vt, value in zip(vt_points, row)),
+              file=sys.stderr, flush=True)
+    return {"temps_c": list(TEMPERATURES), "vt_v": vt_points, "icp_a": table}
+
+
 # Small-signal paths
 
 def paths(corner, mid, code):
@@ -600,6 +665,38 @@ def paths(corner, mid, code):
     fhf = measure.high_pass_corner(frequency, ffx)
     fldo = low_pass_corner(frequency, vl / ffx)
     return {"fhf_hz": fhf, "fldo_hz": fldo}
+
+
+def regulator_response(corner, mid, code):
+    """f_LDO and peaking from tones into ffx with the ring oscillating as the regulator's load.
+
+    The tones, record and coupling are the ff bench's, so the two figures differ
+    only by their seeds and fixtures.
+    """
+    sources = tone.tone_sources("reg", "reg", REGULATOR_TONES, [REGULATOR_VOLTS] * len(REGULATOR_TONES))
+    lines = _band_sources(corner, code) + [
+        f"Vvc vc 0 {mid:.6g}",
+        "Vhold hold 0 0",
+        f"Vvt vt 0 {spice.vt_preset(corner.vdd):.6g}",
+        "Xpll vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
+        "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
+        sources, f"Creg reg ffx {REGULATOR_CAP:.6g}",
+        ".ic v(xpll.xvco.s1)=0"]
+    body = _body(corner, "path", lines)
+    stop = REGULATOR_SETTLE + REGULATOR_RECORD
+    columns = spice.run(spice.deck(corner, "Model bench, regulator with the ring oscillating", body),
+                        "model_regulator", corner.workdir, vectors=["v(vl)", "v(ffx)"],
+                        analysis=f"tran {REGULATOR_STEP:.4g} {stop:.6g} 0 {REGULATOR_STEP:.4g}",
+                        tstop=stop, pre=_offsets(corner, body))
+    t = columns["time"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"regulator run stopped at {t[-1]:.4g} s")
+    vl, ffx = (np.array(tone.tone_phasors(t, columns[name], REGULATOR_TONES, REGULATOR_RECORD))
+               for name in ("v(vl)", "v(ffx)"))
+    fldo, peaking = tone.closed_loop_bandwidth(REGULATOR_TONES, vl / ffx)
+    print(f"  f_LDO {fldo / 1e6:.1f} MHz with the ring oscillating, peaking {peaking:.2f} dB",
+          file=sys.stderr, flush=True)
+    return {"fldo_hz": fldo, "peaking_db": peaking}
 
 
 def low_pass_corner(frequency, response, reference_hz=1e6):
@@ -645,8 +742,12 @@ def measure_all(corner):
     gain = ring_gain(corner, code, mid, band_mid[code])
     ring_temp, ring_corner = ring_temperature(corner, code, mid, band_mid[code], centre["vt0_v"])
 
+    print("pump bias copy", file=sys.stderr, flush=True)
+    copy = bias_copy(corner, (centre["flag_low_v"], centre["vt0_v"], centre["flag_high_v"]))
+
     print("feed-forward path", file=sys.stderr, flush=True)
     path = paths(corner, mid, code)
+    regulator = regulator_response(corner, mid, code)
 
     return {
         "corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
@@ -656,7 +757,8 @@ def measure_all(corner):
         "vmid_v": mid, "vc_min_v": VC_FAST, "vc_max_v": VC_SLOW,
         "band_mid_hz": list(band_mid), "band_fast_hz": list(band_fast),
         "band_slow_hz": list(band_slow),
-        "fldo_hz": path["fldo_hz"], "fhf_hz": path["fhf_hz"],
+        "fldo_hz": regulator["fldo_hz"], "fldo_static_hz": path["fldo_hz"],
+        "ldo_peaking_db": regulator["peaking_db"], "fhf_hz": path["fhf_hz"],
         "r1_ohm": values["r1"], "c1_f": values["c1"], "c2_f": values["c2"],
         "chf_f": values["chf"], "rhf_ohm": values["rhf"],
         "ring_temp_hz": {key: value["f_hz"] for key, value in ring_temp.items()},
@@ -668,6 +770,7 @@ def measure_all(corner):
         "band_code": code,
         "hold_ohm": resistance,
         "center": centre,
+        "bias_copy": copy,
     }
 
 

@@ -109,6 +109,47 @@ def lock_point(params, code, target):
     return float(roots[np.argmin(np.abs(roots - 0.5 * (low + high)))])
 
 
+def pump_interpolator(params):
+    """I_CP at a temperature and vt over I_CP at the corner with vt at vt0, or None.
+
+    The pump mirrors the bias block's copy of the ring's bias current, so I_CP
+    follows that copy's table, linear in temperature and in vt and held at the
+    table's ends. Without the table there is nothing to follow.
+    """
+    table = params.get("bias_copy")
+    if not table:
+        return None
+    temps = np.asarray(table["temps_c"], dtype=float)
+    points = np.asarray(table["vt_v"], dtype=float)
+    amps = np.asarray(table["icp_a"], dtype=float)
+    if (amps.shape != (temps.size, points.size) or temps.size < 2 or points.size < 2
+            or np.any(np.diff(temps) <= 0) or np.any(np.diff(points) <= 0)
+            or not np.all(np.isfinite(amps)) or np.any(amps <= 0)):
+        raise ValueError("pump bias copy table is garbled")
+    own = float(params["temp_c"])
+    vt0 = float(_figure(params["center"], "vt0_v"))
+    columns = amps.T
+
+    def current(temp, vt):
+        row = [np.interp(temp, temps, column) for column in columns]
+        return float(np.interp(vt, points, row))
+
+    base = current(own, vt0)
+
+    def scale(temp=None, vt=None):
+        return current(own if temp is None else temp, vt0 if vt is None else vt) / base
+
+    return scale
+
+
+def pump_scale(params, temp=None, vt=None):
+    """I_CP at temp and vt over I_CP at the corner with vt at vt0."""
+    if temp is None and vt is None:
+        return 1.0
+    interpolate = pump_interpolator(params)
+    return 1.0 if interpolate is None else interpolate(temp, vt)
+
+
 def from_measured(params, n, code=None, **options):
     """Loop parameters for ratio n from the model bench's block figures.
 
@@ -133,13 +174,15 @@ def from_measured(params, n, code=None, **options):
     slope = np.polyval(np.polyder(band_curve(params, code)), vc)
     scale = float(slope / reference_slope)
     cphf = max(0.0, 1 / (2 * math.pi * params["rhf_ohm"] * params["fhf_hz"]) - params["chf_f"])
-    options = {**centring_options(params, options.pop("temp", None), scale), **options}
+    temp, vt = options.pop("temp", None), options.pop("vt", None)
+    icp = 0.5 * (params["icp_up_a"] + params["icp_dn_a"]) * pump_scale(params, temp, vt)
+    options = {**centring_options(params, temp, scale), **options}
     slow, tau = 0.0, 0.0
     if params.get("vl_bias_tau_s"):
         tau = float(_figure(params, "vl_bias_tau_s"))
         slow = (float(_figure(params, "kvl_dc_hz_per_v")) - params["kvl_hz_per_v"]) * scale
     return LoopParams(
-        icp_a=0.5 * (params["icp_up_a"] + params["icp_dn_a"]),
+        icp_a=icp,
         kvco_hz_per_v=params["kvco_hz_per_v"] * scale,
         kvl_hz_per_v=params["kvl_hz_per_v"] * scale,
         r1_ohm=params["r1_ohm"], c1_f=params["c1_f"], c2_f=params["c2_f"],

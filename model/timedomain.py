@@ -19,6 +19,9 @@ RELEASE_PERIODS = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
 HOLD_WAIT_TAUS = 5
 HOLD_WAIT_MIN = 3e-6
 
+# Points along a ramp at which the closed-loop bandwidth is taken
+RAMP_BANDWIDTH_POINTS = 24
+
 # The pump loses its current within this distance of either rail
 PUMP_HEADROOM = 0.12
 
@@ -28,6 +31,7 @@ class Trace:
     ref: list = field(default_factory=list)
     fb: list = field(default_factory=list)
     vc: list = field(default_factory=list)
+    vt: list = field(default_factory=list)
 
 
 class Ring:
@@ -140,6 +144,10 @@ class Loop:
         self.i_up = float(params["icp_up_a"])
         self.i_dn = float(params["icp_dn_a"])
         self.temperature = temperature or (lambda t: None)
+
+        # I_CP follows the bias copy at each reference edge, once the die or vt can move
+        self.pump_scale = 1.0
+        self.follow_bias = loop.pump_interpolator(params)
         self.set_band(code)
 
         # Split the linear system into its modes
@@ -205,8 +213,8 @@ class Loop:
 
     def pump(self):
         vc = self._voltages(self.modes)[0]
-        source = self.i_up * min(1.0, max(0.0, (self.vdd - vc) / PUMP_HEADROOM))
-        sink = self.i_dn * min(1.0, max(0.0, vc / PUMP_HEADROOM))
+        source = self.i_up * self.pump_scale * min(1.0, max(0.0, (self.vdd - vc) / PUMP_HEADROOM))
+        sink = self.i_dn * self.pump_scale * min(1.0, max(0.0, vc / PUMP_HEADROOM))
         return source * self.fb_lead - sink * self.ref_lead
 
     def _advance(self, h, current, start):
@@ -285,6 +293,11 @@ class Loop:
                 self.trace.ref.append(end)
                 if record_vc:
                     self.trace.vc.append(self._voltages(self.modes)[0])
+                    if self.centre:
+                        self.trace.vt.append(self.centre.vt)
+                if self.follow_bias:
+                    self.pump_scale = self.follow_bias(self.temperature(self.time),
+                                                       self.centre.vt if self.centre else None)
                 self.ref_lead = True
                 if self.fb_lead:
                     self.reset_end = self.time + self.reset_pulse
@@ -458,6 +471,8 @@ class Ramp:
     needed_vc: float
     flag_temp: float = math.nan
     vt_end: float = math.nan
+    bw_min_mhz: float = math.nan
+    bw_max_mhz: float = math.nan
 
 
 def needed_vc(ring, target, temp):
@@ -531,8 +546,25 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
         if model.flag_time is not None:
             flag_temp = temperature(model.flag_time)
             margin = -(VC_MAX - VC_MIN) / 2
+    # Closed-loop bandwidth where the ramp stands, with vt where the centring path held it
+    samples = np.unique(np.linspace(0, int(np.sum(during)) - 1, RAMP_BANDWIDTH_POINTS).astype(int))
+    ramp_times = times[during][samples]
+    vts = np.array(model.trace.vt)[during][samples] if model.centre else [None] * samples.size
+    bandwidths = [loop.figures(linear_at(params, n, search.code, temperature(when), vt))["bw_mhz"]
+                  for when, vt in zip(ramp_times, vts)]
     return Ramp(margin, search.code, temperature(times[during][worst]), exit_temp,
-                needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end)
+                needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end,
+                min(bandwidths), max(bandwidths))
+
+
+def linear_at(params, n, code, temp, vt=None):
+    """Loop parameters of the calibrated band at a die temperature, K_VCO and I_CP following it."""
+    linear = loop.from_measured(params, n, code, temp=float(temp), vt=vt)
+    if "kvco_temp_hz_per_v" in params:
+        drift = (loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp))
+                 / loop.temperature_table(params, "kvco_temp_hz_per_v", float(params["temp_c"])))
+        linear = loop.with_options(linear, kvco_hz_per_v=linear.kvco_hz_per_v * drift)
+    return linear
 
 
 def ramp_phase_margin(params, n, code, temps=np.linspace(-40.0, 105.0, 30)):
@@ -542,12 +574,7 @@ def ramp_phase_margin(params, n, code, temps=np.linspace(-40.0, 105.0, 30)):
     """
     worst = (math.inf, None)
     for temp in temps:
-        linear = loop.from_measured(params, n, code, temp=float(temp))
-        if "kvco_temp_hz_per_v" in params:
-            drift = (loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp))
-                     / loop.temperature_table(params, "kvco_temp_hz_per_v", float(params["temp_c"])))
-            linear = loop.with_options(linear, kvco_hz_per_v=linear.kvco_hz_per_v * drift)
-        margin = loop.phase_margin(linear)
+        margin = loop.phase_margin(linear_at(params, n, code, temp))
         if margin < worst[0]:
             worst = (margin, float(temp))
     return worst
