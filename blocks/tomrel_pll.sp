@@ -12,7 +12,7 @@ Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 
 * phase detector and pump
 Xpfd refclk fbclk hold up upb dn dnb vdd vss pfd
-Xcp dn dnb up upb ibias icp vc vdd vss cp
+Xcp dn dnb up upb icp vc vdd vss cp
 
 * centring path
 Xcenter vc vmid hold track ibias vt range_flag vdd vss center

@@ -67,7 +67,7 @@ Vvt vt vss {vdd*0.325/0.70}
 Visum isum vss 0.15
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
-Xcp up upb dn dnb ibias icp vc vdd vss cp
+Xcp up upb dn dnb icp vc vdd vss cp
 .ends model_pump
 """,
     "ring": """

@@ -64,6 +64,71 @@ def test_pump_inputs_pulse_inside_their_level():
         assert np.interp(middle, stair_times, stair) == pytest.approx(level)
 
 
+@pytest.mark.parametrize("order", [("corner", "cold", "hot"), ("hot", "cold", "corner")])
+def test_worst_case_picks_the_largest_in_either_order(order):
+    values = {"corner": 1.2, "cold": 3.4, "hot": 0.5}
+    assert cp.worst_case({name: values[name] for name in order}) == ("cold", 3.4)
+
+
+@pytest.mark.parametrize("figures", [{}, {"corner": 1.0, "hot": None}, {"corner": float("nan"), "hot": 0.4}])
+def test_worst_case_refuses_a_missing_figure(figures):
+    with pytest.raises(ValueError):
+        cp.worst_case(figures)
+
+
+def test_pump_current_is_the_mean_of_both_sides_at_vmid():
+    vc = cp.LEVELS
+    up = 20e-6 - 10e-6 * (vc - 0.26)
+    down = 10e-6 + 20e-6 * (vc - 0.26)
+    expected = (20e-6 - 10e-6 * 0.065 + 10e-6 + 20e-6 * 0.065) / 2
+    assert cp.pump_current(vc, up, down) == pytest.approx(expected, rel=1e-9)
+    assert cp.pump_current(vc, down, up) == pytest.approx(expected, rel=1e-9)
+
+
+def test_pump_current_refuses_a_wrong_sign_or_garbled_sweep():
+    vc = cp.LEVELS
+    current = np.full(len(vc), 16e-6)
+    with pytest.raises(ValueError):
+        cp.pump_current(vc, current, -current)
+    garbled = current.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        cp.pump_current(vc, garbled, current)
+
+
+def test_cases_take_their_own_supply_temperature_and_vt():
+    corner = type("Corner", (), {"vdd": 0.735, "temp": -40.0})()
+    own = cp.case_of(corner, "corner")
+    assert (own.vdd, own.temp) == (0.735, -40.0)
+    assert own.vt == pytest.approx(0.735 * 0.325 / 0.70)
+    cold, hot = cp.case_of(corner, "cold"), cp.case_of(corner, "hot")
+    assert (cold.vdd, cold.temp, cold.vt) == (0.665, -40.0, 0.525)
+    assert (hot.vdd, hot.temp, hot.vt) == (0.665, 105.0, 0.195)
+    with pytest.raises(ValueError):
+        cp.case_of(corner, "warm")
+
+
+def test_check_conditions_refuses_another_temperature_or_supply():
+    case = cp.Case("cold", 0.665, -40.0, 0.525)
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    cp.check_conditions(log, case, np.full(5, 0.665))
+    with pytest.raises(spice.SimulationError):
+        cp.check_conditions(log.replace("-40.000000", "25.000000"), case, np.full(5, 0.665))
+    with pytest.raises(spice.SimulationError):
+        cp.check_conditions("", case, np.full(5, 0.665))
+    with pytest.raises(spice.SimulationError):
+        cp.check_conditions(log, case, np.full(5, 0.70))
+
+
+def test_body_sets_the_case_after_the_header():
+    corner = type("Corner", (), {"vdd": 0.70, "temp": 25.0, "rspread": 1.0})()
+    text = cp.body(corner, case=cp.Case("hot", 0.665, 105.0, 0.195))
+    assert ".temp 105" in text and ".param vdd=0.665" in text
+    assert "Vvt vt 0 0.195" in text
+    assert "Iicp" not in text
+    assert "Iicp icp 0 4.4e-05" in cp.body(corner, icp=44e-6)
+
+
 def exponential(final, start, tau, stop=5e-6, step=1e-9):
     t = np.arange(0.0, stop, step)
     v = np.where(t < hold.T_ASSERT, start,
