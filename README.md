@@ -172,10 +172,12 @@ compensated ring").
 R_HF is 13.6 kohm, so f_HF sits at the plan's 14.3 MHz at tt, and the phase
 margin at ss is 56.5°.
 
-Three planted faults guard the design: `cp_hold_cap` (the pump's held-gate
-capacitor written 2 fF) must fail `cp_window` (7.8% at ss, dev 73b4c70),
-`logic_lol_threshold` the logic bench, and `center_ct_digit` (C_T written
-8 pF) the centring bandwidth row.
+Four planted faults guard the design: `cp_hold_cap` (the pump's held-gate
+capacitor written 2 fF) must fail `cp_window` (12.9% at ss and 15.0% at tt,
+development runs of commit 3fb8927), `cp_mirror_ratio` (the pump's source
+written as a 16:1 mirror from icp) must fail `pump_current` (5.41, 4.74 and
+6.39 uA at tt, ss and ff, same commit), `logic_lol_threshold` the logic bench,
+and `center_ct_digit` (C_T written 8 pF) the centring bandwidth row.
 
 The rows that are not met stand in `signoff/pending` with their reasons, as do
 the noise, duty and flow benches, which are not built yet, so a full run ends
@@ -206,6 +208,86 @@ CPU, over the 150 minutes it must stay under (pending list, `cpu_budget`).
 Against the CI run of commit 4d449f2 the model bench grew by 24 to 121 s a
 corner, most at ff, because the centring block has 236 devices instead
 of 192 and each seed's offset is now swept in two halves from vmid.
+
+### Charge pump
+
+The pump takes its current from icp, which the bias block sinks. Its P
+reference has four times the source's fins and a quarter of its resistance,
+so I_CP is a quarter of icp, 16 uA at tt for the 64 uA that the bias block's
+copy of the ring current gives there. An eighth of icp runs through an N diode
+that sets the N cascode gate, and a copy of it through a P diode that sets the
+P cascode gate and the keeper's tail. Each diode sits on a resistor that drops
+what the pump's resistor on its side does, so the cascode gates follow I_CP
+and the mirrors keep their drain voltage from 11 to 25 uA, the range over
+which icp moves with temperature and centring. Until the bias block's copy is
+built, its stand-in sinks eight ibias copies (80 uA at tt) from icp, so I_CP
+follows ibias whatever vt is, about 20 uA at tt, 17 uA at ss and 24 uA at ff.
+
+The cp bench runs the pump at the corner itself and at two more cases on the
+corner's process and passives: 0.665 V and -40 °C with vt at its upper flag
+(0.525 V), where icp is highest, and 0.665 V and 105 °C with vt at its lower
+flag (0.195 V), where it is lowest. Each case sets its temperature and supply
+after the corner's header, and the bench refuses a run whose log or supply
+shows other conditions. `mismatch_pct` is the worst of the three cases under
+the bench's seed, and `icp_ua` is the mean of the up and down currents at vmid
+in the corner's own case, which the `pump_current` row judges. The bench also
+prints each case's currents and mismatch. These figures come from development
+runs of commit e92eaad with the stand-in bias.
+
+| Corner | Case | Up at vmid | Down at vmid | Mismatch | CPU |
+|---|---|---|---|---|---|
+| tt | corner | 19.81 uA | 19.89 uA | 0.63% | 116 s |
+| tt | 0.665 V, -40 °C | 19.47 uA | 19.51 uA | 0.31% | |
+| tt | 0.665 V, 105 °C | 19.77 uA | 19.97 uA | 1.70% | |
+| ss | corner | 16.95 uA | 17.08 uA | 1.61% | 106 s |
+| ss | 0.665 V, -40 °C | 16.74 uA | 16.76 uA | 0.27% | |
+| ss | 0.665 V, 105 °C | 16.95 uA | 17.08 uA | 1.61% | |
+| ff | corner | 23.66 uA | 23.75 uA | 0.51% | 128 s |
+| ff | 0.665 V, -40 °C | 23.12 uA | 23.17 uA | 0.36% | |
+| ff | 0.665 V, 105 °C | 23.53 uA | 23.81 uA | 1.83% | |
+
+At the crossings ss -40 °C and ff 105 °C at 0.665 V the worst case gave 1.61%
+and 1.83%, and `icp_ua` 16.75 and 23.67 uA (cp bench with `--at`, same
+commit).
+
+To check the ends of the range before the bias block's copy exists, the pump
+was run alone with an ideal sink on icp at 100 and 110 uA cold and at 44 and
+40 uA hot, with the bench's seed and vc swept from 0.20 to 0.45 V
+(development runs, same commit). The table gives each edge's current against
+its value at vmid.
+
+| Process | Case | icp | I_CP | Mismatch | Up at 0.39 V | Down at 0.26 V |
+|---|---|---|---|---|---|---|
+| tt | 0.665 V, -40 °C | 100 uA | 27.57 uA | 0.32% | -0.25% | -0.17% |
+| tt | 0.665 V, -40 °C | 110 uA | 30.06 uA | 0.39% | -0.37% | -0.23% |
+| tt | 0.665 V, 105 °C | 44 uA | 12.92 uA | 1.41% | -0.25% | -0.28% |
+| tt | 0.665 V, 105 °C | 40 uA | 11.86 uA | 1.40% | -0.22% | -0.26% |
+| ss | 0.665 V, -40 °C | 100 uA | 27.11 uA | 0.63% | -0.58% | -0.33% |
+| ss | 0.665 V, -40 °C | 110 uA | 29.51 uA | 1.13% | -0.94% | -0.47% |
+| ss | 0.665 V, 105 °C | 44 uA | 12.69 uA | 1.27% | -0.33% | -0.30% |
+| ss | 0.665 V, 105 °C | 40 uA | 11.65 uA | 1.23% | -0.29% | -0.29% |
+| ff | 0.665 V, -40 °C | 100 uA | 28.05 uA | 0.31% | -0.14% | -0.12% |
+| ff | 0.665 V, -40 °C | 110 uA | 30.58 uA | 0.31% | -0.17% | -0.14% |
+| ff | 0.665 V, 105 °C | 44 uA | 13.18 uA | 1.62% | -0.21% | -0.26% |
+| ff | 0.665 V, 105 °C | 40 uA | 12.10 uA | 1.63% | -0.19% | -0.25% |
+
+The tightest end is ss at -40 °C, where the source's current falls 1% below
+its vmid value 16 mV past the upper edge and the sink's 36 mV past the lower
+edge at icp = 100 uA.
+
+The keeper's tail takes its gate from the P diode but has no resistor, which
+leaves it some drain voltage cold. It carries about 43 uA at tt, but at
+0.665 V and -40 °C with icp = 100 uA only about 22 uA, under I_CP, so the copy
+node falls up to 120 mV below gn during an up pulse there, against 27 mV at tt
+(development runs of the same commit, bench seed). During an up pulse the
+current into vc is the source's alone, so the window figures above are not
+affected.
+
+On nominal devices I_CP is 0.250 to 0.254 of icp over the corners and cases
+(16.05 uA at 64 uA, tt). The bench's seed lifts it by 8 to 18%, because each
+side's six mirror instances keep about 8 mV of offset against 70 to 130 mV of
+degeneration and slope. Over the window the source's current falls and the
+sink's rises with vc, by 0.06 to 0.8 uS and 0.26 to 0.66 uS on nominal devices.
 
 ### Hold bench
 
