@@ -153,6 +153,8 @@ def pulse_currents(t, current):
     return i_up, i_dn
 
 
+# A .temp after the header overrides the header's own, but option temp= there does not,
+# so every run's temperature is read back from its log.
 def check_conditions(log_text, case, vdd_column):
     """Refuse a run whose temperature or supply is not the case's own."""
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+.0-9eE]+)", log_text)}

@@ -286,8 +286,11 @@ affected.
 On nominal devices I_CP is 0.250 to 0.254 of icp over the corners and cases
 (16.05 uA at 64 uA, tt). The bench's seed lifts it by 8 to 18%, because each
 side's six mirror instances keep about 8 mV of offset against 70 to 130 mV of
-degeneration and slope. Over the window the source's current falls and the
-sink's rises with vc, by 0.06 to 0.8 uS and 0.26 to 0.66 uS on nominal devices.
+degeneration and slope. Over eight further named seeds at tt with an ideal
+64 uA sink, I_CP ran from 14.84 to 17.99 uA (1 sigma 6.3% about 16.84 uA) and
+the mismatch stayed under 1.25% (development runs of commit e92eaad). Over the
+window the source's current falls and the sink's rises with vc, by 0.06 to
+0.8 uS and 0.26 to 0.66 uS on nominal devices.
 
 ### Hold bench
 
