@@ -279,7 +279,8 @@ The keeper's tail takes its gate from the P diode but has no resistor, which
 leaves it some drain voltage cold. It carries about 43 uA at tt, but at
 0.665 V and -40 °C with icp = 100 uA only about 22 uA, under I_CP, so the copy
 node falls up to 120 mV below gn during an up pulse there, against 27 mV at tt
-(development runs of the same commit, bench seed). During an up pulse the
+(operating points on nominal devices, and development runs of the same commit
+with the bench seed). During an up pulse the
 current into vc is the source's alone, so the window figures above are not
 affected.
 
