@@ -2,54 +2,83 @@
 .subckt vco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss
 
 * Fixed source bias
-* The sinks meet at the source of one cascode under the diode, so vl sees its
-* drain and not theirs. The diode runs at 0.15 uA a fin over a 25 mV source
-* drop to leave the cascode and sinks about 0.25 V under vl. Eight units a
-* side keep the ratio within about 8% (1 sigma) under the 20 mV offsets.
-Rbias_source vl dsrc {444*rspread}
-Nbias_diode0 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ diode unit
-Nbias_diode1 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Nbias_diode2 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Nbias_diode3 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Nbias_diode4 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Nbias_diode5 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Nbias_diode6 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Nbias_diode7 pgate pgate dsrc vl pmos_lvt l=80n nfin=45 $ unit
-Cbypass pgate vl {10p*cspread}
-Nbias_cascode pgate ncas isum vss nmos_lvt l=40n nfin=40 $ holds isum near 0.15 V
-Rncas vdd ncas {60k*rspread}
-Nncas ncas ncas vss vss nmos_lvt l=200n nfin=1 $ long and dense, one Vgs above bsum
-
-* Fixed source cascode bias
-Npcas_diode pcas pcas vl vl pmos_lvt l=80n nfin=2 $ dense, so pcas sits about 0.1 V under pgate
-Npcas_sink pcas ibias vss vss nmos_lvt l=60n nfin=1 $ 10 uA
-Cpcas pcas vl {2p*cspread}
+* The bias block sinks the diode's current from isum. Diode and fixed source
+* drop about 0.10 V on their source resistors and run in weak inversion at
+* about 35 nA a fin, which cuts their offsets' share of the ratio about
+* threefold against a bare mirror, and the drop lifts the fixed source's
+* output resistance as a cascode would.
+Rbias_source vl dsrc {1.56k*rspread}
+Nbias_diode0 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ diode unit, 4 uA
+Nbias_diode1 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode2 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode3 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode4 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode5 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode6 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode7 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode8 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode9 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode10 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode11 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode12 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode13 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode14 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Nbias_diode15 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
+Cbypass isum vl {10p*cspread}
 
 * Ring supply sources
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
-Rfixed_source vl fsrc {40.78*rspread}
-Nfixed0 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ 10.9x the bias diode in all
-Nfixed1 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed2 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed3 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed4 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed5 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed6 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed7 fdrain pgate fsrc vl pmos_lvt l=80n nfin=490 $ unit
-Nfixed_cascode vr pcas fdrain vl pmos_lvt l=40n nfin=4600 $ cascode, wide for a low Vsg that leaves the fixed source its drain voltage
+Rfixed_source vl fsrc {137*rspread}
+Nfixed0 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ 11.4x the diode unit
+Nfixed1 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed2 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed3 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed4 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed5 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed6 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed7 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed8 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed9 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed10 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed11 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed12 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed13 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed14 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed15 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
 Rdegen vl tsource {600*rspread}
-Ntune vr vc tsource vl pmos_lvt l=40n nfin=3000 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
+Ntune0 vr vc tsource vl pmos_lvt l=40n nfin=750 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
+Ntune1 vr vc tsource vl pmos_lvt l=40n nfin=750 $ unit
+Ntune2 vr vc tsource vl pmos_lvt l=40n nfin=750 $ unit
+Ntune3 vr vc tsource vl pmos_lvt l=40n nfin=750 $ unit
 
 
 * Three-stage ring
-Nstage1n s1 ring vss vss nmos_lvt l=20n nfin=1100 $ wide, so the ring runs near 0.28 V and the sources keep headroom
-Nstage1p s1 ring vr vr pmos_lvt l=20n nfin=1450 $ 4:3 to the NMOS for equal edges
-Nstage2n s2 s1 vss vss nmos_lvt l=20n nfin=1100 $ as stage 1
-Nstage2p s2 s1 vr vr pmos_lvt l=20n nfin=1450 $ as stage 1
-Nstage3n ring s2 vss vss nmos_lvt l=20n nfin=1100 $ as stage 1
-Nstage3p ring s2 vr vr pmos_lvt l=20n nfin=1450 $ as stage 1
+Nstage1n_0 s1 ring vss vss nmos_lvt l=20n nfin=275 $ wide, so the ring runs near 0.28 V and the sources keep headroom
+Nstage1n_1 s1 ring vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage1n_2 s1 ring vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage1n_3 s1 ring vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage1p_0 s1 ring vr vr pmos_lvt l=20n nfin=362 $ 4:3 to the NMOS for equal edges
+Nstage1p_1 s1 ring vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage1p_2 s1 ring vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage1p_3 s1 ring vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage2n_0 s2 s1 vss vss nmos_lvt l=20n nfin=275 $ as stage 1
+Nstage2n_1 s2 s1 vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage2n_2 s2 s1 vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage2n_3 s2 s1 vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage2p_0 s2 s1 vr vr pmos_lvt l=20n nfin=362 $ as stage 1
+Nstage2p_1 s2 s1 vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage2p_2 s2 s1 vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage2p_3 s2 s1 vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage3n_0 ring s2 vss vss nmos_lvt l=20n nfin=275 $ as stage 1
+Nstage3n_1 ring s2 vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage3n_2 ring s2 vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage3n_3 ring s2 vss vss nmos_lvt l=20n nfin=275 $ unit
+Nstage3p_0 ring s2 vr vr pmos_lvt l=20n nfin=362 $ as stage 1
+Nstage3p_1 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage3p_2 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
+Nstage3p_3 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
 
 * Band bank, stage 1
 * Each switch node is pulled to vdd while its switch is off, so it rides above vss
@@ -136,14 +165,10 @@ Cw_b4 b4 0 {cwire}
 Cw_b5 b5 0 {cwire}
 Cw_ring ring 0 {cwire}
 Cw_ck ck 0 {cwire}
-Cw_pgate pgate 0 {cwire}
 Cw_dsrc dsrc 0 {cwire}
 Cw_fsrc fsrc 0 {cwire}
 Cw_tsource tsource 0 {cwire}
 Cw_vr vr 0 {cwire}
-Cw_fdrain fdrain 0 {cwire}
-Cw_ncas ncas 0 {cwire}
-Cw_pcas pcas 0 {cwire}
 Cw_s1 s1 0 {cwire}
 Cw_s2 s2 0 {cwire}
 Cw_rin rin 0 {cwire}
