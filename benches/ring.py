@@ -156,6 +156,18 @@ Nrst_p2 rstb rst_mid vdd vdd pmos_lvt l=20n nfin=2
 Nrst_n2 rstb rst_mid 0 0 nmos_lvt l=20n nfin=1
 """
 
+# Spread and reach runs. The flags are the centring path's edges as shares of
+# the supply (model bench, centring block at tt, ss and ff). The reach must
+# cover the drift plus half a band step and one count of the search.
+SPREAD_SEEDS = tuple(f"spread{index:02d}" for index in range(12))
+SPREAD_BAND = 7
+SPREAD_SETTLE = 1e-9
+SPREAD_CYCLES = 4
+FLAG_SHARES = (0.293, 0.721)
+REACH_TEMPS = (-40.0, 105.0)
+HALF_STEP_PCT = 2.0
+COUNT_PCT = 0.78
+
 PRESCALER_LOAD = """
 * prescaler input load
 Cload_ck ck 0 1.5f
@@ -214,9 +226,14 @@ def offsets(corner, body_text):
     return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
 
 
-def session(corner, name, body_text, runs, vectors):
-    """One ngspice over many transients; returns each run's columns."""
-    pre = ["save " + " ".join(vectors)] + offsets(corner, body_text)
+def session(corner, name, body_text, runs, vectors, seed=SEED):
+    """One ngspice over many transients; returns each run's columns.
+
+    With seed None the runs' own alter lines must set every offset.
+    """
+    pre = ["save " + " ".join(vectors)]
+    if seed is not None:
+        pre += offsets(corner, body_text)
     runs = [(levels, float(f"{step:.4g}"), float(f"{stop:.4g}")) for levels, step, stop in runs]
     text = spice.deck(corner, f"Ring bench, {name}", body_text)
     lines = []
@@ -500,6 +517,53 @@ def release_cases(corner, vmid, f_fast):
     return errors, firsts
 
 
+def spread_runs(corner, vmid, body_text):
+    """Alter lines, step and stop of the seed runs, then of the reach runs."""
+    high, low = estimate(SPREAD_BAND)
+    step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
+    stop = SPREAD_SETTLE + SPREAD_CYCLES / low
+    paths = mismatch.device_paths(corner.cells(), body_text)
+    vt0 = spice.vt_preset(corner.vdd)
+    runs = []
+    for seed in SPREAD_SEEDS:
+        lines = mismatch.alter_lines(paths, seed, corner.sigma_vt) + level_lines(corner, SPREAD_BAND, vmid)
+        runs.append((lines + [f"alter Vvt dc={vt0:.6g}"], step, stop))
+
+    # Reach runs on the bench's own seed, vt at vt0 and at both flags
+    base = mismatch.alter_lines(paths, SEED, corner.sigma_vt) + level_lines(corner, SPREAD_BAND, vmid)
+    for temp in REACH_TEMPS:
+        for vt in (vt0,) + tuple(share * corner.vdd for share in FLAG_SHARES):
+            runs.append((base + [f"option temp={temp:g}", f"alter Vvt dc={vt:.6g}"], step, stop))
+    return runs, step
+
+
+def spread_and_reach(corner, vmid):
+    """Ring spread over the named seeds, and the reach from vt0 to either flag at both temperature ends."""
+    text = body(corner, vmid, SWEEP_OPTIONS)
+    runs, step = spread_runs(corner, vmid, text)
+    print(f"ring spread over {len(SPREAD_SEEDS)} seeds and reach at {len(REACH_TEMPS)} temperatures "
+          f"in band {SPREAD_BAND}", file=sys.stderr, flush=True)
+    try:
+        results = session(corner, "spread", text, runs, ["v(ring)"], seed=None)
+    except spice.SimulationError:
+        print("a spread run stopped before its end (see spread.log); repeating all with chgtol=1e-18",
+              file=sys.stderr, flush=True)
+        text = body(corner, vmid)
+        results = session(corner, "spread_retry", text, [(lines, min(run_step, RETRY_STEP), stop)
+                                                         for lines, run_step, stop in runs], ["v(ring)"], seed=None)
+        step = min(step, RETRY_STEP)
+    values = [frequency(columns, SPREAD_SETTLE, step, f"spread run {index}") for index, columns in enumerate(results)]
+    seeds = values[:len(SPREAD_SEEDS)]
+    for seed, value in zip(SPREAD_SEEDS, seeds):
+        print(f"{seed}: {value / 1e9:.4f} GHz", file=sys.stderr, flush=True)
+    figures = {"spread_pct": bands.spread_pct(seeds)}
+    reach = np.reshape(values[len(SPREAD_SEEDS):], (len(REACH_TEMPS), 1 + len(FLAG_SHARES)))
+    if np.ptp(reach[:, 0]) < 0.01 * np.mean(reach[:, 0]):
+        raise spice.SimulationError("the temperature setting did not take effect in the reach runs")
+    figures.update(bands.reach_pct(reach[0], reach[1], HALF_STEP_PCT, COUNT_PCT))
+    return figures
+
+
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in usage)
@@ -523,6 +587,7 @@ def main():
 
     kvco, kvco_per_v = gain(corner, vmid, band, mid[band])
     errors, firsts = release_cases(corner, vmid, loaded_frequency(corner, vmid, fast[0]))
+    spread = spread_and_reach(corner, vmid)
     if len(firsts) != 1:
         print(f"first fb edge after N {sorted(firsts)} ring cycles", file=sys.stderr, flush=True)
         errors += 1
@@ -539,6 +604,8 @@ def main():
     print(f"fvmid_lo_ghz = {mid[-1] / 1e9:.4f}")
     print(f"fvmid_hi_ghz = {mid[0] / 1e9:.4f}")
     print(f"max_step_pct = {step:.3f}")
+    for name, value in spread.items():
+        print(f"{name} = {value:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

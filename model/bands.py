@@ -74,3 +74,38 @@ def kvco(f_below, f_above, delta):
         raise ValueError("delta must be finite and positive")
     gain = (f_below - f_above) / (2 * delta)
     return gain, gain / (0.5 * (f_below + f_above))
+
+
+def spread_pct(frequencies):
+    """One sigma of the seeds' frequencies over their mean, in percent."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise ValueError(f"spread needs at least three seeds, got {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("spread: frequencies must be finite and positive")
+    return float(100 * values.std(ddof=1) / values.mean())
+
+
+def reach_pct(cold, hot, half_step_pct=2.0, count_pct=0.78):
+    """Reach from vt0 to each flag at both temperature ends, and its margin over the drift.
+
+    cold and hot hold the ring's frequency with vt at vt0, at the lower flag and
+    at the upper flag. The reach down is given as a positive slowing. The margin
+    is the smallest reach less the drift's size, half a band step and one count.
+    """
+    figures = {}
+    rows = {"cold": cold, "hot": hot}
+    for name, row in rows.items():
+        row = np.asarray(row, dtype=float)
+        if row.shape != (3,) or not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise ValueError(f"reach {name}: three positive frequencies needed")
+        centre, low, high = row
+        if not low < centre < high:
+            raise ValueError(f"reach {name}: the ring must speed up as vt rises")
+        figures[f"reach_up_{name}_pct"] = float(100 * (high / centre - 1))
+        figures[f"reach_down_{name}_pct"] = float(100 * (1 - low / centre))
+    drift = 100 * (rows["hot"][0] / rows["cold"][0] - 1)
+    figures["drift_pct"] = float(drift)
+    figures["reach_margin_pct"] = float(min(value for key, value in figures.items() if key.startswith("reach_"))
+                                        - abs(drift) - half_step_pct - count_pct)
+    return figures

@@ -139,3 +139,49 @@ def test_kvco_swapped_points_change_sign():
 def test_kvco_rejects_bad_input(below, above, delta):
     with pytest.raises(ValueError):
         bands.kvco(below, above, delta)
+
+
+# Spread over seeds
+
+def test_spread_of_known_seeds():
+    values = [0.9e9, 1.0e9, 1.1e9]
+    assert bands.spread_pct(values) == pytest.approx(10.0, rel=1e-12)
+
+
+def test_spread_is_relative_to_the_mean():
+    assert bands.spread_pct([1.8e9, 2.0e9, 2.2e9]) == pytest.approx(10.0, rel=1e-12)
+    assert bands.spread_pct([2.0e9, 2.0e9, 2.0e9]) == 0.0
+
+
+@pytest.mark.parametrize("values", [[1e9, 2e9], [1e9, float("nan"), 2e9], [1e9, -1e9, 2e9], [[1e9, 2e9, 3e9]]])
+def test_spread_refuses_short_or_garbled_input(values):
+    with pytest.raises(ValueError):
+        bands.spread_pct(values)
+
+
+# Reach from vt0 to the flags
+
+def test_reach_of_known_rings():
+    figures = bands.reach_pct([3.0e9, 2.7e9, 3.6e9], [3.3e9, 3.0e9, 3.8e9])
+    assert figures["reach_up_cold_pct"] == pytest.approx(20.0)
+    assert figures["reach_down_cold_pct"] == pytest.approx(10.0)
+    assert figures["reach_up_hot_pct"] == pytest.approx(100 * (3.8 / 3.3 - 1))
+    assert figures["reach_down_hot_pct"] == pytest.approx(100 * (1 - 3.0 / 3.3))
+    assert figures["drift_pct"] == pytest.approx(10.0)
+    assert figures["reach_margin_pct"] == pytest.approx(100 * (1 - 3.0 / 3.3) - 10.0 - 2.78)
+
+
+def test_reach_margin_takes_the_drift_size_and_the_smaller_reach_in_either_order():
+    falling = bands.reach_pct([3.3e9, 3.0e9, 3.8e9], [3.0e9, 2.7e9, 3.6e9])
+    assert falling["drift_pct"] == pytest.approx(100 * (3.0 / 3.3 - 1))
+    smallest = min(value for key, value in falling.items() if key.startswith("reach_") and key != "reach_margin_pct")
+    assert falling["reach_margin_pct"] == pytest.approx(smallest - abs(falling["drift_pct"]) - 2.78)
+    rising = bands.reach_pct([3.0e9, 2.9e9, 3.6e9], [3.3e9, 2.7e9, 3.4e9])
+    assert rising["reach_margin_pct"] == pytest.approx(100 * (3.4 / 3.3 - 1) - 10.0 - 2.78)
+
+
+def test_reach_refuses_a_ring_that_slows_as_vt_rises():
+    with pytest.raises(ValueError):
+        bands.reach_pct([3.0e9, 3.6e9, 2.7e9], [3.3e9, 3.0e9, 3.8e9])
+    with pytest.raises(ValueError):
+        bands.reach_pct([3.0e9, 2.7e9], [3.3e9, 3.0e9, 3.8e9])
