@@ -5,7 +5,7 @@ CONFIG := signoff/tomrel.toml
 CORNER ?= tt
 OUT ?= build/bench
 
-.PHONY: all sim test unit signoff bench behavioural loop-long hold logic clean
+.PHONY: all sim test unit signoff bench behavioural loop-long hold bias-startup logic clean
 
 all:
 	@echo "Nothing to compile: the blocks are SPICE, the benches Python, and the logic benches build their own."
@@ -34,6 +34,10 @@ loop-long:
 hold:
 	signoff sim $(CONFIG) hold --corner ss -j 1 --out $(OUT)/hold_ss
 	signoff sim $(CONFIG) hold --corner ff -j 1 --out $(OUT)/hold_ff
+
+# Bias block start-up from a supply ramp at the corners and two crossings, outside CI
+bias-startup:
+	$(PYTHON) benches/bias_startup.py $(OUT)/bias_startup
 
 # Logic bench in Verilator and Icarus
 logic:
