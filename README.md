@@ -46,19 +46,16 @@ the supply, vl0 bypassed by 40 pF. The vmid buffer drives vc through the hold
 gate during band search.
 
 The ring's fixed source carries most of the ring current, from a bias diode
-that hangs from vl and is bypassed to it. Every current into that diode is
-summed at the source of one NMOS cascode under it, and the fixed source has a
-PMOS cascode of its own, so vl moves the fixed current only through the drain
-voltage that the cascodes leave. The diode's current is twelve times a
-threshold-referenced current (the Vgs of a weak-inversion reference over a
-resistor) less twelve ibias copies, which falls by about half from -40 to
-105 C, plus the centring share that vt sets. With nominal devices and vt at
-its preset, the ring at vmid then moves 7.7% from -40 to 105 C at tt, 12.9% at
-ss and 6.5% at ff in the band nearest 3.2 GHz (model bench with the loop's
-seed, commits 510cd5f and eeecb53), instead of the 43% of a fixed current, and
-K_vt is 3.6 to 5.5 GHz/V. K_VCO/f still rises from about 1.0 /V at -40 C to
-1.4 /V at 105 C, because the tuning transconductance does not follow the
-fixed current.
+that hangs from vl through a source resistor and is bypassed to it. The bias
+block `bias` sinks the diode's current from the port isum. Diode and fixed
+source are split into 16 units a side, run in weak inversion at about 35 nA a
+fin and drop about 0.10 V on their source resistors, which also lifts the
+fixed source's output resistance as the cascode it replaces did. The ring's
+current follows the bias block's sum, which falls by about 42% from -40 to
+105 C and cancels most of the ring's 43% speed-up at a constant current.
+The tuning transconductance does not follow the fixed current, so K_VCO/f
+rises with temperature (1.0 /V at -40 C to 1.4 /V at 105 C with the earlier
+bias, model bench, CI 21939e8).
 
 The prescaler is the specification's TSPC divide-by-4. divrstb resets it, and
 two static flops retime the release to ck, so the first fbclk edge comes
@@ -217,6 +214,100 @@ vl0 at 0 V. Its figures, from commit 76ad7fc, are below.
 |---|---|---|---|---|
 | ss | 0.3087 V | +15.9 / 8.5 mV | -3.41 mV | 3.41 us |
 | ff | 0.3412 V | -14.1 / 8.0 mV | -0.14 mV | 2.10 us |
+
+### Bias block
+
+`bias` makes the ring's bias current and the pump's reference from one sum.
+A PMOS reference in weak inversion (16 units, about 60 nA a fin) holds its Vsg
+across Rth, and a follower passes the resistor's current straight into the
+sum diode. That threshold share falls with temperature as the Vsg does and
+goes through no mirror. Four sum-unit copies feed the reference, so an error
+in that feed moves its Vsg only with the log of the current. A PMOS pair, 8
+units a side, steers a tail between the sum and ground about vt0, which a
+supply divider sets at the centring preset's share. The tail is a quarter of
+the sum, copied through a PMOS diode, so vt both adds and removes current.
+The sum diode's gate reaches the outputs through a 100 kohm, 32 pF low-pass
+(50 kHz at tt), and 24 sum units copy it to isum while 8 triple units copy it
+to icp, so I_CP follows the ring's bias over temperature, process and
+centring. ibias only starts the reference. Every mirror unit drops about
+90 mV on its own resistor.
+
+| Port | Direction | Function |
+|---|---|---|
+| vt | in | Centring voltage, gates only |
+| ibias | in | The IP's 10 uA bias node, start-up only |
+| isum | out | Sinks the ring's bias current from the vco's bias diode |
+| icp | out | Sinks the pump's reference current, 64 uA at tt |
+| vdd, vss | supply | |
+
+At tt, 25 C, vt at vt0 and nominal devices the threshold share is 56.2 uA and
+the pair adds 7.4 uA, so the sum and isum are 63.6 uA and icp is 64.4 uA
+(operating point, development run of commit a3002e4). The sum falls to 0.58 of
+its -40 C value at 105 C at every corner. With vt at vt0, icp is 39.8 uA at ss
+and 91.1 uA at ff, and 67.4 uA at ss -40 C and 53.0 uA at ff 105 C, so the
+pump's 4:1 mirror gives I_CP from 10.0 to 22.8 uA. The block has 109 devices, against
+74 before. With the vco's 82 (50 before) the transistor loop holds 771 devices
+instead of 704, so its transistor runs cost about 10% more CPU.
+
+The ring bench prints `spread_pct`, one sigma of the ring's frequency over the
+twelve named seeds spread00 to spread11 with every device of the regulator,
+the bias block and the vco drawn, in band 7 at vmid with vt at vt0. It also
+runs the bench's own seed at -40 and 105 C (`option temp`, which the bench
+checks took effect) with vt at vt0 and at both flags (0.293 and 0.721 of the
+supply), and prints the reach up and down at each temperature, the drift
+between the two temperatures at vt0 and the reach margin. The margin is the
+smallest reach less the drift's size, half a band step (2%) and one count
+(0.78%). The figures below come from the ring bench runs of commit a3002e4.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Ring spread, twelve seeds (row: at most 5%) | 9.98% | 10.92% | 9.46% |
+| Drift at vt0, -40 to 105 C, band 7 | +2.64% | +1.68% | +3.74% |
+| Reach up / down at -40 C | 13.28 / 9.48% | 10.29 / 9.06% | 14.48 / 9.52% |
+| Reach up / down at 105 C | 12.80 / 8.21% | 13.02 / 8.29% | 12.53 / 8.09% |
+| Reach margin | 2.79% | 3.84% | 1.57% |
+| Slowest band at vc = 0.39 V, fastest at 0.26 V | 1.089, 4.277 GHz | 0.812, 3.512 GHz | 1.449, 5.175 GHz |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 1.08 /V | 1.27 /V | 0.90 /V |
+| Ring bench CPU | 577 s | 952 s | 592 s |
+
+The spread misses its row at every corner (Design failures, "Ring spread
+under the offsets"). At ff the same run miscounted one of the twenty divider
+releases: the last case, released 0.98 of a ring period after ck, gave its
+first feedback edge after N - 2 cycles but no reload edge before the run
+ended. Its cause is not yet found. At ss the largest band step at vmid is
+4.04% against the architecture's 4%. At tt the bias block alone spreads the ring by 7.1%, the
+vco's bias diode and fixed source by 5.3%, the regulator by 2.0%, the tuning
+PMOS by 1.5% and the ring stages by 1.4% (twelve seeds on one group at a time,
+development runs of commit a3002e4). The two mirrors that set the ring's
+current, the sum diode to isum and the vco's diode to its fixed source, share
+about 0.23 V of source drop at -40 C, where isum sits 0.185 V above ground, so
+each unit's 20 mV offset is worth about 7% of its current.
+
+A `.noise` run of the bias block (`model/bias.py`) gives the relative noise
+density of the isum current. The kit has no noise parameters, so these
+figures use BSIM-CMG's default flicker and thermal noise. Above f_c = 1.9 MHz
+it is flat at the output units' own channel and resistor noise, which the gate
+filter cannot reach (development runs of commit a3002e4).
+
+| Relative noise of isum | tt | ss | ff |
+|---|---|---|---|
+| 100 kHz | 1.8e-7 /sqrt(Hz) | 2.1e-7 | 1.7e-7 |
+| Highest above 1.9 MHz (budget 1.2e-8) | 4.6e-8 | 6.9e-8 | 3.4e-8 |
+
+`make bias-startup` ramps the supply and ibias from zero to their levels in
+1 us at tt, ss, ff, ss at -40 C and ff at 105 C, with vt at the preset's share
+of the supply, and times each output to within 1% of its final current.
+Every case starts. The filter's time constant sets the time, so ss, where it
+is longest, misses the 20 us of the plan (development run of commit a3002e4,
+10 s of CPU).
+
+| Case | isum | icp | Time to 1% |
+|---|---|---|---|
+| tt | 63.3 uA | 64.4 uA | 18.5 us |
+| ss | 38.8 uA | 39.7 uA | 23.0 us |
+| ff | 90.0 uA | 91.2 uA | 14.4 us |
+| ss, -40 C | 66.4 uA | 67.4 uA | 23.6 us |
+| ff, 105 C | 51.9 uA | 53.1 uA | 13.8 us |
 
 ### Centring path
 
