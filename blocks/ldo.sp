@@ -22,79 +22,115 @@ Nsrn vl0 ffb inp vss nmos_lvt l=20n nfin=2 $ vl0 path
 Nsrp vl0 ff_en inp vdd pmos_lvt l=20n nfin=2 $ vl0 path
 
 * constant-gm bias
-* The pair's tail copies a beta multiplier, whose current is n*UT*ln(K)/Rbm,
-* so the pair's gm and f_LDO = gm/Cm follow 1/RC like f_HF over corners and
-* temperature. The ibias copy into the PMOS diode keeps it out of its
-* zero-current state.
-Nbm1_0 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode, 22 uA in 24 fins
-Nbm1_1 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
-Nbm1_2 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
-Nbm1_3 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
-Nbm1_4 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
-Nbm1_5 n1 n1 vss vss nmos_lvt l=60n nfin=4 $ diode unit
-Nbm2_0 n2 n1 nr vss nmos_lvt l=60n nfin=96 $ 24x the diode's fins, 20 uA
-Nbm2_1 n2 n1 nr vss nmos_lvt l=60n nfin=96 $ unit
-Nbm2_2 n2 n1 nr vss nmos_lvt l=60n nfin=96 $ unit
-Nbm2_3 n2 n1 nr vss nmos_lvt l=60n nfin=96 $ unit
-Nbm2_4 n2 n1 nr vss nmos_lvt l=60n nfin=96 $ unit
-Nbm2_5 n2 n1 nr vss nmos_lvt l=60n nfin=96 $ unit
-Rbm nr vss {5.5k*rspread}
-Nbp1_0 n2 n2 vdd vdd pmos_lvt l=60n nfin=4 $ PMOS mirror diode
-Nbp1_1 n2 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp1_2 n2 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp1_3 n2 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp1_4 n2 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp1_5 n2 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp2_0 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ matches the PMOS diode
-Nbp2_1 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp2_2 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp2_3 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp2_4 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
-Nbp2_5 n1 n2 vdd vdd pmos_lvt l=60n nfin=4 $ mirror unit
+* A beta multiplier sets n1. The pair's tail is a third, degenerated leg on n1
+* at about 1/100 of the diode's current density, so its current is
+* n*UT*ln(100)/Rt, about 150 mV over Rt, and the pair's gm and f_LDO follow
+* 1/RC like f_HF. A diode offset then moves the tail by its share of 150 mV
+* rather than through a plain mirror at high gm/I. The ibias copy into the
+* PMOS diode keeps the multiplier out of its zero-current state.
+Nbm1_0 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode, 24 units at 0.6 uA, sets the tail's offset
+Nbm1_1 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_2 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_3 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_4 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_5 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_6 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_7 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_8 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_9 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_10 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_11 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_12 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_13 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_14 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_15 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_16 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_17 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_18 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_19 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_20 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_21 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_22 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm1_23 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+Nbm2_0 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ 1/50 of the diode's density, enters only through the log
+Nbm2_1 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
+Nbm2_2 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
+Nbm2_3 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
+Nbm2_4 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
+Nbm2_5 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
+Rbm nr vss {7.9k*rspread}
+Nbp1_0 n2 n2 sp1 vdd pmos_lvt l=60n nfin=12 $ PMOS mirror diode, wide to leave headroom for Rp1
+Nbp1_1 n2 n2 sp1 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp1_2 n2 n2 sp1 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp1_3 n2 n2 sp1 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp1_4 n2 n2 sp1 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp1_5 n2 n2 sp1 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp2_0 n1 n2 sp2 vdd pmos_lvt l=60n nfin=12 $ matches the PMOS diode
+Nbp2_1 n1 n2 sp2 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp2_2 n1 n2 sp2 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp2_3 n1 n2 sp2 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp2_4 n1 n2 sp2 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+Nbp2_5 n1 n2 sp2 vdd pmos_lvt l=60n nfin=12 $ mirror unit
+* The PMOS mirror drops about 120 mV on each of its source resistors, which
+* cuts its ratio error to about a third.
+Rp1 vdd sp1 {8k*rspread}
+Rp2 vdd sp2 {8k*rspread}
 Nstart n2 ibias vss vss nmos_lvt l=1200n nfin=1 $ under 1 uA start-up from ibias, long so it barely moves the PTAT current
 
 * error amplifier first stage
-Ntail_0 tail n1 vss vss nmos_lvt l=60n nfin=14 $ 3.5x the diode, 80 uA
-Ntail_1 tail n1 vss vss nmos_lvt l=60n nfin=14 $ tail unit
-Ntail_2 tail n1 vss vss nmos_lvt l=60n nfin=14 $ tail unit
-Ntail_3 tail n1 vss vss nmos_lvt l=60n nfin=14 $ tail unit
-Ntail_4 tail n1 vss vss nmos_lvt l=60n nfin=14 $ tail unit
-Ntail_5 tail n1 vss vss nmos_lvt l=60n nfin=14 $ tail unit
-Nin1_0 mir vl tail vss nmos_lvt l=60n nfin=8 $ weak inversion for gm at 40 uA
-Nin1_1 mir vl tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin1_2 mir vl tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin1_3 mir vl tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin1_4 mir vl tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin1_5 mir vl tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin2_0 ea inp tail vss nmos_lvt l=60n nfin=8 $ matches Nin1
-Nin2_1 ea inp tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin2_2 ea inp tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin2_3 ea inp tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin2_4 ea inp tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nin2_5 ea inp tail vss nmos_lvt l=60n nfin=8 $ pair unit
-Nld1_0 mir lg vdd vdd pmos_lvt l=60n nfin=11 $ load, gate from the replica follower
-Nld1_1 mir lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_2 mir lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_3 mir lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_4 mir lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_5 mir lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_0 ea lg vdd vdd pmos_lvt l=60n nfin=11 $ matches Nld1
-Nld2_1 ea lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_2 ea lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_3 ea lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_4 ea lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_5 ea lg vdd vdd pmos_lvt l=60n nfin=11 $ load unit
+Ntail_0 tail n1 st vss nmos_lvt l=60n nfin=1400 $ 1/100 of the diode's density, 60 uA in 12 units
+Ntail_1 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_2 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_3 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_4 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_5 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_6 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_7 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_8 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_9 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_10 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Ntail_11 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
+Rt st vss {2.6k*rspread}
+Nin1_0 mir vl tail vss nmos_lvt l=60n nfin=24 $ weak inversion for gm at 29 uA a side
+Nin1_1 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin1_2 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin1_3 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin1_4 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin1_5 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin2_0 ea inp tail vss nmos_lvt l=60n nfin=24 $ matches Nin1
+Nin2_1 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin2_2 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin2_3 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin2_4 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nin2_5 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
+Nld1_0 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load, gate from the replica follower
+Nld1_1 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_2 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_3 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_4 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_5 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_0 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ matches Nld1
+Nld2_1 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_2 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_3 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_4 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_5 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+* The loads drop about 45 mV on their source resistors. The load mirror's
+* ratio sets half of the loop's gain at f_LDO, and without them one seed's
+* load offsets moved f_LDO by 10%.
+Rld1 vdd sl1 {1.5k*rspread}
+Rld2 vdd sl2 {1.5k*rspread}
 * A replica of the output follower sets the loads' gate from the pair's first
-* drain. Both drains then sit one follower Vgs above the pass gate, so the pair
-* sees equal drain voltages and the regulator has no systematic offset.
-Nrep vdd mir lg vss nmos_lvt l=20n nfin=100 $ a quarter of the output follower at a quarter of its current
-Nrsk lg ibias vss vss nmos_lvt l=60n nfin=1 $ 10 uA sink
+* drain. Both drains then sit one follower Vgs above their gates, so the pair
+* sees nearly equal drain voltages and the regulator has no large systematic offset.
+Nrep vdd mir lgr vss nmos_lvt l=20n nfin=225 $ denser than the follower by the loads' source drop, so mir stays near ea
+Nrsk lgr ibias vss vss nmos_lvt l=60n nfin=2 $ 20 uA sink
 
 * level shift to the pass gate
-* The follower lets the first stage sit near 0.55 V, where its pair and load both
+* The follower lets the first stage sit near 0.54 V, where its pair and load both
 * keep their drain voltage, while the pass gate goes down to 0.3 V at the slow corner.
-Nfol vdd ea pg vss nmos_lvt l=20n nfin=400 $ deep weak inversion, shifts down about 0.15 V
-Nfsk pg ibias vss vss nmos_lvt l=60n nfin=4 $ 40 uA sink
+Nfol vdd ea pg vss nmos_lvt l=20n nfin=3600 $ deep weak inversion, shifts down about 0.13 V
+Nfsk pg ibias vss vss nmos_lvt l=60n nfin=2 $ 20 uA sink
 Nen pg en vdd vdd pmos_lvt l=20n nfin=8 $ turns the pass device off while en is low
 
 * pass device and Miller compensation
@@ -102,7 +138,7 @@ Nen pg en vdd vdd pmos_lvt l=20n nfin=8 $ turns the pass device off while en is 
 * because the ring's own source capacitance already loads vl and a larger Cout
 * would bring the output pole down into the loop's crossover.
 Npass vl pg vdd vdd pmos_lvt l=20n nfin=600 $ 2 mA at 80 mV dropout, slow corner
-Cm ea cmr {118f*cspread}
+Cm ea cmr {200f*cspread}
 Rm cmr vl {500*rspread}
 Cout vl vss {0.5p*cspread}
 
@@ -119,8 +155,13 @@ Cw_tail tail 0 {cwire}
 Cw_n1 n1 0 {cwire}
 Cw_n2 n2 0 {cwire}
 Cw_nr nr 0 {cwire}
+Cw_sp1 sp1 0 {cwire}
+Cw_sp2 sp2 0 {cwire}
+Cw_st st 0 {cwire}
 Cw_mir mir 0 {cwire}
-Cw_lg lg 0 {cwire}
+Cw_sl1 sl1 0 {cwire}
+Cw_sl2 sl2 0 {cwire}
+Cw_lgr lgr 0 {cwire}
 Cw_ea ea 0 {cwire}
 Cw_pg pg 0 {cwire}
 Cw_cmr cmr 0 {cwire}
