@@ -6,13 +6,18 @@ import resource
 import sys
 from pathlib import Path
 
-from model import blocks, loop, spice, timedomain
+import numpy as np
+
+from model import bias, blocks, loop, spice, timedomain
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIOS = loop.RATIOS
 RAMP_SECONDS = 1e-3
 RAMPS = ((-40.0, 105.0), (105.0, -40.0))
 LOCK_CYCLES = 800
+
+# The loop's crossover, above which the bias block's noise reaches the ring unsuppressed
+F_CROSSOVER = 1.9e6
 
 
 def cpu_seconds():
@@ -67,6 +72,32 @@ def ratio_figures(params, n):
             "ramp_bw_max_mhz": max(r.bw_max_mhz for r in ramps),
             "ramp_need_mv": 1e3 * min(min(r.needed_vc - timedomain.VC_MIN, timedomain.VC_MAX - r.needed_vc)
                                       for r in ramps)}
+
+
+def current_sensitivity(params):
+    """d ln f / d ln I of the ring, from K_vt and the bias copy's slope in vt about vt0."""
+    table = params["bias_copy"]
+    points = np.asarray(table["vt_v"], dtype=float)
+    temps = np.asarray(table["temps_c"], dtype=float)
+    amps = np.asarray(table["icp_a"], dtype=float)
+    row = [np.interp(params["temp_c"], temps, amps[:, index]) for index in range(points.size)]
+    vt0 = float(params["center"]["vt0_v"])
+    slope = (row[-1] - row[0]) / (points[-1] - points[0]) / np.interp(vt0, points, row)
+    f_band = float(params["band_mid_hz"][params["band_code"]])
+    if not slope > 0:
+        raise ValueError(f"bias copy does not rise with vt: {slope:.4g} /V")
+    return float(params["kvt_hz_per_v"] / f_band / slope)
+
+
+def bias_jitter_ps(params, n=32, low=1e4, high=5e7):
+    """rms jitter from the bias block's current noise through the loop's high-pass, 10 kHz to 50 MHz."""
+    noise = params["bias_noise"]
+    frequency = np.asarray(noise["frequency_hz"], dtype=float)
+    relative = np.asarray(noise["relative_per_rthz"], dtype=float)
+    linear = loop.from_measured(params, n)
+    error = 1 - loop.closed_loop(linear, frequency)
+    transfer = current_sensitivity(params) * error / (2 * np.pi * frequency)
+    return 1e12 * bias.jitter_rms(frequency, relative, transfer, low, high)
 
 
 def centring_ugf_khz(params):
@@ -182,6 +213,10 @@ def main():
         print(f"ring_{key.replace('-', 'm')}c_ghz = {value / 1e9:.4f}")
     print(f"ramp_ms = {RAMP_SECONDS * 1e3:g}")
     print(f"ff_residual_db = {feed_forward_residual_db(params):.2f}")
+    noise = params["bias_noise"]
+    print(f"bias_noise_per_rthz = {bias.worst_above(noise['frequency_hz'], np.asarray(noise['relative_per_rthz']) * noise['current_a'], noise['current_a'], F_CROSSOVER):.4g}")
+    print(f"ring_current_sensitivity = {current_sensitivity(params):.3f}")
+    print(f"bias_jitter_ps = {bias_jitter_ps(params):.3f}")
     centre = params["center"]
     print(f"center_ugf_khz = {centring_ugf_khz(params):.3f}")
     print(f"center_gm_ns = {centre['gm_s'] * 1e9:.2f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import center, loop, measure, mismatch, spice, tone
+from model import bias, center, loop, measure, mismatch, spice, tone
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -643,6 +643,21 @@ def bias_copy(corner, vt_points):
     return {"temps_c": list(TEMPERATURES), "vt_v": vt_points, "icp_a": table}
 
 
+def bias_noise(corner, vt0):
+    """Relative noise density of the bias block's ring current, nominal devices, vt at vt0.
+
+    The kit has no noise parameters, so the devices carry BSIM-CMG's defaults.
+    """
+    body = bias.noise_body(corner, vt0)
+    current = bias.ring_current(corner, body)
+    frequency, density = bias.noise_density(corner, body)
+    print(f"  bias ring current {current * 1e6:.2f} uA, relative noise "
+          f"{bias.relative_density(frequency, density, current, 1e6)[0]:.3g} /rtHz at 1 MHz",
+          file=sys.stderr, flush=True)
+    return {"current_a": current, "frequency_hz": [float(f) for f in frequency],
+            "relative_per_rthz": [float(d / current) for d in density]}
+
+
 # Small-signal paths
 
 def paths(corner, mid, code):
@@ -745,6 +760,9 @@ def measure_all(corner):
     print("pump bias copy", file=sys.stderr, flush=True)
     copy = bias_copy(corner, (centre["flag_low_v"], centre["vt0_v"], centre["flag_high_v"]))
 
+    print("bias noise", file=sys.stderr, flush=True)
+    noise = bias_noise(corner, centre["vt0_v"])
+
     print("feed-forward path", file=sys.stderr, flush=True)
     path = paths(corner, mid, code)
     regulator = regulator_response(corner, mid, code)
@@ -771,6 +789,7 @@ def measure_all(corner):
         "hold_ohm": resistance,
         "center": centre,
         "bias_copy": copy,
+        "bias_noise": noise,
     }
 
 
