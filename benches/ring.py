@@ -430,7 +430,9 @@ def release_plan(f_fast):
         previous = 4 * (code + 4) * (1 + extra)
     releases = divider.release_times(RELEASE, period, gaps, phases)
     resets = [release - RESET_CYCLES * period for release in releases]
-    stops = resets[1:] + [releases[-1] + previous * period]
+    # No next reset ends the last case, so it runs 3.5 ring periods past its count, where its
+    # reload edge can land after the last counted cycle at the fastest band
+    stops = resets[1:] + [releases[-1] + (previous + RESET_CYCLES) * period]
     return codes, phases, intervals, list(zip([0.0] + resets[1:], releases, stops))
 
 

@@ -840,3 +840,119 @@ at ff (27.4 mV). On the new block the two-way sweep with the shunt moved the
 figure at tt from 22.3 to 22.4 mV and left ss at 22.8 mV. The preset and hold figures now come
 from the DC sweeps that the block's run already makes, so no transient run
 of the block is left to stop on a small C_T.
+
+Ring spread under the offsets
+-----------------------------
+
+The temperature-falling share was twelve reference currents less twelve
+ibias copies, which multiplied every offset of the reference and its mirrors
+about five times. The bias block now builds the ring's bias without any
+difference of currents, but twelve named seeds with the regulator, bias block
+and vco drawn still spread the ring by more than the 5% row.
+
+The first attempt kept the old vco under the new bias block and gave 13.65%
+at tt and 14.1% at ss. Runs with one group drawn at a time put 9.4% on the
+vco's diode and fixed source, 6.6% on the bias block and 3.7% on the ring
+stages. The second attempt removed the vco's bias cascodes, split its diode
+and fixed source into 16 units a side with 0.11 V on their source resistors,
+and split the tuning PMOS and ring stages into four instances each, which gave
+10.14% at tt. The third attempt put the sum mirror into 24 units, reworked the
+vt share's tail and the reference's feed, and ran the vco's mirror at a lower
+density so that isum keeps its headroom at -40 C. The ring bench then gave
+9.98, 10.92 and 9.46% at tt, ss and ff (development runs of commit a3002e4).
+
+The cause is headroom. At -40 C isum sits 0.185 V above ground, and the two
+mirrors that set the ring's current, the sum diode to isum and the vco's
+diode to its fixed source, share about 0.23 V of source drop. Each unit's
+20 mV offset is then worth about 7% of its current, and 5% would need about
+four times the units in both mirrors.
+
+Bias noise over its budget
+--------------------------
+
+The bias block's gates sit behind a 50 kHz low-pass, but above the loop's
+crossover the relative noise of isum is 4.6e-8, 6.9e-8 and 3.4e-8 /sqrt(Hz) at
+tt, ss and ff against 1.2e-8 (.noise of the block with BSIM-CMG's default
+noise parameters, development runs of commit a3002e4). The floor is the
+output units' own channel and resistor noise, which no filter on their gates
+removes. A low-pass referred to vl at the fixed source's gate would reach it,
+at the cost of moving the ring's slow vl pole that the model bench fits. It
+has not been tried.
+
+The same block takes 23.0 us at ss and 23.6 us at ss -40 C to come within 1% of
+its final current after a 1 us supply ramp, against the plan's 20 us, because
+the output filter's time constant is about 4 us there (tt 18.5 us, ff 14.4 us,
+ff 105 C 13.8 us; `make bias-startup`, development runs of commit a3002e4).
+
+Regulator bandwidth set by its own offsets
+------------------------------------------
+
+The model bench and the ff bench read f_LDO from different seeds, and at tt
+tones with the ring oscillating gave 540 MHz on the loop's seed, 760 MHz on
+the ff bench's seed under the model's instance names, 701 MHz in the ff
+bench itself and 992 MHz on nominal devices (development runs of commit
+91a3fe4). Whether the ring oscillates moved the figure by only 10% (490 MHz
+from the AC analysis at its static operating point on the loop's seed), so the
+two benches disagreed because of the regulator's own offsets. Drawing one
+group at a time put most of it in the beta multiplier (591 MHz alone, from
+about 950 MHz), whose 107 mV of n UT ln 24 faced about 11.5 mV of offset
+between its six-instance sides, and the rest in the load mirror (781 MHz)
+and the tail mirror (1058 MHz). Twelve seeds spread f_LDO by about 42% (1
+sigma) at tt, and one read 4 MHz.
+
+The regulator now takes its tail from a degenerated leg of the beta
+multiplier, whose diode has 24 instances and whose wide side runs at a
+fiftieth of its density. The PMOS mirror drops about 120 mV on 8 kohm source
+resistors, the loads about 45 mV, the tail about 150 mV, and Cm went from 118
+to 200 fF (92 devices, 68 before). Twelve seeds at tt then spread f_LDO by
+7.1% (566 to 743 MHz, static), and the loop's seed gives 597, 440 and 778 MHz
+at tt, ss and ff with the ring oscillating (development runs of commit
+513d908). Stronger PMOS degeneration (12 kohm) gave 5.8% but left the wide
+side 0.09 V of drain voltage at ss. Filtering the load's gate gave 6.0% but
+widened the ss to ff ratio to about 2. So the 5% spread and ss inside 700 MHz
++-30% are still open.
+
+Window comparator spread and convergence
+----------------------------------------
+
+The first window comparator set its trips from a network that joined vdd, the
+ibias gate and vss through four resistors of several Mohm, which held them at
+0.388 and 0.264 V within 0.4 mV over the corners. Its two NMOS pairs had 24
+instances a side and fed single-device gain stages. Over 20 seeds at tt the
+trips spread 10.7 and 14.4 mV (1 sigma) and three seeds left the output high
+over the whole sweep, because an offset in the gain stage swamped the first
+stage's small swing. The model bench at ff stopped twice with ngspice in
+trouble at the ibias node, which the network loaded, and the centring
+block's runs took 1,175 CPU-s at tt against about 500 (development runs of
+commit bae20bf).
+
+Pump sized for one current
+--------------------------
+
+With I_CP following the bias block's copy it spans about 11 to 25 uA, and the
+first sizing of the new pump (2.7 kohm source resistor, 2-fin bias diodes, an
+8-fin source switch) left the source cascode about 34 mV of drain voltage at
+vc = 0.39 V at ss, -40 C, 0.665 V and 25 uA (an operating point in a
+development run before commit e92eaad). Halving the switch's drop and using 4-fin bias
+diodes fixed it. The first planted fault on the 4:1 mirror wrote only the
+source's fins four times smaller, which gave 11.24 uA at tt and passed the
+pump current row. The fault now scales the source resistor with the fins, as
+a designer copying the wrong unit would.
+
+Transistor cycles drifting at ff
+--------------------------------
+
+At commit 71a3047 the ten transistor cycles at ff moved 4.19 ps a cycle from
+the settled state (17.3 ps), so the loop bench gave no spur there. A rerun of
+that commit's ff loop bench with the filter and regulator nodes saved
+(development run) showed the mechanism. Over the first 50 ns vc rose 0.9 mV
+above the filter's C1 node, ffx followed it through C_HF, and vl followed
+ffx by 1.0 mV, while vt and the bias nodes stayed within 0.1 mV. The ring's
+gain from vl beyond vl - vc (the pending item on the vl path) turns that into
+about 0.04% of frequency, which is the drift. The loop was pulling the ring
+toward a frequency 0.04% from the one the two trims had set, so the trims
+left that much between the trimmed open deck and the closed deck. The only
+block changed between 71a3047 and 21939e8 was the centring block, and at
+21939e8 the drift fell to 0.81 ps a cycle (1.66 ps from settled, spur
+-73.0 dBc, CI run of 21939e8). Which of the centring block's loads on vc and
+vmid moved the closed deck's frequency by that much was not isolated.

@@ -486,22 +486,26 @@ def ring_gain(corner, code, mid, f_band):
         raise spice.SimulationError(f"vl moved {1e3 * (vl_lift - vl0):.3f} mV for the ffx current")
     kvl_dc = (f_lift - f0) / (vl_lift - vl0)
 
-    # Step ffx after STEP_CYCLES, then follow the gain as the bias catches up
+    # Step ffx after STEP_CYCLES, then follow the gain as the bias catches up. The
+    # ring's own bias still settles for tens of nanoseconds after its start, so each
+    # window is taken against the same window of a run without the step.
     step_at = SETTLE + STEP_CYCLES / f_band
-    session = RingSession(corner, "model_gain_step", ffx_step=(FFX_STEP, step_at))
-    # End the run with the last window
-    session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band,
-                span=(f_band, 1.3 * f_band))
-    session.run()
-    columns = session.columns[0]
-    f_before, vl_before = window_frequency(columns, SETTLE, step_at)
+    runs = []
+    for name, amps in (("model_gain_step", FFX_STEP), ("model_gain_still", 0.0)):
+        session = RingSession(corner, name, ffx_step=(amps, step_at))
+        # End the run with the last window
+        session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band,
+                    span=(f_band, 1.3 * f_band))
+        session.run()
+        runs.append(session.columns[0])
     starts = np.arange(STEP_SETTLE, STEP_SPAN - STEP_WINDOW + 1e-12, STEP_WINDOW)
     gains = []
     for start in starts:
-        f_after, vl_after = window_frequency(columns, step_at + start, step_at + start + STEP_WINDOW)
-        if not vl_after - vl_before > 1e-3:
-            raise spice.SimulationError(f"vl moved {1e3 * (vl_after - vl_before):.3f} mV for the ffx step")
-        gains.append((f_after - f_before) / (vl_after - vl_before))
+        (f_after, vl_after), (f_still, vl_still) = (
+            window_frequency(columns, step_at + start, step_at + start + STEP_WINDOW) for columns in runs)
+        if not vl_after - vl_still > 1e-3:
+            raise spice.SimulationError(f"vl moved {1e3 * (vl_after - vl_still):.3f} mV for the ffx step")
+        gains.append((f_after - f_still) / (vl_after - vl_still))
     kvl, tau = bias_pole(starts + STEP_WINDOW / 2, gains, kvl_dc)
     kvco = -((f_above - f_below) - kvl * (vl_above - vl_below)) / (2 * KVCO_DELTA)
     if not (kvco > 0 and kvl > 0):
