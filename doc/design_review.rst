@@ -467,3 +467,116 @@ reading worked the plan's change for temperature and range through its cases
      - vt within 50 mV of either end raises ``range_flag``, which the
        sequencer treats as loss of lock.
      - Logic bench cases ``range_low`` and ``range_high``.
+
+Review of the centring path
+---------------------------
+
+The design with the centring path was reviewed by reading its netlists,
+benches and logs, by a clean clone's CI run, by open-loop runs of the ring
+and regulator over twelve seeds of the review's own, and by the loop model on
+that run's block figures. A second reading worked the change of plan through
+its cases (CR-R1 to CR-R5). Where a fix is not complete, the table says what
+is still open, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CR-1
+     - serious
+     - The temperature-falling share was twelve reference currents less
+       twelve ibias copies, so the ring spread 20.9% (1 sigma) over the
+       review's twelve seeds with the vco drawn and 23.0% with the regulator
+       too.
+     - A leaf block ``bias`` sums a threshold share, which reaches the sum
+       diode through no mirror, and a steered vt share, and copies the sum
+       to the ring and the pump. No share is a difference of currents. The
+       ring still spreads about 10% (open, three recorded attempts).
+     - Project row ``ring_spread`` (ring bench ``spread_pct``, twelve named
+       seeds with the regulator, bias block and vco drawn, every corner).
+   * - CR-2
+     - serious
+     - K_VCO/f goes as g_t / I_ring while I_CP followed ibias, so the
+       bandwidth ran from 2.31 to 4.45 MHz.
+     - The pump's 4:1 mirror takes the bias block's copy of the ring's sum
+       after its filter, with its cascode gates and keeper biased from it.
+       The model lets I_CP follow the copy over temperature and vt.
+     - Row ``loop_bandwidth`` at every ratio; model bench
+       ``ramp_bw_min_mhz`` and ``ramp_bw_max_mhz`` along both ramps; row
+       ``pump_current`` and its planted fault ``cp_mirror_ratio``.
+   * - CR-3
+     - minor
+     - The model bench's f_LDO came from an AC analysis at the ring's static
+       operating point and disagreed with the ff bench's by 30 to 40%.
+     - The model takes f_LDO from tones with the ring oscillating, the ff
+       bench's method. The two benches then still differed, because they use
+       different seeds and the regulator's own offsets spread f_LDO by about
+       42%. The regulator's bias was degenerated and split, which cut that to
+       7.1% at tt; the 5% goal and the ss corner stay open.
+     - Model bench ``fldo_mhz`` and ``fldo_static_mhz`` beside the ff bench's
+       ``fldo_mhz``; model bench ``ff_residual_db`` beside the ff bench's
+       ``cancel_db``.
+   * - CR-4
+     - serious
+     - An end band whose target lies about 1% past the window edge could
+       declare lock with vc outside the window.
+     - A window comparator in ``center``; the sequencer refuses lock while
+       it is high and treats it as loss of lock once locked.
+     - Logic bench cases ``end_out_1pct`` and ``end_out_slow`` as first
+       written, on all three sets in both simulators.
+   * - CR-5
+     - minor
+     - At ff the ten transistor cycles drifted 4.19 ps a cycle after both
+       trims, so no spur was given there.
+     - The drift is the loop pulling a 0.04% frequency error between the
+       trimmed open deck and the closed deck. It fell to 0.81 ps a cycle when
+       the centring block was rebuilt; the path from that block to the trim
+       was not isolated.
+     - Loop bench ``largest_from_settled_ps`` and ``spur_dbc`` at every corner.
+   * - CR-R1
+     - serious
+     - A vt share that only adds current reaches about -15% at its lower
+       flag, where slowing the ring 20% needs about 27% less current.
+     - The vt share is a PMOS pair that steers a copy of a quarter of the sum
+       between the sum and ground about vt0, so it adds and removes current.
+       The threshold share carries about 88% of the sum.
+     - Ring bench ``drift_pct`` and the reach up and down at -40 and 105 C
+       with vt at vt0 and both flags, and ``reach_margin_pct``.
+   * - CR-R2
+     - serious
+     - The reference's thermal noise and the weak-inversion mirrors reached
+       the ring unfiltered, about 15 to 17 ps rms through the loop.
+     - A 50 kHz low-pass on the bias block's output gates, with the pump's
+       copy taken after it. Above the crossover the output units' own noise
+       remains, about three to six times the 1.2e-8 /sqrt(Hz) goal (open).
+     - Model bench ``bias_noise_per_rthz`` and ``bias_jitter_ps`` from a
+       ``.noise`` run of the block.
+   * - CR-R3
+     - serious
+     - Equal bandwidth alone leaves lock at ss over 3 us, because band 0's
+       residual is 22 mV from vmid.
+     - The bank's span is the fix. The model's lock time with half a band
+       step of residual at ss is given beside the row.
+     - Rows ``lock_time`` and ``phase_margin`` at ss, every ratio.
+   * - CR-R4
+     - serious
+     - No count threshold separates a lockable end band from one that is
+       not, since the pull to the edge is 4.3 to 6.9% with about 1.2% of
+       buffer offset a sigma.
+     - The reach itself is tested by the window comparator.
+     - Logic bench cases ``end_in_1pct`` and ``end_in_slow_1pct`` beside the
+       end-out cases.
+   * - CR-R5
+     - serious
+     - With I_CP copied from the ring it moves about 1.6 times over
+       temperature, and a pump sized for 16 uA leaves saturation at the top.
+     - The pump is sized for 11 to 25 uA, with its cascode gates and keeper
+       biased from the copied current.
+     - The cp bench takes its current from ``bias`` and also runs at 0.665 V
+       and -40 C with vt at its upper flag and at 105 C with vt at its lower
+       flag; row ``cp_window`` is the worst of the three.

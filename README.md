@@ -40,8 +40,17 @@ The pump's source runs continuously and is steered either to vc or, between
 pulses, into the sink, which is then diode-connected onto a held gate. The
 sink therefore copies the source's own current, whatever the offsets of
 either side, and up and down match within a few percent under the 20 mV
-offsets. The regulator's pair takes its tail from a beta multiplier, so its gm
-follows 1/R and f_LDO follows 1/RC as f_HF does. vl0 and vmid are dividers of
+offsets. The pump mirrors the bias block's copy of the ring's bias current
+4:1, so I_CP follows the ring's current and the bandwidth holds as K_VCO/f
+moves. The regulator's pair takes its tail from a degenerated leg of a beta
+multiplier, so its gm follows 1/R and f_LDO follows 1/RC as f_HF does. The
+beta multiplier's diode is split into 24 instances and its PMOS mirror, the
+tail and the loads drop 45 to 150 mV on source resistors, because the
+regulator's own offsets once spread f_LDO by about 42% over twelve seeds at
+tt; they now spread it by 7.1% (AC at the ring's static operating point,
+development runs of commit 513d908). The model bench takes f_LDO from tones
+into ffx with the ring oscillating, as the ff bench does, and prints the
+static figure beside it. vl0 and vmid are dividers of
 the supply, vl0 bypassed by 40 pF. The vmid buffer drives vc through the hold
 gate during band search.
 
@@ -592,11 +601,15 @@ slips only every few hundred cycles, so four clean windows can declare lock on
 it with vc outside the window. That case stands in `signoff/pending`. The
 drift cases also count vt's share at the moment of the step, since the
 centring path has by then moved the ring, and they wait until the lock is
-older than the early-loss window, because at ss N = 32 needs band 0 and an
+older than the early-loss window, because at ss N = 32 once needed band 0 and an
 early loss there ends in cal_fail rather than the lost state.
 
-On the committed sets every case passes on all three sets in both
-simulators, and no case runs as a listed miss.
+The committed sets come from the model-bench runs of commit 511f4e1. On them
+every case passes on all three sets in both simulators except end_in_3pct on
+the ff set, which ends with a phase error of -53.7 ps in Icarus and -50.7 ps
+in Verilator against 50 ps, and runs as a listed miss (logic bench,
+development run of those sets). It stands in `signoff/pending` with its
+reason.
 
 ## Commands
 
