@@ -107,6 +107,10 @@ Xbias vt ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
 Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Cload_ring ring 0 2f
+
+* temperature probe, a diode whose Vgs falls with temperature at a fixed current
+Itemp 0 tprobe 1u
+Ntemp tprobe tprobe 0 0 nmos_lvt l=20n nfin=1
 {divider}
 {kick}
 """
@@ -165,6 +169,9 @@ SPREAD_SETTLE = 1e-9
 SPREAD_CYCLES = 4
 FLAG_SHARES = (0.293, 0.721)
 REACH_TEMPS = (-40.0, 105.0)
+
+# The probe diode falls about 0.3 mV/K (ss, -40 to 105 C); a setting that took moves it by more than this a kelvin
+PROBE_FALL = 0.1e-3
 HALF_STEP_PCT = 2.0
 COUNT_PCT = 0.78
 
@@ -546,13 +553,14 @@ def spread_and_reach(corner, vmid):
     print(f"ring spread over {len(SPREAD_SEEDS)} seeds and reach at {len(REACH_TEMPS)} temperatures "
           f"in band {SPREAD_BAND}", file=sys.stderr, flush=True)
     try:
-        results = session(corner, "spread", text, runs, ["v(ring)"], seed=None)
+        results = session(corner, "spread", text, runs, ["v(ring)", "v(tprobe)"], seed=None)
     except spice.SimulationError:
         print("a spread run stopped before its end (see spread.log); repeating all with chgtol=1e-18",
               file=sys.stderr, flush=True)
         text = body(corner, vmid)
         results = session(corner, "spread_retry", text, [(lines, min(run_step, RETRY_STEP), stop)
-                                                         for lines, run_step, stop in runs], ["v(ring)"], seed=None)
+                                                         for lines, run_step, stop in runs], ["v(ring)", "v(tprobe)"],
+                          seed=None)
         step = min(step, RETRY_STEP)
     values = [frequency(columns, SPREAD_SETTLE, step, f"spread run {index}") for index, columns in enumerate(results)]
     seeds = values[:len(SPREAD_SEEDS)]
@@ -560,8 +568,13 @@ def spread_and_reach(corner, vmid):
         print(f"{seed}: {value / 1e9:.4f} GHz", file=sys.stderr, flush=True)
     figures = {"spread_pct": bands.spread_pct(seeds)}
     reach = np.reshape(values[len(SPREAD_SEEDS):], (len(REACH_TEMPS), 1 + len(FLAG_SHARES)))
-    if np.ptp(reach[:, 0]) < 0.01 * np.mean(reach[:, 0]):
-        raise spice.SimulationError("the temperature setting did not take effect in the reach runs")
+
+    # The ring is compensated for temperature, so the probe diode shows that each setting took
+    probes = [float(np.mean(columns["v(tprobe)"])) for columns in results[len(SPREAD_SEEDS):]]
+    probes = np.reshape(probes, reach.shape)
+    if not np.all(np.diff(probes[:, 0]) < -PROBE_FALL * np.diff(REACH_TEMPS)):
+        raise spice.SimulationError(f"the temperature setting did not take effect in the reach runs: "
+                                    f"probe diode at {probes[:, 0]} V")
     figures.update(bands.reach_pct(reach[0], reach[1], HALF_STEP_PCT, COUNT_PCT))
     return figures
 

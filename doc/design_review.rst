@@ -526,9 +526,14 @@ is still open, and the item stands in ``signoff/pending``.
      - An end band whose target lies about 1% past the window edge could
        declare lock with vc outside the window.
      - A window comparator in ``center``; the sequencer refuses lock while
-       it is high and treats it as loss of lock once locked.
-     - Logic bench cases ``end_out_1pct`` and ``end_out_slow`` as first
-       written, on all three sets in both simulators.
+       it is high and treats it as loss of lock once locked. Two attempts
+       missed (trips spreading 10 to 15 mV at 1 sigma with seeds stuck high,
+       and operating points lost at ss and ff), so the comparator is not in
+       the design yet and the item stays open.
+     - Not covered yet. The logic bench cases ``end_out_1pct`` and
+       ``end_out_slow`` as first written are the test, on all three sets in
+       both simulators; today they take their 1% from the end of the pump's
+       headroom.
    * - CR-5
      - minor
      - At ff the ten transistor cycles drifted 4.19 ps a cycle after both
@@ -560,17 +565,22 @@ is still open, and the item stands in ``signoff/pending``.
      - serious
      - Equal bandwidth alone leaves lock at ss over 3 us, because band 0's
        residual is 22 mV from vmid.
-     - The bank's span is the fix. The model's lock time with half a band
-       step of residual at ss is given beside the row.
+     - With I_CP following the ring, ss locks in band 1 and its worst ratio
+       in 2.73 us. With every band moved so that the target lies half a band
+       step (2%) either side of vmid, the loop model on the ss set gives 2.99
+       and 2.96 us (development run on the set from commit 511f4e1), under 3
+       us with little to spare, so C1 stays at 60 pF until the bank's span is
+       set.
      - Rows ``lock_time`` and ``phase_margin`` at ss, every ratio.
    * - CR-R4
      - serious
      - No count threshold separates a lockable end band from one that is
        not, since the pull to the edge is 4.3 to 6.9% with about 1.2% of
        buffer offset a sigma.
-     - The reach itself is tested by the window comparator.
-     - Logic bench cases ``end_in_1pct`` and ``end_in_slow_1pct`` beside the
-       end-out cases.
+     - The reach itself is to be tested by the window comparator, which is
+       not in the design yet.
+     - Not covered yet: logic bench cases with the end band 1% inside the
+       edge beside the end-out cases as first written.
    * - CR-R5
      - serious
      - With I_CP copied from the ring it moves about 1.6 times over

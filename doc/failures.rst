@@ -956,3 +956,32 @@ block changed between 71a3047 and 21939e8 was the centring block, and at
 21939e8 the drift fell to 0.81 ps a cycle (1.66 ps from settled, spur
 -73.0 dBc, CI run of 21939e8). Which of the centring block's loads on vc and
 vmid moved the closed deck's frequency by that much was not isolated.
+
+The second attempt took its trips from a plain divider of vdd at 0.391 and
+0.586 of the supply, where the pump's sink and source run out of headroom at
+each supply, and kept the comparators (branch ``window2``, not in the
+design). A comparator with a mirror-image second stage behind 24-instance
+pairs 1 um long still spread 8.5 to 10.7 mV (low) and 11.8 to 15.4 mV (high)
+at 1 sigma over 20 seeds at ss, with three to five seeds stuck. Its tails
+came through the single-device nbias chain, and in one seed a tail rose from
+80 to about 124 nA, so the load's 0.36 V of degeneration left the pair 4 mV of
+drain voltage. The model bench's offset run then stopped at ss and ff with
+every node going to NaN at the first point of a seed's sweep, also with the
+divider in place of the ibias network, and a single 20 nm inverter on the
+weakly biased second-stage output made the nominal operating point fail in a
+small deck. Supply-proportional trips also cannot pass the logic bench's
+1%-inside case at tt and ff while the models fix the window at 0.26 to 0.39 V
+(development runs of branch window2). A bias chain of several instances, a
+degeneration of 60 mV or less, and trips and model window edges that agree on
+how they follow the supply are the next steps.
+
+Temperature check fooled by the compensated ring
+------------------------------------------------
+
+The ring bench's reach runs checked that `option temp` took effect by asking
+the ring at vt0 to move by 1% between -40 and 105 C. With the bias block the
+ring drifts only 1.5 to 3.7% over that span, and at ss under the new
+regulator less than 1%, so the check stopped the ring bench at ss in the CI
+run of commit 000948d although the setting had taken. The bench now reads a
+diode probe at 1 uA beside the ring, which falls about 0.3 mV/K, and requires
+at least 0.1 mV/K.
