@@ -541,7 +541,10 @@ is still open, and the item stands in ``signoff/pending``.
      - The drift is the loop pulling a 0.04% frequency error between the
        trimmed open deck and the closed deck. It fell to 0.81 ps a cycle when
        the centring block was rebuilt; the path from that block to the trim
-       was not isolated.
+       was not isolated. With the bias block the cycles stay within 3.8 and
+       1.8 ps at ss and ff, but at tt the closed deck ran 0.083% off the
+       preset and the cycles moved 8.83 ps, so the item stays open (CI run of
+       commit 3769454).
      - Loop bench ``largest_from_settled_ps`` and ``spur_dbc`` at every corner.
    * - CR-R1
      - serious

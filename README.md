@@ -116,7 +116,7 @@ stops in the lost state.
 The figures are on the schematic netlists of `blocks/`, with each bench's
 fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
-(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 21939e8", the CI
+(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 3769454", the CI
 run of that commit (`.ci/run` on a clean clone with an empty HOME). The model
 rows come from the loop model fitted to block runs at the corner with the
 loop's seed. The lock rows come from the loop bench's settling run, whose
@@ -125,49 +125,58 @@ cycles of the whole transistor loop.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.190 | 0.883 | 1.543 | ring, CI 21939e8 |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.571 | 3.707 | 5.438 | ring, CI 21939e8 |
-| Smallest band overlap | ≥ 5% | 8.90 | 11.57 | 7.96 | ring, CI 21939e8 |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 21939e8 |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.68 | 3.93 | 3.35 | ring, CI 21939e8 |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 0.99 | 1.17 | 0.86 | ring, CI 21939e8 |
-| Pump up/down mismatch over the window, bench seed | ≤ 5% | 0.94 | 2.85 | 0.61 | cp, CI 21939e8 |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 29.42 | 25.66 | 19.84 | ff, CI 21939e8 |
-| f_LDO, ring oscillating | 700 MHz ± 30% (architecture) | 701.1 | 530.7 | 917.6 | ff, CI 21939e8 |
-| Regulator loop margin | ≥ 60° (architecture) | 94.0 | 92.2 | 95.7 | ff, CI 21939e8 |
-| Measured f_HF | 14.3 MHz (architecture) | 14.29 | 11.30 | 18.68 | ff, CI 21939e8 |
-| Ring's vl gain beyond vl - vc, DC, vt at 0.15 / 0.5 V | ≤ 10% (architecture) | 8.4 / 28.7 | 6.6 / 24.6 | 10.9 / 30.9 | ff, CI 21939e8 |
-| The same at 100 MHz | ≤ 10% (architecture) | 4.6 / 9.5 | 6.5 / 12.8 | 4.9 / 13.1 | ff, CI 21939e8 |
-| Phase margin, worst ratio | ≥ 55° | 60.9 (N 16) | 56.5 (N 16) | 61.1 (N 32) | model, CI 21939e8 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.55 (N 16) | 4.45 (N 16) | 2.31 (N 32) | model, CI 21939e8 |
-| Search margin, worst ratio | ≥ 2% | 5.10 (N 24) | 4.61 (N 32) | 2.78 (N 32) | model, CI 21939e8 |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.21 (N 20) | 3.11 (N 32) | 1.49 (N 20) | model, CI 21939e8 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 47.5 (N 32) | -58.0 (N 32) | 32.6 (N 32) | model, CI 21939e8 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 60.2 | 56.5 | 61.1 | model, CI 21939e8 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 1.96 | 1.28 | 3.18 | model, CI 21939e8 |
-| Ring drift at vt0, -40 to 105 °C (information) | | 7.7% | 12.9% | 6.5% | model, CI 21939e8 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 21939e8 |
-| Cold start to lock at N = 32 (information) | | 14.7 us | 17.3 us | 14.0 us | model, CI 21939e8 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.20 | 2.76 | 0.43 | loop, settling run, CI 21939e8 |
-| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 21939e8 |
-| First reference spur, N = 32 | ≤ -35 dBc at ss | -78.4 | -71.0 | -73.0 | loop, CI 21939e8 |
-| Total power | ≤ 14 mW at tt | 2.72 | 2.25 | 3.30 | loop, CI 21939e8 |
-| Model against transistors after a 50 ps step | ≤ 20% | 2.77 | 2.82 | 2.27 | loop, CI 21939e8 |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 21939e8 |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.080 | 0.795 | 1.442 | ring, CI 3769454 |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.238 | 3.451 | 5.137 | ring, CI 3769454 |
+| Smallest band overlap | ≥ 5% | 9.97 | 13.28 | 8.36 | ring, CI 3769454 |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 3769454 |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.72 | 4.05 | 3.33 | ring, CI 3769454 |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.08 | 1.30 | 0.88 | ring, CI 3769454 |
+| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.12 | 11.02 | 9.64 | ring, CI 3769454 |
+| Ring drift at vt0, -40 to 105 °C, band 7 (information) | | 1.49% | 0.52% | 2.67% | ring, CI 3769454 |
+| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.36% | 5.49% | 3.01% | ring, CI 3769454 |
+| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 3769454 |
+| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 3769454 |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 14.81 | 18.61 | 11.53 | ff, CI 3769454 |
+| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 655.6 | 478.3 | 872.5 | ff, CI 3769454 |
+| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 595.1 | 437.5 | 782.9 | model, CI 3769454 |
+| Regulator loop margin | ≥ 60° (architecture) | 91.5 | 88.1 | 94.0 | ff, CI 3769454 |
+| Measured f_HF | 14.3 MHz (architecture) | 14.27 | 11.28 | 18.63 | ff, CI 3769454 |
+| Phase margin, worst ratio | ≥ 55° | 60.8 (N 16) | 61.1 (N 16) | 61.0 (N 20) | model, CI 3769454 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.88 (N 32) | 3.52 (N 20) | model, CI 3769454 |
+| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.51 to 3.86 | 2.70 to 3.61 | 2.61 to 4.67 | model, CI 3769454 |
+| Search margin, worst ratio | ≥ 2% | 3.96 (N 32) | 6.06 (N 24) | 2.47 (N 24) | model, CI 3769454 |
+| Lock time after band search, worst ratio | ≤ 3 us | 2.29 (N 32) | 2.73 (N 32) | 1.68 (N 24) | model, CI 3769454 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 48.3 | 40.4 | 31.3 | model, CI 3769454 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 58.5 | 55.4 | 59.6 | model, CI 3769454 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.39 | 2.60 | 7.37 | model, CI 3769454 |
+| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) | | 5.8% | 5.0% | 6.7% | model, CI 3769454 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 3769454 |
+| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 4.6e-8 | 6.9e-8 | 3.4e-8 | model, CI 3769454 |
+| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 12.8 | 13.7 | 12.6 | model, CI 3769454 |
+| Cold start to lock at N = 32 (information) | | 14.8 us | 15.7 us | 14.1 us | model, CI 3769454 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.19 | 0.05 | 0.10 | loop, settling run, CI 3769454 |
+| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 3769454 |
+| First reference spur, N = 32 | ≤ -35 dBc at ss | not given | -73.0 | -82.9 | loop, CI 3769454 |
+| Total power | ≤ 14 mW at tt | 2.72 | 2.19 | 3.30 | loop, CI 3769454 |
+| Model against transistors after a 50 ps step | ≤ 20% | 3.44 | 4.23 | 0.60 | loop, CI 3769454 |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 2, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 3769454 |
 
-At ff the ten transistor cycles stayed within 5 ps of the settled error in
-this run, so the spur is given at every corner.
+At tt the ten transistor cycles moved 8.83 ps from the settled error (about
+1.6 ps a cycle), so the loop bench gives no spur there. The closed deck ran
+0.083% off the preset and took a 0.74 mV trim, and the loop then pulled the
+rest, as at ff before (Design failures, "Transistor cycles drifting at ff").
+At ss and ff the cycles stayed within 3.8 and 1.8 ps and the spur is given.
 
-At ss the temperature-falling share leaves the ring with less current at
-105 °C while the tuning transconductance stays, so K_VCO/f in the loop's band
-rises to about 1.4 /V and the bandwidth and lock time miss. A triode share in
-the tuning degeneration held K_VCO/f within 15% over the corners but slowed
-the ring at 105 °C and cut the search margin at ss to 1.07%, so it was put
-back (Design failures, "Bandwidth and lock time at ss after the
-temperature-falling share"). At ss 3.2 GHz needs band 0, the bank's fastest,
-and after calibration hot the ring cooled to -40 °C cannot reach 3.2 GHz
-inside the window even with vt at its upper flag, so the ramp row misses
-there. These rows stand in `signoff/pending`.
+The pump now mirrors the bias block's copy of the ring's bias current, so
+I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
+bandwidth came from 4.45 to 2.88 MHz, the lock time from 3.11 to 2.73 us and
+the ramp margin from -58.0 to +40.4 mV, and the search at ss ends in band 1
+instead of the bank's end (model bench, development runs of commit 511f4e1).
+Along the ramps the model's bandwidth stays inside 2.1 to 3.9 MHz at tt and
+ss but reaches 4.67 MHz at ff, where the model lets I_CP follow vt while
+K_VCO/f keeps its vt0 figure (pending list, `ramp_bandwidth`). With the
+target moved half a band step either side of vmid, the ss set locks at
+N = 32 in 2.99 and 2.96 us, so C1 stays at 60 pF.
 
 The lock row at ff, 25.7 ps in CI 12f290d, is met after the pump's copy node
 was given 50 fF. Its bare node swung while only one switch of a pulse was on,
@@ -192,28 +201,28 @@ SIGNOFF OPEN at best.
 ### CPU time
 
 Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 21939e8 (clean clone, empty HOME, 3156 s of wall
-time and 11,286 s of user CPU on an 8-core machine, benches side by side). A
-CPU second was not a steady measure of work on this machine. The same benches
-took 1.6 to 2.0 times as long in the CI run of commit 12f290d (ring 829 to
-930 s, loop 2733 to 2895 s), and the ten transistor cycles at tt took 684 s, 1221 s
-and 674 s of wall time for the same 49,800 points in three earlier CI runs.
+from the CI run of commit 3769454 (clean clone, empty HOME, 8-core machine,
+benches side by side). A CPU second was not a steady measure of work on this
+machine: the same benches have taken 1.6 to 2.0 times as long from one CI run
+to another.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 427 s | 476 s | 431 s |
-| cp | 28 s | 28 s | 31 s |
-| ff | 279 s | 243 s | 249 s |
-| model | 479 s | 417 s | 605 s |
-| loop | 1772 s | 1619 s | 2043 s |
-| logic (no corner) | 263 s | | |
+| ring | 796 s | 914 s | 816 s |
+| cp | 164 s | 158 s | 173 s |
+| ff | 470 s | 396 s | 409 s |
+| model | 828 s | 704 s | 937 s |
+| loop | 2712 s | 2534 s | 3101 s |
+| logic (no corner) | 307 s | | |
 
-The benches took 9390 s together. The sign-off printed 1051 s for the three
-planted faults, which ran after them. The whole run took 188 minutes of user
-CPU, over the 150 minutes it must stay under (pending list, `cpu_budget`).
-Against the CI run of commit 4d449f2 the model bench grew by 24 to 121 s a
-corner, most at ff, because the centring block has 236 devices instead
-of 192 and each seed's offset is now swept in two halves from vmid.
+The benches took 15,419 s together, 257 CPU-minutes before the planted faults,
+against 9,390 s in the CI run of 21939e8 and the 150 minutes that the whole
+run must stay under (pending list, `cpu_budget`). The growth comes from the
+new blocks' devices in every run (bias 109, vco 82 instead of 50, regulator 92
+instead of 68), the ring bench's twelve spread seeds and reach runs, the pump
+bench's cold and hot cases, and the model bench's oscillating regulator run
+and second vl step run. The loop bench's settling run now carries the bias
+block on transistors beside the pump, filter and regulator.
 
 ### Charge pump
 
