@@ -26,27 +26,35 @@ Nbias_diode14 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
 Nbias_diode15 isum isum dsrc vl pmos_lvt l=80n nfin=114 $ unit
 Cbypass isum vl {10p*cspread}
 
+* Gate filter
+* The bias block's output units and this diode add current noise that no
+* filter inside the bias block removes, so the fixed source's gates sit behind
+* a 10 kHz pole, far below the loop's crossover. The capacitor goes to vl, so
+* the fixed source's Vsg holds when vl moves.
+Rgate isum fgate {80k*rspread} $ carries no DC current, so the copy keeps its ratio
+Cgate fgate vl {200p*cspread} $ large, because the resistor's own noise above the pole falls as 1/(C sqrt(R))
+
 * Ring supply sources
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
 * pmos_lvt threshold, where a bare device gives K_VCO/f from 0.4 to 1.7 /V over
 * the corners. Its current follows vl - vc, as the feed-forward path needs.
 Rfixed_source vl fsrc {137*rspread}
-Nfixed0 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ 11.4x the diode unit
-Nfixed1 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed2 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed3 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed4 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed5 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed6 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed7 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed8 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed9 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed10 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed11 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed12 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed13 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed14 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
-Nfixed15 vr isum fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed0 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ 11.4x the diode unit
+Nfixed1 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed2 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed3 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed4 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed5 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed6 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed7 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed8 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed9 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed10 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed11 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed12 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed13 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed14 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
+Nfixed15 vr fgate fsrc vl pmos_lvt l=80n nfin=1300 $ unit
 Rdegen vl tsource {600*rspread}
 Ntune0 vr vc tsource vl pmos_lvt l=40n nfin=750 $ wide, so the resistor sets gm for K_VCO/f near 0.9 /V
 Ntune1 vr vc tsource vl pmos_lvt l=40n nfin=750 $ unit
@@ -166,6 +174,7 @@ Cw_b5 b5 0 {cwire}
 Cw_ring ring 0 {cwire}
 Cw_ck ck 0 {cwire}
 Cw_dsrc dsrc 0 {cwire}
+Cw_fgate fgate 0 {cwire}
 Cw_fsrc fsrc 0 {cwire}
 Cw_tsource tsource 0 {cwire}
 Cw_vr vr 0 {cwire}

@@ -8,11 +8,16 @@ NOISE_DECK = """
 Vdd vdd 0 {{vdd}}
 {ibias}Nibias ibias ibias 0 0 nmos_lvt l=60n nfin=1
 Vvt vt 0 dc {vt:.6g} ac 1
-Visum isum_src 0 {isum:.6g}
-Vsense isum_src isum 0
+Vvl vl 0 {vl:.6g}
+Vvc vc 0 {vc:.6g}
+{bands}
 Vicp icp 0 {icp:.6g}
+Vsense isum isum_bias 0
 Hsense sense 0 Vsense 1
-Xbias vt ibias isum icp vdd 0 bias
+Egate gate 0 xvco.fgate vl 1
+Xbias vt ibias isum_bias icp vdd 0 bias
+Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Cload_ck ck 0 1.5f
 .option rshunt=1e12
 """
 
@@ -20,14 +25,18 @@ Xbias vt ibias isum icp vdd 0 bias
 # stepping of op, so it needs source stepping and a longer iteration count.
 NOISE_OPTIONS = ["option itl1=1000 gminsteps=100"]
 
+# Frequency at which the gate's response to the bias current is taken as its DC gain
+GAIN_HZ = 100.0
 
-def noise_body(corner, vt, isum=0.28, icp=0.45):
-    """Bias block with its ring output held by a sense source, mirrored onto node sense at 1 V/A."""
-    return NOISE_DECK.format(ibias=spice.ibias_source("ibias", corner), vt=vt, isum=isum, icp=icp)
+
+def noise_body(corner, vt, vl, vc, code, icp=0.45):
+    """Bias block feeding the ring's diode, its current mirrored onto node sense at 1 V/A and the fixed source's gate onto node gate."""
+    bands = "\n".join(f"Vband{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
+    return NOISE_DECK.format(ibias=spice.ibias_source("ibias", corner), vt=vt, vl=vl, vc=vc, bands=bands, icp=icp)
 
 
 def ring_current(corner, body, pre=()):
-    """Current the bias block sinks from its ring output, in A."""
+    """Current the bias block sinks from the ring's diode, in A."""
     # Sweep the pump's level over three points, because wrdata of a lone op is too short to read back
     columns = spice.run(spice.deck(corner, "Bias block, operating point", body), "bias_op", corner.workdir,
                         vectors=["v(sense)"], analysis="dc Vicp 0.44 0.46 0.01", pre=list(pre))
@@ -37,9 +46,31 @@ def ring_current(corner, body, pre=()):
     return value
 
 
+def gate_gain(corner, body, current, pre=()):
+    """Volts at the fixed source's gate per unit of relative bias current, at GAIN_HZ."""
+    columns = spice.run(spice.deck(corner, "Bias block, gate gain", body), "bias_gain", corner.workdir,
+                        vectors=["vr(gate)", "vi(gate)", "vr(sense)", "vi(sense)"],
+                        analysis=f"ac lin 3 {0.9 * GAIN_HZ:g} {1.1 * GAIN_HZ:g}", pre=NOISE_OPTIONS + list(pre))
+    if any(columns.get(name, np.zeros(0)).size != 3 for name in ("vr(gate)", "vi(gate)", "vr(sense)", "vi(sense)")):
+        raise spice.SimulationError("the gate gain run gave no three-point sweep")
+    # Read the middle point, at GAIN_HZ, of a three-point sweep, because a lone point is too short to read back
+    gate = complex(columns["vr(gate)"][1], columns["vi(gate)"][1])
+    sense = complex(columns["vr(sense)"][1], columns["vi(sense)"][1])
+    return gate_per_relative(gate, sense, current)
+
+
+def gate_per_relative(gate, sense, current):
+    """Gate volts per relative current from the two AC responses and the DC current."""
+    if not (np.isfinite(current) and current > 0):
+        raise ValueError("the DC current must be positive")
+    if not (np.isfinite(abs(gate)) and np.isfinite(abs(sense))) or abs(sense) == 0 or abs(gate) == 0:
+        raise ValueError("the gate and current responses must be finite and non-zero")
+    return abs(gate) / (abs(sense) / current)
+
+
 def noise_density(corner, body, start=1e3, stop=1e8, points=20, pre=()):
-    """Frequencies and output noise density of the ring output current, in A/sqrt(Hz)."""
-    analysis = f"noise v(sense) Vvt dec {points} {start:.4g} {stop:.4g}\nsetplot noise1"
+    """Frequencies and noise density of the fixed source's gate against vl, in V/sqrt(Hz)."""
+    analysis = f"noise v(gate) Vvt dec {points} {start:.4g} {stop:.4g}\nsetplot noise1"
     columns = spice.run(spice.deck(corner, "Bias block, noise", body), "bias_noise", corner.workdir,
                         vectors=["onoise_spectrum"], analysis=analysis, pre=NOISE_OPTIONS + list(pre))
     return parse_noise(columns)

@@ -143,6 +143,26 @@ def filter_values(corner):
     return values
 
 
+def bias_filters(corner):
+    """Time constants of the bias block's gate filter and the fixed source's gate filter, in seconds."""
+    text = corner.cells()
+    spread = {"rspread": corner.rspread, "cspread": corner.cspread}
+    taus = []
+    for cell, resistor, capacitor in (("bias", "Rfilter", "Cfilter"), ("vco", "Rgate", "Cgate")):
+        block = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+        if not block:
+            raise spice.SimulationError(f"no {cell} subcircuit in the netlist")
+        values = []
+        for name in (resistor, capacitor):
+            line = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([^}}*]+)\*(rspread|cspread)\}}", block.group(1),
+                             re.M | re.I)
+            if not line:
+                raise spice.SimulationError(f"{cell} element {name} not found or not scaled by a spread")
+            values.append(spice_number(line.group(1)) * spread[line.group(2).lower()])
+        taus.append(values[0] * values[1])
+    return taus
+
+
 def _body(corner, wrapper, lines):
     text = SUPPLIES.format(ibias=spice.ibias_source("ibias", corner).rstrip())
     return WRAPPERS[wrapper] + text + "\n".join(lines) + "\n"
@@ -647,19 +667,23 @@ def bias_copy(corner, vt_points):
     return {"temps_c": list(TEMPERATURES), "vt_v": vt_points, "icp_a": table}
 
 
-def bias_noise(corner, vt0):
-    """Relative noise density of the bias block's ring current, nominal devices, vt at vt0.
+def bias_noise(corner, vt0, vl, vc, code):
+    """Relative noise density of the ring's bias current at the fixed source's gate, nominal devices, vt at vt0.
 
+    The gate's noise voltage is referred to the bias current through the gate's
+    low-frequency gain, so the vco's own fixed source is left to the ring's noise.
     The kit has no noise parameters, so the devices carry BSIM-CMG's defaults.
     """
-    body = bias.noise_body(corner, vt0)
+    body = bias.noise_body(corner, vt0, vl, vc, code)
     current = bias.ring_current(corner, body)
+    gain = bias.gate_gain(corner, body, current)
     frequency, density = bias.noise_density(corner, body)
-    print(f"  bias ring current {current * 1e6:.2f} uA, relative noise "
-          f"{bias.relative_density(frequency, density, current, 1e6)[0]:.3g} /rtHz at 1 MHz",
+    relative = density / gain
+    print(f"  bias ring current {current * 1e6:.2f} uA, gate {gain * 1e3:.2f} mV per unit of current, "
+          f"relative noise {np.interp(np.log(1e6), np.log(frequency), relative):.3g} /rtHz at 1 MHz",
           file=sys.stderr, flush=True)
-    return {"current_a": current, "frequency_hz": [float(f) for f in frequency],
-            "relative_per_rthz": [float(d / current) for d in density]}
+    return {"current_a": current, "gate_v_per_unit": gain, "frequency_hz": [float(f) for f in frequency],
+            "relative_per_rthz": [float(value) for value in relative]}
 
 
 # Small-signal paths
@@ -765,7 +789,7 @@ def measure_all(corner):
     copy = bias_copy(corner, (centre["flag_low_v"], centre["vt0_v"], centre["flag_high_v"]))
 
     print("bias noise", file=sys.stderr, flush=True)
-    noise = bias_noise(corner, centre["vt0_v"])
+    noise = bias_noise(corner, centre["vt0_v"], gain["vl_v"], mid, code)
 
     print("feed-forward path", file=sys.stderr, flush=True)
     path = paths(corner, mid, code)
@@ -794,6 +818,7 @@ def measure_all(corner):
         "center": centre,
         "bias_copy": copy,
         "bias_noise": noise,
+        "bias_filters_s": bias_filters(corner),
     }
 
 

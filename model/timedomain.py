@@ -106,9 +106,16 @@ class Centre:
         if not (block["vt_low_v"] < block["flag_low_v"] < block["vt0_v"] < block["flag_high_v"]
                 < block["vt_high_v"]):
             raise ValueError("centring range, flag thresholds and vt0 are out of order")
+        lags = params.get("bias_filters_s")
+        if not (isinstance(lags, (list, tuple)) and len(lags) == 2
+                and all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                        for value in lags)):
+            raise ValueError(f"bias filter time constants are missing or garbled: {lags!r}")
         self.rate = block["gm_s"] / block["ct_f"]
         self.target = params["vmid_v"] + offset
         self.vt0 = self.vt = float(block["vt0_v"])
+        self.lags = [float(value) for value in lags]
+        self.vt_pump = self.vt_ring = self.vt
         self.low, self.high = block["vt_low_v"], block["vt_high_v"]
         self.flag_low, self.flag_high = block["flag_low_v"], block["flag_high_v"]
         self.params = params
@@ -124,8 +131,14 @@ class Centre:
         return float(self.params["kvt_hz_per_v"])
 
     def integrate(self, vc, h):
-        """Move vt over h with vc's mean over that time; True once the flag is raised."""
+        """Move vt over h with vc's mean over that time; True once the flag is raised.
+
+        The pump's copy follows vt behind the bias block's filter, and the ring
+        behind that and the fixed source's gate filter as well.
+        """
         self.vt = min(max(self.vt - self.rate * (vc - self.target) * h, self.low), self.high)
+        self.vt_pump += (self.vt - self.vt_pump) * -math.expm1(-h / self.lags[0])
+        self.vt_ring += (self.vt_pump - self.vt_ring) * -math.expm1(-h / self.lags[1])
         return self.vt <= self.flag_low or self.vt >= self.flag_high
 
 
@@ -205,7 +218,11 @@ class Loop:
         vc, vl, slow = voltages
         value, slope = self.ring.frequency(vc, temp)
         if self.centre:
-            value += self.centre.kvt(temp) * (self.centre.vt - self.centre.vt0)
+            value += self.centre.kvt(temp) * (self.centre.vt_ring - self.centre.vt0)
+
+            # Scale the ring's gains as 1/I, its current following the bias copy in vt
+            if self.follow_bias and temp is not None and self.centre.vt_ring != self.centre.vt0:
+                slope *= self.follow_bias(temp, self.centre.vt0) / self.follow_bias(temp, self.centre.vt_ring)
 
         # The ring's vl gains follow its vc gain across bands
         gains = (slope, -slope * self.kvl_base, -slope * self.kvl_slow)
@@ -297,7 +314,7 @@ class Loop:
                         self.trace.vt.append(self.centre.vt)
                 if self.follow_bias:
                     self.pump_scale = self.follow_bias(self.temperature(self.time),
-                                                       self.centre.vt if self.centre else None)
+                                                       self.centre.vt_pump if self.centre else None)
                 self.ref_lead = True
                 if self.fb_lead:
                     self.reset_end = self.time + self.reset_pulse
@@ -558,13 +575,25 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
 
 
 def linear_at(params, n, code, temp, vt=None):
-    """Loop parameters of the calibrated band at a die temperature, K_VCO and I_CP following it."""
+    """Loop parameters of the calibrated band at a die temperature and vt, K_VCO and I_CP following them.
+
+    I_CP follows the bias copy. The ring's gains follow the die through the
+    K_VCO table and, away from vt0, go as 1/I with the ring's current following
+    the same copy, as the time-domain loop's do.
+    """
     linear = loop.from_measured(params, n, code, temp=float(temp), vt=vt)
+    drift = 1.0
     if "kvco_temp_hz_per_v" in params:
         drift = (loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp))
                  / loop.temperature_table(params, "kvco_temp_hz_per_v", float(params["temp_c"])))
-        linear = loop.with_options(linear, kvco_hz_per_v=linear.kvco_hz_per_v * drift)
-    return linear
+    current = 1.0
+    if vt is not None and params.get("bias_copy"):
+        vt0 = float(params["center"]["vt0_v"])
+        current = loop.pump_scale(params, float(temp), vt) / loop.pump_scale(params, float(temp), vt0)
+    gain = drift / current
+    return loop.with_options(linear, kvco_hz_per_v=linear.kvco_hz_per_v * gain,
+                             kvl_hz_per_v=linear.kvl_hz_per_v * gain,
+                             kvl_slow_hz_per_v=linear.kvl_slow_hz_per_v * gain)
 
 
 def ramp_phase_margin(params, n, code, temps=np.linspace(-40.0, 105.0, 30)):

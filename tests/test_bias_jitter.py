@@ -56,3 +56,19 @@ def test_missing_noise_fails():
     del p["bias_noise"]
     with pytest.raises(KeyError):
         bench.bias_jitter_ps(p)
+
+
+def test_gate_gain_is_gate_volts_over_relative_current():
+    from model import bias
+    # 2 uA of a 64 uA current (1/32) moving the gate by 4 mV gives 0.128 V per unit
+    assert bias.gate_per_relative(4e-3, 2e-6, 64e-6) == pytest.approx(0.128)
+    assert bias.gate_per_relative(4e-3j, -2e-6, 64e-6) == pytest.approx(0.128)
+    assert bias.gate_per_relative(2e-3, 4e-6, 64e-6) == pytest.approx(0.032)
+
+
+@pytest.mark.parametrize("gate, sense, current", [(4e-3, 0.0, 64e-6), (0.0, 2e-6, 64e-6),
+                                                  (4e-3, 2e-6, 0.0), (np.nan, 2e-6, 64e-6)])
+def test_gate_gain_without_a_response_fails(gate, sense, current):
+    from model import bias
+    with pytest.raises(ValueError):
+        bias.gate_per_relative(gate, sense, current)

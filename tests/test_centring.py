@@ -21,6 +21,7 @@ def with_centre(drift=0.0, gm=GM, ct=CT, offset=0.0, kvt_share=KVT_SHARE, table=
     params["center"] = {"gm_s": gm, "ct_f": ct, "vt0_v": 0.325, "vt_low_v": 0.10,
                         "vt_high_v": 0.56, "flag_low_v": 0.15, "flag_high_v": 0.51,
                         "offset_v": offset}
+    params["bias_filters_s"] = [3.2e-6, 16e-6]
     params["kvt_hz_per_v"] = kvt
     if table:
         params["kvt_temp_hz_per_v"] = {"-40": kvt, "25": kvt, "105": kvt}
@@ -213,3 +214,29 @@ def test_temperature_interpolator_at_table_points_and_in_any_key_order():
     assert at(200.0) == pytest.approx(3.0)
     with pytest.raises(ValueError, match="garbled"):
         loop.temperature_interpolator({"k": {"25": "x", "105": 1.0}}, "k")
+
+
+def test_ring_follows_vt_behind_both_filters():
+    print("vt step through the bias block's and the fixed source's filters")
+    params = with_centre()
+    model = timedomain.Centre(params)
+    model.rate = 0.0
+    model.vt = model.vt0 + 0.1
+    model.integrate(params["vmid_v"], 3.2e-6)
+    # The pump's copy is one time constant in, the ring much less far behind the slower filter
+    assert model.vt_pump - model.vt0 == pytest.approx(0.1 * (1 - math.exp(-1)), rel=1e-9)
+    assert 0 < model.vt_ring - model.vt0 < 0.1 * (1 - math.exp(-1)) * (1 - math.exp(-0.2)) * 1.001
+    for _ in range(1000):
+        model.integrate(params["vmid_v"], 1e-6)
+    assert model.vt_ring - model.vt0 == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("lags", [None, [3.2e-6], [3.2e-6, -1.0], [3.2e-6, math.nan]])
+def test_missing_or_garbled_bias_filters_fail(lags):
+    params = with_centre()
+    if lags is None:
+        del params["bias_filters_s"]
+    else:
+        params["bias_filters_s"] = lags
+    with pytest.raises(ValueError, match="bias filter"):
+        timedomain.Centre(params)

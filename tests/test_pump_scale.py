@@ -82,3 +82,21 @@ def test_loop_parameters_follow_the_copy():
     own = loop.from_measured(committed, 32).icp_a
     assert loop.from_measured(committed, 32, temp=-40.0).icp_a == pytest.approx(2 * own)
     assert loop.from_measured(committed, 32, temp=105.0, vt=0.5).icp_a == pytest.approx(own * 40 / 64)
+
+
+def test_ring_gains_go_as_one_over_the_copied_current_away_from_vt0():
+    from model import timedomain
+    committed = json.loads((ROOT / "rtl" / "models" / "params_tt.json").read_text())
+    committed["bias_copy"] = params(TABLE)["bias_copy"]
+    committed["center"]["vt0_v"] = 0.325
+    committed.pop("kvco_temp_hz_per_v", None)
+    code = committed["band_code"]
+    base = timedomain.linear_at(committed, 32, code, 25.0, 0.325)
+    high = timedomain.linear_at(committed, 32, code, 25.0, 0.5)
+    low = timedomain.linear_at(committed, 32, code, 25.0, 0.2)
+    # The copy rises 80/64 at the upper point and falls to 40/64 at the lower one
+    assert high.icp_a == pytest.approx(base.icp_a * 80 / 64)
+    assert high.kvco_hz_per_v == pytest.approx(base.kvco_hz_per_v * 64 / 80)
+    assert low.kvco_hz_per_v == pytest.approx(base.kvco_hz_per_v * 64 / 40)
+    assert low.kvl_hz_per_v == pytest.approx(base.kvl_hz_per_v * 64 / 40)
+    assert high.icp_a * high.kvco_hz_per_v == pytest.approx(base.icp_a * base.kvco_hz_per_v)
