@@ -138,7 +138,7 @@ Vmeter vlr vl 0
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
 Xbias vt ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
-Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Vvt vt 0 {vt:.6g}
 
 * next stages

@@ -1,5 +1,5 @@
 * Supply-regulated ring oscillator
-.subckt vco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss
+.subckt vco vl vc isum hold b0 b1 b2 b3 b4 b5 ring ck vdd vss
 
 * Fixed source bias
 * The bias block sinks the diode's current from isum. Diode and fixed source
@@ -33,6 +33,14 @@ Cbypass isum vl {10p*cspread}
 * the fixed source's Vsg holds when vl moves.
 Rgate isum fgate {80k*rspread} $ carries no DC current, so the copy keeps its ratio
 Cgate fgate vl {200p*cspread} $ large, because the resistor's own noise above the pole falls as 1/(C sqrt(R))
+
+* Filter bypass while hold is high
+* The filter's 16 us would still be settling when the band search counts, so a
+* transmission gate shorts the resistor from start until hold is released.
+Nhold_n holdb hold vss vss nmos_lvt l=20n nfin=2 $ hold inverter, drives only the switch gate
+Nhold_p holdb hold vdd vdd pmos_lvt l=20n nfin=3 $ hold inverter
+Nbypass_n isum hold fgate vss nmos_lvt l=20n nfin=16 $ weak at a 0.3 V gate drive, the PMOS carries most
+Nbypass_p isum holdb fgate vl pmos_lvt l=20n nfin=32 $ about 10 kohm on, so the gate settles in a few us under hold
 
 * Ring supply sources
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the
@@ -164,7 +172,8 @@ Nrestore2p ck rmid vdd vdd pmos_lvt l=20n nfin=12 $ drives the prescaler's 1.5 f
 * Wire load
 Cw_vl vl 0 {cwire}
 Cw_vc vc 0 {cwire}
-Cw_ibias ibias 0 {cwire}
+Cw_hold hold 0 {cwire}
+Cw_holdb holdb 0 {cwire}
 Cw_b0 b0 0 {cwire}
 Cw_b1 b1 0 {cwire}
 Cw_b2 b2 0 {cwire}

@@ -87,7 +87,7 @@ Xcp up upb dn dnb icp vc vdd vss cp
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xbias vt ibias isum icp vdd vss bias
 Vicp icp vss 0.45
-Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_ring
 """,
     "bias": """
@@ -105,7 +105,7 @@ Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xbias vt ibias isum icp vdd vss bias
 Vicp icp vss 0.45
-Xvco vl vc isum ibias b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_path
 """,
 }
