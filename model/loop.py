@@ -154,7 +154,8 @@ def from_measured(params, n, code=None, **options):
     """Loop parameters for ratio n from the model bench's block figures.
 
     K_VCO and K_VL are measured in the band nearest 3.2 GHz at vmid; in the band
-    the ratio uses they are scaled by the band's own slope at its lock point.
+    the ratio uses they are scaled by the band's own slope at its lock point,
+    or at vc where the option gives it.
     C_PHF is the ffx load that the measured f_HF implies beside C_HF. The ring's
     vl gain rises from kvl_hz_per_v just after a step of vl to kvl_dc_hz_per_v
     with vl_bias_tau_s when the block figures give them, or falls to it where the
@@ -169,7 +170,9 @@ def from_measured(params, n, code=None, **options):
     if code is None:
         code = int(np.argmin(np.abs(band_mid - target)))
     reference_slope = np.polyval(np.polyder(band_curve(params, reference)), params["vmid_v"])
-    vc = lock_point(params, code, target)
+    vc = options.pop("vc", None)
+    if vc is None:
+        vc = lock_point(params, code, target)
     vc = min(max(vc, params["vc_min_v"]), params["vc_max_v"])
     slope = np.polyval(np.polyder(band_curve(params, code)), vc)
     scale = float(slope / reference_slope)

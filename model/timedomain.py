@@ -563,25 +563,27 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
         if model.flag_time is not None:
             flag_temp = temperature(model.flag_time)
             margin = -(VC_MAX - VC_MIN) / 2
-    # Closed-loop bandwidth where the ramp stands, with vt where the centring path held it
+    # Closed-loop bandwidth where the ramp stands, with vt and vc where the loop held them
     samples = np.unique(np.linspace(0, int(np.sum(during)) - 1, RAMP_BANDWIDTH_POINTS).astype(int))
     ramp_times = times[during][samples]
     vts = np.array(model.trace.vt)[during][samples] if model.centre else [None] * samples.size
-    bandwidths = [loop.figures(linear_at(params, n, search.code, temperature(when), vt))["bw_mhz"]
-                  for when, vt in zip(ramp_times, vts)]
+    vcs = vc[during][samples]
+    bandwidths = [loop.figures(linear_at(params, n, search.code, temperature(when), vt, at))["bw_mhz"]
+                  for when, vt, at in zip(ramp_times, vts, vcs)]
     return Ramp(margin, search.code, temperature(times[during][worst]), exit_temp,
                 needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end,
                 min(bandwidths), max(bandwidths))
 
 
-def linear_at(params, n, code, temp, vt=None):
+def linear_at(params, n, code, temp, vt=None, vc=None):
     """Loop parameters of the calibrated band at a die temperature and vt, K_VCO and I_CP following them.
 
-    I_CP follows the bias copy. The ring's gains follow the die through the
+    The band's slope is taken at vc where it is given, else at its lock point
+    at the corner. I_CP follows the bias copy. The ring's gains follow the die through the
     K_VCO table and, away from vt0, go as 1/I with the ring's current following
     the same copy, as the time-domain loop's do.
     """
-    linear = loop.from_measured(params, n, code, temp=float(temp), vt=vt)
+    linear = loop.from_measured(params, n, code, temp=float(temp), vt=vt, vc=vc)
     drift = 1.0
     if "kvco_temp_hz_per_v" in params:
         drift = (loop.temperature_table(params, "kvco_temp_hz_per_v", float(temp))

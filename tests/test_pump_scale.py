@@ -100,3 +100,18 @@ def test_ring_gains_go_as_one_over_the_copied_current_away_from_vt0():
     assert low.kvco_hz_per_v == pytest.approx(base.kvco_hz_per_v * 64 / 40)
     assert low.kvl_hz_per_v == pytest.approx(base.kvl_hz_per_v * 64 / 40)
     assert high.icp_a * high.kvco_hz_per_v == pytest.approx(base.icp_a * base.kvco_hz_per_v)
+
+
+def test_band_slope_is_taken_at_the_given_vc():
+    import numpy as np
+    committed = json.loads((ROOT / "rtl" / "models" / "params_tt.json").read_text())
+    code = committed["band_code"]
+    curve = loop.band_curve(committed, code)
+    reference = np.polyval(np.polyder(curve), committed["vmid_v"])
+    for vc in (committed["vc_min_v"] + 0.01, committed["vc_max_v"] - 0.01):
+        linear = loop.from_measured(committed, 32, code, vc=vc)
+        expected = committed["kvco_hz_per_v"] * np.polyval(np.polyder(curve), vc) / reference
+        assert linear.kvco_hz_per_v == pytest.approx(expected, rel=1e-9)
+    low = loop.from_measured(committed, 32, code, vc=committed["vc_min_v"] + 0.01).kvco_hz_per_v
+    high = loop.from_measured(committed, 32, code, vc=committed["vc_max_v"] - 0.01).kvco_hz_per_v
+    assert low != pytest.approx(high, rel=0.05)
