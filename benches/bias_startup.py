@@ -40,7 +40,10 @@ Eisum isum_src 0 vdd 0 {isum_share:.6g}
 Visum isum_src isum 0
 Eicp icp_src 0 vdd 0 {icp_share:.6g}
 Vicp icp_src icp 0
-Xbias vt ibias isum icp vdd 0 bias
+
+* hold follows the supply, as the sequencer asserts it from reset
+Ehold hold 0 vdd 0 1
+Xbias vt hold ibias isum icp vdd 0 bias
 """
 
 

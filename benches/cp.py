@@ -101,14 +101,14 @@ def pwl(knots):
 # The loop's instance path, so that a seed draws the loop's own offsets
 NESTED = """
 .subckt cp_in_pll up upb dn dnb ibias vc vdd vss
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt vss ibias isum icp vdd vss bias
 Vvt vt vss {vt:.6g}
 Visum isum vss 0.15
 Xcp up upb dn dnb icp vc vdd vss cp
 .ends cp_in_pll
 Xpll up upb dn dnb ibias vc vdd 0 cp_in_pll"""
 
-FLAT = """Xbias vt ibias isum icp vdd 0 bias
+FLAT = """Xbias vt 0 ibias isum icp vdd 0 bias
 Vvt vt 0 {vt:.6g}
 Visum isum 0 0.15
 Xcp up upb dn dnb icp vc vdd 0 cp"""

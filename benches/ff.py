@@ -136,7 +136,7 @@ Rinj inj vc {INJECT_OHMS:.6g}
 Xldo ffx vl0 ff_en vlr ibias en vdd 0 ldo
 Vmeter vlr vl 0
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
-Xbias vt ibias isum icp vdd 0 bias
+Xbias vt 0 ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
 Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Vvt vt 0 {vt:.6g}

@@ -32,7 +32,7 @@ Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xpfd refclk fbclk hold up upb dn dnb vdd vss pfd
 Xcp dn dnb up upb icp vc vdd vss cp
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt vss ibias isum icp vdd vss bias
 Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 Vvt vt vss {{vdd*{spice.VT_SHARE:.6g}}}
 Cload_ck ck vss 2f

@@ -103,7 +103,7 @@ Vvt vt 0 {vt}
 {bands}
 
 * ring and its loads
-Xbias vt ibias isum icp vdd 0 bias
+Xbias vt 0 ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
 Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Cload_ring ring 0 2f

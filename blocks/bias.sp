@@ -1,5 +1,5 @@
 * Ring and pump bias
-.subckt bias vt ibias isum icp vdd vss
+.subckt bias vt hold ibias isum icp vdd vss
 
 * Threshold reference
 * The PMOS reference runs in weak inversion, where its Vsg falls about 0.5 mV/K.
@@ -161,6 +161,7 @@ Rvref_bottom vref vss {464k*rspread}
 * resistor's and the sum's noise off the ring and the pump above the loop's crossover.
 Rfilter sn snf {100k*rspread}
 Cfilter snf vss {32p*cspread}
+Nfast sn hold snf vss nmos_lvt l=20n nfin=8 $ shorts the filter while hold is high, so start-up is not its 4 us at ss
 
 * Ring output
 Nring0 isum snf ro0 vss nmos_lvt l=60n nfin=40 $ sum unit copy, 24 to the sum diode's 24

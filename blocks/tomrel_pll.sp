@@ -18,7 +18,7 @@ Xcp dn dnb up upb icp vc vdd vss cp
 Xcenter vc vmid hold track ibias vt range_flag vdd vss center
 
 * ring and dividers
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt hold ibias isum icp vdd vss bias
 Xvco vl vc isum hold band0 band1 band2 band3 band4 band5 ring ck vdd vss vco
 Xpre ck divrstb ck4 vdd vss prescaler
 Xcnt ck4 ratio0 ratio1 ratio2 divrstb fbclk vdd vss counter

@@ -15,7 +15,7 @@ Vicp icp 0 {icp:.6g}
 Vsense isum isum_bias 0
 Hsense sense 0 Vsense 1
 Egate gate 0 xvco.fgate vl 1
-Xbias vt ibias isum_bias icp vdd 0 bias
+Xbias vt 0 ibias isum_bias icp vdd 0 bias
 Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
 Cload_ck ck 0 1.5f
 .option rshunt=1e12

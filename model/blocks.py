@@ -74,7 +74,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 WRAPPERS = {
     "pump": """
 .subckt model_pump vc ffx vl0 up upb dn dnb hold ff_en ibias en vdd vss
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt vss ibias isum icp vdd vss bias
 Vvt vt vss {vdd*0.325/0.70}
 Visum isum vss 0.15
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
@@ -85,7 +85,7 @@ Xcp up upb dn dnb icp vc vdd vss cp
     "ring": """
 .subckt model_ring vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt vss ibias isum icp vdd vss bias
 Vicp icp vss 0.45
 Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_ring
@@ -94,7 +94,7 @@ Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .subckt model_bias vt ibias en ff_en vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Rhf ffx vl0 10k
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt vss ibias isum icp vdd vss bias
 Visum isum vss 0.15
 Vicp icp vss 0.45
 .ends model_bias
@@ -103,7 +103,7 @@ Vicp icp vss 0.45
 .subckt model_path vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
-Xbias vt ibias isum icp vdd vss bias
+Xbias vt vss ibias isum icp vdd vss bias
 Vicp icp vss 0.45
 Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
 .ends model_path

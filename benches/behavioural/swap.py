@@ -40,7 +40,7 @@ BEHAVIOURAL = {
 }
 TRANSISTOR = {
     "pfd": "Xpfd refclk fbclk hold up upb dn dnb vdd 0 pfd",
-    "cp": "Xbias vt ibias isum icp vdd 0 bias\nVvt vt 0 {vdd*0.325/0.70}\nVisum isum 0 0.15\n"
+    "cp": "Xbias vt 0 ibias isum icp vdd 0 bias\nVvt vt 0 {vdd*0.325/0.70}\nVisum isum 0 0.15\n"
           "Xcp dn dnb up upb icp vc vdd 0 cp",
     "lpf": "Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf",
     "ldo": "Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo",
