@@ -560,10 +560,13 @@ is still open, and the item stands in ``signoff/pending``.
      - The reference's thermal noise and the weak-inversion mirrors reached
        the ring unfiltered, about 15 to 17 ps rms through the loop.
      - A 50 kHz low-pass on the bias block's output gates, with the pump's
-       copy taken after it. Above the crossover the output units' own noise
-       remains, about three to six times the 1.2e-8 /sqrt(Hz) goal (open).
+       copy taken after it, left the output units' own noise above the
+       crossover. The ring's fixed source therefore takes its gates through
+       a 10 kHz filter of 80 kohm and 200 pF to vl, shorted while hold is
+       high so that the band search counts a settled ring.
      - Model bench ``bias_noise_per_rthz`` and ``bias_jitter_ps`` from a
-       ``.noise`` run of the block.
+       ``.noise`` run of the bias block and the ring, read at the fixed
+       source's gate.
    * - CR-R3
      - serious
      - Equal bandwidth alone leaves lock at ss over 3 us, because band 0's

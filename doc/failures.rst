@@ -875,14 +875,30 @@ crossover the relative noise of isum is 4.6e-8, 6.9e-8 and 3.4e-8 /sqrt(Hz) at
 tt, ss and ff against 1.2e-8 (.noise of the block with BSIM-CMG's default
 noise parameters, development runs of commit a3002e4). The floor is the
 output units' own channel and resistor noise, which no filter on their gates
-removes. A low-pass referred to vl at the fixed source's gate would reach it,
-at the cost of moving the ring's slow vl pole that the model bench fits. It
-has not been tried.
+removes.
 
-The same block takes 23.0 us at ss and 23.6 us at ss -40 C to come within 1% of
+The second attempt put the filter where that noise ends, on the fixed
+source's gates in the ring: 80 kohm from the diode and 200 pF to vl, a 10 kHz
+pole at tt. A first sizing with 100 pF and a 40 kHz pole brought the relative
+noise above 1.9 MHz to 4.2e-9 but left 2.2 ps through the loop at tt, because
+the noise from 30 kHz to 1 MHz, where the loop's error transfer is 0.001 to
+0.5, still came through; with 160 kohm the filter resistor's own noise, which
+falls as 1/(C sqrt(R)) above the pole, set 1.05 of the 1.11 ps at ss
+(development runs of commit 68fcc03 with that resistor made noiseless). At
+80 kohm and 200 pF the model bench gives 1.73e-9 /sqrt(Hz) above 1.9 MHz
+and 0.81 ps at ss (model bench at ss, development run of commit 1db115b).
+A transmission gate shorts the resistor while hold is high, so the ring's
+current settles under the sequencer's hold before the band search counts,
+and the model lets the ring's vt follow through both filters.
+
+
+The same block took 23.0 us at ss and 23.6 us at ss -40 C to come within 1% of
 its final current after a 1 us supply ramp, against the plan's 20 us, because
 the output filter's time constant is about 4 us there (tt 18.5 us, ff 14.4 us,
 ff 105 C 13.8 us; `make bias-startup`, development runs of commit a3002e4).
+An NMOS switch now shorts that filter while hold is high, as the sequencer
+holds it from reset, and every case settles within 1.7 us (development run
+of commit e7144aa).
 
 Regulator bandwidth set by its own offsets
 ------------------------------------------

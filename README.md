@@ -387,31 +387,42 @@ current, the sum diode to isum and the vco's diode to its fixed source, share
 about 0.23 V of source drop at -40 C, where isum sits 0.185 V above ground, so
 each unit's 20 mV offset is worth about 7% of its current.
 
-A `.noise` run of the bias block (`model/bias.py`) gives the relative noise
-density of the isum current. The kit has no noise parameters, so these
-figures use BSIM-CMG's default flicker and thermal noise. Above f_c = 1.9 MHz
-it is flat at the output units' own channel and resistor noise, which the gate
-filter cannot reach (development runs of commit a3002e4).
+A `.noise` run of the bias block and the ring (`model/bias.py`) gives the
+noise voltage at the fixed source's gates, referred to the bias current by the
+gate's low-frequency gain (126 mV per unit of current at tt, set by the vco
+diode's degeneration). The fixed source's own noise is the ring's and is left
+out. The kit has no noise parameters, so these figures use BSIM-CMG's default
+flicker and thermal noise. The bias block's 50 kHz gate filter cannot reach
+its output units' own noise, so the fixed source's gates sit behind a second
+filter in the ring, 80 kohm and 200 pF to vl (10 kHz at tt). Above about
+300 kHz the filter resistor's own noise sets the figure. A transmission gate
+shorts that resistor, and an NMOS switch the bias block's filter, while hold
+is high, so the ring's current settles before the band search counts. The
+jitter line takes the loop model's error transfer and the ring's d ln f / d
+ln I (model bench at tt and ss, development runs of commit 1db115b; at ff,
+development run of commit 68fcc03).
 
-| Relative noise of isum | tt | ss | ff |
+| Relative noise of the ring's bias current | tt | ss | ff |
 |---|---|---|---|
-| 100 kHz | 1.8e-7 /sqrt(Hz) | 2.1e-7 | 1.7e-7 |
-| Highest above 1.9 MHz (budget 1.2e-8) | 4.6e-8 | 6.9e-8 | 3.4e-8 |
+| 10 kHz | 3.4e-7 /sqrt(Hz) | 4.2e-7 | 2.9e-7 |
+| 100 kHz | 3.3e-8 | 3.6e-8 | 3.4e-8 |
+| Highest above 1.9 MHz (budget 1.2e-8) | 1.50e-9 | 1.73e-9 | 1.45e-9 |
+| Jitter through the loop, 10 kHz to 50 MHz (budget 1 ps at ss) | 0.81 ps | 0.81 ps | 0.94 ps |
 
 `make bias-startup` ramps the supply and ibias from zero to their levels in
 1 us at tt, ss, ff, ss at -40 C and ff at 105 C, with vt at the preset's share
-of the supply, and times each output to within 1% of its final current.
-Every case starts. The filter's time constant sets the time, so ss, where it
-is longest, misses the 20 us of the plan (development run of commit a3002e4,
-10 s of CPU).
+of the supply and hold following the supply, as the sequencer asserts it from
+reset. It times each output to within 1% of its final current. Every case
+starts within the 20 us of the plan (development run of commit e7144aa, 12 s
+of CPU).
 
 | Case | isum | icp | Time to 1% |
 |---|---|---|---|
-| tt | 63.3 uA | 64.4 uA | 18.5 us |
-| ss | 38.8 uA | 39.7 uA | 23.0 us |
-| ff | 90.0 uA | 91.2 uA | 14.4 us |
-| ss, -40 C | 66.4 uA | 67.4 uA | 23.6 us |
-| ff, 105 C | 51.9 uA | 53.1 uA | 13.8 us |
+| tt | 63.3 uA | 64.4 uA | 1.27 us |
+| ss | 38.8 uA | 39.7 uA | 1.55 us |
+| ff | 90.0 uA | 91.2 uA | 1.13 us |
+| ss, -40 C | 66.4 uA | 67.4 uA | 1.69 us |
+| ff, 105 C | 51.9 uA | 53.1 uA | 1.09 us |
 
 ### Centring path
 
