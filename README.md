@@ -172,9 +172,11 @@ I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
 bandwidth came from 4.45 to 2.88 MHz, the lock time from 3.11 to 2.73 us and
 the ramp margin from -58.0 to +40.4 mV, and the search at ss ends in band 1
 instead of the bank's end (model bench, development runs of commit 511f4e1).
-Along the ramps the model's bandwidth stays inside 2.1 to 3.9 MHz at tt and
-ss but reaches 4.67 MHz at ff, where the model lets I_CP follow vt while
-K_VCO/f keeps its vt0 figure (pending list, `ramp_bandwidth`). With the
+Along the ramps the model takes the bandwidth at the vc and vt that the loop
+holds, with I_CP following the bias copy and the ring's gains going as 1/I
+away from vt0, and it stays inside 2.1 to 3.9 MHz (2.60 to 3.57 MHz at ff,
+model bench, development run of commit 5166940). Taken at the band's lock
+point at the corner instead, it had read 4.67 MHz at ff. With the
 target moved half a band step either side of vmid, the ss set locks at
 N = 32 in 2.99 and 2.96 us, so C1 stays at 60 pF.
 
