@@ -928,6 +928,25 @@ side 0.09 V of drain voltage at ss. Filtering the load's gate gave 6.0% but
 widened the ss to ff ratio to about 2. So the 5% spread and ss inside 700 MHz
 +-30% are still open.
 
+Cancellation in the model and in the ff bench
+---------------------------------------------
+
+The model bench's feed-forward residual at 100 MHz reads -24.0, -17.3 and
+-20.2 dB at tt, ss and ff (development runs of commits 1db115b and 5166940),
+while the ff bench cancels the ring current's ripple by 18.5 dB at tt
+(development run of commit 5166940) and by 18.6 and 11.5 dB at ss and ff
+(CI run of commit 3769454, before the ring's gate filter). The gap exceeds
+3 dB at tt and ff. Both figures are the depth of a notch, and the model's is
+set by the ring's vl gain against its vc gain, K_VL/K_VCO = 1.11 at tt: with
+that ratio at 1.0 the residual reads -25.6 dB, and at 0.85 it reads -14.4 dB.
+The ff bench measures current, so it leaves out the ring's gain from vl
+beyond vl - vc (15% at 100 MHz at tt), which the model's K_VL carries, and
+the model takes K_VL from a step of vl rather than at 100 MHz. The two
+benches' seeds differ in f_LDO, but the ff bench's f_LDO in the model moves
+its residual by less than 1 dB (-17.3 to -18.1 dB at ss). So a few percent
+of gain at 100 MHz accounts for the gap, and no single cause has been
+isolated.
+
 Window comparator spread and convergence
 ----------------------------------------
 
