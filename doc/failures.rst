@@ -943,7 +943,8 @@ The ff bench measures current, so it leaves out the ring's gain from vl
 beyond vl - vc (15% at 100 MHz at tt), which the model's K_VL carries, and
 the model takes K_VL from a step of vl rather than at 100 MHz. The two
 benches' seeds differ in f_LDO, but the ff bench's f_LDO in the model moves
-its residual by less than 1 dB (-17.3 to -18.1 dB at ss). So a few percent
+its residual by less than 1 dB (-24.0 to -24.2 dB at tt with 665 MHz, -17.3
+to -18.1 dB at ss with 478 MHz). So a few percent
 of gain at 100 MHz accounts for the gap, and no single cause has been
 isolated.
 
