@@ -928,6 +928,20 @@ side 0.09 V of drain voltage at ss. Filtering the load's gate gave 6.0% but
 widened the ss to ff ratio to about 2. So the 5% spread and ss inside 700 MHz
 +-30% are still open.
 
+Ramp bandwidth read at the wrong lock point
+-------------------------------------------
+
+The model bench gave 4.67 MHz as the highest bandwidth along the ramps at ff,
+against 3.9 MHz (CI run of commit 3769454). Each sample along the ramp took
+I_CP from the bias copy at the ramp's vt, but K_VCO from the band's slope at
+its lock point at the corner's own temperature with vt at vt0. On the ramp
+from 105 to -40 C the band calibrated hot locks at -40 C only because vt has
+moved, and without vt its lock point lay past the window edge, where the
+band's slope is steepest. The samples now take the slope at the vc and vt
+that the loop holds, and the ring's gains go as 1/I with the ring's current
+following the copy away from vt0. The ramps then give 2.60 to 3.57 MHz at ff
+(model bench, development run of commit 5166940).
+
 Cancellation in the model and in the ff bench
 ---------------------------------------------
 
