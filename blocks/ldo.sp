@@ -23,35 +23,23 @@ Nsrp vl0 ff_en inp vdd pmos_lvt l=20n nfin=2 $ vl0 path
 
 * constant-gm bias
 * A beta multiplier sets n1. The pair's tail is a third, degenerated leg on n1
-* at about 1/100 of the diode's current density, so its current is
-* n*UT*ln(100)/Rt, about 150 mV over Rt, and the pair's gm and f_LDO follow
-* 1/RC like f_HF. A diode offset then moves the tail by its share of 150 mV
-* rather than through a plain mirror at high gm/I. The ibias copy into the
-* PMOS diode keeps the multiplier out of its zero-current state.
-Nbm1_0 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode, 24 units at 0.6 uA, sets the tail's offset
-Nbm1_1 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_2 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_3 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_4 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_5 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_6 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_7 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_8 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_9 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_10 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_11 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_12 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_13 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_14 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_15 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_16 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_17 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_18 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_19 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_20 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_21 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_22 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
-Nbm1_23 n1 n1 vss vss nmos_lvt l=60n nfin=1 $ diode unit
+* at under 1/100 of the diode's current density, so its current is
+* n*UT*ln(190)/Rt, about 150 mV over Rt, and the pair's gm follows 1/R. The
+* ibias copy into the PMOS diode keeps the multiplier out of its zero-current
+* state. The pair's source resistors divide what is left of the multiplier's
+* and the tail's offsets by 1+gm*Rs.
+Nbm1_0 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode, 12 units at 1.3 uA, behind the pair's degeneration
+Nbm1_1 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_2 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_3 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_4 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_5 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_6 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_7 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_8 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_9 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_10 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
+Nbm1_11 n1 n1 vss vss nmos_lvt l=60n nfin=2 $ diode unit
 Nbm2_0 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ 1/50 of the diode's density, enters only through the log
 Nbm2_1 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
 Nbm2_2 n2 n1 nr vss nmos_lvt l=60n nfin=200 $ unit
@@ -78,48 +66,69 @@ Rp2 vdd sp2 {8k*rspread}
 Nstart n2 ibias vss vss nmos_lvt l=1200n nfin=1 $ under 1 uA start-up from ibias, long so it barely moves the PTAT current
 
 * error amplifier first stage
-Ntail_0 tail n1 st vss nmos_lvt l=60n nfin=1400 $ 1/100 of the diode's density, 60 uA in 12 units
-Ntail_1 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_2 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_3 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_4 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_5 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_6 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_7 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_8 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_9 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_10 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Ntail_11 tail n1 st vss nmos_lvt l=60n nfin=1400 $ tail unit
-Rt st vss {2.6k*rspread}
-Nin1_0 mir vl tail vss nmos_lvt l=60n nfin=24 $ weak inversion for gm at 29 uA a side
-Nin1_1 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin1_2 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin1_3 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin1_4 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin1_5 mir vl tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin2_0 ea inp tail vss nmos_lvt l=60n nfin=24 $ matches Nin1
-Nin2_1 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin2_2 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin2_3 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin2_4 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nin2_5 ea inp tail vss nmos_lvt l=60n nfin=24 $ pair unit
-Nld1_0 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load, gate from the replica follower
+* Each side of the pair drops about 56 mV on its own source resistor, so
+* gm*Rs is about 1.8 and the stage's transconductance is near 1/(Rs+1/gm).
+* f_LDO then follows 1/(Rs*Cm), and the pair's current and the offsets that
+* move it reach f_LDO divided by 1+gm*Rs. The degeneration also multiplies the
+* loads' share of the input offset by 1+gm*Rs, which is why the loads have 12
+* instances a side. A larger gm*Rs widened f_LDO's spread over the corners
+* and raised the offset without narrowing the spread over seeds.
+Ntail_0 tail n1 st vss nmos_lvt l=60n nfin=2800 $ 1/190 of the diode's density, 114 uA in 12 units
+Ntail_1 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_2 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_3 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_4 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_5 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_6 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_7 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_8 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_9 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_10 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Ntail_11 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
+Rt st vss {1.3k*rspread}
+Rsa sa tail {1.0k*rspread}
+Rsb sb tail {1.0k*rspread}
+Nin1_0 mir vl sa vss nmos_lvt l=60n nfin=48 $ weak inversion, 1.8 mS at 56 uA a side
+Nin1_1 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin1_2 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin1_3 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin1_4 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin1_5 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin2_0 ea inp sb vss nmos_lvt l=60n nfin=48 $ matches Nin1
+Nin2_1 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin2_2 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin2_3 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin2_4 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
+Nin2_5 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
+Nld1_0 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load, 12 units a side, gate from the replica follower
 Nld1_1 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld1_2 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld1_3 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld1_4 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld1_5 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_6 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_7 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_8 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_9 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_10 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld1_11 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld2_0 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ matches Nld1
 Nld2_1 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld2_2 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld2_3 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld2_4 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
 Nld2_5 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-* The loads drop about 45 mV on their source resistors. The load mirror's
+Nld2_6 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_7 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_8 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_9 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_10 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+Nld2_11 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+* The loads drop about 42 mV on their source resistors. The load mirror's
 * ratio sets half of the loop's gain at f_LDO, and without them one seed's
 * load offsets moved f_LDO by 10%.
-Rld1 vdd sl1 {1.5k*rspread}
-Rld2 vdd sl2 {1.5k*rspread}
+Rld1 vdd sl1 {750*rspread}
+Rld2 vdd sl2 {750*rspread}
 * A replica of the output follower sets the loads' gate from the pair's first
 * drain. Both drains then sit one follower Vgs above their gates, so the pair
 * sees nearly equal drain voltages and the regulator has no large systematic offset.
@@ -134,13 +143,14 @@ Nfsk pg ibias vss vss nmos_lvt l=60n nfin=2 $ 20 uA sink
 Nen pg en vdd vdd pmos_lvt l=20n nfin=8 $ turns the pass device off while en is low
 
 * pass device and Miller compensation
-* Cm sets f_LDO near 700 MHz with the oscillating ring as load. Cout stays small,
-* because the ring's own source capacitance already loads vl and a larger Cout
-* would bring the output pole down into the loop's crossover.
+* Cm sets f_LDO near 700 MHz with the oscillating ring as load. Cout stays
+* small, because the ring's own source capacitance already loads vl. At 0.5 pF
+* it put the output pole near the crossover, where the ring's own offsets
+* moved f_LDO by 2.2% against 1.2% without it.
 Npass vl pg vdd vdd pmos_lvt l=20n nfin=600 $ 2 mA at 80 mV dropout, slow corner
-Cm ea cmr {200f*cspread}
+Cm ea cmr {130f*cspread}
 Rm cmr vl {500*rspread}
-Cout vl vss {0.5p*cspread}
+Cout vl vss {150f*cspread}
 
 * wire load
 Cw_ffx ffx 0 {cwire}
@@ -152,6 +162,8 @@ Cw_en en 0 {cwire}
 Cw_ffb ffb 0 {cwire}
 Cw_inp inp 0 {cwire}
 Cw_tail tail 0 {cwire}
+Cw_sa sa 0 {cwire}
+Cw_sb sb 0 {cwire}
 Cw_n1 n1 0 {cwire}
 Cw_n2 n2 0 {cwire}
 Cw_nr nr 0 {cwire}
