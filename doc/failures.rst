@@ -928,6 +928,22 @@ side 0.09 V of drain voltage at ss. Filtering the load's gate gave 6.0% but
 widened the ss to ff ratio to about 2. So the 5% spread and ss inside 700 MHz
 +-30% are still open.
 
+The second attempt degenerated the input pair with 1 kohm a side (gm Rs
+about 1.8 at tt), so f_LDO goes as about 1/((Rs + 1/gm) Cm), and doubled the
+tail and the loads' units to keep the gain and the loads' share of the offset.
+Twelve seeds at tt then spread f_LDO by 3.4% (static AC, 626 to 692 MHz),
+inside the 5% goal, and the ff bench's cancellation rose to 17.6, 23.5 and
+13.7 dB at tt, ss and ff (development runs of commit 14b6463). The corner
+window is still missed. With the ring oscillating, the loop's seed gives 632,
+447 and 876 MHz and nominal devices 724, 516 and 1014 MHz, so ss on the loop's
+seed and ff on nominal devices lie outside 490 to 910 MHz. The ratio of ff to
+ss is about 2.0 against the window's 1.86, because the pass device's gain
+falls at 105 C (9.3 against 15.3 mS at tt), and the loop's seed reads 13%
+under nominal with vl 28 mV high. A single resistor between split tail halves
+(31% spread), a wider pass device (ss 438 MHz static), no follower, no Rm
+(9.4 dB of peaking at ss), and gm Rs from 1.3 to 4 with Rm, Cout and the
+currents varied all left the ratio near 2 or worse.
+
 Ramp bandwidth read at the wrong lock point
 -------------------------------------------
 

@@ -43,12 +43,14 @@ either side, and up and down match within a few percent under the 20 mV
 offsets. The pump mirrors the bias block's copy of the ring's bias current
 4:1, so I_CP follows the ring's current and the bandwidth holds as K_VCO/f
 moves. The regulator's pair takes its tail from a degenerated leg of a beta
-multiplier, so its gm follows 1/R and f_LDO follows 1/RC as f_HF does. The
-beta multiplier's diode is split into 24 instances and its PMOS mirror, the
-tail and the loads drop 45 to 150 mV on source resistors, because the
+multiplier, so its gm follows 1/R and f_LDO follows 1/RC as f_HF does. Each
+side of the input pair has its own 1 kohm source resistor (gm Rs about 1.8
+at tt), so f_LDO goes as about 1/((Rs + 1/gm) Cm) and the bias and pair
+offsets reach it divided by about 2.8. The beta multiplier's PMOS mirror, the
+tail and the loads also drop their voltage on source resistors. The
 regulator's own offsets once spread f_LDO by about 42% over twelve seeds at
-tt; they now spread it by 7.1% (AC at the ring's static operating point,
-development runs of commit 513d908). The model bench takes f_LDO from tones
+tt, and now by 3.4% (AC at the ring's static operating point, development
+runs of commit 14b6463). The model bench takes f_LDO from tones
 into ffx with the ring oscillating, as the ff bench does, and prints the
 static figure beside it. vl0 and vmid are dividers of
 the supply, vl0 bypassed by 40 pF. The vmid buffer drives vc through the hold
