@@ -516,8 +516,10 @@ is still open, and the item stands in ``signoff/pending``.
      - The model takes f_LDO from tones with the ring oscillating, the ff
        bench's method. The two benches then still differed, because they use
        different seeds and the regulator's own offsets spread f_LDO by about
-       42%. The regulator's bias was degenerated and split, which cut that to
-       7.1% at tt; the 5% goal and the ss corner stay open.
+       42%. The regulator's bias was degenerated and split, and then its
+       input pair degenerated, which cut that to 3.4% at tt. The two
+       figures still differ by about 8%, and ss on the loop's seed and ff on
+       nominal devices lie outside 700 MHz +-30% (open).
      - Model bench ``fldo_mhz`` and ``fldo_static_mhz`` beside the ff bench's
        ``fldo_mhz``; model bench ``ff_residual_db`` beside the ff bench's
        ``cancel_db``.
