@@ -69,7 +69,7 @@ PRESCALER_START = ("q1", "q2", "mid1", "mid2", "sample", "armed")
 FILTER_C1 = "xpll.xlpf.nc1"
 OPEN_C1 = "xpll.filter_c1"
 RING_KICK = "xpll.xvco.s1"
-SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx")
+SETTLED_NETS = ("xpll.vc", FILTER_C1, "xpll.ffx", "xpll.vl0")
 
 # ngspice's default charge tolerance exceeds the charge on the smallest nodes,
 # and trap then rings on the reference input. At ff the operating point only
@@ -243,6 +243,25 @@ def ref_source(edges, tstop):
     return f"Vref refsrc 0 PWL({text})"
 
 
+def kicked_start(ring_state, settled):
+    """Filter nodes for the whole deck from the settled loop and the open ring's last instant.
+
+    The ring's gate charge holds vc and ffx up to 2 mV off their averages at
+    any instant. Both therefore keep the open ring's offset at the instant its
+    nodes were taken, and ffx also keeps its offset from vl0 in the settled
+    loop. A start at the averages leaves both nodes about half a millivolt of
+    charge that ffx loses only over tens of nanoseconds.
+    """
+    try:
+        ic = {net: value for net, value in ring_state.items() if net != OPEN_C1}
+        ic[FILTER_C1] = settled[FILTER_C1]
+        ic["xpll.vc"] = settled["xpll.vc"] + ring_state["xpll.vc"] - ring_state[OPEN_C1]
+        ic["xpll.ffx"] = ring_state["xpll.ffx"] + settled["xpll.ffx"] - settled["xpll.vl0"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"no start value of {missing}") from None
+    return ic
+
+
 def initial(values):
     """One .ic line from a mapping of net to voltage."""
     if not values:
@@ -272,7 +291,9 @@ class Loop:
         includes = [top_path, self.fit_model]
         text = spice.deck(self.corner, name, body_text, extra_includes=includes)
         paths = mismatch.device_paths(self.cells + self.fit_model.read_text() + top_text, body_text)
-        pre = ["set numdgt=10", "save " + " ".join(list(vectors) + [f"v({net})" for net in snapshot])]
+        # The settling run's step once fell under 1e-16 s near 1.4 us, where ten
+        # digits wrote equal times, so the columns carry fifteen
+        pre = ["set numdgt=15", "save " + " ".join(list(vectors) + [f"v({net})" for net in snapshot])]
         pre += mismatch.alter_lines(paths, SEED, self.corner.sigma_vt)
         post = [f"print v({net})[length(time)-1]" for net in snapshot]
         def run(text, name):
@@ -336,9 +357,11 @@ class Loop:
         """Ring frequency, regulator output and ring current with vc forced."""
         nets = self.ring_nets() if snapshot else ()
         ic = dict(start or {})
-        ic.pop(OPEN_C1, None)
+        forced = ic.pop(OPEN_C1, None)
+
+        # Keep the ring's kickback on vc from the start state
         if start:
-            ic["xpll.vc"] = vc
+            ic["xpll.vc"] = vc + start["xpll.vc"] - forced
         if not start:
             ic[RING_KICK] = 0.0
         if dividers:
@@ -362,6 +385,8 @@ class Loop:
 
         # Average over whole ring periods
         span = (edges[0], edges[-1])
+        if last:
+            last[OPEN_C1] = vc
         result = {"vc": vc, "freq": freq,
                   "vl": measure.time_average(t, columns["v(xpll.vl)"], *span),
                   "current": measure.time_average(t, columns["i(v.xpll.vring_meter)"], *span),
@@ -459,6 +484,10 @@ class Loop:
         shared = ("xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0")
         ic = {net: value for net, value in fit["state"].items()
               if net in shared or net.startswith("xpll.xldo.")}
+
+        # The fitted ring has no kickback, so vc and ffx start at their averages
+        ic["xpll.vc"] = fit["vc0"]
+        ic["xpll.ffx"] = fit["state"]["xpll.vl0"]
         ic["xpll.xvco.dev"] = -F_TARGET / N_DIV * FIRST_FB
         body = "\n".join([levels(band), "Vref refsrc 0 0", f"Xpll {PORTS} tomrel_pll",
                           f"Vvc_force {OPEN_C1} 0 {{vc_force}}", initial(ic)])
@@ -526,8 +555,7 @@ class Loop:
     # Transistors
 
     def start_state(self, ring_state, settled):
-        ic = {net: value for net, value in ring_state.items() if net not in settled}
-        ic.update(settled)
+        ic = kicked_start(ring_state, settled)
         ic.update({node: self.corner.vdd for node in PFD_SET})
         ic.update(self.divider_start())
 
@@ -639,13 +667,14 @@ def main():
     print(f"lock_error_ps = {stages['lock'] * 1e12:.3f}")
     print(f"vc_settled_v = {settled['xpll.vc']:.5f}")
 
-    # Trim the settled vc to the transistor ring, then predict the first feedback edge
+    # Trim the settled vc to the transistor ring, then predict the first
+    # feedback edge from the ring's state at the settled vc
     check = loop.open_run("preset", stages["band"], settled["xpll.vc"], PRESET_STOP, PRESET_SETTLE,
-                          start=fit["state"], snapshot=False)
+                          start=fit["state"])
     shift = (check["freq"] - F_TARGET) / -fit["kvc"]
     print(f"preset_error_pct = {(check['freq'] / F_TARGET - 1) * 100:.4f}")
     print(f"preset_trim_mv = {shift * 1e3:.4f}")
-    ic = loop.start_state(fit["state"], settled)
+    ic = loop.start_state(check["state"], settled)
     for net in ("xpll.vc", FILTER_C1):
         ic[net] += shift
     first_fb, f_closed = loop.predict("predict", stages["band"], ic)

@@ -499,8 +499,12 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    largest distance of the last 20 phase errors from the settled value, which
    a fit of the tail gives.
 4. An open-loop run of the transistor ring at the settled vc gives the
-   preset's frequency error, and vc is trimmed by it. A run of the whole
-   transistor loop from the settled state with no reference edge predicts
+   preset's frequency error, and vc is trimmed by it. The whole deck starts
+   from that run's last state, with C1, vc and ffx from the settling run.
+   The ring's gate charge holds vc and ffx up to 2 mV off their averages at
+   any instant, so vc and ffx keep the open run's offsets at that instant,
+   as does vc in every open-loop run that starts from an earlier one. A run
+   of the whole transistor loop from that state with no reference edge predicts
    the first feedback edge and times the ring over whole prescaler periods.
    The dividers and the filter load the ring a little differently from the
    open-loop runs, so vc is trimmed again by that run's frequency error and
