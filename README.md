@@ -190,11 +190,18 @@ c07ad6c, cut at 32 ns).
 | Corner | Largest from settled | Drift a cycle | Spur | Model agreement | Lock error | CPU |
 |---|---|---|---|---|---|---|
 | tt | 2.84 ps | -0.16 ps | -81.4 dBc | 1.73% | 0.11 ps | 2430 s |
+| ss | 5.59 ps | -0.58 ps | not given | | 0.07 ps | |
 | ff | 2.12 ps | -0.17 ps | -85.2 dBc | 2.32% | 0.56 ps | 2875 s |
 
 These are development runs of the loop bench on commit c07ad6c. The ff
 run used the same preset before the bench's columns were widened from ten
-to fifteen digits.
+to fifteen digits. At ss the cycles still miss by 0.59 ps. The ring ran
+0.003 to 0.007% fast from the start of the transistor run, and ffx relaxed
+by 50 uV over the first 30 ns while the fixed source's Vsg held within
+0.1 uV (transistor deck of the same run, cut at 32 ns). The settling run
+leaves ffx 66 to 75 uV under vl0 at tt, ss and ff, a steady offset rather
+than the pump's tail, and the open ring's ffx already carries it, so the
+preset counts it twice.
 
 The pump now mirrors the bias block's copy of the ring's bias current, so
 I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
