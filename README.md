@@ -190,7 +190,7 @@ c07ad6c, cut at 32 ns).
 | Corner | Largest from settled | Drift a cycle | Spur | Model agreement | Lock error | CPU |
 |---|---|---|---|---|---|---|
 | tt | 2.84 ps | -0.16 ps | -81.4 dBc | 1.73% | 0.11 ps | 2430 s |
-| ss | 5.59 ps | -0.58 ps | not given | | 0.07 ps | |
+| ss | 5.59 ps | -0.58 ps | not given | 0.59% | 0.07 ps | 1994 s |
 | ff | 2.12 ps | -0.17 ps | -85.2 dBc | 2.32% | 0.56 ps | 2875 s |
 
 These are development runs of the loop bench on commit c07ad6c. The ff
