@@ -169,6 +169,42 @@ At tt the ten transistor cycles moved 8.83 ps from the settled error (about
 rest, as at ff before (Design failures, "Transistor cycles drifting at ff").
 At ss and ff the cycles stayed within 3.8 and 1.8 ps and the spur is given.
 
+The drift at tt came from the start state, not from the loop. With the
+slow nodes saved, the CI decks of 3769454 (development reruns at tt) show
+the ring speeding up by 0.014% over the first 35 ns of the transistor run,
+with a time constant of about 12 ns. Over the same time the bias diode's
+Vsg (vl - isum), which then drove the fixed source's gates, rose by 27 uV,
+the fixed source's current by 0.019%, and ffx came 40 uV back toward vl0,
+while vt, vl0, the bias block's filter node and the pump's bias moved by
+under 0.5 uV. The preset does not carry isum, so the operating point solved
+it against vl's instantaneous value. Every warm open-loop run also started
+vc at C1, although the ring's gate charge holds vc up to 2 mV off C1 at any
+instant, which left vc and ffx about half a millivolt of charge that ffx
+lost only over tens of nanoseconds. The whole deck now starts from the
+preset run's last state, with the ring's offsets on vc and ffx kept, and
+the fixed source's gates sit behind the 10 kHz filter, whose node
+(xvco.fgate) is carried with the ring's other nodes. At tt the fixed
+source's Vsg (vl - fgate) then held within 0.2 uV and its current within
+0.0004% over the first 30 ns, while isum still relaxed by 29 uV behind the
+filter and ffx by 40 uV (development run of the transistor deck of commit
+c07ad6c, cut at 32 ns).
+
+| Corner | Largest from settled | Drift a cycle | Spur | Model agreement | Lock error | CPU |
+|---|---|---|---|---|---|---|
+| tt | 2.84 ps | -0.16 ps | -81.4 dBc | 1.73% | 0.11 ps | 2430 s |
+| ss | 5.59 ps | -0.58 ps | not given | 0.59% | 0.07 ps | 1994 s |
+| ff | 2.12 ps | -0.17 ps | -85.2 dBc | 2.32% | 0.56 ps | 2875 s |
+
+These are development runs of the loop bench on commit c07ad6c. The ff
+run used the same preset before the bench's columns were widened from ten
+to fifteen digits. At ss the cycles still miss by 0.59 ps. The ring ran
+0.003 to 0.007% fast from the start of the transistor run, and ffx relaxed
+by 50 uV over the first 30 ns while the fixed source's Vsg held within
+0.1 uV (transistor deck of the same run, cut at 32 ns). The settling run
+leaves ffx 66 to 75 uV under vl0 at tt, ss and ff, a steady offset rather
+than the pump's tail, and the open ring's ffx already carries it, so the
+preset counts it twice.
+
 The pump now mirrors the bias block's copy of the ring's bias current, so
 I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
 bandwidth came from 4.45 to 2.88 MHz, the lock time from 3.11 to 2.73 us and
@@ -514,8 +550,12 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    largest distance of the last 20 phase errors from the settled value, which
    a fit of the tail gives.
 4. An open-loop run of the transistor ring at the settled vc gives the
-   preset's frequency error, and vc is trimmed by it. A run of the whole
-   transistor loop from the settled state with no reference edge predicts
+   preset's frequency error, and vc is trimmed by it. The whole deck starts
+   from that run's last state, with C1, vc and ffx from the settling run.
+   The ring's gate charge holds vc and ffx up to 2 mV off their averages at
+   any instant, so vc and ffx keep the open run's offsets at that instant,
+   as does vc in every open-loop run that starts from an earlier one. A run
+   of the whole transistor loop from that state with no reference edge predicts
    the first feedback edge and times the ring over whole prescaler periods.
    The dividers and the filter load the ring a little differently from the
    open-loop runs, so vc is trimmed again by that run's frequency error and
