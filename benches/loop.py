@@ -248,15 +248,16 @@ def kicked_start(ring_state, settled):
 
     The ring's gate charge holds vc and ffx up to 2 mV off their averages at
     any instant. Both therefore keep the open ring's offset at the instant its
-    nodes were taken, and ffx also keeps its offset from vl0 in the settled
-    loop. A start at the averages leaves both nodes about half a millivolt of
-    charge that ffx loses only over tens of nanoseconds.
+    nodes were taken. ffx is the open ring's own, which already sits at the
+    steady offset from vl0 that the settled loop shows, so that offset is not
+    added again. A start at the averages leaves both nodes about half a
+    millivolt of charge that ffx loses only over tens of nanoseconds.
     """
     try:
         ic = {net: value for net, value in ring_state.items() if net != OPEN_C1}
         ic[FILTER_C1] = settled[FILTER_C1]
         ic["xpll.vc"] = settled["xpll.vc"] + ring_state["xpll.vc"] - ring_state[OPEN_C1]
-        ic["xpll.ffx"] = ring_state["xpll.ffx"] + settled["xpll.ffx"] - settled["xpll.vl0"]
+        ic["xpll.ffx"] = ring_state["xpll.ffx"]
     except KeyError as missing:
         raise spice.SimulationError(f"no start value of {missing}") from None
     return ic
@@ -399,7 +400,7 @@ class Loop:
         return result
 
     def ring_nets(self):
-        nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.ring", "xpll.ck", "clkout", "tree"]
+        nets = ["xpll.vl", "xpll.vc", "xpll.ffx", "xpll.vl0", "xpll.isum", "xpll.ring", "xpll.ck", "clkout", "tree"]
         for name, cell in (("xldo", "ldo"), ("xbias", "bias"), ("xvco", "vco"), ("xobuf", "obuf")):
             nets += mismatch.internal_nodes(self.cells, cell, f"xpll.{name}")
         return nets

@@ -28,12 +28,12 @@ def test_vc_keeps_the_ring_kickback(kick):
     assert ic[loop.FILTER_C1] == pytest.approx(0.3281, abs=1e-9)
 
 
-@pytest.mark.parametrize("ring_ffx, expected", [(0.5494, 0.5491), (0.5507, 0.5504)])
-def test_ffx_adds_the_ring_and_settled_offsets(ring_ffx, expected):
+@pytest.mark.parametrize("ring_ffx", [0.5494, 0.5507])
+def test_ffx_is_the_open_ring_own(ring_ffx):
     print(f"checking ffx from a ring value of {ring_ffx:.4f} V")
     ic = loop.kicked_start(ring_state(0.3270, 0.3270, ring_ffx), SETTLED)
-    # settled ffx sits 0.3 mV under its own vl0, the ring's vl0 stays
-    assert ic["xpll.ffx"] == pytest.approx(expected, abs=1e-9)
+    # settled ffx sits 0.3 mV under its own vl0, which the ring's value already carries
+    assert ic["xpll.ffx"] == pytest.approx(ring_ffx, abs=1e-9)
     assert ic["xpll.vl0"] == pytest.approx(0.5500, abs=1e-9)
 
 
@@ -45,7 +45,7 @@ def test_ring_nodes_are_kept_and_the_forced_node_dropped():
     assert loop.OPEN_C1 not in ic
 
 
-@pytest.mark.parametrize("missing", ["xpll.vl0", loop.FILTER_C1])
+@pytest.mark.parametrize("missing", ["xpll.vc", loop.FILTER_C1])
 def test_missing_settled_node_fails(missing):
     print(f"checking a settled state without {missing}")
     settled = {net: value for net, value in SETTLED.items() if net != missing}
