@@ -944,6 +944,32 @@ under nominal with vl 28 mV high. A single resistor between split tail halves
 (9.4 dB of peaking at ss), and gm Rs from 1.3 to 4 with Rm, Cout and the
 currents varied all left the ratio near 2 or worse.
 
+Transistor cycles drifting from their start
+-------------------------------------------
+
+In the CI run of commit 3769454 the ten transistor cycles at tt moved 8.83 ps
+from settled, about 1.6 ps a cycle, so no spur was given there. Rerunning that
+run's decks with the slow nodes saved showed the ring speeding up by 0.014%
+over the first 35 ns with a time constant of about 12 ns. The bias diode's
+Vsg (vl - isum), which then drove the fixed source's gates, rose by 27 uV,
+because the preset did not carry isum and the operating point solved it
+against vl's instantaneous value. vc also started at C1, although the ring's
+gate charge holds it up to 2 mV off C1 at any instant, and that charge pulled
+ffx, which came back 40 uV toward vl0 over 30 ns. vt, vl0, the bias block's
+filter node and the pump's bias moved by under 0.5 uV. The sign of the drift
+followed the direction of the last fit run's step in vc at each corner.
+
+The whole deck now starts from the preset run's last state, isum included,
+with C1 from the settling run and the ring's instant offset kept on vc and
+ffx. The fixed source's gate filter also holds its Vsg within 0.2 uV. At tt
+and ff the cycles then stayed within 2.84 and 2.12 ps (spur -81.4 and
+-85.2 dBc), but at ss they moved 5.59 ps (development runs of commit
+c07ad6c), because the start added the settling run's steady 66 to 75 uV of
+ffx under vl0 to the open ring's ffx, which already carries it. ffx now
+starts at the open ring's own value. A first tt run stopped after the
+settling run with time not strictly increasing, because the step fell below
+1e-16 s and ten-digit columns wrote equal times; the bench writes fifteen.
+
 Ramp bandwidth read at the wrong lock point
 -------------------------------------------
 

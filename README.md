@@ -163,47 +163,12 @@ cycles of the whole transistor loop.
 | Model against transistors after a 50 ps step | ≤ 20% | 3.44 | 4.23 | 0.60 | loop, CI 3769454 |
 | Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 2, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 3769454 |
 
-At tt the ten transistor cycles moved 8.83 ps from the settled error (about
-1.6 ps a cycle), so the loop bench gives no spur there. The closed deck ran
-0.083% off the preset and took a 0.74 mV trim, and the loop then pulled the
-rest, as at ff before (Design failures, "Transistor cycles drifting at ff").
-At ss and ff the cycles stayed within 3.8 and 1.8 ps and the spur is given.
-
-The drift at tt came from the start state, not from the loop. With the
-slow nodes saved, the CI decks of 3769454 (development reruns at tt) show
-the ring speeding up by 0.014% over the first 35 ns of the transistor run,
-with a time constant of about 12 ns. Over the same time the bias diode's
-Vsg (vl - isum), which then drove the fixed source's gates, rose by 27 uV,
-the fixed source's current by 0.019%, and ffx came 40 uV back toward vl0,
-while vt, vl0, the bias block's filter node and the pump's bias moved by
-under 0.5 uV. The preset does not carry isum, so the operating point solved
-it against vl's instantaneous value. Every warm open-loop run also started
-vc at C1, although the ring's gate charge holds vc up to 2 mV off C1 at any
-instant, which left vc and ffx about half a millivolt of charge that ffx
-lost only over tens of nanoseconds. The whole deck now starts from the
-preset run's last state, with the ring's offsets on vc and ffx kept, and
-the fixed source's gates sit behind the 10 kHz filter, whose node
-(xvco.fgate) is carried with the ring's other nodes. At tt the fixed
-source's Vsg (vl - fgate) then held within 0.2 uV and its current within
-0.0004% over the first 30 ns, while isum still relaxed by 29 uV behind the
-filter and ffx by 40 uV (development run of the transistor deck of commit
-c07ad6c, cut at 32 ns).
-
-| Corner | Largest from settled | Drift a cycle | Spur | Model agreement | Lock error | CPU |
-|---|---|---|---|---|---|---|
-| tt | 2.84 ps | -0.16 ps | -81.4 dBc | 1.73% | 0.11 ps | 2430 s |
-| ss | 5.59 ps | -0.58 ps | not given | 0.59% | 0.07 ps | 1994 s |
-| ff | 2.12 ps | -0.17 ps | -85.2 dBc | 2.32% | 0.56 ps | 2875 s |
-
-These are development runs of the loop bench on commit c07ad6c. The ff
-run used the same preset before the bench's columns were widened from ten
-to fifteen digits. At ss the cycles still miss by 0.59 ps. The ring ran
-0.003 to 0.007% fast from the start of the transistor run, and ffx relaxed
-by 50 uV over the first 30 ns while the fixed source's Vsg held within
-0.1 uV (transistor deck of the same run, cut at 32 ns). The settling run
-leaves ffx 66 to 75 uV under vl0 at tt, ss and ff, a steady offset rather
-than the pump's tail, and the open ring's ffx already carries it, so the
-preset counts it twice.
+The ten transistor cycles start from the preset run's last state, with the
+ring's kickback on vc and ffx kept and ffx at the open ring's own value. An
+earlier start solved isum at the operating point against vl's instantaneous
+value and set vc at C1, and the ring then sped up by 0.014% over the first
+35 ns at tt, which moved the cycles 8.83 ps from settled (CI run of commit
+3769454; Design failures, "Transistor cycles drifting from their start").
 
 The pump now mirrors the bias block's copy of the ring's bias current, so
 I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
