@@ -528,10 +528,12 @@ is still open, and the item stands in ``signoff/pending``.
      - An end band whose target lies about 1% past the window edge could
        declare lock with vc outside the window.
      - A window comparator in ``center``; the sequencer refuses lock while
-       it is high and treats it as loss of lock once locked. Two attempts
+       it is high and treats it as loss of lock once locked. Three attempts
        missed (trips spreading 10 to 15 mV at 1 sigma with seeds stuck high,
-       and operating points lost at ss and ff), so the comparator is not in
-       the design yet and the item stays open.
+       then operating points lost at ss and ff, then a loop seed whose low
+       trip lay 13.5 to 15.5 mV inside the edge, so the 1%-inside case found
+       no lock), so the comparator is not in the design and the item stays
+       open.
      - Not covered yet. The logic bench cases ``end_out_1pct`` and
        ``end_out_slow`` as first written are the test, on all three sets in
        both simulators; today they take their 1% from the end of the pump's

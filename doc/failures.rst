@@ -1065,7 +1065,28 @@ small deck. Supply-proportional trips also cannot pass the logic bench's
 1%-inside case at tt and ff while the models fix the window at 0.26 to 0.39 V
 (development runs of branch window2). A bias chain of several instances, a
 degeneration of 60 mV or less, and trips and model window edges that agree on
-how they follow the supply are the next steps.
+how they follow the supply were the next steps.
+
+The third attempt (branch ``window3``, not in the design) set fixed trips at
+0.387 and 0.263 V from a resistor network between vdd, the ibias gate and
+vss, which held them within 1 mV over the corners, and built each comparator
+from resistor-loaded stages only: a first pair of 36 instances a side, a
+second pair of 8, a resistor-loaded output stage and a resistor-loaded NOR,
+with resistor tails and vc through 1 Mohm and 20 fF. No seed stuck at tt or
+ss, and the model bench converged at every corner. The low trip still spread
+7.5 and 7.9 mV and the high trip 4.9 and 4.8 mV at 1 sigma over 20 seeds at tt
+and ss, three seeds at ff stopped their sweeps with ngspice in trouble at the
+ibias node, the 181 added devices cost the centring runs 160 to 300 CPU-s a
+corner, and the loop's seed put the low trip 13.5 to 15.5 mV inside 0.26 V,
+while 1% of frequency is only 7.7 to 11.4 mV of vc. So the end-out cases
+ended in cal_fail with oe low on every set in both simulators, but the
+1%-inside case at the low edge found no lock on any set (logic and model
+benches, development runs of commit aeaf1ff). A 1%-inside case leaves about
+8 to 11 mV of trip tolerance, about 2.5 mV at 1 sigma, which 20 mV per
+instance reaches only with some 130 instances a side. Either the loop's
+window edges take the comparator's measured trips, or the search margin
+allows for the comparator's offset; the window comparator stays out of the
+design until one of them is set.
 
 Temperature check fooled by the compensated ring
 ------------------------------------------------
