@@ -58,10 +58,6 @@ MAX_STEP = 5e-12
 LONG_STEP = 50e-12
 LONG_CYCLES = 60
 
-# filter at nominal spread
-R1 = 7.5e3
-C1 = 60e-12
-
 # The PFD's set nodes are dynamic and have no DC value of their own, so the
 # operating point starts them precharged, as they are between edges.
 PFD_SET = ("xpll.xpfd.xup.set", "xpll.xpfd.xdn.set")
@@ -511,7 +507,9 @@ class Loop:
 
     def settle(self, band, fit, cgate, vl_reference):
         corner = self.corner
-        tau = R1 * corner.rspread * C1 * corner.cspread
+        from model import blocks
+        values = blocks.filter_values(corner)
+        tau = values["r1"] * values["c1"]
         cycles = int(np.ceil(SETTLE_TAUS * tau / T_REF))
         # End half a cycle after the last edges, where the filter is quiet, so
         # its final state is a fair start for the transistor run

@@ -2,8 +2,10 @@
 .subckt lpf vc ffx vl0 ibias hold ff_en vmid vdd vss
 
 * loop filter
+* C1 is 54 pF, under the plan's 60 pF, so the lock at ss from band 1, whose
+* residual lies far from vmid, settles within 3 us. The phase margin keeps 60 degrees.
 R1 vc nc1 {7.5k*rspread}
-C1 nc1 vss {60p*cspread}
+C1 nc1 vss {54p*cspread}
 C2 vc vss {0.4p*cspread}
 
 * feed-forward high-pass
