@@ -579,8 +579,9 @@ is still open, and the item stands in ``signoff/pending``.
        in 2.73 us. With every band moved so that the target lies half a band
        step (2%) either side of vmid, the loop model on the ss set gives 2.99
        and 2.96 us (development run on the set from commit 511f4e1), under 3
-       us with little to spare, so C1 stays at 60 pF until the bank's span is
-       set.
+       us with little to spare. With the regulator's degenerated pair the
+       lock from band 1 took 3.03 us, so C1 came down to 54 pF, which the
+       loop model puts at 2.67 us with 60.5 degrees of margin.
      - Rows ``lock_time`` and ``phase_margin`` at ss, every ratio.
    * - CR-R4
      - serious

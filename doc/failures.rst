@@ -970,6 +970,17 @@ starts at the open ring's own value. A first tt run stopped after the
 settling run with time not strictly increasing, because the step fell below
 1e-16 s and ten-digit columns wrote equal times; the bench writes fifteen.
 
+Lock at ss over 3 us after the regulator's change
+-------------------------------------------------
+
+The ss lock at N = 32, from band 1, whose residual lies far from vmid, took
+2.73 us in the CI run of commit 3769454 and 2.99 us with a half-step residual
+on every band. After the regulator's input pair was degenerated it took
+3.03 us (model bench at ss, development run of commit ff3413a). C1 came down
+from 60 to 54 pF, as the plan allows, and the loop model on the same run's
+figures then gave 2.67 us, with the phase margin at 60.2 to 60.5 degrees at
+ss and 60.2 to 60.4 degrees at tt and ff.
+
 Ramp bandwidth read at the wrong lock point
 -------------------------------------------
 

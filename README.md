@@ -180,8 +180,11 @@ holds, with I_CP following the bias copy and the ring's gains going as 1/I
 away from vt0, and it stays inside 2.1 to 3.9 MHz (2.60 to 3.57 MHz at ff,
 model bench, development run of commit 5166940). Taken at the band's lock
 point at the corner instead, it had read 4.67 MHz at ff. With the
-target moved half a band step either side of vmid, the ss set locks at
-N = 32 in 2.99 and 2.96 us, so C1 stays at 60 pF.
+regulator's degenerated pair the ss lock from band 1 at N = 32 took 3.03 us
+(model bench, development run of commit ff3413a), so C1 came down from 60 to
+54 pF, as the plan allows. The loop model on that run's figures then gives
+2.67 us there, with the phase margin at 60.2 to 60.5 degrees over the ratios
+at ss.
 
 The lock row at ff, 25.7 ps in CI 12f290d, is met after the pump's copy node
 was given 50 fF. Its bare node swung while only one switch of a pulse was on,
