@@ -42,7 +42,7 @@ RTL_FILES = [
 # Cases that fail on a measured parameter set, kept in and run as listed
 # misses. Their failed checks are printed as listed_miss_checks and do not
 # count in failures; the reasons stand in the sign-off's pending list.
-LISTED_MISSES = {("ff", "end_in_3pct")}
+LISTED_MISSES = set()
 
 # Case name and its plusargs. The ramps run 1 ms of model time, so their
 # filter takes 2 ns steps and their regulator 1 ns, instead of 0.5 ns; the

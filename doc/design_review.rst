@@ -542,13 +542,14 @@ is still open, and the item stands in ``signoff/pending``.
      - minor
      - At ff the ten transistor cycles drifted 4.19 ps a cycle after both
        trims, so no spur was given there.
-     - The drift is the loop pulling a 0.04% frequency error between the
-       trimmed open deck and the closed deck. It fell to 0.81 ps a cycle when
-       the centring block was rebuilt; the path from that block to the trim
-       was not isolated. With the bias block the cycles stay within 3.8 and
-       1.8 ps at ss and ff, but at tt the closed deck ran 0.083% off the
-       preset and the cycles moved 8.83 ps, so the item stays open (CI run of
-       commit 3769454).
+     - The drift came from the start state. The preset left isum to the
+       operating point and set vc at C1, although the ring's gate charge
+       holds vc up to 2 mV off it, and added the settled ffx offset to an
+       open-ring ffx that already carried it. The whole deck now starts
+       from the preset run's last state, isum included, with the ring's
+       instant offsets on vc and ffx, and the fixed source's gates sit
+       behind the ring's 10 kHz filter. At ss the cycles then stay within
+       3.25 ps (spur -74.8 dBc, development run of commit ff3413a).
      - Loop bench ``largest_from_settled_ps`` and ``spur_dbc`` at every corner.
    * - CR-R1
      - serious

@@ -636,12 +636,12 @@ centring path has by then moved the ring, and they wait until the lock is
 older than the early-loss window, because at ss N = 32 once needed band 0 and an
 early loss there ends in cal_fail rather than the lost state.
 
-The committed sets come from the model-bench runs of commit 511f4e1. On them
-every case passes on all three sets in both simulators except end_in_3pct on
-the ff set, which ends with a phase error of -53.7 ps in Icarus and -50.7 ps
-in Verilator against 50 ps, and runs as a listed miss (logic bench,
-development run of those sets). It stands in `signoff/pending` with its
-reason.
+The committed sets come from the model-bench runs of commit 0eeae41. On them
+every case passes on all three sets in both simulators (logic bench,
+development run of those sets, 249 s of CPU). end_in_3pct on the ff set, a
+listed miss on the sets of commit 511f4e1 at -53.7 ps in Icarus and -50.7 ps
+in Verilator, now ends at -47.8 and -45.1 ps against 50 ps, close to its
+limit.
 
 ## Commands
 
