@@ -40,7 +40,7 @@ Cgate fgate vl {200p*cspread} $ large, because the resistor's own noise above th
 Nhold_n holdb hold vss vss nmos_lvt l=20n nfin=2 $ hold inverter, drives only the switch gate
 Nhold_p holdb hold vdd vdd pmos_lvt l=20n nfin=3 $ hold inverter
 Nbypass_n isum hold fgate vss nmos_lvt l=20n nfin=16 $ weak at a 0.3 V gate drive, the PMOS carries most
-Nbypass_p isum holdb fgate vl pmos_lvt l=20n nfin=32 $ about 10 kohm on, so the gate settles in a few us under hold
+Nbypass_p isum holdb fgate vl pmos_lvt l=20n nfin=32 $ a few kohm on, so the filter pole moves to about 250 kHz under hold at ss
 
 * Ring supply sources
 * The tuning PMOS is degenerated because vl - vc (0.16 to 0.29 V) lies below the

@@ -966,7 +966,9 @@ and ff the cycles then stayed within 2.84 and 2.12 ps (spur -81.4 and
 -85.2 dBc), but at ss they moved 5.59 ps (development runs of commit
 c07ad6c), because the start added the settling run's steady 66 to 75 uV of
 ffx under vl0 to the open ring's ffx, which already carries it. ffx now
-starts at the open ring's own value. A first tt run stopped after the
+starts at the open ring's own value, and the cycles stay within 1.88, 3.25
+and 1.81 ps at tt, ss and ff (spur -74.8, -73.4 and -80.7 dBc, CI run of
+commit 877e1e1). A first tt run stopped after the
 settling run with time not strictly increasing, because the step fell below
 1e-16 s and ten-digit columns wrote equal times; the bench writes fifteen.
 

@@ -61,9 +61,16 @@ that hangs from vl through a source resistor and is bypassed to it. The bias
 block `bias` sinks the diode's current from the port isum. Diode and fixed
 source are split into 16 units a side, run in weak inversion at about 35 nA a
 fin and drop about 0.10 V on their source resistors, which also lifts the
-fixed source's output resistance as the cascode it replaces did. The ring's
-current follows the bias block's sum, which falls by about 42% from -40 to
-105 C and cancels most of the ring's 43% speed-up at a constant current.
+fixed source's output resistance as the cascode it replaces did. The fixed
+source's gates take the diode's voltage through 80 kohm with 200 pF to vl, a
+10 kHz pole at tt, which keeps the bias block's own noise off the ring above
+the loop's crossover. A transmission gate shorts that resistor while hold is
+high, and vt reaches the ring through this pole and the bias block's 50 kHz
+filter, which cost the centring loop about 21, 28 and 35 degrees at its
+unity-gain frequency at ss, tt and ff (the two poles against the model
+bench's unity-gain frequencies, development runs of commit 0eeae41). The
+time-domain model carries both lags. The ring's current follows the bias
+block's sum, which falls by about 42% from -40 to 105 C and cancels most of the ring's 43% speed-up at a constant current.
 The tuning transconductance does not follow the fixed current, so K_VCO/f
 rises with temperature (1.0 /V at -40 C to 1.4 /V at 105 C with the earlier
 bias, model bench, CI 21939e8).
@@ -118,7 +125,7 @@ stops in the lost state.
 The figures are on the schematic netlists of `blocks/`, with each bench's
 fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
-(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 3769454", the CI
+(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 877e1e1", the CI
 run of that commit (`.ci/run` on a clean clone with an empty HOME). The model
 rows come from the loop model fitted to block runs at the corner with the
 loop's seed. The lock rows come from the loop bench's settling run, whose
@@ -127,41 +134,42 @@ cycles of the whole transistor loop.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.080 | 0.795 | 1.442 | ring, CI 3769454 |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.238 | 3.451 | 5.137 | ring, CI 3769454 |
-| Smallest band overlap | ≥ 5% | 9.97 | 13.28 | 8.36 | ring, CI 3769454 |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 3769454 |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.72 | 4.05 | 3.33 | ring, CI 3769454 |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.08 | 1.30 | 0.88 | ring, CI 3769454 |
-| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.12 | 11.02 | 9.64 | ring, CI 3769454 |
-| Ring drift at vt0, -40 to 105 °C, band 7 (information) | | 1.49% | 0.52% | 2.67% | ring, CI 3769454 |
-| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.36% | 5.49% | 3.01% | ring, CI 3769454 |
-| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 3769454 |
-| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 3769454 |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 14.81 | 18.61 | 11.53 | ff, CI 3769454 |
-| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 655.6 | 478.3 | 872.5 | ff, CI 3769454 |
-| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 595.1 | 437.5 | 782.9 | model, CI 3769454 |
-| Regulator loop margin | ≥ 60° (architecture) | 91.5 | 88.1 | 94.0 | ff, CI 3769454 |
-| Measured f_HF | 14.3 MHz (architecture) | 14.27 | 11.28 | 18.63 | ff, CI 3769454 |
-| Phase margin, worst ratio | ≥ 55° | 60.8 (N 16) | 61.1 (N 16) | 61.0 (N 20) | model, CI 3769454 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.88 (N 32) | 3.52 (N 20) | model, CI 3769454 |
-| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.51 to 3.86 | 2.70 to 3.61 | 2.61 to 4.67 | model, CI 3769454 |
-| Search margin, worst ratio | ≥ 2% | 3.96 (N 32) | 6.06 (N 24) | 2.47 (N 24) | model, CI 3769454 |
-| Lock time after band search, worst ratio | ≤ 3 us | 2.29 (N 32) | 2.73 (N 32) | 1.68 (N 24) | model, CI 3769454 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 48.3 | 40.4 | 31.3 | model, CI 3769454 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 58.5 | 55.4 | 59.6 | model, CI 3769454 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.39 | 2.60 | 7.37 | model, CI 3769454 |
-| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) | | 5.8% | 5.0% | 6.7% | model, CI 3769454 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 3769454 |
-| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 4.6e-8 | 6.9e-8 | 3.4e-8 | model, CI 3769454 |
-| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 12.8 | 13.7 | 12.6 | model, CI 3769454 |
-| Cold start to lock at N = 32 (information) | | 14.8 us | 15.7 us | 14.1 us | model, CI 3769454 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.19 | 0.05 | 0.10 | loop, settling run, CI 3769454 |
-| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 3769454 |
-| First reference spur, N = 32 | ≤ -35 dBc at ss | not given | -73.0 | -82.9 | loop, CI 3769454 |
-| Total power | ≤ 14 mW at tt | 2.72 | 2.19 | 3.30 | loop, CI 3769454 |
-| Model against transistors after a 50 ps step | ≤ 20% | 3.44 | 4.23 | 0.60 | loop, CI 3769454 |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 2, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 3769454 |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.069 | 0.782 | 1.432 | ring, CI 877e1e1 |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.155 | 3.381 | 5.033 | ring, CI 877e1e1 |
+| Smallest band overlap | ≥ 5% | 8.94 | 12.53 | 7.01 | ring, CI 877e1e1 |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 877e1e1 |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.71 | 4.07 | 3.31 | ring, CI 877e1e1 |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.01 | 1.27 | 0.74 | ring, CI 877e1e1 |
+| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.01 | 10.92 | 9.52 | ring, CI 877e1e1 |
+| Ring drift at vt0, -40 to 105 °C, band 7 (information) | | 1.24% | 0.71% | 2.39% | ring, CI 877e1e1 |
+| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.74% | 4.46% | 3.43% | ring, CI 877e1e1 |
+| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 877e1e1 |
+| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 877e1e1 |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.53 | 23.44 | 13.69 | ff, CI 877e1e1 |
+| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 681.1 | 485.5 | 951.6 | ff, CI 877e1e1 |
+| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 631.9 | 447.0 | 876.6 | model, CI 877e1e1 |
+| Regulator loop margin | ≥ 60° (architecture) | 88.5 | 87.8 | 88.6 | ff, CI 877e1e1 |
+| Measured f_HF | 14.3 MHz (architecture) | 14.22 | 11.25 | 18.57 | ff, CI 877e1e1 |
+| Phase margin, worst ratio | ≥ 55° | 60.3 (N 16) | 60.2 (N 16) | 60.2 (N 20) | model, CI 877e1e1 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.86 (N 32) | 3.59 (N 20) | model, CI 877e1e1 |
+| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.75 to 3.49 | 2.86 to 3.60 | 2.67 to 3.59 | model, CI 877e1e1 |
+| Search margin, worst ratio | ≥ 2% | 5.73 (N 32) | 6.37 (N 32) | 2.86 (N 24) | model, CI 877e1e1 |
+| Lock time after band search, worst ratio | ≤ 3 us | 1.78 (N 16) | 2.67 (N 32) | 1.42 (N 24) | model, CI 877e1e1 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 50.8 | 49.0 | 29.5 | model, CI 877e1e1 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 59.9 | 58.9 | 59.4 | model, CI 877e1e1 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.22 | 2.49 | 7.13 | model, CI 877e1e1 |
+| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) | | 5.9% | 5.2% | 6.8% | model, CI 877e1e1 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 877e1e1 |
+| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI 877e1e1 |
+| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 0.77 | 0.76 | 0.81 | model, CI 877e1e1 |
+| Cold start to lock at N = 32 (information) | | 14.0 us | 15.3 us | 13.7 us | model, CI 877e1e1 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.06 | 0.66 | 0.26 | loop, CI 877e1e1 |
+| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 877e1e1 |
+| Locked transistor cycles, largest from settled (architecture) | ≤ 5 ps | 1.88 | 3.25 | 1.81 | loop, CI 877e1e1 |
+| First reference spur, N = 32 | ≤ -35 dBc at ss | -74.8 | -73.4 | -80.7 | loop, CI 877e1e1 |
+| Total power | ≤ 14 mW at tt | 2.75 | 2.25 | 3.35 | loop, CI 877e1e1 |
+| Model against transistors after a 50 ps step | ≤ 20% | 1.35 | 0.36 | 0.64 | loop, CI 877e1e1 |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 877e1e1 |
 
 The ten transistor cycles start from the preset run's last state, with the
 ring's kickback on vc and ffx kept and ffx at the open ring's own value. An
@@ -209,28 +217,28 @@ SIGNOFF OPEN at best.
 ### CPU time
 
 Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 3769454 (clean clone, empty HOME, 8-core machine,
-benches side by side). A CPU second was not a steady measure of work on this
-machine: the same benches have taken 1.6 to 2.0 times as long from one CI run
-to another.
+from the CI run of commit 877e1e1 (clean clone, empty HOME, 8-core machine,
+benches side by side, 69 minutes of wall time). A CPU second was not a steady
+measure of work on this machine: the same benches have taken 1.6 to 2.0 times
+as long from one CI run to another.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 796 s | 914 s | 816 s |
-| cp | 164 s | 158 s | 173 s |
-| ff | 470 s | 396 s | 409 s |
-| model | 828 s | 704 s | 937 s |
-| loop | 2712 s | 2534 s | 3101 s |
-| logic (no corner) | 307 s | | |
+| ring | 689 s | 777 s | 688 s |
+| cp | 136 s | 133 s | 136 s |
+| ff | 383 s | 326 s | 347 s |
+| model | 725 s | 710 s | 899 s |
+| loop | 2245 s | 2143 s | 2484 s |
+| logic (no corner) | 253 s | | |
 
-The benches took 15,419 s together, 257 CPU-minutes before the planted faults,
-against 9,390 s in the CI run of 21939e8 and the 150 minutes that the whole
-run must stay under (pending list, `cpu_budget`). The growth comes from the
-new blocks' devices in every run (bias 109, vco 82 instead of 50, regulator 92
-instead of 68), the ring bench's twelve spread seeds and reach runs, the pump
-bench's cold and hot cases, and the model bench's oscillating regulator run
-and second vl step run. The loop bench's settling run now carries the bias
-block on transistors beside the pump, filter and regulator.
+The benches took 13,073 s together, 218 CPU-minutes before the planted
+faults (1,488 s), and the whole run 274 user-minutes, against 257 and 323
+minutes in the CI run of 3769454 and the 150 minutes that the whole run must
+stay under (pending list, `cpu_budget`). The growth since 21939e8 (9,390 s of
+benches) comes from the bias block's, vco's and regulator's devices in every
+run, the ring bench's twelve spread seeds and reach runs, the pump bench's
+cold and hot cases, and the model bench's oscillating regulator run and
+second vl step run.
 
 ### Charge pump
 
@@ -369,25 +377,23 @@ checks took effect) with vt at vt0 and at both flags (0.293 and 0.721 of the
 supply), and prints the reach up and down at each temperature, the drift
 between the two temperatures at vt0 and the reach margin. The margin is the
 smallest reach less the drift's size, half a band step (2%) and one count
-(0.78%). The figures below come from the ring bench runs of commit a3002e4.
+(0.78%). The figures below come from the ring bench runs of CI 877e1e1.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Ring spread, twelve seeds (row: at most 5%) | 9.98% | 10.92% | 9.46% |
-| Drift at vt0, -40 to 105 C, band 7 | +2.64% | +1.68% | +3.74% |
-| Reach up / down at -40 C | 13.28 / 9.48% | 10.29 / 9.06% | 14.48 / 9.52% |
-| Reach up / down at 105 C | 12.80 / 8.21% | 13.02 / 8.29% | 12.53 / 8.09% |
-| Reach margin | 2.79% | 3.84% | 1.57% |
-| Slowest band at vc = 0.39 V, fastest at 0.26 V | 1.089, 4.277 GHz | 0.812, 3.512 GHz | 1.449, 5.175 GHz |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 1.08 /V | 1.27 /V | 0.90 /V |
-| Ring bench CPU | 577 s | 952 s | 592 s |
+| Ring spread, twelve seeds (row: at most 5%) | 10.01% | 10.92% | 9.52% |
+| Drift at vt0, -40 to 105 C, band 7 | 1.24% | 0.71% | 2.39% |
+| Reach up / down at -40 C | 11.96 / 9.46% | 7.96 / 8.46% | 14.19 / 9.69% |
+| Reach up / down at 105 C | 13.54 / 8.76% | 13.82 / 8.89% | 13.22 / 8.60% |
+| Reach margin | 4.74% | 4.46% | 3.43% |
+| Slowest band at vc = 0.39 V, fastest at 0.26 V | 1.069, 4.155 GHz | 0.782, 3.381 GHz | 1.432, 5.033 GHz |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 1.01 /V | 1.27 /V | 0.74 /V |
+| Ring bench CPU | 689 s | 777 s | 688 s |
 
 The spread misses its row at every corner (Design failures, "Ring spread
-under the offsets"). At ff the same run miscounted one of the twenty divider
-releases: the last case, released 0.98 of a ring period after ck, gave its
-first feedback edge after N - 2 cycles but no reload edge before the run
-ended. Its cause is not yet found. At ss the largest band step at vmid is
-4.04% against the architecture's 4%. At tt the bias block alone spreads the ring by 7.1%, the
+under the offsets"). Every divider release counts right at every corner,
+since the last case runs 3.5 periods past its count. At ss the largest band
+step at vmid is 4.07% against the architecture's 4%. At tt the bias block alone spreads the ring by 7.1%, the
 vco's bias diode and fixed source by 5.3%, the regulator by 2.0%, the tuning
 PMOS by 1.5% and the ring stages by 1.4% (twelve seeds on one group at a time,
 development runs of commit a3002e4). The two mirrors that set the ring's
