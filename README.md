@@ -177,6 +177,8 @@ earlier start solved isum at the operating point against vl's instantaneous
 value and set vc at C1, and the ring then sped up by 0.014% over the first
 35 ns at tt, which moved the cycles 8.83 ps from settled (CI run of commit
 3769454; Design failures, "Transistor cycles drifting from their start").
+They now stay within 1.88, 3.25 and 1.81 ps of settled at tt, ss and ff, so
+the spur is given at every corner (CI 877e1e1).
 
 The pump now mirrors the bias block's copy of the ring's bias current, so
 I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
