@@ -243,6 +243,7 @@ Cw_vt vt 0 {cwire}
 Cw_isum isum 0 {cwire}
 Cw_icp icp 0 {cwire}
 Cw_ibias ibias 0 {cwire}
+Cw_hold hold 0 {cwire}
 Cw_fd0 fd0 0 {cwire}
 Cw_fd1 fd1 0 {cwire}
 Cw_fd2 fd2 0 {cwire}

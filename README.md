@@ -407,8 +407,8 @@ A `.noise` run of the bias block and the ring (`model/bias.py`) gives the
 noise voltage at the fixed source's gates, referred to the bias current by the
 gate's low-frequency gain (126 mV per unit of current at tt, set by the vco
 diode's degeneration). The fixed source's own noise is the ring's and is left
-out. The kit has no noise parameters, so these figures use BSIM-CMG's default
-flicker and thermal noise. The bias block's 50 kHz gate filter cannot reach
+out. The run uses nominal devices, and the kit has no noise parameters, so
+these figures use BSIM-CMG's default flicker and thermal noise. The bias block's 50 kHz gate filter cannot reach
 its output units' own noise, so the fixed source's gates sit behind a second
 filter in the ring, 80 kohm and 200 pF to vl (10 kHz at tt). Above about
 300 kHz the filter resistor's own noise sets the figure. A transmission gate
