@@ -519,7 +519,10 @@ is still open, and the item stands in ``signoff/pending``.
        42%. The regulator's bias was degenerated and split, and then its
        input pair degenerated, which cut that to 3.4% at tt. The two
        figures still differ by about 8%, and ss on the loop's seed and ff on
-       nominal devices lie outside 700 MHz +-30% (open).
+       nominal devices lie outside 700 MHz +-30%. A third attempt traced the
+       gap to the regulator's input offset acting through a pass stage whose
+       gain at 600 MHz is only 2.5 to 6.5, and found no transistor change
+       that narrowed it (open, three recorded attempts).
      - Model bench ``fldo_mhz`` and ``fldo_static_mhz`` beside the ff bench's
        ``fldo_mhz``; model bench ``ff_residual_db`` beside the ff bench's
        ``cancel_db``.

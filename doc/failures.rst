@@ -944,6 +944,38 @@ under nominal with vl 28 mV high. A single resistor between split tail halves
 (9.4 dB of peaking at ss), and gm Rs from 1.3 to 4 with Rm, Cout and the
 currents varied all left the ratio near 2 or worse.
 
+The third attempt began by drawing the loop's seed on one group at a time
+with the ring oscillating (tt, band 7, vc 0.3307 V, the model bench's tones;
+development runs of commit c1f86f8). Nominal devices read 723.5 MHz with vl
+at 546.6 mV, every device drawn 631.9 MHz with vl at 574.6 mV, the
+regulator alone 633.5 MHz, and the vco, bias block or filter alone 721.8 to
+724.3 MHz. Inside the regulator the input pair alone gave 691.2 MHz (vl
+560.3 mV) and the loads alone 674.1 MHz (vl 563.7 mV). So the shift is the
+regulator's own input offset and not the ring's load: lowering vc by 30 mV,
+which raises the ring's current, moved f_LDO by only 1.5%. The offset acts
+through the pass device, which runs at 153 mV of Vsd (125 mV on the loop's
+seed), where its gds rises from 1.05 to 1.78 mS against about 15.5 mS of gm.
+The gain A2 from the amplifier's output to vl at 600 MHz is only about 4, so
+f_LDO goes as Gm1/Cm times about A2/(1+A2). A2 is 2.52, 4.15 and 6.49 at ss,
+tt and ff with the pass device's gm (9.3, 15.4 and 22.4 mS), and that factor
+times the passives' 1.65 gives the measured ff to ss ratio of about 1.97.
+
+Twelve seeds at tt with the ring oscillating spread f_LDO by 4.44% (651 to
+751 MHz, mean 698.9 MHz). A bleeder of 0.8 mA from ibias, the follower sinks
+tripled, the replica follower tripled, a longer pass device (30 and 40 nm),
+the pair at 12 units a side and the loads at 18 a side, and Cm returned to
+the pair's source node all left the ratio at 1.98 to 2.11 or the loop's seed
+at least 9% from the ff bench's. Only a behavioural test narrowed both:
+indirect compensation through an ideal current buffer (Cm from vl into a
+virtual ground, its current mirrored into the amplifier's output, no Rm) gave
+706.8, 524.2 and 967.4 MHz on nominal devices (ratio 1.85) and agreed with
+the ff bench's seed within 4.8% at tt and 3.7% at ss. A transistor buffer for
+it needs about 60 uA through a matched common-gate pair on both sides of the
+loads, which leaves them no headroom at 0.665 V, and even the ideal buffer
+keeps about 1.12 of the ratio from the pass stage's gain. No candidate was
+better than the second attempt, so none is in the design. The next step is a
+pass stage with more gain at 105 C together with such a buffer.
+
 Transistor cycles drifting from their start
 -------------------------------------------
 

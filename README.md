@@ -50,9 +50,14 @@ offsets reach it divided by about 2.8. The beta multiplier's PMOS mirror, the
 tail and the loads also drop their voltage on source resistors. The
 regulator's own offsets once spread f_LDO by about 42% over twelve seeds at
 tt, and now by 3.4% (AC at the ring's static operating point, development
-runs of commit 14b6463). The model bench takes f_LDO from tones
+runs of commit 14b6463) and by 4.44% with the ring oscillating (development
+runs of commit c1f86f8). The model bench takes f_LDO from tones
 into ffx with the ring oscillating, as the ff bench does, and prints the
-static figure beside it. vl0 and vmid are dividers of
+static figure beside it. Its figure on the loop's seed still lies 7 to 8%
+under the ff bench's, because the pass stage's gain at f_LDO is only 2.5 to
+6.5, so the input offset that lifts vl on the loop's seed also lowers f_LDO,
+and the same gain, falling at 105 C, leaves ss and ff outside 700 MHz ±30%
+(``regulator_match`` in the pending list). vl0 and vmid are dividers of
 the supply, vl0 bypassed by 40 pF. The vmid buffer drives vc through the hold
 gate during band search.
 
