@@ -5,7 +5,7 @@ CONFIG := signoff/tomrel.toml
 CORNER ?= tt
 OUT ?= build/bench
 
-.PHONY: all sim test unit signoff bench behavioural loop-long hold bias-startup logic clean
+.PHONY: all sim test unit signoff bench behavioural loop-long hold bias-startup crossings logic clean
 
 all:
 	@echo "Nothing to compile: the blocks are SPICE, the benches Python, and the logic benches build their own."
@@ -38,6 +38,11 @@ hold:
 # Bias block start-up from a supply ramp at the corners and two crossings, outside CI
 bias-startup:
 	$(PYTHON) benches/bias_startup.py $(OUT)/bias_startup
+
+# Cp, ff, ring and model benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
+JOBS ?= 4
+crossings:
+	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out build/crossings
 
 # Logic bench in Verilator and Icarus
 logic:
