@@ -29,6 +29,7 @@ BENCHES = {
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+REASON_CHARS = 240
 ROW = re.compile(r"^row ([a-z0-9_]+), (met|missed) on the schematic: (-?[0-9.e+-]+) (.*?) ?\((.*)\) at ")
 
 
@@ -63,21 +64,39 @@ def rows(text):
     return found
 
 
-def run(out, crossing, bench):
+def run(out, crossing, bench, reuse=False):
     corner, settings, _ = CROSSINGS[crossing]
     folder = out / f"{crossing}_{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     for setting in settings:
         command += ["--at", setting]
-    print(f"start {crossing} {bench}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = out / f"{crossing}_{bench}.log"
-    log.write_text(result.stdout + result.stderr)
-    print(f"done  {crossing} {bench} (exit {result.returncode})", flush=True)
+    if reuse:
+        if not log.exists():
+            raise CrossingError(f"no stored run {log}")
+        stdout = log.read_text(errors="replace")
+    else:
+        print(f"start {crossing} {bench}", flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        stdout = result.stdout
+        log.write_text(result.stdout + result.stderr)
+        print(f"done  {crossing} {bench} (exit {result.returncode})", flush=True)
     logs = sorted(folder.glob(f"spec/{bench}/*/command.log"))
     if len(logs) != 1:
-        raise CrossingError(f"{crossing} {bench}: {len(logs)} bench logs, see {log}")
-    return figures(logs[0].read_text(errors="replace")), rows(result.stdout)
+        raise CrossingError(f"{len(logs)} bench logs, see {log}")
+    try:
+        return figures(logs[0].read_text(errors="replace")), rows(stdout)
+    except CrossingError as error:
+        raise CrossingError(f"{error}; {failure(stdout)}") from None
+
+
+def failure(text):
+    """The first line where signoff sim reports the bench's command failing, shortened."""
+    for line in text.splitlines():
+        if "exited with" in line:
+            reason = line[line.index("exited with"):]
+            return reason if len(reason) <= REASON_CHARS else reason[:REASON_CHARS] + " ..."
+    return "signoff sim reported no failed command"
 
 
 def cell(value):
@@ -114,7 +133,8 @@ def document(results, commit):
             line = [f"``{row}``"]
             for name in done:
                 status, value, unit, limit = results[name, bench][1].get(row, ("not run", "", "", ""))
-                line.append(f"{cell(value)} {unit} ({status}, {limit})" if value != "" else status)
+                shown = f"{cell(value)} {unit}".strip()
+                line.append(f"{shown} ({status}, {limit})" if value != "" else status)
             lines.append(line)
         text += ["Rows, as signoff sim judged them:", ""]
         text += table(["Row"] + done, lines)
@@ -131,20 +151,26 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--reuse", action="store_true", help="write the table from the runs already in --out")
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    if subprocess.run(["git", "status", "--porcelain", "blocks", "benches", "model"], cwd=ROOT,
-                      capture_output=True, text=True, check=True).stdout.strip():
-        commit += " with uncommitted changes"
+    stamp = out / "commit.txt"
+    if args.reuse:
+        commit = stamp.read_text().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        if subprocess.run(["git", "status", "--porcelain", "blocks", "benches", "model"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout.strip():
+            commit += " with uncommitted changes"
+        stamp.write_text(commit + "\n")
 
     # Run the longest benches first so the jobs finish together
     cases = [(name, bench) for bench in ("model", "ring", "ff", "cp") for name in CROSSINGS]
     results = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {case: pool.submit(run, out, *case) for case in cases}
+        futures = {case: pool.submit(run, out, *case, args.reuse) for case in cases}
         for case, future in futures.items():
             try:
                 results[case] = future.result()

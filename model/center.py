@@ -18,6 +18,7 @@ OFFSET_SPAN = 0.03
 OFFSET_STEP = 0.01
 PRESET_STEP = 0.02
 VT_STEP = 0.02
+SOURCE_FROM = 0.4
 FLAG_STEP = 0.01
 
 WRAPPER = """
@@ -234,13 +235,16 @@ def measure(corner):
     vdd = corner.vdd
     work = corner.workdir
 
-    # Preset, range and flag with the loop's seed
+    # Preset, range and flag with the loop's seed. The source sweep starts at
+    # 0.4 vdd, under vt0 but above the lower flag's trip, because at ss -40 C
+    # and at ff with ss passives a sweep from zero lost its operating point
+    # where that comparator switches, and only the part above vt0 is used.
     lines = [f"alter Vhold dc={vdd:.6g}",
              f"dc Vvt {0.2 * vdd:.4f} {0.8 * vdd:.4f} {PRESET_STEP}", "wrdata center_preset.dat i(Vvt)",
              "alter Vhold dc=0", f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={mid + OVERDRIVE:.6g}",
              f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
              f"alter Vvc dc={mid - OVERDRIVE:.6g}",
-             f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
+             f"dc Vvt {SOURCE_FROM * vdd:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
              "alter Vtrack dc=0", f"alter Vvc dc={mid:.6g}", f"dc Vvt 0 {vdd:.4f} {FLAG_STEP}"]
     for name in ("center_preset", "center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)

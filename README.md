@@ -671,6 +671,7 @@ While items stand in `signoff/pending`, a run ends SIGNOFF OPEN.
 | `make behavioural` | Runs the development loop with every block behavioural |
 | `make loop-long` | Runs the whole transistor settle at tt, outside CI |
 | `make hold` | Runs the hold bench at ss and ff, outside CI |
+| `make crossings JOBS=4` | Runs the cp, ff, ring and model benches at each crossing of the ranges and writes `doc/crossings.rst`, outside CI |
 | `make logic` | Runs the logic bench in Verilator and Icarus |
 
 CI runs `.ci/run`, which installs the pinned Python packages and calls
