@@ -16,6 +16,7 @@ CROSSINGS = {
     "ss_cold": ("ss", ("temp=-40",), "ss devices, 0.665 V, ss passives, -40 C"),
     "ff_hot": ("ff", ("temp=105",), "ff devices, 0.735 V, ff passives, 105 C"),
     "ff_hot_low": ("ff", ("temp=105", "vdd=0.665"), "ff devices, 0.665 V, ff passives, 105 C"),
+    "ff_low": ("ff", ("vdd=0.665",), "ff devices, 0.665 V, ff passives, -40 C"),
     "ss_ff_passives": ("ss", ("rspread=0.85", "cspread=0.90"), "ss devices, 0.665 V, ff passives, 105 C"),
     "ff_ss_passives": ("ff", ("rspread=1.15", "cspread=1.10"), "ff devices, 0.735 V, ss passives, -40 C"),
 }
