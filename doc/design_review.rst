@@ -371,7 +371,12 @@ reading worked the plan's change for temperature and range through its cases
        band 0. The span at both temperature ends, with a seventh bit where
        needed, is still to come.
      - Rows ``search_margin``, ``loop_bandwidth``, ``lock_time`` and
-       ``ramp_margin``. ``make crossings`` is not built yet (pending list).
+       ``ramp_margin``. ``make crossings`` runs the ring and model benches
+       at the crossings (runs of commit 32b7d8a): the fastest band reaches
+       only 3.165 GHz at vmid at ss and -40 C, adjacent bands overlap by
+       0.88 and 1.92% cold at the low supply, and the model bench finds no
+       operating point for the centring block at two crossings (pending
+       list).
    * - LR-14
      - serious
      - The ring followed vl beyond vl - vc, through the fixed source's drain

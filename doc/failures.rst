@@ -1143,3 +1143,36 @@ regulator less than 1%, so the check stopped the ring bench at ss in the CI
 run of commit 000948d although the setting had taken. The bench now reads a
 diode probe at 1 uA beside the ring, which falls about 0.3 mV/K, and requires
 at least 0.1 mV/K.
+
+Centring block without an operating point at two crossings
+----------------------------------------------------------
+
+`make crossings` ran the model bench at ss and -40 C and at ff with ss
+passives (runs of commit 32b7d8a), and at both the centring block's DC runs stopped with ngspice in
+trouble at the ibias node. At ss and -40 C the source-current sweep of vt at
+vc = vmid - 0.1 V lost its operating point at vt = 0.2 V, where the lower
+flag's comparator switches, even with 5 mV steps. That sweep only serves the
+range end above vt0, so it now starts at 0.4 vdd, which left the tt figures
+unchanged (model bench at tt, development run of commit 961794b, every figure
+equal to the CI run of commit 877e1e1). The run then stopped in the offset
+sweep at vc = vmid instead, and at ff with ss passives the sink sweep still
+stops at vt = 0.22 V. A transient from the same state fails at its first
+point, with uic too. Shorter copies of ibias (1.2 instead of 2.4 um), a
+voltage-driven ibias, `rshunt`, `gmin` and more stepping did not help, and
+with ibias driven the trouble moved to the hold inverter. The third window
+comparator attempt met the same trouble at ff. The cause is not found yet, so
+the model bench gives no rows at these two crossings (pending list,
+``crossing_centre_op``).
+
+Band overlap at -40 C and the low supply
+----------------------------------------
+
+At ss and -40 C the ring's K_VCO/f falls to 0.50 /V, against 1.27 /V at ss
+and 105 C, and adjacent bands overlap by only 0.88% against the 5% row
+(ring bench, `make crossings`, runs of commit 32b7d8a). At ff with 0.665 V
+and -40 C K_VCO/f is 0.54 /V and the overlap 1.92%. The ring
+is slowest to tune cold and at the low supply, where the tuning PMOS has the
+least overdrive against a fixed source that the threshold share holds up.
+At ss and -40 C the fastest band also reaches only 3.165 GHz at vmid. Both
+belong to the bank's span, which is still to be set (pending list,
+``bank_span`` and ``crossing_overlap_cold``).

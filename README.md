@@ -331,6 +331,28 @@ the mismatch stayed under 1.25% (development runs of commit e92eaad). Over the
 window the source's current falls and the sink's rises with vc, by 0.06 to
 0.8 uS and 0.26 to 0.66 uS on nominal devices.
 
+### Crossings
+
+`make crossings` runs the cp, ff, ring and model benches once at each
+crossing of the specification's ranges, with each bench's own seeds, and
+writes every row and figure to `doc/crossings.rst`. The table below gives the
+runs of commit 32b7d8a, whose 22 finished runs took 9,213 s of CPU. The cp and ff benches
+meet every row at every crossing. The model bench meets every row where it
+runs, but at ss and -40 C and at ff with ss passives the centring block's DC
+runs find no operating point, so it gives no figures there. Cold and at the
+low supply K_VCO/f falls to about 0.5 /V, and adjacent bands overlap by less
+than the 5% row. The ring's spread is over its row everywhere, as at the
+corners.
+
+| Crossing | Band overlap (≥ 5%) | K_VCO/f | Bands at vmid | Search margin (≥ 2%) | Bandwidth | Lock time | Cancellation | I_CP |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0.665 V, -40 C | 0.88% (missed) | 0.50 /V | 0.859 to 3.165 GHz | no figure | no figure | no figure | 16.2 dB | 17.5 uA |
+| ff, 0.735 V, 105 C | 14.2% | 1.33 /V | 1.499 to 4.801 GHz | 4.18% | 2.85 MHz | 1.25 us | 14.7 dB | 14.1 uA |
+| ff, 0.665 V, 105 C | 13.6% | 1.32 /V | 1.436 to 4.605 GHz | 6.38% | 2.85 MHz | 1.25 us | 14.8 dB | 14.0 uA |
+| ff, 0.665 V, -40 C | 1.92% (missed) | 0.54 /V | 1.406 to 4.471 GHz | 4.21% | 3.42 MHz | 1.35 us | 12.4 dB | 23.6 uA |
+| ss devices, ff passives | 11.0% | 1.17 /V | 1.355 to 4.537 GHz | 5.33% | 2.91 MHz | 1.25 us | 15.9 dB | 15.3 uA |
+| ff devices, ss passives | 7.59% | 0.82 /V | 0.937 to 3.277 GHz | no figure | no figure | no figure | 19.4 dB | 17.2 uA |
+
 ### Hold bench
 
 `make hold` runs the hold bench outside CI: pfd, cp, lpf, ldo and vco under
