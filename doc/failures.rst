@@ -1160,8 +1160,14 @@ stops at vt = 0.22 V. A transient from the same state fails at its first
 point, with uic too. Shorter copies of ibias (1.2 instead of 2.4 um), a
 voltage-driven ibias, `rshunt`, `gmin` and more stepping did not help, and
 with ibias driven the trouble moved to the hold inverter. The third window
-comparator attempt met the same trouble at ff. The cause is not found yet, so
-the model bench gives no rows at these two crossings (pending list,
+comparator attempt met the same trouble at ff. Both failing points lie
+exactly on a balance point of a stage biased at tens of nanoamperes: vt =
+0.2 V and 0.22 V are the lower comparator's threshold, 0.30 of the supply,
+and the offset sweep starts at vc = vmid. Starting the source sweep 3 mV off
+the grid, or the offset sweep 3 mV above vmid, let both decks of the ss and
+-40 C run converge (development runs of the decks of commit 32b7d8a). The
+bench does not yet take its points off those balance points, so the model
+bench gives no rows at these two crossings (pending list,
 ``crossing_centre_op``).
 
 Band overlap at -40 C and the low supply

@@ -130,7 +130,7 @@ stops in the lost state.
 The figures are on the schematic netlists of `blocks/`, with each bench's
 fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
-(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 877e1e1", the CI
+(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 8622354", the CI
 run of that commit (`.ci/run` on a clean clone with an empty HOME). The model
 rows come from the loop model fitted to block runs at the corner with the
 loop's seed. The lock rows come from the loop bench's settling run, whose
@@ -139,42 +139,42 @@ cycles of the whole transistor loop.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.069 | 0.782 | 1.432 | ring, CI 877e1e1 |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.155 | 3.381 | 5.033 | ring, CI 877e1e1 |
-| Smallest band overlap | ≥ 5% | 8.94 | 12.53 | 7.01 | ring, CI 877e1e1 |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 877e1e1 |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.71 | 4.07 | 3.31 | ring, CI 877e1e1 |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.01 | 1.27 | 0.74 | ring, CI 877e1e1 |
-| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.01 | 10.92 | 9.52 | ring, CI 877e1e1 |
-| Ring drift at vt0, -40 to 105 °C, band 7 (information) | | 1.24% | 0.71% | 2.39% | ring, CI 877e1e1 |
-| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.74% | 4.46% | 3.43% | ring, CI 877e1e1 |
-| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 877e1e1 |
-| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 877e1e1 |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.53 | 23.44 | 13.69 | ff, CI 877e1e1 |
-| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 681.1 | 485.5 | 951.6 | ff, CI 877e1e1 |
-| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 631.9 | 447.0 | 876.6 | model, CI 877e1e1 |
-| Regulator loop margin | ≥ 60° (architecture) | 88.5 | 87.8 | 88.6 | ff, CI 877e1e1 |
-| Measured f_HF | 14.3 MHz (architecture) | 14.22 | 11.25 | 18.57 | ff, CI 877e1e1 |
-| Phase margin, worst ratio | ≥ 55° | 60.3 (N 16) | 60.2 (N 16) | 60.2 (N 20) | model, CI 877e1e1 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.86 (N 32) | 3.59 (N 20) | model, CI 877e1e1 |
-| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.75 to 3.49 | 2.86 to 3.60 | 2.67 to 3.59 | model, CI 877e1e1 |
-| Search margin, worst ratio | ≥ 2% | 5.73 (N 32) | 6.37 (N 32) | 2.86 (N 24) | model, CI 877e1e1 |
-| Lock time after band search, worst ratio | ≤ 3 us | 1.78 (N 16) | 2.67 (N 32) | 1.42 (N 24) | model, CI 877e1e1 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 50.8 | 49.0 | 29.5 | model, CI 877e1e1 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 59.9 | 58.9 | 59.4 | model, CI 877e1e1 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.22 | 2.49 | 7.13 | model, CI 877e1e1 |
-| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) | | 5.9% | 5.2% | 6.8% | model, CI 877e1e1 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 877e1e1 |
-| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI 877e1e1 |
-| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 0.77 | 0.76 | 0.81 | model, CI 877e1e1 |
-| Cold start to lock at N = 32 (information) | | 14.0 us | 15.3 us | 13.7 us | model, CI 877e1e1 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.06 | 0.66 | 0.26 | loop, CI 877e1e1 |
-| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 877e1e1 |
-| Locked transistor cycles, largest from settled (architecture) | ≤ 5 ps | 1.88 | 3.25 | 1.81 | loop, CI 877e1e1 |
-| First reference spur, N = 32 | ≤ -35 dBc at ss | -74.8 | -73.4 | -80.7 | loop, CI 877e1e1 |
-| Total power | ≤ 14 mW at tt | 2.75 | 2.25 | 3.35 | loop, CI 877e1e1 |
-| Model against transistors after a 50 ps step | ≤ 20% | 1.35 | 0.36 | 0.64 | loop, CI 877e1e1 |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 877e1e1 |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.069 | 0.782 | 1.432 | ring, CI 8622354 |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.155 | 3.381 | 5.033 | ring, CI 8622354 |
+| Smallest band overlap | ≥ 5% | 8.94 | 12.53 | 7.01 | ring, CI 8622354 |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 8622354 |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.71 | 4.07 | 3.31 | ring, CI 8622354 |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.01 | 1.27 | 0.74 | ring, CI 8622354 |
+| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.01 | 10.92 | 9.52 | ring, CI 8622354 |
+| Ring drift at vt0, -40 to 105 °C, band 7 (information) |  | 1.24% | 0.71% | 2.39% | ring, CI 8622354 |
+| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.74% | 4.46% | 3.43% | ring, CI 8622354 |
+| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 8622354 |
+| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 8622354 |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.53 | 23.44 | 13.69 | ff, CI 8622354 |
+| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 681.1 | 485.5 | 951.6 | ff, CI 8622354 |
+| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 631.9 | 447.0 | 876.6 | model, CI 8622354 |
+| Regulator loop margin | ≥ 60° (architecture) | 88.5 | 87.8 | 88.6 | ff, CI 8622354 |
+| Measured f_HF | 14.3 MHz (architecture) | 14.22 | 11.25 | 18.57 | ff, CI 8622354 |
+| Phase margin, worst ratio | ≥ 55° | 60.3 (N 16) | 60.2 (N 16) | 60.2 (N 20) | model, CI 8622354 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.86 (N 32) | 3.59 (N 20) | model, CI 8622354 |
+| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.75 to 3.49 | 2.86 to 3.60 | 2.67 to 3.59 | model, CI 8622354 |
+| Search margin, worst ratio | ≥ 2% | 5.73 (N 32) | 6.37 (N 32) | 2.86 (N 24) | model, CI 8622354 |
+| Lock time after band search, worst ratio | ≤ 3 us | 1.78 (N 16) | 2.67 (N 32) | 1.42 (N 24) | model, CI 8622354 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 50.8 | 49.0 | 29.5 | model, CI 8622354 |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 59.9 | 58.9 | 59.4 | model, CI 8622354 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.22 | 2.49 | 7.13 | model, CI 8622354 |
+| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) |  | 5.9% | 5.2% | 6.8% | model, CI 8622354 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 8622354 |
+| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI 8622354 |
+| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 0.77 | 0.76 | 0.81 | model, CI 8622354 |
+| Cold start to lock at N = 32 (information) |  | 14.0 us | 15.3 us | 13.7 us | model, CI 8622354 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.06 | 0.66 | 0.26 | loop, CI 8622354 |
+| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 8622354 |
+| Locked transistor cycles, largest from settled (architecture) | ≤ 5 ps | 1.78 | 3.13 | 1.73 | loop, CI 8622354 |
+| First reference spur, N = 32 | ≤ -35 dBc at ss | -79.0 | -76.2 | -90.4 | loop, CI 8622354 |
+| Total power | ≤ 14 mW at tt | 2.75 | 2.25 | 3.35 | loop, CI 8622354 |
+| Model against transistors after a 50 ps step | ≤ 20% | 1.31 | 0.69 | 0.71 | loop, CI 8622354 |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 8622354 |
 
 The ten transistor cycles start from the preset run's last state, with the
 ring's kickback on vc and ffx kept and ffx at the open ring's own value. An
@@ -182,8 +182,8 @@ earlier start solved isum at the operating point against vl's instantaneous
 value and set vc at C1, and the ring then sped up by 0.014% over the first
 35 ns at tt, which moved the cycles 8.83 ps from settled (CI run of commit
 3769454; Design failures, "Transistor cycles drifting from their start").
-They now stay within 1.88, 3.25 and 1.81 ps of settled at tt, ss and ff, so
-the spur is given at every corner (CI 877e1e1).
+They now stay within 1.78, 3.13 and 1.73 ps of settled at tt, ss and ff, so
+the spur is given at every corner (CI 8622354).
 
 The pump now mirrors the bias block's copy of the ring's bias current, so
 I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
@@ -224,28 +224,28 @@ SIGNOFF OPEN at best.
 ### CPU time
 
 Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 877e1e1 (clean clone, empty HOME, 8-core machine,
+from the CI run of commit 8622354 (clean clone, empty HOME, 8-core machine,
 benches side by side, 69 minutes of wall time). A CPU second was not a steady
 measure of work on this machine: the same benches have taken 1.6 to 2.0 times
 as long from one CI run to another.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 689 s | 777 s | 688 s |
-| cp | 136 s | 133 s | 136 s |
-| ff | 383 s | 326 s | 347 s |
-| model | 725 s | 710 s | 899 s |
-| loop | 2245 s | 2143 s | 2484 s |
-| logic (no corner) | 253 s | | |
+| ring | 631 s | 720 s | 634 s |
+| cp | 136 s | 132 s | 133 s |
+| ff | 339 s | 287 s | 331 s |
+| model | 698 s | 661 s | 839 s |
+| loop | 2142 s | 2016 s | 2342 s |
+| logic (no corner) | 242 s | | |
 
-The benches took 13,073 s together, 218 CPU-minutes before the planted
-faults (1,488 s), and the whole run 274 user-minutes, against 257 and 323
-minutes in the CI run of 3769454 and the 150 minutes that the whole run must
+The benches took 12,282 s together, 205 CPU-minutes before the planted
+faults (1,611 s), and the whole run 263 user-minutes, against 218 and 274
+minutes in the CI run of 877e1e1 and the 150 minutes that the whole run must
 stay under (pending list, `cpu_budget`). The growth since 21939e8 (9,390 s of
 benches) comes from the bias block's, vco's and regulator's devices in every
 run, the ring bench's twelve spread seeds and reach runs, the pump bench's
 cold and hot cases, and the model bench's oscillating regulator run and
-second vl step run.
+second vl step run. `make crossings` runs outside CI.
 
 ### Charge pump
 
@@ -406,7 +406,7 @@ checks took effect) with vt at vt0 and at both flags (0.293 and 0.721 of the
 supply), and prints the reach up and down at each temperature, the drift
 between the two temperatures at vt0 and the reach margin. The margin is the
 smallest reach less the drift's size, half a band step (2%) and one count
-(0.78%). The figures below come from the ring bench runs of CI 877e1e1.
+(0.78%). The figures below come from the ring bench runs of CI 8622354.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
