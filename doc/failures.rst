@@ -963,9 +963,10 @@ times the passives' 1.65 gives the measured ff to ss ratio of about 1.97.
 Twelve seeds at tt with the ring oscillating spread f_LDO by 4.44% (651 to
 751 MHz, mean 698.9 MHz). A bleeder of 0.8 mA from ibias, the follower sinks
 tripled, the replica follower tripled, a longer pass device (30 and 40 nm),
-the pair at 12 units a side and the loads at 18 a side, and Cm returned to
-the pair's source node all left the ratio at 1.98 to 2.11 or the loop's seed
-at least 9% from the ff bench's. Only a behavioural test narrowed both:
+the pair at 12 units a side and the loads at 18 a side all left the ratio
+at 1.98 to 2.11 or the loop's seed 8.6 to 10.1% under the ff bench's seed
+drawn on the model's instance names, and Cm returned to the pair's source
+node fed the input forward and gave no -3 dB point below 2 GHz. Only a behavioural test narrowed both:
 indirect compensation through an ideal current buffer (Cm from vl into a
 virtual ground, its current mirrored into the amplifier's output, no Rm) gave
 706.8, 524.2 and 967.4 MHz on nominal devices (ratio 1.85) and agreed with
@@ -1156,17 +1157,19 @@ range end above vt0, so it now starts at 0.4 vdd, which left the tt figures
 unchanged (model bench at tt, development run of commit 961794b, every figure
 equal to the CI run of commit 877e1e1). The run then stopped in the offset
 sweep at vc = vmid instead, and at ff with ss passives the sink sweep still
-stops at vt = 0.22 V. A transient from the same state fails at its first
-point, with uic too. Shorter copies of ibias (1.2 instead of 2.4 um), a
-voltage-driven ibias, `rshunt`, `gmin` and more stepping did not help, and
-with ibias driven the trouble moved to the hold inverter. The third window
-comparator attempt met the same trouble at ff. Both failing points lie
-exactly on a balance point of a stage biased at tens of nanoamperes: vt =
-0.2 V and 0.22 V are the lower comparator's threshold, 0.30 of the supply,
-and the offset sweep starts at vc = vmid. Starting the source sweep 3 mV off
-the grid, or the offset sweep 3 mV above vmid, let both decks of the ss and
--40 C run converge (development runs of the decks of commit 32b7d8a). The
-bench does not yet take its points off those balance points, so the model
+stops at vt = 0.22 V. A transient of the same block at ss and -40 C, with vt
+held at 0.15 or 0.2 V, failed at its first point, with uic too, and shorter
+copies of ibias (1.2 instead of 2.4 um), a voltage-driven ibias, `rshunt`,
+`gmin` and more stepping did not help it; with ibias driven the trouble moved
+to the hold inverter. The third window
+comparator attempt met the same trouble at ff. The failing DC points lie on
+or near a balance point of a stage biased at tens of nanoamperes: vt = 0.2
+and 0.22 V are the lower comparator's threshold, 0.30 of the supply, and the
+offset sweep starts at vc = vmid, near the transconductor's balance.
+Starting the source sweep 3 mV off the grid (the deck of commit 87b6cf4) and
+the offset sweep 3 mV above vmid (the deck of commit 32b7d8a) let both ss and
+-40 C decks converge; the sink sweep at ff with ss passives was not retried.
+The bench does not yet take its points off those balance points, so the model
 bench gives no rows at these two crossings (pending list,
 ``crossing_centre_op``).
 

@@ -236,9 +236,9 @@ def measure(corner):
     work = corner.workdir
 
     # Preset, range and flag with the loop's seed. The source sweep starts at
-    # 0.4 vdd, under vt0 but above the lower flag's trip, because at ss -40 C
-    # and at ff with ss passives a sweep from zero lost its operating point
-    # where that comparator switches, and only the part above vt0 is used.
+    # 0.4 vdd, under vt0 but above the lower flag's trip, because at ss -40 C a
+    # sweep from zero lost its operating point on that trip, and only the part
+    # above vt0 is used.
     lines = [f"alter Vhold dc={vdd:.6g}",
              f"dc Vvt {0.2 * vdd:.4f} {0.8 * vdd:.4f} {PRESET_STEP}", "wrdata center_preset.dat i(Vvt)",
              "alter Vhold dc=0", f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={mid + OVERDRIVE:.6g}",
