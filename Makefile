@@ -5,26 +5,30 @@ CONFIG := signoff/tomrel.toml
 CORNER ?= tt
 OUT ?= build/bench
 
-.PHONY: all sim test unit signoff bench behavioural loop-long hold bias-startup crossings logic clean
+.PHONY: all setup sim test unit signoff bench behavioural loop-long hold bias-startup ring-groups crossings logic clean
 
 all:
 	@echo "Nothing to compile: the blocks are SPICE, the benches Python, and the logic benches build their own."
 
+# Pinned Python packages
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Loop bench at one corner
-sim:
+sim: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(OUT)/loop_$(CORNER)
 
 # Any bench at one corner, for example make bench BENCH=ring CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out $(OUT)/$(BENCH)_$(CORNER)
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-test: all unit signoff
+test: all setup unit signoff
 
 # Whole transistor loop from the settled state at tt, a 50 ps step, 600 ns
 loop-long:
@@ -34,6 +38,10 @@ loop-long:
 hold:
 	signoff sim $(CONFIG) hold --corner ss -j 1 --out $(OUT)/hold_ss
 	signoff sim $(CONFIG) hold --corner ff -j 1 --out $(OUT)/hold_ff
+
+# Ring spread by device group at tt, outside CI
+ring-groups:
+	signoff sim $(CONFIG) ring_groups --corner tt -j 1 --out $(OUT)/ring_groups_tt
 
 # Bias block start-up from a supply ramp at the corners and two crossings, outside CI
 bias-startup:
