@@ -610,3 +610,132 @@ is still open, and the item stands in ``signoff/pending``.
      - The cp bench takes its current from ``bias`` and also runs at 0.665 V
        and -40 C with vt at its upper flag and at 105 C with vt at its lower
        flag; row ``cp_window`` is the worst of the three.
+
+Review of the bias block
+------------------------
+
+The design with the bias block was reviewed by reading its netlists, benches
+and logs, by a clean clone's CI run with an empty HOME, by ring runs over the
+twelve spread seeds with one device group drawn at a time, and by open-loop
+duty runs of the regulator, bias, vco and output buffer over twenty seeds of
+the review's own at each corner. A second reading worked the change of plan
+for the CI's length through its cases (BB-R1 to BB-R5). Where an item is not
+covered yet, the table says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - BB-1
+     - serious
+     - The CI run's length was set by two chains rather than by the machine,
+       at 3.7 cores on average. The loop bench took 2,122, 2,034 and 2,333
+       CPU-s at tt, ss and ff in series, and the faults' phase, which starts
+       after the last bench, was 30 minutes long because the C_T fault reran
+       the model bench at every corner in two waves. On a 2-core machine the
+       run's 276 CPU-minutes cannot finish inside CI's 120.
+     - The loop bench runs its settling branch and its transistor branch side
+       by side after one search and one set of fits (BB-R1 to BB-R5). The
+       model bench is cut to at most 6 minutes a corner. Budgets: CI at most
+       45 minutes on 8 cores, the benches' phase at most 32 and the faults'
+       at most 12.
+     - BB1_RUN
+   * - BB-2
+     - serious
+     - The ring spreads by 10.01% (1 sigma) at tt over twelve seeds. The four
+       mirror halves that set the ring's current run in weak inversion, and
+       their source resistors divide the offsets only about four times.
+     - No single group carries it. 5% needs about four times the instances
+       in the four mirror halves and the reference, and the smaller shares
+       halved. This waits until the specification stands.
+     - Row ``ring_spread`` (pending, with its reason by group). BB2_RUN
+   * - BB-3
+     - minor
+     - The README had grown to 713 lines of datasheet, bench method and
+       development notes, and neither ``make sim`` nor ``make test``
+       installed the pinned Python packages on a fresh machine.
+     - The README keeps what the IP is, its diagram, the two commands near
+       the top, the results with their runs, the CPU table and short block
+       notes. The design and bench method moved to ``doc/design.rst``. Both
+       commands install ``requirements.txt`` first (``make setup``).
+     - Read on a fresh clone. ``.ci/run`` calls ``make test``, the README's
+       test command, and no longer installs anything itself.
+   * - BB-4
+     - minor
+     - I_CP spans about 9.0 to 26.8 uA over the cp bench's hot and cold
+       cases, not the 11 to 25 uA planned, and sits at 10.44 uA at ss
+       against the pump row's 10 uA floor.
+     - The range is stated as measured in ``doc/design.rst`` and in the
+       pump row's text of ``signoff/tomrel.toml``. No limit changes.
+     - Rows ``pump_current``, ``cp_window`` and ``loop_bandwidth``.
+   * - BB-5
+     - minor
+     - The window comparator missed three times. Its best trip spread of
+       4.8 to 7.9 mV (1 sigma) cannot separate end-band cases whose vc lies
+       about 10 mV apart.
+     - An auto-zeroed comparator that samples its own offset while hold is
+       high, after the specification stands.
+     - Not covered yet: ``end_band_headroom`` in ``signoff/pending`` names
+       this route. The end-out and 1%-inside logic cases will test it in both
+       simulators on the three parameter sets.
+   * - BB-6
+     - serious
+     - The output's duty at ss sits 0.9 points low, because clkout reaches
+       only 0.653 V, and twenty seeds spread it by about 1.1 points (1
+       sigma), so one seed in twenty can fall outside 50 ± 4%.
+     - Centre the nominal within 0.5 points at every corner and bring the
+       spread to about 0.7 points (1 sigma), with more instances in the
+       restorer and the last stages and full swing at the low supply.
+     - Not covered yet: the duty bench, which is not built, and row
+       ``duty_cycle`` stand in ``signoff/pending``.
+   * - BB-R1
+     - serious
+     - Splitting the loop bench into two benches of other names would leave
+       the ten rows that read ``loop`` without a figure.
+     - One bench ``loop`` runs both branches as two ngspice processes side
+       by side, each in its own folder with one thread, which also saves
+       the second search and set of fits.
+     - Rows ``spur``, ``spur_stretch``, ``spur_every_corner``, ``power``,
+       ``power_every_corner``, ``lock_typical``, ``lock``, ``lock_count``,
+       ``lock_correction`` and ``model_agreement`` at every corner.
+   * - BB-R2
+     - serious
+     - The fits carry nothing of the phase detector and pump, so a lock
+       point from them has no static phase offset, while the settled errors
+       were -14.0, -24.2 and -9.2 ps. With the offset taken as zero the
+       locked cycles would move past the 5 ps gate at ss.
+     - A short charge-balance run (pfd, cp, bias and lpf on transistors, C1
+       forced to the lock vc, three relative delays through the settling
+       run's input stages, interpolated to zero net charge) gives the offset.
+     - The loop bench prints the charge-balance offset beside the settling
+       run's settled error, which agree within 2 ps. BBR2_RUN
+   * - BB-R3
+     - serious
+     - A chain of search, fits, preset, prediction, cycles and agreement
+       would take 22 to 32 minutes a corner, over signoff's default 30-minute
+       time-out, and the faults run as a pool in which the model bench's
+       corners ran in two waves.
+     - The agreement's block runs go on the settling branch, the chain stays
+       at most 30 minutes a corner, and the bench keeps ``minutes = 120``.
+     - CI wall time by phase and the CPU table in the README.
+   * - BB-R4
+     - serious
+     - Moving ``centring_bandwidth`` to a short bench would leave no planted
+       fault on a model row, and the model bench could then take ``center``
+       from the committed parameter sets unseen.
+     - The C_T fault stays on the model bench's row, and the model bench is
+       cut instead.
+     - ``center_ct_digit`` fails ``centring_bandwidth`` on the model bench.
+       BBR4_RUN
+   * - BB-R5
+     - serious
+     - A lock point that also set ffx and vl0 at their DC values, or
+       re-solved isum, brings back starts that drifted 5.6 to 8.8 ps.
+     - The lock point gives only vc, C1 and the reference phase. Every other
+       net comes from the preset run's last state.
+     - Locked cycles within 5 ps of their start at every corner. BBR5_RUN
