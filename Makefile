@@ -25,8 +25,17 @@ bench:
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# The whole run's CPU, every bench, fault and ngspice child included, against
+# the 150-minute target, read from the shell's own child times
+CPU_TARGET_MIN := 150
 signoff:
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@bash -c 'signoff run $(CONFIG); status=$$?; times > build/signoff_times.txt; \
+	  tail -n 1 build/signoff_times.txt | awk -v target=$(CPU_TARGET_MIN) '"'"'{ \
+	    split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
+	    minutes = user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60; \
+	    printf "CPU of the whole signoff run: %.1f minutes against the %d-minute target%s\n", minutes, target, \
+	      (minutes > target ? ", over it (cpu_budget)" : "") }'"'"'; exit $$status'
 
 test: all setup unit signoff
 
