@@ -2,8 +2,10 @@
 
 import json
 import math
+import multiprocessing
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -150,9 +152,25 @@ def committed_deviation(params, folder=ROOT / "rtl" / "models"):
     return deviation_pct(params, json.loads(path.read_text()))
 
 
-def run_model(params):
-    """Worst figure over the ratios and the ratio that set each."""
-    by_ratio = {n: ratio_figures(params, n) for n in RATIOS}
+def cold_start(params):
+    """Power up with vc at ground, the hold wait, search and lock at N = 32."""
+    start = timedomain.cold_start(params, 32, vc_start=0.0)
+    print(f"  cold start at N = 32: search ends at {start['search_end_us']:.2f} us in band "
+          f"{start['code']}, locked at {start['lock_us']:.2f} us", file=sys.stderr, flush=True)
+    return start
+
+
+def run_model(params, workers=spice.WORKERS):
+    """Worst figure over the ratios and the ratio that set each.
+
+    The ratios and the cold start run side by side in their own processes.
+    """
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        jobs = {n: pool.submit(ratio_figures, params, n) for n in RATIOS}
+        starting = pool.submit(cold_start, params)
+        by_ratio = {n: job.result() for n, job in jobs.items()}
+        start = starting.result()
     rows = {}
     rows["pm_deg"] = loop.worst({n: f["pm_deg"] for n, f in by_ratio.items()})
     rows["bw_mhz"] = loop.worst({n: f["bw_mhz"] for n, f in by_ratio.items()}, target=3.0)
@@ -165,11 +183,6 @@ def run_model(params):
     rows["ramp_bw_max_mhz"] = loop.worst({n: f["ramp_bw_max_mhz"] for n, f in by_ratio.items()},
                                          lower_is_worse=False)
     end_codes = [n for n, f in by_ratio.items() if f["end_code"]]
-
-    # Power up with vc at ground, the hold wait, search and lock at N = 32
-    start = timedomain.cold_start(params, 32, vc_start=0.0)
-    print(f"  cold start at N = 32: search ends at {start['search_end_us']:.2f} us in band "
-          f"{start['code']}, locked at {start['lock_us']:.2f} us", file=sys.stderr, flush=True)
     rows["cold_start_us"] = (start["lock_us"], 32)
     return rows, end_codes
 

@@ -410,38 +410,37 @@ class RingSession:
         return results
 
 
-def band_table(corner, mid):
-    """Every band at vmid and at both window edges, code 0 first.
-
-    Both ends of the table, read first, size the vmid runs. The edges are run
-    in every eighth band and the last, each sized from its vmid figure; every
-    other band takes its vmid figure times the edge-to-vmid ratio interpolated
-    between its neighbours. That ratio changes by 0.2% across all 64 bands, and
-    the interpolation from every eighth band gives a complete table within
-    0.03% (tt, ss and ff).
-    """
+def band_ends(corner, mid):
+    """Estimates of every band at vmid from both ends of the table, which size the vmid runs."""
     session = RingSession(corner, "model_bands_ends")
     for code in (0, 63):
         session.add(code, mid, cycles=BAND_CYCLES, settle=BAND_SETTLE)
-    estimate = band_estimates(*(frequency for frequency, _ in session.run()))
+    return band_estimates(*(frequency for frequency, _ in session.run()))
 
-    # Read both ends again with the others, so every band is read alike
-    session = RingSession(corner, "model_bands_mid")
-    for code in range(64):
+
+def band_mid_part(corner, mid, estimate, codes, name):
+    """Bands at vmid, each run sized from its estimate; both ends are read again with the others."""
+    session = RingSession(corner, name)
+    for code in codes:
         session.add(code, mid, cycles=BAND_CYCLES, settle=BAND_SETTLE, max_step=BAND_MAX_STEP,
                     span=((1 - BAND_SPREAD) * estimate[code], (1 + BAND_SPREAD) * estimate[code]))
-    band_mid = [frequency for frequency, _ in session.run()]
+    return [frequency for frequency, _ in session.run()]
 
-    session = RingSession(corner, "model_bands_edges")
-    for vc in (VC_FAST, VC_SLOW):
-        low, high = EDGE_SPAN[vc]
-        for code in EDGE_CODES:
-            session.add(code, vc, cycles=BAND_CYCLES, settle=BAND_SETTLE, max_step=BAND_MAX_STEP,
-                        span=(low * band_mid[code], high * band_mid[code]))
-    edges = [frequency for frequency, _ in session.run()]
-    count = len(EDGE_CODES)
-    return (band_mid, edge_table(band_mid, EDGE_CODES, edges[:count]),
-            edge_table(band_mid, EDGE_CODES, edges[count:]))
+
+def band_edge_part(corner, band_mid, vc, name):
+    """Every eighth band and the last at one window edge, each sized from its vmid figure.
+
+    Every other band takes its vmid figure times the edge-to-vmid ratio
+    interpolated between its neighbours (edge_table). That ratio changes by
+    0.2% across all 64 bands, and the interpolation from every eighth band
+    gives a complete table within 0.03% (tt, ss and ff).
+    """
+    low, high = EDGE_SPAN[vc]
+    session = RingSession(corner, name)
+    for code in EDGE_CODES:
+        session.add(code, vc, cycles=BAND_CYCLES, settle=BAND_SETTLE, max_step=BAND_MAX_STEP,
+                    span=(low * band_mid[code], high * band_mid[code]))
+    return [frequency for frequency, _ in session.run()]
 
 
 def edge_table(band_mid, codes, edges):
@@ -484,8 +483,34 @@ def window_frequency(columns, start, stop):
     return frequency, measure.time_average(time, columns["v(vl)"], edges[0], edges[-1])
 
 
+def gain_runs(corner, code, mid, f_band):
+    """The band at vmid, vc either side of it, and vl lifted by a bench current into ffx."""
+    session = RingSession(corner, "model_gain")
+    session.add(code, mid, cycles=GAIN_CYCLES, f_guess=f_band)
+    session.add(code, mid - KVCO_DELTA, cycles=GAIN_CYCLES, f_guess=f_band)
+    session.add(code, mid + KVCO_DELTA, cycles=GAIN_CYCLES, f_guess=f_band)
+    session.add(code, mid, cycles=GAIN_CYCLES, ffx_amps=FFX_CURRENT, f_guess=f_band)
+    return session.run()
+
+
+def step_run(corner, code, mid, f_band, amps, name):
+    """Ring and vl through a step of amps into ffx after STEP_CYCLES, over STEP_SPAN."""
+    session = RingSession(corner, name, ffx_step=(amps, SETTLE + STEP_CYCLES / f_band))
+    session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band,
+                span=(f_band, 1.3 * f_band))
+    session.run()
+    return session.columns[0]
+
+
 def ring_gain(corner, code, mid, f_band):
-    """K_VCO from vc and K_VL from vl in one band, and vl at vmid.
+    """K_VCO from vc and K_VL from vl in one band, and vl at vmid."""
+    still = step_run(corner, code, mid, f_band, 0.0, "model_gain_still")
+    stepped = step_run(corner, code, mid, f_band, FFX_STEP, "model_gain_step")
+    return gain_figures(gain_runs(corner, code, mid, f_band), stepped, still, f_band)
+
+
+def gain_figures(results, stepped, still, f_band):
+    """K_VCO, K_VL after a step and at DC, the bias pole and vl at vmid, from the gain runs.
 
     K_VL is taken from a fast step of bench current into ffx, which the
     regulator follows within a nanosecond. A slow change of vl also moves the
@@ -494,35 +519,21 @@ def ring_gain(corner, code, mid, f_band):
     figure is the one the loop sees. The DC figure is returned beside it.
     K_VCO is corrected for the small move of vl that the vc steps cause.
     """
-    session = RingSession(corner, "model_gain")
-    base = session.add(code, mid, cycles=GAIN_CYCLES, f_guess=f_band)
-    below = session.add(code, mid - KVCO_DELTA, cycles=GAIN_CYCLES, f_guess=f_band)
-    above = session.add(code, mid + KVCO_DELTA, cycles=GAIN_CYCLES, f_guess=f_band)
-    lifted = session.add(code, mid, cycles=GAIN_CYCLES, ffx_amps=FFX_CURRENT, f_guess=f_band)
-    results = session.run()
-    (f0, vl0), (f_below, vl_below), (f_above, vl_above), (f_lift, vl_lift) = (
-        results[index] for index in (base, below, above, lifted))
+    (f0, vl0), (f_below, vl_below), (f_above, vl_above), (f_lift, vl_lift) = results
     if not vl_lift - vl0 > 1e-3:
         raise spice.SimulationError(f"vl moved {1e3 * (vl_lift - vl0):.3f} mV for the ffx current")
     kvl_dc = (f_lift - f0) / (vl_lift - vl0)
 
-    # Step ffx after STEP_CYCLES, then follow the gain as the bias catches up. The
-    # ring's own bias still settles for tens of nanoseconds after its start, so each
-    # window is taken against the same window of a run without the step.
+    # Follow the gain as the bias catches up after the step. The ring's own bias
+    # still settles for tens of nanoseconds after its start, so each window is
+    # taken against the same window of the run without the step.
     step_at = SETTLE + STEP_CYCLES / f_band
-    runs = []
-    for name, amps in (("model_gain_step", FFX_STEP), ("model_gain_still", 0.0)):
-        session = RingSession(corner, name, ffx_step=(amps, step_at))
-        # End the run with the last window
-        session.add(code, mid, cycles=STEP_CYCLES + STEP_SPAN * f_band, f_guess=f_band,
-                    span=(f_band, 1.3 * f_band))
-        session.run()
-        runs.append(session.columns[0])
     starts = np.arange(STEP_SETTLE, STEP_SPAN - STEP_WINDOW + 1e-12, STEP_WINDOW)
     gains = []
     for start in starts:
         (f_after, vl_after), (f_still, vl_still) = (
-            window_frequency(columns, step_at + start, step_at + start + STEP_WINDOW) for columns in runs)
+            window_frequency(columns, step_at + start, step_at + start + STEP_WINDOW)
+            for columns in (stepped, still))
         if not vl_after - vl_still > 1e-3:
             raise spice.SimulationError(f"vl moved {1e3 * (vl_after - vl_still):.3f} mV for the ffx step")
         gains.append((f_after - f_still) / (vl_after - vl_still))
@@ -577,19 +588,33 @@ def bias_pole(times, gains, k_dc, flat=0.05, settled=0.02):
     return float(k_dc - side * np.exp(intercept)), float(-1 / slope)
 
 
-def ring_temperature(corner, code, mid, f_band, vt0):
+def temperature_runs(corner, code, mid, f_band, vt0, temp, name):
+    """The band at vmid and vt0, vc and vt either side, at one temperature."""
+    session = RingSession(corner, name)
+    for vc, vt in ((mid, vt0), (mid - KVCO_DELTA, vt0), (mid + KVCO_DELTA, vt0),
+                   (mid, vt0 - KVT_DELTA), (mid, vt0 + KVT_DELTA)):
+        session.add(code, vc, cycles=TEMPERATURE_CYCLES, f_guess=f_band, temp=temp, vt=vt)
+    return [frequency for frequency, _ in session.run()]
+
+
+def run_temperatures(corner):
+    """Temperatures whose runs are needed: the table's, and the corner's own where it is not one of them.
+
+    A corner at one of the table's temperatures takes that temperature's runs,
+    which are the same deck and gave the same data to the last digit.
+    """
+    return TEMPERATURES + (() if corner.temp in TEMPERATURES else (corner.temp,))
+
+
+def ring_temperature(corner, runs, f_band, vt0):
     """The band's frequency, K_VCO and K_vt at vmid and vt0 at each temperature.
 
+    runs maps each temperature of run_temperatures to its five frequencies.
     K_VCO and K_vt come from steps of vc and vt either side of vmid and vt0.
     The corner's own temperature must give back the band table's figure.
     """
-    session = RingSession(corner, "model_temperature")
-    for temp in TEMPERATURES + (corner.temp,):
-        for vc, vt in ((mid, vt0), (mid - KVCO_DELTA, vt0), (mid + KVCO_DELTA, vt0),
-                       (mid, vt0 - KVT_DELTA), (mid, vt0 + KVT_DELTA)):
-            session.add(code, vc, cycles=TEMPERATURE_CYCLES, f_guess=f_band, temp=temp, vt=vt)
-    results = [frequency for frequency, _ in session.run()]
-    table = gains_by_temperature(TEMPERATURES + (corner.temp,), results)
+    temps = TEMPERATURES + (corner.temp,)
+    table = gains_by_temperature(temps, [frequency for temp in temps for frequency in runs[temp]])
     corner_figures = table.pop("corner")
     if abs(corner_figures["f_hz"] / f_band - 1) > 0.01 + abs(vt0 - spice.vt_preset(corner.vdd)) * corner_figures[
             "kvt_hz_per_v"] / f_band:
@@ -766,35 +791,103 @@ def low_pass_corner(frequency, response, reference_hz=1e6):
 
 # All figures of one corner
 
-def measure_all(corner):
+def interleave(parts):
+    """One table from parts that took every len(parts)-th entry, part k from entry k."""
+    count = sum(len(part) for part in parts)
+    table = [None] * count
+    for index, part in enumerate(parts):
+        if len(table[index::len(parts)]) != len(part):
+            raise ValueError("parts do not interleave into one table")
+        table[index::len(parts)] = part
+    return table
+
+
+def measure_all(corner, parts=spice.WORKERS):
+    """Every block figure of the loop model at the corner.
+
+    The runs go side by side as their inputs come in, each in its own folder.
+    A session of ring runs gives each run exactly the data it gives alone, so
+    the band table is read in parts and each temperature in its own session.
+    """
     values = filter_values(corner)
-    print(f"model bench at {corner.name}: hold reference and pump", file=sys.stderr, flush=True)
-    mid, resistance = vmid(corner)
-    pump = pump_current(corner, mid)
+    temps = run_temperatures(corner)
+    print(f"model bench at {corner.name}: {spice.WORKERS} runs side by side", file=sys.stderr, flush=True)
 
-    print("band table", file=sys.stderr, flush=True)
-    band_mid, band_fast, band_slow = band_table(corner, mid)
+    # Name the inputs that later runs share
+    def mid_of(results):
+        return results["vmid"][0]
+
+    def band_mid_of(results):
+        return interleave([results[f"mid{index}"] for index in range(parts)])
+
+    def code_of(results):
+        return nearest_band(band_mid_of(results))
+
+    def f_band_of(results):
+        return band_mid_of(results)[code_of(results)]
+
+    def vt0_of(results):
+        return results["preset"]["vt0_v"]
+
+    mids = tuple(f"mid{index}" for index in range(parts))
+    tasks = {
+        "vmid": (lambda r: vmid(corner.within("vmid")), ()),
+        "ends": (lambda r: band_ends(corner.within("bands_ends"), mid_of(r)), ("vmid",)),
+    }
+    for index in range(parts):
+        tasks[f"mid{index}"] = (
+            lambda r, index=index: band_mid_part(corner.within(f"bands_mid{index}"), mid_of(r), r["ends"],
+                                                 range(index, 64, parts), f"model_bands_mid{index}"),
+            ("vmid", "ends"))
+    tasks.update({
+        "still": (lambda r: step_run(corner.within("gain_still"), code_of(r), mid_of(r), f_band_of(r), 0.0,
+                                     "model_gain_still"), ("vmid",) + mids),
+        "step": (lambda r: step_run(corner.within("gain_step"), code_of(r), mid_of(r), f_band_of(r), FFX_STEP,
+                                    "model_gain_step"), ("vmid",) + mids),
+        "preset": (lambda r: center.preset_sweep(corner.within("center_preset")), ()),
+        "loop_offset": (lambda r: center.loop_offset(corner.within("center_offset"), vt0_of(r)), ("preset",)),
+        "ranges": (lambda r: center.range_sweeps(corner.within("center")), ()),
+        "pump": (lambda r: pump_current(corner.within("pump"), mid_of(r)), ("vmid",)),
+        "gain": (lambda r: gain_runs(corner.within("gain"), code_of(r), mid_of(r), f_band_of(r)), ("vmid",) + mids),
+    })
+    for temp in temps:
+        tasks[f"temp{temp:g}"] = (
+            lambda r, temp=temp: temperature_runs(corner.within(f"temperature{temp:g}"), code_of(r), mid_of(r),
+                                                  f_band_of(r), vt0_of(r), temp, f"model_temperature{temp:g}"),
+            ("vmid", "preset") + mids)
+    tasks.update({
+        "fast": (lambda r: band_edge_part(corner.within("bands_fast"), band_mid_of(r), VC_FAST, "model_bands_fast"),
+                 ("vmid",) + mids),
+        "slow": (lambda r: band_edge_part(corner.within("bands_slow"), band_mid_of(r), VC_SLOW, "model_bands_slow"),
+                 ("vmid",) + mids),
+        "spread": (lambda r: center.spread_offsets(corner.within("center_seeds"), vt0_of(r), r["loop_offset"]["nodes"]),
+                   ("preset", "loop_offset")),
+        "regulator": (lambda r: regulator_response(corner.within("regulator"), mid_of(r), code_of(r)), ("vmid",) + mids),
+        "paths": (lambda r: paths(corner.within("paths"), mid_of(r), code_of(r)), ("vmid",) + mids),
+        "centre": (lambda r: center.figures(r["preset"], r["ranges"], r["loop_offset"], r["spread"]),
+                   ("preset", "ranges", "loop_offset", "spread")),
+        "copy": (lambda r: bias_copy(corner.within("bias_copy"), (r["centre"]["flag_low_v"], vt0_of(r),
+                                                                 r["centre"]["flag_high_v"])), ("centre",)),
+        "noise": (lambda r: bias_noise(corner.within("bias_noise"), vt0_of(r), gain_figures(
+            r["gain"], r["step"], r["still"], f_band_of(r))["vl_v"], mid_of(r), code_of(r)),
+                  ("preset", "gain", "step", "still", "vmid") + mids),
+    })
+    results = spice.run_tasks(tasks, parts)
+
+    mid, resistance = results["vmid"]
+    pump = results["pump"]
+    band_mid = band_mid_of(results)
     code = nearest_band(band_mid)
-
-    print("centring block", file=sys.stderr, flush=True)
-    centre = center.measure(corner)
+    band_fast = edge_table(band_mid, EDGE_CODES, results["fast"])
+    band_slow = edge_table(band_mid, EDGE_CODES, results["slow"])
+    centre = results["centre"]
     print(f"  centring offset over {len(centre['offset_seeds_v'])} seeds: "
           f"{1e3 * centre['offset_3sigma_v']:.2f} mV at 3 sigma", file=sys.stderr, flush=True)
-
-    print(f"ring gain and temperature in band {code}", file=sys.stderr, flush=True)
-    gain = ring_gain(corner, code, mid, band_mid[code])
-    ring_temp, ring_corner = ring_temperature(corner, code, mid, band_mid[code], centre["vt0_v"])
-
-    print("pump bias copy", file=sys.stderr, flush=True)
-    copy = bias_copy(corner, (centre["flag_low_v"], centre["vt0_v"], centre["flag_high_v"]))
-
-    print("bias noise", file=sys.stderr, flush=True)
-    noise = bias_noise(corner, centre["vt0_v"], gain["vl_v"], mid, code)
-
-    print("feed-forward path", file=sys.stderr, flush=True)
-    path = paths(corner, mid, code)
-    regulator = regulator_response(corner, mid, code)
-
+    gain = gain_figures(results["gain"], results["step"], results["still"], band_mid[code])
+    ring_temp, ring_corner = ring_temperature(
+        corner, {temp: results[f"temp{temp:g}"] for temp in temps}, band_mid[code], centre["vt0_v"])
+    copy, noise = results["copy"], results["noise"]
+    path, regulator = results["paths"], results["regulator"]
     return {
         "corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
         "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],

@@ -224,70 +224,149 @@ def _joined(work, stem):
     return (np.concatenate((down[0][:0:-1], up[0])), np.concatenate((down[1][:0:-1], up[1])))
 
 
-def measure(corner):
-    """Every figure of the centring block at the corner, with the loop's seed and 20 others."""
+def _setup(corner):
     mid = divider_vmid(corner)
     body = _body(corner, mid)
     paths = mismatch.device_paths(corner.cells(), body)
     if not paths:
         raise spice.SimulationError("no devices found for the mismatch draw")
-    text = spice.deck(corner, "Model bench, centring block", body)
+    return mid, body, paths
+
+
+def preset_sweep(corner):
+    """vt0 and the preset's settling, from a sweep of vt with hold high and the loop's seed.
+
+    The preset, range and flag sweeps each solve their own starting point, so
+    they run as two decks side by side.
+    """
+    mid, body, paths = _setup(corner)
+    vdd = corner.vdd
+    lines = [f"alter Vhold dc={vdd:.6g}", f"dc Vvt {0.2 * vdd:.4f} {0.8 * vdd:.4f} {PRESET_STEP}"]
+    print("  centring block: preset", file=sys.stderr, flush=True)
+    columns = spice.run(spice.deck(corner, "Model bench, centring block preset", body), "model_center_preset",
+                        corner.workdir, vectors=["i(Vvt)"], analysis="\n".join(lines),
+                        pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
+    preset = list(columns.values())
+    if len(preset) != 2:
+        raise spice.SimulationError("centring block: the preset sweep holds no current")
+    ct = capacitance(corner)
+    try:
+        vt0 = zero_crossing(*preset)[0]
+        settling = preset_settling(*preset, vt0, ct)
+    except ValueError as error:
+        raise spice.SimulationError(f"centring block: {error}") from None
+    return {"vt0_v": vt0, "preset_settling_s": settling, "ct_f": ct, "vmid_divider_v": mid}
+
+
+def range_sweeps(corner):
+    """The sink and source sweeps for the range and the flag and hold sweep, with the loop's seed.
+
+    The source sweep starts at 0.4 vdd, under vt0 but above the lower flag's
+    trip, because at ss -40 C a sweep from zero lost its operating point on
+    that trip, and only the part above vt0 is used.
+    """
+    mid, body, paths = _setup(corner)
     vdd = corner.vdd
     work = corner.workdir
-
-    # Preset, range and flag with the loop's seed. The source sweep starts at
-    # 0.4 vdd, under vt0 but above the lower flag's trip, because at ss -40 C a
-    # sweep from zero lost its operating point on that trip, and only the part
-    # above vt0 is used.
-    lines = [f"alter Vhold dc={vdd:.6g}",
-             f"dc Vvt {0.2 * vdd:.4f} {0.8 * vdd:.4f} {PRESET_STEP}", "wrdata center_preset.dat i(Vvt)",
-             "alter Vhold dc=0", f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={mid + OVERDRIVE:.6g}",
+    lines = [f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={mid + OVERDRIVE:.6g}",
              f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
              f"alter Vvc dc={mid - OVERDRIVE:.6g}",
              f"dc Vvt {SOURCE_FROM * vdd:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
              "alter Vtrack dc=0", f"alter Vvc dc={mid:.6g}", f"dc Vvt 0 {vdd:.4f} {FLAG_STEP}"]
-    for name in ("center_preset", "center_sink", "center_source"):
+    for name in ("center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)
-    print("  centring block: preset, range and flag", file=sys.stderr, flush=True)
-    sweep = spice.run(text, "model_center", work, vectors=["v(flag)", "i(Vvt)"],
-                      analysis="\n".join(lines), pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
+    print("  centring block: range and flag", file=sys.stderr, flush=True)
+    sweep = spice.run(spice.deck(corner, "Model bench, centring block", body), "model_center", work,
+                      vectors=["v(flag)", "i(Vvt)"], analysis="\n".join(lines),
+                      pre=mismatch.alter_lines(paths, SEED, corner.sigma_vt))
     scale, flag, held = list(sweep.values())
-    ct = capacitance(corner)
-    try:
-        preset = _read(work / "center_preset.dat")
-        vt0 = zero_crossing(*preset)[0]
-        settling = preset_settling(*preset, vt0, ct)
-        vt_low = range_end(*_read(work / "center_sink.dat"), vt0, -1)
-        vt_high = range_end(*_read(work / "center_source.dat"), vt0, +1)
-        flag_low, flag_high = flag_edges(scale, flag, vt0, vdd)
-        leak = hold_current(scale, held, vt0)
-    except ValueError as error:
-        raise spice.SimulationError(f"centring block: {error}") from None
+    return {"sink": _read(work / "center_sink.dat"), "source": _read(work / "center_source.dat"),
+            "flag": (scale, flag), "held": (scale, held), "vdd": vdd}
 
-    # Offset and gm_T at vt0, the loop's seed first
-    names = (SEED,) + SEEDS
+
+def _offset_lines(corner, paths, vt0, mid, seeds):
     # Shunt every node with 1 Tohm, the size of gmin, and sweep out from vmid both
     # ways: at ff some seeds found no operating point at vmid or 30 mV under it
     # without either, and the shunt's 0.3 pA is far under the output's nanoamperes
-    lines = ["option rshunt=1e12", f"alter Vtrack dc={vdd:.6g}", f"alter Vvt dc={vt0:.6g}"]
-    for index, seed in enumerate(names):
+    lines = ["option rshunt=1e12", f"alter Vtrack dc={corner.vdd:.6g}", f"alter Vvt dc={vt0:.6g}"]
+    for index, seed in seeds:
         lines += mismatch.alter_lines(paths, seed, corner.sigma_vt)
         for half, sign in (("up", 1), ("down", -1)):
-            (work / f"center_offset_{index}_{half}.dat").unlink(missing_ok=True)
+            (corner.workdir / f"center_offset_{index}_{half}.dat").unlink(missing_ok=True)
             lines.append(f"dc Vvc {mid:.6g} {mid + sign * OFFSET_SPAN:.6g} {sign * OFFSET_STEP}")
             lines.append(f"wrdata center_offset_{index}_{half}.dat i(Vvt)")
-    print(f"  centring block: offset over {len(names)} seeds", file=sys.stderr, flush=True)
-    spice.run(text, "model_center_offset", work, vectors=["i(Vvt)"], analysis="\n".join(lines))
+            if index == 0 and half == "up":
+                (corner.workdir / "center_nodes.dat").unlink(missing_ok=True)
+                lines.append("wrdata center_nodes.dat all")
+    return lines
+
+
+def _crossings(work, seeds):
     results = []
-    for index, seed in enumerate(names):
+    for index, seed in seeds:
         try:
             results.append(zero_crossing(*_joined(work, f"center_offset_{index}")))
         except ValueError as error:
             raise spice.SimulationError(f"centring block, seed {seed}: {error}") from None
-    gm = results[0][1]
-    offsets = [at - mid for at, _ in results]
-    return {"gm_s": gm, "ct_f": ct, "vt_low_v": vt_low, "preset_settling_s": settling,
-            "hold_drift_v_per_s": leak / ct,
+    return results
+
+
+def loop_offset(corner, vt0):
+    """Offset and gm_T of the loop's seed at vt0, and every node's voltage at vmid for the other seeds."""
+    mid, body, paths = _setup(corner)
+    print("  centring block: offset with the loop's seed", file=sys.stderr, flush=True)
+    spice.run(spice.deck(corner, "Model bench, centring block offset", body), "model_center_offset",
+              corner.workdir, vectors=["i(Vvt)"], analysis="\n".join(_offset_lines(corner, paths, vt0, mid,
+                                                                                     [(0, SEED)])))
+    (at, gm), = _crossings(corner.workdir, [(0, SEED)])
+    return {"offset_v": at - mid, "gm_s": gm,
+            "nodes": node_voltages(spice.read_columns(corner.workdir / "center_nodes.dat"))}
+
+
+def node_voltages(columns):
+    """The first point's voltage of every circuit node in a sweep written with wrdata all.
+
+    Device-internal nodes and branch currents, whose names hold '#', are left out.
+    """
+    names = list(columns)[1:]
+    nodes = {name: float(columns[name][0]) for name in names if "#" not in name and "(" not in name}
+    if not nodes or not all(np.isfinite(value) for value in nodes.values()):
+        raise spice.SimulationError("the offset sweep gave no node voltages")
+    return nodes
+
+
+def spread_offsets(corner, vt0, nodes):
+    """Offsets at vt0 over the named seeds.
+
+    Every sweep starts from the loop seed's node voltages as nodesets. Without
+    them each start needed dynamic gmin stepping, about 9,000 iterations and
+    5 s at tt, and with them it converges directly within a few microvolts of
+    the same offsets.
+    """
+    mid, body, paths = _setup(corner)
+    seeds = list(enumerate(SEEDS, start=1))
+    nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in nodes.items())
+    print(f"  centring block: offset over {len(SEEDS)} seeds", file=sys.stderr, flush=True)
+    spice.run(spice.deck(corner, "Model bench, centring block offset over seeds", body + nodesets + "\n"),
+              "model_center_seeds", corner.workdir, vectors=["i(Vvt)"],
+              analysis="\n".join(_offset_lines(corner, paths, vt0, mid, seeds)))
+    return [at - mid for at, _ in _crossings(corner.workdir, seeds)]
+
+
+def figures(preset, ranges, loop_seed, spread):
+    """Every figure of the centring block from its runs."""
+    vt0 = preset["vt0_v"]
+    ct = preset["ct_f"]
+    try:
+        vt_low = range_end(*ranges["sink"], vt0, -1)
+        vt_high = range_end(*ranges["source"], vt0, +1)
+        flag_low, flag_high = flag_edges(*ranges["flag"], vt0, ranges["vdd"])
+        leak = hold_current(*ranges["held"], vt0)
+        spread_3sigma = three_sigma(spread)
+    except ValueError as error:
+        raise spice.SimulationError(f"centring block: {error}") from None
+    return {"gm_s": loop_seed["gm_s"], "ct_f": ct, "vt_low_v": vt_low,
+            "preset_settling_s": preset["preset_settling_s"], "hold_drift_v_per_s": leak / ct,
             "vt_high_v": vt_high, "vt0_v": vt0, "flag_low_v": flag_low, "flag_high_v": flag_high,
-            "offset_v": offsets[0], "offset_seeds_v": offsets[1:],
-            "offset_3sigma_v": three_sigma(offsets[1:]), "vmid_divider_v": mid}
+            "offset_v": loop_seed["offset_v"], "offset_seeds_v": list(spread),
+            "offset_3sigma_v": spread_3sigma, "vmid_divider_v": preset["vmid_divider_v"]}

@@ -109,6 +109,29 @@ def lock_point(params, code, target):
     return float(roots[np.argmin(np.abs(roots - 0.5 * (low + high)))])
 
 
+def interpolate(x, xp, fp):
+    """np.interp of one point, held at the ends, in plain floats.
+
+    The time-domain loop calls this at every event, where numpy's call costs
+    ten times the arithmetic. The formula is numpy's, so the figures are the same.
+    """
+    if x != x:
+        return x
+    if x <= xp[0]:
+        return fp[0]
+    last = len(xp) - 1
+    if x >= xp[last]:
+        return fp[last]
+    k = bisect.bisect_right(xp, x) - 1
+    slope = (fp[k + 1] - fp[k]) / (xp[k + 1] - xp[k])
+    value = slope * (x - xp[k]) + fp[k]
+    if value != value:
+        value = slope * (x - xp[k + 1]) + fp[k + 1]
+        if value != value and fp[k] == fp[k + 1]:
+            value = fp[k]
+    return value
+
+
 def pump_interpolator(params):
     """I_CP at a temperature and vt over I_CP at the corner with vt at vt0, or None.
 
@@ -128,11 +151,12 @@ def pump_interpolator(params):
         raise ValueError("pump bias copy table is garbled")
     own = float(params["temp_c"])
     vt0 = float(_figure(params["center"], "vt0_v"))
-    columns = amps.T
+    temps, points = [float(t) for t in temps], [float(v) for v in points]
+    columns = [[float(value) for value in column] for column in amps.T]
 
     def current(temp, vt):
-        row = [np.interp(temp, temps, column) for column in columns]
-        return float(np.interp(vt, points, row))
+        row = [interpolate(temp, temps, column) for column in columns]
+        return interpolate(vt, points, row)
 
     base = current(own, vt0)
 

@@ -1,9 +1,11 @@
 # ngspice runs for the benches
 
+import dataclasses
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +17,9 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 # benches that run the ring without it, and the ends of vt's range
 VT_SHARE = 0.325 / 0.70
 VT_RANGE = (0.15, 0.50)
+
+# Simulations a bench runs side by side, each ngspice on one thread
+WORKERS = 3
 
 
 def vt_preset(vdd):
@@ -72,6 +77,46 @@ class Corner:
 
     def cells(self):
         return self.netlist.read_text()
+
+    def within(self, name):
+        """The same corner working in its own subfolder, for a run beside others."""
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        return dataclasses.replace(self, workdir=folder)
+
+
+def run_tasks(tasks, workers=WORKERS):
+    """Run named tasks side by side once the tasks they need have finished.
+
+    tasks maps a name to (function, names needed); each function gets the
+    results so far and returns its own. Ready tasks start in the order given,
+    at most workers at once. The first failure stops new starts and is raised
+    once the running tasks end.
+    """
+    unknown = {need for _, needs in tasks.values() for need in needs} - set(tasks)
+    if unknown:
+        raise ValueError(f"tasks need unknown tasks: {sorted(unknown)}")
+    results, running, pending = {}, {}, dict(tasks)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while pending or running:
+            for name, (function, needs) in list(pending.items()):
+                if len(running) >= workers:
+                    break
+                if all(need in results for need in needs):
+                    running[pool.submit(function, results)] = name
+                    del pending[name]
+            if not running:
+                raise ValueError(f"tasks wait on each other: {sorted(pending)}")
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                error = future.exception()
+                if error is not None:
+                    pending.clear()
+                    wait(running)
+                    raise error
+                results[name] = future.result()
+    return results
 
 
 def write_spiceinit(folder):
