@@ -135,14 +135,16 @@ def body(corner, nested=False, case=None, icp=None):
                           drivers=drivers, vc=pwl(staircase()), pump=pump)
 
 
-def pulse_currents(t, current):
-    """Up and down currents averaged over the end of each pulse, at every vc level.
+def pulse_currents(t, current, count=len(LEVELS)):
+    """Up and down currents averaged over the end of each pulse, at the first count vc levels.
 
     current is the bench source's current, which takes the up current into its
     positive terminal, so both results are positive for a working pump.
     """
+    if not 1 <= count <= len(LEVELS):
+        raise ValueError(f"{count} levels asked, the staircase has {len(LEVELS)}")
     i_up, i_dn = [], []
-    for index in range(len(LEVELS)):
+    for index in range(count):
         for at, sign, found in ((UP_AT, 1, i_up), (DN_AT, -1, i_dn)):
             end = index * PERIOD + at + PULSE - SAMPLE_END
             _, mean = measure.boxcar(t, current, end - SAMPLE, end, SAMPLE, GRID)
@@ -165,10 +167,20 @@ def check_conditions(log_text, case, vdd_column):
         raise spice.SimulationError(f"case {case.name} ran at a supply other than {case.vdd:g} V")
 
 
-def currents(corner, tag, pre=(), nested=False, case=None, icp=None):
-    """vc levels and the pump's up and down currents there, from pulses out of idle."""
+def levels_up_to(vc):
+    """Number of staircase levels that reach vc, so that a run cut after them still brackets it."""
+    reached = np.flatnonzero(LEVELS >= vc)
+    return int(reached[0]) + 1 if reached.size else len(LEVELS)
+
+
+def currents(corner, tag, pre=(), nested=False, case=None, icp=None, count=len(LEVELS)):
+    """vc levels and the pump's up and down currents there, from pulses out of idle.
+
+    The run stops after the first count levels, whose pulses it gives exactly
+    as the whole staircase would.
+    """
     case = case or case_of(corner, "corner")
-    stop = len(LEVELS) * PERIOD
+    stop = count * PERIOD
     name = f"cp_{tag}"
     text = spice.deck(corner, "cp pulse currents", body(corner, nested, case, icp))
     columns = spice.run(text, name, corner.workdir, vectors=["i(vvc)", "v(vdd)"],
@@ -176,8 +188,8 @@ def currents(corner, tag, pre=(), nested=False, case=None, icp=None):
                         tstop=stop, pre=list(pre))
     check_conditions(Path(corner.workdir, f"{name}.log").read_text(errors="replace"),
                      case, columns["v(vdd)"])
-    i_up, i_dn = pulse_currents(columns["time"], columns["i(vvc)"])
-    return LEVELS, i_up, i_dn
+    i_up, i_dn = pulse_currents(columns["time"], columns["i(vvc)"], count)
+    return LEVELS[:count], i_up, i_dn
 
 
 def worst_case(figures):

@@ -233,11 +233,11 @@ def hold_tau(values, resistance):
 
 
 def pump_current(corner, at):
-    """Up and down pump currents over the window, and both at the voltage at.
+    """Up and down pump currents from the window's low edge to at, and both at the voltage at.
 
     The sink copies the source between pulses onto a held gate, so its current
     exists only in a transient. The cp bench's pulse deck measures it, here with
-    the loop's instance path and seed.
+    the loop's instance path and seed, and stops at the first level above at.
     """
     spec = importlib.util.spec_from_file_location("bench_cp", ROOT / "benches" / "cp.py")
     bench_cp = importlib.util.module_from_spec(spec)
@@ -245,7 +245,8 @@ def pump_current(corner, at):
     body = bench_cp.body(corner, nested=True)
     alters = mismatch.alter_lines(mismatch.device_paths(corner.cells(), body), SEED, corner.sigma_vt)
     try:
-        vc, up, down = bench_cp.currents(corner, "model", alters, nested=True)
+        vc, up, down = bench_cp.currents(corner, "model", alters, nested=True,
+                                         count=bench_cp.levels_up_to(at))
     except ValueError as error:
         raise spice.SimulationError(f"pump: {error}") from None
     return {"vc": vc, "up": up, "dn": down,

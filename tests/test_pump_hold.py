@@ -161,3 +161,24 @@ def test_settle_refuses_garbled_samples():
     v[100] = np.nan
     with pytest.raises(ValueError):
         hold.settle(t, v, 0.325)
+
+
+def test_levels_up_to_bracket_the_voltage():
+    assert cp.levels_up_to(0.26) == 1
+    assert cp.levels_up_to(0.3307) == 9
+    assert cp.LEVELS[cp.levels_up_to(0.3307) - 1] >= 0.3307 > cp.LEVELS[cp.levels_up_to(0.3307) - 2]
+    assert cp.levels_up_to(0.5) == len(cp.LEVELS)
+
+
+def test_pulse_currents_of_the_first_levels_match_the_whole_staircase():
+    up = 16e-6 + 0.1e-6 * np.arange(len(cp.LEVELS))
+    down = 15e-6 - 0.05e-6 * np.arange(len(cp.LEVELS))
+    t, current = pump_waveform(up, down)
+    keep = t < 9 * cp.PERIOD
+    i_up, i_dn = cp.pulse_currents(t[keep], current[keep], 9)
+    assert i_up == pytest.approx(up[:9], rel=1e-3)
+    assert i_dn == pytest.approx(down[:9], rel=1e-3)
+    with pytest.raises(ValueError):
+        cp.pulse_currents(t[keep], current[keep], 10)
+    with pytest.raises(ValueError, match="levels"):
+        cp.pulse_currents(t, current, 0)
