@@ -1185,3 +1185,73 @@ least overdrive against a fixed source that the threshold share holds up.
 At ss and -40 C the fastest band also reaches only 3.165 GHz at vmid. Both
 belong to the bank's span, which is still to be set (pending list,
 ``bank_span`` and ``crossing_overlap_cold``).
+
+Model bench too long for its planted fault
+------------------------------------------
+
+The ``center_ct_digit`` fault reruns the model bench at every corner, and the
+bench took 14.2, 13.0 and 16.4 minutes of wall time and 851, 777 and 984 s of
+CPU at tt, ss and ff (development runs of commit 2fc30aa, one corner at a
+time on a shared machine), against the 6 minutes a corner that the faults'
+phase allows. Every ngspice run went after the one before. At tt the
+centring block's offset over the loop's seed and 20 others took 201 s, the
+band table 141 s (64 bands at vmid and 18 at the window edges), the two vl
+step runs 117 s, the ring at four temperatures 90 s, the centring block's
+preset, range and flag sweeps 58 s, the regulator's tones 34 s, the pump's
+pulses 30 s, the four gain runs 25 s and the rest 10 s. The time-domain
+model took about 140 s more, most of it in the two 1 ms die ramps of each
+ratio, where half the time went to numpy's interpolation of the bias copy,
+called at every loop event.
+
+Each of the 42 offset sweeps solved its first point with dynamic gmin
+stepping, about 9,300 Newton iterations and 5 s at tt. Source stepping
+alone was 20 times faster but moved gm_T by 0.24% at tt and lost the loop's
+seed at ff. The bench was changed as follows.
+
+- The runs go side by side as soon as their inputs are in, at most three
+  ngspice processes at once, each in its own folder with one thread. The
+  band table at vmid is read in three interleaved sessions and the window
+  edges in two, the vl step runs, the gain runs and each temperature in
+  their own sessions, and the centring block's preset sweep apart from its
+  range and flag sweeps. A ring run gives the same data to the last digit
+  alone or in a session, and a DC sweep solves its own first point, so
+  these figures are unchanged.
+- The corner's own temperature is one of the table's three at tt, ss and
+  ff, and its five ring runs wrote exactly the data of that temperature's
+  runs. They are run once.
+- The 20 seeds' offset sweeps start from the loop seed's node voltages at
+  vmid as nodesets. They converge without gmin stepping (172 Newton
+  iterations for three seeds instead of 37,528), and each offset moves by
+  at most 10 uV. The loop's own seed keeps the old start, so the offset and
+  gm_T that the model takes, and the centring bandwidth, are unchanged.
+- The pump's pulse run stops after the first level at or above vmid, and
+  gives the levels it reaches exactly as the whole staircase does.
+- The five ratios and the cold start run in three processes, and the bias
+  copy is interpolated at every loop event in plain floats by numpy's own
+  formula, which gives the same figures.
+
+Every figure that the bench prints other than the spread of the offset
+came out equal to its last printed digit at tt, ss and ff, and the block
+figures written beside them are the same numbers except the 20 seeds'
+offsets (development runs of commit bb1296d, one corner at a time on the
+shared machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall time, before and after
+     - CPU, before and after
+     - Offset, 3 sigma over 20 seeds, before and after
+   * - tt
+     - 14.2, 3.2 minutes
+     - 851, 521 s
+     - 22.370, 22.365 mV
+   * - ss
+     - 13.0, 3.2 minutes
+     - 777, 526 s
+     - 22.775, 22.778 mV
+   * - ff
+     - 16.4, 3.5 minutes
+     - 984, 569 s
+     - 22.336, 22.338 mV

@@ -258,3 +258,64 @@ def test_missing_half_fails(tmp_path):
     write_half(tmp_path / "s_up.dat", [0.325, 0.335, 0.345], [1e-9, 0, -1e-9])
     with pytest.raises(spice.SimulationError, match="no data"):
         center._joined(tmp_path, "s")
+
+
+# Offsets over the seeds from the loop seed's nodes
+
+CELLS = """.subckt lpf vmid vdd vss
+Rmidtop vdd vmid {37.5k*rspread}
+Rmid vmid vss {32.5k*rspread}
+.ends lpf
+.subckt center vc vmid hold track ibias vt flag vdd vss
+Npair_1 tail vc out vdd pmos_lvt l=1u nfin=2
+Ct vt vss {80p*cspread}
+.ends center
+"""
+
+
+def seed_corner(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(CELLS)
+    return SimpleNamespace(cells=cells.read_text, cspread=1.0, rspread=1.0, vdd=0.7, sigma_vt=0.02,
+                           workdir=tmp_path, header=tmp_path / "header.sp", netlist=cells)
+
+
+def fake_seed_runs(offsets, decks, skip=None):
+    """ngspice stand-in that writes each seed's two halves for a transconductor with the given offset."""
+    def run(text, name, folder, *, vectors, analysis, **options):
+        decks.append((text, analysis))
+        sweep = None
+        for line in analysis.splitlines():
+            if line.startswith("dc Vvc"):
+                start, stop, step = (float(value) for value in line.split()[2:])
+                sweep = np.arange(start, stop + step / 2, step)
+            if line.startswith("wrdata center_offset_"):
+                index = int(line.split("_")[2])
+                if index == skip:
+                    continue
+                rows = "\n".join(f"{v:.9e} {i:.9e}" for v, i in
+                                 zip(sweep, transconductor(sweep, offset=offsets[index])))
+                (folder / line.split()[1]).write_text(f"v-sweep i(vvt)\n{rows}\n")
+        return {}
+    return run
+
+
+def test_seed_offsets_start_from_the_loop_seeds_nodes(tmp_path, monkeypatch):
+    print("20 seeds of known offsets through the nodeset deck")
+    offsets = {index: 0.001 * (index - 10) for index in range(1, 21)}
+    decks = []
+    monkeypatch.setattr(center.spice, "run", fake_seed_runs(offsets, decks))
+    corner = seed_corner(tmp_path)
+    found = center.spread_offsets(corner, 0.32, {"vt": 0.32, "xpll.xcenter.tail": 0.41})
+    assert found == pytest.approx([offsets[index] for index in range(1, 21)], abs=3e-4)
+    text, analysis = decks[0]
+    assert ".nodeset v(xpll.xcenter.tail)=0.41" in text and ".nodeset v(vt)=0.32" in text
+    assert "center_offset_0_" not in analysis and "center_offset_20_down" in analysis
+    assert "alter Vvt dc=0.32" in analysis
+
+
+def test_seed_offsets_with_a_missing_sweep_fail(tmp_path, monkeypatch):
+    offsets = {index: 0.0 for index in range(1, 21)}
+    monkeypatch.setattr(center.spice, "run", fake_seed_runs(offsets, [], skip=7))
+    with pytest.raises(spice.SimulationError, match="no data"):
+        center.spread_offsets(seed_corner(tmp_path), 0.32, {"vt": 0.32})
