@@ -1198,7 +1198,7 @@ centring block's offset over the loop's seed and 20 others took 201 s, the
 band table 141 s (64 bands at vmid and 18 at the window edges), the two vl
 step runs 117 s, the ring at four temperatures 90 s, the centring block's
 preset, range and flag sweeps 58 s, the regulator's tones 34 s, the pump's
-pulses 30 s, the four gain runs 25 s and the rest 10 s. The time-domain
+pulses 30 s, the four gain runs 25 s and the rest 11 s. The time-domain
 model took about 140 s more, most of it in the two 1 ms die ramps of each
 ratio, where half the time went to numpy's interpolation of the bias copy,
 called at every loop event.
@@ -1221,8 +1221,8 @@ seed at ff. The bench was changed as follows.
   runs. They are run once.
 - The 20 seeds' offset sweeps start from the loop seed's node voltages at
   vmid as nodesets. They converge without gmin stepping (172 Newton
-  iterations for three seeds instead of 37,528), and each offset moves by
-  at most 10 uV. The loop's own seed keeps the old start, so the offset and
+  iterations for three seeds at tt instead of 37,528), and each offset
+  moves by at most 10 uV. The loop's own seed keeps the old start, so the offset and
   gm_T that the model takes, and the centring bandwidth, are unchanged.
 - The pump's pulse run stops after the first level at or above vmid, and
   gives the levels it reaches exactly as the whole staircase does.
@@ -1230,11 +1230,14 @@ seed at ff. The bench was changed as follows.
   copy is interpolated at every loop event in plain floats by numpy's own
   formula, which gives the same figures.
 
-Every figure that the bench prints other than the spread of the offset
-came out equal to its last printed digit at tt, ss and ff, and the block
-figures written beside them are the same numbers except the 20 seeds'
-offsets (development runs of commit bb1296d, one corner at a time on the
-shared machine).
+Every figure that the bench prints came out equal to its last printed digit
+at tt, ss and ff except the offset's spread, the CPU and
+``params_deviation_pct`` (development runs of commit bb1296d, one corner at
+a time on the shared machine). The block figures written beside them are
+the same numbers except the 20 seeds' offsets. The committed parameter sets
+still hold the seeds' old offsets, so their deviation rose from 0.00, 0.10
+and 0.10% to 0.26, 1.21 and 0.75%, set by seeds whose offset is a few
+millivolts.
 
 .. list-table::
    :header-rows: 1
@@ -1255,3 +1258,7 @@ shared machine).
      - 16.4, 3.5 minutes
      - 984, 569 s
      - 22.336, 22.338 mV
+
+With the C_T fault applied to a copy of the tree, the bench at tt gave a
+centring bandwidth of 42.2 kHz against the row's 10 kHz and failed
+``centring_bandwidth`` in 3.0 minutes (development run of commit bb1296d).
