@@ -1236,8 +1236,8 @@ at tt, ss and ff except the offset's spread, the CPU and
 a time on the shared machine). The block figures written beside them are
 the same numbers except the 20 seeds' offsets. The committed parameter sets
 still hold the seeds' old offsets, so their deviation rose from 0.00, 0.10
-and 0.10% to 0.26, 1.21 and 0.75%, set by seeds whose offset is a few
-millivolts.
+and 0.10% to 0.26, 1.21 and 0.75%, each set by a seed whose offset is
+under 2 mV.
 
 .. list-table::
    :header-rows: 1
