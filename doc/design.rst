@@ -849,6 +849,30 @@ low, over C_T. The settling is well inside the sequencer's 20 us wait.
      - 7.5 us
      - -0.39 mV/ms
 
+Model bench
+-----------
+
+The model bench (``benches/loop.py model``) measures every block with the
+loop's seed through the listed cells, writes the figures to
+``model_params.json`` in its run folder and runs the loop model and its
+time-domain run on them at every ratio. It runs its block simulations side by
+side, at most three ngspice processes at once, each in its own folder with one
+thread, and starts each run as soon as the runs it needs have ended. The 64
+bands at vmid are read in three interleaved sessions and the window edges in
+two. The ring's gain, vl step and temperature runs, the regulator's tones, the
+filter's AC run and the centring block's sweeps run beside them. A ring run
+gives the same data alone or in a session, so the split changes no figure.
+The corner's own temperature is one of the table's three (-40, 25 and
+105 °C), so its ring runs are that temperature's. The centring block's offset
+and gm_T come from the loop's seed, in a sweep that solves its own first
+point. The 20 named seeds' sweeps start from that seed's node voltages at vmid
+as nodesets, which moves each seed's offset by at most 10 uV and spares each
+start its gmin stepping. The pump's pulse run stops after the first level at
+or above vmid. The five ratios and the cold start then run in three processes.
+The bench prints ``cpu_s`` with every child's CPU. Each cut and its effect on
+the figures is in Design failures, "Model bench too long for its planted
+fault".
+
 Transistor loop bench
 ---------------------
 
