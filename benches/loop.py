@@ -1,9 +1,12 @@
 # Transistor loop bench
 
 import argparse
+import dataclasses
+import multiprocessing
 import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +42,11 @@ SETTLE_TAUS = 4.0
 SETTLE_MAX_STEP = 100e-12
 FITTED_VL_STOP = 20e-9
 LOCK_CYCLES = 20
+
+# charge balance of the phase detector and pump, C1 forced to the lock point
+BALANCE_DELAYS = (-5e-12, 20e-12, 45e-12)   # reference source behind the feedback source
+BALANCE_CYCLES = 3                           # at each delay, the last one measured
+BALANCE_AGREEMENT = 2e-12
 
 # ten cycles on transistors
 T_RELEASE = 1e-9
@@ -180,6 +188,20 @@ def fitted_top(top):
     lines = [top.line(name) for name in ("xldo", "xlpf", "xpfd", "xcp", "xbias")]
     lines += [fitted_ring_line(), "Rclk_tie clkout vss 1meg", "Visum_tie isum vss 0.15",
               f"Vvt_preset vt vss {{vdd*{spice.VT_SHARE:.6g}}}"]
+    return top.text(lines)
+
+
+def balance_top(top):
+    """Phase detector, pump, bias and filter, with a still fitted ring driving fbclk.
+
+    The fitted ring keeps its input stage and tuning gate, so the feedback
+    edge reaches the detector through the settling run's own devices. The
+    pump's output current passes a zero-volt probe.
+    """
+    lines = [top.line("xlpf"), top.line("xpfd"), top.line("xcp", vc="vc_pump"), top.line("xbias"),
+             "Vpump_probe vc_pump vc 0", fitted_ring_line(), "Rclk_tie clkout vss 1meg",
+             "Visum_tie isum vss 0.15", f"Vvt_preset vt vss {{vdd*{spice.VT_SHARE:.6g}}}",
+             "Vvl_force vl vss {vl_force}", "Vvl0_force vl0 vss {vl0_force}"]
     return top.text(lines)
 
 
@@ -536,6 +558,52 @@ class Loop:
         _, errors = measure.phase_errors(ref, fb)
         return errors, last, columns
 
+    def charge_balance(self, band, fit, cgate):
+        """Static phase offset: the phase error at which the pump's net charge per cycle is zero.
+
+        C1 is forced to the lock point, so every cycle sees the same vc. The
+        reference steps through the delays in groups of cycles, and the last
+        cycle of each group is measured, once the pump's own nodes have
+        followed the new delay.
+        """
+        corner = self.corner
+        count = BALANCE_CYCLES * len(BALANCE_DELAYS)
+        tstop = FIRST_FB + (count - 0.5) * T_REF
+        fb = FIRST_FB + np.arange(count) * T_REF
+        delays = np.repeat(BALANCE_DELAYS, BALANCE_CYCLES)
+        body = "\n".join([levels(band), ref_source(fb + delays, tstop), f"Xpll {PORTS} tomrel_pll",
+                          f"Vc1_force {FILTER_C1} 0 {{vc_force}}",
+                          initial({"xpll.vc": fit["vc0"], "xpll.xvco.dev": -F_TARGET / N_DIV * FIRST_FB,
+                                   **{node: corner.vdd for node in PFD_SET}})])
+
+        # Hold the fitted ring at exactly the reference rate, with no load on vl
+        params = self.fitted_params(fit, cgate, fit["vlnom"])
+        params.update({"f0": F_TARGET, "kvc": 0.0, "kvc2": 0.0, "kvl": 0.0, "i0": 0.0, "gvc": 0.0,
+                       "gvl": 0.0, "vc_force": fit["vc0"], "vl_force": fit["vlnom"],
+                       "vl0_force": fit["state"]["xpll.vl0"]})
+        print(f"  charge balance at vc {fit['vc0']:.4f} V, {count} reference cycles", file=sys.stderr, flush=True)
+        columns, _ = self.simulate("balance", balance_top(self.top), body,
+                                   f"tran 10p {tstop:.6e} 0 {SETTLE_MAX_STEP:.4g}",
+                                   ["v(refclk)", "v(fbclk)", "i(v.xpll.vpump_probe)"], tstop=tstop,
+                                   params=params, options=SETTLE_OPTIONS)
+        t = columns["time"]
+        half = corner.vdd / 2
+        ref = measure.rising_edges(t, columns["v(refclk)"], half)
+        fb_edges = measure.rising_edges(t, columns["v(fbclk)"], half)
+        ref_times, errors = measure.phase_errors(ref, fb_edges)
+        if errors.size != count:
+            raise spice.SimulationError(f"balance: {errors.size} phase errors, {count} expected")
+        charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"], ref_times, T_REF)
+        print("  cycle  phase error (ps)  pump charge (fC)", file=sys.stderr)
+        for index, (error, charge) in enumerate(zip(errors, charges)):
+            print(f"  {index:5d}  {error * 1e12:16.3f}  {charge * 1e15:16.4f}", file=sys.stderr)
+        last = np.arange(BALANCE_CYCLES - 1, count, BALANCE_CYCLES)
+        try:
+            offset = measure.zero_charge_error(errors[last], charges[last])
+        except ValueError as error:
+            raise spice.SimulationError(f"balance: {error}") from None
+        return offset
+
     def measure_reference_delay(self):
         """Delay of the bench's reference driver, from a short run of the fixture alone."""
         body = ref_source([1e-9], 3e-9)
@@ -604,10 +672,10 @@ class Loop:
         return fb[0], freq
 
     def transistor(self, band, ic, first_fb, step, cycles, step_cycle, name="transistor"):
-        """The whole loop on transistors from the settled state, the reference stepped early at step_cycle."""
+        """The whole loop on transistors in lock at start_error, the reference stepped early at step_cycle."""
         tstop = first_fb + cycles * T_REF + 0.4e-9
         index = np.arange(cycles + 1)
-        edges = (first_fb + index * T_REF - self.settled_error - self.reference_delay
+        edges = (first_fb + index * T_REF - self.start_error - self.reference_delay
                  - np.where(index >= step_cycle, step, 0.0))
         print(f"  {name} run, {cycles} reference cycles", file=sys.stderr, flush=True)
         return self.closed(name, band, ic, edges, tstop)
@@ -618,7 +686,8 @@ def cpu_seconds():
     return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
-def settle_stages(loop):
+def shared_stages(loop):
+    """vmid, band, ring fit, gate capacitance and reference delay, which both branches need."""
     corner = loop.corner
     print(f"loop bench at {corner.name}: vmid and band search", file=sys.stderr, flush=True)
     vmid = loop.vmid()
@@ -628,16 +697,162 @@ def settle_stages(loop):
     print(f"  ring fit in band {band}", file=sys.stderr, flush=True)
     fit = loop.fit(band, vmid)
     cgate = loop.gate_capacitance(band, fit["vc0"])
-    loop.measure_reference_delay()
+    reference_delay = loop.measure_reference_delay()
+    return {"vmid": vmid, "band": band, "f_band": f_band, "fit": fit, "cgate": cgate,
+            "reference_delay": reference_delay}
 
+
+def settling_branch(loop, shared, model_params=True):
+    """Fitted ring's vl reference, the settling run, and the model's block parameters."""
+    band, fit, cgate = shared["band"], shared["fit"], shared["cgate"]
     vl_fitted = loop.fitted_vl(band, fit, cgate)
     print(f"  regulator under the fitted ring: vl {vl_fitted:.5f} V, "
           f"{(vl_fitted - fit['vlnom']) * 1e3:+.3f} mV from the ring's own", file=sys.stderr, flush=True)
     errors, settled, _ = loop.settle(band, fit, cgate, vl_fitted)
-    lock = measure.lock_error(errors, LOCK_CYCLES)
-    loop.settled_error = measure.settled_value(errors)
-    return {"vmid": vmid, "band": band, "f_band": f_band, "fit": fit, "cgate": cgate,
-            "vl_fitted": vl_fitted, "errors": errors, "lock": lock, "settled": settled}
+    result = {"vl_fitted": vl_fitted, "errors": errors, "settled": settled,
+              "lock": measure.lock_error(errors, LOCK_CYCLES), "settled_error": measure.settled_value(errors)}
+    if model_params:
+        from model import blocks
+        print("  block runs for the model's step response", file=sys.stderr, flush=True)
+        result["params"] = blocks.loop_params(loop.corner, N_DIV, band, settled["xpll.vc"])
+    return result
+
+
+def start_in_lock(loop, shared, lock, start_error):
+    """Whole-deck start at the lock point's vc and C1, trimmed to the transistor ring, and its first edge."""
+    band, fit = shared["band"], shared["fit"]
+    loop.reference_delay = shared["reference_delay"]
+    loop.start_error = start_error
+
+    # Trim the lock point's vc to the transistor ring, then predict the first
+    # feedback edge from the ring's state at that vc
+    check = loop.open_run("preset", band, lock["xpll.vc"], PRESET_STOP, PRESET_SETTLE, start=fit["state"])
+    shift = (check["freq"] - F_TARGET) / -fit["kvc"]
+    ic = loop.start_state(check["state"], lock)
+    for net in ("xpll.vc", FILTER_C1):
+        ic[net] += shift
+    first_fb, f_closed = loop.predict("predict", band, ic)
+
+    # Trim again to the whole deck's own ring, whose dividers and filter load
+    # it differently, and move the first edge by the same fraction
+    closed_shift = (f_closed - F_TARGET) / -fit["kvc"]
+    for net in ("xpll.vc", FILTER_C1):
+        ic[net] += closed_shift
+    first_fb *= f_closed / F_TARGET
+    figures = {"preset_error_pct": (check["freq"] / F_TARGET - 1) * 100, "preset_trim_mv": shift * 1e3,
+               "closed_deck_error_pct": (f_closed / F_TARGET - 1) * 100, "closed_trim_mv": closed_shift * 1e3}
+    return ic, first_fb, figures
+
+
+def transistor_branch(loop, shared):
+    """Charge-balance offset, then ten cycles of the whole transistor loop started in lock at it."""
+    corner = loop.corner
+    band, fit = shared["band"], shared["fit"]
+    half = corner.vdd / 2
+    offset = loop.charge_balance(band, fit, shared["cgate"])
+    print(f"  charge-balance offset {offset * 1e12:.3f} ps", file=sys.stderr, flush=True)
+    lock = {"xpll.vc": fit["vc0"], FILTER_C1: fit["vc0"]}
+    ic, first_fb, figures = start_in_lock(loop, shared, lock, offset)
+    figures = {"charge_balance_offset_ps": offset * 1e12, **figures}
+
+    # Five cycles in lock, then the reference steps early for five more
+    columns = loop.transistor(band, ic, first_fb, CHECK_STEP, CHECK_CYCLES, STEP_CYCLE)
+    t = columns["time"]
+    ref = measure.rising_edges(t, columns["v(refclk)"], half)
+    fb = measure.rising_edges(t, columns["v(fbclk)"], half)
+    fb = fb[fb > T_RELEASE]
+    ref_times, errors = measure.phase_errors(ref, fb)
+    if errors.size < CHECK_CYCLES + 1:
+        raise spice.SimulationError(f"{errors.size} phase errors in the transistor run")
+    print("  cycle  phase error (ps)", file=sys.stderr)
+    for index, error in enumerate(errors):
+        print(f"  {index:5d}  {error * 1e12:9.3f}", file=sys.stderr)
+    figures["predicted_first_fb_error_ps"] = (fb[0] - first_fb) * 1e12
+
+    # Count the ring cycles in every feedback period
+    ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
+    figures["count_errors"] = measure.count_errors(ck, fb, N_DIV, CHECK_CYCLES)
+
+    # Judge the cycles in lock against the offset they started at
+    locked = errors[:STEP_CYCLE] - offset
+    largest = np.max(np.abs(locked))
+    figures["start_from_settled_ps"] = locked[0] * 1e12
+    figures["largest_from_settled_ps"] = largest * 1e12
+    t_from, t_step = ref_times[0], ref_times[STEP_CYCLE] - 0.5 * T_REF
+    out = measure.rising_edges(t, columns["v(clkout)"], half)
+    spur = measure.spur_dbc(out[(out > t_from) & (out < t_step)], F_REF, F_TARGET, trend=3)
+    if largest <= SPREAD_LIMIT:
+        figures["spur_dbc"] = spur
+    else:
+        print(f"spur not given: the run in lock moved {largest * 1e12:.2f} ps from its start offset "
+              f"(its spur would read {spur:.2f} dBc)", file=sys.stderr)
+    figures["power_mw"] = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t[-1])
+
+    # Judge the correction after the step against the last cycle before it
+    baseline = errors[STEP_CYCLE - 1]
+    response = measure.step_response(errors, STEP_CYCLE)
+    figures["locked_drift_ps_per_cycle"] = np.polyfit(np.arange(STEP_CYCLE), errors[:STEP_CYCLE], 1)[0] * 1e12
+    charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"],
+                                       ref_times[STEP_CYCLE:CHECK_CYCLES], T_REF)
+    wrong, judged = measure.sign_errors(errors[STEP_CYCLE:CHECK_CYCLES], baseline, charges, SIGN_DEAD_BAND)
+    figures["step_ps"] = response[0] * 1e12
+    figures["sign_errors"] = wrong
+    figures["sign_cycles_judged"] = judged
+    return {"figures": figures, "response": response}
+
+
+def run_branch(name, work, conn):
+    """Body of one branch's child process: its own folder, its figures sent back, nothing on stdout."""
+    sys.stdout = sys.stderr
+    started = time.monotonic()
+    try:
+        result = work()
+    except Exception as error:  # every failure, so the parent can name it
+        conn.send({"error": f"{type(error).__name__}: {error}"})
+        conn.close()
+        sys.exit(1)
+    result["cpu_s"] = cpu_seconds()
+    result["wall_s"] = time.monotonic() - started
+    conn.send(result)
+    conn.close()
+
+
+def run_side_by_side(works):
+    """Start each branch as a child process, then wait for every one of them.
+
+    Every child is joined, so RUSAGE_CHILDREN holds its CPU and that of each
+    ngspice run it waited for.
+    """
+    context = multiprocessing.get_context("fork")
+    sys.stdout.flush()
+    sys.stderr.flush()
+    children = {}
+    for name, work in works.items():
+        receiver, sender = context.Pipe(duplex=False)
+        process = context.Process(target=run_branch, args=(name, work, sender), name=name)
+        process.start()
+        sender.close()
+        children[name] = (process, receiver)
+    results = {}
+    for name, (process, receiver) in children.items():
+        try:
+            result = receiver.recv()
+        except EOFError:
+            result = {}
+        process.join()
+        if "error" not in result and process.exitcode != 0:
+            result = {"error": f"ended with exit code {process.exitcode} and no result"}
+        results[name] = result
+    return results
+
+
+def branch_loop(loop, folder):
+    """A copy of the bench that runs its ngspice decks in its own subfolder."""
+    corner = dataclasses.replace(loop.corner, workdir=loop.corner.workdir / folder)
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    branch = Loop(corner)
+    branch.cells = loop.cells
+    return branch
 
 
 def main():
@@ -650,107 +865,86 @@ def main():
         return
     corner = spice.Corner.from_env()
     loop = Loop(corner)
-    half = corner.vdd / 2
+    shared = shared_stages(loop)
+    if mode == "loop-long":
+        long_run(loop, shared)
+        return
 
-    stages = settle_stages(loop)
-    fit, settled = stages["fit"], stages["settled"]
-    print(f"band = {stages['band']}")
-    print(f"vmid_v = {stages['vmid']:.5f}")
+    # Run the settling run and the transistor cycles side by side
+    settling, transistor = branch_loop(loop, "settling"), branch_loop(loop, "transistor")
+    print("  settling and transistor branches side by side", file=sys.stderr, flush=True)
+    results = run_side_by_side({"settling": lambda: settling_branch(settling, shared),
+                                "transistor": lambda: transistor_branch(transistor, shared)})
+    failed = {name: result["error"] for name, result in results.items() if "error" in result}
+    for name, result in results.items():
+        if "error" not in result:
+            print(f"  {name} branch: {result['wall_s'] / 60:.1f} minutes, {result['cpu_s']:.1f} CPU-s",
+                  file=sys.stderr, flush=True)
+
+    fit = shared["fit"]
+    print(f"band = {shared['band']}")
+    print(f"vmid_v = {shared['vmid']:.5f}")
     print(f"kvco_ghz_per_v = {-fit['kvc'] / 1e9:.4f}")
     print(f"kvl_ghz_per_v = {fit['kvl'] / 1e9:.4f}")
     print(f"ring_ma = {fit['i0'] * 1e3:.4f}")
-    print(f"tuning_gate_ff = {stages['cgate'] * 1e15:.2f}")
-    print(f"fitted_vl_offset_mv = {(stages['vl_fitted'] - fit['vlnom']) * 1e3:.3f}")
-    print(f"settle_step_ps = {(stages['errors'][0] - loop.settled_error) * 1e12:.2f}")
-    print(f"settled_error_ps = {loop.settled_error * 1e12:.3f}")
-    print(f"lock_error_ps = {stages['lock'] * 1e12:.3f}")
-    print(f"vc_settled_v = {settled['xpll.vc']:.5f}")
+    print(f"tuning_gate_ff = {shared['cgate'] * 1e15:.2f}")
 
-    # Trim the settled vc to the transistor ring, then predict the first
-    # feedback edge from the ring's state at the settled vc
-    check = loop.open_run("preset", stages["band"], settled["xpll.vc"], PRESET_STOP, PRESET_SETTLE,
-                          start=fit["state"])
-    shift = (check["freq"] - F_TARGET) / -fit["kvc"]
-    print(f"preset_error_pct = {(check['freq'] / F_TARGET - 1) * 100:.4f}")
-    print(f"preset_trim_mv = {shift * 1e3:.4f}")
-    ic = loop.start_state(check["state"], settled)
-    for net in ("xpll.vc", FILTER_C1):
-        ic[net] += shift
-    first_fb, f_closed = loop.predict("predict", stages["band"], ic)
+    settled = results["settling"]
+    if "error" not in settled:
+        print(f"fitted_vl_offset_mv = {(settled['vl_fitted'] - fit['vlnom']) * 1e3:.3f}")
+        print(f"settle_step_ps = {(settled['errors'][0] - settled['settled_error']) * 1e12:.2f}")
+        print(f"settled_error_ps = {settled['settled_error'] * 1e12:.3f}")
+        print(f"lock_error_ps = {settled['lock'] * 1e12:.3f}")
+        print(f"vc_settled_v = {settled['settled']['xpll.vc']:.5f}")
+        print(f"vc_lock_from_settled_mv = {(fit['vc0'] - settled['settled']['xpll.vc']) * 1e3:.3f}")
+        print(f"settling_branch_cpu_s = {settled['cpu_s']:.1f}")
 
-    # Trim again to the whole deck's own ring, whose dividers and filter load
-    # it differently, and move the first edge by the same fraction
-    closed_shift = (f_closed - F_TARGET) / -fit["kvc"]
-    print(f"closed_deck_error_pct = {(f_closed / F_TARGET - 1) * 100:.4f}")
-    print(f"closed_trim_mv = {closed_shift * 1e3:.4f}")
-    for net in ("xpll.vc", FILTER_C1):
-        ic[net] += closed_shift
-    first_fb *= f_closed / F_TARGET
-
-    if mode == "loop-long":
-        long_run(loop, stages, ic, first_fb)
-        return
-
-    # Five cycles in lock, then the reference steps early for five more
-    columns = loop.transistor(stages["band"], ic, first_fb, CHECK_STEP, CHECK_CYCLES, STEP_CYCLE)
-    t = columns["time"]
-    ref = measure.rising_edges(t, columns["v(refclk)"], half)
-    fb = measure.rising_edges(t, columns["v(fbclk)"], half)
-    fb = fb[fb > T_RELEASE]
-    ref_times, errors = measure.phase_errors(ref, fb)
-    if errors.size < CHECK_CYCLES + 1:
-        raise spice.SimulationError(f"{errors.size} phase errors in the transistor run")
-    print("  cycle  phase error (ps)", file=sys.stderr)
-    for index, error in enumerate(errors):
-        print(f"  {index:5d}  {error * 1e12:9.3f}", file=sys.stderr)
-    print(f"predicted_first_fb_error_ps = {(fb[0] - first_fb) * 1e12:.3f}")
-
-    # Count the ring cycles in every feedback period
-    ck = measure.rising_edges(t, columns["v(xpll.ck)"], half)
-    print(f"count_errors = {measure.count_errors(ck, fb, N_DIV, CHECK_CYCLES)}")
-
-    # Judge the cycles in lock against the settled error
-    locked = errors[:STEP_CYCLE] - loop.settled_error
-    print(f"start_from_settled_ps = {locked[0] * 1e12:.3f}")
-    print(f"largest_from_settled_ps = {np.max(np.abs(locked)) * 1e12:.3f}")
-    t_from, t_step = ref_times[0], ref_times[STEP_CYCLE] - 0.5 * T_REF
-    out = measure.rising_edges(t, columns["v(clkout)"], half)
-    spur = measure.spur_dbc(out[(out > t_from) & (out < t_step)], F_REF, F_TARGET, trend=3)
-    if np.max(np.abs(locked)) <= SPREAD_LIMIT:
-        print(f"spur_dbc = {spur:.2f}")
-    else:
-        print(f"spur not given: the run in lock moved {np.max(np.abs(locked)) * 1e12:.2f} ps from "
-              f"settled (its spur would read {spur:.2f} dBc)", file=sys.stderr)
-    power = measure.power_mw(t, columns["i(vdd)"], corner.vdd, t_from, t[-1])
-    print(f"power_mw = {power:.3f}")
-
-    # Judge the correction after the step against the last cycle before it
-    baseline = errors[STEP_CYCLE - 1]
-    response = measure.step_response(errors, STEP_CYCLE)
-    drift = np.polyfit(np.arange(STEP_CYCLE), errors[:STEP_CYCLE], 1)[0]
-    print(f"locked_drift_ps_per_cycle = {drift * 1e12:.3f}")
-    charges = measure.charge_per_cycle(t, columns["i(v.xpll.vpump_probe)"],
-                                       ref_times[STEP_CYCLE:CHECK_CYCLES], T_REF)
-    wrong, judged = measure.sign_errors(errors[STEP_CYCLE:CHECK_CYCLES], baseline, charges,
-                                        SIGN_DEAD_BAND)
-    print(f"step_ps = {response[0] * 1e12:.3f}")
-    print(f"sign_errors = {wrong}")
-    print(f"sign_cycles_judged = {judged}")
+    cycles = results["transistor"]
+    if "error" not in cycles:
+        figures = cycles["figures"]
+        print(f"charge_balance_offset_ps = {figures['charge_balance_offset_ps']:.3f}")
+        if "error" not in settled:
+            difference = figures["charge_balance_offset_ps"] - settled["settled_error"] * 1e12
+            print(f"offset_from_settled_ps = {difference:.3f}")
+            if abs(difference) > BALANCE_AGREEMENT * 1e12:
+                print(f"charge-balance offset is {difference:.2f} ps from the settled error, "
+                      f"more than {BALANCE_AGREEMENT * 1e12:.0f} ps", file=sys.stderr)
+        formats = {"preset_error_pct": ".4f", "preset_trim_mv": ".4f", "closed_deck_error_pct": ".4f",
+                   "closed_trim_mv": ".4f", "predicted_first_fb_error_ps": ".3f", "count_errors": "d",
+                   "start_from_settled_ps": ".3f", "largest_from_settled_ps": ".3f", "spur_dbc": ".2f",
+                   "power_mw": ".3f", "locked_drift_ps_per_cycle": ".3f", "step_ps": ".3f",
+                   "sign_errors": "d", "sign_cycles_judged": "d"}
+        for name, form in formats.items():
+            if name in figures:
+                print(f"{name} = {figures[name]:{form}}")
+        print(f"transistor_branch_cpu_s = {cycles['cpu_s']:.1f}")
 
     # Compare the model's response to the same step
-    from model import blocks, loop as loop_model
-    params = blocks.loop_params(corner, N_DIV, stages["band"], settled["xpll.vc"])
-    predicted = loop_model.phase_step_errors(params, -CHECK_STEP, response.size)
-    print("  cycle  transistor  model (ps after the step)", file=sys.stderr)
-    for index, (measured, modelled) in enumerate(zip(response, predicted)):
-        print(f"  {index:5d}  {measured * 1e12:10.3f}  {modelled * 1e12:6.3f}", file=sys.stderr)
-    print(f"agree_pct = {measure.agreement_pct(response, predicted, CHECK_STEP):.2f}")
+    if not failed:
+        from model import loop as loop_model
+        response = cycles["response"]
+        predicted = loop_model.phase_step_errors(settled["params"], -CHECK_STEP, response.size)
+        print("  cycle  transistor  model (ps after the step)", file=sys.stderr)
+        for index, (measured, modelled) in enumerate(zip(response, predicted)):
+            print(f"  {index:5d}  {measured * 1e12:10.3f}  {modelled * 1e12:6.3f}", file=sys.stderr)
+        print(f"agree_pct = {measure.agreement_pct(response, predicted, CHECK_STEP):.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    if failed:
+        for name, reason in failed.items():
+            print(f"loop bench failed in the {name} branch: {reason}", file=sys.stderr)
+        sys.exit(1)
 
 
-def long_run(loop, stages, ic, first_fb):
+def long_run(loop, shared):
     """The whole transistor loop from the settled state after a 50 ps step, for make loop-long."""
-    columns = loop.transistor(stages["band"], ic, first_fb, LONG_STEP, LONG_CYCLES, 0, name="long")
+    settled = settling_branch(loop, shared, model_params=False)
+    print(f"settled_error_ps = {settled['settled_error'] * 1e12:.3f}")
+    print(f"lock_error_ps = {settled['lock'] * 1e12:.3f}")
+    lock = {net: settled["settled"][net] for net in ("xpll.vc", FILTER_C1)}
+    ic, first_fb, figures = start_in_lock(loop, shared, lock, settled["settled_error"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    columns = loop.transistor(shared["band"], ic, first_fb, LONG_STEP, LONG_CYCLES, 0, name="long")
     half = loop.corner.vdd / 2
     t = columns["time"]
     ref = measure.rising_edges(t, columns["v(refclk)"], half)
@@ -758,7 +952,7 @@ def long_run(loop, stages, ic, first_fb):
     _, errors = measure.phase_errors(ref, fb[fb > T_RELEASE])
     for index, error in enumerate(errors):
         print(f"  {index:5d}  {error * 1e12:9.3f}", file=sys.stderr)
-    print(f"step_ps = {(errors[0] - loop.settled_error) * 1e12:.3f}")
+    print(f"step_ps = {(errors[0] - settled['settled_error']) * 1e12:.3f}")
     print(f"long_lock_error_ps = {measure.lock_error(errors, LOCK_CYCLES) * 1e12:.3f}")
     print(f"long_settled_error_ps = {measure.settled_value(errors) * 1e12:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -172,6 +172,39 @@ def charge_per_cycle(t, current, centres, period):
     return np.interp(centres + period / 2, t, cumulative) - np.interp(centres - period / 2, t, cumulative)
 
 
+def zero_charge_error(errors, charges):
+    """Phase error at which the pump's net charge per cycle is zero.
+
+    errors are fb minus ref, one for each charge. A later feedback edge
+    draws more charge out of vc, so the charge must fall as the error rises.
+    The zero is interpolated between the two neighbouring errors whose
+    charges have opposite signs, and a zero outside them fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or charges.ndim != 1 or errors.size != charges.size:
+        raise ValueError("one charge is needed for each phase error")
+    if errors.size < 2:
+        raise ValueError(f"{errors.size} charge points, at least 2 needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("phase errors or charges contain NaN or infinity")
+
+    # Order by error and check the pump's sense
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("two charge points share one phase error")
+    if np.any(np.diff(charges) >= 0):
+        raise ValueError("the pump's charge does not fall as the feedback edge moves later")
+
+    # Interpolate across the sign change
+    crossing = np.flatnonzero((charges[:-1] >= 0) & (charges[1:] <= 0))
+    if crossing.size == 0:
+        raise ValueError(f"no zero charge between {errors[0] * 1e12:.1f} and {errors[-1] * 1e12:.1f} ps")
+    i = crossing[0]
+    return float(errors[i] + charges[i] * (errors[i + 1] - errors[i]) / (charges[i] - charges[i + 1]))
+
+
 def sign_errors(errors, settled, charges, dead_band, minimum_judged=3):
     """Cycles whose pump charge has the wrong sign for their phase error.
 

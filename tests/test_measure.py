@@ -711,3 +711,66 @@ def test_vl_excess_rejects_a_ring_that_ignores_vc():
     vl_run = (5.0, 1.0, 0.0)
     with pytest.raises(ValueError):
         measure.vl_excess_ratio(None, vc_run, vl_run)
+
+
+PUMP_GAIN = 18e-6       # charge per second of phase error, as a pump of 18 uA gives
+
+
+def pump_charges(errors, offset, gain=PUMP_GAIN, bend=0.0):
+    errors = np.asarray(errors)
+    return -gain * (errors - offset) - bend * (errors - offset) ** 2
+
+
+@pytest.mark.parametrize("offset", [-14.0e-12, -24.2e-12, -9.2e-12, 3.0e-12])
+def test_zero_charge_error_finds_the_offset(offset):
+    print(f"checking a static phase offset of {offset * 1e12:+.1f} ps")
+    errors = np.array([5e-12, -20e-12, -45e-12])
+    found = measure.zero_charge_error(errors, pump_charges(errors, offset))
+    assert found == pytest.approx(offset, abs=1e-15)
+
+
+def test_zero_charge_error_keeps_its_sign_and_ignores_the_gain():
+    print("checking the offset's sign and a pump of half the current")
+    errors = np.array([-45e-12, -20e-12, 5e-12])
+    full = measure.zero_charge_error(errors, pump_charges(errors, -14e-12))
+    half = measure.zero_charge_error(errors, pump_charges(errors, -14e-12, gain=PUMP_GAIN / 2))
+    assert full == pytest.approx(-14e-12, abs=1e-15)
+    assert half == pytest.approx(-14e-12, abs=1e-15)
+
+
+def test_zero_charge_error_interpolates_between_neighbours():
+    print("checking a bent pump characteristic against its neighbours' chord")
+    errors = np.array([-45e-12, -20e-12, 5e-12])
+    charges = pump_charges(errors, -14e-12, bend=1.5e5)
+    # the chord from -20 ps to +5 ps crosses zero where the line through those two points does
+    (q0, q1), (e0, e1) = charges[1:], errors[1:]
+    chord = e0 + q0 * (e1 - e0) / (q0 - q1)
+    assert measure.zero_charge_error(errors, charges) == pytest.approx(chord, abs=1e-15)
+    assert abs(chord + 14e-12) < 2e-12
+
+
+def test_zero_charge_error_refuses_swapped_edges():
+    print("checking that a charge rising with the error fails")
+    errors = np.array([-45e-12, -20e-12, 5e-12])
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.zero_charge_error(errors, -pump_charges(errors, -14e-12))
+
+
+def test_zero_charge_error_refuses_an_offset_outside_the_delays():
+    print("checking that an offset beyond the delays fails")
+    errors = np.array([-45e-12, -20e-12, 5e-12])
+    with pytest.raises(ValueError, match="no zero charge"):
+        measure.zero_charge_error(errors, pump_charges(errors, 30e-12))
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([], []),
+    ([-20e-12], [1e-16]),
+    ([-20e-12, 5e-12], [1e-16]),
+    ([-20e-12, np.nan, 5e-12], [4e-16, 1e-16, -3e-16]),
+    ([-20e-12, -20e-12, 5e-12], [4e-16, 1e-16, -3e-16]),
+])
+def test_zero_charge_error_refuses_missing_or_garbled_points(errors, charges):
+    print(f"checking that {len(errors)} errors and {len(charges)} charges fail")
+    with pytest.raises(ValueError):
+        measure.zero_charge_error(errors, charges)
