@@ -44,7 +44,8 @@ FITTED_VL_STOP = 20e-9
 LOCK_CYCLES = 20
 
 # charge balance of the phase detector and pump, C1 forced to the lock point
-BALANCE_DELAYS = (-5e-12, 20e-12, 45e-12)   # reference source behind the feedback source
+BALANCE_DELAYS = (0.0, 25e-12, 50e-12)      # reference source behind the feedback source
+BALANCE_FIRST = 8e-9                         # a whole cycle's window after the start
 BALANCE_CYCLES = 3                           # at each delay, the last one measured
 BALANCE_AGREEMENT = 2e-12
 
@@ -568,12 +569,12 @@ class Loop:
         """
         corner = self.corner
         count = BALANCE_CYCLES * len(BALANCE_DELAYS)
-        tstop = FIRST_FB + (count - 0.5) * T_REF
-        fb = FIRST_FB + np.arange(count) * T_REF
+        tstop = BALANCE_FIRST + (count - 0.5) * T_REF + 1e-9
+        fb = BALANCE_FIRST + np.arange(count) * T_REF
         delays = np.repeat(BALANCE_DELAYS, BALANCE_CYCLES)
         body = "\n".join([levels(band), ref_source(fb + delays, tstop), f"Xpll {PORTS} tomrel_pll",
                           f"Vc1_force {FILTER_C1} 0 {{vc_force}}",
-                          initial({"xpll.vc": fit["vc0"], "xpll.xvco.dev": -F_TARGET / N_DIV * FIRST_FB,
+                          initial({"xpll.vc": fit["vc0"], "xpll.xvco.dev": -F_TARGET / N_DIV * BALANCE_FIRST,
                                    **{node: corner.vdd for node in PFD_SET}})])
 
         # Hold the fitted ring at exactly the reference rate, with no load on vl
@@ -808,6 +809,7 @@ def run_branch(name, work, conn):
     try:
         result = work()
     except Exception as error:  # every failure, so the parent can name it
+        print(f"  {name} branch failed: {error}", file=sys.stderr, flush=True)
         conn.send({"error": f"{type(error).__name__}: {error}"})
         conn.close()
         sys.exit(1)
