@@ -1185,3 +1185,16 @@ least overdrive against a fixed source that the threshold share holds up.
 At ss and -40 C the fastest band also reaches only 3.165 GHz at vmid. Both
 belong to the bank's span, which is still to be set (pending list,
 ``bank_span`` and ``crossing_overlap_cold``).
+
+Charge-balance window outside its record
+----------------------------------------
+
+The first charge-balance run of the loop bench placed its first feedback edge
+3 ns after the operating point and ended half a cycle after its last one, as
+the settling run does. The charge of each cycle is integrated over a whole
+reference period centred on its reference edge, so the first and last
+windows reached outside the record and the transistor branch failed without
+a figure (development run of commit 7413c16 at tt). The feedback edges now
+start at 8 ns and the run ends 1 ns after the last window. The same run
+showed the pump drawing 2.2 to 2.5 nA out of vc between pulses, about 1.5 ps
+of offset, so each window spans the whole period rather than the pulse alone.
