@@ -447,14 +447,21 @@ class Loop:
             code += 1
         return code, freq(code)
 
-    def fit(self, band, vmid):
-        """Frequency and ring current against vc and vl, anchored where the ring makes 3.2 GHz."""
+    def fit(self, band, vmid, alongside=None):
+        """Frequency and ring current against vc and vl, anchored where the ring makes 3.2 GHz.
+
+        The two gain runs start from the same state and run side by side, as
+        do the anchor run and alongside(vc_lock, first), whose result is
+        returned with the fit.
+        """
         first = self.open_run("fit_a", band, vmid, FIRST_SETTLE + MEASURE, FIRST_SETTLE)
         warm = first["state"]
         stop = WARM_SETTLE + MEASURE
-        second = self.open_run("fit_b", band, vmid + VC_STEP, stop, WARM_SETTLE, start=warm)
-        third = self.open_run("fit_c", band, vmid, stop, WARM_SETTLE, start=warm,
-                              ffx_inject=FFX_PERTURB)
+        runs = side_by_side({
+            "fit_b": lambda loop: loop.open_run("fit_b", band, vmid + VC_STEP, stop, WARM_SETTLE, start=warm),
+            "fit_c": lambda loop: loop.open_run("fit_c", band, vmid, stop, WARM_SETTLE, start=warm,
+                                                ffx_inject=FFX_PERTURB)}, self)
+        second, third = runs["fit_b"], runs["fit_c"]
 
         # Solve the linear gains, then step to 3.2 GHz along the A-B line
         d_vc = np.array([second["vc"] - first["vc"], third["vc"] - first["vc"]])
@@ -467,7 +474,11 @@ class Loop:
         vc_lock = first["vc"] + (F_TARGET - first["freq"]) / slope
         if not 0.15 < vc_lock < 0.5:
             raise spice.SimulationError(f"3.2 GHz needs vc = {vc_lock:.3f} V in band {band}")
-        anchor = self.open_run("fit_d", band, vc_lock, stop, WARM_SETTLE, start=warm)
+        works = {"fit_d": lambda loop: loop.open_run("fit_d", band, vc_lock, stop, WARM_SETTLE, start=warm)}
+        if alongside:
+            works["alongside"] = lambda loop: alongside(loop, vc_lock, first)
+        runs = side_by_side(works, self)
+        anchor = runs["fit_d"]
 
         # Refit about the anchor with a square term in vc
         others = (first, second, third)
@@ -479,7 +490,7 @@ class Loop:
                                    rcond=None)[0]
         return {"f0": anchor["freq"], "vc0": anchor["vc"], "vlnom": anchor["vl"], "kvc": kvc,
                 "kvc2": kvc2, "kvl": kvl, "i0": anchor["current"], "gvc": gvc, "gvl": gvl,
-                "state": anchor["state"]}
+                "state": anchor["state"], "alongside": runs.get("alongside")}
 
     def gate_capacitance(self, band, vc):
         """Capacitance of the ring's tuning gate on vc, from an AC run at the operating point."""
@@ -559,13 +570,14 @@ class Loop:
         _, errors = measure.phase_errors(ref, fb)
         return errors, last, columns
 
-    def charge_balance(self, band, fit, cgate):
+    def charge_balance(self, band, lock, cgate):
         """Static phase offset: the phase error at which the pump's net charge per cycle is zero.
 
         C1 is forced to the lock point, so every cycle sees the same vc. The
         reference steps through the delays in groups of cycles, and the last
         cycle of each group is measured, once the pump's own nodes have
-        followed the new delay.
+        followed the new delay. lock gives vc0, vlnom and an open ring's
+        state, whose vl0 ties the filter's R_HF.
         """
         corner = self.corner
         count = BALANCE_CYCLES * len(BALANCE_DELAYS)
@@ -574,15 +586,15 @@ class Loop:
         delays = np.repeat(BALANCE_DELAYS, BALANCE_CYCLES)
         body = "\n".join([levels(band), ref_source(fb + delays, tstop), f"Xpll {PORTS} tomrel_pll",
                           f"Vc1_force {FILTER_C1} 0 {{vc_force}}",
-                          initial({"xpll.vc": fit["vc0"], "xpll.xvco.dev": -F_TARGET / N_DIV * BALANCE_FIRST,
+                          initial({"xpll.vc": lock["vc0"], "xpll.xvco.dev": -F_TARGET / N_DIV * BALANCE_FIRST,
                                    **{node: corner.vdd for node in PFD_SET}})])
 
         # Hold the fitted ring at exactly the reference rate, with no load on vl
-        params = self.fitted_params(fit, cgate, fit["vlnom"])
-        params.update({"f0": F_TARGET, "kvc": 0.0, "kvc2": 0.0, "kvl": 0.0, "i0": 0.0, "gvc": 0.0,
-                       "gvl": 0.0, "vc_force": fit["vc0"], "vl_force": fit["vlnom"],
-                       "vl0_force": fit["state"]["xpll.vl0"]})
-        print(f"  charge balance at vc {fit['vc0']:.4f} V, {count} reference cycles", file=sys.stderr, flush=True)
+        still = {"f0": F_TARGET, "vc0": lock["vc0"], "kvc": 0.0, "kvc2": 0.0, "kvl": 0.0, "i0": 0.0,
+                 "gvc": 0.0, "gvl": 0.0}
+        params = self.fitted_params(still, cgate, lock["vlnom"])
+        params.update({"vc_force": lock["vc0"], "vl_force": lock["vlnom"], "vl0_force": lock["state"]["xpll.vl0"]})
+        print(f"  charge balance at vc {lock['vc0']:.4f} V, {count} reference cycles", file=sys.stderr, flush=True)
         columns, _ = self.simulate("balance", balance_top(self.top), body,
                                    f"tran 10p {tstop:.6e} 0 {SETTLE_MAX_STEP:.4g}",
                                    ["v(refclk)", "v(fbclk)", "i(v.xpll.vpump_probe)"], tstop=tstop,
@@ -687,20 +699,31 @@ def cpu_seconds():
     return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
-def shared_stages(loop):
-    """vmid, band, ring fit, gate capacitance and reference delay, which both branches need."""
+def shared_stages(loop, with_balance=True):
+    """vmid, band, ring fit, gate capacitance, reference delay and charge-balance offset."""
     corner = loop.corner
     print(f"loop bench at {corner.name}: vmid and band search", file=sys.stderr, flush=True)
     vmid = loop.vmid()
     print(f"  vmid {vmid:.4f} V", file=sys.stderr, flush=True)
     band, f_band = loop.search_band(vmid)
 
+    # Fit the ring, and beside its anchor run find the charge-balance offset
+    # at the same vc, which the anchor run does not change
+    def balance(balance_loop, vc_lock, first):
+        cgate = balance_loop.gate_capacitance(band, vc_lock)
+        lock = {"vc0": vc_lock, "vlnom": first["vl"], "state": first["state"]}
+        return {"cgate": cgate, "offset": balance_loop.charge_balance(band, lock, cgate)}
+
     print(f"  ring fit in band {band}", file=sys.stderr, flush=True)
-    fit = loop.fit(band, vmid)
-    cgate = loop.gate_capacitance(band, fit["vc0"])
+    fit = loop.fit(band, vmid, alongside=balance if with_balance else None)
+    if with_balance:
+        cgate, offset = fit["alongside"]["cgate"], fit["alongside"]["offset"]
+        print(f"  charge-balance offset {offset * 1e12:.3f} ps", file=sys.stderr, flush=True)
+    else:
+        cgate, offset = loop.gate_capacitance(band, fit["vc0"]), None
     reference_delay = loop.measure_reference_delay()
     return {"vmid": vmid, "band": band, "f_band": f_band, "fit": fit, "cgate": cgate,
-            "reference_delay": reference_delay}
+            "reference_delay": reference_delay, "offset": offset}
 
 
 def settling_branch(loop, shared, model_params=True):
@@ -746,12 +769,11 @@ def start_in_lock(loop, shared, lock, start_error):
 
 
 def transistor_branch(loop, shared):
-    """Charge-balance offset, then ten cycles of the whole transistor loop started in lock at it."""
+    """Ten cycles of the whole transistor loop started in lock at the charge-balance offset."""
     corner = loop.corner
     band, fit = shared["band"], shared["fit"]
     half = corner.vdd / 2
-    offset = loop.charge_balance(band, fit, shared["cgate"])
-    print(f"  charge-balance offset {offset * 1e12:.3f} ps", file=sys.stderr, flush=True)
+    offset = shared["offset"]
     lock = {"xpll.vc": fit["vc0"], FILTER_C1: fit["vc0"]}
     ic, first_fb, figures = start_in_lock(loop, shared, lock, offset)
     figures = {"charge_balance_offset_ps": offset * 1e12, **figures}
@@ -857,6 +879,16 @@ def branch_loop(loop, folder):
     return branch
 
 
+def side_by_side(works, loop):
+    """Run each work on its own copy of loop, in a subfolder of its name; fail on the first failure."""
+    results = run_side_by_side({name: (lambda work=work, name=name: {"value": work(branch_loop(loop, name))})
+                                for name, work in works.items()})
+    for name, result in results.items():
+        if "error" in result:
+            raise spice.SimulationError(f"{name}: {result['error']}")
+    return {name: result["value"] for name, result in results.items()}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["model", "loop", "loop-long"])
@@ -867,7 +899,7 @@ def main():
         return
     corner = spice.Corner.from_env()
     loop = Loop(corner)
-    shared = shared_stages(loop)
+    shared = shared_stages(loop, with_balance=mode == "loop")
     if mode == "loop-long":
         long_run(loop, shared)
         return
