@@ -1198,3 +1198,14 @@ a figure (development run of commit 7413c16 at tt). The feedback edges now
 start at 8 ns and the run ends 1 ns after the last window. The same run
 showed the pump drawing 2.2 to 2.5 nA out of vc between pulses, about 1.5 ps
 of offset, so each window spans the whole period rather than the pulse alone.
+
+Loop bench over its time at ff
+------------------------------
+
+With the settling run and the transistor cycles side by side, the loop bench
+still took 31.6 minutes at ff (development run of commit cb5911e), over its
+30 minutes a corner. The shared stages took 5.8 minutes and the transistor
+branch 25.8, of which the ten cycles were 22.1. The fit's two gain runs start
+from the same state, and the charge-balance run needs only the lock point's
+vc, so both pairs now run side by side. The shared stages take 5.2 minutes at
+ff and the bench 27.8 (development run of commit 8a948f0 at ff).
