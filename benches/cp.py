@@ -213,6 +213,7 @@ def pump_current(vc, i_up, i_dn, at=VMID):
 
 
 def main():
+    spice.run_in_background()
     corner = spice.Corner.from_env()
     own = case_of(corner, "corner")
 

@@ -280,6 +280,8 @@ def ring_frequency(columns, start):
 
 
 def main():
+    spice.run_in_background()
+
     # Draw the seed's offsets for every cell device
     corner = spice.Corner.from_env()
     paths = mismatch.device_paths(corner.cells(), body(corner, "on", True))

@@ -200,6 +200,9 @@ def reset_test(work):
 
 
 def main():
+    # Yield the cores to the loop bench, as the spice benches do
+    os.nice(10)
+
     # A build or a run that fails is never a pass, so it ends the bench with an error
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)

@@ -894,6 +894,7 @@ def main():
     parser.add_argument("mode", choices=["model", "loop", "loop-long"])
     mode = parser.parse_args().mode
     if mode == "model":
+        spice.run_in_background()
         from model import bench
         bench.main()
         return

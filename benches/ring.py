@@ -585,6 +585,7 @@ def cpu_seconds():
 
 
 def main():
+    spice.run_in_background()
     corner = spice.Corner.from_env()
     print(f"ring bench at {corner.name}", file=sys.stderr, flush=True)
 

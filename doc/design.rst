@@ -882,6 +882,8 @@ specification's two-run fallback at every corner. All of its runs use the
 loop's own mismatch seed, and every device keeps the instance path it has in
 ``blocks/tomrel_pll.sp``, so each one carries the same offset in every run.
 
+The bench first runs the stages that both of its branches need.
+
 1. vmid is read from the filter's own buffer with hold high. The band nearest
    3.2 GHz at that vmid is found by a binary search of short open-loop runs of
    the regulator, ring and output buffer, then compared with its neighbour.
@@ -890,48 +892,76 @@ loop's own mismatch seed, and every device keeps the instance path it has in
    time over whole ring periods. vc is forced on the filter's C1 node, so vc
    keeps its R1, C2 and C_HF and carries the ring's own ripple. The first run
    measures after 60 ns, once the bank nodes have settled, and the others
-   start from its final state. These runs take the same 5 ps step and
-   tolerances as the transistor cycles, because trap's ring frequency depends
-   on the step by a few hundredths of a percent.
-3. A short run of the regulator with the fitted ring as its load gives the
-   fitted ring its vl reference, so that it makes 3.2 GHz where the
-   transistor ring does. The settling run has the phase detector, pump,
-   filter and regulator on transistors, and the ring and dividers in
-   ``benches/behavioural/ring_divider_fit.sp`` with the fitted values. It starts
-   at the fitted 3.2 GHz point with the reference 50 ps behind the feedback
-   edge and runs four R1·C1 at the corner. It prints ``lock_error_ps``, the
-   largest distance of the last 20 phase errors from the settled value, which
-   a fit of the tail gives.
-4. An open-loop run of the transistor ring at the settled vc gives the
-   preset's frequency error, and vc is trimmed by it. The whole deck starts
-   from that run's last state, with C1, vc and ffx from the settling run.
+   start from its final state, the two gain runs side by side. These runs
+   take the same 5 ps step and tolerances as the transistor cycles, because
+   trap's ring frequency depends on the step by a few hundredths of a
+   percent. The last run anchors the fit where the ring makes 3.2 GHz, and
+   that vc is the lock point.
+3. Beside the anchor run, a charge-balance run gives the static phase offset
+   of the phase detector and pump. The pfd, cp, bias and lpf are on
+   transistors with C1 forced to the lock point. The reference reaches the
+   detector through the settling run's input stage, and the feedback edge
+   through the fitted ring's own stage, with the ring held at exactly
+   100 MHz of feedback.
+   The reference source lies 0, 25 and 50 ps behind the feedback source for
+   three cycles each, and the last cycle of each is measured. The pump's net
+   charge over a whole reference period, interpolated to zero against the
+   phase error, gives the offset (``charge_balance_offset_ps``).
+
+Then two branches run side by side as child processes, each in its own
+folder with one ngspice thread, and ``cpu_s`` counts both and every ngspice
+run below them.
+
+4. The settling branch gives the fitted ring its vl reference from a short
+   run of the regulator with the fitted ring as its load, so that it makes
+   3.2 GHz where the transistor ring does. The settling run has the phase
+   detector, pump, filter and regulator on transistors, and the ring and
+   dividers in ``benches/behavioural/ring_divider_fit.sp`` with the fitted
+   values. It starts at the fitted 3.2 GHz point with the reference 50 ps
+   behind the feedback edge and runs four R1·C1 at the corner. It prints
+   ``lock_error_ps``, the largest distance of the last 20 phase errors from
+   the settled value, which a fit of the tail gives, and the settled error.
+   The branch then makes the block runs that the model's step response
+   needs.
+5. The transistor branch starts in lock at the lock point, without the
+   settling run. An open-loop run of the transistor ring at the lock point's
+   vc gives the preset's frequency error, and vc is trimmed by it. The whole
+   deck starts from that run's last state, with vc and C1 at the lock point.
    The ring's gate charge holds vc and ffx up to 2 mV off their averages at
    any instant, so vc and ffx keep the open run's offsets at that instant,
    as does vc in every open-loop run that starts from an earlier one. A run
-   of the whole transistor loop from that state with no reference edge predicts
-   the first feedback edge and times the ring over whole prescaler periods.
-   The dividers and the filter load the ring a little differently from the
-   open-loop runs, so vc is trimmed again by that run's frequency error and
-   the predicted edge is moved by the same fraction.
-5. Ten reference cycles of the whole transistor loop start from the settled
-   state. The first five are in lock and give the spur (with a cubic trend
-   removed) and, with the rest, the power. At the sixth the reference steps
-   50 ps early. Every feedback period must hold 32 ring cycles
-   (``count_errors``), the pump charge in each cycle after the step must have
-   the sign that reduces the error (``sign_errors``), and the model's response
-   to the same step is compared cycle by cycle (``agree_pct``). The measured
-   response is the phase error after the step less the line that the five
-   locked cycles were on, carried forward, so a residual drift of the preset
-   is not read as part of the response. The spur is not given where the five
-   cycles in lock move more than 5 ps from the settled error.
+   of the whole transistor loop from that state with no reference edge
+   predicts the first feedback edge and times the ring over whole prescaler
+   periods. The dividers and the filter load the ring a little differently
+   from the open-loop runs, so vc is trimmed again by that run's frequency
+   error and the predicted edge is moved by the same fraction.
+6. Ten reference cycles of the whole transistor loop start from that state,
+   with the reference at the charge-balance offset. The first five are in
+   lock and give the spur (with a cubic trend removed) and, with the rest,
+   the power. At the sixth the reference steps 50 ps early. Every feedback
+   period must hold 32 ring cycles (``count_errors``), the pump charge in
+   each cycle after the step must have the sign that reduces the error
+   (``sign_errors``), and the model's response to the same step is compared
+   cycle by cycle (``agree_pct``). The measured response is the phase error
+   after the step less the line that the five locked cycles were on, carried
+   forward, so a residual drift of the preset is not read as part of the
+   response. The spur is not given where the five cycles in lock move more
+   than 5 ps from the charge-balance offset they started at.
+
+When both branches have ended, the bench prints the charge-balance offset
+beside the settling run's settled error and their difference
+(``offset_from_settled_ps``), and the lock point's vc beside the settled vc.
+A branch that fails makes the bench fail with its reason, and none of its
+figures is printed.
 
 A run that stops on its time step is repeated once with gear integration,
 and once the whole deck has needed gear, its later runs start with gear. The
 reference's inverter nodes carry 2 fF and 1 fF of wire, and the transistor
 runs take trap with xmu = 0.45, without which trap stopped on those nodes at
 ff (Design failures, "Transistor cycles stopped at ff").
-``make loop-long`` runs the same stages at tt and then 60 reference cycles of
-the whole transistor loop after a 50 ps step.
+``make loop-long`` runs the shared stages at tt, the settling run, and then
+60 reference cycles of the whole transistor loop from the settled state after
+a 50 ps step, all in series.
 
 Long transistor settle
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -21,6 +21,19 @@ VT_RANGE = (0.15, 0.50)
 # Simulations a bench runs side by side, each ngspice on one thread
 WORKERS = 3
 
+# Niceness of every bench but the loop bench
+BACKGROUND_NICE = 10
+
+
+def run_in_background():
+    """Lower this bench's priority and that of every run it starts.
+
+    The loop bench's transistor branch is the longest chain of a sign-off run,
+    and the other benches' runs slowed it by a third when they shared the
+    cores at equal priority, so they take what it leaves.
+    """
+    os.nice(BACKGROUND_NICE)
+
 
 def vt_preset(vdd):
     return vdd * VT_SHARE
