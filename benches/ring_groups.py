@@ -2,7 +2,6 @@
 # Ring spread by device group
 
 import fnmatch
-import resource
 import sys
 from pathlib import Path
 
@@ -96,8 +95,7 @@ def main():
     print(f"mirror_halves_spread_pct = {bands.spread_pct(nominal * (1 + mirrors)):.3f}")
     others = summed - mirrors
     print(f"other_groups_spread_pct = {bands.spread_pct(nominal * (1 + others)):.3f}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
+    print(f"cpu_s = {ring.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

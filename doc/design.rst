@@ -133,15 +133,16 @@ stops in the lost state.
 Loop behaviour at the corners
 -----------------------------
 
-
 The ten transistor cycles start from the preset run's last state, with the
 ring's kickback on vc and ffx kept and ffx at the open ring's own value. An
 earlier start solved isum at the operating point against vl's instantaneous
 value and set vc at C1, and the ring then sped up by 0.014% over the first
 35 ns at tt, which moved the cycles 8.83 ps from settled (CI run of commit
 3769454; Design failures, "Transistor cycles drifting from their start").
-They now stay within 1.78, 3.13 and 1.73 ps of settled at tt, ss and ff, so
-the spur is given at every corner (CI 8622354).
+Started at the fits' lock point and the charge-balance offset, they stay
+within 1.93, 3.23 and 1.75 ps of that offset at tt, ss and ff, so the spur is
+given at every corner (CI run of commit 09ab37c). The offset lies within
+0.41 ps of the settling run's settled error at every corner.
 
 The pump now mirrors the bias block's copy of the ring's bias current, so
 I_CP falls where the ring's current falls and K_VCO/f rises. At ss the
@@ -187,7 +188,9 @@ P cascode gate and the keeper's tail. Each diode sits on a resistor that drops
 what the pump's resistor on its side does, so the cascode gates follow I_CP
 and the mirrors keep their drain voltage over the range that icp moves
 through with temperature and centring. The pump was sized for 11 to 25 uA,
-and the cp bench's cold and hot cases put I_CP at ICP_RANGE_FIGURE.
+and the cp bench's cold and hot cases put I_CP at 9.0 to 26.8 uA (up at
+0.665 V and 105 °C on ss devices, down at 0.665 V and -40 °C on ff devices,
+CI run of commit 09ab37c).
 The window holds at both ends, and the pump row's 10 uA floor
 has little room at ss, which a change of the ring's current must watch.
 

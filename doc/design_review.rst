@@ -644,7 +644,10 @@ covered yet, the table says so, and the item stands in ``signoff/pending``.
        model bench is cut to at most 6 minutes a corner. Budgets: CI at most
        45 minutes on 8 cores, the benches' phase at most 32 and the faults'
        at most 12.
-     - BB1_RUN
+     - The CI run of commit 09ab37c took 40.6 minutes on 8 cores, the
+       benches' phase 31.7 and the faults' 8.2, and the whole sign-off run
+       270 CPU-minutes, which stays listed as ``cpu_budget``. The README's
+       CPU table comes from that run.
    * - BB-2
      - serious
      - The ring spreads by 10.01% (1 sigma) at tt over twelve seeds. The four
@@ -653,7 +656,9 @@ covered yet, the table says so, and the item stands in ``signoff/pending``.
      - No single group carries it. 5% needs about four times the instances
        in the four mirror halves and the reference, and the smaller shares
        halved. This waits until the specification stands.
-     - Row ``ring_spread`` (pending, with its reason by group). BB2_RUN
+     - Row ``ring_spread`` (pending, with its reason by group).
+       ``make ring-groups`` at tt (run of commit 6de5703) gave the split
+       above within 0.1 point a group.
    * - BB-3
      - minor
      - The README had grown to 713 lines of datasheet, bench method and
@@ -713,7 +718,9 @@ covered yet, the table says so, and the item stands in ``signoff/pending``.
        forced to the lock vc, three relative delays through the settling
        run's input stages, interpolated to zero net charge) gives the offset.
      - The loop bench prints the charge-balance offset beside the settling
-       run's settled error, which agree within 2 ps. BBR2_RUN
+       run's settled error. They agree within 0.41, 0.15 and 0.36 ps at tt,
+       ss and ff (-13.59, -24.10 and -8.82 ps against -14.00, -24.25 and
+       -9.18 ps, CI run of commit 09ab37c).
    * - BB-R3
      - serious
      - A chain of search, fits, preset, prediction, cycles and agreement
@@ -731,11 +738,14 @@ covered yet, the table says so, and the item stands in ``signoff/pending``.
      - The C_T fault stays on the model bench's row, and the model bench is
        cut instead.
      - ``center_ct_digit`` fails ``centring_bandwidth`` on the model bench.
-       BBR4_RUN
+       The fault failed it at every corner (24.9 to 71.3 kHz) in the CI run
+       of commit 09ab37c,
+       and read 42.2 kHz at tt in a development run of commit bb1296d.
    * - BB-R5
      - serious
      - A lock point that also set ffx and vl0 at their DC values, or
        re-solved isum, brings back starts that drifted 5.6 to 8.8 ps.
      - The lock point gives only vc, C1 and the reference phase. Every other
        net comes from the preset run's last state.
-     - Locked cycles within 5 ps of their start at every corner. BBR5_RUN
+     - Locked cycles within 5 ps of their start at every corner: 1.93, 3.23
+       and 1.75 ps at tt, ss and ff (CI run of commit 09ab37c).

@@ -1286,3 +1286,23 @@ branch 25.8, of which the ten cycles were 22.1. The fit's two gain runs start
 from the same state, and the charge-balance run needs only the lock point's
 vc, so both pairs now run side by side. The shared stages take 5.2 minutes at
 ff and the bench 27.8 (development run of commit 8a948f0 at ff).
+
+Loop bench slowed by the other benches in CI
+--------------------------------------------
+
+With its two branches side by side, the loop bench took 22.8, 19.4 and
+27.8 minutes at tt, ss and ff alone (development runs of commit 8a948f0), but
+32.8, 27.2 and 36.6 minutes in the CI run of commit bd5e98b, where it shared
+the 8 cores with the ring, ff, cp, model and logic benches. The model bench
+runs three ngspice processes at once and the loop bench two, so up to about
+twenty processes were runnable, and the load average stood at 11 to 12 while
+the loop's ff branch ran. The loop bench at ff also started 3.3 minutes after
+the others, once the cp bench had freed a job slot. The benches' phase took
+39.9 minutes against its 32, and the whole run 48.1 minutes against 45 (7.5
+minutes of faults). Every bench but the loop bench now lowers its own priority
+and that of its ngspice runs to niceness 10 (``spice.run_in_background``), so
+the loop's six processes keep their cores and the others take what is left.
+In the CI run of commit 09ab37c the loop bench took 25.3, 20.6 and 28.8
+minutes, the benches' phase 31.7 and the whole run 40.6. The niced benches
+took longer (the ring bench 23 to 26 minutes), but they ended before the
+loop bench at ff.

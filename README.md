@@ -56,7 +56,7 @@ the tools, prints the pending list and calls `make test`.
 The figures are on the schematic netlists of `blocks/`, with each bench's
 fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
-(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 8622354", the CI
+(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 09ab37c", the CI
 run of that commit (`.ci/run` on a clean clone with an empty HOME). The model
 rows come from the loop model fitted to block runs at the corner with the
 loop's seed. The lock rows come from the loop bench's settling run, whose
@@ -65,42 +65,43 @@ cycles of the whole transistor loop.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.069 | 0.782 | 1.432 | ring, CI 8622354 |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.155 | 3.381 | 5.033 | ring, CI 8622354 |
-| Smallest band overlap | ≥ 5% | 8.94 | 12.53 | 7.01 | ring, CI 8622354 |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 8622354 |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.71 | 4.07 | 3.31 | ring, CI 8622354 |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.01 | 1.27 | 0.74 | ring, CI 8622354 |
-| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.01 | 10.92 | 9.52 | ring, CI 8622354 |
-| Ring drift at vt0, -40 to 105 °C, band 7 (information) |  | 1.24% | 0.71% | 2.39% | ring, CI 8622354 |
-| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.74% | 4.46% | 3.43% | ring, CI 8622354 |
-| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 8622354 |
-| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 8622354 |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.53 | 23.44 | 13.69 | ff, CI 8622354 |
-| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 681.1 | 485.5 | 951.6 | ff, CI 8622354 |
-| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 631.9 | 447.0 | 876.6 | model, CI 8622354 |
-| Regulator loop margin | ≥ 60° (architecture) | 88.5 | 87.8 | 88.6 | ff, CI 8622354 |
-| Measured f_HF | 14.3 MHz (architecture) | 14.22 | 11.25 | 18.57 | ff, CI 8622354 |
-| Phase margin, worst ratio | ≥ 55° | 60.3 (N 16) | 60.2 (N 16) | 60.2 (N 20) | model, CI 8622354 |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.86 (N 32) | 3.59 (N 20) | model, CI 8622354 |
-| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.75 to 3.49 | 2.86 to 3.60 | 2.67 to 3.59 | model, CI 8622354 |
-| Search margin, worst ratio | ≥ 2% | 5.73 (N 32) | 6.37 (N 32) | 2.86 (N 24) | model, CI 8622354 |
-| Lock time after band search, worst ratio | ≤ 3 us | 1.78 (N 16) | 2.67 (N 32) | 1.42 (N 24) | model, CI 8622354 |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 50.8 | 49.0 | 29.5 | model, CI 8622354 |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 59.9 | 58.9 | 59.4 | model, CI 8622354 |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.22 | 2.49 | 7.13 | model, CI 8622354 |
-| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) |  | 5.9% | 5.2% | 6.8% | model, CI 8622354 |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 8622354 |
-| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI 8622354 |
-| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 0.77 | 0.76 | 0.81 | model, CI 8622354 |
-| Cold start to lock at N = 32 (information) |  | 14.0 us | 15.3 us | 13.7 us | model, CI 8622354 |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.06 | 0.66 | 0.26 | loop, CI 8622354 |
-| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 8622354 |
-| Locked transistor cycles, largest from settled (architecture) | ≤ 5 ps | 1.78 | 3.13 | 1.73 | loop, CI 8622354 |
-| First reference spur, N = 32 | ≤ -35 dBc at ss | -79.0 | -76.2 | -90.4 | loop, CI 8622354 |
-| Total power | ≤ 14 mW at tt | 2.75 | 2.25 | 3.35 | loop, CI 8622354 |
-| Model against transistors after a 50 ps step | ≤ 20% | 1.31 | 0.69 | 0.71 | loop, CI 8622354 |
-| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 8622354 |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.069 | 0.782 | 1.432 | ring, CI 09ab37c |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.155 | 3.381 | 5.033 | ring, CI 09ab37c |
+| Smallest band overlap | ≥ 5% | 8.94 | 12.53 | 7.01 | ring, CI 09ab37c |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 09ab37c |
+| Largest band step at vmid | ≤ 4% (architecture) | 3.71 | 4.07 | 3.31 | ring, CI 09ab37c |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.01 | 1.27 | 0.74 | ring, CI 09ab37c |
+| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.01 | 10.92 | 9.52 | ring, CI 09ab37c |
+| Ring drift at vt0, -40 to 105 °C, band 7 (information) |  | 1.24% | 0.71% | 2.39% | ring, CI 09ab37c |
+| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.74% | 4.46% | 3.43% | ring, CI 09ab37c |
+| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 09ab37c |
+| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 09ab37c |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.53 | 23.44 | 13.69 | ff, CI 09ab37c |
+| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 681.1 | 485.5 | 951.6 | ff, CI 09ab37c |
+| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 631.9 | 447.0 | 876.6 | model, CI 09ab37c |
+| Regulator loop margin | ≥ 60° (architecture) | 88.5 | 87.8 | 88.6 | ff, CI 09ab37c |
+| Measured f_HF | 14.3 MHz (architecture) | 14.22 | 11.25 | 18.57 | ff, CI 09ab37c |
+| Phase margin, worst ratio | ≥ 55° | 60.3 (N 16) | 60.2 (N 16) | 60.2 (N 20) | model, CI 09ab37c |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.46 (N 16) | 2.86 (N 32) | 3.59 (N 20) | model, CI 09ab37c |
+| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.75 to 3.49 | 2.86 to 3.60 | 2.67 to 3.59 | model, CI 09ab37c |
+| Search margin, worst ratio | ≥ 2% | 5.73 (N 32) | 6.37 (N 32) | 2.86 (N 24) | model, CI 09ab37c |
+| Lock time after band search, worst ratio | ≤ 3 us | 1.78 (N 16) | 2.67 (N 32) | 1.42 (N 24) | model, CI 09ab37c |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 50.8 | 49.0 | 29.5 | model, CI 09ab37c |
+| Worst phase margin along the ramps | ≥ 55° (project row) | 59.9 | 58.9 | 59.4 | model, CI 09ab37c |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.22 | 2.49 | 7.13 | model, CI 09ab37c |
+| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) |  | 5.9% | 5.2% | 6.8% | model, CI 09ab37c |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 09ab37c |
+| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI 09ab37c |
+| Bias jitter through the loop, 10 kHz to 50 MHz (estimate) | ≤ 1 ps (architecture) | 0.77 | 0.76 | 0.81 | model, CI 09ab37c |
+| Cold start to lock at N = 32 (information) |  | 14.0 us | 15.3 us | 13.7 us | model, CI 09ab37c |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.06 | 0.66 | 0.26 | loop, CI 09ab37c |
+| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 09ab37c |
+| Charge-balance offset less the settled error | ≤ 2 ps (architecture) | 0.41 | 0.15 | 0.36 | loop, CI 09ab37c |
+| Locked transistor cycles, largest from their start offset | ≤ 5 ps (architecture) | 1.93 | 3.23 | 1.75 | loop, CI 09ab37c |
+| First reference spur, N = 32 | ≤ -35 dBc at ss | -80.5 | -77.1 | -99.4 | loop, CI 09ab37c |
+| Total power | ≤ 14 mW at tt | 2.75 | 2.25 | 3.35 | loop, CI 09ab37c |
+| Model against transistors after a 50 ps step | ≤ 20% | 0.20 | 1.05 | 1.26 | loop, CI 09ab37c |
+| Logic bench failures, listed-miss checks, cases, unknowns after reset | 0, -, ≥ 8, 0 | 0, 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 09ab37c |
 
 Four planted faults guard the design: `cp_hold_cap` (the pump's held-gate
 capacitor written 2 fF) must fail `cp_window`, `cp_mirror_ratio` (the pump's
@@ -112,30 +113,34 @@ benches, which are not built yet, so a full run ends SIGNOFF OPEN at best.
 
 ### CPU time
 
-Each bench prints its CPU seconds, ngspice included. The figures below come
-from the CI run of commit 8622354 (clean clone, empty HOME, 8-core machine,
-benches side by side, 69 minutes of wall time). A CPU second was not a steady
+Each bench prints its CPU seconds, every child process and ngspice run
+included, and `make test` prints the whole sign-off run's CPU against the
+150-minute target. The figures below come from the CI run of commit 09ab37c
+(clean clone, empty HOME, 8-core machine). A CPU second is not a steady
 measure of work on this machine: the same benches have taken 1.6 to 2.0 times
 as long from one CI run to another.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 631 s | 720 s | 634 s |
-| cp | 136 s | 132 s | 133 s |
-| ff | 339 s | 287 s | 331 s |
-| model | 698 s | 661 s | 839 s |
-| loop | 2142 s | 2016 s | 2342 s |
-| logic (no corner) | 242 s | | |
+| ring | 794 s | 910 s | 812 s |
+| cp | 172 s | 178 s | 178 s |
+| ff | 438 s | 375 s | 390 s |
+| model | 547 s | 532 s | 568 s |
+| loop | 2358 s | 2223 s | 2458 s |
+| logic (no corner) | 258 s | | |
 
-The benches took 12,282 s together, 205 CPU-minutes before the planted
-faults (1,611 s), and the whole run 263 user-minutes, against 218 and 274
-minutes in the CI run of 877e1e1 and the 150 minutes that the whole run must
-stay under (pending list, `cpu_budget`). The growth since 21939e8 (9,390 s of
-benches) comes from the bias block's, vco's and regulator's devices in every
-run, the ring bench's twelve spread seeds and reach runs, the pump bench's
-cold and hot cases, and the model bench's oscillating regulator run and
-second vl step run. `make crossings` runs outside CI.
-
+The run took 40.6 minutes of wall time: 0.7 for the unit tests, 31.7 for the
+benches' phase, which the loop bench at ff set (28.8 minutes, started 2.9
+minutes in, once the cp bench freed a job slot), and 8.2 for the faults'
+phase, in which the C_T fault's model runs took 4.2 and 3.9 minutes in two
+waves. The loop bench took 25.3, 20.6 and 28.8 minutes at tt, ss and ff, and
+the model bench 5.8, 5.0 and 4.1. The benches used 13,191 s of CPU together,
+220 CPU-minutes before the planted faults, and the whole sign-off run 270
+CPU-minutes, against the 150 minutes that it must stay under (pending list,
+`cpu_budget`). Every bench but the loop bench runs at niceness 10, so the
+loop's transistor branch keeps its core while the others share the rest.
+`make crossings`, `make ring-groups`, `make hold` and `make loop-long` run
+outside CI.
 
 ## Blocks
 
