@@ -46,9 +46,10 @@ make sim     # the transistor loop bench at tt, with its figures
 make test    # the unit tests, then signoff run signoff/tomrel.toml
 ```
 
-`signoff` is a tool that this project needs and does not contain. Only a run
-whose last line is SIGNOFF PASS is signed off. While items stand in
-`signoff/pending`, a run ends SIGNOFF OPEN. CI runs `.ci/run`, which checks
+`signoff` is a tool that this project needs and does not contain. Its last
+line is the verdict, and only a run whose last line is SIGNOFF PASS is signed
+off. While items stand in `signoff/pending`, a run ends SIGNOFF OPEN.
+`make test` prints the run's CPU on the line after it. CI runs `.ci/run`, which checks
 the tools, prints the pending list and calls `make test`.
 
 ## Results
