@@ -77,6 +77,7 @@ cycles of the whole transistor loop.
 | Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.74% | 4.46% | 3.43% | ring, CI 09ab37c |
 | Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 09ab37c |
 | Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 09ab37c |
+| Pump current over the cold and hot cases, up and down (information) |  | 10.2 to 22.8 | 9.0 to 19.8 | 12.0 to 26.8 | cp, CI 09ab37c |
 | Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.53 | 23.44 | 13.69 | ff, CI 09ab37c |
 | f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 681.1 | 485.5 | 951.6 | ff, CI 09ab37c |
 | f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 631.9 | 447.0 | 876.6 | model, CI 09ab37c |
