@@ -614,8 +614,10 @@ is still open, and the item stands in ``signoff/pending``.
 Review of the bias block
 ------------------------
 
-The design with the bias block was reviewed by reading its netlists, benches
-and logs, by a clean clone's CI run with an empty HOME, by ring runs over the
+The design with the bias block (commit 2fc30aa) was reviewed by reading its
+netlists, benches and logs, by a clean clone's CI run of that commit with an
+empty HOME (75 minutes on 8 cores, 276 user-minutes), from which the failing
+cases' figures come unless a row says otherwise, by ring runs over the
 twelve spread seeds with one device group drawn at a time, and by open-loop
 duty runs of the regulator, bias, vco and output buffer over twenty seeds of
 the review's own at each corner. A second reading worked the change of plan
