@@ -16,10 +16,10 @@ CL0 vl0 vss {40p*cspread}
 * input select
 Nffi ffb ff_en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 Nffp ffb ff_en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
-Nsfn ffx ff_en inp vss nmos_lvt l=20n nfin=2 $ ffx path, weak at 0.55 V so PMOS carries
-Nsfp ffx ffb inp vdd pmos_lvt l=20n nfin=2 $ ffx path
-Nsrn vl0 ffb inp vss nmos_lvt l=20n nfin=2 $ vl0 path
-Nsrp vl0 ff_en inp vdd pmos_lvt l=20n nfin=2 $ vl0 path
+Nsfn ffx ff_en inp vss nmos_lvt l=20n nfin=16 $ ffx path, weak at 0.55 V so PMOS carries
+Nsfp ffx ffb inp vdd pmos_lvt l=20n nfin=16 $ wide, because its channel's thermal noise reaches vl unfiltered
+Nsrn vl0 ffb inp vss nmos_lvt l=20n nfin=16 $ vl0 path
+Nsrp vl0 ff_en inp vdd pmos_lvt l=20n nfin=16 $ wide, as the ffx path
 
 * constant-gm bias
 * A beta multiplier sets n1. The pair's tail is a third, degenerated leg on n1
@@ -72,63 +72,65 @@ Nstart n2 ibias vss vss nmos_lvt l=1200n nfin=1 $ under 1 uA start-up from ibias
 * move it reach f_LDO divided by 1+gm*Rs. The degeneration also multiplies the
 * loads' share of the input offset by 1+gm*Rs, which is why the loads have 12
 * instances a side. A larger gm*Rs widened f_LDO's spread over the corners
-* and raised the offset without narrowing the spread over seeds.
-Ntail_0 tail n1 st vss nmos_lvt l=60n nfin=2800 $ 1/190 of the diode's density, 114 uA in 12 units
-Ntail_1 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_2 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_3 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_4 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_5 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_6 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_7 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_8 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_9 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_10 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Ntail_11 tail n1 st vss nmos_lvt l=60n nfin=2800 $ tail unit
-Rt st vss {1.3k*rspread}
-Rsa sa tail {1.0k*rspread}
-Rsb sb tail {1.0k*rspread}
-Nin1_0 mir vl sa vss nmos_lvt l=60n nfin=48 $ weak inversion, 1.8 mS at 56 uA a side
-Nin1_1 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin1_2 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin1_3 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin1_4 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin1_5 mir vl sa vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin2_0 ea inp sb vss nmos_lvt l=60n nfin=48 $ matches Nin1
-Nin2_1 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin2_2 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin2_3 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin2_4 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
-Nin2_5 ea inp sb vss nmos_lvt l=60n nfin=48 $ pair unit
-Nld1_0 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load, 12 units a side, gate from the replica follower
-Nld1_1 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_2 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_3 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_4 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_5 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_6 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_7 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_8 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_9 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_10 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld1_11 mir lgr sl1 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_0 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ matches Nld1
-Nld2_1 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_2 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_3 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_4 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_5 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_6 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_7 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_8 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_9 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_10 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
-Nld2_11 ea lgr sl2 vdd pmos_lvt l=60n nfin=11 $ load unit
+* and raised the offset without narrowing the spread over seeds. The stage runs
+* at twice the current it needs for f_LDO, with half the resistors and twice Cm,
+* because its input noise reaches vl unfiltered and the ring follows vl.
+Ntail_0 tail n1 st vss nmos_lvt l=60n nfin=5600 $ 1/190 of the diode's density, 228 uA in 12 units
+Ntail_1 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_2 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_3 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_4 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_5 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_6 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_7 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_8 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_9 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_10 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Ntail_11 tail n1 st vss nmos_lvt l=60n nfin=5600 $ tail unit
+Rt st vss {650*rspread}
+Rsa sa tail {500*rspread}
+Rsb sb tail {500*rspread}
+Nin1_0 mir vl sa vss nmos_lvt l=60n nfin=96 $ weak inversion, 3.6 mS at 112 uA a side
+Nin1_1 mir vl sa vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin1_2 mir vl sa vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin1_3 mir vl sa vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin1_4 mir vl sa vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin1_5 mir vl sa vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin2_0 ea inp sb vss nmos_lvt l=60n nfin=96 $ matches Nin1
+Nin2_1 ea inp sb vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin2_2 ea inp sb vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin2_3 ea inp sb vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin2_4 ea inp sb vss nmos_lvt l=60n nfin=96 $ pair unit
+Nin2_5 ea inp sb vss nmos_lvt l=60n nfin=96 $ pair unit
+Nld1_0 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load, 12 units a side, gate from the replica follower
+Nld1_1 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_2 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_3 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_4 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_5 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_6 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_7 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_8 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_9 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_10 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld1_11 mir lgr sl1 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_0 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ matches Nld1
+Nld2_1 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_2 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_3 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_4 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_5 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_6 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_7 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_8 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_9 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_10 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
+Nld2_11 ea lgr sl2 vdd pmos_lvt l=60n nfin=22 $ load unit
 * The loads drop about 42 mV on their source resistors. The load mirror's
 * ratio sets half of the loop's gain at f_LDO, and without them one seed's
 * load offsets moved f_LDO by 10%.
-Rld1 vdd sl1 {750*rspread}
-Rld2 vdd sl2 {750*rspread}
+Rld1 vdd sl1 {375*rspread}
+Rld2 vdd sl2 {375*rspread}
 * A replica of the output follower sets the loads' gate from the pair's first
 * drain. Both drains then sit one follower Vgs above their gates, so the pair
 * sees nearly equal drain voltages and the regulator has no large systematic offset.
@@ -148,8 +150,8 @@ Nen pg en vdd vdd pmos_lvt l=20n nfin=8 $ turns the pass device off while en is 
 * it put the output pole near the crossover, where the ring's own offsets
 * moved f_LDO by 2.2% against 1.2% without it.
 Npass vl pg vdd vdd pmos_lvt l=20n nfin=600 $ 2 mA at 80 mV dropout, slow corner
-Cm ea cmr {130f*cspread}
-Rm cmr vl {500*rspread}
+Cm ea cmr {260f*cspread}
+Rm cmr vl {250*rspread}
 Cout vl vss {150f*cspread}
 
 * wire load

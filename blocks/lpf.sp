@@ -9,10 +9,12 @@ C1 nc1 vss {54p*cspread}
 C2 vc vss {0.4p*cspread}
 
 * feed-forward high-pass
-Chf vc ffx {0.8p*cspread}
+* R_HF's thermal noise reaches vl below f_HF as kT/C_HF, so C_HF is 1.2 pF rather
+* than the plan's 0.8 pF; the phase margin pays about 2 degrees for its load on vc.
 * R_HF sets f_HF at the plan's 14.3 MHz at tt. The cascoded fixed source keeps the
 * ring's vl gain flat past the crossover, so the phase margin holds at ss.
-Rhf ffx vl0 {13.6k*rspread} $ f_HF 14.3 MHz at tt
+Chf vc ffx {1.2p*cspread}
+Rhf ffx vl0 {9.1k*rspread} $ f_HF 14.3 MHz at tt
 
 * hold control
 Nhi holdb hold vss vss nmos_lvt l=20n nfin=1 $ logic inverter
