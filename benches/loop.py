@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, mismatch, spice  # noqa: E402
+from model import measure, mismatch, spice, tables  # noqa: E402
 
 SEED = "loop"
 F_REF = 100e6
@@ -59,9 +59,16 @@ PREDICT_AFTER = 1e-9              # the first edge comes 9.8 ns after the releas
 CHECK_CYCLES = 10
 STEP_CYCLE = 5
 CHECK_STEP = 50e-12
+# Start of the spur's record before the first reference edge, in periods: a
+# little over half, so the record holds five whole periods of the clock's edges
+SPUR_LEAD = 0.6
 SIGN_DEAD_BAND = 1e-12
 SPREAD_LIMIT = 5e-12
 MAX_STEP = 5e-12
+
+# Phase error records for the datasheet, in each branch's own folder
+SETTLE_FILE = "settle_errors.csv"
+TRANSISTOR_FILE = "transistor_errors.csv"
 
 # long transistor settle
 LONG_STEP = 50e-12
@@ -567,7 +574,8 @@ class Loop:
         half = corner.vdd / 2
         ref = measure.rising_edges(t, columns["v(refclk)"], half)
         fb = measure.rising_edges(t, columns["v(fbclk)"], half)
-        _, errors = measure.phase_errors(ref, fb)
+        ref_times, errors = measure.phase_errors(ref, fb)
+        write_errors(corner.workdir / SETTLE_FILE, ref_times, errors)
         return errors, last, columns
 
     def charge_balance(self, band, lock, cgate):
@@ -699,6 +707,18 @@ def cpu_seconds():
     return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
+def write_errors(path, ref_times, errors, early=None):
+    """Write the phase error of each reference cycle, and how far the reference was moved early."""
+    columns = ["cycle", "time_s", "error_ps"]
+    values = [range(len(errors)), ref_times, np.asarray(errors) * 1e12]
+    if early is not None:
+        columns.append("reference_early_ps")
+        values.append(np.asarray(early) * 1e12)
+    rows = [(index, *(float(column[index]) for column in values[1:])) for index in values[0]]
+    tables.write_table(path, columns, rows)
+    print(f"  phase errors written to {path}", file=sys.stderr, flush=True)
+
+
 def shared_stages(loop, with_balance=True):
     """vmid, band, ring fit, gate capacitance, reference delay and charge-balance offset."""
     corner = loop.corner
@@ -790,6 +810,8 @@ def transistor_branch(loop, shared):
     print("  cycle  phase error (ps)", file=sys.stderr)
     for index, error in enumerate(errors):
         print(f"  {index:5d}  {error * 1e12:9.3f}", file=sys.stderr)
+    early = np.where(np.arange(errors.size) >= STEP_CYCLE, CHECK_STEP, 0.0)
+    write_errors(corner.workdir / TRANSISTOR_FILE, ref_times, errors, early)
     figures["predicted_first_fb_error_ps"] = (fb[0] - first_fb) * 1e12
 
     # Count the ring cycles in every feedback period
@@ -801,9 +823,15 @@ def transistor_branch(loop, shared):
     largest = np.max(np.abs(locked))
     figures["start_from_settled_ps"] = locked[0] * 1e12
     figures["largest_from_settled_ps"] = largest * 1e12
-    t_from, t_step = ref_times[0], ref_times[STEP_CYCLE] - 0.5 * T_REF
+    # Fit the spur and its floor over the five locked periods, both ends clear of the pump's pulses
+    t_from, t_step = ref_times[0] - SPUR_LEAD * T_REF, ref_times[STEP_CYCLE] - 0.5 * T_REF
+    if t_from < T_RELEASE:
+        raise spice.SimulationError(f"the locked record would start at {t_from * 1e9:.2f} ns, "
+                                    f"before the dividers' release")
     out = measure.rising_edges(t, columns["v(clkout)"], half)
-    spur = measure.spur_dbc(out[(out > t_from) & (out < t_step)], F_REF, F_TARGET, trend=3)
+    locked_out = out[(out > t_from) & (out < t_step)]
+    spur = measure.spur_dbc(locked_out, F_REF, F_TARGET, trend=3)
+    figures["spur_floor_dbc"] = measure.spur_floor_dbc(locked_out, F_REF, F_TARGET, trend=3)
     if largest <= SPREAD_LIMIT:
         figures["spur_dbc"] = spur
     else:
@@ -947,6 +975,7 @@ def main():
         formats = {"preset_error_pct": ".4f", "preset_trim_mv": ".4f", "closed_deck_error_pct": ".4f",
                    "closed_trim_mv": ".4f", "predicted_first_fb_error_ps": ".3f", "count_errors": "d",
                    "start_from_settled_ps": ".3f", "largest_from_settled_ps": ".3f", "spur_dbc": ".2f",
+                   "spur_floor_dbc": ".2f",
                    "power_mw": ".3f", "locked_drift_ps_per_cycle": ".3f", "step_ps": ".3f",
                    "sign_errors": "d", "sign_cycles_judged": "d"}
         for name, form in formats.items():

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import bands, blocks, divider, measure, mismatch, spice
+from model import bands, blocks, divider, measure, mismatch, spice, tables
 
 SEED = "ring"
 VC_FAST = 0.26
@@ -75,6 +75,10 @@ RESET_CYCLES = 3.5
 PHASE_STEP = 3.55
 RELEASE_LEAD = 2
 EDGE = 20e-12
+
+# Tuning curves for the datasheet, one row a band and control level
+TUNING_FILE = "tuning.csv"
+TUNING_COLUMNS = ("band", "vc_v", "frequency_hz")
 
 # Node of the prescaler's first retiming flop, which marks the synchronised release
 RETIMED = "xpre.sample"
@@ -402,6 +406,13 @@ def sweep(corner, vmid):
     return table
 
 
+def write_tuning(corner, vmid, table):
+    """Write every band's frequency at the three control levels the sweep measured."""
+    rows = [(code, vc, table[code, vc]) for code in CODES for vc in (VC_FAST, vmid, VC_SLOW)]
+    path = tables.write_table(corner.workdir / TUNING_FILE, TUNING_COLUMNS, rows)
+    print(f"tuning curves written to {path}", file=sys.stderr, flush=True)
+
+
 def gain(corner, vmid, band, f_band):
     """K_VCO around vmid in one band."""
     step = min(1 / (POINTS_PER_CYCLE * STEP_MARGIN * f_band), MAX_STEP)
@@ -594,6 +605,7 @@ def main():
     fast = [table[code, VC_FAST] for code in CODES]
     mid = [table[code, vmid] for code in CODES]
     slow = [table[code, VC_SLOW] for code in CODES]
+    write_tuning(corner, vmid, table)
 
     # Judge the bands over the control window
     fmin, fmax = bands.tuning_range(fast, slow)

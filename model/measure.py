@@ -268,6 +268,12 @@ def settle_time(times, errors, tolerance, minimum_settled=3):
     return float(times[first])
 
 
+# Tone-free frequency of the spur floor, in reference frequencies: over a whole
+# number of reference periods that is a multiple of 5, it holds whole cycles and
+# is orthogonal to f_ref
+FLOOR_TONE = 1.4
+
+
 def spur_dbc(edge_times, f_ref, f_out, trend=0):
     """First reference spur in dBc from the rising-edge times of a clock.
 
@@ -277,6 +283,27 @@ def spur_dbc(edge_times, f_ref, f_out, trend=0):
     A trend of degree 2 or more adds powers of the edge index to the fit, so a
     slow phase drift, such as the tail of a step, is not read as a tone.
     """
+    return _tone_dbc(edge_times, f_ref, f_out, trend, (f_ref,))[0]
+
+
+def spur_floor_dbc(edge_times, f_ref, f_out, trend=0):
+    """The spur fit at FLOOR_TONE times f_ref, where the loop puts no tone.
+
+    It reads what the run's time step and truncation leave in the edges beside
+    the spur, so a spur near it is not resolved. The reference tone is fitted
+    with it, because the trend's columns would otherwise carry part of the spur
+    into the floor. The record must hold a multiple of 5 reference periods, or
+    the floor tone would not hold whole cycles.
+    """
+    edges = _edges(edge_times, 2)
+    periods = int(np.floor((edges[-1] - edges[0]) * f_ref * (1 + 1e-9)))
+    if periods < 5 or periods % 5:
+        raise ValueError(f"edges span {periods} reference periods, not a multiple of 5")
+    return _tone_dbc(edges, f_ref, f_out, trend, (f_ref, FLOOR_TONE * f_ref))[1]
+
+
+def _tone_dbc(edge_times, f_ref, f_out, trend, tones):
+    """Tones of the edges' timing in dBc, fitted together over whole reference periods."""
     if not (isinstance(trend, int) and 0 <= trend <= 4):
         raise ValueError("trend must be a polynomial degree from 0 to 4")
     if not (f_ref > 0 and f_out > f_ref):
@@ -295,16 +322,19 @@ def spur_dbc(edge_times, f_ref, f_out, trend=0):
     if abs(period * f_out - 1) > 0.01:
         raise ValueError(f"edge period {period:.4g} s does not match f_out {f_out:.4g} Hz")
 
-    # Fit offset, period and the f_ref sinusoid together
-    angle = 2 * np.pi * f_ref * (edges - edges[0])
+    # Fit offset, period and the sinusoids together
     centred = (index - index.mean()) / max(index.size - 1, 1)
     columns = [np.ones_like(index), centred] + [centred ** power for power in range(2, trend + 1)]
-    basis = np.column_stack(columns + [np.cos(angle), np.sin(angle)])
-    coefficients, *_ = np.linalg.lstsq(basis, edges - edges.mean(), rcond=None)
-    beta = 2 * np.pi * f_out * np.hypot(coefficients[-2], coefficients[-1])
-    if beta == 0:
-        return -np.inf
-    return float(20 * np.log10(beta / 2))
+    for tone in tones:
+        angle = 2 * np.pi * tone * (edges - edges[0])
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), edges - edges.mean(), rcond=None)
+    levels = []
+    for k in range(len(tones)):
+        cosine, sine = coefficients[len(columns) - 2 * len(tones) + 2 * k:][:2]
+        beta = 2 * np.pi * f_out * np.hypot(cosine, sine)
+        levels.append(-np.inf if beta == 0 else float(20 * np.log10(beta / 2)))
+    return levels
 
 
 def time_average(t, v, t_from, t_to):
@@ -361,14 +391,41 @@ def worst_deviation(values, target):
 
 def swing_edges(t, v, start, min_swing):
     """Rising edges at the middle of the swing, from start to the end of the record."""
+    t, v, level = _mid_swing(t, v, start, min_swing)
+    return rising_edges(t, v, level)
+
+
+def _mid_swing(t, v, start, min_swing):
+    """The record from start on and the middle of its swing, which must reach min_swing."""
     t, v = _waveform(t, v)
     keep = t >= start
     if np.count_nonzero(keep) < 2:
         raise ValueError(f"fewer than 2 samples from {start:.4g} s on")
     low, high = v[keep].min(), v[keep].max()
     if high - low < min_swing:
-        raise ValueError(f"swing {high - low:.3f} V, not oscillating")
-    return rising_edges(t[keep], v[keep], 0.5 * (low + high))
+        raise ValueError(f"swing {high - low:.3f} V, under {min_swing:.3f} V, not oscillating")
+    return t[keep], v[keep], 0.5 * (low + high)
+
+
+def duty_pct(t, v, start, min_swing, min_cycles=3):
+    """High share of whole cycles from start, in percent, at the middle of the swing.
+
+    Both edges are interpolated between samples. The cycles run from the first
+    rising edge to the last, and each must hold exactly one falling edge.
+    """
+    t, v, level = _mid_swing(t, v, start, min_swing)
+    rises = rising_edges(t, v, level)
+    falls = falling_edges(t, v, level)
+    rises = _edges(rises, min_cycles + 1, "rising edges")
+    _steady(rises)
+
+    # Pair each cycle with its one falling edge
+    inside = falls[(falls > rises[0]) & (falls < rises[-1])]
+    cycle_of = np.searchsorted(rises, inside, side="right") - 1
+    if inside.size != rises.size - 1 or np.any(cycle_of != np.arange(rises.size - 1)):
+        raise ValueError("falling edges do not alternate with rising edges")
+    high_time = np.sum(inside - rises[:-1])
+    return float(100 * high_time / (rises[-1] - rises[0]))
 
 
 def average_frequency(edges):

@@ -72,6 +72,14 @@ def _instance_cell(words):
 
 def device_paths(text, top_lines=None):
     """ngspice names of every FinFET below the top level, as alter sees them."""
+    return element_paths(text, top_lines)
+
+
+def element_paths(text, top_lines=None, kinds="n", top_level=False):
+    """ngspice names of every element of the given kinds, as alter and .noise see them.
+
+    Elements on the top level are kept only with top_level, under their bare names.
+    """
     subckts, top = _subcircuits(text)
     if top_lines is not None:
         # a bench body may define fixture subcircuits of its own
@@ -84,8 +92,8 @@ def device_paths(text, top_lines=None):
             raise ValueError("subcircuit nesting too deep")
         for words in lines:
             name = words[0].lower()
-            if name.startswith("n") and prefix:
-                paths.append("n." + ".".join(prefix + [name]))
+            if name[0] in kinds and (prefix or top_level):
+                paths.append(f"{name[0]}." + ".".join(prefix + [name]) if prefix else name)
             elif name.startswith("x"):
                 cell = _instance_cell(words)
                 if cell not in subckts:

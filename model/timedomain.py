@@ -32,6 +32,7 @@ class Trace:
     fb: list = field(default_factory=list)
     vc: list = field(default_factory=list)
     vt: list = field(default_factory=list)
+    temp: list = field(default_factory=list)
 
 
 class Ring:
@@ -517,7 +518,7 @@ def needed_vc(ring, target, temp):
     return 0.5 * (low + high)
 
 
-def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
+def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600, keep_trace=False):
     """Calibrate at temp_from, lock, then ramp the die to temp_to over seconds.
 
     The margin is the smallest distance of vc from the nearer window edge,
@@ -530,6 +531,9 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
     With the centring block's figures, track rises at lock and vt integrates
     from vt0. A raised flag ends the ramp as a failure: the margin is then
     minus half the window, as for a loop that must search again.
+
+    With keep_trace the loop's trace comes back beside the result, with the
+    die temperature at each reference edge.
     """
     search = band_search(params, n, temp=temp_from)
     ramp_start = search.time + settle_cycles / F_REF
@@ -570,9 +574,13 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600):
     vcs = vc[during][samples]
     bandwidths = [loop.figures(linear_at(params, n, search.code, temperature(when), vt, at))["bw_mhz"]
                   for when, vt, at in zip(ramp_times, vts, vcs)]
-    return Ramp(margin, search.code, temperature(times[during][worst]), exit_temp,
-                needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end,
-                min(bandwidths), max(bandwidths))
+    result = Ramp(margin, search.code, temperature(times[during][worst]), exit_temp,
+                  needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end,
+                  min(bandwidths), max(bandwidths))
+    if not keep_trace:
+        return result
+    model.trace.temp = [temperature(t) for t in model.trace.ref]
+    return result, model.trace
 
 
 def linear_at(params, n, code, temp, vt=None, vc=None):

@@ -60,6 +60,42 @@ def test_spur_of_clean_clock_is_low():
     assert measure.spur_dbc(edges, F_REF, F_OUT) < -150
 
 
+def two_tone_edges(beta_ref, beta_floor, periods=5):
+    """Edges of a clock over whole reference periods with tones at f_ref and 1.4 f_ref."""
+    edges = np.arange(periods * 32 + 1) / F_OUT + 3e-12
+    shift = (beta_ref * np.sin(2 * np.pi * F_REF * edges + 0.3)
+             + beta_floor * np.sin(2 * np.pi * 1.4 * F_REF * edges + 1.1))
+    return edges + shift / (2 * np.pi * F_OUT)
+
+
+def test_floor_lies_below_the_spur_by_the_known_amount():
+    edges = two_tone_edges(0.004, 0.00004)
+    spur = measure.spur_dbc(edges, F_REF, F_OUT, trend=3)
+    floor = measure.spur_floor_dbc(edges, F_REF, F_OUT, trend=3)
+    assert spur == pytest.approx(20 * np.log10(0.004 / 2), abs=0.3)
+    assert spur - floor == pytest.approx(40.0, abs=0.5)
+
+
+def test_floor_keeps_its_own_tone():
+    only_ref = two_tone_edges(0.004, 0.0)
+    assert measure.spur_floor_dbc(only_ref, F_REF, F_OUT, trend=3) < -120
+    only_floor = two_tone_edges(0.0, 0.004)
+    assert measure.spur_floor_dbc(only_floor, F_REF, F_OUT, trend=3) == pytest.approx(20 * np.log10(0.004 / 2),
+                                                                                      abs=0.3)
+
+
+def test_floor_of_clean_clock_is_low():
+    edges = np.arange(161) / F_OUT + 3e-12
+    assert measure.spur_floor_dbc(edges, F_REF, F_OUT, trend=3) < -150
+
+
+def test_floor_needs_five_whole_periods():
+    with pytest.raises(ValueError):
+        measure.spur_floor_dbc(two_tone_edges(0.004, 0.0, periods=4), F_REF, F_OUT)
+    with pytest.raises(ValueError):
+        measure.spur_floor_dbc(np.array([1e-9, np.nan, 2e-9]), F_REF, F_OUT)
+
+
 def test_spur_rejects_short_or_wrong_clock():
     edges = np.arange(int(3.5 * 32)) / F_OUT
     with pytest.raises(ValueError):
@@ -398,6 +434,94 @@ def test_power_rejects_bad_input():
         measure.power_mw(t, np.r_[current[:-1], np.nan], 0.7, 1e-9, 9e-9)
 
 
+# Duty cycle
+
+def trapezoid(period, high, rise, fall, cycles, step, low_level=0.0, high_level=VDD, delay=3.1e-12):
+    """Clock whose mid-swing crossings fall exactly at known times."""
+    knots, levels = [], []
+    for cycle in range(cycles):
+        start = delay + cycle * period
+        knots += [start, start + rise, start + high, start + high + fall]
+        levels += [low_level, high_level, high_level, low_level]
+    t = np.arange(0.0, delay + cycles * period, step)
+    return t, np.interp(t, knots, levels)
+
+
+@pytest.mark.parametrize("share", [0.45, 0.55])
+def test_duty_of_known_clock(share):
+    print(f"duty of a {100 * share:.0f}% clock")
+    period = 312.5e-12
+    t, v = trapezoid(period, share * period, 40e-12, 40e-12, 12, 1.3e-12)
+    assert measure.duty_pct(t, v, 0.0, 0.3) == pytest.approx(100 * share, abs=0.01)
+
+
+def test_duty_of_inverted_clock_is_the_complement():
+    period = 312.5e-12
+    t, v = trapezoid(period, 0.45 * period, 40e-12, 40e-12, 12, 1.3e-12)
+    assert measure.duty_pct(t, VDD - v, 0.0, 0.3) == pytest.approx(55.0, abs=0.01)
+
+
+def test_duty_interpolates_both_edges():
+    print("coarse samples, unequal edges: each crossing must be interpolated")
+    period = 312.5e-12
+    t, v = trapezoid(period, 150e-12, 30e-12, 70e-12, 12, 7.3e-12)
+    expected = 100 * (150e-12 + 35e-12 - 15e-12) / period
+    assert measure.duty_pct(t, v, 0.0, 0.3) == pytest.approx(expected, abs=0.02)
+
+
+def test_duty_at_the_middle_of_a_short_swing():
+    print("a clock that reaches 0.5 V only is judged at 0.25 V, not half the supply")
+    period = 312.5e-12
+    t, v = trapezoid(period, 150e-12, 40e-12, 100e-12, 12, 1.1e-12, high_level=0.5)
+    expected = 100 * (150e-12 + 50e-12 - 20e-12) / period
+    assert measure.duty_pct(t, v, 0.0, 0.3) == pytest.approx(expected, abs=0.02)
+
+
+def test_duty_counts_only_cycles_after_start():
+    period = 312.5e-12
+    t1, v1 = trapezoid(period, 0.30 * period, 40e-12, 40e-12, 10, 1e-12)
+    t2, v2 = trapezoid(period, 0.52 * period, 40e-12, 40e-12, 10, 1e-12, delay=0.0)
+    t = np.concatenate([t1, t2 + t1[-1] + 1e-12])
+    v = np.concatenate([v1, v2])
+    assert measure.duty_pct(t, v, t1[-1] + 1e-12, 0.3) == pytest.approx(52.0, abs=0.05)
+
+
+def test_duty_needs_enough_cycles():
+    period = 312.5e-12
+    t, v = trapezoid(period, 0.5 * period, 40e-12, 40e-12, 3, 1e-12)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, v, 0.0, 0.3, min_cycles=3)
+
+
+def test_duty_rejects_a_flat_record():
+    t = np.linspace(0, 5e-9, 1000)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, 0.3 + 0.01 * np.sin(2e10 * t), 0.0, 0.3)
+
+
+def test_duty_rejects_a_glitch_in_the_high_phase():
+    period = 312.5e-12
+    t, v = trapezoid(period, 0.5 * period, 40e-12, 40e-12, 12, 1e-12)
+    glitch = (t > 5 * period + 80e-12) & (t < 5 * period + 90e-12)
+    v = np.where(glitch, 0.0, v)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, v, 0.0, 0.3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "backwards"])
+def test_duty_rejects_garbled_records(garble):
+    period = 312.5e-12
+    t, v = trapezoid(period, 0.5 * period, 40e-12, 40e-12, 12, 1e-12)
+    if garble == "nan":
+        v[500] = np.nan
+    elif garble == "length":
+        v = v[:-1]
+    else:
+        t[400], t[401] = t[401], t[400]
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, v, 0.0, 0.3)
+
+
 # Worst case
 
 @pytest.mark.parametrize("values", [[-48.0, -36.5], [-36.5, -48.0]])
@@ -409,6 +533,8 @@ def test_worst_in_both_orders(values):
 @pytest.mark.parametrize("values, expected", [
     ([48.5, 52.0], 52.0), ([52.0, 48.5], 52.0),
     ([47.0, 51.5], 47.0), ([51.5, 47.0], 47.0),
+    ([45.0, 53.0], 45.0), ([53.0, 45.0], 45.0),
+    ([47.0, 55.0], 55.0), ([55.0, 47.0], 55.0),
 ])
 def test_worst_deviation_in_both_orders(values, expected):
     assert measure.worst_deviation(values, 50.0) == expected
