@@ -5,7 +5,7 @@ CONFIG := signoff/tomrel.toml
 CORNER ?= tt
 OUT ?= build/bench
 
-.PHONY: all setup sim test unit signoff bench behavioural loop-long hold bias-startup ring-groups crossings logic clean
+.PHONY: all setup sim test unit signoff bench plots behavioural loop-long hold bias-startup ring-groups crossings wires logic clean
 
 all:
 	@echo "Nothing to compile: the blocks are SPICE, the benches Python, and the logic benches build their own."
@@ -21,6 +21,15 @@ sim: setup
 # Any bench at one corner, for example make bench BENCH=ring CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out $(OUT)/$(BENCH)_$(CORNER)
+
+# Datasheet plots into doc/plots from a sign-off run's folder, for example
+# make plots RUN=build/bench/ring_tt/spec CORNERS=tt PLOTS=tuning NAME="development run of commit abc1234"
+RUN ?= build/signoff/tomrel/spec
+NAME ?=
+CORNERS ?= tt ss ff
+PLOTS ?= tuning lock ramp cancellation noise
+plots: setup
+	$(PYTHON) -m model.plots --run $(RUN) --out doc/plots --corners "$(CORNERS)" --plots "$(PLOTS)" --name "$(NAME)"
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -60,6 +69,13 @@ bias-startup:
 JOBS ?= 4
 crossings:
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out build/crossings
+
+# Every bench at every corner with the wire loads doubled, outside CI; writes doc/wires.rst.
+# BASE is a sign-off run at the estimated load, for example the last make test's.
+BASE ?= build/signoff/tomrel
+BASE_NAME ?= sign-off run in $(BASE)
+wires:
+	$(PYTHON) benches/wires.py --jobs $(JOBS) --base $(BASE) --base-name "$(BASE_NAME)"
 
 # Logic bench in Verilator and Icarus
 logic:

@@ -166,8 +166,16 @@ which bent the pump's charge against the phase difference to a third of I_CP
 around the ff balance point (Design failures, "Lock at ff with the
 compensated ring").
 
-R_HF is 13.6 kohm, so f_HF sits at the plan's 14.3 MHz at tt, and the phase
-margin at ss is 56.5°.
+C_HF is 1.2 pF rather than the plan's 0.8 pF, and R_HF 9.1 kohm, so f_HF sits
+at the plan's 14.3 MHz at tt. R_HF's thermal noise reaches vl below f_HF as
+kT/C_HF, and the larger capacitor cut its share of the jitter at ss from 3.52
+to 2.79 ps for about 2 degrees of phase margin. The regulator's input select
+switches are 16 fins wide and its first stage runs at twice the current that
+f_LDO needs, for the same reason (Design failures, "Random jitter over the
+row at the slow corner"). The worst phase
+margin over the ratios is 58.5, 58.3 and 58.8 degrees at tt, ss and ff
+(model bench, CI run of commit 9a97f9f), against 60.3, 60.2 and 60.2 with
+the earlier C_HF (CI run of commit 09ab37c).
 
 Four planted faults guard the design: ``cp_hold_cap`` (the pump's held-gate
 capacitor written 2 fF) must fail ``cp_window`` (12.9% at ss and 15.0% at tt,
@@ -941,7 +949,14 @@ run below them.
 6. Ten reference cycles of the whole transistor loop start from that state,
    with the reference at the charge-balance offset. The first five are in
    lock and give the spur (with a cubic trend removed) and, with the rest,
-   the power. At the sixth the reference steps 50 ps early. Every feedback
+   the power. The spur's record runs from 0.6 of a period before the first
+   reference edge to half a period before the step, so it holds five whole
+   periods of clkout's edges and both its ends lie clear of the pump's
+   pulses. Over the same record the bench fits the tone-free frequency
+   1.4 f_ref together with f_ref and prints it as ``spur_floor_dbc``. Over
+   five periods that tone holds seven whole cycles and is orthogonal to the
+   reference's, so it reads what the run's time step and truncation leave in
+   the edges, and a spur close to it is not resolved. At the sixth the reference steps 50 ps early. Every feedback
    period must hold 32 ring cycles (``count_errors``), the pump charge in
    each cycle after the step must have the sign that reduces the error
    (``sign_errors``), and the model's response to the same step is compared
@@ -976,6 +991,100 @@ cycles after the step, then fell by about 1 ps a cycle, to 14.1 ps 60 cycles
 after it (600 ns). It did not come within 5 ps in that time, and its tail had not
 settled, so the lock figure fitted to it reads 78 ps. The run was not
 lengthened, because a microsecond more would take about three hours of CPU.
+
+Noise bench
+-----------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so ``benches/noise.py`` estimates random jitter from simulated
+device noise and the ring's impulse sensitivity, and labels ``rj_ps`` as an
+estimate. It works at N = 32 in the band nearest 3.2 GHz at vmid, with the
+loop's mismatch seed on every device. Every device carries BSIM-CMG's default
+flicker and thermal parameters, because the kit's noise section is empty, and
+the bench says so beside the figure.
+
+The ring's ISF comes from two transients of the ring deck at 80 points a
+cycle, one without kicks and one with 36 kicks of 2 fC. The kicks go in turn
+into the three stage nodes, three cycles and a 36th of a cycle apart, and
+four more go into the supply node vr. Each kick's phase step is the change in
+the mean edge shift between the quiet windows either side of it, and dividing
+by the charge gives the ISF in rad/C. The node voltages at eight points of one
+steady cycle of the unkicked run are the bias points. At each of them a noise
+deck holds the stage nodes and vr with sources, and ``.noise`` of each
+source's current gives every generator's noise current into that node, with
+its white and flicker parts apart. Each stage node then contributes
+(<Γ² S_w> + <Γ √S_f>²) / (2π f)². A stage PMOS draws its noise from vr, so its
+ISF is reduced by 2π K_I, where K_I is K_VCO over the tuning device's
+transconductance into vr. The four kicks into vr agree with that term within
+4%.
+
+The current into vr also carries the ring's supply sources, the bias block
+and the regulator, each moved by K_I. R1, R_HF and the filter's other devices
+are read as noise currents into vc and ffx with both nodes held, and go
+through the loop model's filter network, K_VCO, and K_VL through the
+regulator. The centring block's current into C_T moves the ring through K_vt.
+These sources on the ring's side are shaped by \|1 − H\|². The pump's noise
+current with both switches on is gated by its on-time, from a PFD run with
+edges in phase (the white part by the duty, the flicker part by its square),
+and referred to the reference over I_CP. The reference driver's edge jitter
+is its output noise at the trip point over the edge's slew, sampled once a
+period. Both input-side sources go through \|N H\|². The output's phase noise
+is integrated from 10 kHz to 50 MHz at 3.2 GHz, and each source's share is its
+part of the variance. The loop's parameters come from the bench's own short
+runs: I_CP from the pump's pulse deck, K_VCO from three vc runs, K_VL from
+vr's current gains from ffx and vc, and f_HF and f_LDO from an AC run. The
+bench runs three ngspice processes at a time and writes the output's phase
+noise by source, in dBc/Hz, to ``phase_noise.csv`` in its working folder.
+
+The approximations are these. K_VL is K_VCO times the ratio of vr's current
+gains from ffx (at 3 MHz) and from vc, 4.09 GHz/V at ss against the model
+bench's 4.42 (CI run of commit 2240110), and the bias pole is left out. R_HF's far end is taken as an AC
+ground at vl0. The pump's held gate stays at its idle value during the noise
+run. The dividers' and the output buffer's own edge jitter are not counted.
+
+Output buffer and duty bench
+----------------------------
+
+``obuf`` restores the ring's swing through a coupling capacitor into a
+self-biased inverter, then tapers to the clock-tree driver, gated by oe. The
+self-bias holds the first stage's input at the mean of its output rather than
+at its trip point, so part of that stage's offset stays in the duty. That
+stage is therefore sixteen single-fin devices a side, about 5 mV of offset
+for each type, and the second stage is eight units a side. The taper and the
+driver have eight units each and about twice the earlier drive, so clkout
+reaches both rails at 0.665 V, and the driver's 1.4:1 ratio of PMOS to NMOS
+fins centres the duty at every corner. The feedback resistor is 30 kohm, so
+the coupling node settles in about 0.8 ns, and the high-pass corner stays far
+below 1.6 GHz.
+
+The duty bench ``benches/duty.py`` runs the regulator, bias block, ring and
+output buffer in open loop. vc sits at vmid from the filter's own buffer with
+hold high, oe is high, and clkout drives the PHY clock-tree root (0.3 pF,
+25 ohm, 0.7 pF). Short runs of bands 0 and 12 give a line through the ring's
+periods, and the band that this line puts nearest 3.2 GHz is run with its
+neighbour, the nearer of the two being kept. A pilot run on nominal devices,
+kicked by holding the first stage low at the operating point, gives the mean
+voltage across the buffer's coupling capacitor after 4 ns and each bank
+node's swing against its stage node. Every later run starts from the same
+kick, with rin set so that the coupling capacitor holds that mean and each
+bank node displaced with its stage node by that ratio, so neither the
+coupling nor the 10 ns bank pull-ups need to settle. The nominal devices and
+the twenty named seeds duty00 to duty19, with offsets on every device of the
+deck, run in three sessions side by side at a 4 ps step. A 5.6 ps step moved
+the duty by up to 0.2 points from window to window, against 0.04 points at
+4 ps. The duty is measured at clkout's mid-swing over whole cycles from 3 ns
+on, with both edges interpolated, and each record holds six whole cycles of
+a ring a fifth slow. The nominal run goes on 4 ns longer, and its last window
+must agree with its first within 0.1 points, or the bench fails. The bench
+prints ``duty_pct``, the seed farthest from 50% with its sign, beside the
+nominal, the spread (1 sigma), the lowest and highest seeds, the band,
+clkout's frequency and levels, the buffer's power and ``cpu_s``.
+
+Every seed runs in the nominal run's band, so each seed's clock lies wherever
+its own offsets put the ring (2.67 to 3.58 GHz at tt). With the offsets on one
+part at a time over the twenty seeds at tt, the regulator, bias block and ring
+together spread the duty by 0.46 points (1 sigma) and the buffer by 0.22
+(development runs of commit d7a2b3e).
 
 Development loop
 ----------------
@@ -1014,10 +1123,10 @@ the bench refuse a set with a missing or garbled figure, a centring path whose
 flags do not lie between the ends of vt's range and vt0, and an include that
 does not match the sets.
 
-The committed sets come from model-bench runs on commit 47a3823 at tt, ss and
-ff, with the centring block measured, as each ``source`` says. On them the
-logic bench gave 0 failures over 29 cases in both simulators on all three sets
-and no unknowns after reset (development run of 235ef41, 283 s of CPU).
+The committed sets come from the model-bench runs of the CI run of commit
+9a97f9f at tt, ss and ff, as each ``source`` says. On them the logic bench gave
+0 failures over 29 cases in both simulators on all three sets and no unknowns
+after reset (development run of those sets, 267 s of CPU).
 
 The ring model scales every band by the reference band's measured frequency at
 the die temperature (``ring_temp_hz``, linear between −40, 25 and 105 °C) over
@@ -1069,10 +1178,8 @@ centring path has by then moved the ring, and they wait until the lock is
 older than the early-loss window, because at ss N = 32 once needed band 0 and an
 early loss there ends in cal_fail rather than the lost state.
 
-The committed sets come from the model-bench runs of commit 0eeae41. On them
-every case passes on all three sets in both simulators (logic bench,
-development run of those sets, 249 s of CPU). end_in_3pct on the ff set, a
-listed miss on the sets of commit 511f4e1 at -53.7 ps in Icarus and -50.7 ps
-in Verilator, now ends at -47.8 and -45.1 ps against 50 ps, close to its
-limit.
+end_in_3pct on the ff set, a listed miss on the sets of commit 511f4e1 at
+-53.7 ps in Icarus and -50.7 ps in Verilator, passed on the sets of commit
+0eeae41 at -47.8 and -45.1 ps against 50 ps, close to its limit, and passes on
+the sets of commit 9a97f9f.
 

@@ -98,8 +98,12 @@ First review
      - minor
      - R_HF's noise reaches vl through the regulator with the feed-forward
        path on, about 1.4 ps.
-     - Budgeted. R_HF against C_HF is traded in the model.
-     - The noise bench, not built yet.
+     - Budgeted at first. The noise bench measured 3.52 ps at ss
+       (development run of commit a3922fc), and C_HF went to 1.2 pF with R_HF
+       at 9.1 kohm, which left 2.79 ps at the same f_HF (CI run of commit
+       2240110).
+     - Noise bench ``rj_r_hf_ps`` and ``share_r_hf_pct`` with the path on,
+       every corner; row ``jitter``.
    * - DR-11
      - minor
      - clkout carried every trial frequency of the band search.
@@ -413,15 +417,18 @@ reading worked the plan's change for temperature and range through its cases
      - minor
      - The spur figure has no stated floor, and at tt the five locked
        cycles drifted, so no spur was given.
-     - Not built yet. The loop bench is to fit a tone-free frequency
-       (1.4 f_ref) over the same cycles as ``spur_floor_dbc``.
-     - Pending.
+     - The loop bench fits the tone-free frequency 1.4 f_ref together with
+       f_ref over the same five locked periods and prints it as
+       ``spur_floor_dbc`` beside ``spur_dbc``.
+     - Loop bench ``spur_floor_dbc``, every corner; unit tests of
+       ``spur_floor_dbc`` on clocks with known tones.
    * - LR-18
      - minor
      - vc carries 6.5 mV peak to peak at the ring frequency through the
        tuning gate's capacitance.
      - None needed for the rows.
-     - The noise bench's impulse-sensitivity run, not built yet.
+     - Not covered: the noise bench's impulse-sensitivity runs hold vc at
+       its DC value, so they leave this ripple out.
    * - TR-1
      - serious
      - A 5.5% band step leaves 1.8 to 2.3% of overlap and a 3.06 us lock at
@@ -698,8 +705,8 @@ covered yet, the table says so, and the item stands in ``signoff/pending``.
      - Centre the nominal within 0.5 points at every corner and bring the
        spread to about 0.7 points (1 sigma), with more instances in the
        restorer and the last stages and full swing at the low supply.
-     - Not covered yet: the duty bench, which is not built, and row
-       ``duty_cycle`` stand in ``signoff/pending``.
+     - Row ``duty_cycle`` on the duty bench, every corner, 20 named seeds.
+       The buffer's restorer and taper were rebuilt from more instances.
    * - BB-R1
      - serious
      - Splitting the loop bench into two benches of other names would leave

@@ -61,6 +61,49 @@ four parallel devices, as a wide device's fingers would be, so their offsets
 average. It also ran 1.6% low at ss because its output edges were slow, which a
 larger driver with a 1.2:1 ratio fixed.
 
+Output duty off centre at the slow corner
+-----------------------------------------
+
+With four-instance restorer stages and single-device taper stages, the nominal
+duty was 49.05% at ss, where clkout reached only 0.652 V of 0.665 V, against
+49.93% at tt and 50.51% at ff, and a review's twenty seeds spread it over 45.9
+to 50.6% at ss. The restorer's self-bias holds rin's mean at r1's mean, not at
+r1's trip point, so part of r1's trip offset stays in the duty, and each
+single taper device moved its own edge. r1 is now sixteen single-fin instances
+of each type, r2 and every taper and driver stage eight, the taper and driver
+have twice the drive, so clkout reaches both rails at 0.665 V, and the
+driver's P:N ratio of 1.4:1 centres the duty at every corner. The feedback
+resistor was cut from 100 to 30 kohm, so rin settles with a time constant of
+about 0.8 ns instead of 2 ns after the ring starts, which keeps each seed's
+run short. The nominal duty is 50.00, 50.32 and 49.72% at tt, ss and ff, and
+the twenty seeds spread it by 0.47, 0.50 and 0.47 points at 1 sigma (duty
+bench, development runs of commit d7a2b3e). The buffer takes 2.00 mW at tt
+against 1.75 mW before.
+
+Duty bench start from a forced restorer input
+---------------------------------------------
+
+The duty bench starts its short runs with rin set by ``.ic`` so that the
+coupling capacitor holds its settled voltage. With rin alone, the operating
+point of seed duty18 at tt came out with nodes at 1e16 V and the first time
+step failed on r1. r1 is now set high with rin, as it is when the kick holds
+the ring low, and every seed starts.
+
+Duty bench windows, time step and bank nodes
+--------------------------------------------
+
+The first duty runs measured eight cycles of the nominal band's period, which
+held only six rising edges for seed duty02, whose ring ran 18% slow at tt.
+Every window is now long enough for the whole cycles of a ring a fifth slow.
+With a 5.6 ps step, trap moved the nominal duty by up to 0.2 points from one
+seven-cycle window to the next, while 2.8 ps and 1 ps runs stayed within 0.015
+points, so the runs take 4 ps (0.04 points). The kick also displaced the bank
+nodes, which then drifted with their 10 ns pull-up, and with the step's error
+the duty of a short run lay 0.125 points off a run settled for 10 ns. The bank
+nodes now start displaced with their stage nodes by the ratio of their swings,
+and the nominal run's first and last windows agree within 0.012 points (duty
+bench, development runs of commit d7a2b3e).
+
 Regulator drop offsets a behavioural loop
 -----------------------------------------
 
@@ -1306,3 +1349,102 @@ In the CI run of commit 09ab37c the loop bench took 25.3, 20.6 and 28.8
 minutes, the benches' phase 31.7 and the whole run 40.6. The niced benches
 took longer (the ring bench 23 to 26 minutes), but they ended before the
 loop bench at ff.
+
+Random jitter over the row at the slow corner
+---------------------------------------------
+
+The noise bench first estimated 6.74 ps rms at ss against the 5 ps row, and
+4.70 ps at tt and 3.34 ps at ff (development runs of commit a3922fc, estimates
+from device noise with BSIM-CMG's default noise parameters). No one source
+carried it. At ss the regulator gave 3.95 ps, R_HF through the feed-forward
+path 3.52 ps, R1 2.59 ps, the ring's stages 2.47 ps and the ring's supply
+sources 2.12 ps, and every one of them is white noise within the band, with
+flicker under 0.3 ps, because the loop's high-pass removes it below the
+1.7 MHz crossover. About half of the regulator's noise power at 1 MHz came
+from its input select switch (Nsfp, two fins), whose channel resistance sits
+in series with the regulator's reference, and most of the rest from the
+pair's source and load resistors. R_HF's thermal noise reaches vl below f_HF
+(11 MHz at ss) as kT/C_HF, and R1's reaches vc, so both scale with the ring's
+gains (K_VL 4.1 and K_VCO 3.9 GHz/V at ss) over a crossover of only 1.7 MHz.
+The supply sources' share is mostly the fixed source's 137 ohm degeneration
+resistor. Three attempts followed, each run with the noise bench at ss:
+
+1. The select switches went from two fins to 16, and the regulator's share
+   fell to 3.03 ps, 6.25 ps in all (development run of commit 8f149e3).
+2. C_HF went from 0.8 to 1.2 pF with R_HF from 13.6 to 9.1 kohm, so f_HF
+   stays at 14.3 MHz at tt, and R_HF's share fell to 2.79 ps, 5.93 ps in all
+   (development run of commit fa6f402). The model's phase margin at ss fell
+   from 61.3 to 59.4 degrees in the noise bench's own figures, and the ff
+   bench at ss gave 22.3 dB of cancellation with f_HF at 11.09 MHz.
+3. The regulator's first stage runs at twice its current with half its
+   source and load resistors and twice Cm, which halves its input noise at
+   the same f_LDO. The regulator's share fell to 2.41 ps, 5.61 ps in all
+   (development run of commit f7b231b), and the ff bench at ss gave f_LDO
+   512 MHz against 497 MHz before and 22.8 dB of cancellation.
+
+The row is still missed by 0.6 ps. What is left is spread over R_HF
+(2.79 ps), R1 (2.58 ps), the ring's stages (2.53 ps), the regulator
+(2.41 ps) and the supply sources (2.17 ps). Every one of them scales with
+K_VCO/f, which is 1.27 /V at ss against the architecture's 0.71 to 1.1 /V,
+because the tuning transconductance is fixed by its degeneration while the
+ring's current falls at 105 C. A lower K_VCO/f needs a finer band step to
+keep the overlap row, which is the bank's seventh bit, so the row waits for
+the bank span. A lower R1 with more pump current would break the pump's
+current row at ff, and a larger C_HF costs about 1.5 degrees of phase margin
+for each further 0.4 pF. The row stands in ``signoff/pending`` with its best
+figure.
+
+Noise bench over its CPU budget
+-------------------------------
+
+The first noise bench took 389 CPU-s at ss (development run of commit
+793a89b), over its 5 CPU-minutes a corner. The model bench's two 40 ns step
+runs for K_VL took 114 s of it. K_VL now comes from the ring's current gain
+from ffx at 3 MHz over its gain from vc, read in the noise deck's own AC runs,
+times K_VCO; at ss it reads 4.08 GHz/V against the model bench's 4.43. The
+noise sweeps went from five to three points a decade and the ISF runs from
+100 to 80 points a cycle, which moved the ring's ISF by under 2%. The bench
+now takes 239, 244 and 251 CPU-s at ss, tt and ff (development runs of
+commit a3922fc).
+
+Stage PMOS noise counted without its supply node
+------------------------------------------------
+
+The first estimate weighed every stage device's noise by its node's ISF alone
+and gave the ring's stages 4.44 ps at ss (development run of commit 793a89b).
+A stage PMOS draws its noise current out of the supply node vr, whose charge
+moves the phase too, by 2 pi times the ring's gain from the current into vr.
+With that steady term taken off the PMOS devices' ISF the stages give 2.47 ps.
+Four kicks into vr give 0.0248 rad/fC against 0.0239 rad/fC from the AC gain,
+so the two agree within 4% (development run of commit de50cfd at ss).
+
+Noise tables not written after the first run
+---------------------------------------------
+
+In a session of several noise runs, the second run wrote no table: ngspice
+numbers each run's plots anew (noise3 and noise4 after noise1 and noise2 were
+destroyed), so ``setplot noise1`` found nothing. The bench reads each run's
+densities from the plot before the current one (``setplot previous``), which
+is the density plot after every noise run.
+
+ISF run judged short at tt
+--------------------------
+
+The noise bench failed at tt with "isf_kicked stopped at 4.113e-08 s before
+4.113e-08 s" (development run of commit 21df713 at tt). The deck wrote the
+stop time with six digits, which cut it by more than the run check's
+tolerance of one part in a million, so a complete run was judged short. The
+bench now rounds the stop time once and uses that value in the deck and in
+the check.
+
+Noise bench without an operating point at ff
+---------------------------------------------
+
+At ff the PFD pulse run stopped at its operating point on the reference input,
+and then the filter and centring deck's noise analysis found no operating
+point, with the centring block's nodes at NaN (development runs of commits
+485de89 and 46b8c25 at ff). The PFD's set nodes are dynamic, so the pulse run
+now starts them precharged and takes the loop bench's options (trap with
+``chgtol=1e-18``, ``xmu=0.45``). Every noise deck now has the loop bench's
+1 Gohm shunt on each node in place of 1 Tohm, with which the ff deck
+converged in 11 s.
