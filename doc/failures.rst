@@ -1354,7 +1354,7 @@ Random jitter over the row at the slow corner
 ---------------------------------------------
 
 The noise bench first estimated 6.74 ps rms at ss against the 5 ps row, and
-4.70 ps at tt and 3.34 ps at ff (development runs of commit a3922fc, estimates
+4.70 ps at tt and 3.34 ps at ff (development runs of commit a3922fc, lost before it landed; estimates
 from device noise with BSIM-CMG's default noise parameters). No one source
 carried it. At ss the regulator gave 3.95 ps, R_HF through the feed-forward
 path 3.52 ps, R1 2.59 ps, the ring's stages 2.47 ps and the ring's supply
@@ -1370,16 +1370,16 @@ The supply sources' share is mostly the fixed source's 137 ohm degeneration
 resistor. Three attempts followed, each run with the noise bench at ss:
 
 1. The select switches went from two fins to 16, and the regulator's share
-   fell to 3.03 ps, 6.25 ps in all (development run of commit 8f149e3).
+   fell to 3.03 ps, 6.25 ps in all (development run of commit 8f149e3, lost before it landed).
 2. C_HF went from 0.8 to 1.2 pF with R_HF from 13.6 to 9.1 kohm, so f_HF
    stays at 14.3 MHz at tt, and R_HF's share fell to 2.79 ps, 5.93 ps in all
-   (development run of commit fa6f402). The model's phase margin at ss fell
+   (development run of commit fa6f402, lost before it landed). The model's phase margin at ss fell
    from 61.3 to 59.4 degrees in the noise bench's own figures, and the ff
    bench at ss gave 22.3 dB of cancellation with f_HF at 11.09 MHz.
 3. The regulator's first stage runs at twice its current with half its
    source and load resistors and twice Cm, which halves its input noise at
    the same f_LDO. The regulator's share fell to 2.41 ps, 5.61 ps in all
-   (development run of commit f7b231b), and the ff bench at ss gave f_LDO
+   (development run of commit f7b231b, lost before it landed), and the ff bench at ss gave f_LDO
    512 MHz against 497 MHz before and 22.8 dB of cancellation.
 
 The row is still missed by 0.6 ps. What is left is spread over R_HF
@@ -1398,25 +1398,25 @@ Noise bench over its CPU budget
 -------------------------------
 
 The first noise bench took 389 CPU-s at ss (development run of commit
-793a89b), over its 5 CPU-minutes a corner. The model bench's two 40 ns step
+793a89b, lost before it landed), over its 5 CPU-minutes a corner. The model bench's two 40 ns step
 runs for K_VL took 114 s of it. K_VL now comes from the ring's current gain
 from ffx at 3 MHz over its gain from vc, read in the noise deck's own AC runs,
 times K_VCO; at ss it reads 4.08 GHz/V against the model bench's 4.43. The
 noise sweeps went from five to three points a decade and the ISF runs from
 100 to 80 points a cycle, which moved the ring's ISF by under 2%. The bench
 now takes 239, 244 and 251 CPU-s at ss, tt and ff (development runs of
-commit a3922fc).
+commit a3922fc, lost before it landed).
 
 Stage PMOS noise counted without its supply node
 ------------------------------------------------
 
 The first estimate weighed every stage device's noise by its node's ISF alone
-and gave the ring's stages 4.44 ps at ss (development run of commit 793a89b).
+and gave the ring's stages 4.44 ps at ss (development run of commit 793a89b, lost before it landed).
 A stage PMOS draws its noise current out of the supply node vr, whose charge
 moves the phase too, by 2 pi times the ring's gain from the current into vr.
 With that steady term taken off the PMOS devices' ISF the stages give 2.47 ps.
 Four kicks into vr give 0.0248 rad/fC against 0.0239 rad/fC from the AC gain,
-so the two agree within 4% (development run of commit de50cfd at ss).
+so the two agree within 4% (development run of commit de50cfd at ss, lost before it landed).
 
 Noise tables not written after the first run
 ---------------------------------------------
@@ -1431,7 +1431,7 @@ ISF run judged short at tt
 --------------------------
 
 The noise bench failed at tt with "isf_kicked stopped at 4.113e-08 s before
-4.113e-08 s" (development run of commit 21df713 at tt). The deck wrote the
+4.113e-08 s" (development run of commit 21df713 at tt, lost before it landed). The deck wrote the
 stop time with six digits, which cut it by more than the run check's
 tolerance of one part in a million, so a complete run was judged short. The
 bench now rounds the stop time once and uses that value in the deck and in
@@ -1443,7 +1443,7 @@ Noise bench without an operating point at ff
 At ff the PFD pulse run stopped at its operating point on the reference input,
 and then the filter and centring deck's noise analysis found no operating
 point, with the centring block's nodes at NaN (development runs of commits
-485de89 and 46b8c25 at ff). The PFD's set nodes are dynamic, so the pulse run
+485de89 and 46b8c25 at ff, both lost before they landed). The PFD's set nodes are dynamic, so the pulse run
 now starts them precharged and takes the loop bench's options (trap with
 ``chgtol=1e-18``, ``xmu=0.45``). Every noise deck now has the loop bench's
 1 Gohm shunt on each node in place of 1 Tohm, with which the ff deck
