@@ -260,7 +260,8 @@ def noise_plot(run, out, corner, source):
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.text(0.01, 0.01, NOISE_NOTE, transform=axes.transAxes, fontsize=7, color="dimgrey")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8)
+    # the sources fall away at high offsets, which leaves the upper right free and the note clear
+    axes.legend(fontsize=7, loc="upper right", ncol=2)
     return save(fig, out, f"phase_noise_{corner}", source)
 
 
