@@ -212,7 +212,7 @@ R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
 Performance
 -----------
 
-Every figure below is from the CI run of commit 2240110 on the schematic
+Every figure below is from the CI run of commit 0b0e66a on the schematic
 netlists, with each bench's fixed mismatch seed (20 mV threshold offset,
 1 sigma, on every device). Model figures come from the loop model fitted to
 block simulations at the same corner with the loop's seed. The worst corner
@@ -440,7 +440,7 @@ The notch
 
 The feed-forward path cancels the ring's control ripple at f_R, where
 f_R² = f_HF · f_LDO. With both measured by the ff bench with the ring
-oscillating (CI run of commit 2240110), f_HF stands at 13.96, 11.05 and
+oscillating (CI run of commit 0b0e66a), f_HF stands at 13.96, 11.05 and
 18.22 MHz and f_LDO at 700.5, 512.2 and 957.6 MHz at tt, ss and ff, so f_R
 lies at 98.9, 75.2 and 132.1 MHz. The cancellation at 100 MHz is 17.2, 22.8
 and 13.5 dB against the rows' 10 dB at tt and 6 dB at every corner. f_HF
@@ -471,7 +471,7 @@ Wire loads doubled
 
 Nothing is drawn, so every bench ran again at every corner with the wire
 load on every local net doubled, from 0.15 to 0.3 fF (``make wires``, run of
-commit 9a97f9f, whose blocks and benches are those of commit 2240110). No row
+commit 9a97f9f, whose blocks and benches are those of commit 0b0e66a). No row
 that is met at the estimated load is missed at the doubled one. The rows
 already missed stay missed: random jitter at ss rises from 5.61 to 5.73 ps,
 and the ring's spread does not move.
@@ -528,28 +528,28 @@ its run in its description.
 
 .. figure:: plots/tuning_tt.png
 
-   Every band's frequency at vc = 0.26 V, vmid and 0.39 V at tt (CI run of commit 2240110). The
+   Every band's frequency at vc = 0.26 V, vmid and 0.39 V at tt (CI run of commit 0b0e66a). The
    plots ``tuning_ss.png`` and ``tuning_ff.png`` give the other corners.
 
 .. figure:: plots/lock.png
 
    Phase error of the loop bench's settling run after its 50 ps step, and of
-   the ten cycles of the whole transistor loop, at each corner (CI run of commit 2240110).
+   the ten cycles of the whole transistor loop, at each corner (CI run of commit 0b0e66a).
 
 .. figure:: plots/ramp_ss.png
 
    vc and vt while the die ramps from -40 to 105 °C after a cold calibration
    and back after a hot one, N = 32, at ss (loop model on the model bench's
-   figures, CI run of commit 2240110). The window's edges and vt's flags are dotted.
+   figures, CI run of commit 0b0e66a). The window's edges and vt's flags are dotted.
 
 .. figure:: plots/phase_noise_ss.png
 
    Output phase noise at 3.2 GHz by source at ss, an estimate from simulated
-   device noise with BSIM-CMG's default noise parameters (CI run of commit 2240110).
+   device noise with BSIM-CMG's default noise parameters (CI run of commit 0b0e66a).
 
 .. figure:: plots/cancellation.png
 
    The ring's frequency gain from vc with the feed-forward path off over on,
    from the loop model, and the ff bench's measured cancellation of the ring
-   current's ripple at 100 MHz (CI run of commit 2240110).
+   current's ripple at 100 MHz (CI run of commit 0b0e66a).
 

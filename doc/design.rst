@@ -174,7 +174,7 @@ switches are 16 fins wide and its first stage runs at twice the current that
 f_LDO needs, for the same reason (Design failures, "Random jitter over the
 row at the slow corner"). The worst phase
 margin over the ratios is 58.5, 58.3 and 58.8 degrees at tt, ss and ff
-(model bench, CI run of commit 9a97f9f), against 60.3, 60.2 and 60.2 with
+(model bench, CI run of commit 0b0e66a), against 60.3, 60.2 and 60.2 with
 the earlier C_HF (CI run of commit 09ab37c).
 
 Four planted faults guard the design: ``cp_hold_cap`` (the pump's held-gate
@@ -1038,7 +1038,7 @@ noise by source, in dBc/Hz, to ``phase_noise.csv`` in its working folder.
 
 The approximations are these. K_VL is K_VCO times the ratio of vr's current
 gains from ffx (at 3 MHz) and from vc, 4.09 GHz/V at ss against the model
-bench's 4.42 (CI run of commit 2240110), and the bias pole is left out. R_HF's far end is taken as an AC
+bench's 4.42 (CI run of commit 0b0e66a), and the bias pole is left out. R_HF's far end is taken as an AC
 ground at vl0. The pump's held gate stays at its idle value during the noise
 run. The dividers' and the output buffer's own edge jitter are not counted.
 
@@ -1124,9 +1124,10 @@ flags do not lie between the ends of vt's range and vt0, and an include that
 does not match the sets.
 
 The committed sets come from the model-bench runs of the CI run of commit
-9a97f9f at tt, ss and ff, as each ``source`` says. On them the logic bench gave
+0b0e66a at tt, ss and ff, as each ``source`` says. On them the logic bench gave
 0 failures over 29 cases in both simulators on all three sets and no unknowns
-after reset (development run of those sets, 267 s of CPU).
+after reset (``make logic`` on those sets, run on commit 8fee57e with the sets
+written but not yet committed, 251 s of CPU).
 
 The ring model scales every band by the reference band's measured frequency at
 the die temperature (``ring_temp_hz``, linear between −40, 25 and 105 °C) over
@@ -1181,5 +1182,5 @@ early loss there ends in cal_fail rather than the lost state.
 end_in_3pct on the ff set, a listed miss on the sets of commit 511f4e1 at
 -53.7 ps in Icarus and -50.7 ps in Verilator, passed on the sets of commit
 0eeae41 at -47.8 and -45.1 ps against 50 ps, close to its limit, and passes on
-the sets of commit 9a97f9f.
+the sets from the CI run of commit 0b0e66a.
 

@@ -101,7 +101,7 @@ First review
      - Budgeted at first. The noise bench measured 3.52 ps at ss
        (development run of commit a3922fc, lost before it landed), and C_HF went to 1.2 pF with R_HF
        at 9.1 kohm, which left 2.79 ps at the same f_HF (CI run of commit
-       2240110).
+       0b0e66a).
      - Noise bench ``rj_r_hf_ps`` and ``share_r_hf_pct`` with the path on,
        every corner; row ``jitter``.
    * - DR-11
