@@ -471,7 +471,7 @@ Wire loads doubled
 
 Nothing is drawn, so every bench ran again at every corner with the wire
 load on every local net doubled, from 0.15 to 0.3 fF (``make wires``, run of
-commit 9a97f9f, whose blocks and benches are those of commit 0b0e66a). No row
+commit 8fee57e, whose blocks and benches are those of commit 0b0e66a). No row
 that is met at the estimated load is missed at the doubled one. The rows
 already missed stay missed: random jitter at ss rises from 5.61 to 5.73 ps,
 and the ring's spread does not move.
