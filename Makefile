@@ -23,7 +23,7 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out $(OUT)/$(BENCH)_$(CORNER)
 
 # Datasheet plots into doc/plots from a sign-off run's folder, for example
-# make plots RUN=build/bench/ring_tt/spec CORNERS=tt PLOTS=tuning NAME="development run of commit abc1234"
+# make plots RUN=build/bench/ring_tt/spec CORNERS=tt PLOTS=tuning NAME="development run of commit HASH"
 RUN ?= build/signoff/tomrel/spec
 NAME ?=
 CORNERS ?= tt ss ff

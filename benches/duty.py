@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Output duty bench
 
-import resource
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from model import blocks, measure, mismatch, spice
+from model.bench import cpu_seconds
 
 F_TARGET = 3.2e9
 SEEDS = tuple(mismatch.DUTY_SEEDS)
@@ -93,11 +93,6 @@ Vhold hold 0 {{vdd}}
 Xldo ffx vl0 ff_en vl ibias en vdd 0 ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
 """
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def body(corner, vmid, start):

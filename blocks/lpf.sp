@@ -3,7 +3,8 @@
 
 * loop filter
 * C1 is 54 pF, under the plan's 60 pF, so the lock at ss from band 1, whose
-* residual lies far from vmid, settles within 3 us. The phase margin keeps 60 degrees.
+* residual lies far from vmid, settles within 3 us. The phase margin keeps 58.3 degrees or
+* more at every corner and ratio (model bench, CI run of commit 0b0e66a).
 R1 vc nc1 {7.5k*rspread}
 C1 nc1 vss {54p*cspread}
 C2 vc vss {0.4p*cspread}
@@ -11,8 +12,9 @@ C2 vc vss {0.4p*cspread}
 * feed-forward high-pass
 * R_HF's thermal noise reaches vl below f_HF as kT/C_HF, so C_HF is 1.2 pF rather
 * than the plan's 0.8 pF; the phase margin pays about 2 degrees for its load on vc.
-* R_HF sets f_HF at the plan's 14.3 MHz at tt. The cascoded fixed source keeps the
-* ring's vl gain flat past the crossover, so the phase margin holds at ss.
+* R_HF sets f_HF near the plan's 14.3 MHz at tt (13.96 MHz measured with the ring
+* oscillating). The ring's gain from vl beyond vl - vc is still 10 to 20% of its vc gain,
+* over the plan's 10%, and the phase margin holds above 55 degrees at ss with it.
 Chf vc ffx {1.2p*cspread}
 Rhf ffx vl0 {9.1k*rspread} $ f_HF 14.3 MHz at tt
 

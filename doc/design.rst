@@ -1084,7 +1084,7 @@ Every seed runs in the nominal run's band, so each seed's clock lies wherever
 its own offsets put the ring (2.67 to 3.58 GHz at tt). With the offsets on one
 part at a time over the twenty seeds at tt, the regulator, bias block and ring
 together spread the duty by 0.46 points (1 sigma) and the buffer by 0.22
-(development runs of commit d7a2b3e).
+(development runs of commit d7a2b3e, lost before it landed).
 
 Development loop
 ----------------

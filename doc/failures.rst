@@ -77,7 +77,7 @@ resistor was cut from 100 to 30 kohm, so rin settles with a time constant of
 about 0.8 ns instead of 2 ns after the ring starts, which keeps each seed's
 run short. The nominal duty is 50.00, 50.32 and 49.72% at tt, ss and ff, and
 the twenty seeds spread it by 0.47, 0.50 and 0.47 points at 1 sigma (duty
-bench, development runs of commit d7a2b3e). The buffer takes 2.00 mW at tt
+bench, development runs of commit d7a2b3e, lost before it landed). The buffer takes 2.00 mW at tt
 against 1.75 mW before.
 
 Duty bench start from a forced restorer input
@@ -102,7 +102,7 @@ nodes, which then drifted with their 10 ns pull-up, and with the step's error
 the duty of a short run lay 0.125 points off a run settled for 10 ns. The bank
 nodes now start displaced with their stage nodes by the ratio of their swings,
 and the nominal run's first and last windows agree within 0.012 points (duty
-bench, development runs of commit d7a2b3e).
+bench, development runs of commit d7a2b3e, lost before it landed).
 
 Regulator drop offsets a behavioural loop
 -----------------------------------------

@@ -303,7 +303,7 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "doc/plots", type=Path)
     parser.add_argument("--corners", default=" ".join(CORNERS))
     parser.add_argument("--plots", default=" ".join(PLOTS))
-    parser.add_argument("--name", help="the run, as in 'sign-off run of commit abc1234'")
+    parser.add_argument("--name", help="the run, as in 'CI run of commit HASH'")
     options = parser.parse_args(argv)
     try:
         written = make_plots(options.run, options.out, options.corners.split(), options.plots.split(),
