@@ -8,20 +8,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import blocks, measure, mismatch, spice
+from model import bands, blocks, measure, mismatch, spice
 from model.bench import cpu_seconds
 
 F_TARGET = 3.2e9
 SEEDS = tuple(mismatch.DUTY_SEEDS)
 
 # Band runs: a kick, then a few cycles with the bank nodes still settling. They
-# only pick the band, whose steps are about 4%.
+# only pick the band, whose steps are 2 to 2.5%.
 BAND_SETTLE = 0.4e-9
 BAND_CYCLES = 3
-LINE_BAND = 12
-F_CODE0_HIGH = 5.0e9
-F_CODE0_LOW = 2.0e9
-BAND_SLOPE = 0.0357
+LINE_BAND = 24
 
 # Duty runs. With the step at 5.6 ps trap moved the duty by up to 0.2 points
 # from window to window, at 4 ps by 0.04 and at 2.8 ps by 0.015 against a 1 ps
@@ -46,7 +43,7 @@ RIN = "xobuf.rin"
 R1 = "xobuf.r1"
 STAGE_NODES = ("xvco.s1", "xvco.s2", "ring")
 STAGES = [f"v({node})" for node in STAGE_NODES[:2]]
-BANKS = [f"v(xvco.bank{stage}_{bit})" for stage in (1, 2, 3) for bit in range(6)]
+BANKS = [f"v(xvco.bank{stage}_{bit})" for stage in (1, 2, 3) for bit in range(bands.BITS)]
 
 FIXTURE = """
 .option method=trap rshunt=1e9
@@ -70,7 +67,7 @@ Vvt vt 0 {vt:.6g}
 * ring, its bias and the prescaler's input load
 Xbias vt 0 ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
-Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xvco vl vc isum 0 {ports} ring ck vdd 0 vco
 Cload_ck ck 0 1.5f
 
 * output buffer into the clock-tree root
@@ -96,14 +93,10 @@ Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
 
 
 def body(corner, vmid, start):
-    bands = "\n".join(f"Vband{bit} b{bit} 0 0" for bit in range(6))
     return FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip(),
                           rhf=blocks.filter_values(corner)["rhf"], vmid=vmid,
-                          vt=spice.vt_preset(corner.vdd), bands=bands, start=start)
-
-
-def band_lines(corner, code):
-    return [f"alter Vband{bit} dc={corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
+                          vt=spice.vt_preset(corner.vdd), bands="\n".join(bands.sources(0, corner.vdd)),
+                          ports=bands.ports(), start=start)
 
 
 def nominal_lines(paths):
@@ -155,20 +148,15 @@ def ring_frequency(columns, start, what):
         raise spice.SimulationError(f"{what}: ring {error}") from None
 
 
-def estimate(code):
-    """Bounds on a band's frequency, which size a band run's step and stop."""
-    scale = 1 + BAND_SLOPE * code
-    return F_CODE0_HIGH / scale, F_CODE0_LOW / scale
-
-
 def band_runs(corner, vmid, paths, codes):
     """Ring frequency of each band at vmid from short runs, nominal devices."""
     text = body(corner, vmid, KICK)
     name = "bands_" + "_".join(str(code) for code in codes)
     runs = []
     for code in codes:
-        high, low = estimate(code)
-        runs.append((nominal_lines(paths) + band_lines(corner, code), min(1 / (POINTS_PER_CYCLE * high), BAND_MAX_STEP),
+        high, low = bands.estimate(code)
+        runs.append((nominal_lines(paths) + bands.alters(code, corner.vdd),
+                     min(1 / (POINTS_PER_CYCLE * high), BAND_MAX_STEP),
                      BAND_SETTLE + BAND_CYCLES / low))
     results = session(corner, name, text, runs, ["v(ring)"])
     return [ring_frequency(columns, BAND_SETTLE, f"band {code}") for code, columns in zip(codes, results)]
@@ -184,9 +172,9 @@ def find_band(corner, vmid, paths):
     if not first > second > 0:
         raise spice.SimulationError(f"band 0 at {first:.4g} Hz is not faster than band {LINE_BAND} at {second:.4g} Hz")
     slope = (1 / second - 1 / first) / LINE_BAND
-    line = [1 / (1 / first + slope * code) for code in range(64)]
+    line = [1 / (1 / first + slope * code) for code in range(bands.COUNT)]
     code = blocks.nearest_band(line, F_TARGET)
-    neighbour = min(max(code + (1 if line[code] > F_TARGET else -1), 0), 63)
+    neighbour = min(max(code + (1 if line[code] > F_TARGET else -1), 0), bands.COUNT - 1)
     measured = {0: first, LINE_BAND: second}
     missing = tuple(sorted({code, neighbour} - set(measured)))
     if missing:
@@ -231,7 +219,7 @@ def start_state(columns, start):
         if stage_swing < 0.1:
             raise ValueError(f"stage {node} swings {stage_swing:.3f} V, not oscillating")
         displaced = columns[f"v({node})"][0] - mean(node)
-        for bit in range(6):
+        for bit in range(bands.BITS):
             bank = f"xvco.bank{stage}_{bit}"
             state[bank] = float(columns[f"v({bank})"][0] + swing(bank) / stage_swing * displaced)
     return state
@@ -266,7 +254,7 @@ def main():
     record = (CYCLES + 1) * period / SLOW_SHARE
     stop = PILOT_SETTLE + record
     print(f"pilot run, {stop * 1e9:.1f} ns", file=sys.stderr, flush=True)
-    levels = band_lines(corner, band)
+    levels = bands.alters(band, corner.vdd)
     pilot = session(corner, "pilot", kicked, [(nominal_lines(paths) + levels, step, stop)],
                     VECTORS + STAGES + BANKS)[0]
     try:

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from model import blocks, measure, mismatch, spice
+from model import bands, blocks, measure, mismatch, spice
 from model.tone import closed_loop_bandwidth, loop_margin, tone_phasors, tone_sources
 
 F_REF = 100e6
@@ -102,7 +102,7 @@ def body(corner, mode, inject, code=0, vc=VC_START, hold=False, regulator=False,
          tones=RIPPLE_TONES, probe_tones=REGULATOR_TONES, vt=None, ffx_amps=0.0):
     """Regulator, filter and ring with the ring current metered and sensed."""
     vt = spice.vt_preset(corner.vdd) if vt is None else vt
-    band = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
+    band = "\n".join(bands.sources(code, corner.vdd, "Vb"))
 
     # Scale each ripple tone with frequency, since C2 and C_HF set vc's impedance
     amplitudes = [INJECT_AMPS * INJECT_OHMS * (f / F_REF if inject else 0.0) / 2
@@ -138,7 +138,7 @@ Vmeter vlr vl 0
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd 0 lpf
 Xbias vt 0 ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
-Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xvco vl vc isum 0 {bands.ports()} ring ck vdd 0 vco
 Vvt vt 0 {vt:.6g}
 
 * next stages
@@ -210,23 +210,16 @@ def transient(corner, mode, inject, stop, alters, code, name=None, step=STEP, **
                      tstop=stop, pre=alters)
 
 
-
-
-
-
-
-
-
-
-def nearest_band(frequency_of, target, count=64, start=16, step=8):
+def nearest_band(frequency_of, target, count=bands.COUNT, start=12, step=16):
     """Code of the band nearest target, for band frequencies that fall as the code rises.
 
     The search holds the highest code known at or above target and the lowest
     known below it, and ends when they are adjacent. The ring's period grows
-    almost linearly with the code, so after two probes near tt's band each
-    round aims where the period line through the two known bands nearest the
-    bracket meets the target's period, then tries the neighbour across. If
-    that round leaves the bracket open, the search halves it from then on.
+    almost linearly with the code, so after a probe at tt's band and one a
+    step toward the target each round aims where the period line through the
+    two known bands nearest the bracket meets the target's period, then tries
+    the neighbour across. If that round leaves the bracket open, the search
+    halves it from then on.
     """
     known = {}
     above, below = -1, count
@@ -241,7 +234,9 @@ def nearest_band(frequency_of, target, count=64, start=16, step=8):
         below = code
         return False
 
-    # Start near tt's band and step toward the target
+    # Start at tt's band and step toward the target
+    # The step brackets the band nearest 3.2 GHz at vmid at ss and ff too, about
+    # codes 5 and 27 in development runs of the seven-bit bank.
     if probe(start):
         probe(start + step)
     else:

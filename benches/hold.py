@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import measure, mismatch, spice  # noqa: E402
+from model import bands, measure, mismatch, spice  # noqa: E402
 
 SEEDS = [f"hold{index:02d}" for index in range(20)]
 STARTS = (0.0, 0.6)
@@ -27,13 +27,13 @@ FILTER_C1 = "xpll.xlpf.nc1"
 PFD_SET = ("xpll.xpfd.xup.set", "xpll.xpfd.xdn.set")
 
 WRAPPER = f"""
-.subckt hold_path refclk fbclk hold en ff_en ibias vc vl vl0 ring b0 b1 b2 b3 b4 b5 vdd vss
+.subckt hold_path refclk fbclk hold en ff_en ibias vc vl vl0 ring {bands.ports()} vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xpfd refclk fbclk hold up upb dn dnb vdd vss pfd
 Xcp dn dnb up upb icp vc vdd vss cp
 Xbias vt vss ibias isum icp vdd vss bias
-Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc isum vss {bands.ports()} ring ck vdd vss vco
 Vvt vt vss {{vdd*{spice.VT_SHARE:.6g}}}
 Cload_ck ck vss 2f
 .ends hold_path
@@ -60,7 +60,7 @@ Vffen ffensrc 0 {{vdd}}
 Rffen ffensrc ff_en 100
 {bands}
 
-Xpll refclk fbclk hold en ff_en ibias vc vl vl0 ring b0 b1 b2 b3 b4 b5 vdd 0 hold_path
+Xpll refclk fbclk hold en ff_en ibias vc vl vl0 ring {ports} vdd 0 hold_path
 Rclamp ring 0 10
 
 * At ff the operating point converges only with a 1 Gohm shunt on every node,
@@ -87,7 +87,7 @@ def reference():
 
 def body(corner, start):
     """Deck body; start is the initial vc, or None for the steady state with hold high."""
-    bands = "\n".join(f"Vb{bit} b{bit} 0 {{vdd}}" for bit in range(6))
+    slowest = "\n".join(bands.sources(bands.COUNT - 1, corner.vdd, "Vb"))
     if start is None:
         step = "{vdd}"
         initial = " ".join(f"v({node})={{vdd}}" for node in PFD_SET)
@@ -95,8 +95,8 @@ def body(corner, start):
         step = f"pwl(0 0 {T_ASSERT:.4g} 0 {T_ASSERT + 20e-12:.4g} {{vdd}})"
         initial = (f"v(vc)={start} v({FILTER_C1})={start} v(vl0)=0 "
                    + " ".join(f"v({node})={{vdd}}" for node in PFD_SET))
-    return WRAPPER + FIXTURE.format(ibias=spice.ibias_source("ibias", corner), step=step,
-                                    bands=bands, reference=reference()) + f".ic {initial}\n"
+    return WRAPPER + FIXTURE.format(ibias=spice.ibias_source("ibias", corner), step=step, bands=slowest,
+                                    ports=bands.ports(), reference=reference()) + f".ic {initial}\n"
 
 
 def run(corner, seed, start, alters):

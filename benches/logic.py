@@ -118,7 +118,9 @@ def prepare(work):
     (work / "tomrel_params.svh").write_text(text)
     if (MODELS / "tomrel_params.svh").read_text() != text:
         raise BenchError("rtl/models/tomrel_params.svh is stale: rerun write_params.py include")
-    return [name for name, _, _ in sets]
+    names = [name for name, _, _ in sets]
+    print(f"parameter sets {', '.join(names)}, {write_params.BANDS} bands each", flush=True)
+    return names
 
 
 def sources():

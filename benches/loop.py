@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, mismatch, spice, tables  # noqa: E402
+from model import bands, measure, mismatch, spice, tables  # noqa: E402
 
 SEED = "loop"
 F_REF = 100e6
@@ -121,7 +121,7 @@ Rtree clkout tree 25
 Ctree_far tree 0 0.7p
 """
 
-PORTS = ("vdd 0 refclk ibias band0 band1 band2 band3 band4 band5 ratio0 ratio1 ratio2 "
+PORTS = (f"vdd 0 refclk ibias {bands.ports('band')} ratio0 ratio1 ratio2 "
          "ff_en hold track en oe divrstb clkout fbclk range_flag")
 
 
@@ -235,10 +235,8 @@ def transistor_top(top):
 
 
 def levels(band, hold=False, divrstb_release=None):
-    lines = []
-    for bit in range(6):
-        level = "{vdd}" if band >> bit & 1 else "0"
-        lines.append(f"Vband{bit} band{bit} 0 {level}")
+    lines = [f"Vband{bit} band{bit} 0 {'{vdd}' if level else '0'}"
+             for bit, level in enumerate(bands.levels(band, 1.0))]
     for bit in range(3):
         level = "{vdd}" if RATIO_CODE >> bit & 1 else "0"
         lines.append(f"Vratio{bit} ratio{bit} 0 {level}")
@@ -447,10 +445,10 @@ class Loop:
             return results[code]
 
         code = 0
-        for bit in reversed(range(6)):
+        for bit in reversed(range(bands.BITS)):
             if freq(code | 1 << bit) >= F_TARGET:
                 code |= 1 << bit
-        if code < 63 and abs(freq(code + 1) - F_TARGET) < abs(freq(code) - F_TARGET):
+        if code < bands.COUNT - 1 and abs(freq(code + 1) - F_TARGET) < abs(freq(code) - F_TARGET):
             code += 1
         return code, freq(code)
 

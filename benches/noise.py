@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from model import blocks, loop, measure, mismatch, noise, spice  # noqa: E402
+from model import bands, blocks, loop, measure, mismatch, noise, spice  # noqa: E402
 from model.bench import cpu_seconds  # noqa: E402
 
 N = 32
@@ -69,7 +69,7 @@ Vvt vt 0 dc {vt:.6g} ac 0
 Iffx 0 ffx dc 0 ac 0
 Rhf ffx vl0 {rhf:.6g}
 Chf ffx 0 {chf:.6g}
-Xpll vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring
+Xpll vc vt ffx vl0 vl ff_en ibias en {ports} ring ck vdd 0 model_ring
 Cload_ring ring 0 2f
 Cload_ck ck 0 1.5f
 {forced}
@@ -291,7 +291,7 @@ def ring_noise(corner, code, mid, points):
     for node, tag in FORCED.items():
         forced += [f"Vforce_{tag} {node} 0 {points[0][node]:.6g}", f"Hsense_{tag} sense_{tag} 0 Vforce_{tag} 1"]
     body = blocks._body(corner, "ring", [])
-    body += RING_DECK.format(bands="\n".join(blocks._band_sources(corner, code)), vc=mid,
+    body += RING_DECK.format(bands="\n".join(bands.sources(code, corner.vdd)), ports=bands.ports(), vc=mid,
                              vt=spice.vt_preset(corner.vdd), rhf=values["rhf"], chf=values["chf"],
                              forced="\n".join(forced))
     gens = generators(corner.cells(), body)

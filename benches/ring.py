@@ -12,11 +12,12 @@ import numpy as np
 from model import bands, blocks, divider, measure, mismatch, spice, tables
 
 SEED = "ring"
+LOOP_SEED = "loop"
 VC_FAST = 0.26
 VC_SLOW = 0.39
 KVCO_DELTA = 0.01
 F_TARGET = 3.2e9
-CODES = range(64)
+CODES = range(bands.COUNT)
 RATIO_CODES = range(5)
 
 # Time base of the frequency runs. The estimate only sizes the step and the stop time;
@@ -35,9 +36,6 @@ SLOW_MARGIN = 0.9
 KVCO_CYCLES = 12
 POINTS_PER_CYCLE = 50
 MIN_POINTS_PER_CYCLE = 40
-F_CODE0_HIGH = 5.0e9
-F_CODE0_LOW = 2.8e9
-BAND_SLOPE = 0.0357
 
 # Cap the step. Without a charge tolerance, 8 and 13 ps steps aborted some bands
 # with a timestep too small at the regulator's ibias node. Up to 7 ps the band
@@ -109,7 +107,7 @@ Vvt vt 0 {vt}
 * ring and its loads
 Xbias vt 0 ibias isum icp vdd 0 bias
 Vicp icp 0 0.45
-Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xvco vl vc isum 0 {ports} ring ck vdd 0 vco
 Cload_ring ring 0 2f
 
 * temperature probe, a diode whose Vgs falls with temperature at a fixed current
@@ -202,7 +200,7 @@ def divider_body(corner, vmid, reset, ratios, options=""):
     ratio_lines = "\n".join(f"Vratio{bit} m{bit}_src 0 {ratios[bit]}\nRratio{bit} m{bit}_src m{bit} 100"
                            for bit in range(3))
     divider = DIVIDER.format(ratios=ratio_lines, reset=reset)
-    return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
+    return FIXTURE.format(options=options, ports=bands.ports(), ibias=spice.ibias_source("ibias", corner).rstrip(), vmid=vmid,
                           vt=spice.vt_preset(corner.vdd),
                           rhf=blocks.filter_values(corner)["rhf"], bands=band_sources(), divider=divider,
                           kick=DIVIDER_START)
@@ -210,31 +208,23 @@ def divider_body(corner, vmid, reset, ratios, options=""):
 
 def band_sources(switched=False):
     level = "pwl(0 0 1 0)" if switched else "0"
-    return "\n".join(f"Vband{bit} b{bit} 0 {level}" for bit in range(6))
+    return "\n".join(f"Vband{bit} b{bit} 0 {level}" for bit in range(bands.BITS))
 
 
 def body(corner, vmid, options="chgtol=1e-18", sources=None):
-    return FIXTURE.format(options=options, ibias=spice.ibias_source("ibias", corner).rstrip(),
+    return FIXTURE.format(options=options, ports=bands.ports(), ibias=spice.ibias_source("ibias", corner).rstrip(),
                           vmid=vmid, vt=spice.vt_preset(corner.vdd), rhf=blocks.filter_values(corner)["rhf"], bands=sources or band_sources(),
                           divider=PRESCALER_LOAD, kick=KICK)
 
 
-def estimate(code):
-    """Bounds on a band's frequency, used only to size step and stop time."""
-    scale = 1 + BAND_SLOPE * code
-    return F_CODE0_HIGH / scale, F_CODE0_LOW / scale
-
-
 def level_lines(corner, code, vc):
-    lines = [f"alter Vband{bit} dc={corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
-    lines.append(f"alter Vc dc={vc}")
-    return lines
+    return bands.alters(code, corner.vdd) + [f"alter Vc dc={vc}"]
 
 
-def offsets(corner, body_text):
+def offsets(corner, body_text, seed=SEED):
     """Threshold offsets of every device in a body, keyed on its own name."""
     paths = mismatch.device_paths(corner.cells(), body_text)
-    return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
+    return mismatch.alter_lines(paths, seed, corner.sigma_vt)
 
 
 def session(corner, name, body_text, runs, vectors, seed=SEED):
@@ -244,7 +234,7 @@ def session(corner, name, body_text, runs, vectors, seed=SEED):
     """
     pre = ["save " + " ".join(vectors)]
     if seed is not None:
-        pre += offsets(corner, body_text)
+        pre += offsets(corner, body_text, seed)
     runs = [(levels, float(f"{step:.4g}"), float(f"{stop:.4g}")) for levels, step, stop in runs]
     text = spice.deck(corner, f"Ring bench, {name}", body_text)
     lines = []
@@ -296,12 +286,12 @@ def finished(path, stop):
     return columns if columns["time"][-1] >= float(f"{stop:.4g}") * (1 - 1e-6) else None
 
 
-def hold_level(corner):
+def hold_level(corner, seed=SEED, name="vmid"):
     """vmid as the filter's buffer drives it onto vc with hold asserted."""
     body_text = HOLD_FIXTURE.format(ibias=spice.ibias_source("ibias", corner).rstrip())
-    print("vmid from the filter's buffer with hold asserted", file=sys.stderr, flush=True)
-    columns = session(corner, "vmid", body_text, [([], 20e-12, 200e-12)],
-                      ["v(xlpf.bo)", "v(vmid)"])[0]
+    print(f"vmid from the filter's buffer with hold asserted, seed {seed}", file=sys.stderr, flush=True)
+    columns = session(corner, name, body_text, [([], 20e-12, 200e-12)],
+                      ["v(xlpf.bo)", "v(vmid)"], seed=seed)[0]
     level = float(np.mean(columns["v(xlpf.bo)"]))
     divided = float(np.mean(columns["v(vmid)"]))
     print(f"vmid {level:.4f} V from the buffer, {divided:.4f} V at its input",
@@ -338,11 +328,11 @@ def chain_run(corner, chain, vc, lows):
         starts.append(time)
         begins.append(time + (SETTLE if code == chain[0] else SWITCH_SETTLE + 1 / lows[code]))
         time = begins[-1] + CYCLES / lows[code]
-    high, _ = estimate(chain[0])
+    high, _ = bands.estimate(chain[0])
     step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
     lines = []
-    for bit in range(6):
-        levels = [corner.vdd if code >> bit & 1 else 0 for code in chain]
+    for bit in range(bands.BITS):
+        levels = [bands.levels(code, corner.vdd)[bit] for code in chain]
         points = [(0, levels[0])]
         for level, start in zip(levels[1:], starts[1:]):
             if level != points[-1][1]:
@@ -353,14 +343,14 @@ def chain_run(corner, chain, vc, lows):
     return lines, step, time, starts, begins
 
 
-def band_sweep(corner, vmid, name, plan):
+def band_sweep(corner, vmid, name, plan, seed=SEED):
     """Band frequencies of each (vc, chain, lower bounds) in plan, one chain a run."""
     runs = [chain_run(corner, chain, vc, lows) for vc, chain, lows in plan]
     print(f"sweeping {sum(len(chain) for _, chain, _ in plan)} band and control points in {len(plan)} runs",
           file=sys.stderr, flush=True)
     text = body(corner, vmid, SWEEP_OPTIONS, band_sources(switched=True))
     try:
-        results = session(corner, name, text, [run[:3] for run in runs], ["v(ring)"])
+        results = session(corner, name, text, [run[:3] for run in runs], ["v(ring)"], seed=seed)
     except spice.SimulationError:
         print(f"some band runs stopped before their end (see {name}.log)", file=sys.stderr, flush=True)
         results = [finished(corner.workdir / (f"{name}_{index}.dat" if index < len(runs) - 1 else f"{name}.dat"),
@@ -374,7 +364,7 @@ def band_sweep(corner, vmid, name, plan):
         retry = [(run[0], min(run[1], RETRY_STEP)) + run[2:] for run in (runs[index] for index in again)]
         text = body(corner, vmid, "chgtol=1e-18", band_sources(switched=True))
         for index, columns, run in zip(again, session(corner, f"{name}_retry", text, [run[:3] for run in retry],
-                                                      ["v(ring)"]), retry):
+                                                      ["v(ring)"], seed=seed), retry):
             results[index], runs[index] = columns, run
 
     # Measure each band from its settling time to the next switch
@@ -388,9 +378,9 @@ def band_sweep(corner, vmid, name, plan):
 
 def sweep(corner, vmid):
     """Every band at both window edges and at vmid."""
-    every = chains(6)
+    every = chains(bands.BITS)
     longest = max(every, key=len)
-    table = band_sweep(corner, vmid, "calibration", [(VC_SLOW, longest, [estimate(code)[1] for code in CODES])])
+    table = band_sweep(corner, vmid, "calibration", [(VC_SLOW, longest, [bands.estimate(code)[1] for code in CODES])])
 
     # Bound the other slow-edge bands from a line through the measured periods
     fit = np.polyfit(longest, [1 / table[code, VC_SLOW] for code in longest], 1)
@@ -400,7 +390,7 @@ def sweep(corner, vmid):
 
     # Bound the other runs by the slow edge, because a band only speeds up as vc falls
     faster = [SLOW_MARGIN * table[code, VC_SLOW] for code in CODES]
-    middle = faster if vmid < VC_SLOW else [estimate(code)[1] for code in CODES]
+    middle = faster if vmid < VC_SLOW else [bands.estimate(code)[1] for code in CODES]
     table.update(band_sweep(corner, vmid, "bands", [(vc, chain, lows) for vc, lows in
                                                     ((VC_FAST, faster), (vmid, middle)) for chain in every]))
     return table
@@ -411,6 +401,20 @@ def write_tuning(corner, vmid, table):
     rows = [(code, vc, table[code, vc]) for code in CODES for vc in (VC_FAST, vmid, VC_SLOW)]
     path = tables.write_table(corner.workdir / TUNING_FILE, TUNING_COLUMNS, rows)
     print(f"tuning curves written to {path}", file=sys.stderr, flush=True)
+
+
+def loop_seed_ends(corner):
+    """Band 0 and the last band at vmid on the loop bench's seed, with that seed's own vmid.
+
+    The search holds vc on the filter's buffer, whose offset moves vmid with
+    the seed, so the bank's span at vmid is judged on both benches' seeds.
+    """
+    vmid = hold_level(corner, LOOP_SEED, "vmid_loop")
+    ends = (CODES[0], CODES[-1])
+    lows = [bands.estimate(code)[1] for code in CODES]
+    plan = [(vmid, [code], lows) for code in ends]
+    table = band_sweep(corner, vmid, "span_loop", plan, seed=LOOP_SEED)
+    return tuple(table[code, vmid] for code in ends)
 
 
 def gain(corner, vmid, band, f_band):
@@ -539,7 +543,7 @@ def release_cases(corner, vmid, f_fast):
 
 def spread_runs(corner, vmid, body_text):
     """Alter lines, step and stop of the seed runs, then of the reach runs."""
-    high, low = estimate(SPREAD_BAND)
+    high, low = bands.estimate(SPREAD_BAND)
     step = min(1 / (POINTS_PER_CYCLE * high), MAX_STEP)
     stop = SPREAD_SETTLE + SPREAD_CYCLES / low
     paths = mismatch.device_paths(corner.cells(), body_text)
@@ -616,6 +620,8 @@ def main():
     kvco, kvco_per_v = gain(corner, vmid, band, mid[band])
     errors, firsts = release_cases(corner, vmid, loaded_frequency(corner, vmid, fast[0]))
     spread = spread_and_reach(corner, vmid)
+    loop_ends = loop_seed_ends(corner)
+    span_fast, span_slow = bands.span_ends([(mid[0], mid[-1]), loop_ends])
     if len(firsts) != 1:
         print(f"first fb edge after N {sorted(firsts)} ring cycles", file=sys.stderr, flush=True)
         errors += 1
@@ -631,6 +637,10 @@ def main():
     print(f"band_n32 = {band}")
     print(f"fvmid_lo_ghz = {mid[-1] / 1e9:.4f}")
     print(f"fvmid_hi_ghz = {mid[0] / 1e9:.4f}")
+    print(f"fvmid_hi_loop_ghz = {loop_ends[0] / 1e9:.4f}")
+    print(f"fvmid_lo_loop_ghz = {loop_ends[1] / 1e9:.4f}")
+    print(f"span_fast_ghz = {span_fast / 1e9:.4f}")
+    print(f"span_slow_ghz = {span_slow / 1e9:.4f}")
     print(f"max_step_pct = {step:.3f}")
     for name, value in spread.items():
         print(f"{name} = {value:.3f}")

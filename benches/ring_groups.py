@@ -60,7 +60,7 @@ def main():
             raise spice.SimulationError(f"group {name} matches no device")
 
     # One run for nominal devices, then every seed with all devices and each group alone
-    high, low = ring.estimate(ring.SPREAD_BAND)
+    high, low = bands.estimate(ring.SPREAD_BAND)
     step = min(1 / (ring.POINTS_PER_CYCLE * high), ring.MAX_STEP)
     stop = ring.SPREAD_SETTLE + ring.SPREAD_CYCLES / low
     levels = ring.level_lines(corner, ring.SPREAD_BAND, vmid) + [f"alter Vvt dc={spice.vt_preset(corner.vdd):.6g}"]

@@ -1,5 +1,5 @@
 * Supply-regulated ring oscillator
-.subckt vco vl vc isum hold b0 b1 b2 b3 b4 b5 ring ck vdd vss
+.subckt vco vl vc isum hold b0 b1 b2 b3 b4 b5 b6 ring ck vdd vss
 
 * Fixed source bias
 * The bias block sinks the diode's current from isum. Diode and fixed source
@@ -96,70 +96,85 @@ Nstage3p_1 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
 Nstage3p_2 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
 Nstage3p_3 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
 
-* Band bank, stage 1
+* Band bank
+* Seven binary banks a stage, 5.5 fF a unit, so 128 codes span 4.4:1 at ss and
+* 3.8:1 at ff at vmid, with the largest step, at code 0, about 2.5% at ss and 2%
+* at ff. Cfix is 70 fF so the fastest band gives 3.4 GHz at vmid at ss, 0.665 V,
+* -40 C on the loop's seed, and the slowest 1.4 GHz at ff, 105 C.
 * Each switch node is pulled to vdd while its switch is off, so it rides above vss
-* and the switch never conducts on the ring's low swing. R scales as 1/C.
-Cfix1 s1 vss {100f*cspread}
-Cband1_0 s1 bank1_0 {9.625f*cspread}
-Nswitch1_0 bank1_0 b0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, about 6 ps RC at tt
-Rpull1_0 bank1_0 vdd {1.2meg*rspread}
-Cband1_1 s1 bank1_1 {19.25f*cspread}
-Nswitch1_1 bank1_1 b1 vss vss nmos_lvt l=20n nfin=16 $ scaled with its capacitor
-Rpull1_1 bank1_1 vdd {600k*rspread}
-Cband1_2 s1 bank1_2 {38.5f*cspread}
-Nswitch1_2 bank1_2 b2 vss vss nmos_lvt l=20n nfin=32 $ scaled with its capacitor
-Rpull1_2 bank1_2 vdd {300k*rspread}
-Cband1_3 s1 bank1_3 {77f*cspread}
-Nswitch1_3 bank1_3 b3 vss vss nmos_lvt l=20n nfin=64 $ scaled with its capacitor
-Rpull1_3 bank1_3 vdd {150k*rspread}
-Cband1_4 s1 bank1_4 {154f*cspread}
-Nswitch1_4 bank1_4 b4 vss vss nmos_lvt l=20n nfin=128 $ scaled with its capacitor
-Rpull1_4 bank1_4 vdd {75k*rspread}
-Cband1_5 s1 bank1_5 {308f*cspread}
-Nswitch1_5 bank1_5 b5 vss vss nmos_lvt l=20n nfin=256 $ scaled with its capacitor
-Rpull1_5 bank1_5 vdd {37.5k*rspread}
+* and the switch never conducts on the ring's low swing. Fins and 1/R scale with C.
+
+* Band bank, stage 1
+Cfix1 s1 vss {70f*cspread}
+Cband1_0 s1 bank1_0 {5.5f*cspread}
+Nswitch1_0 bank1_0 b0 vss vss nmos_lvt l=20n nfin=5 $ 5 fins a unit, about 6 ps RC at tt
+Rpull1_0 bank1_0 vdd {2.1meg*rspread}
+Cband1_1 s1 bank1_1 {11f*cspread}
+Nswitch1_1 bank1_1 b1 vss vss nmos_lvt l=20n nfin=10 $ scaled with its capacitor
+Rpull1_1 bank1_1 vdd {1.05meg*rspread}
+Cband1_2 s1 bank1_2 {22f*cspread}
+Nswitch1_2 bank1_2 b2 vss vss nmos_lvt l=20n nfin=20 $ scaled with its capacitor
+Rpull1_2 bank1_2 vdd {525k*rspread}
+Cband1_3 s1 bank1_3 {44f*cspread}
+Nswitch1_3 bank1_3 b3 vss vss nmos_lvt l=20n nfin=40 $ scaled with its capacitor
+Rpull1_3 bank1_3 vdd {262.5k*rspread}
+Cband1_4 s1 bank1_4 {88f*cspread}
+Nswitch1_4 bank1_4 b4 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor
+Rpull1_4 bank1_4 vdd {131.25k*rspread}
+Cband1_5 s1 bank1_5 {176f*cspread}
+Nswitch1_5 bank1_5 b5 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor
+Rpull1_5 bank1_5 vdd {65.625k*rspread}
+Cband1_6 s1 bank1_6 {352f*cspread}
+Nswitch1_6 bank1_6 b6 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor
+Rpull1_6 bank1_6 vdd {32.8125k*rspread}
 
 * Band bank, stage 2
-Cfix2 s2 vss {100f*cspread}
-Cband2_0 s2 bank2_0 {9.625f*cspread}
-Nswitch2_0 bank2_0 b0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, about 6 ps RC at tt
-Rpull2_0 bank2_0 vdd {1.2meg*rspread}
-Cband2_1 s2 bank2_1 {19.25f*cspread}
-Nswitch2_1 bank2_1 b1 vss vss nmos_lvt l=20n nfin=16 $ scaled with its capacitor
-Rpull2_1 bank2_1 vdd {600k*rspread}
-Cband2_2 s2 bank2_2 {38.5f*cspread}
-Nswitch2_2 bank2_2 b2 vss vss nmos_lvt l=20n nfin=32 $ scaled with its capacitor
-Rpull2_2 bank2_2 vdd {300k*rspread}
-Cband2_3 s2 bank2_3 {77f*cspread}
-Nswitch2_3 bank2_3 b3 vss vss nmos_lvt l=20n nfin=64 $ scaled with its capacitor
-Rpull2_3 bank2_3 vdd {150k*rspread}
-Cband2_4 s2 bank2_4 {154f*cspread}
-Nswitch2_4 bank2_4 b4 vss vss nmos_lvt l=20n nfin=128 $ scaled with its capacitor
-Rpull2_4 bank2_4 vdd {75k*rspread}
-Cband2_5 s2 bank2_5 {308f*cspread}
-Nswitch2_5 bank2_5 b5 vss vss nmos_lvt l=20n nfin=256 $ scaled with its capacitor
-Rpull2_5 bank2_5 vdd {37.5k*rspread}
+Cfix2 s2 vss {70f*cspread}
+Cband2_0 s2 bank2_0 {5.5f*cspread}
+Nswitch2_0 bank2_0 b0 vss vss nmos_lvt l=20n nfin=5 $ as stage 1
+Rpull2_0 bank2_0 vdd {2.1meg*rspread}
+Cband2_1 s2 bank2_1 {11f*cspread}
+Nswitch2_1 bank2_1 b1 vss vss nmos_lvt l=20n nfin=10 $ scaled with its capacitor
+Rpull2_1 bank2_1 vdd {1.05meg*rspread}
+Cband2_2 s2 bank2_2 {22f*cspread}
+Nswitch2_2 bank2_2 b2 vss vss nmos_lvt l=20n nfin=20 $ scaled with its capacitor
+Rpull2_2 bank2_2 vdd {525k*rspread}
+Cband2_3 s2 bank2_3 {44f*cspread}
+Nswitch2_3 bank2_3 b3 vss vss nmos_lvt l=20n nfin=40 $ scaled with its capacitor
+Rpull2_3 bank2_3 vdd {262.5k*rspread}
+Cband2_4 s2 bank2_4 {88f*cspread}
+Nswitch2_4 bank2_4 b4 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor
+Rpull2_4 bank2_4 vdd {131.25k*rspread}
+Cband2_5 s2 bank2_5 {176f*cspread}
+Nswitch2_5 bank2_5 b5 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor
+Rpull2_5 bank2_5 vdd {65.625k*rspread}
+Cband2_6 s2 bank2_6 {352f*cspread}
+Nswitch2_6 bank2_6 b6 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor
+Rpull2_6 bank2_6 vdd {32.8125k*rspread}
 
 * Band bank, stage 3
-Cfix3 ring vss {100f*cspread}
-Cband3_0 ring bank3_0 {9.625f*cspread}
-Nswitch3_0 bank3_0 b0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, about 6 ps RC at tt
-Rpull3_0 bank3_0 vdd {1.2meg*rspread}
-Cband3_1 ring bank3_1 {19.25f*cspread}
-Nswitch3_1 bank3_1 b1 vss vss nmos_lvt l=20n nfin=16 $ scaled with its capacitor
-Rpull3_1 bank3_1 vdd {600k*rspread}
-Cband3_2 ring bank3_2 {38.5f*cspread}
-Nswitch3_2 bank3_2 b2 vss vss nmos_lvt l=20n nfin=32 $ scaled with its capacitor
-Rpull3_2 bank3_2 vdd {300k*rspread}
-Cband3_3 ring bank3_3 {77f*cspread}
-Nswitch3_3 bank3_3 b3 vss vss nmos_lvt l=20n nfin=64 $ scaled with its capacitor
-Rpull3_3 bank3_3 vdd {150k*rspread}
-Cband3_4 ring bank3_4 {154f*cspread}
-Nswitch3_4 bank3_4 b4 vss vss nmos_lvt l=20n nfin=128 $ scaled with its capacitor
-Rpull3_4 bank3_4 vdd {75k*rspread}
-Cband3_5 ring bank3_5 {308f*cspread}
-Nswitch3_5 bank3_5 b5 vss vss nmos_lvt l=20n nfin=256 $ scaled with its capacitor
-Rpull3_5 bank3_5 vdd {37.5k*rspread}
+Cfix3 ring vss {70f*cspread}
+Cband3_0 ring bank3_0 {5.5f*cspread}
+Nswitch3_0 bank3_0 b0 vss vss nmos_lvt l=20n nfin=5 $ as stage 1
+Rpull3_0 bank3_0 vdd {2.1meg*rspread}
+Cband3_1 ring bank3_1 {11f*cspread}
+Nswitch3_1 bank3_1 b1 vss vss nmos_lvt l=20n nfin=10 $ scaled with its capacitor
+Rpull3_1 bank3_1 vdd {1.05meg*rspread}
+Cband3_2 ring bank3_2 {22f*cspread}
+Nswitch3_2 bank3_2 b2 vss vss nmos_lvt l=20n nfin=20 $ scaled with its capacitor
+Rpull3_2 bank3_2 vdd {525k*rspread}
+Cband3_3 ring bank3_3 {44f*cspread}
+Nswitch3_3 bank3_3 b3 vss vss nmos_lvt l=20n nfin=40 $ scaled with its capacitor
+Rpull3_3 bank3_3 vdd {262.5k*rspread}
+Cband3_4 ring bank3_4 {88f*cspread}
+Nswitch3_4 bank3_4 b4 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor
+Rpull3_4 bank3_4 vdd {131.25k*rspread}
+Cband3_5 ring bank3_5 {176f*cspread}
+Nswitch3_5 bank3_5 b5 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor
+Rpull3_5 bank3_5 vdd {65.625k*rspread}
+Cband3_6 ring bank3_6 {352f*cspread}
+Nswitch3_6 bank3_6 b6 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor
+Rpull3_6 bank3_6 vdd {32.8125k*rspread}
 
 * Clock restorer
 Ccouple ring rin {20f*cspread}
@@ -180,6 +195,7 @@ Cw_b2 b2 0 {cwire}
 Cw_b3 b3 0 {cwire}
 Cw_b4 b4 0 {cwire}
 Cw_b5 b5 0 {cwire}
+Cw_b6 b6 0 {cwire}
 Cw_ring ring 0 {cwire}
 Cw_ck ck 0 {cwire}
 Cw_dsrc dsrc 0 {cwire}
@@ -197,16 +213,19 @@ Cw_bank1_2 bank1_2 0 {cwire}
 Cw_bank1_3 bank1_3 0 {cwire}
 Cw_bank1_4 bank1_4 0 {cwire}
 Cw_bank1_5 bank1_5 0 {cwire}
+Cw_bank1_6 bank1_6 0 {cwire}
 Cw_bank2_0 bank2_0 0 {cwire}
 Cw_bank2_1 bank2_1 0 {cwire}
 Cw_bank2_2 bank2_2 0 {cwire}
 Cw_bank2_3 bank2_3 0 {cwire}
 Cw_bank2_4 bank2_4 0 {cwire}
 Cw_bank2_5 bank2_5 0 {cwire}
+Cw_bank2_6 bank2_6 0 {cwire}
 Cw_bank3_0 bank3_0 0 {cwire}
 Cw_bank3_1 bank3_1 0 {cwire}
 Cw_bank3_2 bank3_2 0 {cwire}
 Cw_bank3_3 bank3_3 0 {cwire}
 Cw_bank3_4 bank3_4 0 {cwire}
 Cw_bank3_5 bank3_5 0 {cwire}
+Cw_bank3_6 bank3_6 0 {cwire}
 .ends vco

@@ -2,6 +2,48 @@
 
 import numpy as np
 
+# The ring's capacitor bank: BITS binary-weighted banks a stage, code 0 fastest
+BITS = 7
+COUNT = 1 << BITS
+
+
+# Bounds on any band's frequency over the window, corners and crossings. The
+# period grows about linearly with the code, 1.9 to 2.5% of band 0's a code.
+F_CODE0_HIGH = 6.5e9
+SLOPE_HIGH = 0.018
+F_CODE0_LOW = 2.8e9
+SLOPE_LOW = 0.03
+
+
+def estimate(code):
+    """Upper and lower bound on a band's frequency, used only to size a run's step and length."""
+    if not 0 <= code < COUNT:
+        raise ValueError(f"band code {code} outside 0 to {COUNT - 1}")
+    return F_CODE0_HIGH / (1 + SLOPE_HIGH * code), F_CODE0_LOW / (1 + SLOPE_LOW * code)
+
+
+def ports(prefix="b"):
+    """The band ports of the vco, bit 0 first, as a netlist writes them."""
+    return " ".join(f"{prefix}{bit}" for bit in range(BITS))
+
+
+def levels(code, vdd):
+    """Level of each band bit for a code, bit 0 first."""
+    if not 0 <= code < COUNT:
+        raise ValueError(f"band code {code} outside 0 to {COUNT - 1}")
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(BITS)]
+
+
+def sources(code, vdd, name="Vband", node="b"):
+    """Voltage sources that hold each band bit of a code, one line a bit."""
+    return [f"{name}{bit} {node}{bit} 0 {level:.6g}" for bit, level in enumerate(levels(code, vdd))]
+
+
+def alters(code, vdd, name="Vband"):
+    """ngspice alter lines that set each band bit's source to a code."""
+    return [f"alter {name}{bit} dc={level:.6g}" for bit, level in enumerate(levels(code, vdd))]
+
+
 
 def _frequencies(values, minimum, what):
     values = np.asarray(values, dtype=float)
@@ -59,6 +101,23 @@ def nearest_band(mid, target):
     if not (np.isfinite(target) and target > 0):
         raise ValueError("target frequency must be finite and positive")
     return int(np.argmin([abs(value - target) for value in mid]))
+
+
+def span_ends(ends):
+    """Slowest fastest band and fastest slowest band over seeds, in Hz.
+
+    ends holds each seed's (band 0, last band) frequency at its own vmid. The
+    bank spans the range at vmid only if every seed's band 0 is fast enough and
+    every seed's last band slow enough, so the worst of each end is taken.
+    """
+    ends = np.asarray(ends, dtype=float)
+    if ends.ndim != 2 or ends.shape[1] != 2 or ends.shape[0] < 1:
+        raise ValueError("span needs a (band 0, last band) pair for each seed")
+    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+        raise ValueError("span: frequencies must be finite and positive")
+    if np.any(ends[:, 0] <= ends[:, 1]):
+        raise ValueError("span: band 0 is not faster than the last band, order reversed")
+    return float(ends[:, 0].min()), float(ends[:, 1].max())
 
 
 def kvco(f_below, f_above, delta):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bias, blocks, loop, spice, timedomain
+from model import bands, bias, blocks, loop, spice, timedomain
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIOS = loop.RATIOS
@@ -143,13 +143,21 @@ def deviation_pct(own, committed, key="figures"):
 
 
 def committed_deviation(params, folder=ROOT / "rtl" / "models"):
-    """Deviation of the committed parameter set for the corner, or None when it is missing."""
+    """Deviation of the committed parameter set for the corner, or None when it is missing or made for another bank."""
     path = folder / f"params_{params['corner']}.json"
     if not path.is_file():
         print(f"no committed parameter set {path.name}, so no deviation is given",
               file=sys.stderr, flush=True)
         return None
-    return deviation_pct(params, json.loads(path.read_text()))
+
+    # Skip a set made for a bank of another size, which the logic bench refuses
+    committed = json.loads(path.read_text())
+    count = len(committed.get("band_mid_hz", []))
+    if count != bands.COUNT:
+        print(f"committed parameter set {path.name} holds {count} bands, not the bank's {bands.COUNT}, "
+              f"so no deviation is given", file=sys.stderr, flush=True)
+        return None
+    return deviation_pct(params, committed)
 
 
 def cold_start(params):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model import spice
+from model import bands, spice
 
 NOISE_DECK = """
 Vdd vdd 0 {{vdd}}
@@ -16,7 +16,7 @@ Vsense isum isum_bias 0
 Hsense sense 0 Vsense 1
 Egate gate 0 xvco.fgate vl 1
 Xbias vt 0 ibias isum_bias icp vdd 0 bias
-Xvco vl vc isum 0 b0 b1 b2 b3 b4 b5 ring ck vdd 0 vco
+Xvco vl vc isum 0 {ports} ring ck vdd 0 vco
 Cload_ck ck 0 1.5f
 .option rshunt=1e12
 """
@@ -31,8 +31,8 @@ GAIN_HZ = 100.0
 
 def noise_body(corner, vt, vl, vc, code, icp=0.45):
     """Bias block feeding the ring's diode, its current mirrored onto node sense at 1 V/A and the fixed source's gate onto node gate."""
-    bands = "\n".join(f"Vband{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6))
-    return NOISE_DECK.format(ibias=spice.ibias_source("ibias", corner), vt=vt, vl=vl, vc=vc, bands=bands, icp=icp)
+    return NOISE_DECK.format(ibias=spice.ibias_source("ibias", corner), vt=vt, vl=vl, vc=vc,
+                             bands="\n".join(bands.sources(code, corner.vdd)), ports=bands.ports(), icp=icp)
 
 
 def ring_current(corner, body, pre=()):

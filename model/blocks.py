@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bias, center, loop, measure, mismatch, spice, tone
+from model import bands, bias, center, loop, measure, mismatch, spice, tone
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,15 +20,14 @@ TEMPERATURES = (-40.0, 25.0, 105.0)
 
 # Ring runs: a kick at the start, a short settle, then whole cycles. With the
 # bank nodes still settling, 3 cycles after 1 ns read a band within 0.15% of a
-# 20-cycle run after 3 ns (tt, bands 0, 31 and 63), well inside the search margin.
+# 20-cycle run after 3 ns (tt, bands 0, 31 and 63 of the former six-bit bank),
+# well inside the search margin. The seven-bit bank's nodes have the same RC,
+# and the check has not been repeated on it.
 SETTLE = 1e-9
 CYCLES = 3
 GAIN_CYCLES = 12
 POINTS_PER_CYCLE = 50
 MAX_STEP = 4e-12
-F_CODE0_HIGH = 5.0e9
-F_CODE0_LOW = 2.0e9
-BAND_SLOPE = 0.0357
 KVCO_DELTA = 0.01
 KVT_DELTA = 0.02
 TEMPERATURE_CYCLES = 6
@@ -41,17 +40,21 @@ STEP_WINDOW = 4e-9
 NEAR_DC = 0.15
 
 # Band table runs. The ring runs within 0.3 ns of its kick, and reading from
-# 0.4 ns instead of 1 ns moves a band by at most 0.06% (tt and ss, bands 0 and
-# 63), where the search margin is a few percent. Each run is sized from its own
-# band's estimate at 50 points a cycle, with a 6 ps cap in place of the 4 ps of
-# the gain runs, which costs at most 0.08% more in the slowest bands. Steps
-# from 7.3 ps at ff and 11 ps at tt stopped some runs with "timestep too small".
+# 0.4 ns instead of 1 ns moved a band by at most 0.06% (tt and ss, bands 0 and
+# 63 of the former six-bit bank), where the search margin is a few percent.
+# Each run is sized from its own band's estimate at 50 points a cycle, with a
+# 6 ps cap in place of the 4 ps of the gain runs, which cost at most 0.08% more
+# in that bank's slowest bands. Steps from 7.3 ps at ff and 11 ps at tt stopped
+# some runs with "timestep too small". None of these figures has been measured
+# again on the seven-bit bank.
 BAND_SETTLE = 0.4e-9
 BAND_CYCLES = 3.0
 BAND_SPREAD = 0.05
 BAND_MAX_STEP = 6e-12
 EDGE_SPAN = {VC_FAST: (1.0, 1.25), VC_SLOW: (0.75, 1.0)}
-EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+MID_CODES = tuple(range(0, bands.COUNT, 2)) + (bands.COUNT - 1,)
+EDGE_CODES = tuple(range(0, bands.COUNT, 16)) + (bands.COUNT - 1,)
+BAND_PORTS = bands.ports()
 
 # Tones into ffx for the regulator's closed-loop response, about 0.7 mV each
 # there, through a small capacitor so that ffx keeps its DC and impedance. With
@@ -82,12 +85,12 @@ Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xcp up upb dn dnb icp vc vdd vss cp
 .ends model_pump
 """,
-    "ring": """
-.subckt model_ring vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
+    "ring": f"""
+.subckt model_ring vc vt ffx vl0 vl ff_en ibias en {BAND_PORTS} ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xbias vt vss ibias isum icp vdd vss bias
 Vicp icp vss 0.45
-Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc isum vss {BAND_PORTS} ring ck vdd vss vco
 .ends model_ring
 """,
     "bias": """
@@ -99,13 +102,13 @@ Visum isum vss 0.15
 Vicp icp vss 0.45
 .ends model_bias
 """,
-    "path": """
-.subckt model_path vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd vss
+    "path": f"""
+.subckt model_path vc vt ffx vl0 vl hold ff_en ibias en {BAND_PORTS} ring ck vdd vss
 Xldo ffx vl0 ff_en vl ibias en vdd vss ldo
 Xlpf vc ffx vl0 ibias hold ff_en vmid vdd vss lpf
 Xbias vt vss ibias isum icp vdd vss bias
 Vicp icp vss 0.45
-Xvco vl vc isum vss b0 b1 b2 b3 b4 b5 ring ck vdd vss vco
+Xvco vl vc isum vss {BAND_PORTS} ring ck vdd vss vco
 .ends model_path
 """,
 }
@@ -173,14 +176,6 @@ def _offsets(corner, body):
     if not paths:
         raise spice.SimulationError("no devices found for the mismatch draw")
     return mismatch.alter_lines(paths, SEED, corner.sigma_vt)
-
-
-def _band_sources(corner, code=0):
-    return [f"Vband{bit} b{bit} 0 {corner.vdd * (code >> bit & 1):.6g}" for bit in range(6)]
-
-
-def _band_alters(corner, code):
-    return [f"alter Vband{bit} dc={corner.vdd * (code >> bit & 1):.6g}" for bit in range(6)]
 
 
 # Pump and hold reference
@@ -262,19 +257,19 @@ def _ring_body(corner, code, vc, ffx_step=None):
         source = f"Iffx 0 ffx pwl(0 0 {at:.4g} 0 {at + 20e-12:.4g} {amps:.4g})"
     else:
         source = "Iffx 0 ffx 0"
-    lines = _band_sources(corner, code) + [
+    lines = bands.sources(code, corner.vdd) + [
         f"Vvc vc 0 {vc:.6g}",
         f"Rhf ffx vl0 {filter_values(corner)['rhf']:.6g}",
         source,
         f"Vvt vt 0 {spice.vt_preset(corner.vdd):.6g}",
-        "Xpll vc vt ffx vl0 vl ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_ring",
+        f"Xpll vc vt ffx vl0 vl ff_en ibias en {BAND_PORTS} ring ck vdd 0 model_ring",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".ic v(xpll.xvco.s1)=0",
         ".option method=trap rshunt=1e9"]
     return _body(corner, "ring", lines)
 
 
-def band_estimates(first, last, count=64):
+def band_estimates(first, last, count=bands.COUNT):
     """Frequency of every band from the two ends of the table.
 
     The bank adds the same capacitance for each step of the code, so the period
@@ -285,9 +280,32 @@ def band_estimates(first, last, count=64):
     return [1 / (1 / first + (1 / last - 1 / first) * code / (count - 1)) for code in range(count)]
 
 
-def _estimate(code):
-    scale = 1 + BAND_SLOPE * code
-    return F_CODE0_HIGH / scale, F_CODE0_LOW / scale
+def fill_bands(codes, frequencies, count=bands.COUNT):
+    """Every band's frequency from bands run at most two codes apart, both ends among them.
+
+    The bank adds the same capacitance a code, so over two codes the period is
+    close to linear in the code. A band not run takes the period interpolated
+    linearly between its two neighbours. The bands run keep their own figure.
+    At tt the even bands' period rose by 2.35 to 2.65% of band 0's a code, and
+    its curvature puts an odd band within 0.03% of the line (model bench,
+    loop's seed). The odd bands themselves were not run.
+    """
+    codes = np.asarray(codes)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape:
+        raise ValueError(f"{codes.size} band codes against {frequencies.size} frequencies")
+    if codes.size < 2 or codes[0] != 0 or codes[-1] != count - 1:
+        raise ValueError(f"the bands run must include both ends, 0 and {count - 1}")
+    steps = np.diff(codes)
+    if np.any(codes != np.round(codes)) or np.any(steps <= 0) or np.any(steps > 2):
+        raise ValueError("band codes must be whole, increasing and at most two apart")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise ValueError("band frequencies must be finite and positive")
+    if np.any(np.diff(frequencies) >= 0):
+        raise ValueError("a band is not slower than the one below it, neighbours swapped")
+    table = 1 / np.interp(np.arange(count), codes, 1 / frequencies)
+    table[codes.astype(int)] = frequencies
+    return [float(value) for value in table]
 
 
 class RingSession:
@@ -302,7 +320,7 @@ class RingSession:
 
     def add(self, code, vc, *, cycles=CYCLES, ffx_amps=0.0, temp=None, f_guess=None,
             span=None, settle=SETTLE, max_step=MAX_STEP, vt=None):
-        high, low = _estimate(code)
+        high, low = bands.estimate(code)
         if f_guess:
             high, low = 1.3 * f_guess, 0.75 * f_guess
         if span:
@@ -313,8 +331,8 @@ class RingSession:
         stop = settle + cycles / low
         if vt is None:
             vt = spice.vt_preset(self.corner.vdd)
-        lines = _band_alters(self.corner, code) + [f"alter Vvc dc={vc:.6g}", f"alter Vvt dc={vt:.6g}",
-                                                   f"alter Iffx dc={ffx_amps:.6g}"]
+        lines = bands.alters(code, self.corner.vdd) + [f"alter Vvc dc={vc:.6g}", f"alter Vvt dc={vt:.6g}",
+                                                       f"alter Iffx dc={ffx_amps:.6g}"]
         if temp is not None:
             lines.append(f"option temp={temp:g}")
         self.runs.append((lines, float(f"{step:.3g}"), float(f"{stop:.4g}"), settle))
@@ -414,7 +432,7 @@ class RingSession:
 def band_ends(corner, mid):
     """Estimates of every band at vmid from both ends of the table, which size the vmid runs."""
     session = RingSession(corner, "model_bands_ends")
-    for code in (0, 63):
+    for code in (0, bands.COUNT - 1):
         session.add(code, mid, cycles=BAND_CYCLES, settle=BAND_SETTLE)
     return band_estimates(*(frequency for frequency, _ in session.run()))
 
@@ -429,12 +447,15 @@ def band_mid_part(corner, mid, estimate, codes, name):
 
 
 def band_edge_part(corner, band_mid, vc, name):
-    """Every eighth band and the last at one window edge, each sized from its vmid figure.
+    """Every sixteenth band and the last at one window edge, each sized from its vmid figure.
 
     Every other band takes its vmid figure times the edge-to-vmid ratio
-    interpolated between its neighbours (edge_table). That ratio changes by
-    0.2% across all 64 bands, and the interpolation from every eighth band
-    gives a complete table within 0.03% (tt, ss and ff).
+    interpolated between its neighbours (edge_table). At tt that ratio changed
+    by 0.25% at the fast edge and 0.20% at the slow edge across the 128 bands,
+    and interpolated from every sixteenth band it gave the eighth bands within
+    0.043% (development run of the model bench at tt on the seven-bit bank,
+    loop's seed). No other band was run at the edges, and neither figure was
+    taken at ss or ff.
     """
     low, high = EDGE_SPAN[vc]
     session = RingSession(corner, name)
@@ -716,11 +737,11 @@ def bias_noise(corner, vt0, vl, vc, code):
 
 def paths(corner, mid, code):
     """High-pass corner of C_HF into R_HF, and the regulator's response to ffx."""
-    lines = _band_sources(corner, code) + [
+    lines = bands.sources(code, corner.vdd) + [
         f"Vvc vc 0 dc {mid:.6g} ac 1",
         "Vhold hold 0 0",
         f"Vvt vt 0 {spice.vt_preset(corner.vdd):.6g}",
-        "Xpll vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
+        f"Xpll vc vt ffx vl0 vl hold ff_en ibias en {BAND_PORTS} ring ck vdd 0 model_path",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         ".option rshunt=1e9"]
     body = _body(corner, "path", lines)
@@ -743,11 +764,11 @@ def regulator_response(corner, mid, code):
     only by their seeds and fixtures.
     """
     sources = tone.tone_sources("reg", "reg", REGULATOR_TONES, [REGULATOR_VOLTS] * len(REGULATOR_TONES))
-    lines = _band_sources(corner, code) + [
+    lines = bands.sources(code, corner.vdd) + [
         f"Vvc vc 0 {mid:.6g}",
         "Vhold hold 0 0",
         f"Vvt vt 0 {spice.vt_preset(corner.vdd):.6g}",
-        "Xpll vc vt ffx vl0 vl hold ff_en ibias en b0 b1 b2 b3 b4 b5 ring ck vdd 0 model_path",
+        f"Xpll vc vt ffx vl0 vl hold ff_en ibias en {BAND_PORTS} ring ck vdd 0 model_path",
         "Cload_ring ring 0 2f", "Cload_ck ck 0 1.5f",
         sources, f"Creg reg ffx {REGULATOR_CAP:.6g}",
         ".ic v(xpll.xvco.s1)=0"]
@@ -809,6 +830,8 @@ def measure_all(corner, parts=spice.WORKERS):
     The runs go side by side as their inputs come in, each in its own folder.
     A session of ring runs gives each run exactly the data it gives alone, so
     the band table is read in parts and each temperature in its own session.
+    The table runs every even band and the last at vmid, 65 runs in place of
+    128, and fills the others between them (fill_bands).
     """
     values = filter_values(corner)
     temps = run_temperatures(corner)
@@ -819,7 +842,7 @@ def measure_all(corner, parts=spice.WORKERS):
         return results["vmid"][0]
 
     def band_mid_of(results):
-        return interleave([results[f"mid{index}"] for index in range(parts)])
+        return fill_bands(MID_CODES, interleave([results[f"mid{index}"] for index in range(parts)]))
 
     def code_of(results):
         return nearest_band(band_mid_of(results))
@@ -838,7 +861,7 @@ def measure_all(corner, parts=spice.WORKERS):
     for index in range(parts):
         tasks[f"mid{index}"] = (
             lambda r, index=index: band_mid_part(corner.within(f"bands_mid{index}"), mid_of(r), r["ends"],
-                                                 range(index, 64, parts), f"model_bands_mid{index}"),
+                                                 MID_CODES[index::parts], f"model_bands_mid{index}"),
             ("vmid", "ends"))
     tasks.update({
         "still": (lambda r: step_run(corner.within("gain_still"), code_of(r), mid_of(r), f_band_of(r), 0.0,

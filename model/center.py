@@ -16,6 +16,8 @@ RANGE_SHARE = 0.8
 OVERDRIVE = 0.1
 OFFSET_SPAN = 0.03
 OFFSET_STEP = 0.01
+OFFSET_START = 0.003
+GRID_SHIFT = 0.003
 PRESET_STEP = 0.02
 VT_STEP = 0.02
 SOURCE_FROM = 0.4
@@ -263,15 +265,17 @@ def range_sweeps(corner):
 
     The source sweep starts at 0.4 vdd, under vt0 but above the lower flag's
     trip, because at ss -40 C a sweep from zero lost its operating point on
-    that trip, and only the part above vt0 is used.
+    that trip, and only the part above vt0 is used. Both sweeps run 3 mV off
+    the 20 mV grid, because at ff with ss passives the sink sweep lost its
+    operating point at vt = 0.22 V, on the lower comparator's threshold.
     """
     mid, body, paths = _setup(corner)
     vdd = corner.vdd
     work = corner.workdir
     lines = [f"alter Vtrack dc={vdd:.6g}", f"alter Vvc dc={mid + OVERDRIVE:.6g}",
-             f"dc Vvt 0 {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
+             f"dc Vvt {GRID_SHIFT:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
              f"alter Vvc dc={mid - OVERDRIVE:.6g}",
-             f"dc Vvt {SOURCE_FROM * vdd:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
+             f"dc Vvt {SOURCE_FROM * vdd + GRID_SHIFT:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
              "alter Vtrack dc=0", f"alter Vvc dc={mid:.6g}", f"dc Vvt 0 {vdd:.4f} {FLAG_STEP}"]
     for name in ("center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)
@@ -285,15 +289,17 @@ def range_sweeps(corner):
 
 
 def _offset_lines(corner, paths, vt0, mid, seeds):
-    # Shunt every node with 1 Tohm, the size of gmin, and sweep out from vmid both
-    # ways: at ff some seeds found no operating point at vmid or 30 mV under it
-    # without either, and the shunt's 0.3 pA is far under the output's nanoamperes
+    # Shunt every node with 1 Tohm, the size of gmin, and sweep out both ways
+    # from 3 mV above vmid: at ff some seeds found no operating point at vmid or
+    # 30 mV under it without the shunt, and at ss -40 C the loop's seed found
+    # none at vmid itself, the transconductor's balance. The shunt's 0.3 pA is
+    # far under the output's nanoamperes.
     lines = ["option rshunt=1e12", f"alter Vtrack dc={corner.vdd:.6g}", f"alter Vvt dc={vt0:.6g}"]
     for index, seed in seeds:
         lines += mismatch.alter_lines(paths, seed, corner.sigma_vt)
         for half, sign in (("up", 1), ("down", -1)):
             (corner.workdir / f"center_offset_{index}_{half}.dat").unlink(missing_ok=True)
-            lines.append(f"dc Vvc {mid:.6g} {mid + sign * OFFSET_SPAN:.6g} {sign * OFFSET_STEP}")
+            lines.append(f"dc Vvc {mid + OFFSET_START:.6g} {mid + sign * OFFSET_SPAN:.6g} {sign * OFFSET_STEP}")
             lines.append(f"wrdata center_offset_{index}_{half}.dat i(Vvt)")
             if index == 0 and half == "up":
                 (corner.workdir / "center_nodes.dat").unlink(missing_ok=True)
@@ -312,7 +318,7 @@ def _crossings(work, seeds):
 
 
 def loop_offset(corner, vt0):
-    """Offset and gm_T of the loop's seed at vt0, and every node's voltage at vmid for the other seeds."""
+    """Offset and gm_T of the loop's seed at vt0, and every node's voltage 3 mV above vmid, a start for the other seeds."""
     mid, body, paths = _setup(corner)
     print("  centring block: offset with the loop's seed", file=sys.stderr, flush=True)
     spice.run(spice.deck(corner, "Model bench, centring block offset", body), "model_center_offset",

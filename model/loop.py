@@ -6,6 +6,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from model import bands
+
 F_REF = 100e6
 RATIOS = (16, 20, 24, 28, 32)
 SAMPLING = ("delay", "hold", "none")
@@ -83,8 +85,8 @@ def band_curve(params, code):
         raise ValueError("vmid must lie inside the control window")
     table = [np.asarray(_figure(params, key), dtype=float)
              for key in ("band_fast_hz", "band_mid_hz", "band_slow_hz")]
-    if any(column.shape != (64,) for column in table):
-        raise ValueError("band tables must hold 64 frequencies")
+    if any(column.shape != (bands.COUNT,) for column in table):
+        raise ValueError(f"band tables must hold {bands.COUNT} frequencies")
     values = np.array([column[code] for column in table])
     if not values[0] > values[1] > values[2]:
         raise ValueError(f"band {code} does not slow down as vc rises")

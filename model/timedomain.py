@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import loop
+from model import bands, loop
 
 F_REF = 100e6
 VC_MIN = 0.26
@@ -371,7 +371,7 @@ class Search:
 
 
 def band_search(params, n, *, start_vc=None, start_time=0.0, temp=None, phase=0.0):
-    """Six-bit search at the held vc, the slower neighbour, then the end-code flag.
+    """Binary search of the band bits at the held vc, the slower neighbour, then the end-code flag.
 
     vc settles toward vmid with the hold time constant from start_vc; the
     divider runs freely through the whole search.
@@ -403,17 +403,17 @@ def band_search(params, n, *, start_vc=None, start_time=0.0, temp=None, phase=0.
         return counts[code]
 
     code = 0
-    for bit in reversed(range(6)):
+    for bit in reversed(range(bands.BITS)):
         trial = code | 1 << bit
         if measure(trial) >= target:
             code = trial
     if code not in counts:
         measure(code)
-    if code < 63:
+    if code < bands.COUNT - 1:
         neighbour = measure(code + 1)
         if abs(neighbour - target) < abs(counts[code] - target):
             code += 1
-    end_code = code in (0, 63) and abs(counts[code] - target) > 1
+    end_code = code in (0, bands.COUNT - 1) and abs(counts[code] - target) > 1
     return Search(code, counts, end_code, time, held(time))
 
 

@@ -16,7 +16,7 @@ module tomrel_logic #(
   output logic       hold,
   output logic       en,
   output logic       ff_en,
-  output logic [5:0] band,
+  output logic [6:0] band,
   output logic [2:0] ratio,
   output logic       divrstb,
   output logic       oe,
@@ -34,7 +34,7 @@ module tomrel_logic #(
   logic             auto_relock;
   logic             band_override;
   logic [2:0]       ratio_request;
-  logic [5:0]       band_request;
+  logic [6:0]       band_request;
   logic             locked;
   logic             lol_event;
   logic             cal_fail;

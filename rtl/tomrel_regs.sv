@@ -18,7 +18,7 @@ module tomrel_regs (
   output logic       auto_relock,
   output logic       band_override,
   output logic [2:0] ratio,
-  output logic [5:0] band,
+  output logic [6:0] band,
 
   // Status
   input  logic       locked,
@@ -26,7 +26,7 @@ module tomrel_regs (
   input  logic       cal_fail,
   input  logic       busy,
   input  logic [3:0] state_code,
-  input  logic [5:0] band_now
+  input  logic [6:0] band_now
 );
 
   localparam logic [1:0] CTRL   = 2'd0;
@@ -46,7 +46,7 @@ module tomrel_regs (
       band_override <= 1'b0;
       ratio         <= 3'd4;
       ratio_refused <= 1'b0;
-      band          <= 6'd0;
+      band          <= 7'd0;
       lol_sticky    <= 1'b0;
     end else begin
       start <= 1'b0;
@@ -77,7 +77,7 @@ module tomrel_regs (
             end
           end
 
-          BAND: band <= reg_wdata[5:0];
+          BAND: band <= reg_wdata[6:0];
 
           default: ;
         endcase
@@ -89,7 +89,7 @@ module tomrel_regs (
     case (reg_addr)
       CTRL:    reg_rdata = {3'b000, band_override, auto_relock, ff_en, 1'b0, enable};
       RATIO:   reg_rdata = {ratio_refused, 4'b0000, ratio};
-      BAND:    reg_rdata = {2'b00, band_now};
+      BAND:    reg_rdata = {1'b0, band_now};
       default: reg_rdata = {state_code, busy, cal_fail, lol_sticky, locked};
     endcase
   end

@@ -19,7 +19,7 @@ module tomrel_seq #(
   input  logic             ff_en_request,
   input  logic             auto_relock,
   input  logic             band_override,
-  input  logic [5:0]       band_request,
+  input  logic [6:0]       band_request,
   input  logic [2:0]       ratio_request,
   output logic             locked,
   output logic             lol_event,
@@ -39,7 +39,7 @@ module tomrel_seq #(
   output logic             hold,
   output logic             en,
   output logic             ff_en,
-  output logic [5:0]       band,
+  output logic [6:0]       band,
   output logic [2:0]       ratio,
   output logic             divrstb,
   output logic             oe,
@@ -66,19 +66,19 @@ module tomrel_seq #(
   logic [15:0]      timer;
   logic [WIDTH-1:0] count_start;
   logic [WIDTH-1:0] count;
-  logic [5:0]       code;
+  logic [6:0]       code;
   logic [2:0]       bit_index;
   logic             code_measured;
   logic [WIDTH-1:0] code_count;
   logic             end_attempt;
   logic [15:0]      lock_age;
   logic             measure_done;
-  logic [5:0]       trial_code;
-  logic [5:0]       chosen_code;
+  logic [6:0]       trial_code;
+  logic [6:0]       chosen_code;
   logic [WIDTH-1:0] chosen_count;
   logic             neighbor_nearer;
   logic             kept;
-  logic [5:0]       next_code;
+  logic [6:0]       next_code;
   logic [WIDTH-1:0] next_count;
   logic             next_measured;
   logic             divider_run;
@@ -93,7 +93,7 @@ module tomrel_seq #(
   // Count window of one trial: wait, then count fbclk edges
   assign count        = fb_count - count_start;
   assign measure_done = (timer == 16'(TRIAL_WAIT + TRIAL_CYCLES));
-  assign trial_code   = code & ~(6'd1 << bit_index);
+  assign trial_code   = code & ~(7'd1 << bit_index);
 
   // Result of the trial now ending
   assign kept          = (count <= WIDTH'(TARGET));
@@ -103,7 +103,7 @@ module tomrel_seq #(
 
   // Keep the faster neighbour only when its count is strictly nearer
   assign neighbor_nearer = distance(count) < distance(code_count);
-  assign chosen_code     = neighbor_nearer ? code - 6'd1 : code;
+  assign chosen_code     = neighbor_nearer ? code - 7'd1 : code;
   assign chosen_count    = neighbor_nearer ? count : code_count;
 
   // Status decoded from the state
@@ -148,8 +148,8 @@ module tomrel_seq #(
       state         <= IDLE;
       timer         <= '0;
       count_start   <= '0;
-      code          <= 6'h3f;
-      bit_index     <= 3'd5;
+      code          <= 7'h7f;
+      bit_index     <= 3'd6;
       code_measured <= 1'b0;
       code_count    <= '0;
       end_attempt   <= 1'b0;
@@ -157,7 +157,7 @@ module tomrel_seq #(
       cal_fail      <= 1'b0;
       lol_event     <= 1'b0;
       ff_en         <= 1'b1;
-      band          <= 6'h3f;
+      band          <= 7'h7f;
       ratio         <= 3'd4;
       divider_run   <= 1'b0;
     end else begin
@@ -195,9 +195,9 @@ module tomrel_seq #(
                 band  <= band_request;
                 state <= RELEASE;
               end else begin
-                code      <= 6'h3f;
-                bit_index <= 3'd5;
-                band      <= 6'h3f & ~6'h20;
+                code      <= 7'h7f;
+                bit_index <= 3'd6;
+                band      <= 7'h7f & ~7'h40;
                 state     <= TRIAL;
               end
             end
@@ -211,16 +211,16 @@ module tomrel_seq #(
             code_measured <= next_measured;
             if (bit_index != 3'd0) begin
               bit_index <= bit_index - 1'b1;
-              band      <= next_code & ~(6'd1 << (bit_index - 1'b1));
+              band      <= next_code & ~(7'd1 << (bit_index - 1'b1));
             end else if (!next_measured) begin
               band  <= next_code;
               state <= FINAL;
-            end else if (next_code == 6'd0) begin
-              band        <= 6'd0;
+            end else if (next_code == 7'd0) begin
+              band        <= 7'd0;
               end_attempt <= distance(next_count) > WIDTH'(1);
               state       <= RELEASE;
             end else begin
-              band  <= next_code - 6'd1;
+              band  <= next_code - 7'd1;
               state <= NEIGHBOR;
             end
           end
@@ -230,7 +230,7 @@ module tomrel_seq #(
             timer         <= '0;
             code_count    <= count;
             code_measured <= 1'b1;
-            band          <= code - 6'd1;
+            band          <= code - 7'd1;
             state         <= NEIGHBOR;
           end
 
@@ -238,7 +238,7 @@ module tomrel_seq #(
           NEIGHBOR: if (measure_done) begin
             timer       <= '0;
             band        <= chosen_code;
-            end_attempt <= (chosen_code == 6'd0 || chosen_code == 6'd63) && distance(chosen_count) > WIDTH'(1);
+            end_attempt <= (chosen_code == 7'd0 || chosen_code == 7'd127) && distance(chosen_count) > WIDTH'(1);
             state       <= RELEASE;
           end
 

@@ -13,7 +13,7 @@ module tomrel_reset_tb;
   logic       hold;
   logic       en;
   logic       ff_en;
-  logic [5:0] band;
+  logic [6:0] band;
   logic [2:0] ratio;
   logic       divrstb;
   logic       oe;
@@ -39,14 +39,14 @@ module tomrel_reset_tb;
 
   // Count every output bit that is unknown on a rising reference edge
   task automatic sample_outputs(input string when);
-    logic [31:0] outputs;
+    logic [23:0] outputs;
     int          found;
     outputs = {hold, en, ff_en, band, ratio, divrstb, oe, track, reg_rdata};
     found   = 0;
-    for (int index = 0; index < 27; index++)
+    for (int index = 0; index < $bits(outputs); index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) found++;
     if (found != 0 && unknowns == 0)
-      $display("unknown outputs %s at %0.1f ns: %b", when, $realtime, outputs[26:0]);
+      $display("unknown outputs %s at %0.1f ns: %b", when, $realtime, outputs);
     unknowns += found;
     samples++;
   endtask

@@ -23,6 +23,7 @@ module tomrel_tb;
   localparam int  STATE_FAIL   = 9;
   localparam int  STATE_LOST   = 10;
   localparam int  RAMP_STEPS   = 1000;
+  localparam int  SLOWEST      = BAND_COUNT - 1;
 
   logic       refclk;
   logic       rst_n;
@@ -33,7 +34,7 @@ module tomrel_tb;
   logic       hold;
   logic       en;
   logic       ff_en;
-  logic [5:0] band;
+  logic [6:0] band;
   logic [2:0] ratio;
   logic       divrstb;
   logic       oe;
@@ -230,7 +231,7 @@ module tomrel_tb;
   function automatic int nearest_band(input real target_hz);
     int best;
     best = 0;
-    for (int code = 1; code < 64; code++)
+    for (int code = 1; code < BAND_COUNT; code++)
       if (magnitude(band_mid_hz(code) - target_hz) < magnitude(band_mid_hz(best) - target_hz))
         best = code;
     return best;
@@ -383,12 +384,13 @@ module tomrel_tb;
     end else if (name == "lock_n32") begin
       lock_and_check(4, "N=32", locked);
     end else if (name == "no_band_slow") begin
-      // No band reaches the target, either side
-      trim = -0.6;
+      // No band reaches the target, either side. The end band runs at half or twice the target
+      // where the pump's headroom ends, whatever the span of the bank.
+      trim = 3.2e9 / (2.0 * band_reach_hz(0, 1'b1)) - 1.0;
       expect_cal_fail(4, 0, 1'b1);
     end else if (name == "no_band_fast") begin
-      trim = 2.0;
-      expect_cal_fail(0, 63, 1'b1);
+      trim = 2.0 * 1.6e9 / band_reach_hz(SLOWEST, 1'b0) - 1.0;
+      expect_cal_fail(0, SLOWEST, 1'b1);
     end else if (name == "end_out_1pct") begin
       // Fastest band 1% short of the target where the pump's headroom ends. The pump still sinks
       // current 5 mV past the window edge, worth 0.45 to 0.75% of the ring, so a shortfall taken
@@ -407,16 +409,16 @@ module tomrel_tb;
       read_reg(BAND, data);
       check("locked in band 0", data == 0, $sformatf("band %0d", data));
     end else if (name == "end_in_slow") begin
-      // The same at the slow end, band 63 and N = 16
-      trim = 1.6e9 / (1.03 * band_slow_hz(63)) - 1.0;
+      // The same at the slow end, the slowest band and N = 16
+      trim = 1.6e9 / (1.03 * band_slow_hz(SLOWEST)) - 1.0;
       lock_and_check(0, "slow end band", locked);
       read_reg(BAND, data);
-      check("locked in band 63", data == 63, $sformatf("band %0d", data));
+      check($sformatf("locked in band %0d", SLOWEST), data == SLOWEST, $sformatf("band %0d", data));
 
     end else if (name == "end_out_slow") begin
       // Slowest band 1% too fast where the pump's headroom past the slow edge ends
-      trim = 1.6e9 * 1.01 / band_reach_hz(63, 1'b0) - 1.0;
-      expect_cal_fail(0, 63, 1'b1);
+      trim = 1.6e9 * 1.01 / band_reach_hz(SLOWEST, 1'b0) - 1.0;
+      expect_cal_fail(0, SLOWEST, 1'b1);
 
     end else if (name == "end_early_lol") begin
       // An early loss of lock after the end-code attempt fails calibration
@@ -566,7 +568,7 @@ module tomrel_tb;
       write_reg(RATIO, 2);
       write_reg(CTRL, ENABLE | START | FF_ON | OVERRIDE);
       wait_status(S_LOCKED, S_LOCKED, 40.0, locked);
-      check("locks in the given band", locked && band == 6'(code), $sformatf("band %0d", band));
+      check("locks in the given band", locked && band == 7'(code), $sformatf("band %0d", band));
 
     end else if (name == "ramp_cold_hot" || name == "ramp_hot_cold") begin
       // Calibrate at one end of the die's range, then ramp to the other in 1 ms with the centring
@@ -689,6 +691,8 @@ module tomrel_tb;
     if (!$value$plusargs("case=%s", case_name)) case_name = "lock_n32";
     if (PARAMS_SET < 0)
       $fatal(1, "+params= names no committed parameter set");
+    if (BAND_COUNT != 1 << $bits(band))
+      $fatal(1, "the parameter sets hold %0d bands but the band port has %0d bits", BAND_COUNT, $bits(band));
     $display("CASE %s starts on the %s set", case_name, params_name());
 
     // Reset

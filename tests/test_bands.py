@@ -185,3 +185,52 @@ def test_reach_refuses_a_ring_that_slows_as_vt_rises():
         bands.reach_pct([3.0e9, 3.6e9, 2.7e9], [3.3e9, 3.0e9, 3.8e9])
     with pytest.raises(ValueError):
         bands.reach_pct([3.0e9, 2.7e9], [3.3e9, 3.0e9, 3.8e9])
+
+
+# Band codes and their sources
+
+def test_levels_put_bit_zero_first():
+    print("code 5 sets bits 0 and 2")
+    assert bands.levels(5, 0.7) == [0.7, 0.0, 0.7, 0.0, 0.0, 0.0, 0.0]
+    assert bands.levels(64, 0.7) == [0.0] * 6 + [0.7]
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_levels_refuse_a_code_outside_the_bank(code):
+    print(f"code {code} is refused")
+    with pytest.raises(ValueError):
+        bands.levels(code, 0.7)
+
+
+def test_sources_and_alters_name_every_bit():
+    print("sources and alters of code 65")
+    assert bands.sources(65, 0.665) == ["Vband0 b0 0 0.665"] + [f"Vband{bit} b{bit} 0 0" for bit in range(1, 6)] \
+        + ["Vband6 b6 0 0.665"]
+    assert bands.alters(65, 0.665, "Vb") == ["alter Vb0 dc=0.665"] + [f"alter Vb{bit} dc=0" for bit in range(1, 6)] \
+        + ["alter Vb6 dc=0.665"]
+    assert bands.ports("band") == "band0 band1 band2 band3 band4 band5 band6"
+
+
+def test_estimate_bounds_a_bank_of_linear_period():
+    print("bounds hold for periods growing 1.9 to 2.5% a code from 3.1 to 5.9 GHz")
+    for first, slope in ((5.9e9, 0.019), (3.1e9, 0.025)):
+        for code in (0, 1, 63, 127):
+            high, low = bands.estimate(code)
+            assert low < first / (1 + slope * code) < high
+    assert bands.estimate(127)[0] < bands.estimate(0)[0] / 2
+
+
+# Span of the bank over seeds
+
+@pytest.mark.parametrize("ends", [[(3.4e9, 0.80e9), (3.3e9, 0.75e9)], [(3.3e9, 0.75e9), (3.4e9, 0.80e9)],
+                                  [(3.3e9, 0.80e9), (3.4e9, 0.75e9)]])
+def test_span_takes_the_worst_end_of_each_seed_in_either_order(ends):
+    print(f"span over {ends}")
+    assert bands.span_ends(ends) == (3.3e9, 0.80e9)
+
+
+@pytest.mark.parametrize("ends", [[], [(3.3e9,)], [(0.8e9, 3.3e9)], [(3.3e9, float("nan"))], [(3.3e9, -1.0)]])
+def test_span_refuses_missing_reversed_or_garbled_ends(ends):
+    print(f"span refuses {ends}")
+    with pytest.raises(ValueError):
+        bands.span_ends(ends)

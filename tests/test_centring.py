@@ -1,5 +1,6 @@
 # Centring path model tests
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, blocks, loop, timedomain
+from model import bands, bench, blocks, loop, timedomain
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from model_figures import figures  # noqa: E402
@@ -136,17 +137,17 @@ def test_out_of_order_range_fails():
 
 def test_ramp_phase_margin_takes_the_worst_temperature():
     params = with_centre()
-    flat, _ = timedomain.ramp_phase_margin(params, 32, 6)
+    flat, _ = timedomain.ramp_phase_margin(params, 32, 12)
     params["kvco_temp_hz_per_v"] = {"-40": 0.5 * params["kvco_hz_per_v"],
                                     "25": params["kvco_hz_per_v"],
                                     "105": 2.0 * params["kvco_hz_per_v"]}
-    moved, temp = timedomain.ramp_phase_margin(params, 32, 6)
+    moved, temp = timedomain.ramp_phase_margin(params, 32, 12)
     assert moved != pytest.approx(flat, abs=0.5)
     assert temp in (-40.0, 105.0)
     reverse = dict(params, kvco_temp_hz_per_v={"-40": 2.0 * params["kvco_hz_per_v"],
                                                "25": params["kvco_hz_per_v"],
                                                "105": 0.5 * params["kvco_hz_per_v"]})
-    moved_back, temp_back = timedomain.ramp_phase_margin(reverse, 32, 6)
+    moved_back, temp_back = timedomain.ramp_phase_margin(reverse, 32, 12)
     assert moved_back == pytest.approx(moved, abs=0.05)
     assert temp_back == -temp + 65.0
 
@@ -180,6 +181,19 @@ def test_deviation_of_a_garbled_set_fails(committed):
 def test_missing_committed_set_gives_no_deviation(tmp_path, capsys):
     assert bench.committed_deviation({"corner": "ss"}, folder=tmp_path) is None
     assert "no committed parameter set" in capsys.readouterr().err
+
+
+def test_committed_set_of_another_bank_gives_no_deviation(tmp_path, capsys):
+    print("a set with the six-bit bank's 64 bands is left out, one of this bank is compared")
+    own = {"corner": "tt", "a": 2.0, "band_mid_hz": [3e9] * bands.COUNT}
+    (tmp_path / "params_tt.json").write_text(json.dumps({"a": 2.0, "band_mid_hz": [3e9] * 64}))
+    assert bench.committed_deviation(own, folder=tmp_path) is None
+    assert "holds 64 bands" in capsys.readouterr().err
+    (tmp_path / "params_tt.json").write_text(json.dumps({"a": 2.2, "band_mid_hz": [3e9] * bands.COUNT}))
+    assert bench.committed_deviation(own, folder=tmp_path) == pytest.approx(10.0)
+    (tmp_path / "params_tt.json").write_text(json.dumps({"a": math.nan, "band_mid_hz": [3e9] * bands.COUNT}))
+    with pytest.raises(ValueError):
+        bench.committed_deviation(own, folder=tmp_path)
 
 
 # Ring gains by temperature

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import spice
+from model import bands, spice
 
 spec = importlib.util.spec_from_file_location(
     "ff_bench", Path(__file__).resolve().parents[1] / "benches" / "ff.py")
@@ -152,10 +152,10 @@ def test_fit_refuses_a_bad_record(case):
 def halving_search(frequency_of, target):
     """The bench's former search: binary on the code, then the nearer neighbour."""
     code = 0
-    for bit in reversed(range(6)):
+    for bit in reversed(range(bands.BITS)):
         if frequency_of(code | 1 << bit) >= target:
             code |= 1 << bit
-    if code < 63 and abs(frequency_of(code + 1) - target) < abs(frequency_of(code) - target):
+    if code < bands.COUNT - 1 and abs(frequency_of(code + 1) - target) < abs(frequency_of(code) - target):
         code += 1
     return code
 
@@ -165,12 +165,13 @@ def ladder(period, slope, curve=0.0):
     return lambda code: 1 / (period + slope * code + curve * code ** 2)
 
 
+# 3.2 GHz falls between bands 12 and 13 (tt), 5 and 6 (ss) and 26 and 27 (ff), 2 to 2.4% of band 0's period a code
 LADDERS = {
-    "tt": ladder(0.2009e-9, 0.00706e-9),
-    "ss": ladder(0.2069e-9, 0.00802e-9),
-    "ff": ladder(0.1843e-9, 0.00582e-9),
-    "bowed": ladder(0.2e-9, 0.002e-9, 0.0001e-9),
-    "sagging": ladder(0.15e-9, 0.012e-9, -0.00009e-9),
+    "tt": ladder(0.2520e-9, 0.0049e-9),
+    "ss": ladder(0.2778e-9, 0.0066e-9),
+    "ff": ladder(0.2030e-9, 0.0041e-9),
+    "bowed": ladder(0.2e-9, 0.001e-9, 0.000025e-9),
+    "sagging": ladder(0.15e-9, 0.006e-9, -0.0000225e-9),
 }
 
 
@@ -182,7 +183,8 @@ def test_band_search_matches_the_halving_search(name):
         calls = []
         code = ff.nearest_band(lambda k: calls.append(k) or frequency_of(k), target)
         assert code == halving_search(frequency_of, target), target
-        assert len(calls) == len(set(calls)) and len(calls) <= 10
+        # At most four runs more than the bank has bits, 10 on the six-bit bank
+        assert len(calls) == len(set(calls)) and len(calls) <= bands.BITS + 4
 
 
 def test_band_search_needs_three_or_four_runs_on_a_straight_ladder():
@@ -204,7 +206,7 @@ def test_band_search_picks_the_nearer_of_the_pair(below, above):
 def test_band_search_ends_on_the_end_codes():
     print("searching past both ends of the ladder")
     assert ff.nearest_band(LADDERS["tt"], 20e9) == 0
-    assert ff.nearest_band(LADDERS["tt"], 0.5e9) == 63
+    assert ff.nearest_band(LADDERS["tt"], 0.5e9) == bands.COUNT - 1
 
 
 def test_regulator_tones_give_back_a_known_response():

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "models"))
 import write_params  # noqa: E402
+from model import bands  # noqa: E402
 
 
 @pytest.fixture
@@ -100,7 +101,8 @@ def test_render_carries_each_set_in_order(corner):
     assert scalar(text, "CENTER_CT_F") == "params_set() == 0 ? 5.000000e-11 : 6.000000e-11"
     assert scalar(text, "KVT_HZ_PER_V") == "params_set() == 0 ? 4.000000e+09 : 4.000000e+09"
     assert text.count("function automatic real band_") == 6
-    assert "        63: return" in text
+    assert "localparam int BAND_COUNT = 128;" in text
+    assert "        127: return" in text and "        128: return" not in text
 
 
 def test_render_gives_the_ring_drift_by_temperature(corner):
@@ -241,10 +243,26 @@ def test_reversed_table_fails(corner):
         write_params.check(corner)
 
 
+def test_tables_hold_a_band_a_code(corner):
+    assert write_params.BANDS == 1 << bands.BITS == 128
+    for key, _ in write_params.TABLES:
+        assert len(corner[key]) == 128
+
+
 def test_short_table_fails(corner):
-    corner["band_fast_hz"] = corner["band_fast_hz"][:63]
-    with pytest.raises(ValueError, match="64"):
+    corner["band_fast_hz"] = corner["band_fast_hz"][:127]
+    with pytest.raises(ValueError, match="band_fast_hz: 127 bands, but the bank has 128"):
         write_params.check(corner)
+
+
+def test_table_of_the_six_bit_bank_fails(tmp_path, corner):
+    # A set made before the bank took its seventh bit is refused with its file named
+    for key, _ in write_params.TABLES:
+        corner[key] = corner[key][::2]
+    path = tmp_path / "params_tt.json"
+    path.write_text(json.dumps(corner))
+    with pytest.raises(ValueError, match="params_tt.json: band_mid_hz: 64 bands, but the bank has 128"):
+        write_params.load(path)
 
 
 def test_swapped_window_edges_fail(corner):
@@ -260,11 +278,9 @@ def test_vmid_outside_window_fails(corner):
         write_params.check(corner)
 
 
-def test_set_named_for_another_corner_fails(tmp_path):
-    folder = Path(write_params.__file__).parent
+def test_set_named_for_another_corner_fails(tmp_path, corner):
     for name in write_params.SETS:
-        params = json.loads((folder / f"params_{name}.json").read_text())
-        (tmp_path / f"params_{name}.json").write_text(json.dumps(params))
+        (tmp_path / f"params_{name}.json").write_text(json.dumps(dict(corner, corner=name)))
     swapped = json.loads((tmp_path / "params_tt.json").read_text())
     swapped["corner"] = "ss"
     (tmp_path / "params_tt.json").write_text(json.dumps(swapped))

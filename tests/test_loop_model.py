@@ -8,10 +8,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import blocks, loop
+from model import bands, blocks, loop
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
-from model_figures import figures  # noqa: E402
+from model_figures import REFERENCE, figures  # noqa: E402
 
 T_REF = 1 / loop.F_REF
 
@@ -189,11 +189,11 @@ def test_worst_refuses_nothing_or_nan():
 
 def test_measured_gain_is_scaled_to_each_band():
     values = figures()
-    reference = loop.from_measured(values, 32, code=6)
+    reference = loop.from_measured(values, 32, code=REFERENCE)
     assert reference.kvco_hz_per_v == pytest.approx(values["kvco_hz_per_v"], rel=1e-9)
     assert reference.icp_a == pytest.approx(16e-6)
-    slower = loop.from_measured(values, 16, code=40)
-    share = values["band_mid_hz"][40] / values["band_mid_hz"][6]
+    slower = loop.from_measured(values, 16, code=74)
+    share = values["band_mid_hz"][74] / values["band_mid_hz"][REFERENCE]
     assert slower.kvco_hz_per_v == pytest.approx(values["kvco_hz_per_v"] * share, rel=1e-6)
     assert slower.kvl_hz_per_v == pytest.approx(values["kvl_hz_per_v"] * share, rel=1e-6)
 
@@ -215,7 +215,7 @@ def test_a_missing_block_figure_fails(key):
 
 @pytest.mark.parametrize("key, value", [
     ("kvco_hz_per_v", "fast"), ("icp_dn_a", math.nan), ("icp_up_a", -16e-6),
-    ("fldo_hz", 0.0), ("band_fast_hz", [3e9] * 63), ("vmid_v", 0.45)])
+    ("fldo_hz", 0.0), ("band_fast_hz", [3e9] * (bands.COUNT - 1)), ("vmid_v", 0.45)])
 def test_a_garbled_block_figure_fails(key, value):
     values = figures()
     values[key] = value
@@ -332,12 +332,12 @@ def test_slow_vl_gain_costs_margin_and_reaches_the_step_response():
 def test_measured_bias_pole_reaches_the_loop():
     values = figures()
     values.update(kvl_dc_hz_per_v=2 * values["kvl_hz_per_v"], vl_bias_tau_s=70e-9)
-    p = loop.from_measured(values, 32, code=6)
+    p = loop.from_measured(values, 32, code=REFERENCE)
     assert p.kvl_slow_hz_per_v == pytest.approx(values["kvl_hz_per_v"], rel=1e-6)
     assert p.vl_bias_tau_s == 70e-9
     values["kvl_dc_hz_per_v"] = math.nan
     with pytest.raises(ValueError):
-        loop.from_measured(values, 32, code=6)
+        loop.from_measured(values, 32, code=REFERENCE)
     with pytest.raises(ValueError):
         textbook(kvl_slow_hz_per_v=1e9)
 
@@ -386,11 +386,12 @@ def test_bias_pole_fit_refuses_a_gain_above_dc_or_falling_away():
 
 
 def test_band_estimates_keep_the_period_linear_in_the_code():
-    estimate = blocks.band_estimates(4.8e9, 1.5e9)
-    assert len(estimate) == 64
-    assert estimate[0] == pytest.approx(4.8e9)
-    assert estimate[63] == pytest.approx(1.5e9)
-    assert 1 / estimate[21] == pytest.approx(1 / 4.8e9 + (1 / 1.5e9 - 1 / 4.8e9) / 3)
+    print("band estimates from 200 ps at band 0 to 835 ps at the last, 5 ps a code")
+    estimate = blocks.band_estimates(1 / 200e-12, 1 / 835e-12)
+    assert len(estimate) == bands.COUNT
+    assert estimate[0] == pytest.approx(5e9)
+    assert estimate[40] == pytest.approx(2.5e9)
+    assert estimate[-1] == pytest.approx(1 / 835e-12)
     assert all(a > b for a, b in zip(estimate, estimate[1:]))
 
 
@@ -406,32 +407,94 @@ def test_band_estimates_refuse_swapped_or_garbled_ends():
 def test_edge_table_interpolates_the_ratio_between_the_bands_run():
     band_mid = np.array(blocks.band_estimates(4.8e9, 1.5e9))
     codes = np.array(blocks.EDGE_CODES)
-    ratio = 1.06 + 0.002 * np.arange(64) / 63
+    assert list(codes) == list(range(0, 113, 16)) + [bands.COUNT - 1]
+    ratio = 1.06 + 0.002 * np.arange(bands.COUNT) / (bands.COUNT - 1)
     edges = band_mid[codes] * ratio[codes]
     table = blocks.edge_table(band_mid, codes, edges)
     assert table == pytest.approx(list(band_mid * ratio), rel=1e-12)
 
     # A band run keeps its own figure and moves only the bands beside it
-    edges[4] *= 2
+    edges[2] *= 2
     table = np.array(blocks.edge_table(band_mid, codes, edges))
     assert table[32] == pytest.approx(2 * band_mid[32] * ratio[32])
-    assert table[28] / band_mid[28] == pytest.approx(0.5 * (ratio[24] + 2 * ratio[32]), rel=1e-9)
+    assert table[24] / band_mid[24] == pytest.approx(0.5 * (ratio[16] + 2 * ratio[32]), rel=1e-9)
     assert table[16] == pytest.approx(band_mid[16] * ratio[16])
-    assert table[47] == pytest.approx(band_mid[47] * ratio[47])
+    assert table[50] == pytest.approx(band_mid[50] * ratio[50])
 
 
 def test_edge_table_refuses_missing_ends_or_garbled_figures():
     band_mid = blocks.band_estimates(4.8e9, 1.5e9)
     with pytest.raises(ValueError):
-        blocks.edge_table(band_mid, [8, 63], [3e9, 1.6e9])
+        blocks.edge_table(band_mid, [8, bands.COUNT - 1], [3e9, 1.6e9])
     with pytest.raises(ValueError):
         blocks.edge_table(band_mid, [0, 32], [5e9, 2.2e9])
     with pytest.raises(ValueError):
-        blocks.edge_table(band_mid, [0, 63], [5e9])
+        blocks.edge_table(band_mid, [0, bands.COUNT - 1], [5e9])
     with pytest.raises(ValueError):
-        blocks.edge_table(band_mid, [63, 0], [1.6e9, 5e9])
+        blocks.edge_table(band_mid, [bands.COUNT - 1, 0], [1.6e9, 5e9])
     with pytest.raises(ValueError):
-        blocks.edge_table(band_mid, [0, 63], [5e9, float("nan")])
+        blocks.edge_table(band_mid, [0, bands.COUNT - 1], [5e9, float("nan")])
+
+
+def curved(code):
+    """A band whose period bows with the code: 200 ps, 5 ps a code and 0.01 ps a code squared."""
+    return 1 / (200e-12 + 5e-12 * code + 0.01e-12 * code ** 2)
+
+
+def test_filled_bands_are_exact_on_a_linear_period():
+    print("odd bands filled from the even ones and the last, period linear in the code")
+    codes = blocks.MID_CODES
+    assert list(codes) == list(range(0, bands.COUNT, 2)) + [bands.COUNT - 1]
+    table = blocks.fill_bands(codes, [1 / (200e-12 + 5e-12 * code) for code in codes])
+    assert len(table) == bands.COUNT
+    assert table == pytest.approx([1 / (200e-12 + 5e-12 * code) for code in range(bands.COUNT)], rel=1e-12)
+
+    # Band 39 lies between 390 and 400 ps, so its period is 395 ps and not that of the mean frequency
+    assert table[39] == pytest.approx(1 / 395e-12, rel=1e-12)
+    assert abs(table[39] / (0.5 * (1 / 390e-12 + 1 / 400e-12)) - 1) > 5e-5
+
+
+def test_filled_band_takes_its_own_neighbours():
+    print("odd bands on a bowed period take the mean period of their own two neighbours")
+    codes = blocks.MID_CODES
+    table = blocks.fill_bands(codes, [curved(code) for code in codes])
+    for code in (1, 41, 125):
+        assert 1 / table[code] == pytest.approx(0.5 * (1 / curved(code - 1) + 1 / curved(code + 1)), rel=1e-12)
+
+    # Neighbours shifted by two codes would move band 41 by far more than the bow
+    assert 1 / table[41] != pytest.approx(0.5 * (1 / curved(42) + 1 / curved(44)), rel=1e-2)
+    assert 1 / table[41] == pytest.approx(1 / curved(41), rel=1e-4)
+    for code in codes:
+        assert table[code] == curved(code)
+
+
+def test_filled_bands_refuse_swapped_or_garbled_input():
+    print("wrong lengths, disordered codes, swapped neighbours and bad figures must fail")
+    codes = list(blocks.MID_CODES)
+    good = [curved(code) for code in codes]
+    with pytest.raises(ValueError, match="against"):
+        blocks.fill_bands(codes, good[:-1])
+    with pytest.raises(ValueError, match="ends"):
+        blocks.fill_bands(codes[:-1], good[:-1])
+    with pytest.raises(ValueError, match="ends"):
+        blocks.fill_bands(codes[1:], good[1:])
+    with pytest.raises(ValueError, match="increasing"):
+        blocks.fill_bands(codes[:5] + [codes[6], codes[5]] + codes[7:], good)
+    with pytest.raises(ValueError, match="two apart"):
+        blocks.fill_bands(codes[:5] + codes[6:], good[:5] + good[6:])
+    with pytest.raises(ValueError, match="whole"):
+        blocks.fill_bands([0, 1.5, 2] + codes[2:], good[:1] + [curved(1.5)] + good[1:])
+    swapped = list(good)
+    swapped[20], swapped[21] = swapped[21], swapped[20]
+    with pytest.raises(ValueError, match="swapped"):
+        blocks.fill_bands(codes, swapped)
+    with pytest.raises(ValueError, match="swapped"):
+        blocks.fill_bands(codes, good[::-1])
+    for bad in (0.0, -1e9, float("nan"), float("inf")):
+        garbled = list(good)
+        garbled[30] = bad
+        with pytest.raises(ValueError, match="positive"):
+            blocks.fill_bands(codes, garbled)
 
 
 def ring_columns(frequency, stop, step):
@@ -556,7 +619,7 @@ def test_bias_pole_fit_refuses_a_gain_that_crosses_dc():
 def test_falling_vl_gain_reaches_the_loop_below_its_fast_value():
     values = figures()
     values.update(kvl_dc_hz_per_v=0.5 * values["kvl_hz_per_v"], vl_bias_tau_s=20e-9)
-    p = loop.from_measured(values, 32, code=6)
+    p = loop.from_measured(values, 32, code=REFERENCE)
     assert p.kvl_slow_hz_per_v == pytest.approx(-0.5 * p.kvl_hz_per_v, rel=1e-6)
     assert loop.vl_gain(p, 0j) == pytest.approx(0.5 * p.kvl_hz_per_v, rel=1e-6)
     with pytest.raises(ValueError):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop, timedomain
+from model import bands, loop, timedomain
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from model_figures import figures  # noqa: E402
@@ -39,20 +39,20 @@ def test_search_finds_the_band_nearest_the_target(n):
     assert search.code in (int(np.argmin(error)), int(np.argmin(error)) - 1, int(np.argmin(error)) + 1)
     assert not search.end_code
     assert abs(search.counts[search.code] - 128) <= 3
-    assert search.time == pytest.approx(7 * 136 / F_REF)
+    assert search.time == pytest.approx((bands.BITS + 1) * 136 / F_REF)
 
 
 def test_neighbour_compare_keeps_the_nearer_count_in_both_orders():
     values = figures()
     target = 32 * F_REF
 
-    # Band 6 three counts fast and band 7 one count slow: band 7 wins
-    moved = with_band(with_band(values, 6, target * (1 + 3.2 / 128)), 7, target * (1 - 1.2 / 128))
-    assert timedomain.band_search(moved, 32).code == 7
+    # Band 12 three counts fast and band 13 one count slow: band 13 wins
+    moved = with_band(with_band(values, 12, target * (1 + 3.2 / 128)), 13, target * (1 - 1.2 / 128))
+    assert timedomain.band_search(moved, 32).code == 13
 
-    # Band 6 one count fast and band 7 three counts slow: band 6 stays
-    moved = with_band(with_band(values, 6, target * (1 + 1.2 / 128)), 7, target * (1 - 3.2 / 128))
-    assert timedomain.band_search(moved, 32).code == 6
+    # Band 12 one count fast and band 13 three counts slow: band 12 stays
+    moved = with_band(with_band(values, 12, target * (1 + 1.2 / 128)), 13, target * (1 - 3.2 / 128))
+    assert timedomain.band_search(moved, 32).code == 12
 
 
 def test_search_past_the_slowest_band_ends_at_an_end_code():
@@ -61,19 +61,19 @@ def test_search_past_the_slowest_band_ends_at_an_end_code():
     values["band_fast_hz"] = [f * 2 for f in values["band_fast_hz"]]
     values["band_slow_hz"] = [f * 2 for f in values["band_slow_hz"]]
     search = timedomain.band_search(values, 16)
-    assert search.code == 63
+    assert search.code == bands.COUNT - 1
     assert search.end_code
 
 
 def test_search_margin_toward_the_nearer_edge():
     values = figures()
     target = 32 * F_REF
-    values["band_fast_hz"][6], values["band_slow_hz"][6] = 1.05 * target, 0.97 * target
-    assert timedomain.search_margin_pct(values, 32, 6) == pytest.approx(3.0)
-    values["band_fast_hz"][6], values["band_slow_hz"][6] = 1.02 * target, 0.93 * target
-    assert timedomain.search_margin_pct(values, 32, 6) == pytest.approx(2.0)
-    values["band_fast_hz"][6], values["band_slow_hz"][6] = 0.99 * target, 0.93 * target
-    assert timedomain.search_margin_pct(values, 32, 6) == pytest.approx(-1.0)
+    values["band_fast_hz"][12], values["band_slow_hz"][12] = 1.05 * target, 0.97 * target
+    assert timedomain.search_margin_pct(values, 32, 12) == pytest.approx(3.0)
+    values["band_fast_hz"][12], values["band_slow_hz"][12] = 1.02 * target, 0.93 * target
+    assert timedomain.search_margin_pct(values, 32, 12) == pytest.approx(2.0)
+    values["band_fast_hz"][12], values["band_slow_hz"][12] = 0.99 * target, 0.93 * target
+    assert timedomain.search_margin_pct(values, 32, 12) == pytest.approx(-1.0)
 
 
 # Lock judgement
@@ -110,8 +110,8 @@ def test_phase_step_agrees_with_the_linear_model(pole):
     if pole:
         values.update(kvl_dc_hz_per_v=3 * values["kvco_hz_per_v"], vl_bias_tau_s=72e-9)
     step = 50e-12
-    errors = timedomain.phase_step(values, 32, 6, step, 60)
-    linear = loop.phase_step_errors(loop.from_measured(values, 32, code=6), step, 60)
+    errors = timedomain.phase_step(values, 32, 12, step, 60)
+    linear = loop.phase_step_errors(loop.from_measured(values, 32, code=12), step, 60)
     assert errors[0] == pytest.approx(-step, abs=1e-15)
     assert np.max(np.abs(errors - linear)) < 0.01 * step
 
@@ -120,7 +120,7 @@ def test_phase_step_agrees_with_the_linear_model(pole):
 def test_phase_step_shows_a_factor_of_two(key):
     values = figures()
     step = 50e-12
-    linear = loop.phase_step_errors(loop.from_measured(values, 32, code=6), step, 60)
+    linear = loop.phase_step_errors(loop.from_measured(values, 32, code=12), step, 60)
     values[key] *= 2
     if key == "icp_up_a":
         values["icp_dn_a"] *= 2
@@ -128,7 +128,7 @@ def test_phase_step_shows_a_factor_of_two(key):
         for table in ("band_mid_hz", "band_fast_hz", "band_slow_hz"):
             middle = np.array(values["band_mid_hz"])
             values[table] = list(middle + 2 * (np.array(values[table]) - middle))
-    errors = timedomain.phase_step(values, 32, 6, step, 60)
+    errors = timedomain.phase_step(values, 32, 12, step, 60)
     assert np.max(np.abs(errors - linear)) > 0.05 * step
 
 
@@ -192,10 +192,10 @@ def test_garbled_ring_temperatures_fail():
     values = figures()
     values["ring_temp_hz"] = {"-40": math.nan, "25": 3.2e9, "105": 4e9}
     with pytest.raises(ValueError):
-        timedomain.Ring(values, 6, 0.7)
+        timedomain.Ring(values, 12, 0.7)
     values["ring_temp_hz"] = {"25": 3.2e9}
     with pytest.raises(ValueError):
-        timedomain.Ring(values, 6, 0.7)
+        timedomain.Ring(values, 12, 0.7)
 
 
 # Cold start
@@ -203,6 +203,6 @@ def test_garbled_ring_temperatures_fail():
 def test_cold_start_waits_for_the_hold_then_locks():
     values = figures()
     result = timedomain.cold_start(values, 32, vc_start=0.0)
-    assert result["code"] == 6
-    assert result["search_end_us"] == pytest.approx(3.0 + 7 * 1.36, abs=0.01)
+    assert result["code"] == 12
+    assert result["search_end_us"] == pytest.approx(3.0 + (bands.BITS + 1) * 1.36, abs=0.01)
     assert result["search_end_us"] < result["lock_us"] < result["search_end_us"] + 3

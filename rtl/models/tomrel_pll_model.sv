@@ -9,7 +9,7 @@ module tomrel_pll_model
   input  logic       hold,
   input  logic       en,
   input  logic       ff_en,
-  input  logic [5:0] band,
+  input  logic [6:0] band,
   input  logic [2:0] ratio,
   input  logic       divrstb,
   input  logic       oe,

@@ -9,7 +9,7 @@ module vco_model
 ) (
   input  real        vl,
   input  real        vc,
-  input  logic [5:0] band,
+  input  logic [6:0] band,
   input  real        vt,
   input  real        temperature,
   input  real        trim,

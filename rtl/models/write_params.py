@@ -7,8 +7,14 @@ import math
 import sys
 from pathlib import Path
 
-BANDS = 64
 FOLDER = Path(__file__).resolve().parent
+ROOT = FOLDER.parents[1]
+
+# Band count of the ring's bank
+if str(ROOT) not in sys.path:
+    sys.path.append(str(ROOT))
+from model.bands import COUNT as BANDS  # noqa: E402
+
 SETS = ("tt", "ss", "ff")
 
 SCALARS = [
@@ -153,8 +159,12 @@ def check(params):
             raise ValueError(f"{key}: not a finite number ({params[key]!r})")
     for key, _ in TABLES:
         table = params[key]
-        if (not isinstance(table, list) or len(table) != BANDS
-                or any(not (finite(f) and f > 0) for f in table)):
+        if not isinstance(table, list):
+            raise ValueError(f"{key}: a list of {BANDS} frequencies needed")
+        if len(table) != BANDS:
+            raise ValueError(f"{key}: {len(table)} bands, but the bank has {BANDS}. "
+                             "Make the set again from a model-bench run of this bank.")
+        if any(not (finite(f) and f > 0) for f in table):
             raise ValueError(f"{key}: {BANDS} positive frequencies needed")
         if table[0] <= table[-1]:
             raise ValueError(f"{key}: band 0 must be the fastest")
@@ -266,7 +276,8 @@ def render(sets):
     lines += ["// Do not edit: rerun the script instead.", ""]
 
     # Choose the set from the plusarg
-    lines += ["localparam int PARAMS_SETS = %d;" % len(sets), "",
+    lines += ["localparam int PARAMS_SETS = %d;" % len(sets),
+              f"localparam int BAND_COUNT = {BANDS};", "",
               f"// Set chosen with +params=NAME, {names[0]} when none is given",
               "function automatic int params_set();",
               "  string name;",
@@ -311,7 +322,10 @@ def render(sets):
 def load(path):
     """Read and check one committed set."""
     params = json.loads(Path(path).read_text())
-    check(params)
+    try:
+        check(params)
+    except ValueError as error:
+        raise ValueError(f"{Path(path).name}: {error}") from error
     return params
 
 

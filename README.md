@@ -16,7 +16,7 @@ refclk ─►┌─────┐ up,dn ┌────┐ vc ┌────�
          │ pfd ├──────►│ cp ├───►│ lpf             ├─────►│ vco                      ├─────►│ obuf ├──► PHY clock tree
 fbclk ─► └──┬──┘       └────┘    │ R1 C1 C2, vmid  │      │ fixed and tuning PMOS    │      └──┬───┘
   ▲     hold┘                    │ buffer, C_HF ─  │ ┌───┐│ from vl, 3-stage ring,   │       oe┘
-  │                              │ ffx ─ R_HF ─ vl0├►│ldo├► 6-bit band bank,        │
+  │                              │ ffx ─ R_HF ─ vl0├►│ldo├► 7-bit band bank,        │
   │                              └─────────────────┘ └───┘│ restorer ─► ck           │
   │  ┌──────────────┐   ┌───────────────┐          vl     └────────────┬─────────────┘
   └──┤ counter ÷M   │◄──┤ prescaler ÷4  │◄─────────────────────────────┘ ck
@@ -166,7 +166,7 @@ others share the rest.
 | `lpf` | R1, C1 and C2, the vmid buffer behind the hold gate, and the feed-forward high-pass C_HF and R_HF into ffx |
 | `ldo` | Regulator with a degenerated input pair, following ffx onto vl, the ring's supply |
 | `bias` | Threshold reference and sum of the ring's bias current, steered by vt, with the pump's copy |
-| `vco` | Three-stage ring on a fixed PMOS source and a tuning PMOS from vl, a 6-bit band bank and a restorer to ck |
+| `vco` | Three-stage ring on a fixed PMOS source and a tuning PMOS from vl, a 7-bit band bank and a restorer to ck |
 | `prescaler` | TSPC divide-by-4 with a retimed release |
 | `counter` | Divide-by-M counter, M = 4 to 8 |
 | `obuf` | Output buffer onto the clock tree, gated by oe, its restorer and taper split for duty under the offsets |
