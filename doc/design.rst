@@ -55,8 +55,8 @@ on ck4 and loads the ratio on its first edge.
 
 The control logic in ``rtl/`` runs from refclk. After start it holds vc at vmid
 for ``SETTLE_CYCLES`` reference cycles (2000, 20 us, against the 3.41 us that
-the hold bench needs at ss), searches the 64 bands by successive
-approximation with a 128-cycle count at vmid, compares the result with its
+the hold bench needs at ss), searches the 128 bands by successive
+approximation in seven steps with a 128-cycle count at vmid, compares the result with its
 neighbour, releases hold with the divider restarted on the same edge, and
 declares lock after four 64-cycle windows with a constant
 reference-minus-feedback edge difference. Any change of that difference while
@@ -88,7 +88,7 @@ stops in the lost state.
    * - ff_en
      - out
      - feed-forward on
-   * - band[5:0]
+   * - band[6:0]
      - out
      - ring band
    * - ratio[2:0]
@@ -403,6 +403,28 @@ degeneration and slope. Over eight further named seeds at tt with an ideal
 the mismatch stayed under 1.25% (development runs of commit e92eaad). Over the
 window the source's current falls and the sink's rises with vc, by 0.06 to
 0.8 uS and 0.26 to 0.66 uS on nominal devices.
+
+Band bank
+---------
+
+Each ring stage carries 70 fF fixed and seven binary banks of 5.5 fF a unit,
+each behind an NMOS switch of 5 fins a unit whose node is pulled to vdd while
+it is off. The period grows by about 2 to 2.5% of band 0's for each code, so
+the largest step, from band 0 or across a carry near the fast end, stays near
+2.7% at ss and 2.2% at ff, and the 128 codes span about 4.5:1 at ss and 3.8:1
+at ff at vmid. The search holds vc at vmid while it counts, and calibration can
+run anywhere from -40 to 105 C, so the bank is set at vmid rather than at the
+window's edges. Band 0 must reach 3.2 GHz with 2% of search margin at the
+slowest conditions (ss devices, 0.665 V, ss passives, at -40 and 105 C), and
+band 127 must stay under 1.6 GHz with the same margin at the fastest (ff
+devices and passives at 0.735 and 0.665 V, at -40 and 105 C), on the ring
+bench's seed and on the loop bench's, each at its own vmid. The ring bench
+prints both seeds' end bands, and the project rows ``bank_fast_end`` and
+``bank_slow_end`` judge them at ss and ff. The filter's buffer moves vmid with
+the seed, and on the loop's seed at ss and -40 C band 0 runs about 5% under
+the ring bench's seed, which set the fixed capacitance. The six-bit bank it
+replaces reached only 3.165 GHz there (Design failures, "Bank short of
+3.2 GHz at vmid").
 
 Crossings
 ---------
@@ -868,9 +890,12 @@ loop's seed through the listed cells, writes the figures to
 ``model_params.json`` in its run folder and runs the loop model and its
 time-domain run on them at every ratio. It runs its block simulations side by
 side, at most three ngspice processes at once, each in its own folder with one
-thread, and starts each run as soon as the runs it needs have ended. The 64
-bands at vmid are read in three interleaved sessions and the window edges in
-two. The ring's gain, vl step and temperature runs, the regulator's tones, the
+thread, and starts each run as soon as the runs it needs have ended. The even
+bands and band 127 at vmid are read in three interleaved sessions, and each odd
+band takes the period midway between its neighbours, since the bank adds the
+same capacitance for each code. Every sixteenth band and band 127 are read at
+the window edges in two sessions, and the other bands take their vmid figure
+times the edge-to-vmid ratio interpolated between them. The ring's gain, vl step and temperature runs, the regulator's tones, the
 filter's AC run and the centring block's sweeps run beside them. A ring run
 gives the same data alone or in a session, so the split changes no figure.
 The corner's own temperature is one of the table's three (-40, 25 and

@@ -1448,3 +1448,29 @@ now starts them precharged and takes the loop bench's options (trap with
 ``chgtol=1e-18``, ``xmu=0.45``). Every noise deck now has the loop bench's
 1 Gohm shunt on each node in place of 1 Tohm, with which the ff deck
 converged in 11 s.
+
+Bank short of 3.2 GHz at vmid
+-----------------------------
+
+The six-bit bank, 9.625 fF a unit on 100 fF fixed, spanned about 3.5:1 with a
+largest step of 4.07% at ss. Its band 0 gave 3.188 GHz at vmid at ss (CI run
+of commit 0b0e66a) and 3.165 GHz at ss and -40 C (`make crossings`, runs of
+commit 32b7d8a), under the 3.264 GHz that 3.2 GHz with 2% of search margin
+needs, so a part calibrated on the slow side could not reach 3.2 GHz at vmid.
+A smaller fixed capacitance alone would have raised the step over 4%. The
+bank now has seven bits of 5.5 fF a unit, so the step falls to about 2.5%
+while 128 codes still span more than the fast corner needs. In development
+runs of the band sweep on bank variants (before commit d191cf0), 80 fF fixed
+gave band 0 at 3.452 GHz on the ring bench's seed but 3.261 GHz on the loop
+bench's seed at ss and -40 C, because the filter's buffer moves vmid and the
+bias offsets move the ring with the seed. The fixed capacitance went to 70 fF,
+and the span is now judged on both seeds.
+
+Loop seed's vmid taken on the ring's seed
+-----------------------------------------
+
+The ring bench's first run of the loop seed's end bands (development run at
+ff on the tree before commit d191cf0) printed the same vmid, 0.3399 V, for both
+seeds. The bench's session drew every device's offset from its own seed
+whatever seed it was given. The session now passes the seed to the draw, and
+a unit test checks that the loop's seed draws other offsets.
