@@ -97,10 +97,10 @@ Nstage3p_2 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
 Nstage3p_3 ring s2 vr vr pmos_lvt l=20n nfin=362 $ unit
 
 * Band bank
-* Seven binary banks a stage, 5.5 fF a unit, so 128 codes span 4.4:1 at ss and
-* 3.8:1 at ff at vmid, with the largest step, at code 0, about 2.5% at ss and 2%
-* at ff. Cfix is 70 fF so the fastest band gives 3.4 GHz at vmid at ss, 0.665 V,
-* -40 C on the loop's seed, and the slowest 1.4 GHz at ff, 105 C.
+* Seven binary banks a stage, 5.5 fF a unit, so 128 codes span 4.5:1 at ss and
+* 3.8:1 at ff at vmid, with the largest step, near the fast end, about 2.7% at
+* ss and 2.2% at ff. Cfix is 70 fF so the fastest band gives 3.4 GHz at vmid at
+* ss, 0.665 V, -40 C on the loop's seed, and the slowest 1.4 GHz at ff, 105 C.
 * Each switch node is pulled to vdd while its switch is off, so it rides above vss
 * and the switch never conducts on the ring's low swing. Fins and 1/R scale with C.
 

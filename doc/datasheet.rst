@@ -23,7 +23,7 @@ Block diagram
             │ pfd ├──────►│ cp ├───►│ lpf             ├─────►│ vco                      ├─────►│ obuf ├──► PHY clock tree
    fbclk ─► └──┬──┘       └────┘    │ R1 C1 C2, vmid  │      │ fixed and tuning PMOS    │      └──┬───┘
      ▲     hold┘            ▲ icp   │ buffer, C_HF ─  │ ┌───┐│ from vl, 3-stage ring,   │       oe┘
-     │                   ┌──┴───┐   │ ffx ─ R_HF ─ vl0├►│ldo├► 6-bit band bank,        │
+     │                   ┌──┴───┐   │ ffx ─ R_HF ─ vl0├►│ldo├► 7-bit band bank,        │
      │                   │ bias ├──►└────────┬────────┘ └───┘│ restorer ─► ck           │
      │                   └──▲───┘ isum       │ vc, vmid  vl  └────────────┬─────────────┘
      │                      │ vt        ┌────▼───┐                        │ ck
@@ -66,9 +66,9 @@ control logic is ``tomrel_logic`` in ``rtl/``.
    * - ibias
      - in
      - 10 uA into the pin, a bandgap voltage over an on-chip resistor, so it moves as 1/R
-   * - band0 to band5
+   * - band0 to band6
      - in
-     - ring band, from the logic
+     - ring band, from the logic, 0 fastest
    * - ratio0 to ratio2
      - in
      - counter ratio code M − 4, so N = 4 (code + 4)
@@ -100,6 +100,11 @@ control logic is ``tomrel_logic`` in ``rtl/``.
      - out
      - vt within 50 mV of either end of its range
 
+The band port is seven bits wide, band[6:0], where the specification lists
+band[5:0]. A 64-code bank whose largest step stays at 4% spans at most
+3.5:1, which does not hold 3.2 GHz and 1.6 GHz at vmid over the process,
+supply, passive and temperature spread (Design, "Band bank").
+
 The logic's register interface is a byte interface sampled on the rising
 refclk edge: ``reg_wr``, ``reg_addr[1:0]``, ``reg_wdata[7:0]`` and
 ``reg_rdata[7:0]``, with ``rst_n`` as its asynchronous reset.
@@ -124,7 +129,7 @@ Registers
      - code 4 (N = 32)
    * - 2
      - BAND
-     - band written for the override; reads the band in use
+     - 6:0 band written for the override; reads the band in use
      - 0
    * - 3
      - STATUS
@@ -137,7 +142,7 @@ Operating modes
 Start-up and lock
    Write CTRL with enable and start. The logic holds vc at vmid and the phase
    detector in reset for 2000 reference cycles while vl, vmid and the bias
-   filters settle, then searches the 64 bands by successive approximation with
+   filters settle, then searches the 128 bands by successive approximation in seven steps with
    a 128-cycle count of fbclk at vmid and compares the result with its
    neighbour. It then releases hold with the divider restarted on the same
    refclk edge and declares lock after four 64-cycle windows whose counts
@@ -423,7 +428,7 @@ Supply-Regulated CMOS Ring PLLs" (Sections III and IV), a 65 nm design at
      - a fixed PMOS source from the bias block plus a degenerated tuning PMOS
      - a tuning PMOS alone near threshold at a 0.7 V rail gives 10 to 50 GHz/V
    * - fixed band
-     - 6-bit band bank and a band search, N = 16 to 32
+     - 7-bit band bank and a band search, N = 16 to 32
      - one design covers 2:1 at every corner
    * - R_HF grounded with the path off
      - R_HF on the bypassed vl0 in both modes

@@ -1212,9 +1212,8 @@ offset sweep starts at vc = vmid, near the transconductor's balance.
 Starting the source sweep 3 mV off the grid (the deck of commit 87b6cf4) and
 the offset sweep 3 mV above vmid (the deck of commit 32b7d8a) let both ss and
 -40 C decks converge; the sink sweep at ff with ss passives was not retried.
-The bench does not yet take its points off those balance points, so the model
-bench gives no rows at these two crossings (pending list,
-``crossing_centre_op``).
+The sink, source and offset sweeps now start 3 mV off their grid or vmid,
+and the flag sweep as the next note says.
 
 Band overlap at -40 C and the low supply
 ----------------------------------------
@@ -1474,3 +1473,29 @@ ff on the tree before commit d191cf0) printed the same vmid, 0.3399 V, for both
 seeds. The bench's session drew every device's offset from its own seed
 whatever seed it was given. The session now passes the seed to the draw, and
 a unit test checks that the loop's seed draws other offsets.
+
+Ramp phase margin read away from the held point
+-----------------------------------------------
+
+At ss and -40 C the model bench gave a ramp phase margin of 50.2 to 51.1
+degrees against the 55-degree row (`make crossings`, run of commit 7d5e460).
+The figure took each calibrated band's K_VCO at its lock point at the
+corner's own temperature and scaled it by the ring's drift. With the tables
+taken cold, the band that a hot calibration chooses locks near the window's
+fast edge there, where the band's slope is steepest, while along the ramp the
+centring path holds vc near vmid and moves vt. The ramp bandwidth already took
+its figure where the loop held vt and vc. The phase margin is now read at the
+same held points, as the row's centring path requires: 56.7 degrees at ss and
+-40 C, and 58.5, 56.3 and 58.8 degrees at tt, ss and ff on the model bench
+runs of commit d191cf0, where the earlier reading gave 58.3, 56.9 and 57.8.
+
+Centring block's flag sweep without an operating point
+------------------------------------------------------
+
+With the sink and source sweeps started 3 mV off their grid, the centring
+block converged at ss and -40 C, but at ff with ss passives the flag sweep
+(vc at vmid, track low, vt from 0 in 10 mV steps) still lost its operating
+point near vt = 0.22 V (`make crossings`, run of commit 7d5e460). Starting it
+at 3 mV in 7 mV steps, so that no point falls within 3 mV of 0.22 V,
+converged at every corner and crossing (development runs of the centring
+block's sweeps on the tree after commit 7d5e460).

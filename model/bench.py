@@ -52,7 +52,7 @@ def ratio_figures(params, n):
         lock_us, release = LOCK_CYCLES / timedomain.F_REF * 1e6, None
     ramps = [timedomain.ramp(params, n, start, stop, RAMP_SECONDS) for start, stop in RAMPS]
     worst_ramp = min(ramps, key=lambda item: item.margin)
-    ramp_pm = min(timedomain.ramp_phase_margin(params, n, r.code)[0] for r in ramps)
+    ramp_pm = min(r.pm_min_deg for r in ramps)
     cost = loop.centring_cost_deg(linear)
     print(f"  N = {n}: band {search.code} (counts {search.counts}), "
           f"margin {margin:.2f}%, PM {figures['pm_deg']:.1f} deg, "

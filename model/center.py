@@ -21,7 +21,7 @@ GRID_SHIFT = 0.003
 PRESET_STEP = 0.02
 VT_STEP = 0.02
 SOURCE_FROM = 0.4
-FLAG_STEP = 0.01
+FLAG_STEP = 0.007
 
 WRAPPER = """
 .subckt model_center vc vmid hold track ibias vt flag vdd vss
@@ -265,9 +265,10 @@ def range_sweeps(corner):
 
     The source sweep starts at 0.4 vdd, under vt0 but above the lower flag's
     trip, because at ss -40 C a sweep from zero lost its operating point on
-    that trip, and only the part above vt0 is used. Both sweeps run 3 mV off
-    the 20 mV grid, because at ff with ss passives the sink sweep lost its
-    operating point at vt = 0.22 V, on the lower comparator's threshold.
+    that trip, and only the part above vt0 is used. Every sweep starts 3 mV
+    above its grid, because at ff with ss passives the sink sweep lost its
+    operating point at vt = 0.22 V, on the lower comparator's threshold, and
+    the flag sweep at its first point, vt = 0.
     """
     mid, body, paths = _setup(corner)
     vdd = corner.vdd
@@ -276,7 +277,7 @@ def range_sweeps(corner):
              f"dc Vvt {GRID_SHIFT:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_sink.dat i(Vvt)",
              f"alter Vvc dc={mid - OVERDRIVE:.6g}",
              f"dc Vvt {SOURCE_FROM * vdd + GRID_SHIFT:.4f} {vdd:.4f} {VT_STEP}", "wrdata center_source.dat i(Vvt)",
-             "alter Vtrack dc=0", f"alter Vvc dc={mid:.6g}", f"dc Vvt 0 {vdd:.4f} {FLAG_STEP}"]
+             "alter Vtrack dc=0", f"alter Vvc dc={mid:.6g}", f"dc Vvt {GRID_SHIFT:.4f} {vdd:.4f} {FLAG_STEP}"]
     for name in ("center_sink", "center_source"):
         (work / f"{name}.dat").unlink(missing_ok=True)
     print("  centring block: range and flag", file=sys.stderr, flush=True)

@@ -20,7 +20,7 @@ HOLD_WAIT_TAUS = 5
 HOLD_WAIT_MIN = 3e-6
 
 # Points along a ramp at which the closed-loop bandwidth is taken
-RAMP_BANDWIDTH_POINTS = 24
+RAMP_POINTS = 24
 
 # The pump loses its current within this distance of either rail
 PUMP_HEADROOM = 0.12
@@ -491,6 +491,7 @@ class Ramp:
     vt_end: float = math.nan
     bw_min_mhz: float = math.nan
     bw_max_mhz: float = math.nan
+    pm_min_deg: float = math.nan
 
 
 def needed_vc(ring, target, temp):
@@ -567,16 +568,17 @@ def ramp(params, n, temp_from, temp_to, seconds, *, settle_cycles=600, keep_trac
         if model.flag_time is not None:
             flag_temp = temperature(model.flag_time)
             margin = -(VC_MAX - VC_MIN) / 2
-    # Closed-loop bandwidth where the ramp stands, with vt and vc where the loop held them
-    samples = np.unique(np.linspace(0, int(np.sum(during)) - 1, RAMP_BANDWIDTH_POINTS).astype(int))
+    # Bandwidth and phase margin where the ramp stands, with vt and vc where the loop held them
+    samples = np.unique(np.linspace(0, int(np.sum(during)) - 1, RAMP_POINTS).astype(int))
     ramp_times = times[during][samples]
     vts = np.array(model.trace.vt)[during][samples] if model.centre else [None] * samples.size
     vcs = vc[during][samples]
-    bandwidths = [loop.figures(linear_at(params, n, search.code, temperature(when), vt, at))["bw_mhz"]
-                  for when, vt, at in zip(ramp_times, vts, vcs)]
+    held = [loop.figures(linear_at(params, n, search.code, temperature(when), vt, at))
+            for when, vt, at in zip(ramp_times, vts, vcs)]
+    bandwidths = [figures["bw_mhz"] for figures in held]
     result = Ramp(margin, search.code, temperature(times[during][worst]), exit_temp,
                   needed_vc(model.ring, n * F_REF, temp_to), flag_temp, vt_end,
-                  min(bandwidths), max(bandwidths))
+                  min(bandwidths), max(bandwidths), min(figures["pm_deg"] for figures in held))
     if not keep_trace:
         return result
     model.trace.temp = [temperature(t) for t in model.trace.ref]
@@ -604,19 +606,6 @@ def linear_at(params, n, code, temp, vt=None, vc=None):
     return loop.with_options(linear, kvco_hz_per_v=linear.kvco_hz_per_v * gain,
                              kvl_hz_per_v=linear.kvl_hz_per_v * gain,
                              kvl_slow_hz_per_v=linear.kvl_slow_hz_per_v * gain)
-
-
-def ramp_phase_margin(params, n, code, temps=np.linspace(-40.0, 105.0, 30)):
-    """Worst phase margin of the calibrated band over the ramp's temperatures, and where.
-
-    K_VCO and K_vt take their measured figures at each temperature.
-    """
-    worst = (math.inf, None)
-    for temp in temps:
-        margin = loop.phase_margin(linear_at(params, n, code, temp))
-        if margin < worst[0]:
-            worst = (margin, float(temp))
-    return worst
 
 
 # Cold start

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from model_figures import figures  # noqa: E402
 
 GM, CT, KVT_SHARE = 0.8e-6, 80e-12, 2.0
+RAMP = 2e-4
 
 
 def with_centre(drift=0.0, gm=GM, ct=CT, offset=0.0, kvt_share=KVT_SHARE, table=True):
@@ -135,21 +136,24 @@ def test_out_of_order_range_fails():
         timedomain.Centre(params)
 
 
-def test_ramp_phase_margin_takes_the_worst_temperature():
+def test_ramp_phase_margin_is_the_worst_held_point():
+    print("phase margin along a ramp against the loop figures at the ramp's ends")
     params = with_centre()
-    flat, _ = timedomain.ramp_phase_margin(params, 32, 12)
-    params["kvco_temp_hz_per_v"] = {"-40": 0.5 * params["kvco_hz_per_v"],
-                                    "25": params["kvco_hz_per_v"],
-                                    "105": 2.0 * params["kvco_hz_per_v"]}
-    moved, temp = timedomain.ramp_phase_margin(params, 32, 12)
-    assert moved != pytest.approx(flat, abs=0.5)
-    assert temp in (-40.0, 105.0)
-    reverse = dict(params, kvco_temp_hz_per_v={"-40": 2.0 * params["kvco_hz_per_v"],
-                                               "25": params["kvco_hz_per_v"],
-                                               "105": 0.5 * params["kvco_hz_per_v"]})
-    moved_back, temp_back = timedomain.ramp_phase_margin(reverse, 32, 12)
-    assert moved_back == pytest.approx(moved, abs=0.05)
-    assert temp_back == -temp + 65.0
+    flat = timedomain.ramp(params, 32, -40.0, 105.0, RAMP)
+    assert flat.pm_min_deg == pytest.approx(loop.figures(loop.from_measured(params, 32, flat.code))["pm_deg"],
+                                            abs=0.2)
+
+    # A K_VCO that doubles hot lowers the margin, in either ramp direction
+    hot = dict(params, kvco_temp_hz_per_v={"-40": 0.5 * params["kvco_hz_per_v"], "25": params["kvco_hz_per_v"],
+                                           "105": 2.0 * params["kvco_hz_per_v"]})
+    cold = dict(params, kvco_temp_hz_per_v={"-40": 2.0 * params["kvco_hz_per_v"], "25": params["kvco_hz_per_v"],
+                                            "105": 0.5 * params["kvco_hz_per_v"]})
+    warming = timedomain.ramp(hot, 32, -40.0, 105.0, RAMP)
+    cooling = timedomain.ramp(cold, 32, 105.0, -40.0, RAMP)
+    assert warming.pm_min_deg < flat.pm_min_deg - 0.5
+    assert cooling.pm_min_deg < flat.pm_min_deg - 0.5
+    gain = timedomain.linear_at(hot, 32, warming.code, 105.0)
+    assert warming.pm_min_deg <= loop.figures(gain)["pm_deg"] + 0.5
 
 
 # Bench figures

@@ -45,7 +45,22 @@ def test_document_states_a_failed_run():
             crossings.rows((CASES / "signoff_sim.log").read_text()))
     results = {(name, bench): good for name in crossings.CROSSINGS for bench in crossings.BENCHES}
     results["ss_cold", "cp"] = "ss_cold cp: 0 bench logs"
-    text = crossings.document(results, "abc1234")
+    text = crossings.document(results, dict.fromkeys(crossings.BENCHES, "abc1234"))
     assert "At ss_cold the run gave no figures: ss_cold cp: 0 bench logs" in text
     assert "0.882 % (missed, at least 5)" in text
-    assert "commit abc1234" in text
+    assert "from the runs of commit abc1234." in text
+
+
+def test_document_names_each_bench_commit():
+    print("benches run on two commits are named under each bench")
+    good = (crossings.figures((CASES / "ring_bench.log").read_text()),
+            crossings.rows((CASES / "signoff_sim.log").read_text()))
+    results = {(name, bench): good for name in crossings.CROSSINGS for bench in crossings.BENCHES}
+    commits = dict.fromkeys(crossings.BENCHES, "abc1234")
+    commits["model"] = "def5678"
+    text = crossings.document(results, commits)
+    assert "from the runs of the commits named under each bench." in text
+    model = text.index("model bench (")
+    assert text.index("Runs of commit", model) == text.index("Runs of commit def5678.")
+    assert text.index("Runs of commit def5678.") > model
+    assert text.count("Runs of commit abc1234.") == 3

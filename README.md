@@ -173,6 +173,16 @@ others share the rest.
 | `center` | Centring path that integrates vc − vmid into vt while the loop is locked, with the range flag |
 | `rtl/` | Control logic from refclk: hold, band search, lock detector, centring enable and registers |
 
+The logic's registers sit behind a byte interface on refclk (`reg_wr`,
+`reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_rdata[7:0]`):
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 start, 2 ff_en, 3 auto-relock, 4 band override |
+| 1 | RATIO | 2:0 ratio code, N = 16 + 4 × code; codes 5 to 7 are refused and set bit 7 |
+| 2 | BAND | 6:0 band for the override, 0 fastest; reads the band in use |
+| 3 | STATUS | 0 locked, 1 lol (sticky), 2 cal_fail, 3 busy, 7:4 state |
+
 The datasheet, `doc/datasheet.rst`, is the user guide: ports, registers,
 modes, operating conditions, every row at every corner and the wire-load
 table. The loop's design, each block's figures and every bench's method are in
