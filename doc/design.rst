@@ -410,9 +410,9 @@ Band bank
 Each ring stage carries 70 fF fixed and seven binary banks of 5.5 fF a unit,
 each behind an NMOS switch of 5 fins a unit whose node is pulled to vdd while
 it is off. The period grows by about 2 to 2.5% of band 0's for each code, so
-the largest step, from band 0 or across a carry near the fast end, stays near
-2.7% at ss and 2.2% at ff, and the 128 codes span about 4.5:1 at ss and 3.8:1
-at ff at vmid. The search holds vc at vmid while it counts, and calibration can
+the largest step, from band 0 or across a carry near the fast end, is 2.70%
+at ss and -40 C and 2.21% at ff and 105 C, and the 128 codes span 4.5:1 and
+3.8:1 there at vmid (``make crossings``, runs of commit 7d5e460). The search holds vc at vmid while it counts, and calibration can
 run anywhere from -40 to 105 C, so the bank is set at vmid rather than at the
 window's edges. Band 0 must reach 3.2 GHz with 2% of search margin at the
 slowest conditions (ss devices, 0.665 V, ss passives, at -40 and 105 C), and
@@ -421,8 +421,8 @@ devices and passives at 0.735 and 0.665 V, at -40 and 105 C), on the ring
 bench's seed and on the loop bench's, each at its own vmid. The ring bench
 prints both seeds' end bands, and the project rows ``bank_fast_end`` and
 ``bank_slow_end`` judge them at ss and ff. The filter's buffer moves vmid with
-the seed, and on the loop's seed at ss and -40 C band 0 runs about 5% under
-the ring bench's seed, which set the fixed capacitance. The six-bit bank it
+the seed, and on the loop's seed at ss and -40 C band 0 runs at 3.423 GHz,
+5.5% under the ring bench's seed, which set the fixed capacitance. The six-bit bank it
 replaces reached only 3.165 GHz there (Design failures, "Bank short of
 3.2 GHz at vmid").
 
@@ -431,14 +431,15 @@ Crossings
 
 ``make crossings`` runs the cp, ff, ring and model benches once at each
 crossing of the specification's ranges, with each bench's own seeds, and
-writes every row and figure to ``doc/crossings.rst``. The table below gives the
-runs of commit 32b7d8a, whose 22 finished runs took 9,213 s of CPU. The cp and ff benches
-meet every row at every crossing. The model bench meets every row where it
-runs, but at ss and -40 C and at ff with ss passives the centring block's DC
-runs find no operating point, so it gives no figures there. Cold and at the
-low supply K_VCO/f falls to about 0.5 /V, and adjacent bands overlap by less
-than the 5% row. The ring's spread is over its row everywhere, as at the
-corners.
+writes every row and figure to ``doc/crossings.rst``. The table below gives
+the cp, ff and ring runs of commit 7d5e460 (8,340 s of CPU) and the model runs
+of commit 822ca4f (2,472 s), whose circuits are the same (its vco differs by a comment). Every row of the cp,
+ff and model benches is met at every crossing, the model's phase margin most
+narrowly at ff with ss passives (55.96 degrees). The bank spans 3.2 GHz at
+vmid with band 0 at 3.423 GHz on the loop's seed at ss and -40 C, and 1.6 GHz
+with band 127 at 1.397 GHz at ff and 105 C. Cold at the low supply K_VCO/f
+falls to about 0.5 /V, and adjacent bands overlap by less than the 5% row.
+The ring's spread is over its row everywhere, as at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -447,64 +448,71 @@ corners.
      - Band overlap (≥ 5%)
      - K_VCO/f
      - Bands at vmid
+     - Band 0 at vmid, loop's seed
      - Search margin (≥ 2%)
      - Bandwidth
      - Lock time
      - Cancellation
      - I_CP
    * - ss, 0.665 V, -40 C
-     - 0.88% (missed)
+     - 2.21% (missed)
      - 0.50 /V
-     - 0.859 to 3.165 GHz
-     - no figure
-     - no figure
-     - no figure
-     - 16.2 dB
+     - 0.798 to 3.622 GHz
+     - 3.423 GHz
+     - 3.22%
+     - 3.11 MHz
+     - 2.45 us
+     - 16.0 dB
      - 17.5 uA
    * - ff, 0.735 V, 105 C
-     - 14.2%
+     - 15.4%
      - 1.33 /V
-     - 1.499 to 4.801 GHz
-     - 4.18%
-     - 2.85 MHz
+     - 1.397 to 5.355 GHz
+     - 5.330 GHz
+     - 4.59%
+     - 2.87 MHz
      - 1.25 us
-     - 14.7 dB
+     - 14.6 dB
      - 14.1 uA
    * - ff, 0.665 V, 105 C
-     - 13.6%
-     - 1.32 /V
-     - 1.436 to 4.605 GHz
-     - 6.38%
-     - 2.85 MHz
-     - 1.25 us
-     - 14.8 dB
+     - 14.7%
+     - 1.33 /V
+     - 1.338 to 5.138 GHz
+     - 5.105 GHz
+     - 6.53%
+     - 2.88 MHz
+     - 1.21 us
+     - 14.6 dB
      - 14.0 uA
    * - ff, 0.665 V, -40 C
-     - 1.92% (missed)
+     - 3.04% (missed)
      - 0.54 /V
-     - 1.406 to 4.471 GHz
-     - 4.21%
-     - 3.42 MHz
-     - 1.35 us
-     - 12.4 dB
+     - 1.310 to 4.971 GHz
+     - 4.680 GHz
+     - 3.75%
+     - 3.37 MHz
+     - 1.44 us
+     - 12.3 dB
      - 23.6 uA
    * - ss devices, ff passives
-     - 11.0%
-     - 1.17 /V
-     - 1.355 to 4.537 GHz
-     - 5.33%
-     - 2.91 MHz
-     - 1.25 us
-     - 15.9 dB
+     - 12.1%
+     - 1.18 /V
+     - 1.261 to 5.106 GHz
+     - 5.026 GHz
+     - 5.71%
+     - 2.94 MHz
+     - 1.27 us
+     - 15.3 dB
      - 15.3 uA
    * - ff devices, ss passives
-     - 7.59%
+     - 8.94%
      - 0.82 /V
-     - 0.937 to 3.277 GHz
-     - no figure
-     - no figure
-     - no figure
-     - 19.4 dB
+     - 0.871 to 3.708 GHz
+     - 3.484 GHz
+     - 3.21%
+     - 3.72 MHz
+     - 2.36 us
+     - 19.1 dB
      - 17.2 uA
 
 Hold bench

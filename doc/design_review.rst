@@ -57,8 +57,9 @@ First review
      - serious
      - The search decided at vmid while the range rows were judged at the
        window edges, and an 8% band step left vc outside the window.
-     - A 6-bit bank with its largest step at most 4%. The search keeps the
-       nearer of the final code and its neighbour.
+     - A bank with its largest step at most 4%, seven bits since the bank
+       span was set. The search keeps the nearer of the final code and its
+       neighbour.
      - Ring bench prints ``max_step_pct`` and the end bands at vmid. Row
        ``search_margin`` of the model bench. Logic bench cases
        ``end_out_1pct``, ``end_out_3pct`` and ``end_in_3pct``.
@@ -368,19 +369,17 @@ reading worked the plan's change for temperature and range through its cases
      - The search needs each target at vmid at any calibration temperature,
        while the range rows are judged at the window edges. At ff and
        N = 16 the slowest band ran 14% fast at vmid.
-     - In part. The bank's capacitors grew by 10% and the fixed source was
-       slowed, so the search margin at ff and N = 16 is met. The
-       temperature-falling share moves the ss and ff corners apart (ss runs
-       hot and slower, ff cold and faster), and at ss 3.2 GHz now needs
-       band 0. The span at both temperature ends, with a seventh bit where
-       needed, is still to come.
-     - Rows ``search_margin``, ``loop_bandwidth``, ``lock_time`` and
-       ``ramp_margin``. ``make crossings`` runs the ring and model benches
-       at the crossings (runs of commit 32b7d8a): the fastest band reaches
-       only 3.165 GHz at vmid at ss and -40 C, adjacent bands overlap by
-       0.88 and 1.92% cold at the low supply, and the model bench finds no
-       operating point for the centring block at two crossings (pending
-       list).
+     - A seven-bit bank, 5.5 fF a unit on 70 fF fixed, with the span judged
+       at vmid on the ring bench's and the loop bench's seeds. At ss and
+       -40 C band 0 gives 3.423 GHz at vmid on the loop's seed, and at ff
+       and 105 C band 127 gives 1.397 GHz on the ring bench's seed, against
+       3.264 and 1.569 GHz. The largest step at ss and -40 C is 2.70%
+       (``make crossings``, runs of commit 7d5e460). Cold at the low supply
+       the overlap still misses (pending list, ``crossing_overlap_cold``).
+     - Project rows ``bank_fast_end`` (ss), ``bank_slow_end`` (ff) and
+       ``band_step`` of the ring bench; rows ``search_margin``,
+       ``loop_bandwidth``, ``lock_time`` and ``ramp_margin`` at every ratio;
+       ``make crossings`` with the ring's end bands on both seeds.
    * - LR-14
      - serious
      - The ring followed vl beyond vl - vc, through the fixed source's drain
@@ -433,8 +432,9 @@ reading worked the plan's change for temperature and range through its cases
      - serious
      - A 5.5% band step leaves 1.8 to 2.3% of overlap and a 3.06 us lock at
        ss.
-     - The largest step stays at or under 4%.
-     - Rows ``band_overlap`` and ``lock_time``; ring bench ``max_step_pct``.
+     - The largest step stays at or under 4%, now about 2.7% at ss with the
+       seventh bit.
+     - Rows ``band_overlap``, ``lock_time`` and ``band_step``.
    * - TR-2
      - serious
      - ``center``'s own offset sets where vc locks. Six instances a side

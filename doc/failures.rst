@@ -1224,9 +1224,13 @@ and 105 C, and adjacent bands overlap by only 0.88% against the 5% row
 and -40 C K_VCO/f is 0.54 /V and the overlap 1.92%. The ring
 is slowest to tune cold and at the low supply, where the tuning PMOS has the
 least overdrive against a fixed source that the threshold share holds up.
-At ss and -40 C the fastest band also reaches only 3.165 GHz at vmid. Both
-belong to the bank's span, which is still to be set (pending list,
-``bank_span`` and ``crossing_overlap_cold``).
+At ss and -40 C the fastest band also reached only 3.165 GHz at vmid. The
+seven-bit bank brought its largest step from 4.07 to 2.70% there and band 0
+to 3.423 GHz on the loop's seed, and the overlap rose to 2.21% at ss and
+-40 C and 3.04% at ff, 0.665 V and -40 C (`make crossings`, runs of commit
+7d5e460), still under the row, because the overlap is the window's span less
+the step, and the span at 0.50 /V is only 6.5% (pending list,
+``crossing_overlap_cold``).
 
 Model bench too long for its planted fault
 ------------------------------------------
