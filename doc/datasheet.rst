@@ -38,7 +38,7 @@ ring runs from the regulator's output vl through two PMOS sources: a fixed
 source, whose current the bias block sets and whose gate is filtered at
 10 kHz and bypassed to vl, and a degenerated tuning PMOS with its gate on vc.
 The ring therefore speeds up as vc falls, and its gain K_VCO/f lies between
-0.74 and 1.27 /V over the corners. C_HF couples the filter's ripple into
+0.75 and 1.29 /V over the corners (ring bench, CI run of commit ac01014). C_HF couples the filter's ripple into
 ffx, which the regulator follows, so vl carries the ripple of vc and the
 tuning PMOS sees little of it. That is the feed-forward path, and it cancels
 the reference spur without drawing current. The centring path ``center`` integrates vc − vmid into vt while the
@@ -217,7 +217,7 @@ R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
 Performance
 -----------
 
-Every figure below is from the CI run of commit 0b0e66a on the schematic
+Every figure below is from the CI run of commit ac01014 on the schematic
 netlists, with each bench's fixed mismatch seed (20 mV threshold offset,
 1 sigma, on every device). Model figures come from the loop model fitted to
 block simulations at the same corner with the loop's seed. The worst corner
@@ -234,23 +234,23 @@ further down gives every row at every corner.
      - Bench
    * - Output frequency at the window's slow edge, slowest band
      - at most 1.6 GHz
-     - 1.431 GHz at ff
-     - 0.169 GHz
+     - 1.335 GHz at ff
+     - 0.265 GHz
      - ring (transistors)
    * - Output frequency at the window's fast edge, fastest band
      - at least 3.2 GHz
-     - 3.382 GHz at ss
-     - 0.182 GHz
+     - 3.876 GHz at ss
+     - 0.676 GHz
      - ring (transistors)
    * - Overlap of adjacent bands
      - at least 5%
-     - 7.02% at ff
-     - 2.02 points
+     - 8.19% at ff
+     - 3.19 points
      - ring (transistors)
    * - First reference spur, 3.2 GHz, N = 32
      - at most -35 dBc at ss
-     - -74.2 dBc at ss (floor -88.3 dBc)
-     - 39.2 dB
+     - -70.7 dBc at ss (floor -86.9 dBc)
+     - 35.7 dB
      - loop (transistors)
    * - Cancellation of the 100 MHz control ripple
      - at least 10 dB at tt, 6 dB elsewhere
@@ -264,38 +264,38 @@ further down gives every row at every corner.
      - model
    * - Closed-loop bandwidth, every ratio
      - 2.1 to 3.9 MHz
-     - 2.86 MHz at ss, 3.63 MHz at ff
-     - 0.27 MHz
+     - 2.92 MHz at ss, 3.64 MHz at ff
+     - 0.26 MHz
      - model
    * - Lock after the band search, to 5 ps
      - at most 3 us
-     - 2.67 us at ss
-     - 0.33 us
+     - 2.45 us at ss
+     - 0.55 us
      - model
    * - Random jitter, 10 kHz to 50 MHz (estimate)
      - at most 5 ps at ss
-     - 5.61 ps at ss
-     - -0.61 ps, not met
+     - 5.74 ps at ss
+     - -0.74 ps, not met
      - noise (device noise and impulse sensitivity)
    * - Power of the transistor loop at 3.2 GHz, clock tree included
      - at most 14 mW at tt
-     - 3.07 mW at tt (3.70 mW at ff)
+     - 3.08 mW at tt (3.70 mW at ff)
      - 10.9 mW
      - loop (transistors)
    * - Output duty cycle, 20 seeds
      - 46 to 54%
-     - 51.28% at ss, 48.90% at ff
-     - 2.72 points
+     - 51.34% at ss, 48.89% at ff
+     - 2.66 points
      - duty (transistors)
    * - Model against transistor loop after a 50 ps step
      - at most 20%
-     - 2.56% at ff
-     - 17.4 points
+     - 2.40% at tt
+     - 17.6 points
      - loop
 
-The spur at ff, -95.5 dBc, lies under its floor of -90.1 dBc, the fit at
+The spur at ff, -93.4 dBc, lies under its floor of -86.5 dBc, the fit at
 1.4 f_ref where the loop puts no tone, so it says only that the spur there is
-below about -90 dBc.
+below about -87 dBc.
 
 Random jitter
 ~~~~~~~~~~~~~
@@ -306,10 +306,11 @@ sensitivity, measured with small charge kicks, and from ``.noise`` of every
 block at its operating point, each source shaped by the loop model's transfer
 functions and integrated from 10 kHz to 50 MHz. Every device carries
 BSIM-CMG's default flicker and thermal parameters, because the kit's noise
-section is empty. The row is missed at ss by 0.6 ps after three attempts
+section is empty. The row is missed at ss by 0.74 ps after three attempts
 (Design failures, "Random jitter over the row at the slow corner"). Every
-share scales with K_VCO/f, which is 1.27 /V at ss, and a lower K_VCO/f waits
-for the bank's finer step.
+share scales with K_VCO/f, which is 1.29 /V at ss. The seven-bit bank's finer
+step would let K_VCO/f come down at ss, but cold at the low supply it is
+already 0.50 /V, where the band overlap misses its row.
 
 .. list-table::
    :header-rows: 1
@@ -320,27 +321,27 @@ for the bank's finer step.
      - ff (ps)
    * - R_HF through the feed-forward path
      - 1.92
-     - 2.79
+     - 2.84
      - 1.34
    * - R1
      - 1.76
-     - 2.58
+     - 2.63
      - 1.25
    * - Ring stages
-     - 2.03
-     - 2.53
-     - 1.56
+     - 1.76
+     - 2.64
+     - 1.58
    * - Regulator
-     - 1.60
-     - 2.41
+     - 1.59
+     - 2.45
      - 1.12
    * - Ring's supply sources
-     - 1.63
-     - 2.17
-     - 1.24
+     - 1.62
+     - 2.21
+     - 1.25
    * - Pump
      - 0.25
-     - 0.36
+     - 0.37
      - 0.17
    * - Bias block
      - 0.13
@@ -355,12 +356,13 @@ for the bank's finer step.
      - 0.006
      - 0.002
    * - Total (rms sum)
-     - 4.02
-     - 5.61
-     - 2.93
+     - 3.89
+     - 5.74
+     - 2.95
 
-The phase noise at 3.2 GHz is -100.0, -90.4 and -105.5 dBc/Hz at 100 kHz,
-1 MHz and 10 MHz at tt, and -95.5, -86.7 and -104.2 dBc/Hz at ss. White
+The phase noise at 3.2 GHz is -100.2, -90.7 and -105.9 dBc/Hz at 100 kHz,
+1 MHz and 10 MHz at tt, and -95.5, -86.6 and -103.8 dBc/Hz at ss (noise
+bench, CI run of commit ac01014). White
 noise sets every share inside the band. The loop's high-pass removes the
 ring's flicker noise below the crossover of 1.7 to 2.1 MHz.
 
@@ -375,31 +377,31 @@ Output clock
      - ss
      - ff
    * - Duty, nominal devices
-     - 50.00%
-     - 50.32%
-     - 49.75%
+     - 50.03%
+     - 50.33%
+     - 49.71%
    * - Duty, lowest to highest of 20 seeds
-     - 49.24 to 50.88%
-     - 49.52 to 51.28%
-     - 48.90 to 50.53%
+     - 49.26 to 50.91%
+     - 49.61 to 51.34%
+     - 48.89 to 50.50%
    * - Duty spread, 1 sigma
-     - 0.48 points
-     - 0.50 points
      - 0.49 points
+     - 0.51 points
+     - 0.48 points
    * - clkout low and high
-     - -0.010 and 0.712 V
-     - -0.006 and 0.673 V
-     - -0.013 and 0.751 V
+     - -0.011 and 0.712 V
+     - -0.006 and 0.674 V
+     - -0.014 and 0.751 V
    * - Output buffer power
      - 2.00 mW
-     - 1.76 mW
+     - 1.77 mW
      - 2.25 mW
 
 The duty bench runs the regulator, bias block, ring and output buffer in open
 loop at the band nearest 3.2 GHz, with the clock-tree root on clkout, and
 measures at clkout's mid-swing. The total power of the IP at tt, with the
 logic's power from its routed netlist, is not given yet, because the logic's
-OpenROAD flow is not built. The analog part takes 3.07 mW.
+OpenROAD flow is not built. The analog part takes 3.08 mW.
 
 
 Changes from the original design
@@ -445,8 +447,8 @@ The notch
 
 The feed-forward path cancels the ring's control ripple at f_R, where
 f_R² = f_HF · f_LDO. With both measured by the ff bench with the ring
-oscillating (CI run of commit 0b0e66a), f_HF stands at 13.96, 11.05 and
-18.22 MHz and f_LDO at 700.5, 512.2 and 957.6 MHz at tt, ss and ff, so f_R
+oscillating (CI run of commit ac01014), f_HF stands at 13.96, 11.05 and
+18.22 MHz and f_LDO at 700.5, 512.3 and 957.7 MHz at tt, ss and ff, so f_R
 lies at 98.9, 75.2 and 132.1 MHz. The cancellation at 100 MHz is 17.2, 22.8
 and 13.5 dB against the rows' 10 dB at tt and 6 dB at every corner. f_HF
 moves with R_HF · C_HF and f_LDO with the regulator's resistors and Cm, so
@@ -454,9 +456,9 @@ both follow the passives' spread, and f_LDO also falls with temperature,
 which is why f_R sits low at ss. C_HF is 1.2 pF, not the 0.8 pF of the plan,
 with R_HF at 9.1 kohm, because R_HF's noise reaches vl as kT/C_HF. The loop
 model's cancellation, from the ring's frequency gain with the model bench's
-figures, peaks at 95, 72 and 126 MHz and reads 29.8, 18.4 and 22.7 dB at
-100 MHz, against the ff bench's 17.2, 22.8 and 13.5 dB from the ripple of the
-ring's current (see the cancellation plot). The two differ by up to 12.6 dB,
+figures, reads 29.7, 18.5 and 22.7 dB at 100 MHz (CI run of commit
+ac01014), against the ff bench's 17.2, 22.8 and 13.5 dB from the ripple of the
+ring's current (see the cancellation plot). The two differ by up to 12.5 dB,
 and the gap is not explained yet. The rows are judged on the ff bench.
 
 
@@ -535,28 +537,28 @@ its run in its description.
 
 .. figure:: plots/tuning_tt.png
 
-   Every band's frequency at vc = 0.26 V, vmid and 0.39 V at tt (CI run of commit 0b0e66a). The
+   Every band's frequency at vc = 0.26 V, vmid and 0.39 V at tt (CI run of commit ac01014). The
    plots ``tuning_ss.png`` and ``tuning_ff.png`` give the other corners.
 
 .. figure:: plots/lock.png
 
    Phase error of the loop bench's settling run after its 50 ps step, and of
-   the ten cycles of the whole transistor loop, at each corner (CI run of commit 0b0e66a).
+   the ten cycles of the whole transistor loop, at each corner (CI run of commit ac01014).
 
 .. figure:: plots/ramp_ss.png
 
    vc and vt while the die ramps from -40 to 105 °C after a cold calibration
    and back after a hot one, N = 32, at ss (loop model on the model bench's
-   figures, CI run of commit 0b0e66a). The window's edges and vt's flags are dotted.
+   figures, CI run of commit ac01014). The window's edges and vt's flags are dotted.
 
 .. figure:: plots/phase_noise_ss.png
 
    Output phase noise at 3.2 GHz by source at ss, an estimate from simulated
-   device noise with BSIM-CMG's default noise parameters (CI run of commit 0b0e66a).
+   device noise with BSIM-CMG's default noise parameters (CI run of commit ac01014).
 
 .. figure:: plots/cancellation.png
 
    The ring's frequency gain from vc with the feed-forward path off over on,
    from the loop model, and the ff bench's measured cancellation of the ring
-   current's ripple at 100 MHz (CI run of commit 0b0e66a).
+   current's ripple at 100 MHz (CI run of commit ac01014).
 

@@ -598,7 +598,11 @@ checks took effect) with vt at vt0 and at both flags (0.293 and 0.721 of the
 supply), and prints the reach up and down at each temperature, the drift
 between the two temperatures at vt0 and the reach margin. The margin is the
 smallest reach less the drift's size, half a band step (2%) and one count
-(0.78%). The figures below come from the ring bench runs of CI 8622354.
+(0.78%). The ring bench also runs band 0 and band 127 at vmid on the loop
+bench's seed, with that seed's own vmid from the filter's buffer, and prints
+the slower band 0 and the faster band 127 of the two seeds. The figures below
+come from the ring bench runs of the CI run of commit ac01014, on the
+seven-bit bank, where band 7 lies near 3.3 GHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -608,45 +612,57 @@ smallest reach less the drift's size, half a band step (2%) and one count
      - ss
      - ff
    * - Ring spread, twelve seeds (row: at most 5%)
-     - 10.01%
-     - 10.92%
-     - 9.52%
+     - 9.95%
+     - 10.84%
+     - 9.49%
    * - Drift at vt0, -40 to 105 C, band 7
-     - 1.24%
-     - 0.71%
-     - 2.39%
+     - 1.51%
+     - 0.91%
+     - 2.74%
    * - Reach up / down at -40 C
-     - 11.96 / 9.46%
-     - 7.96 / 8.46%
-     - 14.19 / 9.69%
+     - 11.91 / 9.45%
+     - 7.94 / 8.43%
+     - 14.12 / 9.65%
    * - Reach up / down at 105 C
-     - 13.54 / 8.76%
-     - 13.82 / 8.89%
-     - 13.22 / 8.60%
+     - 13.40 / 8.69%
+     - 13.70 / 8.82%
+     - 13.07 / 8.53%
    * - Reach margin
-     - 4.74%
-     - 4.46%
-     - 3.43%
+     - 4.41%
+     - 4.25%
+     - 3.01%
    * - Slowest band at vc = 0.39 V, fastest at 0.26 V
-     - 1.069, 4.155 GHz
-     - 0.782, 3.381 GHz
-     - 1.432, 5.033 GHz
+     - 0.994, 4.691 GHz
+     - 0.726, 3.876 GHz
+     - 1.335, 5.595 GHz
+   * - Band 0 and band 127 at vmid, ring bench's seed
+     - 4.385, 1.051 GHz
+     - 3.656, 0.804 GHz
+     - 5.189, 1.369 GHz
+   * - Band 0 and band 127 at vmid, loop's seed
+     - 4.215, 1.007 GHz
+     - 3.621, 0.795 GHz
+     - 4.889, 1.286 GHz
+   * - Largest band step at vmid (row: at most 4%)
+     - 2.44%
+     - 2.73%
+     - 2.16%
    * - K_VCO/f at vmid, band nearest 3.2 GHz
-     - 1.01 /V
-     - 1.27 /V
-     - 0.74 /V
+     - 1.02 /V
+     - 1.29 /V
+     - 0.75 /V
    * - Ring bench CPU
-     - 689 s
-     - 777 s
-     - 688 s
+     - 1194 s
+     - 1372 s
+     - 1133 s
 
 The spread misses its row at every corner (Design failures, "Ring spread
-under the offsets"). Every divider release counts right at every corner,
-since the last case runs 3.5 periods past its count. At ss the largest band
-step at vmid is 4.07% against the architecture's 4%. At tt the bias block alone spreads the ring by 7.1%, the
+under the offsets"). Every divider release counts right at every corner, up
+to 5.6 GHz at ff, since the last case runs 3.5 periods past its count. At tt
+the bias block alone spreads the ring by 7.1%, the
 vco's bias diode and fixed source by 5.3%, the regulator by 2.0%, the tuning
 PMOS by 1.5% and the ring stages by 1.4% (twelve seeds on one group at a time,
-development runs of commit a3002e4). The two mirrors that set the ring's
+development runs of commit a3002e4, on the six-bit bank). The two mirrors that set the ring's
 current, the sum diode to isum and the vco's diode to its fixed source, share
 about 0.23 V of source drop at -40 C, where isum sits 0.185 V above ground, so
 each unit's 20 mV offset is worth about 7% of its current.
@@ -1156,11 +1172,11 @@ the bench refuse a set with a missing or garbled figure, a centring path whose
 flags do not lie between the ends of vt's range and vt0, and an include that
 does not match the sets.
 
-The committed sets come from the model-bench runs of the CI run of commit
-0b0e66a at tt, ss and ff, as each ``source`` says. On them the logic bench gave
-0 failures over 29 cases in both simulators on all three sets and no unknowns
-after reset (``make logic`` on those sets, run on commit 8fee57e with the sets
-written but not yet committed, 251 s of CPU).
+The committed sets come from the model-bench runs of commit d191cf0 at tt,
+ss and ff, the first with the seven-bit bank, as each ``source`` says, and hold
+128 bands. On them the logic bench gave 0 failures over 29 cases in both
+simulators on all three sets and no unknowns after reset (CI run of commit
+ac01014, 238 s of CPU).
 
 The ring model scales every band by the reference band's measured frequency at
 the die temperature (``ring_temp_hz``, linear between −40, 25 and 105 °C) over
@@ -1215,5 +1231,5 @@ early loss there ends in cal_fail rather than the lost state.
 end_in_3pct on the ff set, a listed miss on the sets of commit 511f4e1 at
 -53.7 ps in Icarus and -50.7 ps in Verilator, passed on the sets of commit
 0eeae41 at -47.8 and -45.1 ps against 50 ps, close to its limit, and passes on
-the sets from the CI run of commit 0b0e66a.
+the sets from the CI run of commit 0b0e66a and on the seven-bit sets of commit d191cf0.
 

@@ -1397,6 +1397,13 @@ current row at ff, and a larger C_HF costs about 1.5 degrees of phase margin
 for each further 0.4 pF. The row stands in ``signoff/pending`` with its best
 figure.
 
+With the seven-bit bank the jitter at ss reads 5.74 ps (CI run of commit
+ac01014), with K_VCO/f at 1.29 /V in band 8. The bank's 2.7% step now leaves
+room in the overlap row at ss and 105 C (13.9%), but at ss and -40 C K_VCO/f
+is already 0.50 /V and the overlap 2.21% (`make crossings`, runs of commit
+7d5e460), so a lower K_VCO/f at the hot corner waits for a tuning gain that
+varies less with temperature.
+
 Noise bench over its CPU budget
 -------------------------------
 

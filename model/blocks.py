@@ -287,8 +287,9 @@ def fill_bands(codes, frequencies, count=bands.COUNT):
     close to linear in the code. A band not run takes the period interpolated
     linearly between its two neighbours. The bands run keep their own figure.
     At tt the even bands' period rose by 2.35 to 2.65% of band 0's a code, and
-    its curvature puts an odd band within 0.03% of the line (model bench,
-    loop's seed). The odd bands themselves were not run.
+    its curvature puts an odd band within 0.03% of the line (development run
+    of the model bench at tt on the seven-bit bank, loop's seed). The odd
+    bands themselves were not run.
     """
     codes = np.asarray(codes)
     frequencies = np.asarray(frequencies, dtype=float)

@@ -30,7 +30,7 @@ speeds up as vc falls. C_HF couples the filter's ripple into ffx, which the
 regulator follows, so vl carries the ripple of vc and the tuning PMOS sees
 little of it. The plan puts the notch at f_R = sqrt(f_HF · f_LDO) = 100 MHz
 with f_HF at 14.3 MHz, and C_HF = 1.2 pF with R_HF = 9.1 kohm put f_HF at
-13.96 MHz at tt (ff bench, CI 0b0e66a). C_HF is larger than the plan's
+13.96 MHz at tt (ff bench, CI ac01014). C_HF is larger than the plan's
 0.8 pF because R_HF's noise reaches vl as kT/C_HF (Design failures, "Random
 jitter over the row at the slow corner").
 
@@ -57,7 +57,7 @@ the tools, prints the pending list and calls `make test`.
 The figures are on the schematic netlists of `blocks/`, with each bench's
 fixed mismatch seed (20 mV threshold offset, 1 sigma, on every device).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15%, C +10%) and ff
-(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI 0b0e66a", the CI
+(0.735 V, -40 °C, R -15%, C -10%). Every row comes from "CI ac01014", the CI
 run of that commit (`.ci/run` on a clean clone with an empty HOME). The model
 rows come from the loop model fitted to block runs at the corner with the
 loop's seed. The lock rows come from the loop bench's settling run, whose
@@ -68,53 +68,57 @@ default noise parameters, because the kit's noise section is empty.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 1.068 | 0.782 | 1.431 | ring, CI 0b0e66a |
-| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.157 | 3.382 | 5.035 | ring, CI 0b0e66a |
-| Smallest band overlap | ≥ 5% | 8.95 | 12.55 | 7.02 | ring, CI 0b0e66a |
-| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI 0b0e66a |
-| Largest band step at vmid | ≤ 4% (architecture) | 3.70 | 4.07 | 3.30 | ring, CI 0b0e66a |
-| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.01 | 1.27 | 0.74 | ring, CI 0b0e66a |
-| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 10.02 | 10.93 | 9.53 | ring, CI 0b0e66a |
-| Ring drift at vt0, -40 to 105 °C, band 7 (information) |  | 1.21% | 0.68% | 2.38% | ring, CI 0b0e66a |
-| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.77% | 4.51% | 3.45% | ring, CI 0b0e66a |
-| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI 0b0e66a |
-| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI 0b0e66a |
-| Pump current over the cold and hot cases, up and down (information) |  | 10.2 to 22.8 | 9.0 to 19.8 | 12.0 to 26.8 | cp, CI 0b0e66a |
-| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.15 | 22.78 | 13.54 | ff, CI 0b0e66a |
-| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 700.5 | 512.2 | 957.6 | ff, CI 0b0e66a |
-| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 640.0 | 463.6 | 872.2 | model, CI 0b0e66a |
-| Regulator loop margin | ≥ 60° (architecture) | 87.9 | 85.9 | 89.0 | ff, CI 0b0e66a |
-| Measured f_HF | 14.3 MHz (architecture) | 13.96 | 11.05 | 18.22 | ff, CI 0b0e66a |
-| Phase margin, worst ratio | ≥ 55° | 58.5 (N 16) | 58.3 (N 16) | 58.8 (N 20) | model, CI 0b0e66a |
-| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.47 (N 16) | 2.86 (N 32) | 3.63 (N 20) | model, CI 0b0e66a |
-| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.77 to 3.49 | 2.86 to 3.56 | 2.69 to 3.62 | model, CI 0b0e66a |
-| Search margin, worst ratio | ≥ 2% | 5.68 (N 32) | 6.34 (N 32) | 2.88 (N 24) | model, CI 0b0e66a |
-| Lock time after band search, worst ratio | ≤ 3 us | 1.80 (N 16) | 2.67 (N 32) | 1.41 (N 24) | model, CI 0b0e66a |
-| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 51.0 | 49.5 | 30.6 | model, CI 0b0e66a |
-| Worst phase margin along the ramps | ≥ 55° (project row) | 58.2 | 56.9 | 57.7 | model, CI 0b0e66a |
-| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.22 | 2.48 | 7.12 | model, CI 0b0e66a |
-| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) |  | 5.9% | 5.2% | 6.7% | model, CI 0b0e66a |
-| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.4 | 22.8 | 22.3 | model, CI 0b0e66a |
-| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI 0b0e66a |
-| Cold start to lock at N = 32 (information) |  | 14.0 us | 15.0 us | 13.7 us | model, CI 0b0e66a |
-| Random jitter, 10 kHz to 50 MHz (estimate) | ≤ 5 ps at ss | 4.02 | 5.61 | 2.93 | noise, CI 0b0e66a |
-| Output duty, seed farthest from 50%, 20 seeds | 46 to 54% | 50.88 | 51.28 | 48.90 | duty, CI 0b0e66a |
-| Output duty, nominal devices, and its spread (1 sigma) (information) |  | 50.00, 0.48 | 50.32, 0.50 | 49.75, 0.49 | duty, CI 0b0e66a |
-| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.06 | 0.61 | 0.21 | loop, CI 0b0e66a |
-| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI 0b0e66a |
-| Charge-balance offset less the settled error | ≤ 2 ps (architecture) | 0.41 | 0.14 | 0.36 | loop, CI 0b0e66a |
-| Locked transistor cycles, largest from their start offset | ≤ 5 ps (architecture) | 1.99 | 3.08 | 2.20 | loop, CI 0b0e66a |
-| First reference spur, N = 32 | ≤ -35 dBc at ss | -75.7 | -74.2 | -95.5 | loop, CI 0b0e66a |
-| Spur floor at 1.4 f_ref over the same record (information) |  | -94.2 | -88.3 | -90.1 | loop, CI 0b0e66a |
-| Total power of the transistor loop | ≤ 14 mW at tt | 3.07 | 2.59 | 3.70 | loop, CI 0b0e66a |
-| Model against transistors after a 50 ps step | ≤ 20% | 1.09 | 1.10 | 2.56 | loop, CI 0b0e66a |
-| Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI 0b0e66a |
+| Slowest band at vc = 0.39 V | ≤ 1.6 GHz | 0.994 | 0.726 | 1.335 | ring, CI ac01014 |
+| Fastest band at vc = 0.26 V | ≥ 3.2 GHz | 4.691 | 3.876 | 5.595 | ring, CI ac01014 |
+| Smallest band overlap | ≥ 5% | 10.24 | 13.91 | 8.19 | ring, CI ac01014 |
+| Divider miscounts over 20 release phases, fastest band | 0 | 0 | 0 | 0 | ring, CI ac01014 |
+| Largest band step at vmid | ≤ 4% (project row) | 2.44 | 2.73 | 2.16 | ring, CI ac01014 |
+| Band 0 at vmid, slower of the ring's and the loop's seeds | ≥ 3.264 GHz at ss (project row) | 4.215 | 3.621 | 4.889 | ring, CI ac01014 |
+| Band 127 at vmid, faster of the ring's and the loop's seeds | ≤ 1.569 GHz at ff (project row) | 1.051 | 0.804 | 1.369 | ring, CI ac01014 |
+| K_VCO/f at vmid, band nearest 3.2 GHz | 0.71 to 1.1 /V (architecture) | 1.02 | 1.29 | 0.75 | ring, CI ac01014 |
+| Ring spread, twelve seeds, 1 sigma | ≤ 5% (project row) | 9.95 | 10.84 | 9.49 | ring, CI ac01014 |
+| Ring drift at vt0, -40 to 105 °C, band 7 (information) |  | 1.51% | 0.91% | 2.74% | ring, CI ac01014 |
+| Centring reach less drift, half a step and a count | ≥ 0 (architecture) | 4.41% | 4.25% | 3.01% | ring, CI ac01014 |
+| Pump up/down mismatch, worst of the corner, cold and hot cases | ≤ 5% | 1.41 | 1.21 | 1.63 | cp, CI ac01014 |
+| Pump current at the corner, vt at vt0 | 10 to 26 uA (project row) | 16.86 | 10.44 | 23.92 | cp, CI ac01014 |
+| Pump current over the cold and hot cases, up and down (information) |  | 10.2 to 22.8 | 9.0 to 19.8 | 12.0 to 26.8 | cp, CI ac01014 |
+| Cancellation at 100 MHz, band nearest 3.2 GHz | ≥ 10 dB tt, ≥ 6 dB | 17.15 | 22.79 | 13.54 | ff, CI ac01014 |
+| f_LDO, ring oscillating, ff bench's seed | 700 MHz ± 30% (architecture) | 700.5 | 512.3 | 957.7 | ff, CI ac01014 |
+| f_LDO, ring oscillating, loop's seed | 700 MHz ± 30% (architecture) | 639.6 | 463.9 | 872.0 | model, CI ac01014 |
+| Regulator loop margin | ≥ 60° (architecture) | 87.9 | 85.9 | 89.0 | ff, CI ac01014 |
+| Measured f_HF | 14.3 MHz (architecture) | 13.96 | 11.05 | 18.22 | ff, CI ac01014 |
+| Phase margin, worst ratio | ≥ 55° | 58.6 (N 16) | 58.3 (N 16) | 58.7 (N 24) | model, CI ac01014 |
+| Closed-loop bandwidth, worst ratio | 2.1 to 3.9 MHz | 3.45 (N 16) | 2.92 (N 32) | 3.64 (N 24) | model, CI ac01014 |
+| Bandwidth along the ramps, lowest to highest | 2.1 to 3.9 MHz (architecture) | 2.77 to 3.49 | 2.92 to 3.58 | 2.72 to 3.64 | model, CI ac01014 |
+| Search margin, worst ratio | ≥ 2% | 4.92 (N 32) | 6.06 (N 28) | 3.21 (N 32) | model, CI ac01014 |
+| Lock time after band search, worst ratio | ≤ 3 us | 1.83 (N 32) | 2.45 (N 20) | 1.36 (N 16) | model, CI ac01014 |
+| vc margin over the -40 to 105 °C ramps, centring on | ≥ 0 mV (project row) | 51.5 | 47.9 | 35.6 | model, CI ac01014 |
+| Worst phase margin along the ramps, where the loop holds vt and vc | ≥ 55° (project row) | 58.5 | 56.3 | 58.7 | model, CI ac01014 |
+| Centring loop unity-gain frequency | ≤ 10 kHz (project row) | 4.23 | 2.39 | 7.14 | model, CI ac01014 |
+| Ring drift at vt0, -40 to 105 °C, band nearest 3.2 GHz (information) |  | 6.0% | 5.4% | 6.8% | model, CI ac01014 |
+| Centring offset, 3 sigma over 20 seeds | ≤ 25 mV (architecture) | 22.3 | 22.8 | 22.3 | model, CI ac01014 |
+| Bias noise above 1.9 MHz, relative | ≤ 1.2e-8 /sqrt(Hz) (architecture) | 1.50e-09 | 1.73e-09 | 1.45e-09 | model, CI ac01014 |
+| Cold start to lock at N = 32, seven search steps (information) |  | 15.7 us | 16.1 us | 15.2 us | model, CI ac01014 |
+| Random jitter, 10 kHz to 50 MHz (estimate) | ≤ 5 ps at ss | 3.89 | 5.74 | 2.95 | noise, CI ac01014 |
+| Output duty, seed farthest from 50%, 20 seeds | 46 to 54% | 50.91 | 51.34 | 48.89 | duty, CI ac01014 |
+| Output duty, nominal devices, and its spread (1 sigma) (information) |  | 50.03, 0.49 | 50.33, 0.51 | 49.71, 0.48 | duty, CI ac01014 |
+| Lock: largest distance from settled, last 20 cycles | ≤ 5 ps | 0.15 | 0.00 | 0.34 | loop, CI ac01014 |
+| Miscounted periods, wrong-sign cycles, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, CI ac01014 |
+| Charge-balance offset less the settled error | ≤ 2 ps (architecture) | 0.42 | 0.06 | 0.36 | loop, CI ac01014 |
+| Locked transistor cycles, largest from their start offset | ≤ 5 ps (architecture) | 2.37 | 2.95 | 1.86 | loop, CI ac01014 |
+| First reference spur, N = 32 | ≤ -35 dBc at ss | -76.7 | -70.7 | -93.4 | loop, CI ac01014 |
+| Spur floor at 1.4 f_ref over the same record (information) |  | -103.0 | -86.9 | -86.5 | loop, CI ac01014 |
+| Total power of the transistor loop | ≤ 14 mW at tt | 3.08 | 2.58 | 3.70 | loop, CI ac01014 |
+| Model against transistors after a 50 ps step | ≤ 20% | 2.40 | 0.28 | 1.93 | loop, CI ac01014 |
+| Logic bench failures, cases, unknowns after reset | 0, ≥ 8, 0 | 0, 29, 0 | | | logic, Verilator and Icarus, three parameter sets, CI ac01014 |
 
 At ff the spur lies under its own floor, so its figure says only that the
-spur is below about -90 dBc. Random jitter misses its row at ss by 0.6 ps
+spur is below about -87 dBc. Random jitter misses its row at ss by 0.74 ps
 after three attempts, and the reason stands in `signoff/pending`. The full
 table of every row at every corner with its margin, at the estimated and at
-the doubled wire load, is in `doc/wires.rst`.
+the doubled wire load, is in `doc/wires.rst`, from a run on the six-bit bank
+that came before the seven-bit bank. The crossings of the ranges are in
+`doc/crossings.rst`.
 
 Four planted faults guard the design: `cp_hold_cap` (the pump's held-gate
 capacitor written 2 fF) must fail `cp_window`, `cp_mirror_ratio` (the pump's
@@ -128,32 +132,34 @@ not built yet, so a full run ends SIGNOFF OPEN at best.
 
 Each bench prints its CPU seconds, every child process and ngspice run
 included, and `make test` prints the whole sign-off run's CPU against the
-150-minute target. The figures below come from the CI run of commit 0b0e66a
+150-minute target. The figures below come from the CI run of commit ac01014
 (clean clone, empty HOME, 8-core machine, nothing else running). A CPU second
 is not a steady measure of work on this machine: the same benches have taken
 1.6 to 2.0 times as long from one CI run to another.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 646 s | 740 s | 665 s |
-| cp | 125 s | 119 s | 119 s |
-| ff | 351 s | 288 s | 365 s |
-| model | 460 s | 433 s | 524 s |
-| loop | 2194 s | 1980 s | 2423 s |
-| noise | 245 s | 229 s | 254 s |
-| duty | 226 s | 207 s | 215 s |
-| logic (no corner) | 196 s | | |
+| ring | 1194 s | 1372 s | 1133 s |
+| cp | 127 s | 125 s | 125 s |
+| ff | 378 s | 322 s | 370 s |
+| model | 459 s | 435 s | 513 s |
+| loop | 2325 s | 2063 s | 2693 s |
+| noise | 244 s | 230 s | 269 s |
+| duty | 265 s | 249 s | 265 s |
+| logic (no corner) | 238 s | | |
 
-The run took 38.7 minutes of wall time: 0.5 for setup and the unit tests, 32.0 for the
-benches' phase, which the loop bench at ff set (it ended last, after the loop
-bench at tt and ss, which ended 25.4 and 20.3 minutes into the phase), and
-6.0 for the faults' phase. The benches used 13,004 s of CPU together,
-217 CPU-minutes before the planted faults, and the whole sign-off run 254
-CPU-minutes, against the 150 minutes that it must stay under (pending list,
-`cpu_budget`). The wall time is within the 45 minutes, and the benches' phase
-at the 32 minutes, that the design review set. Every bench but the loop bench
-runs at niceness 10, so the loop's transistor branch keeps its core while the
-others share the rest.
+The run took 42.8 minutes of wall time: 0.8 for setup and the unit tests,
+36.0 for the benches' phase, which the loop bench at ff set (it ended last,
+one minute after the ring bench at ss), and 6.0 for the faults' phase. The
+benches used 15,391 s of CPU together, 257 CPU-minutes before the planted
+faults, and the whole sign-off run 296 CPU-minutes, against the 150 minutes
+that it must stay under (pending list, `cpu_budget`). The ring bench grew by
+about 500 s a corner when the bank went from 64 to 128 bands, which it
+measures at both window edges and at vmid, at or under its earlier CPU per
+band. The wall time is within the 45 minutes that the design review set, but
+the benches' phase is over its 32. Every bench but the loop bench runs at
+niceness 10, so the loop's transistor branch keeps its core while the others
+share the rest.
 `make crossings`, `make wires`, `make ring-groups`, `make hold` and
 `make loop-long` run outside CI.
 
