@@ -154,9 +154,9 @@ one minute after the ring bench at ss), and 6.0 for the faults' phase. The
 benches used 15,391 s of CPU together, 257 CPU-minutes before the planted
 faults, and the whole sign-off run 296 CPU-minutes, against the 150 minutes
 that it must stay under (pending list, `cpu_budget`). The ring bench grew by
-about 500 s a corner when the bank went from 64 to 128 bands, which it
-measures at both window edges and at vmid, at or under its earlier CPU per
-band. The wall time is within the 45 minutes that the design review set, but
+470 to 630 s a corner when the bank went from 64 to 128 bands, which it
+measures at both window edges and at vmid, at 8.9 to 10.7 s a band against
+10.1 to 11.6 s before (CI run of commit 0b0e66a). The wall time is within the 45 minutes that the design review set, but
 the benches' phase is over its 32. Every bench but the loop bench runs at
 niceness 10, so the loop's transistor branch keeps its core while the others
 share the rest.
