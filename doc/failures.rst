@@ -1497,8 +1497,9 @@ fast edge there, where the band's slope is steepest, while along the ramp the
 centring path holds vc near vmid and moves vt. The ramp bandwidth already took
 its figure where the loop held vt and vc. The phase margin is now read at the
 same held points, as the row's centring path requires: 56.7 degrees at ss and
--40 C, and 58.5, 56.3 and 58.8 degrees at tt, ss and ff on the model bench
-runs of commit d191cf0, where the earlier reading gave 58.3, 56.9 and 57.8.
+-40 C (model runs of commit 822ca4f), and 58.5, 56.3 and 58.7 degrees at tt,
+ss and ff (CI run of commit ac01014), where the earlier reading gave 58.2,
+56.9 and 57.7 (CI run of commit 0b0e66a).
 
 Centring block's flag sweep without an operating point
 ------------------------------------------------------
