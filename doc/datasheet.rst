@@ -157,8 +157,12 @@ Feed-forward on and off
    CTRL.ff_en switches the regulator's input between ffx and vl0, while R_HF
    stays on vl0, so ffx keeps its DC and the filter its impedance in both
    modes. A write while locked goes through the sequencer, which keeps the
-   lock status and checks it afterwards. With the path off the reference
-   spur rises by about the cancellation figure below.
+   lock status and checks it afterwards. With the path off, the reference
+   spur rises by about the cancellation figure below while vc sits near
+   vmid. Away from vmid the cancellation is smaller, and with ss devices at
+   -40 °C and the low supply it falls under the 6 dB of the row when vc sits
+   half a band step above vmid, as it can after a lock until the centring
+   path brings vc back.
 
 Hold
    While hold is high the phase detector stays in reset, vc is held at vmid
@@ -252,7 +256,8 @@ further down gives every row at every corner.
      - -70.7 dBc at ss (floor -86.9 dBc)
      - 35.7 dB
      - loop (transistors)
-   * - Cancellation of the 100 MHz control ripple
+   * - Cancellation of the 100 MHz control ripple, band nearest 3.2 GHz, vc
+       at vmid
      - at least 10 dB at tt, 6 dB elsewhere
      - 17.2 dB at tt, 13.5 dB at ff
      - 7.2 dB, 7.5 dB
