@@ -430,10 +430,10 @@ reading worked the plan's change for temperature and range through its cases
        its DC value, so they leave this ripple out.
    * - LR-19
      - minor
-     - With ss devices at -40 °C and 0.665 V, vc half a band step above
-       vmid cancels under 6 dB, unstated in the datasheet.
-     - The datasheet names the vmid condition.
-     - Not covered: the ff bench measures at vmid.
+     - A nominal-device review crossing at ss, -40 °C and 0.665 V, with vc
+       half a band step above vmid, cancelled under 6 dB.
+     - The datasheet's spur sentence names the vmid condition.
+     - Not covered by a bench.
    * - TR-1
      - serious
      - A 5.5% band step leaves 1.8 to 2.3% of overlap and a 3.06 us lock at
